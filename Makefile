@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, characterise, merge and test Flowell
+# ----------------------------------------------------------------------------
+
+CELLS   := $(shell sed -n '/^cells/,/]/p' config/flowell.toml | grep -o 'sky130_fd_sc_hd__[a-z0-9_]*')
+CORNERS := $(shell grep -o '^name *= *"tt_[^"]*"' config/flowell.toml | grep -o 'tt_[^"]*')
+LIBRARY := sky130_fd_sc_hd_flowell
+JOBS    ?= 1
+FLOWELL := build/cmake/flowell
+
+SAMPLE_CELL    := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
+SAMPLE_CORNERS := tt_027C_1v80 tt_125C_1v80_rbb0v60
+
+MERGED  := $(foreach corner,$(CORNERS),build/lib/$(corner)/$(LIBRARY)__$(corner).lib)
+STAMPS  := $(foreach cell,$(CELLS),build/cells/$(cell).done)
+SAMPLES := $(foreach corner,$(SAMPLE_CORNERS),build/samples/$(LIBRARY)__$(corner).lib)
+
+.PHONY: all deps test grids samples bench clean FORCE
+.DELETE_ON_ERROR:
+
+all: $(MERGED) $(SAMPLES)
+
+# ----------------------------------------------------------------------------
+# Tools
+# ----------------------------------------------------------------------------
+
+deps:
+	scripts/install-deps
+
+# A copied build folder (a fault's copy of the project) is configured afresh,
+# because its CMake cache names the original sources. cmake leaves the
+# binary's date alone when nothing changed.
+$(FLOWELL): FORCE | deps
+	@if [ -f build/cmake/CMakeCache.txt ] && \
+	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then \
+	    rm -rf build/cmake; fi
+	@[ -f build/cmake/Makefile ] || cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/cmake -j 2
+
+# ----------------------------------------------------------------------------
+# Characterisation: one job a cell, every corner in it
+# ----------------------------------------------------------------------------
+
+build/cells/%.done: $(FLOWELL) config/flowell.toml config/grids/%.toml $(wildcard decks/*.sp)
+	$(FLOWELL) characterise --cell $* --jobs $(JOBS)
+	touch $@
+
+# A corner merges the cells that were written; a cell left out has no file there
+build/lib/%.lib: $(STAMPS)
+	@mkdir -p $(dir $@)
+	$(FLOWELL) merge --out $@ $(sort $(wildcard build/cells/$(word 3,$(subst /, ,$@))/*.lib))
+
+build/samples/$(LIBRARY)__%.lib: $(STAMPS)
+	$(FLOWELL) merge --out $@ \
+	    --comment "Sample of one cell, merged by flowell merge; make samples rebuilds it; do not edit." \
+	    build/cells/$*/$(SAMPLE_CELL).lib
+
+samples: $(SAMPLES)
+	cp $(SAMPLES) liberty/
+
+# ----------------------------------------------------------------------------
+# Grids, tests and bench
+# ----------------------------------------------------------------------------
+
+grids: $(FLOWELL)
+	for cell in $(CELLS); do $(FLOWELL) refine --cell $$cell --jobs $(JOBS) || exit 1; done
+
+test: $(FLOWELL)
+	cd build/cmake && ctest --output-on-failure
+
+bench: $(FLOWELL)
+	scripts/bench
+
+clean:
+	rm -rf build

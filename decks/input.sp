@@ -1,0 +1,58 @@
+flowell input {{cell}} {{related_pin}}
+*@ part preamble
+.lib "{{models}}" {{process}}
+.include "{{netlist}}"
+
+* supplies and well bias
+{{supplies}}
+
+* inputs, cell and load
+{{inputs}}
+xdut {{ports}} {{cell}}
+cload {{pin_node}} 0 {{first_load}}
+
+.option noinit
+.control
+set num_threads=1
+
+*@ part block
+* ---------------------------------------------------------------------------
+* corner {{block}}
+* ---------------------------------------------------------------------------
+option temp={{temp}}
+{{supply_alters}}
+{{side_alters}}
+
+*@ part point
+* point {{id}}
+alter cload {{load}}
+alter @v{{related_node}}[pwl] = [ {{pwl}} ]
+let window = {{window}}
+let step = {{step}}
+let tries = 0
+let reached = 0
+while tries < {{window_tries}}
+  tran $&step $&window
+  let v_end = v({{pin_node}})[length(v({{pin_node}})) - 1]
+  if v_end {{reach_compare}} {{reach_level}}
+    let reached = 1
+    break
+  end
+  let window = window * 2
+  let step = step * 2
+  let tries = tries + 1
+end
+if reached = 1
+  meas tran q_in integ i(v{{related_node}}) from=0 to=$&window
+  meas tran v_in_start find v({{related_node}}) at=0
+  meas tran v_in_end find v({{related_node}}) at=$&window
+  echo flowell POINT block={{block}} id={{id}} status=ok window=$&window q_in=$&q_in v_in_start=$&v_in_start v_in_end=$&v_in_end v_end=$&v_end
+else
+  echo flowell POINT block={{block}} id={{id}} status=window window=$&window v_end=$&v_end
+end
+
+*@ part end
+echo flowell DONE
+quit
+.endc
+.end

@@ -1,0 +1,59 @@
+flowell timing {{cell}} {{related_pin}} to {{pin}}
+*@ part preamble
+.lib "{{models}}" {{process}}
+.include "{{netlist}}"
+
+* supplies and well bias
+{{supplies}}
+
+* inputs, cell and load
+{{inputs}}
+xdut {{ports}} {{cell}}
+cload {{pin_node}} 0 {{first_load}}
+
+.option noinit
+.control
+set num_threads=1
+
+*@ part block
+* ---------------------------------------------------------------------------
+* corner {{block}}
+* ---------------------------------------------------------------------------
+option temp={{temp}}
+{{supply_alters}}
+{{side_alters}}
+
+*@ part point
+* point {{id}}
+alter cload {{load}}
+alter @v{{related_node}}[pwl] = [ {{pwl}} ]
+let window = {{window}}
+let step = {{step}}
+let tries = 0
+let reached = 0
+while tries < {{window_tries}}
+  tran $&step $&window
+  let v_end = v({{pin_node}})[length(v({{pin_node}})) - 1]
+  if v_end {{reach_compare}} {{reach_level}}
+    let reached = 1
+    break
+  end
+  let window = window * 2
+  let step = step * 2
+  let tries = tries + 1
+end
+if reached = 1
+  meas tran t_in when v({{related_node}})={{input_level}} {{input_edge}}=1
+  meas tran t_mid when v({{pin_node}})={{output_level}} {{output_edge}}=last
+  meas tran t_low when v({{pin_node}})={{slew_low_level}} {{output_edge}}=last
+  meas tran t_high when v({{pin_node}})={{slew_high_level}} {{output_edge}}=last
+  echo flowell POINT block={{block}} id={{id}} status=ok window=$&window t_in=$&t_in t_mid=$&t_mid t_low=$&t_low t_high=$&t_high v_end=$&v_end
+else
+  echo flowell POINT block={{block}} id={{id}} status=window window=$&window v_end=$&v_end
+end
+
+*@ part end
+echo flowell DONE
+quit
+.endc
+.end

@@ -1,0 +1,69 @@
+// ----------------------------------------------------------------------------
+// main.cpp    flowell command line
+// ----------------------------------------------------------------------------
+#include <iostream>
+
+#include <CLI/CLI.hpp>
+
+#include "common/files.hpp"
+#include "flow/characterise.hpp"
+#include "liberty/merge.hpp"
+
+int main(int argc, char** argv)
+{
+    CLI::App app{"flowell: Liberty for sky130_fd_sc_hd lpflow cells under reverse body bias"};
+    app.require_subcommand(1);
+
+    flowell::flow::Options options;
+    std::string            cell;
+    auto add_common = [&](CLI::App* command) {
+        command->add_option("--config", options.config_path, "kit paths, cells and corners");
+        command->add_option("--decks", options.decks_folder, "SPICE deck templates");
+        command->add_option("--grids", options.grids_folder, "refined grids");
+        command->add_option("--cell", cell, "full cell name")->required();
+    };
+
+    auto* characterise = app.add_subcommand("characterise", "one cell at every corner");
+    add_common(characterise);
+    characterise->add_option("--out", options.out_folder, "folder of CORNER/CELL.lib");
+    characterise->add_option("--run", options.run_folder, "run folders of the workers");
+    characterise->add_option("--cache", options.cache_folder, "block cache (FLOWELL_CACHE)");
+    characterise->add_option("--jobs", options.jobs, "ngspice workers")->check(CLI::PositiveNumber);
+
+    auto* refine = app.add_subcommand("refine", "refine a cell's grid and write its record");
+    add_common(refine);
+    refine->add_option("--run", options.run_folder, "run folders of the workers");
+    refine->add_option("--cache", options.cache_folder, "block cache (FLOWELL_CACHE)");
+    refine->add_option("--jobs", options.jobs, "ngspice workers")->check(CLI::PositiveNumber);
+
+    std::string kind = "timing";
+    auto* deck = app.add_subcommand("deck", "print the deck of one session of a cell");
+    add_common(deck);
+    deck->add_option("--session", kind, "timing, input or leakage");
+
+    std::vector<std::string> inputs;
+    std::string              output;
+    std::string              comment = "Merged by flowell merge from the cells' own libraries; do not edit.";
+    auto* merge = app.add_subcommand("merge", "merge the cells' libraries of one corner");
+    merge->add_option("--out", output, "merged library")->required();
+    merge->add_option("--comment", comment, "the library's comment");
+    merge->add_option("libraries", inputs, "the cells' libraries")->required();
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (characterise->parsed())
+            return flowell::flow::characterise(options, cell);
+        if (refine->parsed())
+            return flowell::flow::refine(options, cell);
+        if (deck->parsed()) {
+            std::cout << flowell::flow::session_deck(options, cell, kind);
+            return 0;
+        }
+        flowell::write_file_atomic(output, flowell::liberty::merge_libraries(inputs, comment));
+        return 0;
+    } catch (const std::exception& error) {
+        std::cerr << "flowell: " << error.what() << "\n";
+        return 1;
+    }
+}

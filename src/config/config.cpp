@@ -1,0 +1,159 @@
+// ----------------------------------------------------------------------------
+// config.cpp    Kit paths, cells, corners and method settings
+// ----------------------------------------------------------------------------
+#include "config/config.hpp"
+
+#include <set>
+
+#include <toml++/toml.hpp>
+
+#include "common/error.hpp"
+#include "common/files.hpp"
+
+namespace flowell {
+
+namespace {
+
+int line_of(const toml::node& node)
+{
+    return static_cast<int>(node.source().begin.line);
+}
+
+const toml::node& require(const toml::table& table, const std::string& key, const std::string& file,
+                          const std::string& where)
+{
+    const toml::node* node = table.get(key);
+    if (node == nullptr)
+        throw Error(file, static_cast<int>(table.source().begin.line), where + " has no key " + key);
+    return *node;
+}
+
+std::string text(const toml::table& table, const std::string& key, const std::string& file,
+                 const std::string& where)
+{
+    const toml::node& node = require(table, key, file, where);
+    auto value = node.value<std::string>();
+    if (!value || node.type() != toml::node_type::string)
+        throw Error(file, line_of(node), where + "." + key + " must be a string");
+    return *value;
+}
+
+double number(const toml::table& table, const std::string& key, const std::string& file,
+              const std::string& where)
+{
+    const toml::node& node = require(table, key, file, where);
+    if (!node.is_number())
+        throw Error(file, line_of(node), where + "." + key + " must be a number");
+    return *node.value<double>();
+}
+
+void only_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& file,
+               const std::string& where)
+{
+    for (const auto& [key, node] : table)
+        if (allowed.count(std::string(key.str())) == 0)
+            throw Error(file, line_of(node), where + " has an unknown key " + std::string(key.str()));
+}
+
+const toml::table& section(const toml::table& root, const std::string& key, const std::string& file)
+{
+    const toml::node& node = require(root, key, file, "the file");
+    const toml::table* table = node.as_table();
+    if (table == nullptr)
+        throw Error(file, line_of(node), key + " must be a table");
+    return *table;
+}
+
+}  // namespace
+
+const Corner& Config::corner(const std::string& name) const
+{
+    for (const auto& candidate : corners)
+        if (candidate.name == name)
+            return candidate;
+    throw Error(path + ": no corner " + name);
+}
+
+Config read_config(const std::string& path)
+{
+    toml::table root;
+    try {
+        root = toml::parse(read_file(path), path);
+    } catch (const toml::parse_error& error) {
+        throw Error(path, static_cast<int>(error.source().begin.line), std::string(error.description()));
+    }
+    only_keys(root, {"kit", "library", "method", "corner"}, path, "the file");
+
+    Config config;
+    config.path = path;
+
+    // kit
+    const toml::table& kit = section(root, "kit", path);
+    only_keys(kit, {"header", "netlist", "models"}, path, "kit");
+    for (auto [key, target] : {std::pair{"header", &config.kit_header}, {"netlist", &config.kit_netlist},
+                               {"models", &config.kit_models}}) {
+        std::string raw = text(kit, key, path, "kit");
+        try {
+            *target = expand_environment(raw);
+        } catch (const Error& error) {
+            throw Error(path, line_of(*kit.get(key)), error.what());
+        }
+    }
+
+    // library
+    const toml::table& library = section(root, "library", path);
+    only_keys(library, {"name", "cells"}, path, "library");
+    config.library_name = text(library, "name", path, "library");
+    const toml::node& cells = require(library, "cells", path, "library");
+    const toml::array* list = cells.as_array();
+    if (list == nullptr)
+        throw Error(path, line_of(cells), "library.cells must be a list");
+    for (const auto& cell : *list) {
+        auto name = cell.value<std::string>();
+        if (!name || cell.type() != toml::node_type::string)
+            throw Error(path, line_of(cell), "library.cells holds a value that is not a name");
+        config.cells.push_back(*name);
+    }
+
+    // method
+    const toml::table& method = section(root, "method", path);
+    only_keys(method, {"window_tries", "settle_ns", "settle_ns_per_pf", "start_ns", "steps_per_window",
+                       "max_step_ps", "leakage_gmin", "input_load_index", "input_slew_below_ns"},
+              path, "method");
+    Method& m           = config.method;
+    m.window_tries      = static_cast<int>(number(method, "window_tries", path, "method"));
+    m.settle_ns         = number(method, "settle_ns", path, "method");
+    m.settle_ns_per_pf  = number(method, "settle_ns_per_pf", path, "method");
+    m.start_ns          = number(method, "start_ns", path, "method");
+    m.steps_per_window  = static_cast<int>(number(method, "steps_per_window", path, "method"));
+    m.max_step_ps       = number(method, "max_step_ps", path, "method");
+    m.leakage_gmin      = number(method, "leakage_gmin", path, "method");
+    m.input_load_index  = static_cast<int>(number(method, "input_load_index", path, "method"));
+    m.input_slew_below_ns = number(method, "input_slew_below_ns", path, "method");
+    if (m.window_tries < 1 || m.steps_per_window < 10 || m.settle_ns <= 0 || m.max_step_ps <= 0
+        || m.leakage_gmin <= 0 || m.input_load_index < 1 || m.input_slew_below_ns <= 0)
+        throw Error(path, line_of(method), "method holds a setting out of its range");
+
+    // corners
+    const toml::node* corners = root.get("corner");
+    if (corners == nullptr || !corners->is_array_of_tables())
+        throw Error(path + ": the file has no [[corner]] tables");
+    std::set<std::string> names;
+    for (const auto& node : *corners->as_array()) {
+        const toml::table& table = *node.as_table();
+        only_keys(table, {"name", "process", "temp", "vpwr", "vrbb"}, path, "corner");
+        Corner corner;
+        corner.line        = line_of(node);
+        corner.name        = text(table, "name", path, "corner");
+        corner.process     = text(table, "process", path, "corner");
+        corner.temperature = number(table, "temp", path, "corner");
+        corner.vpwr        = number(table, "vpwr", path, "corner");
+        corner.vrbb        = number(table, "vrbb", path, "corner");
+        if (!names.insert(corner.name).second)
+            throw Error(path, corner.line, "corner " + corner.name + " is named twice");
+        config.corners.push_back(corner);
+    }
+    return config;
+}
+
+}  // namespace flowell

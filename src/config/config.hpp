@@ -1,0 +1,54 @@
+// ----------------------------------------------------------------------------
+// config.hpp    Kit paths, cells, corners and method settings
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace flowell {
+
+struct Corner {
+    std::string name;
+    std::string process;
+    double      temperature = 0;
+    double      vpwr        = 0;
+    double      vrbb        = 0;
+    int         line        = 0;
+
+    // KAPWR follows VPWR, VGND is 0 V and the wells are biased symmetrically
+    double kapwr() const { return vpwr; }
+    double vgnd() const { return 0.0; }
+    double vpb() const { return vpwr + vrbb; }
+    double vnb() const { return vgnd() - vrbb; }
+};
+
+struct Method {
+    int    window_tries     = 0;    // the first window and its extensions
+    double settle_ns        = 0;    // window after the input edge, fixed part
+    double settle_ns_per_pf = 0;    // and the part that grows with load
+    double start_ns         = 0;    // input edge start
+    int    steps_per_window = 0;    // print step as a share of the window
+    double max_step_ps      = 0;
+    double leakage_gmin     = 0;
+    int    input_load_index = 0;    // 1-based load index of the input sessions
+    double input_slew_below_ns = 0; // pin capacitance at the slowest slew below this
+};
+
+struct Config {
+    std::string              path;
+    std::string              kit_header;
+    std::string              kit_netlist;
+    std::string              kit_models;
+    std::string              library_name;
+    std::vector<std::string> cells;
+    std::vector<Corner>      corners;
+    Method                   method;
+
+    const Corner& corner(const std::string& name) const;
+};
+
+// Paths may hold $NAME; every error names the file and line
+Config read_config(const std::string& path);
+
+}  // namespace flowell

@@ -1,0 +1,378 @@
+// ----------------------------------------------------------------------------
+// characterise.cpp    One cell at every corner, and its grid refinement
+// ----------------------------------------------------------------------------
+#include "flow/characterise.hpp"
+
+#include <atomic>
+#include <cstdlib>
+#include <filesystem>
+#include <iostream>
+#include <mutex>
+#include <numeric>
+#include <thread>
+
+#include <fmt/format.h>
+
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/text.hpp"
+#include "config/config.hpp"
+#include "fit/grid.hpp"
+#include "fit/refine.hpp"
+#include "flow/arcs.hpp"
+#include "flow/plan.hpp"
+#include "liberty/writer.hpp"
+#include "measure/measure.hpp"
+
+namespace flowell::flow {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Sessions on workers
+// ----------------------------------------------------------------------------
+
+struct SessionOutcome {
+    std::map<std::string, spice::BlockResult> blocks;
+    std::string                               failure;    // the whole session
+};
+
+std::string cache_folder(const Options& options)
+{
+    if (!options.cache_folder.empty())
+        return options.cache_folder;
+    if (const char* folder = std::getenv("FLOWELL_CACHE"))
+        return folder;
+    return "build/cache";
+}
+
+std::vector<SessionOutcome> run_sessions(const Options& options, const std::string& cell,
+                                         const std::vector<spice::SessionPlan>& plans, spice::SessionStats& total)
+{
+    spice::Cache         cache(cache_folder(options));
+    spice::IncludeDigest digest;
+    std::vector<SessionOutcome> outcomes(plans.size());
+    std::atomic<size_t>  next{0};
+    std::mutex           mutex;
+
+    auto worker = [&](int index) {
+        fs::path folder = fs::path(options.run_folder) / cell / ("w" + std::to_string(index));
+        while (true) {
+            size_t k = next++;
+            if (k >= plans.size())
+                return;
+            spice::SessionStats stats;
+            try {
+                outcomes[k].blocks = spice::run_session(plans[k], cache, digest, folder, stats);
+            } catch (const std::exception& error) {
+                outcomes[k].failure = error.what();
+            }
+            std::lock_guard<std::mutex> lock(mutex);
+            total.blocks_simulated += stats.blocks_simulated;
+            total.blocks_cached    += stats.blocks_cached;
+            total.points_simulated += stats.points_simulated;
+            total.seconds          += stats.seconds;
+            std::cout << fmt::format("flowell: {} {} blocks simulated ({} points), {} from the cache, {:.1f} s\n",
+                                     plans[k].name, stats.blocks_simulated, stats.points_simulated,
+                                     stats.blocks_cached, stats.seconds)
+                      << std::flush;
+        }
+    };
+
+    int count = std::max(1, std::min<int>(options.jobs, static_cast<int>(plans.size())));
+    std::vector<std::thread> threads;
+    for (int i = 0; i < count; ++i)
+        threads.emplace_back(worker, i);
+    for (auto& thread : threads)
+        thread.join();
+    return outcomes;
+}
+
+// ----------------------------------------------------------------------------
+// Loading
+// ----------------------------------------------------------------------------
+
+struct Loaded {
+    Config             config;
+    liberty::KitHeader kit;
+};
+
+Loaded load(const Options& options)
+{
+    Loaded loaded{read_config(options.config_path), {}};
+    loaded.kit = liberty::KitHeader::read(loaded.config.kit_header);
+    return loaded;
+}
+
+std::vector<TablePoint> grid_points(const fit::Grid& grid)
+{
+    std::vector<TablePoint> points;
+    for (double slew : grid.index_1)
+        for (double load : grid.index_2)
+            points.emplace_back(slew, load);
+    return points;
+}
+
+const Arc& arc_of_input(const std::vector<Arc>& arcs, const std::string& pin, const std::string& cell)
+{
+    for (const auto& arc : arcs)
+        if (arc.related_pin == pin)
+            return arc;
+    throw Error("cell " + cell + " input " + pin + " drives no arc, so its capacitance has no side state");
+}
+
+double input_slew(const fit::Grid& grid, double below)
+{
+    double chosen = -1;
+    for (double slew : grid.index_1)
+        if (slew < below)
+            chosen = slew;
+    if (chosen < 0)
+        throw Error("no slew of the grid lies below " + format_value(below) + " ns");
+    return chosen;
+}
+
+// ----------------------------------------------------------------------------
+// Tables from records
+// ----------------------------------------------------------------------------
+
+void fill_timing(const CellContext& context, const Corner& corner, const Arc& arc, const fit::Grid& grid,
+                 const spice::BlockResult& block, liberty::TimingData& timing)
+{
+    auto rows = static_cast<Eigen::Index>(grid.index_1.size());
+    auto cols = static_cast<Eigen::Index>(grid.index_2.size());
+    for (fit::Table* table : {&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition}) {
+        table->index_1 = grid.index_1;
+        table->index_2 = grid.index_2;
+        table->values.resize(rows, cols);
+    }
+    double swing = pin_voltage(corner, context.cell.pin(arc.pin).related_power_pin);
+    double unit  = context.kit.units().time;
+    size_t k = 0;
+    for (Eigen::Index i = 0; i < rows; ++i)
+        for (Eigen::Index j = 0; j < cols; ++j, ++k)
+            for (bool rising : {true, false}) {
+                const auto& record = block.points.at(timing_point_id(k, rising));
+                auto edge = measure::edge_timing(record, rising, context.kit.thresholds(), swing);
+                (rising ? timing.cell_rise : timing.cell_fall).values(i, j) = edge.delay / unit;
+                (rising ? timing.rise_transition : timing.fall_transition).values(i, j) = edge.slew / unit;
+            }
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Characterise
+// ----------------------------------------------------------------------------
+
+int characterise(const Options& options, const std::string& cell)
+{
+    Loaded      loaded  = load(options);
+    CellContext context = make_context(loaded.config, loaded.kit, cell, options.decks_folder);
+    fit::Grid   grid    = fit::read_grid(options.grids_folder + "/" + cell + ".toml");
+    if (grid.cell != cell)
+        throw Error(options.grids_folder + "/" + cell + ".toml: holds the grid of " + grid.cell);
+    if (grid.kit_index_1 != context.cell.index_1 || grid.kit_index_2 != context.cell.index_2)
+        throw Error(options.grids_folder + "/" + cell + ".toml: was refined from another kit index; run make grids");
+
+    auto remove_outputs = [&](const Corner& corner) {
+        std::error_code ignored;
+        fs::remove(fs::path(options.out_folder) / corner.name / (cell + ".lib"), ignored);
+    };
+    if (grid.misses()) {
+        for (const auto& corner : loaded.config.corners)
+            remove_outputs(corner);
+        std::cout << "flowell: " << cell << " is left out: its grid misses the bound between points in";
+        for (const auto& table : grid.missed_tables())
+            std::cout << " [" << table << "]";
+        std::cout << "\n";
+        return 0;
+    }
+
+    // sessions
+    std::vector<Arc>                arcs = combinational_arcs(context.cell);
+    std::vector<spice::SessionPlan> plans;
+    for (const auto& arc : arcs)
+        plans.push_back(timing_session(context, arc, grid_points(grid)));
+    const Method& method = loaded.config.method;
+    if (method.input_load_index > static_cast<int>(grid.index_2.size()))
+        throw Error(loaded.config.path + ": method.input_load_index lies beyond the grid");
+    double slew = input_slew(grid, method.input_slew_below_ns);
+    double load = grid.index_2[static_cast<size_t>(method.input_load_index - 1)];
+    std::vector<const liberty::Pin*> inputs = context.cell.inputs();
+    for (const liberty::Pin* input : inputs)
+        plans.push_back(input_session(context, arc_of_input(arcs, input->name, cell), slew, load));
+    plans.push_back(leakage_session(context));
+
+    spice::SessionStats stats;
+    auto outcomes = run_sessions(options, cell, plans, stats);
+
+    // measurements a corner
+    auto states = leakage_states(context.cell);
+    int  failed = 0;
+    for (const auto& corner : loaded.config.corners) {
+        try {
+            for (size_t k = 0; k < outcomes.size(); ++k) {
+                if (!outcomes[k].failure.empty())
+                    throw Error(outcomes[k].failure);
+                const auto& block = outcomes[k].blocks.at(corner.name);
+                if (!block.ok())
+                    throw Error(block.failure);
+            }
+
+            liberty::CellData data;
+            data.interface = &context.cell;
+            data.max_slew  = grid.index_1.back();
+            size_t session = 0;
+
+            liberty::PinData output;
+            output.name = arcs.front().pin;
+            for (const auto& arc : arcs) {
+                liberty::TimingData timing;
+                timing.related_pin  = arc.related_pin;
+                timing.timing_sense = arc.timing_sense;
+                fill_timing(context, corner, arc, grid, outcomes[session++].blocks.at(corner.name), timing);
+                output.timings.push_back(timing);
+            }
+            data.pins.push_back(output);
+
+            for (const liberty::Pin* input : inputs) {
+                const auto& block = outcomes[session++].blocks.at(corner.name);
+                double swing = pin_voltage(corner, input->related_power_pin);
+                double unit  = loaded.kit.units().capacitance;
+                liberty::PinData pin;
+                pin.name             = input->name;
+                pin.rise_capacitance = measure::pin_capacitance(block.points.at("rise"), true, swing) / unit;
+                pin.fall_capacitance = measure::pin_capacitance(block.points.at("fall"), false, swing) / unit;
+                data.pins.push_back(pin);
+            }
+
+            const auto& leakage = outcomes[session].blocks.at(corner.name);
+            const liberty::Pin& out = *context.cell.outputs().front();
+            double out_swing = pin_voltage(corner, out.related_power_pin);
+            for (size_t k = 0; k < states.size(); ++k) {
+                const auto& record = leakage.points.at("state" + std::to_string(k));
+                double power = measure::leakage_power(record, states[k].outputs.at(out.name), out_swing);
+                data.leakage.push_back({states[k].when, power / loaded.kit.units().power});
+            }
+
+            std::string name = liberty::library_name(loaded.config.library_name, corner);
+            std::string comment = "Generated by flowell characterise from ngspice runs of the kit netlist at "
+                                  + corner.name + "; do not edit.";
+            auto library = liberty::library_group(loaded.kit, corner, name, {data}, comment);
+            write_file_atomic(fs::path(options.out_folder) / corner.name / (cell + ".lib"), liberty::write(library));
+        } catch (const std::exception& error) {
+            remove_outputs(corner);
+            std::cerr << "flowell: " << cell << " failed at " << corner.name << ": " << error.what() << "\n";
+            ++failed;
+        }
+    }
+
+    std::cout << fmt::format("flowell: {} done, {} blocks simulated ({} points), {} from the cache, "
+                             "{:.1f} session-seconds, {} of {} corners written\n",
+                             cell, stats.blocks_simulated, stats.points_simulated, stats.blocks_cached,
+                             stats.seconds, loaded.config.corners.size() - static_cast<size_t>(failed),
+                             loaded.config.corners.size());
+    return failed == 0 ? 0 : 1;
+}
+
+// ----------------------------------------------------------------------------
+// Refine
+// ----------------------------------------------------------------------------
+
+int refine(const Options& options, const std::string& cell)
+{
+    Loaded           loaded  = load(options);
+    CellContext      context = make_context(loaded.config, loaded.kit, cell, options.decks_folder);
+    std::vector<Arc> arcs    = combinational_arcs(context.cell);
+    int              batch   = 0;
+
+    fit::Simulator simulate = [&](const std::vector<fit::Point>& points) {
+        ++batch;
+        size_t chunks = static_cast<size_t>(std::max(1, options.jobs));
+        chunks = std::min(chunks, points.size());
+        std::vector<spice::SessionPlan>      plans;
+        std::vector<std::vector<size_t>>     members;
+        std::vector<const Arc*>              plan_arcs;
+        for (const auto& arc : arcs)
+            for (size_t c = 0; c < chunks; ++c) {
+                std::vector<TablePoint> chunk;
+                std::vector<size_t>     indices;
+                for (size_t k = c; k < points.size(); k += chunks) {
+                    chunk.push_back(points[k]);
+                    indices.push_back(k);
+                }
+                auto plan = timing_session(context, arc, chunk);
+                plan.name += fmt::format("__refine{}_{}", batch, c);
+                plans.push_back(plan);
+                members.push_back(indices);
+                plan_arcs.push_back(&arc);
+            }
+
+        spice::SessionStats stats;
+        auto outcomes = run_sessions(options, cell, plans, stats);
+        std::vector<fit::Sample> samples(points.size());
+        for (size_t p = 0; p < plans.size(); ++p) {
+            if (!outcomes[p].failure.empty())
+                throw Error(outcomes[p].failure);
+            const Arc& arc = *plan_arcs[p];
+            for (const auto& corner : loaded.config.corners) {
+                const auto& block = outcomes[p].blocks.at(corner.name);
+                if (!block.ok())
+                    throw Error(block.failure);
+                double swing = pin_voltage(corner, context.cell.pin(arc.pin).related_power_pin);
+                double unit  = loaded.kit.units().time;
+                for (size_t m = 0; m < members[p].size(); ++m)
+                    for (bool rising : {true, false}) {
+                        auto edge = measure::edge_timing(block.points.at(timing_point_id(m, rising)), rising,
+                                                         loaded.kit.thresholds(), swing);
+                        std::string prefix = corner.name + " " + arc.name() + " ";
+                        auto& sample = samples[members[p][m]];
+                        sample[prefix + (rising ? "cell_rise" : "cell_fall")]             = edge.delay / unit;
+                        sample[prefix + (rising ? "rise_transition" : "fall_transition")] = edge.slew / unit;
+                    }
+            }
+        }
+        std::cout << fmt::format("flowell refine: {} batch {}: {} points\n", cell, batch, points.size()) << std::flush;
+        return samples;
+    };
+
+    fit::Grid grid = fit::refine(cell, context.cell.index_1, context.cell.index_2, simulate, fit::RefineSettings{});
+    std::string path = options.grids_folder + "/" + cell + ".toml";
+    write_file_atomic(path, fit::write_grid(grid, "flowell refine from the kit's index of " + cell));
+
+    double worst = 0;
+    for (const auto& probe : grid.probes)
+        worst = std::max(worst, probe.bound_ratio);
+    std::cout << fmt::format("flowell refine: {} wrote {} ({} x {} points, {} rounds, worst probe {:.2f} of the bound)\n",
+                             cell, path, grid.index_1.size(), grid.index_2.size(), grid.rounds, worst);
+    return grid.misses() ? 1 : 0;
+}
+
+std::string session_deck(const Options& options, const std::string& cell, const std::string& kind)
+{
+    Loaded           loaded  = load(options);
+    CellContext      context = make_context(loaded.config, loaded.kit, cell, options.decks_folder);
+    std::vector<Arc> arcs    = combinational_arcs(context.cell);
+    fit::Grid        grid    = fit::read_grid(options.grids_folder + "/" + cell + ".toml");
+
+    spice::SessionPlan plan;
+    if (kind == "timing")
+        plan = timing_session(context, arcs.front(), grid_points(grid));
+    else if (kind == "input")
+        plan = input_session(context, arcs.front(), input_slew(grid, loaded.config.method.input_slew_below_ns),
+                             grid.index_2.at(static_cast<size_t>(loaded.config.method.input_load_index - 1)));
+    else if (kind == "leakage")
+        plan = leakage_session(context);
+    else
+        throw Error("no session kind " + kind + "; timing, input or leakage");
+
+    auto text = spice::render_session(plan);
+    std::vector<size_t> all(text.blocks.size());
+    std::iota(all.begin(), all.end(), 0);
+    return text.deck(all);
+}
+
+}  // namespace flowell::flow

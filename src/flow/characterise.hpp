@@ -1,0 +1,31 @@
+// ----------------------------------------------------------------------------
+// characterise.hpp    One cell at every corner, and its grid refinement
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+namespace flowell::flow {
+
+struct Options {
+    std::string config_path  = "config/flowell.toml";
+    std::string decks_folder = "decks";
+    std::string grids_folder = "config/grids";
+    std::string out_folder   = "build/cells";
+    std::string run_folder   = "build/run";
+    std::string cache_folder;    // FLOWELL_CACHE, else build/cache
+    int         jobs = 1;
+};
+
+// Writes OUT/CORNER/CELL.lib for every corner whose points all passed; returns
+// non-zero when a corner failed. A cell whose grid record holds a miss is left
+// out, and says so.
+int characterise(const Options& options, const std::string& cell);
+
+// Writes GRIDS/CELL.toml from the kit's index
+int refine(const Options& options, const std::string& cell);
+
+// The rendered deck of one session of a cell, every corner block in it
+std::string session_deck(const Options& options, const std::string& cell, const std::string& kind);
+
+}  // namespace flowell::flow

@@ -1,0 +1,35 @@
+// ----------------------------------------------------------------------------
+// measure.hpp    Delay, slew, capacitance and leakage from records
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+#include "common/error.hpp"
+#include "liberty/kit.hpp"
+#include "spice/records.hpp"
+
+namespace flowell::measure {
+
+// A point whose record does not give a value; never replaced by another value
+class PointFailure : public Error {
+public:
+    PointFailure(const spice::Record& record, const std::string& why);
+};
+
+struct EdgeTiming {
+    double delay = 0;    // seconds, input threshold to output threshold
+    double slew  = 0;    // seconds, between the slew thresholds, over the library derate
+};
+
+// Keys: window t_in t_mid t_low t_high v_end; swing in volts
+EdgeTiming edge_timing(const spice::Record& record, bool output_rising, const liberty::Thresholds& thresholds,
+                       double swing);
+
+// Keys: window q_in v_in_start v_in_end v_end; farads, the charge over the swing
+double pin_capacitance(const spice::Record& record, bool input_rising, double swing);
+
+// Keys: i_X and v_X of vpwr kapwr vgnd vpb vnb, and v_out; watts from all sources
+double leakage_power(const spice::Record& record, bool output_high, double swing);
+
+}  // namespace flowell::measure

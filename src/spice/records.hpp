@@ -1,0 +1,47 @@
+// ----------------------------------------------------------------------------
+// records.hpp    Point records echoed by ngspice sessions
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace flowell::spice {
+
+// flowell POINT block=B id=P status=ok key=value ...
+struct Record {
+    std::string                   block;
+    std::string                   id;
+    std::string                   status;
+    std::map<std::string, double> values;
+    std::string                   garbled;    // why a value could not be read, or empty
+    int                           line = 0;
+
+    double value(const std::string& key) const;    // an error naming the point if absent
+    std::string text() const;                      // the line as it is stored in the cache
+};
+
+struct Log {
+    std::vector<Record>      records;
+    std::vector<std::string> errors;     // "line N: text" of every error line
+    bool                     finished = false;
+};
+
+// The session's last line is "flowell DONE"; without it the session did not finish
+Log parse_log(const std::string& text);
+
+// One corner block checked against the points it was asked for
+struct BlockResult {
+    std::string                   block;
+    std::map<std::string, Record> points;
+    std::string                   failure;    // names the point, or empty
+
+    bool ok() const { return failure.empty(); }
+};
+
+// A missing, duplicated, failed or garbled record fails the block, naming the point
+BlockResult check_block(const std::string& block, const std::vector<std::string>& expected,
+                        const std::vector<Record>& records);
+
+}  // namespace flowell::spice

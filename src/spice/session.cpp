@@ -1,0 +1,112 @@
+// ----------------------------------------------------------------------------
+// session.cpp    One ngspice session of corner blocks
+// ----------------------------------------------------------------------------
+#include "spice/session.hpp"
+
+#include <chrono>
+
+#include "common/error.hpp"
+#include "spice/runner.hpp"
+
+namespace flowell::spice {
+
+namespace {
+
+Fields merged(const Fields& base, const Fields& over)
+{
+    Fields fields = base;
+    for (const auto& [key, value] : over)
+        fields[key] = value;
+    return fields;
+}
+
+std::vector<std::string> point_ids(const BlockPlan& block)
+{
+    std::vector<std::string> ids;
+    for (const auto& point : block.points)
+        ids.push_back(point.id);
+    return ids;
+}
+
+}  // namespace
+
+std::string SessionText::deck(const std::vector<size_t>& blocks_in_deck) const
+{
+    std::string text = preamble;
+    for (size_t index : blocks_in_deck)
+        text += blocks.at(index);
+    return text + end;
+}
+
+SessionText render_session(const SessionPlan& plan)
+{
+    Template    deck = Template::load(plan.template_path);
+    SessionText text;
+    text.preamble = deck.render("title", plan.fields) + deck.render("preamble", plan.fields);
+    for (const auto& block : plan.blocks) {
+        Fields      block_fields = merged(plan.fields, block.fields);
+        std::string body         = deck.render("block", block_fields);
+        for (const auto& point : block.points)
+            body += deck.render("point", merged(block_fields, point.fields));
+        if (deck.has_part("block_end"))
+            body += deck.render("block_end", block_fields);
+        text.blocks.push_back(body);
+    }
+    text.end = deck.render("end", plan.fields);
+    return text;
+}
+
+std::map<std::string, BlockResult> run_session(const SessionPlan& plan, Cache& cache, IncludeDigest& digest,
+                                               const std::filesystem::path& run_folder,
+                                               SessionStats& stats)
+{
+    auto        start   = std::chrono::steady_clock::now();
+    SessionText text    = render_session(plan);
+    std::string version = ngspice_version();
+    std::string files   = digest.of_deck(text.preamble, run_folder);
+
+    std::map<std::string, BlockResult> results;
+    std::vector<std::string>           keys;
+    std::vector<size_t>                missing;
+    for (size_t i = 0; i < plan.blocks.size(); ++i) {
+        const BlockPlan& block = plan.blocks[i];
+        keys.push_back(Cache::key(text.blocks[i], text.preamble, version, files));
+        if (auto records = cache.load(keys.back())) {
+            BlockResult result = check_block(block.name, point_ids(block), *records);
+            if (result.ok()) {
+                results[block.name] = result;
+                ++stats.blocks_cached;
+                continue;
+            }
+        }
+        missing.push_back(i);
+    }
+
+    if (!missing.empty()) {
+        RunResult run = run_ngspice(run_folder, plan.name + ".sp", text.deck(missing));
+        Log       log = parse_log(run.log);
+        if (!log.errors.empty())
+            throw Error("session " + plan.name + " failed, " + run.log_path.string() + " " + log.errors.front());
+        if (!log.finished || run.exit_code != 0)
+            throw Error("session " + plan.name + " did not finish (exit code " + std::to_string(run.exit_code)
+                        + "), " + run.log_path.string());
+
+        for (size_t i : missing) {
+            const BlockPlan& block  = plan.blocks[i];
+            BlockResult      result = check_block(block.name, point_ids(block), log.records);
+            if (result.ok()) {
+                std::vector<Record> records;
+                for (const auto& point : block.points)
+                    records.push_back(result.points.at(point.id));
+                cache.store(keys[i], records);
+            }
+            results[block.name] = result;
+            ++stats.blocks_simulated;
+            stats.points_simulated += static_cast<int>(block.points.size());
+        }
+    }
+    stats.seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    return results;
+}
+
+}  // namespace flowell::spice

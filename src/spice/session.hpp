@@ -1,0 +1,59 @@
+// ----------------------------------------------------------------------------
+// session.hpp    One ngspice session of corner blocks
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "spice/cache.hpp"
+#include "spice/records.hpp"
+#include "spice/template.hpp"
+
+namespace flowell::spice {
+
+struct PointPlan {
+    std::string id;
+    Fields      fields;
+};
+
+struct BlockPlan {
+    std::string            name;    // the corner
+    Fields                 fields;
+    std::vector<PointPlan> points;
+};
+
+struct SessionPlan {
+    std::string            name;    // also the deck's file name
+    std::string            template_path;
+    Fields                 fields;
+    std::vector<BlockPlan> blocks;
+};
+
+struct SessionText {
+    std::string              preamble;    // title and preamble parts
+    std::vector<std::string> blocks;
+    std::string              end;
+
+    std::string deck(const std::vector<size_t>& blocks_in_deck) const;
+};
+
+SessionText render_session(const SessionPlan& plan);
+
+struct SessionStats {
+    int    blocks_simulated = 0;
+    int    blocks_cached    = 0;
+    int    points_simulated = 0;
+    double seconds          = 0;
+};
+
+// Blocks found in the cache are not simulated. Any error line in the log, or a
+// log that does not finish, fails the whole session with an exception that
+// names the log; a failed point fails only its block.
+std::map<std::string, BlockResult> run_session(const SessionPlan& plan, Cache& cache, IncludeDigest& digest,
+                                               const std::filesystem::path& run_folder,
+                                               SessionStats& stats);
+
+}  // namespace flowell::spice

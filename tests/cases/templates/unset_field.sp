@@ -1,0 +1,4 @@
+flowell template {{cell}}
+*@ part block
+* corner {{block}}
+option temp={{temp}}

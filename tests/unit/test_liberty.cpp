@@ -1,0 +1,713 @@
+// ----------------------------------------------------------------------------
+// test_liberty.cpp    Liberty reader, kit header, writer and merge
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include <unistd.h>
+
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/text.hpp"
+#include "config/config.hpp"
+#include "liberty/kit.hpp"
+#include "liberty/merge.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/writer.hpp"
+
+using flowell::Corner;
+using flowell::liberty::Attribute;
+using flowell::liberty::CellData;
+using flowell::liberty::Group;
+using flowell::liberty::KitHeader;
+using flowell::liberty::PinData;
+using flowell::liberty::TimingData;
+
+namespace {
+
+const char* const inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
+const char* const buffer   = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1";
+
+const std::vector<double> kit_slews = {0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5};
+const std::vector<double> kit_loads = {0.0005, 0.00170445, 0.00581031, 0.0198068, 0.0675194, 0.230167, 0.784617};
+
+// ----------------------------------------------------------------------------
+// Liberty texts
+// ----------------------------------------------------------------------------
+
+const char* const small_library = R"lib(/* header of a small library */
+library ("demo") {
+    delay_model : "table_lookup";
+    revision : 1.0;
+    default_wire_load_mode : top;
+    capacitive_load_unit(1.0, "pf");
+    // a line comment
+    technology("cmos");
+    cell ("sky130_fd_sc_hd__lpflow_clkinvkapwr_4") {
+        area : 8.7584;
+        pin ("Y") {
+            function : "(!A)";
+            timing () {
+                index_1("0.01, \
+                    0.02");
+                values("0.1, 0.2", \
+                    "0.3, 0.4");
+                related_pin : "A";
+            }
+        }
+    }
+}
+)lib";
+
+std::string parse_error(const std::string& text, const std::string& file = "cases.lib")
+{
+    try {
+        flowell::liberty::parse(text, file);
+    } catch (const flowell::Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+void expect_same(const Group& a, const Group& b)
+{
+    EXPECT_EQ(a.type, b.type);
+    ASSERT_EQ(a.args.size(), b.args.size()) << a.type;
+    for (size_t i = 0; i < a.args.size(); ++i) {
+        EXPECT_EQ(a.args[i].text, b.args[i].text);
+        EXPECT_EQ(a.args[i].quoted, b.args[i].quoted);
+    }
+    ASSERT_EQ(a.attributes.size(), b.attributes.size()) << a.type;
+    for (size_t i = 0; i < a.attributes.size(); ++i) {
+        const Attribute& x = a.attributes[i];
+        const Attribute& y = b.attributes[i];
+        EXPECT_EQ(x.name, y.name);
+        EXPECT_EQ(x.complex, y.complex) << x.name;
+        ASSERT_EQ(x.values.size(), y.values.size()) << x.name;
+        for (size_t j = 0; j < x.values.size(); ++j) {
+            EXPECT_EQ(flowell::trim(x.values[j].text), flowell::trim(y.values[j].text)) << x.name;
+            EXPECT_EQ(x.values[j].quoted, y.values[j].quoted) << x.name;
+        }
+    }
+    ASSERT_EQ(a.groups.size(), b.groups.size()) << a.type;
+    for (size_t i = 0; i < a.groups.size(); ++i)
+        expect_same(a.groups[i], b.groups[i]);
+}
+
+// ----------------------------------------------------------------------------
+// Kit and characterised data
+// ----------------------------------------------------------------------------
+
+const KitHeader& kit()
+{
+    static const KitHeader header = KitHeader::read(flowell::expand_environment(
+        "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"));
+    return header;
+}
+
+Corner biased_corner()
+{
+    Corner corner;
+    corner.name        = "tt_027C_1v80_rbb0v30";
+    corner.process     = "tt";
+    corner.temperature = 27;
+    corner.vpwr        = 1.8;
+    corner.vrbb        = 0.3;
+    return corner;
+}
+
+flowell::fit::Table table(double base)
+{
+    flowell::fit::Table result;
+    result.index_1 = {0.01, 1.5};
+    result.index_2 = {0.0005, 0.784617};
+    result.values.resize(2, 2);
+    result.values << base, base + 0.123456789, base + 0.5, base + 1.0;
+    return result;
+}
+
+CellData characterised(const char* name, const std::string& output, const std::string& sense)
+{
+    CellData data;
+    data.interface = &kit().cell(name);
+    data.max_slew  = 1.5;
+
+    PinData input;
+    input.name             = "A";
+    input.rise_capacitance = 0.0109241234;
+    input.fall_capacitance = 0.0095761234;
+    data.pins.push_back(input);
+
+    PinData out;
+    out.name = output;
+    TimingData timing;
+    timing.related_pin     = "A";
+    timing.timing_sense    = sense;
+    timing.cell_rise       = table(0.02);
+    timing.cell_fall       = table(0.03);
+    timing.rise_transition = table(0.04);
+    timing.fall_transition = table(0.05);
+    out.timings.push_back(timing);
+    data.pins.push_back(out);
+
+    data.leakage = {{"A", 0.00634181234}, {"!A", 0.0018947}};
+    return data;
+}
+
+Group inverter_library(const Corner& corner)
+{
+    return flowell::liberty::library_group(kit(), corner, "sky130_fd_sc_hd_flowell__" + corner.name,
+                                           {characterised(inverter, "Y", "negative_unate")},
+                                           "Generated at " + corner.name + "; do not edit.");
+}
+
+Group buffer_library(const Corner& corner)
+{
+    return flowell::liberty::library_group(kit(), corner, "sky130_fd_sc_hd_flowell__" + corner.name,
+                                           {characterised(buffer, "X", "positive_unate")},
+                                           "Generated at " + corner.name + "; do not edit.");
+}
+
+double number(const std::string& text)
+{
+    auto value = flowell::parse_number(text);
+    if (!value)
+        throw flowell::Error("not a number: " + text);
+    return *value;
+}
+
+// files of one test in the temporary folder, removed when the test ends
+class TemporaryFolder {
+public:
+    TemporaryFolder()
+        : path_(std::filesystem::temp_directory_path()
+                / ("flowell_test_liberty_" + std::to_string(::getpid())
+                   + "_" + ::testing::UnitTest::GetInstance()->current_test_info()->name()))
+    {
+        std::filesystem::create_directories(path_);
+    }
+    ~TemporaryFolder() { std::filesystem::remove_all(path_); }
+
+    std::string write(const std::string& name, const Group& library) const
+    {
+        std::string path = (path_ / name).string();
+        flowell::write_file_atomic(path, flowell::liberty::write(library));
+        return path;
+    }
+
+private:
+    std::filesystem::path path_;
+};
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Reader
+// ----------------------------------------------------------------------------
+
+TEST(Liberty, GroupsAndAttributes)
+{
+    Group library = flowell::liberty::parse(small_library, "small.lib");
+    EXPECT_EQ(library.type, "library");
+    EXPECT_EQ(library.name(), "demo");
+    EXPECT_TRUE(library.args.at(0).quoted);
+    EXPECT_EQ(library.line, 2);
+
+    const Attribute& model = library.attribute("delay_model");
+    EXPECT_EQ(model.text(), "table_lookup");
+    EXPECT_TRUE(model.values[0].quoted);
+    EXPECT_FALSE(model.complex);
+    EXPECT_EQ(model.line, 3);
+
+    const Attribute& revision = library.attribute("revision");
+    EXPECT_EQ(revision.text(), "1.0");
+    EXPECT_FALSE(revision.values[0].quoted);
+    EXPECT_EQ(library.attribute("default_wire_load_mode").text(), "top");
+
+    const Attribute& load = library.attribute("capacitive_load_unit");
+    EXPECT_TRUE(load.complex);
+    ASSERT_EQ(load.values.size(), 2u);
+    EXPECT_EQ(load.values[0].text, "1.0");
+    EXPECT_FALSE(load.values[0].quoted);
+    EXPECT_EQ(load.values[1].text, "pf");
+    EXPECT_TRUE(load.values[1].quoted);
+
+    EXPECT_EQ(library.attribute("technology").line, 8);
+    EXPECT_EQ(library.attributes.size(), 5u);
+}
+
+TEST(Liberty, NestedGroupsAndContinuations)
+{
+    Group library = flowell::liberty::parse(small_library, "small.lib");
+    ASSERT_EQ(library.groups.size(), 1u);
+    const Group& cell = library.groups[0];
+    EXPECT_EQ(cell.type, "cell");
+    EXPECT_EQ(cell.name(), inverter);
+    EXPECT_EQ(cell.line, 9);
+    EXPECT_EQ(cell.attribute("area").text(), "8.7584");
+
+    const Group& pin = cell.group("pin", "Y");
+    EXPECT_EQ(pin.attribute("function").text(), "(!A)");
+    ASSERT_EQ(pin.groups_of("timing").size(), 1u);
+    const Group& timing = *pin.groups_of("timing")[0];
+    EXPECT_TRUE(timing.args.empty());
+    EXPECT_EQ(timing.name(), "");
+
+    auto index = flowell::liberty::parse_list(timing.attribute("index_1").text(), "small.lib");
+    EXPECT_EQ(index, (std::vector<double>{0.01, 0.02}));
+
+    const Attribute& values = timing.attribute("values");
+    ASSERT_EQ(values.values.size(), 2u);
+    EXPECT_EQ(values.values[0].text, "0.1, 0.2");
+    EXPECT_EQ(values.values[1].text, "0.3, 0.4");
+    EXPECT_EQ(values.line, 16);
+    EXPECT_EQ(timing.attribute("related_pin").line, 18);
+}
+
+TEST(Liberty, BareWordsOnOneLineJoin)
+{
+    Group library = flowell::liberty::parse("library (demo) {\n    function : A B;\n    mode : top\n}\n", "words.lib");
+    EXPECT_EQ(library.name(), "demo");
+    EXPECT_FALSE(library.args[0].quoted);
+    EXPECT_EQ(library.attribute("function").text(), "A B");
+    EXPECT_EQ(library.attribute("mode").text(), "top");
+}
+
+TEST(Liberty, MissingAttributeNamesItsGroup)
+{
+    Group library = flowell::liberty::parse(small_library, "small.lib");
+    try {
+        library.groups[0].attribute("cell_footprint");
+        FAIL() << "no error";
+    } catch (const flowell::Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("line 9"), std::string::npos) << message;
+        EXPECT_NE(message.find("cell_footprint"), std::string::npos) << message;
+    }
+}
+
+TEST(Liberty, UnclosedGroupFails)
+{
+    std::string message = parse_error("library (demo) {\n    cell (a) {\n        area : 1;\n    }\n");
+    EXPECT_NE(message.find("cases.lib:5:"), std::string::npos) << message;
+    EXPECT_NE(message.find("not closed"), std::string::npos) << message;
+}
+
+TEST(Liberty, UnterminatedStringFails)
+{
+    std::string message = parse_error("library (demo) {\n    comment : \"open;\n    area : 1;\n}\n");
+    EXPECT_NE(message.find("cases.lib:2:"), std::string::npos) << message;
+    EXPECT_NE(message.find("unterminated string"), std::string::npos) << message;
+}
+
+TEST(Liberty, MissingValueFails)
+{
+    std::string message = parse_error("library (demo) {\n    revision : 1.0;\n    area : ;\n}\n");
+    EXPECT_NE(message.find("cases.lib:3:"), std::string::npos) << message;
+    EXPECT_NE(message.find("area"), std::string::npos) << message;
+}
+
+TEST(Liberty, MissingColonFails)
+{
+    std::string message = parse_error("library (demo) {\n    area 1;\n}\n");
+    EXPECT_NE(message.find("cases.lib:2:"), std::string::npos) << message;
+}
+
+TEST(Liberty, UnterminatedCommentFails)
+{
+    std::string message = parse_error("library (demo) {\n    /* open\n    area : 1;\n}\n");
+    EXPECT_NE(message.find("cases.lib:2:"), std::string::npos) << message;
+    EXPECT_NE(message.find("comment"), std::string::npos) << message;
+}
+
+TEST(Liberty, TextAfterTheLibraryFails)
+{
+    std::string message = parse_error("library (demo) {\n}\nlibrary (again) {\n}\n");
+    EXPECT_NE(message.find("cases.lib:3:"), std::string::npos) << message;
+}
+
+TEST(Liberty, EmptyTextFails)
+{
+    EXPECT_THROW(flowell::liberty::parse("", "cases.lib"), flowell::Error);
+}
+
+TEST(Liberty, FileErrorsNameThePath)
+{
+    try {
+        flowell::liberty::parse_file("tests/cases/liberty/unterminated_string.lib");
+        FAIL() << "no error";
+    } catch (const flowell::Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("tests/cases/liberty/unterminated_string.lib:7:"), std::string::npos) << message;
+    }
+}
+
+TEST(Liberty, WriteThenParseRoundTrips)
+{
+    Group       library = flowell::liberty::parse(small_library, "small.lib");
+    std::string text    = flowell::liberty::write(library);
+    Group       back    = flowell::liberty::parse(text, "written.lib");
+    expect_same(library, back);
+    EXPECT_EQ(flowell::liberty::write(back), text);
+}
+
+TEST(Liberty, BuiltGroupRoundTrips)
+{
+    Group library;
+    library.type = "library";
+    library.args = {{"built", true}};
+    library.add_simple("delay_model", "table_lookup", true);
+    library.add_simple("nom_voltage", "1.8");
+    library.add_complex("voltage_map", {{"VPB", true}, {"2.1", false}});
+    Group cell;
+    cell.type = "cell";
+    cell.args = {{inverter, true}};
+    cell.add_complex("values", {{"0.1, 0.2", true}, {"0.3, 0.4", true}, {"0.5, 0.6", true}});
+    library.groups.push_back(cell);
+
+    Group back = flowell::liberty::parse(flowell::liberty::write(library), "built.lib");
+    expect_same(library, back);
+}
+
+// ----------------------------------------------------------------------------
+// Kit header
+// ----------------------------------------------------------------------------
+
+TEST(Kit, Units)
+{
+    const auto& units = kit().units();
+    EXPECT_DOUBLE_EQ(units.time, 1e-9);
+    EXPECT_DOUBLE_EQ(units.capacitance, 1e-12);
+    EXPECT_DOUBLE_EQ(units.power, 1e-9);
+    EXPECT_DOUBLE_EQ(units.current, 1e-3);
+    EXPECT_DOUBLE_EQ(units.voltage, 1.0);
+}
+
+TEST(Kit, Thresholds)
+{
+    const auto& t = kit().thresholds();
+    EXPECT_DOUBLE_EQ(t.input_rise, 50);
+    EXPECT_DOUBLE_EQ(t.input_fall, 50);
+    EXPECT_DOUBLE_EQ(t.output_rise, 50);
+    EXPECT_DOUBLE_EQ(t.output_fall, 50);
+    EXPECT_DOUBLE_EQ(t.slew_lower_rise, 20);
+    EXPECT_DOUBLE_EQ(t.slew_lower_fall, 20);
+    EXPECT_DOUBLE_EQ(t.slew_upper_rise, 80);
+    EXPECT_DOUBLE_EQ(t.slew_upper_fall, 80);
+    EXPECT_DOUBLE_EQ(t.slew_derate, 1.0);
+}
+
+TEST(Kit, DriverWaveformIsARamp)
+{
+    const auto& waveform = kit().driver_waveform();
+    EXPECT_EQ(waveform.name, "ramp");
+    ASSERT_EQ(waveform.slews.size(), 8u);
+    EXPECT_DOUBLE_EQ(waveform.slews.front(), 0.01);
+    EXPECT_DOUBLE_EQ(waveform.slews.back(), 1.5);
+    EXPECT_EQ(waveform.voltages, (std::vector<double>{0.0, 0.5, 1.0}));
+}
+
+// 0.5 is on the waveform's index
+TEST(Kit, DriverEdgeOnAnIndexSlew)
+{
+    auto edge = kit().driver_waveform().edge(0.5);
+    ASSERT_EQ(edge.size(), 3u);
+    EXPECT_NEAR(edge[0].first, 0.0, 1e-9);
+    EXPECT_NEAR(edge[1].first, 0.5 / 0.6 / 2, 1e-7);
+    EXPECT_NEAR(edge[2].first, 0.5 / 0.6, 1e-7);
+    EXPECT_DOUBLE_EQ(edge[0].second, 0.0);
+    EXPECT_DOUBLE_EQ(edge[1].second, 0.5);
+    EXPECT_DOUBLE_EQ(edge[2].second, 1.0);
+}
+
+// 0.4 lies between 0.2823108 and 0.5
+TEST(Kit, DriverEdgeBetweenIndexSlews)
+{
+    auto edge = kit().driver_waveform().edge(0.4);
+    ASSERT_EQ(edge.size(), 3u);
+    EXPECT_NEAR(edge[1].first, 0.4 / 0.6 / 2, 1e-7);
+    EXPECT_NEAR(edge[2].first, 0.4 / 0.6, 1e-7);
+}
+
+TEST(Kit, DriverEdgeAtBothEndSlews)
+{
+    EXPECT_NEAR(kit().driver_waveform().edge(0.01)[2].first, 0.01 / 0.6, 1e-7);
+    EXPECT_NEAR(kit().driver_waveform().edge(1.5)[2].first, 1.5 / 0.6, 1e-7);
+}
+
+TEST(Kit, CornerNamesAboveZero)
+{
+    EXPECT_EQ(kit().corner_name("tt", 27, 1.8), "tt_027C_1v80");
+    EXPECT_EQ(kit().corner_name("tt", 25, 1.8), "tt_025C_1v80");
+    EXPECT_EQ(kit().corner_name("tt", 125, 1.8), "tt_125C_1v80");
+    EXPECT_EQ(kit().corner_name("ss", 100, 1.28), "ss_100C_1v28");
+}
+
+// the kit writes a cold corner as n40C, as in sky130_fd_sc_hd__ff_n40C_1v95.lib
+TEST(Kit, CornerNamesBelowZero)
+{
+    EXPECT_EQ(kit().corner_name("tt", -40, 1.6), "tt_n40C_1v60");
+    EXPECT_EQ(kit().corner_name("ff", -40, 1.95), "ff_n40C_1v95");
+}
+
+TEST(Kit, ColdKitHeaderReads)
+{
+    std::string path = flowell::expand_environment(
+        "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib");
+    try {
+        KitHeader cold = KitHeader::read(path);
+        EXPECT_EQ(cold.header().name(), "sky130_fd_sc_hd__ff_n40C_1v95");
+    } catch (const flowell::Error& error) {
+        ADD_FAILURE() << error.what();
+    }
+}
+
+TEST(Kit, HeaderHoldsNoCells)
+{
+    EXPECT_TRUE(kit().header().groups_of("cell").empty());
+    EXPECT_EQ(kit().header().name(), "sky130_fd_sc_hd__tt_025C_1v80");
+}
+
+TEST(Kit, InverterPins)
+{
+    const auto& cell = kit().cell(inverter);
+    EXPECT_EQ(cell.name, inverter);
+    EXPECT_DOUBLE_EQ(cell.area, 8.7584);
+    EXPECT_EQ(cell.attributes.at("always_on"), "true");
+    EXPECT_EQ(cell.attributes.at("cell_footprint"), "sky130_fd_sc_hd__clkinvkapwr");
+
+    ASSERT_EQ(cell.inputs().size(), 1u);
+    ASSERT_EQ(cell.outputs().size(), 1u);
+    const auto& a = cell.pin("A");
+    EXPECT_EQ(a.direction, "input");
+    EXPECT_EQ(a.related_power_pin, "KAPWR");
+    EXPECT_EQ(a.related_ground_pin, "VGND");
+    EXPECT_EQ(a.flags.at("clock"), "false");
+
+    const auto& y = cell.pin("Y");
+    EXPECT_EQ(y.direction, "output");
+    EXPECT_EQ(y.function, "(!A)");
+    EXPECT_EQ(y.related_power_pin, "KAPWR");
+    EXPECT_EQ(y.related_ground_pin, "VGND");
+    EXPECT_DOUBLE_EQ(y.max_capacitance, 0.784617);
+    EXPECT_EQ(y.flags.at("power_down_function"), "(!KAPWR+VGND)");
+}
+
+TEST(Kit, InverterPgPins)
+{
+    const auto& cell = kit().cell(inverter);
+    std::map<std::string, std::string> types;
+    std::map<std::string, std::string> bias;
+    for (const auto& pg : cell.pg_pins) {
+        types[pg.name] = pg.pg_type;
+        bias[pg.name]  = pg.related_bias_pin;
+        EXPECT_EQ(pg.voltage_name, pg.name);
+    }
+    EXPECT_EQ(types, (std::map<std::string, std::string>{{"KAPWR", "backup_power"},
+                                                          {"VGND", "primary_ground"},
+                                                          {"VNB", "pwell"},
+                                                          {"VPB", "nwell"},
+                                                          {"VPWR", "primary_power"}}));
+    EXPECT_EQ(bias["VPWR"], "VPB");
+    EXPECT_EQ(bias["VGND"], "VNB");
+    EXPECT_EQ(bias["KAPWR"], "");
+}
+
+TEST(Kit, InverterIndex)
+{
+    const auto& cell = kit().cell(inverter);
+    EXPECT_EQ(cell.index_1, kit_slews);
+    EXPECT_EQ(cell.index_2, kit_loads);
+}
+
+TEST(Kit, UnknownCellFails)
+{
+    EXPECT_THROW(kit().cell("nokit_fd_sc_hd__lpflow_clkinvkapwr_4"), flowell::Error);
+    EXPECT_THROW(kit().cell(inverter).pin("B"), flowell::Error);
+}
+
+TEST(Kit, AbsentHeaderFails)
+{
+    EXPECT_THROW(KitHeader::read("tests/cases/liberty/nokit_tt_025C_1v80.lib"), flowell::Error);
+}
+
+// ----------------------------------------------------------------------------
+// Writer
+// ----------------------------------------------------------------------------
+
+TEST(Writer, VoltageMapOfABiasedCorner)
+{
+    Group library = inverter_library(biased_corner());
+    std::map<std::string, double> voltages;
+    for (const auto& attribute : library.attributes)
+        if (attribute.name == "voltage_map") {
+            ASSERT_EQ(attribute.values.size(), 2u);
+            voltages[attribute.values[0].text] = number(attribute.values[1].text);
+        }
+    ASSERT_EQ(voltages.size(), 6u);
+    EXPECT_DOUBLE_EQ(voltages["VPWR"], 1.8);
+    EXPECT_DOUBLE_EQ(voltages["KAPWR"], 1.8);
+    EXPECT_DOUBLE_EQ(voltages["VGND"], 0.0);
+    EXPECT_DOUBLE_EQ(voltages["VPB"], 2.1);
+    EXPECT_DOUBLE_EQ(voltages["VNB"], -0.3);
+    EXPECT_DOUBLE_EQ(voltages["VDD"], 1.8);
+}
+
+TEST(Writer, OperatingConditionsNamedAsTheCorner)
+{
+    Group library = inverter_library(biased_corner());
+    EXPECT_EQ(library.name(), "sky130_fd_sc_hd_flowell__tt_027C_1v80_rbb0v30");
+    EXPECT_EQ(library.attribute("default_operating_conditions").text(), "tt_027C_1v80_rbb0v30");
+    const Group& conditions = library.group("operating_conditions", "tt_027C_1v80_rbb0v30");
+    EXPECT_DOUBLE_EQ(number(conditions.attribute("temperature").text()), 27);
+    EXPECT_DOUBLE_EQ(number(conditions.attribute("voltage").text()), 1.8);
+    EXPECT_EQ(library.groups_of("operating_conditions").size(), 1u);
+}
+
+TEST(Writer, KitConventionsAreCopied)
+{
+    Group library = inverter_library(biased_corner());
+    EXPECT_EQ(library.attribute("time_unit").text(), "1ns");
+    EXPECT_EQ(library.attribute("slew_upper_threshold_pct_rise").text(), "80.00000000");
+    EXPECT_EQ(library.attribute("capacitive_load_unit").values.size(), 2u);
+    EXPECT_EQ(library.groups_of("normalized_driver_waveform").size(), 1u);
+}
+
+TEST(Writer, PgPinsCarryTheirBiasPins)
+{
+    Group library = inverter_library(biased_corner());
+    const Group& cell = library.group("cell", inverter);
+    std::map<std::string, std::string> bias;
+    for (const Group* pg : cell.groups_of("pg_pin")) {
+        const std::string type = pg->attribute("pg_type").text();
+        if (type == "primary_power" || type == "backup_power" || type == "primary_ground")
+            bias[pg->name()] = pg->attribute("related_bias_pin").text();
+    }
+    EXPECT_EQ(bias, (std::map<std::string, std::string>{{"KAPWR", "VPB"}, {"VGND", "VNB"}, {"VPWR", "VPB"}}));
+    EXPECT_EQ(cell.groups_of("pg_pin").size(), 5u);
+}
+
+TEST(Writer, SignalPinsCarryTheirSupplies)
+{
+    Group library = inverter_library(biased_corner());
+    const Group& cell = library.group("cell", inverter);
+    ASSERT_EQ(cell.groups_of("pin").size(), 2u);
+    for (const Group* pin : cell.groups_of("pin")) {
+        EXPECT_EQ(pin->attribute("related_power_pin").text(), "KAPWR") << pin->name();
+        EXPECT_EQ(pin->attribute("related_ground_pin").text(), "VGND") << pin->name();
+    }
+    EXPECT_EQ(cell.group("pin", "Y").attribute("function").text(), "(!A)");
+}
+
+TEST(Writer, TimingGroupCarriesSenseAndType)
+{
+    Group library = inverter_library(biased_corner());
+    const Group& y = library.group("cell", inverter).group("pin", "Y");
+    ASSERT_EQ(y.groups_of("timing").size(), 1u);
+    const Group& timing = *y.groups_of("timing")[0];
+    EXPECT_EQ(timing.attribute("related_pin").text(), "A");
+    EXPECT_EQ(timing.attribute("timing_sense").text(), "negative_unate");
+    EXPECT_EQ(timing.attribute("timing_type").text(), "combinational");
+    for (const char* type : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+        EXPECT_EQ(timing.groups_of(type).size(), 1u) << type;
+}
+
+TEST(Writer, ValuesKeepSixSignificantDigits)
+{
+    Group library = inverter_library(biased_corner());
+    const Group& cell = library.group("cell", inverter);
+    const Group& a    = cell.group("pin", "A");
+    EXPECT_EQ(a.attribute("rise_capacitance").text(), "0.0109241");
+    EXPECT_EQ(a.attribute("fall_capacitance").text(), "0.00957612");
+    EXPECT_EQ(a.attribute("capacitance").text(), "0.0102501");
+    EXPECT_EQ(a.attribute("max_transition").text(), "1.5");
+
+    const Group& timing = *cell.group("pin", "Y").groups_of("timing")[0];
+    const Group& rise   = *timing.groups_of("cell_rise")[0];
+    ASSERT_EQ(rise.attribute("values").values.size(), 2u);
+    EXPECT_EQ(rise.attribute("values").values[0].text, "0.02, 0.143457");
+    EXPECT_EQ(rise.attribute("index_2").text(), "0.0005, 0.784617");
+
+    std::map<std::string, std::string> leakage;
+    for (const Group* state : cell.groups_of("leakage_power"))
+        leakage[state->attribute("when").text()] = state->attribute("value").text();
+    EXPECT_EQ(leakage, (std::map<std::string, std::string>{{"A", "0.00634181"}, {"!A", "0.0018947"}}));
+    EXPECT_EQ(cell.attribute("cell_leakage_power").text(), "0.00411826");
+}
+
+TEST(Writer, WrittenLibraryParses)
+{
+    Group library = inverter_library(biased_corner());
+    Group back    = flowell::liberty::parse(flowell::liberty::write(library), "written.lib");
+    expect_same(library, back);
+}
+
+TEST(Writer, PinWithoutDataFails)
+{
+    CellData data = characterised(inverter, "Y", "negative_unate");
+    data.pins.pop_back();
+    EXPECT_THROW(flowell::liberty::library_group(kit(), biased_corner(), "demo", {data}, "demo"), flowell::Error);
+}
+
+TEST(Writer, CellWithoutLeakageFails)
+{
+    CellData data = characterised(inverter, "Y", "negative_unate");
+    data.leakage.clear();
+    EXPECT_THROW(flowell::liberty::library_group(kit(), biased_corner(), "demo", {data}, "demo"), flowell::Error);
+}
+
+// ----------------------------------------------------------------------------
+// Merge
+// ----------------------------------------------------------------------------
+
+TEST(Merge, TwoCellsIntoOneLibrary)
+{
+    TemporaryFolder folder;
+    std::string     first  = folder.write("inverter.lib", inverter_library(biased_corner()));
+    std::string     second = folder.write("buffer.lib", buffer_library(biased_corner()));
+
+    std::string text   = flowell::liberty::merge_libraries({first, second}, "Merged for the test.");
+    Group       merged = flowell::liberty::parse(text, "merged.lib");
+    ASSERT_EQ(merged.groups_of("cell").size(), 2u);
+    EXPECT_NE(merged.find_group("cell", inverter), nullptr);
+    EXPECT_NE(merged.find_group("cell", buffer), nullptr);
+    EXPECT_EQ(merged.attribute("comment").text(), "Merged for the test.");
+    EXPECT_EQ(merged.name(), "sky130_fd_sc_hd_flowell__tt_027C_1v80_rbb0v30");
+    EXPECT_EQ(merged.groups_of("operating_conditions").size(), 1u);
+}
+
+TEST(Merge, DifferentHeaderFails)
+{
+    TemporaryFolder folder;
+    Corner          unbiased = biased_corner();
+    unbiased.vrbb            = 0.0;
+    std::string first  = folder.write("inverter.lib", inverter_library(biased_corner()));
+    std::string second = folder.write("buffer.lib", buffer_library(unbiased));
+    EXPECT_THROW(flowell::liberty::merge_libraries({first, second}, "merged"), flowell::Error);
+}
+
+TEST(Merge, CellGivenTwiceFails)
+{
+    TemporaryFolder folder;
+    std::string     first  = folder.write("inverter.lib", inverter_library(biased_corner()));
+    std::string     second = folder.write("inverter_again.lib", inverter_library(biased_corner()));
+    EXPECT_THROW(flowell::liberty::merge_libraries({first, second}, "merged"), flowell::Error);
+}
+
+TEST(Merge, EmptyListFails)
+{
+    EXPECT_THROW(flowell::liberty::merge_libraries({}, "merged"), flowell::Error);
+}
+
+TEST(Merge, GarbledFileFails)
+{
+    TemporaryFolder folder;
+    std::string     first = folder.write("inverter.lib", inverter_library(biased_corner()));
+    EXPECT_THROW(flowell::liberty::merge_libraries({first, "tests/cases/liberty/unterminated_string.lib"}, "merged"),
+                 flowell::Error);
+}

@@ -1,0 +1,271 @@
+// ----------------------------------------------------------------------------
+// test_session_deck.cpp    Timing deck of one arc at every corner
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+#include "config/config.hpp"
+#include "flow/arcs.hpp"
+#include "flow/plan.hpp"
+#include "liberty/kit.hpp"
+#include "spice/session.hpp"
+
+using flowell::Config;
+using flowell::Corner;
+using flowell::Error;
+using flowell::read_config;
+using flowell::flow::Arc;
+using flowell::flow::CellContext;
+using flowell::flow::TablePoint;
+using flowell::liberty::KitHeader;
+using flowell::spice::SessionPlan;
+using flowell::spice::SessionText;
+
+namespace {
+
+const char* const cell_name = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
+
+// (slew ns, load pF) at the ends of the kit's index and one inside
+const std::vector<TablePoint> table_points = {{0.01, 0.0005}, {0.3, 0.02}, {1.5, 0.7846167}};
+
+std::vector<std::string> lines_of(const std::string& text)
+{
+    std::vector<std::string> lines;
+    std::istringstream       stream(text);
+    std::string              line;
+    while (std::getline(stream, line))
+        lines.push_back(line);
+    return lines;
+}
+
+size_t count_of(const std::string& text, const std::string& part)
+{
+    size_t count = 0;
+    for (size_t at = text.find(part); at != std::string::npos; at = text.find(part, at + 1))
+        ++count;
+    return count;
+}
+
+// Volts set by "alter SOURCE dc=V" in a block, or NaN if the line is absent
+double altered_dc(const std::string& block, const std::string& source)
+{
+    for (const auto& line : lines_of(block)) {
+        auto words = flowell::split_whitespace(line);
+        if (words.size() == 3 && words[0] == "alter" && words[1] == source && flowell::starts_with(words[2], "dc="))
+            return flowell::parse_number(words[2].substr(3)).value_or(std::nan(""));
+    }
+    return std::nan("");
+}
+
+std::string option_temp(const std::string& block)
+{
+    for (const auto& line : lines_of(block))
+        if (flowell::starts_with(line, "option temp="))
+            return line.substr(12);
+    return "";
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Fixture
+// ----------------------------------------------------------------------------
+
+class SessionDeck : public ::testing::Test {
+protected:
+    static void SetUpTestSuite()
+    {
+        config  = std::make_unique<Config>(read_config("config/flowell.toml"));
+        kit     = std::make_unique<KitHeader>(KitHeader::read(config->kit_header));
+        context = std::make_unique<CellContext>(flowell::flow::make_context(*config, *kit, cell_name, "decks"));
+        auto arcs = flowell::flow::combinational_arcs(context->cell);
+        ASSERT_EQ(arcs.size(), 1u);
+        arc  = std::make_unique<Arc>(arcs.front());
+        plan = std::make_unique<SessionPlan>(flowell::flow::timing_session(*context, *arc, table_points));
+        text = std::make_unique<SessionText>(flowell::spice::render_session(*plan));
+    }
+
+    static void TearDownTestSuite()
+    {
+        text.reset();
+        plan.reset();
+        arc.reset();
+        context.reset();
+        kit.reset();
+        config.reset();
+    }
+
+    static std::string whole_deck()
+    {
+        std::vector<size_t> every;
+        for (size_t i = 0; i < text->blocks.size(); ++i)
+            every.push_back(i);
+        return text->deck(every);
+    }
+
+    static std::unique_ptr<Config>      config;
+    static std::unique_ptr<KitHeader>   kit;
+    static std::unique_ptr<CellContext> context;
+    static std::unique_ptr<Arc>         arc;
+    static std::unique_ptr<SessionPlan> plan;
+    static std::unique_ptr<SessionText> text;
+};
+
+std::unique_ptr<Config>      SessionDeck::config;
+std::unique_ptr<KitHeader>   SessionDeck::kit;
+std::unique_ptr<CellContext> SessionDeck::context;
+std::unique_ptr<Arc>         SessionDeck::arc;
+std::unique_ptr<SessionPlan> SessionDeck::plan;
+std::unique_ptr<SessionText> SessionDeck::text;
+
+// ----------------------------------------------------------------------------
+// Blocks
+// ----------------------------------------------------------------------------
+
+TEST_F(SessionDeck, ArcIsTheInvertingOne)
+{
+    EXPECT_EQ(arc->related_pin, "A");
+    EXPECT_EQ(arc->pin, "Y");
+    EXPECT_EQ(arc->timing_sense, "negative_unate");
+}
+
+TEST_F(SessionDeck, SixBlocksOneACorner)
+{
+    ASSERT_EQ(config->corners.size(), 6u);
+    ASSERT_EQ(plan->blocks.size(), 6u);
+    ASSERT_EQ(text->blocks.size(), 6u);
+    for (size_t i = 0; i < config->corners.size(); ++i) {
+        EXPECT_EQ(plan->blocks[i].name, config->corners[i].name);
+        EXPECT_EQ(count_of(text->blocks[i], "* corner " + config->corners[i].name + "\n"), 1u) << i;
+        for (size_t j = 0; j < config->corners.size(); ++j) {
+            if (j != i) {
+                EXPECT_EQ(text->blocks[i].find("block=" + config->corners[j].name + " "), std::string::npos)
+                    << config->corners[i].name << " names " << config->corners[j].name;
+            }
+        }
+    }
+}
+
+TEST_F(SessionDeck, EachBlockSetsItsTemperature)
+{
+    ASSERT_EQ(text->blocks.size(), config->corners.size());
+    for (size_t i = 0; i < config->corners.size(); ++i) {
+        const Corner& corner = config->corners[i];
+        EXPECT_EQ(count_of(text->blocks[i], "option temp="), 1u) << corner.name;
+        auto temp = flowell::parse_number(option_temp(text->blocks[i]));
+        ASSERT_TRUE(temp.has_value()) << corner.name;
+        EXPECT_DOUBLE_EQ(*temp, corner.temperature) << corner.name;
+    }
+    EXPECT_EQ(option_temp(text->blocks[0]), "27");
+    EXPECT_EQ(option_temp(text->blocks[3]), "125");
+}
+
+TEST_F(SessionDeck, EachBlockSetsItsSuppliesAndWellBias)
+{
+    ASSERT_EQ(text->blocks.size(), config->corners.size());
+    for (size_t i = 0; i < config->corners.size(); ++i) {
+        const Corner&      corner = config->corners[i];
+        const std::string& block  = text->blocks[i];
+        EXPECT_NEAR(altered_dc(block, "vvpwr"), 1.8, 1e-12) << corner.name;
+        EXPECT_NEAR(altered_dc(block, "vkapwr"), 1.8, 1e-12) << corner.name;
+        EXPECT_NEAR(altered_dc(block, "vvgnd"), 0.0, 1e-12) << corner.name;
+        EXPECT_NEAR(altered_dc(block, "vvpb"), corner.vpwr + corner.vrbb, 1e-12) << corner.name;
+        EXPECT_NEAR(altered_dc(block, "vvnb"), -corner.vrbb, 1e-12) << corner.name;
+    }
+}
+
+TEST_F(SessionDeck, ReverseBiasCornersSetTheirWells)
+{
+    const std::vector<std::pair<std::string, std::pair<double, double>>> wells = {
+        {"tt_027C_1v80", {1.8, 0.0}},         {"tt_027C_1v80_rbb0v30", {2.1, -0.3}},
+        {"tt_027C_1v80_rbb0v60", {2.4, -0.6}}, {"tt_125C_1v80", {1.8, 0.0}},
+        {"tt_125C_1v80_rbb0v30", {2.1, -0.3}}, {"tt_125C_1v80_rbb0v60", {2.4, -0.6}}};
+    ASSERT_EQ(text->blocks.size(), wells.size());
+    for (size_t i = 0; i < wells.size(); ++i) {
+        EXPECT_EQ(plan->blocks[i].name, wells[i].first);
+        EXPECT_NEAR(altered_dc(text->blocks[i], "vvpb"), wells[i].second.first, 1e-12) << wells[i].first;
+        EXPECT_NEAR(altered_dc(text->blocks[i], "vvnb"), wells[i].second.second, 1e-12) << wells[i].first;
+    }
+}
+
+TEST_F(SessionDeck, EveryBlockAltersEverySupplyOnce)
+{
+    for (size_t i = 0; i < text->blocks.size(); ++i)
+        for (const char* source : {"vvpwr ", "vkapwr ", "vvgnd ", "vvpb ", "vvnb "})
+            EXPECT_EQ(count_of(text->blocks[i], std::string("alter ") + source), 1u) << plan->blocks[i].name << " " << source;
+}
+
+// ----------------------------------------------------------------------------
+// Models and records
+// ----------------------------------------------------------------------------
+
+TEST_F(SessionDeck, ModelsAreLoadedOnce)
+{
+    std::vector<std::string> libraries;
+    for (const auto& line : lines_of(whole_deck()))
+        if (flowell::starts_with(flowell::to_lower(flowell::trim(line)), ".lib"))
+            libraries.push_back(line);
+    ASSERT_EQ(libraries.size(), 1u);
+    EXPECT_EQ(libraries.front(), ".lib \"" + config->kit_models + "\" tt");
+    EXPECT_NE(text->preamble.find(libraries.front()), std::string::npos);
+    for (const auto& block : text->blocks)
+        EXPECT_EQ(block.find(".lib"), std::string::npos);
+}
+
+TEST_F(SessionDeck, DeckBeginsWithItsTitleAndEndsOnce)
+{
+    std::string deck = whole_deck();
+    EXPECT_TRUE(flowell::starts_with(deck, "flowell timing " + std::string(cell_name) + " A to Y\n"));
+    EXPECT_EQ(count_of(deck, "echo flowell DONE\n"), 1u);
+    EXPECT_EQ(count_of(deck, "\n.end\n"), 1u);
+    EXPECT_EQ(deck.compare(deck.size() - text->end.size(), text->end.size(), text->end), 0);
+    EXPECT_EQ(count_of(deck, "\n.control\n"), 1u);
+    EXPECT_EQ(count_of(deck, "\n.endc\n"), 1u);
+}
+
+TEST_F(SessionDeck, EveryPointHasARecordLine)
+{
+    ASSERT_EQ(plan->blocks.size(), text->blocks.size());
+    for (size_t i = 0; i < plan->blocks.size(); ++i) {
+        const auto& block = plan->blocks[i];
+        ASSERT_EQ(block.points.size(), 2 * table_points.size()) << block.name;
+        for (const auto& point : block.points) {
+            std::string record = "echo flowell POINT block=" + block.name + " id=" + point.id + " status=";
+            EXPECT_EQ(count_of(text->blocks[i], record + "ok "), 1u) << block.name << "/" << point.id;
+            EXPECT_EQ(count_of(text->blocks[i], record), 2u) << block.name << "/" << point.id;
+        }
+        EXPECT_EQ(count_of(text->blocks[i], "echo flowell POINT "), 2 * block.points.size()) << block.name;
+    }
+}
+
+TEST_F(SessionDeck, PointIdsNameBothOutputEdgesOfEachTablePoint)
+{
+    for (const auto& block : plan->blocks) {
+        std::vector<std::string> ids;
+        for (const auto& point : block.points)
+            ids.push_back(point.id);
+        EXPECT_EQ(ids, (std::vector<std::string>{"p0_fall", "p0_rise", "p1_fall", "p1_rise", "p2_fall", "p2_rise"}))
+            << block.name;
+    }
+}
+
+TEST_F(SessionDeck, DeckOfSomeBlocksHoldsOnlyThose)
+{
+    std::string deck = text->deck({4, 1});
+    EXPECT_EQ(count_of(deck, "* corner "), 2u);
+    EXPECT_LT(deck.find("* corner " + plan->blocks[4].name + "\n"), deck.find("* corner " + plan->blocks[1].name + "\n"));
+    EXPECT_EQ(deck.find("* corner " + plan->blocks[0].name + "\n"), std::string::npos);
+    EXPECT_TRUE(flowell::starts_with(deck, text->preamble));
+}
+
+TEST_F(SessionDeck, UnknownCellFails)
+{
+    EXPECT_THROW(flowell::flow::make_context(*config, *kit, "sky130_fd_sc_hd__nocell_1", "decks"), Error);
+}

@@ -1,0 +1,67 @@
+# Flowell
+
+Flowell characterises the sky130_fd_sc_hd lpflow cells of an always-on domain under reverse
+body bias and writes Liberty that OpenSTA and Yosys read. Every value in its libraries comes
+from its own ngspice runs on the kit's transistor netlists. The design is given in
+`doc/method.rst`, and its review in `doc/design_review.rst`.
+
+## 1. Set-up
+
+Two commands do all the set-up on a fresh machine, from the root of the checkout. Each installs
+the Debian packages it needs when they are missing.
+
+| command | effect |
+|---|---|
+| `make` | builds `flowell`, characterises every cell of `config/flowell.toml` at every corner, and merges one library a corner |
+| `make test` | builds `flowell` and runs the unit tests |
+
+The build uses gcc 12 with C++17, CMake in `build/cmake`, and Debian's Eigen, GoogleTest,
+toml++, CLI11, fmt and OpenSSL. The tools in the following table must be on the machine, and
+`PDK_ROOT` must hold sky130A.
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation |
+| OpenSTA (`sta`) and Yosys | reading the libraries, through `signoff` |
+| `signoff` | the project's sign-off of its libraries |
+
+## 2. Outputs
+
+The outputs are listed in the following table.
+
+| path | contents |
+|---|---|
+| `build/cells/CORNER/CELL.lib` | one complete library a cell and corner |
+| `build/lib/CORNER/sky130_fd_sc_hd_flowell__CORNER.lib` | the merged library of a corner |
+| `build/samples/*.lib` | one cell at two corners, compared with `liberty/` on every sign-off |
+| `build/cache/` | simulated records of each corner block (`FLOWELL_CACHE` moves it) |
+
+## 3. Corners
+
+All corners use the typical process, VPWR = KAPWR = 1.80 V and VGND = 0 V. The wells are
+biased as VNB = VGND − Vrbb and VPB = VPWR + Vrbb.
+
+| corner | temperature (C) | Vrbb (V) |
+|---|---:|---:|
+| tt_027C_1v80 | 27 | 0.00 |
+| tt_027C_1v80_rbb0v30 | 27 | 0.30 |
+| tt_027C_1v80_rbb0v60 | 27 | 0.60 |
+| tt_125C_1v80 | 125 | 0.00 |
+| tt_125C_1v80_rbb0v30 | 125 | 0.30 |
+| tt_125C_1v80_rbb0v60 | 125 | 0.60 |
+
+## 4. Other targets
+
+| command | effect |
+|---|---|
+| `make grids` | refines each cell's grid and rewrites `config/grids/CELL.toml`; it must be run when a cell, a corner or the models change |
+| `make samples` | copies the rebuilt samples into `liberty/` |
+| `make bench` | reports points a second and core-minutes by stage |
+| `make JOBS=N` | runs each cell's sessions on N ngspice workers |
+
+## 5. Sign-off
+
+`signoff run signoff/flowell.toml` judges the libraries, and `.ci/run` runs it whole after a
+fresh characterisation. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of the parts
+of the design that are not built yet.
