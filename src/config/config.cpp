@@ -3,12 +3,15 @@
 // ----------------------------------------------------------------------------
 #include "config/config.hpp"
 
+#include <cmath>
+#include <map>
 #include <set>
 
 #include <toml++/toml.hpp>
 
 #include "common/error.hpp"
 #include "common/files.hpp"
+#include "common/text.hpp"
 
 namespace flowell {
 
@@ -120,19 +123,40 @@ Config read_config(const std::string& path)
     only_keys(method, {"window_tries", "settle_ns", "settle_ns_per_pf", "start_ns", "steps_per_window",
                        "max_step_ps", "leakage_gmin", "input_load_index", "input_slew_below_ns"},
               path, "method");
-    Method& m           = config.method;
-    m.window_tries      = static_cast<int>(number(method, "window_tries", path, "method"));
-    m.settle_ns         = number(method, "settle_ns", path, "method");
-    m.settle_ns_per_pf  = number(method, "settle_ns_per_pf", path, "method");
-    m.start_ns          = number(method, "start_ns", path, "method");
-    m.steps_per_window  = static_cast<int>(number(method, "steps_per_window", path, "method"));
-    m.max_step_ps       = number(method, "max_step_ps", path, "method");
-    m.leakage_gmin      = number(method, "leakage_gmin", path, "method");
-    m.input_load_index  = static_cast<int>(number(method, "input_load_index", path, "method"));
-    m.input_slew_below_ns = number(method, "input_slew_below_ns", path, "method");
-    if (m.window_tries < 1 || m.steps_per_window < 10 || m.settle_ns <= 0 || m.max_step_ps <= 0
-        || m.leakage_gmin <= 0 || m.input_load_index < 1 || m.input_slew_below_ns <= 0)
-        throw Error(path, line_of(method), "method holds a setting out of its range");
+    // each setting with its least value; counts must be whole numbers
+    struct Setting {
+        const char* key;
+        double      least;
+        bool        above;    // the least value itself is out of range
+        bool        whole;
+    };
+    const Setting settings[] = {
+        {"window_tries", 1, false, true},      {"settle_ns", 0, true, false},
+        {"settle_ns_per_pf", 0, false, false}, {"start_ns", 0, true, false},
+        {"steps_per_window", 10, false, true}, {"max_step_ps", 0, true, false},
+        {"leakage_gmin", 0, true, false},      {"input_load_index", 1, false, true},
+        {"input_slew_below_ns", 0, true, false}};
+    std::map<std::string, double> values;
+    for (const auto& setting : settings) {
+        double value = number(method, setting.key, path, "method");
+        int    line  = line_of(*method.get(setting.key));
+        if (setting.whole && value != std::floor(value))
+            throw Error(path, line, std::string("method.") + setting.key + " must be a whole number");
+        if (setting.above ? !(value > setting.least) : !(value >= setting.least))
+            throw Error(path, line, std::string("method.") + setting.key + " must be "
+                        + (setting.above ? "above " : "at least ") + format_value(setting.least));
+        values[setting.key] = value;
+    }
+    Method& m             = config.method;
+    m.window_tries        = static_cast<int>(values["window_tries"]);
+    m.settle_ns           = values["settle_ns"];
+    m.settle_ns_per_pf    = values["settle_ns_per_pf"];
+    m.start_ns            = values["start_ns"];
+    m.steps_per_window    = static_cast<int>(values["steps_per_window"]);
+    m.max_step_ps         = values["max_step_ps"];
+    m.leakage_gmin        = values["leakage_gmin"];
+    m.input_load_index    = static_cast<int>(values["input_load_index"]);
+    m.input_slew_below_ns = values["input_slew_below_ns"];
 
     // corners
     const toml::node* corners = root.get("corner");

@@ -213,11 +213,15 @@ std::string timing_point_id(size_t index, bool output_rising)
     return "p" + std::to_string(index) + (output_rising ? "_rise" : "_fall");
 }
 
-spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, const std::vector<TablePoint>& points)
+// Both edges of every point at every corner, the side state set in each block;
+// a point's id is id_of(k, input_rising)
+template <typename IdOf>
+spice::SessionPlan edge_session(const CellContext& context, const Arc& arc, const std::string& name,
+                                const std::string& deck, const std::vector<TablePoint>& points, IdOf id_of)
 {
     spice::SessionPlan plan;
-    plan.name          = context.cell.name + "__timing__" + arc.related_pin + "_" + arc.pin;
-    plan.template_path = context.decks_folder + "/timing.sp";
+    plan.name          = name;
+    plan.template_path = context.decks_folder + "/" + deck;
     plan.fields        = arc_fields(context, arc);
     const State& side  = only_side_state(context, arc);
 
@@ -229,7 +233,7 @@ spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, co
         for (size_t k = 0; k < points.size(); ++k)
             for (bool input_rising : {true, false}) {
                 spice::PointPlan point;
-                point.id     = timing_point_id(k, output_rises(arc, input_rising));
+                point.id     = id_of(k, input_rising);
                 point.fields = edge_fields(context, corner, arc, points[k].first, points[k].second, input_rising);
                 point.fields["id"] = point.id;
                 block.points.push_back(point);
@@ -239,29 +243,20 @@ spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, co
     return plan;
 }
 
+spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, const std::vector<TablePoint>& points)
+{
+    return edge_session(context, arc, context.cell.name + "__timing__" + arc.related_pin + "_" + arc.pin,
+                        "timing.sp", points, [&](size_t k, bool input_rising) {
+                            return timing_point_id(k, output_rises(arc, input_rising));
+                        });
+}
+
 spice::SessionPlan input_session(const CellContext& context, const Arc& arc, double slew, double load)
 {
-    spice::SessionPlan plan;
-    plan.name          = context.cell.name + "__input__" + arc.related_pin;
-    plan.template_path = context.decks_folder + "/input.sp";
-    plan.fields        = arc_fields(context, arc);
-    const State& side  = only_side_state(context, arc);
-
-    for (const auto& corner : context.config.corners) {
-        spice::BlockPlan block;
-        block.name   = corner.name;
-        block.fields = corner_fields(context, corner);
-        block.fields["side_alters"] = state_alters(context, corner, side);
-        for (bool input_rising : {true, false}) {
-            spice::PointPlan point;
-            point.id     = input_rising ? "rise" : "fall";
-            point.fields = edge_fields(context, corner, arc, slew, load, input_rising);
-            point.fields["id"] = point.id;
-            block.points.push_back(point);
-        }
-        plan.blocks.push_back(block);
-    }
-    return plan;
+    return edge_session(context, arc, context.cell.name + "__input__" + arc.related_pin, "input.sp",
+                        {{slew, load}}, [](size_t, bool input_rising) {
+                            return std::string(input_rising ? "rise" : "fall");
+                        });
 }
 
 spice::SessionPlan leakage_session(const CellContext& context)

@@ -1,0 +1,188 @@
+===============================
+Flowell characterisation method
+===============================
+
+1. Design
+=========
+
+Flowell is one C++17 program, ``flowell``, built with CMake and gcc 12. A characterisation
+job is one cell at every corner of ``config/flowell.toml``. The job reads the kit's
+``sky130_fd_sc_hd__tt_025C_1v80.lib`` for conventions and for the cell's interface, renders
+the SPICE deck templates of ``decks/``, runs ngspice sessions that sweep slew, load,
+temperature and well bias, measures the records the sessions echo, and writes one complete
+Liberty file a corner to ``build/cells/CORNER/CELL.lib``. Make merges the cells of a corner
+with ``flowell merge`` into ``build/lib/CORNER/sky130_fd_sc_hd_flowell__CORNER.lib``.
+
+No value table of the kit is read into the output. The kit header gives the units, the
+thresholds, ``slew_derate_from_library``, the ``normalized_driver_waveform``, the naming of
+operating conditions, and each cell's pins, functions, power pins, area and index breakpoints.
+
+2. Corners and bias
+===================
+
+All corners use the typical process and VPWR = KAPWR = 1.80 V with VGND = 0 V. The wells are
+biased symmetrically as VNB = VGND − Vrbb and VPB = VPWR + Vrbb. The corners are listed in the
+following table.
+
+=====================  ================  ========  =======  =======
+Corner                 Temperature (C)   Vrbb (V)  VNB (V)  VPB (V)
+=====================  ================  ========  =======  =======
+tt_027C_1v80           27                0.00      0.00     1.80
+tt_027C_1v80_rbb0v30   27                0.30      −0.30    2.10
+tt_027C_1v80_rbb0v60   27                0.60      −0.60    2.40
+tt_125C_1v80           125               0.00      0.00     1.80
+tt_125C_1v80_rbb0v30   125               0.30      −0.30    2.10
+tt_125C_1v80_rbb0v60   125               0.60      −0.60    2.40
+=====================  ================  ========  =======  =======
+
+A corner's name must begin with the kit's name for its process, temperature and supply
+(``tt_027C_1v80``), and the bias suffix follows it. Every corner of a session must use the
+same process, because a session loads one model section.
+
+3. Sessions and decks
+=====================
+
+A deck template is a plain SPICE file with ``{{name}}`` fields, cut into parts by lines of the
+form ``*@ part NAME``. The lines before the first marker are the title. The session
+assembler renders the title and ``preamble`` once, the ``block`` part once a corner followed by
+the ``point`` part once a point, and the ``end`` part last. A field without a value, or a
+garbled field, is an error that names the template and its line. The templates are listed in
+the following table.
+
+=================  ============================================================
+Template           Contents
+=================  ============================================================
+``supplies.sp``    the five supply and well sources and their ``alter`` lines
+``timing.sp``      one arc: both output edges at every slew and load point
+``input.sp``       one input pin: both edges at one slew and load
+``leakage.sp``     one operating point a state, at gmin 1e-15
+=================  ============================================================
+
+A session holds one arc, one input pin or the leakage states of one cell, with every corner
+in it as one block. The models are loaded once a session from
+``libs.tech/combined/sky130.lib.spice``. A block sets ``option temp``, alters every supply and
+well source, and sets the side inputs, so that a block is complete in itself. A point alters
+the load capacitor and the input's PWL source. Each job runs its sessions on ``--jobs``
+workers, each in its own run folder under ``build/run/CELL/`` with ``set num_threads=1``.
+
+The input edge is the kit's driver waveform "ramp", interpolated in slew from its
+``normalized_driver_waveform`` table, starting at ``method.start_ns``. The transient window
+ends ``settle_ns + settle_ns_per_pf × load`` after the ramp. A point whose output has not
+passed its far slew threshold by then is run again with the window doubled, up to
+``window_tries`` runs in all. The print step is the window over ``steps_per_window``, at most
+``max_step_ps``.
+
+4. Records and failed points
+============================
+
+Every point echoes one line of the form ``flowell POINT block=CORNER id=POINT status=ok
+key=value ...``. A block is rejected when one of its points has no record, has two, has a
+status other than ``ok`` (a window that was never reached gives ``status=window``), or has a
+value that is not a number. A rejected block fails its cell at that corner, which then gets no
+Liberty file, and the error names the point. An error line in the ngspice log (``Error``,
+``timestep too small``, ``simulation(s) aborted``), or a log without its closing
+``flowell DONE`` line, fails the whole session. A failed point is never given a value.
+
+5. Cache
+========
+
+The records of each corner block are kept in ``build/cache/`` (``FLOWELL_CACHE`` or
+``--cache`` moves it). The key of an entry is the SHA-256 of the block's rendered text, the
+session's preamble, the ngspice version line, and a digest of the contents of every file named
+by a ``.lib`` or ``.include`` line of the deck or of a file it names. The contents are hashed
+once a run, because every kit file on the machine has the same date. A session is assembled
+from the blocks that miss, so a change to one corner simulates only that corner again.
+
+An entry is written to a temporary name and renamed. It holds a title line, the SHA-256 of its
+records, and the records. An entry that does not parse, or whose digest differs, is deleted,
+logged, and its block is simulated again.
+
+6. Measurements
+===============
+
+The measured quantities are defined in the following table. Thresholds are the kit's, in
+percent of the swing of the pin's related power pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Definition
+   * - ``cell_rise``, ``cell_fall``
+     - input 50% crossing to output 50% crossing
+   * - ``rise_transition``, ``fall_transition``
+     - 20% to 80% crossing time of the output over ``slew_derate_from_library``
+   * - ``rise_capacitance``, ``fall_capacitance``
+     - total charge into the pin over its swing, with the arc's side state, at the slowest
+       slew below ``input_slew_below_ns`` and the load at ``input_load_index``
+       (``capacitance`` is their mean)
+   * - ``leakage_power``
+     - power from VPWR, KAPWR, VGND, VPB and VNB at an operating point with gmin 1e-15, in
+       each state of the inputs
+   * - ``cell_leakage_power``
+     - mean of the states
+
+A measurement fails its point when a crossing lies outside the window, when the output
+crosses its thresholds out of order, when the output ends short of its far threshold, when the
+input did not make 99% of its swing, when the input charge has the wrong sign for its edge,
+when an output in a leakage state is more than 10% of the swing from the level its function
+gives, or when the cell delivers power. The gmin of 1e-15 is needed because ngspice's default
+of 1e-12 across every junction adds current of the size of the true leakage.
+
+7. Grids
+========
+
+Each cell starts from the kit's own index breakpoints. ``flowell refine`` simulates the grid
+and the centre of every grid rectangle at every corner, and compares each centre with
+bilinear interpolation of its four corners, which is how OpenSTA reads a table. Where the
+error of any delay or transition table exceeds 2.5% or 1 ps, whichever is larger, the midpoint
+is added on the axis whose one-dimensional error is larger, in at most three rounds and at
+most six added points on each axis. The new rectangles are probed again. A table misses only
+where a probe still exceeds 5% or 2 ps.
+
+The result is ``config/grids/CELL.toml``, a generated file that holds the index, the kit's
+index it was refined from, and the worst probe of each table at each corner. The library build
+reads these files and does not probe. A cell whose record holds a miss is left out of the
+library, says so, and stands in ``signoff/pending``. ``make grids`` must be run when a cell, a
+corner or the models change; a grid refined from another kit index is refused.
+
+8. Liberty output
+=================
+
+The header copies the kit's conventions (units, thresholds, the driver waveform "ramp" and its
+normalized table, ``technology``, ``delay_model``) and names ``operating_conditions`` as the
+corner, with process 1 and the corner's voltage and temperature. ``voltage_map`` gives VPWR,
+KAPWR, VGND, VPB and VNB at the corner's biased values, and VDD at the corner's VPWR, because
+OpenSTA's ``ccs_ceff`` calculator looks up a supply named VDD. Every table gives its own
+``index_1`` and ``index_2`` under the one template ``flowell_delay``, so the headers of all
+cells are identical.
+
+Each cell carries its area and footprint, ``always_on`` where the kit gives it, pg_pin groups
+with ``related_bias_pin`` on every power and ground pin (KAPWR takes the nwell pin VPB),
+``related_power_pin`` and ``related_ground_pin`` on every signal pin, ``function``,
+``timing_sense`` and ``timing_type`` on every arc, NLDM delay and transition tables,
+``leakage_power`` a state and ``cell_leakage_power``. Values have six significant digits.
+``flowell merge`` refuses headers that differ and a cell given twice. The samples under
+``liberty/`` (lpflow_clkinvkapwr_4 at tt_027C_1v80 and tt_125C_1v80_rbb0v60) are rebuilt by
+``make`` and compared by signoff's ``rebuilt`` check.
+
+9. Errors
+=========
+
+A missing kit file, an unknown cell or corner, a garbled configuration or template field, or
+a failed point stops that cell's job with a message that names the file and line or the point.
+The one exception is an unreadable cache entry, which is simulated again. Liberty files and
+cache entries are written to a temporary name and renamed, and a corner that fails has its
+earlier file removed, so nothing half-written or stale is left.
+
+10. Proof
+=========
+
+``signoff run signoff/flowell.toml`` reads every library with OpenSTA and Yosys, simulates the
+logic, runs delays and slews again on and between grid points within 5% or 2 ps, compares
+capacitance and leakage within a factor of 1.35, and compares tt_027C_1v80 with the kit's
+tt_025C_1v80 tables at a median of 25%. Its ``bias_sign`` fault flips the bias of
+tt_125C_1v80_rbb0v60 in a copy of the project, and its ``arcs`` check must fail. The unit tests
+cover the parser, the cache, the measurements, the interpolation and the refinement. The parts
+of the design not built yet stand in ``signoff/pending``.

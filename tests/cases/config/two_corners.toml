@@ -1,0 +1,37 @@
+# ----------------------------------------------------------------------------
+# two_corners.toml    small valid configuration, two corners
+# ----------------------------------------------------------------------------
+
+[kit]
+header  = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+netlist = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+models  = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+
+[library]
+name  = "sky130_fd_sc_hd_flowell"
+cells = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_4"]
+
+[method]
+window_tries        = 3
+start_ns            = 0.01
+settle_ns           = 0.2
+settle_ns_per_pf    = 6.0
+steps_per_window    = 1000
+max_step_ps         = 10.0
+leakage_gmin        = 1e-15
+input_load_index    = 4
+input_slew_below_ns = 0.1
+
+[[corner]]
+name    = "tt_027C_1v80"
+process = "tt"
+temp    = 27
+vpwr    = 1.8
+vrbb    = 0.0
+
+[[corner]]
+name    = "tt_125C_1v80_rbb0v30"
+process = "tt"
+temp    = 125
+vpwr    = 1.8
+vrbb    = 0.3

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# test_report_figures.py    worst arc errors and kit median from a report
+# ----------------------------------------------------------------------------
+import importlib.machinery
+import importlib.util
+import pathlib
+import unittest
+
+SCRIPT = pathlib.Path(__file__).resolve().parents[2] / "scripts" / "report-figures"
+loader = importlib.machinery.SourceFileLoader("report_figures", str(SCRIPT))
+spec = importlib.util.spec_from_loader("report_figures", loader)
+report_figures = importlib.util.module_from_spec(spec)
+loader.exec_module(report_figures)
+
+
+def item(name, table, ngspice):
+    return {"name": name, "status": "pass", "table_ps": table, "ngspice_ps": ngspice}
+
+
+def report(items, figures=None):
+    return {"verdict": "OPEN", "checks": {"arcs": {"items": items}},
+            "figures": {"kit_median_error_tt_027C_1v80_plain_pct": 9.7} if figures is None else figures}
+
+
+class ArcError(unittest.TestCase):
+
+    # 1 ps on 100 ps: the 5 ps bound wins
+    def test_percent_bound(self):
+        ratio, percent, error = report_figures.arc_error(item("c/k/delay/A-Y/rise", 101.0, [100.0]))
+        self.assertAlmostEqual(error, 1.0)
+        self.assertAlmostEqual(percent, 1.0)
+        self.assertAlmostEqual(ratio, 0.2)
+
+    # 1 ps on 10 ps: the 2 ps floor wins
+    def test_floor_bound(self):
+        ratio, percent, error = report_figures.arc_error(item("c/k/delay/A-Y/rise", 11.0, [10.0]))
+        self.assertAlmostEqual(percent, 10.0)
+        self.assertAlmostEqual(ratio, 0.5)
+
+    def test_largest_of_two_runs(self):
+        ratio, percent, error = report_figures.arc_error(item("c/k/slew/A-Y/fall", 100.0, [99.0, 103.0]))
+        self.assertAlmostEqual(error, 3.0)
+
+    def test_missing_values_fail(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.arc_error({"name": "c/k/delay/A-Y/rise", "table_ps": 1.0})
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.arc_error(item("c/k/delay/A-Y/rise", 1.0, ["1.0"]))
+
+    def test_zero_reference_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.arc_error(item("c/k/delay/A-Y/rise", 1.0, [0.0]))
+
+
+class WorstArcs(unittest.TestCase):
+
+    def check_worst(self, items):
+        worst = report_figures.worst_arcs(report(items))
+        self.assertEqual(worst["k"][3], "c/k/delay/A-Y/fall")
+        self.assertEqual(worst["k"][5], 2)
+
+    def test_worst_second(self):
+        self.check_worst([item("c/k/delay/A-Y/rise", 101.0, [100.0]),
+                          item("c/k/delay/A-Y/fall", 104.0, [100.0])])
+
+    def test_worst_first(self):
+        self.check_worst([item("c/k/delay/A-Y/fall", 104.0, [100.0]),
+                          item("c/k/delay/A-Y/rise", 101.0, [100.0])])
+
+    def test_corners_apart(self):
+        worst = report_figures.worst_arcs(report([item("c/k/delay/A-Y/rise", 101.0, [100.0]),
+                                                  item("c/m/delay/A-Y/rise", 130.0, [100.0])]))
+        self.assertAlmostEqual(worst["k"][1], 1.0)
+        self.assertAlmostEqual(worst["m"][1], 30.0)
+
+    def test_other_items_left_out(self):
+        items = [{"name": "c/k/leakage/A", "status": "pass"}, item("c/k/slew/A-Y/rise", 101.0, [100.0])]
+        self.assertEqual(report_figures.worst_arcs(report(items))["k"][5], 1)
+
+    def test_no_arcs_check_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_arcs({"checks": {}})
+
+    def test_no_delay_item_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_arcs(report([{"name": "c/k/leakage/A", "status": "pass"}]))
+
+
+class KitMedians(unittest.TestCase):
+
+    def test_median_read(self):
+        self.assertEqual(report_figures.kit_medians(report([]))["kit_median_error_tt_027C_1v80_plain_pct"], 9.7)
+
+    def test_missing_median_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.kit_medians(report([], figures={"other": 1.0}))
+
+    def test_garbled_figures_fail(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.kit_medians(report([], figures=[]))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,358 @@
+// ----------------------------------------------------------------------------
+// test_characterise.cpp    One cell at one corner through ngspice
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include <filesystem>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "flow/characterise.hpp"
+#include "liberty/kit.hpp"
+#include "liberty/parser.hpp"
+
+namespace fs = std::filesystem;
+
+using flowell::liberty::Group;
+using flowell::liberty::parse_list;
+
+namespace {
+
+const std::string cell_name   = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
+const std::string corner_name = "tt_125C_1v80_rbb0v30";
+
+const std::vector<double> slews = {0.0531329, 0.122474};
+const std::vector<double> loads = {0.00581031, 0.0198068};
+
+// the kit's own index of the cell, as in config/grids
+const std::string kit_slews = "[0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]";
+const std::string kit_loads = "[0.0005, 0.00170445, 0.00581031, 0.0198068, 0.0675194, 0.230167, 0.784617]";
+
+// Method settings that differ between tests. The input sessions take the
+// last load of the 2 x 2 grid, the highest index it allows.
+struct Settings {
+    std::string window_tries        = "3";
+    std::string input_load_index    = "2";
+    std::string input_slew_below_ns = "0.1";
+};
+
+// Kit and method of config/flowell.toml with one corner
+std::string config_text(const Settings& settings = Settings())
+{
+    return "[kit]\n"
+           "header  = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib\"\n"
+           "netlist = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"\n"
+           "models  = \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\"\n"
+           "\n"
+           "[library]\n"
+           "name  = \"sky130_fd_sc_hd_flowell\"\n"
+           "cells = [\"" + cell_name + "\"]\n"
+           "\n"
+           "[method]\n"
+           "window_tries        = " + settings.window_tries + "\n"
+           "start_ns            = 0.01\n"
+           "settle_ns           = 0.2\n"
+           "settle_ns_per_pf    = 6.0\n"
+           "steps_per_window    = 1000\n"
+           "max_step_ps         = 10.0\n"
+           "leakage_gmin        = 1e-15\n"
+           "input_load_index    = " + settings.input_load_index + "\n"
+           "input_slew_below_ns = " + settings.input_slew_below_ns + "\n"
+           "\n"
+           "[[corner]]\n"
+           "name    = \"" + corner_name + "\"\n"
+           "process = \"tt\"\n"
+           "temp    = 125\n"
+           "vpwr    = 1.8\n"
+           "vrbb    = 0.3\n";
+}
+
+std::string grid_text(const std::string& kit_index_1, const std::string& bound_ratio)
+{
+    return "cell        = \"" + cell_name + "\"\n"
+           "index_1     = [0.0531329, 0.122474]\n"
+           "index_2     = [0.00581031, 0.0198068]\n"
+           "kit_index_1 = " + kit_index_1 + "\n"
+           "kit_index_2 = " + kit_loads + "\n"
+           "rounds      = 1\n"
+           "\n"
+           "[[probe]]\n"
+           "table       = \"" + corner_name + " A>Y cell_rise\"\n"
+           "error_pct   = 2.5\n"
+           "error_ps    = 1.6\n"
+           "bound_ratio = " + bound_ratio + "\n"
+           "slew_ns     = 0.0877035\n"
+           "load_pf     = 0.0128086\n";
+}
+
+// std::cout or std::cerr into a string while in scope
+class Capture {
+public:
+    explicit Capture(std::ostream& stream) : stream_(stream), saved_(stream.rdbuf(text_.rdbuf())) {}
+    ~Capture() { stream_.rdbuf(saved_); }
+
+    std::string text() const { return text_.str(); }
+
+private:
+    std::ostream&      stream_;
+    std::ostringstream text_;
+    std::streambuf*    saved_;
+};
+
+size_t files_in(const fs::path& folder, const std::string& extension)
+{
+    size_t count = 0;
+    if (!fs::exists(folder))
+        return 0;
+    for (const auto& entry : fs::recursive_directory_iterator(folder))
+        if (entry.is_regular_file() && entry.path().extension() == extension)
+            ++count;
+    return count;
+}
+
+std::vector<std::vector<double>> table_values(const Group& table, const std::string& where)
+{
+    std::vector<std::vector<double>> rows;
+    for (const auto& row : table.attribute("values").values)
+        rows.push_back(parse_list(row.text, where));
+    return rows;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Fixture
+// ----------------------------------------------------------------------------
+
+class Characterise : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
+        folder_ = fs::temp_directory_path()
+                  / ("flowell_" + std::string(test->test_suite_name()) + "_" + test->name() + "_"
+                     + std::to_string(::getpid()));
+        fs::remove_all(folder_);
+        fs::create_directories(folder_);
+
+        options_.config_path  = (folder_ / "flowell.toml").string();
+        options_.decks_folder = "decks";
+        options_.grids_folder = (folder_ / "grids").string();
+        options_.out_folder   = (folder_ / "out").string();
+        options_.run_folder   = (folder_ / "run").string();
+        options_.cache_folder = (folder_ / "cache").string();
+        options_.jobs         = 3;
+
+        flowell::write_file_atomic(options_.config_path, config_text());
+        write_grid(kit_slews, "0.8");
+    }
+
+    void TearDown() override
+    {
+        std::error_code ignored;
+        fs::remove_all(folder_, ignored);
+    }
+
+    void write_grid(const std::string& kit_index_1, const std::string& bound_ratio)
+    {
+        flowell::write_file_atomic(grid_path(), grid_text(kit_index_1, bound_ratio));
+    }
+
+    std::string grid_path() const { return options_.grids_folder + "/" + cell_name + ".toml"; }
+
+    fs::path library_path() const { return fs::path(options_.out_folder) / corner_name / (cell_name + ".lib"); }
+
+    void put_stale_library() const
+    {
+        flowell::write_file_atomic(library_path(), "library (stale) {\n}\n");
+        ASSERT_TRUE(fs::exists(library_path()));
+    }
+
+    std::string error_of_run() const
+    {
+        try {
+            flowell::flow::characterise(options_, cell_name);
+        } catch (const flowell::Error& error) {
+            return error.what();
+        }
+        return "no error";
+    }
+
+    fs::path               folder_;
+    flowell::flow::Options options_;
+};
+
+// ----------------------------------------------------------------------------
+// Passing runs
+// ----------------------------------------------------------------------------
+
+TEST_F(Characterise, PassingRunWritesTheLibrary)
+{
+    int status = flowell::flow::characterise(options_, cell_name);
+    ASSERT_EQ(status, 0);
+    ASSERT_TRUE(fs::exists(library_path()));
+    EXPECT_EQ(files_in(options_.out_folder, ".lib"), 1u);
+
+    std::string  where   = library_path().string();
+    Group        library = flowell::liberty::parse_file(where);
+    const Group& cell    = library.group("cell", cell_name);
+    const Group& output  = cell.group("pin", "Y");
+    ASSERT_EQ(output.groups_of("timing").size(), 1u);
+    const Group& timing = *output.groups_of("timing")[0];
+
+    ASSERT_EQ(timing.groups_of("cell_rise").size(), 1u);
+    const Group& rise = *timing.groups_of("cell_rise")[0];
+    EXPECT_EQ(parse_list(rise.attribute("index_1").text(), where), slews);
+    EXPECT_EQ(parse_list(rise.attribute("index_2").text(), where), loads);
+
+    // every table positive and growing with load
+    for (const char* type : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+        ASSERT_EQ(timing.groups_of(type).size(), 1u) << type;
+        auto rows = table_values(*timing.groups_of(type)[0], where);
+        ASSERT_EQ(rows.size(), 2u) << type;
+        for (const auto& row : rows) {
+            ASSERT_EQ(row.size(), 2u) << type;
+            EXPECT_GT(row[0], 0.0) << type;
+            EXPECT_GT(row[1], row[0]) << type;
+        }
+    }
+
+    const Group& input = cell.group("pin", "A");
+    EXPECT_GT(std::stod(input.attribute("rise_capacitance").text()), 0.0);
+    EXPECT_GT(std::stod(input.attribute("fall_capacitance").text()), 0.0);
+}
+
+TEST_F(Characterise, SecondRunTakesEveryBlockFromTheCache)
+{
+    std::string first_output;
+    {
+        Capture output(std::cout);
+        ASSERT_EQ(flowell::flow::characterise(options_, cell_name), 0);
+        first_output = output.text();
+    }
+    EXPECT_NE(first_output.find("done, 3 blocks simulated"), std::string::npos) << first_output;
+    size_t entries = files_in(options_.cache_folder, ".rec");
+    EXPECT_EQ(entries, 3u);
+
+    fs::remove(library_path());
+    std::string second_output;
+    {
+        Capture output(std::cout);
+        ASSERT_EQ(flowell::flow::characterise(options_, cell_name), 0);
+        second_output = output.text();
+    }
+
+    EXPECT_NE(second_output.find("done, 0 blocks simulated (0 points), 3 from the cache"), std::string::npos)
+        << second_output;
+    EXPECT_EQ(files_in(options_.cache_folder, ".rec"), entries);
+    EXPECT_TRUE(fs::exists(library_path()));
+}
+
+// ----------------------------------------------------------------------------
+// Failed points and left-out cells
+// ----------------------------------------------------------------------------
+
+TEST_F(Characterise, FailedPointRemovesTheCornerLibrary)
+{
+    // every point's output compared against a level it never reaches
+    fs::path decks = folder_ / "decks";
+    fs::copy("decks", decks, fs::copy_options::recursive);
+    std::string timing = flowell::read_file(decks / "timing.sp");
+    std::string check  = "if v_end {{reach_compare}} {{reach_level}}";
+    size_t      at     = timing.find(check);
+    ASSERT_NE(at, std::string::npos);
+    timing.replace(at, check.size(), "if v_end gt 99");
+    flowell::write_file_atomic(decks / "timing.sp", timing);
+    options_.decks_folder = decks.string();
+    put_stale_library();
+
+    // one window a point, to keep the run short
+    Settings settings;
+    settings.window_tries = "1";
+    flowell::write_file_atomic(options_.config_path, config_text(settings));
+
+    int         status = 0;
+    std::string errors;
+    {
+        Capture output(std::cout);
+        Capture error(std::cerr);
+        status = flowell::flow::characterise(options_, cell_name);
+        errors = error.text();
+    }
+    EXPECT_NE(status, 0);
+    EXPECT_FALSE(fs::exists(library_path()));
+    EXPECT_EQ(files_in(options_.out_folder, ".lib"), 0u);
+
+    // the inverter's output falls at the first point's rising input
+    EXPECT_NE(errors.find(corner_name + "/p0_fall"), std::string::npos) << errors;
+    EXPECT_NE(errors.find("failed"), std::string::npos) << errors;
+    EXPECT_NE(errors.find(cell_name), std::string::npos) << errors;
+}
+
+TEST_F(Characterise, MissedGridLeavesTheCellOut)
+{
+    write_grid(kit_slews, "1.2");
+    put_stale_library();
+
+    int         status = 0;
+    std::string text;
+    {
+        Capture output(std::cout);
+        status = flowell::flow::characterise(options_, cell_name);
+        text   = output.text();
+    }
+    EXPECT_EQ(status, 0);
+    EXPECT_FALSE(fs::exists(library_path()));
+    EXPECT_EQ(files_in(options_.out_folder, ".lib"), 0u);
+    EXPECT_FALSE(fs::exists(options_.run_folder));
+    EXPECT_NE(text.find(cell_name + " is left out"), std::string::npos) << text;
+    EXPECT_NE(text.find("[" + corner_name + " A>Y cell_rise]"), std::string::npos) << text;
+}
+
+// ----------------------------------------------------------------------------
+// Faulty grids and settings
+// ----------------------------------------------------------------------------
+
+TEST_F(Characterise, GridFromAnotherKitIndexFails)
+{
+    write_grid("[0.01, 0.0230507, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]", "0.8");
+    std::string message = error_of_run();
+    EXPECT_NE(message.find(grid_path()), std::string::npos) << message;
+    EXPECT_NE(message.find("make grids"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(options_.run_folder));
+}
+
+TEST_F(Characterise, MissingGridFails)
+{
+    fs::remove(grid_path());
+    std::string message = error_of_run();
+    EXPECT_NE(message.find(grid_path()), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(options_.run_folder));
+}
+
+TEST_F(Characterise, InputLoadIndexPastTheGridFails)
+{
+    Settings settings;
+    settings.input_load_index = "3";
+    flowell::write_file_atomic(options_.config_path, config_text(settings));
+    std::string message = error_of_run();
+    EXPECT_NE(message.find(options_.config_path), std::string::npos) << message;
+    EXPECT_NE(message.find("input_load_index"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(options_.run_folder));
+}
+
+TEST_F(Characterise, NoSlewBelowTheInputBoundFails)
+{
+    Settings settings;
+    settings.input_slew_below_ns = "0.0531329";
+    flowell::write_file_atomic(options_.config_path, config_text(settings));
+    std::string message = error_of_run();
+    EXPECT_NE(message.find("no slew of the grid lies below"), std::string::npos) << message;
+    EXPECT_FALSE(fs::exists(options_.run_folder));
+}

@@ -1,0 +1,519 @@
+// ----------------------------------------------------------------------------
+// test_config.cpp    Configuration reading and its errors
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <unistd.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "config/config.hpp"
+
+namespace fs = std::filesystem;
+
+using flowell::Corner;
+using flowell::read_config;
+
+namespace {
+
+const std::string cases     = "tests/cases/config/";
+const std::string base_file = cases + "two_corners.toml";
+
+std::string error_of(const std::string& path)
+{
+    try {
+        read_config(path);
+    } catch (const flowell::Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+// 1-based line of the given occurrence of a text, or 0
+int line_holding(const std::string& text, const std::string& part, int occurrence = 1)
+{
+    size_t at = std::string::npos;
+    for (int k = 0; k < occurrence; ++k) {
+        at = text.find(part, at == std::string::npos ? 0 : at + 1);
+        if (at == std::string::npos)
+            return 0;
+    }
+    int line = 1;
+    for (size_t i = 0; i < at; ++i)
+        if (text[i] == '\n')
+            ++line;
+    return line;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Variants of the small file
+// ----------------------------------------------------------------------------
+
+class ConfigFaults : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
+        folder_ = fs::temp_directory_path()
+                  / ("flowell_" + std::string(test->test_suite_name()) + "_" + test->name() + "_"
+                     + std::to_string(::getpid()));
+        fs::remove_all(folder_);
+        fs::create_directories(folder_);
+        text_ = flowell::read_file(base_file);
+    }
+
+    void TearDown() override
+    {
+        std::error_code ignored;
+        fs::remove_all(folder_, ignored);
+    }
+
+    // The first occurrence of a text replaced; the file is written to the work folder
+    void replace(const std::string& from, const std::string& to)
+    {
+        size_t at = text_.find(from);
+        ASSERT_NE(at, std::string::npos) << "the small file holds no '" << from << "'";
+        text_.replace(at, from.size(), to);
+    }
+
+    // The whole line of a method setting replaced
+    void set_method(const std::string& key, const std::string& value)
+    {
+        size_t start = text_.find("\n" + key + " ");
+        ASSERT_NE(start, std::string::npos) << "the small file sets no " << key;
+        size_t end = text_.find('\n', start + 1);
+        text_.replace(start + 1, end - start - 1, key + " = " + value);
+    }
+
+    std::string path() const
+    {
+        std::string file = (folder_ / "flowell.toml").string();
+        flowell::write_file_atomic(file, text_);
+        return file;
+    }
+
+    // "FILE:LINE:" of the line holding a text
+    std::string place(const std::string& part, int occurrence = 1) const
+    {
+        return (folder_ / "flowell.toml").string() + ":" + std::to_string(line_holding(text_, part, occurrence))
+               + ":";
+    }
+
+    std::string error() const { return error_of(path()); }
+
+    // the error names the setting's own line and the setting
+    void expect_out_of_range(const std::string& key, const std::string& value)
+    {
+        set_method(key, value);
+        std::string message = error();
+        EXPECT_NE(message.find(place(key + " ")), std::string::npos) << message;
+        EXPECT_NE(message.find("method." + key + " must be"), std::string::npos) << message;
+    }
+
+    fs::path    folder_;
+    std::string text_;
+};
+
+class ConfigLimits : public ConfigFaults {};
+
+// ----------------------------------------------------------------------------
+// Valid files
+// ----------------------------------------------------------------------------
+
+TEST(Config, ProjectFileReads)
+{
+    flowell::Config config = read_config("config/flowell.toml");
+    EXPECT_EQ(config.path, "config/flowell.toml");
+    EXPECT_EQ(config.library_name, "sky130_fd_sc_hd_flowell");
+    EXPECT_EQ(config.cells, (std::vector<std::string>{"sky130_fd_sc_hd__lpflow_clkbufkapwr_1",
+                                                      "sky130_fd_sc_hd__lpflow_clkinvkapwr_4"}));
+
+    std::vector<std::string> names;
+    for (const auto& corner : config.corners)
+        names.push_back(corner.name);
+    EXPECT_EQ(names, (std::vector<std::string>{"tt_027C_1v80", "tt_027C_1v80_rbb0v30", "tt_027C_1v80_rbb0v60",
+                                               "tt_125C_1v80", "tt_125C_1v80_rbb0v30", "tt_125C_1v80_rbb0v60"}));
+
+    // temperature and reverse bias as the names give them
+    const std::vector<double> temperatures = {27, 27, 27, 125, 125, 125};
+    const std::vector<double> biases       = {0.0, 0.3, 0.6, 0.0, 0.3, 0.6};
+    ASSERT_EQ(config.corners.size(), biases.size());
+    for (size_t i = 0; i < config.corners.size(); ++i) {
+        const Corner& corner = config.corners[i];
+        EXPECT_EQ(corner.process, "tt") << corner.name;
+        EXPECT_DOUBLE_EQ(corner.temperature, temperatures[i]) << corner.name;
+        EXPECT_DOUBLE_EQ(corner.vpwr, 1.8) << corner.name;
+        EXPECT_DOUBLE_EQ(corner.vrbb, biases[i]) << corner.name;
+    }
+
+    const flowell::Method& method = config.method;
+    EXPECT_EQ(method.window_tries, 3);
+    EXPECT_DOUBLE_EQ(method.start_ns, 0.01);
+    EXPECT_DOUBLE_EQ(method.settle_ns, 0.2);
+    EXPECT_DOUBLE_EQ(method.settle_ns_per_pf, 6.0);
+    EXPECT_EQ(method.steps_per_window, 1000);
+    EXPECT_DOUBLE_EQ(method.max_step_ps, 10.0);
+    EXPECT_DOUBLE_EQ(method.leakage_gmin, 1e-15);
+    EXPECT_EQ(method.input_load_index, 4);
+    EXPECT_DOUBLE_EQ(method.input_slew_below_ns, 0.1);
+
+    // kit paths with PDK_ROOT expanded
+    for (const std::string* path : {&config.kit_header, &config.kit_netlist, &config.kit_models})
+        EXPECT_EQ(path->find('$'), std::string::npos) << *path;
+    EXPECT_NE(config.kit_header.find("/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"),
+              std::string::npos);
+}
+
+TEST(Config, CornerLinesAreTheirHeaders)
+{
+    flowell::Config config = read_config(base_file);
+    std::string     text   = flowell::read_file(base_file);
+    ASSERT_EQ(config.corners.size(), 2u);
+    EXPECT_EQ(config.corners[0].line, line_holding(text, "[[corner]]", 1));
+    EXPECT_EQ(config.corners[1].line, line_holding(text, "[[corner]]", 2));
+}
+
+TEST(Config, WellBiasFollowsReverseBias)
+{
+    flowell::Config config = read_config(base_file);
+    const Corner&   biased = config.corner("tt_125C_1v80_rbb0v30");
+    EXPECT_NEAR(biased.vpb(), 2.1, 1e-12);
+    EXPECT_NEAR(biased.vnb(), -0.3, 1e-12);
+    EXPECT_DOUBLE_EQ(biased.kapwr(), 1.8);
+    EXPECT_DOUBLE_EQ(biased.vgnd(), 0.0);
+
+    const Corner& unbiased = config.corner("tt_027C_1v80");
+    EXPECT_DOUBLE_EQ(unbiased.vpb(), 1.8);
+    EXPECT_DOUBLE_EQ(unbiased.vnb(), 0.0);
+}
+
+TEST(Config, UnknownCornerNameFails)
+{
+    flowell::Config config = read_config(base_file);
+    try {
+        config.corner("ff_n40C_1v95");
+        FAIL() << "no error";
+    } catch (const flowell::Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find(base_file), std::string::npos) << message;
+        EXPECT_NE(message.find("ff_n40C_1v95"), std::string::npos) << message;
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Missing and garbled files
+// ----------------------------------------------------------------------------
+
+TEST(Config, MissingFileFails)
+{
+    std::string message = error_of(cases + "absent.toml");
+    EXPECT_NE(message.find(cases + "absent.toml"), std::string::npos) << message;
+}
+
+TEST(Config, GarbledFileFails)
+{
+    std::string path    = cases + "unclosed_string.toml";
+    std::string message = error_of(path);
+    int         line    = line_holding(flowell::read_file(path), "name  = ");
+    EXPECT_NE(message.find(path + ":" + std::to_string(line) + ":"), std::string::npos) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Unknown keys
+// ----------------------------------------------------------------------------
+
+TEST_F(ConfigFaults, UnknownTopLevelKeyFails)
+{
+    replace("[kit]\n", "flavour = \"lp\"\n\n[kit]\n");
+    std::string message = error();
+    EXPECT_NE(message.find(place("flavour")), std::string::npos) << message;
+    EXPECT_NE(message.find("unknown key flavour"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, UnknownKitKeyFails)
+{
+    replace("[kit]\n", "[kit]\nliberty = \"/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/all.lib\"\n");
+    std::string message = error();
+    EXPECT_NE(message.find(place("liberty =")), std::string::npos) << message;
+    EXPECT_NE(message.find("kit has an unknown key liberty"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, UnknownLibraryKeyFails)
+{
+    replace("[library]\n", "[library]\nprefix = \"sky130_fd_sc_hd__\"\n");
+    std::string message = error();
+    EXPECT_NE(message.find(place("prefix =")), std::string::npos) << message;
+    EXPECT_NE(message.find("library has an unknown key prefix"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, UnknownMethodKeyFails)
+{
+    replace("[method]\n", "[method]\nwindow_retries = 3\n");
+    std::string message = error();
+    EXPECT_NE(message.find(place("window_retries")), std::string::npos) << message;
+    EXPECT_NE(message.find("method has an unknown key window_retries"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, UnknownCornerKeyFails)
+{
+    replace("vrbb    = 0.3\n", "vrbb    = 0.3\nvnb     = -0.3\n");
+    std::string message = error();
+    EXPECT_NE(message.find(place("vnb     =")), std::string::npos) << message;
+    EXPECT_NE(message.find("corner has an unknown key vnb"), std::string::npos) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Missing keys
+// ----------------------------------------------------------------------------
+
+TEST_F(ConfigFaults, MissingKitKeyFails)
+{
+    replace("models  = \"/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice\"\n", "");
+    std::string message = error();
+    EXPECT_NE(message.find(place("[kit]")), std::string::npos) << message;
+    EXPECT_NE(message.find("kit has no key models"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, MissingMethodKeyFails)
+{
+    replace("leakage_gmin        = 1e-15\n", "");
+    std::string message = error();
+    EXPECT_NE(message.find(place("[method]")), std::string::npos) << message;
+    EXPECT_NE(message.find("method has no key leakage_gmin"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, MissingCornerKeyFails)
+{
+    replace("vrbb    = 0.3\n", "");
+    std::string message = error();
+    EXPECT_NE(message.find(place("[[corner]]", 2)), std::string::npos) << message;
+    EXPECT_NE(message.find("corner has no key vrbb"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, MissingLibraryTableFails)
+{
+    replace("[library]\nname  = \"sky130_fd_sc_hd_flowell\"\ncells = [\"sky130_fd_sc_hd__lpflow_clkinvkapwr_4\"]\n",
+            "");
+    std::string message = error();
+    EXPECT_NE(message.find(path() + ":"), std::string::npos) << message;
+    EXPECT_NE(message.find("no key library"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, NoCornerTablesFail)
+{
+    text_.erase(text_.find("[[corner]]"));
+    std::string message = error();
+    EXPECT_NE(message.find(path()), std::string::npos) << message;
+    EXPECT_NE(message.find("[[corner]]"), std::string::npos) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Value types
+// ----------------------------------------------------------------------------
+
+TEST_F(ConfigFaults, TextForCornerNumberFails)
+{
+    replace("temp    = 125", "temp    = \"125\"");
+    std::string message = error();
+    EXPECT_NE(message.find(place("temp    = \"125\"")), std::string::npos) << message;
+    EXPECT_NE(message.find("corner.temp must be a number"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, TextForMethodNumberFails)
+{
+    set_method("window_tries", "\"3\"");
+    std::string message = error();
+    EXPECT_NE(message.find(place("window_tries")), std::string::npos) << message;
+    EXPECT_NE(message.find("method.window_tries must be a number"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, NumberForCornerNameFails)
+{
+    replace("name    = \"tt_125C_1v80_rbb0v30\"", "name    = 125");
+    std::string message = error();
+    EXPECT_NE(message.find(place("name    = 125")), std::string::npos) << message;
+    EXPECT_NE(message.find("corner.name must be a string"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, NumberForKitPathFails)
+{
+    replace("netlist = \"/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"", "netlist = 130");
+    std::string message = error();
+    EXPECT_NE(message.find(place("netlist = 130")), std::string::npos) << message;
+    EXPECT_NE(message.find("kit.netlist must be a string"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, NumberForLibraryNameFails)
+{
+    replace("name  = \"sky130_fd_sc_hd_flowell\"", "name  = 130");
+    std::string message = error();
+    EXPECT_NE(message.find(place("name  = 130")), std::string::npos) << message;
+    EXPECT_NE(message.find("library.name must be a string"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, NumberInCellListFails)
+{
+    replace("cells = [\"sky130_fd_sc_hd__lpflow_clkinvkapwr_4\"]",
+            "cells = [\"sky130_fd_sc_hd__lpflow_clkinvkapwr_4\", 4]");
+    std::string message = error();
+    EXPECT_NE(message.find(place("cells =")), std::string::npos) << message;
+    EXPECT_NE(message.find("library.cells"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, CellNameForCellListFails)
+{
+    replace("cells = [\"sky130_fd_sc_hd__lpflow_clkinvkapwr_4\"]", "cells = \"sky130_fd_sc_hd__lpflow_clkinvkapwr_4\"");
+    std::string message = error();
+    EXPECT_NE(message.find(place("cells =")), std::string::npos) << message;
+    EXPECT_NE(message.find("library.cells must be a list"), std::string::npos) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Corners and kit paths
+// ----------------------------------------------------------------------------
+
+TEST_F(ConfigFaults, CornerNamedTwiceFails)
+{
+    replace("name    = \"tt_125C_1v80_rbb0v30\"", "name    = \"tt_027C_1v80\"");
+    std::string message = error();
+    EXPECT_NE(message.find(place("[[corner]]", 2)), std::string::npos) << message;
+    EXPECT_NE(message.find("corner tt_027C_1v80 is named twice"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, UnsetVariableInKitPathFails)
+{
+    ::unsetenv("NOKIT_ROOT");
+    replace("header  = \"/opt/pdk", "header  = \"$NOKIT_ROOT");
+    std::string message = error();
+    EXPECT_NE(message.find(place("header  =")), std::string::npos) << message;
+    EXPECT_NE(message.find("NOKIT_ROOT"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, SetVariableInKitPathExpands)
+{
+    ::setenv("FLOWELL_TEST_KIT_ROOT", "/opt/pdk", 1);
+    replace("models  = \"/opt/pdk", "models  = \"${FLOWELL_TEST_KIT_ROOT}");
+    flowell::Config config = read_config(path());
+    ::unsetenv("FLOWELL_TEST_KIT_ROOT");
+    EXPECT_EQ(config.kit_models, "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice");
+}
+
+// ----------------------------------------------------------------------------
+// Method limits
+// ----------------------------------------------------------------------------
+
+TEST_F(ConfigLimits, WindowTriesOfZeroFails)
+{
+    expect_out_of_range("window_tries", "0");
+}
+
+TEST_F(ConfigLimits, WindowTriesOfOnePasses)
+{
+    set_method("window_tries", "1");
+    EXPECT_EQ(read_config(path()).method.window_tries, 1);
+}
+
+TEST_F(ConfigLimits, StepsPerWindowOfNineFails)
+{
+    expect_out_of_range("steps_per_window", "9");
+}
+
+TEST_F(ConfigLimits, StepsPerWindowOfTenPasses)
+{
+    set_method("steps_per_window", "10");
+    EXPECT_EQ(read_config(path()).method.steps_per_window, 10);
+}
+
+TEST_F(ConfigLimits, SettleOfZeroFails)
+{
+    expect_out_of_range("settle_ns", "0");
+}
+
+TEST_F(ConfigLimits, SettleOfOneFemtosecondPasses)
+{
+    set_method("settle_ns", "1e-6");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.settle_ns, 1e-6);
+}
+
+TEST_F(ConfigLimits, MaxStepOfZeroFails)
+{
+    expect_out_of_range("max_step_ps", "0");
+}
+
+TEST_F(ConfigLimits, MaxStepOfOneFemtosecondPasses)
+{
+    set_method("max_step_ps", "1e-3");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.max_step_ps, 1e-3);
+}
+
+TEST_F(ConfigLimits, LeakageGminOfZeroFails)
+{
+    expect_out_of_range("leakage_gmin", "0");
+}
+
+TEST_F(ConfigLimits, SmallLeakageGminPasses)
+{
+    set_method("leakage_gmin", "1e-30");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.leakage_gmin, 1e-30);
+}
+
+TEST_F(ConfigLimits, InputLoadIndexOfZeroFails)
+{
+    expect_out_of_range("input_load_index", "0");
+}
+
+TEST_F(ConfigLimits, InputLoadIndexOfOnePasses)
+{
+    set_method("input_load_index", "1");
+    EXPECT_EQ(read_config(path()).method.input_load_index, 1);
+}
+
+TEST_F(ConfigLimits, InputSlewBoundOfZeroFails)
+{
+    expect_out_of_range("input_slew_below_ns", "0");
+}
+
+TEST_F(ConfigLimits, SmallInputSlewBoundPasses)
+{
+    set_method("input_slew_below_ns", "1e-6");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.input_slew_below_ns, 1e-6);
+}
+
+TEST_F(ConfigLimits, StartOfZeroFails)
+{
+    expect_out_of_range("start_ns", "0");
+}
+
+TEST_F(ConfigLimits, SmallStartPasses)
+{
+    set_method("start_ns", "1e-6");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.start_ns, 1e-6);
+}
+
+TEST_F(ConfigLimits, NegativeSettlePerPicofaradFails)
+{
+    expect_out_of_range("settle_ns_per_pf", "-0.001");
+}
+
+TEST_F(ConfigLimits, SettlePerPicofaradOfZeroPasses)
+{
+    set_method("settle_ns_per_pf", "0.0");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.settle_ns_per_pf, 0.0);
+}
+
+TEST_F(ConfigLimits, FractionalWindowTriesFails)
+{
+    expect_out_of_range("window_tries", "1.5");
+}
+
+TEST_F(ConfigLimits, FractionalLoadIndexFails)
+{
+    expect_out_of_range("input_load_index", "2.5");
+}
