@@ -5,9 +5,8 @@ Flowell design review
 1. Scope
 ========
 
-The plan of Flowell (the document *Flowell architecture*) was reviewed once before design
-work, and its findings R1 to R11 are given in the document *Flowell design review*. The plan
-carries the fix of every finding. This table names, for each finding, the test or run in this
+The document *Flowell design review* lists eleven findings, R1 to R11, against the plan in
+*Flowell architecture*, and the plan carries the fix of every finding. This table names, for each finding, the test or run in this
 repository that covers it. A finding whose test or run is not built yet stands in
 ``signoff/pending`` as ``review:R<n>``.
 
