@@ -17,6 +17,7 @@
 #include "spice/cache.hpp"
 #include "spice/records.hpp"
 #include "spice/session.hpp"
+#include "scratch.hpp"
 
 namespace fs = std::filesystem;
 
@@ -38,19 +39,8 @@ using flowell::spice::run_session;
 namespace {
 
 // ----------------------------------------------------------------------------
-// Work folders
+// Entry text
 // ----------------------------------------------------------------------------
-
-fs::path unique_folder()
-{
-    const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
-    fs::path    folder = fs::temp_directory_path()
-                      / ("flowell_" + std::string(test->test_suite_name()) + "_" + test->name() + "_"
-                         + std::to_string(::getpid()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
 
 std::string entry_text(const std::string& body)
 {
@@ -149,13 +139,12 @@ class CacheDigest : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        work = unique_folder();
+        work = scratch.path();
         write_file_atomic(work / "models" / "models.lib", "* library\n.lib tt\n.include \"values.inc\"\n.endl tt\n");
         write_file_atomic(work / "models" / "values.inc", ".param rvalue=100\n");
         write_file_atomic(work / "models" / "unused.inc", ".param unused=1\n");
     }
 
-    void TearDown() override { fs::remove_all(work); }
 
     std::string deck() const { return "title\n.lib \"" + (work / "models" / "models.lib").string() + "\" tt\n"; }
 
@@ -165,6 +154,7 @@ protected:
         return digest.of_deck(deck(), work);
     }
 
+    flowell::test::ScratchFolder scratch;
     fs::path work;
 };
 
@@ -279,12 +269,11 @@ class CacheEntry : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        work = unique_folder();
+        work = scratch.path();
         cache.emplace(work / "cache", [this](const std::string& message) { messages.push_back(message); });
         key = Cache::key("block", "preamble", "ngspice-45", "files");
     }
 
-    void TearDown() override { fs::remove_all(work); }
 
     // Writes the entry text, loads it and expects it rejected, deleted and logged once
     void expect_rejected(const std::string& text)
@@ -301,6 +290,7 @@ protected:
         EXPECT_NE(messages.front().find("deleted"), std::string::npos) << messages.front();
     }
 
+    flowell::test::ScratchFolder scratch;
     fs::path                 work;
     std::vector<std::string> messages;
     std::optional<Cache>     cache;
@@ -454,13 +444,12 @@ protected:
 
     void SetUp() override
     {
-        work = unique_folder();
+        work = scratch.path();
         write_file_atomic(work / "models" / "models.lib", "* rc models\n.lib tt\n.include \"values.inc\"\n.endl tt\n");
         write_file_atomic(work / "models" / "values.inc", ".param rvalue=100\n");
         cache.emplace(work / "cache", [this](const std::string& message) { messages.push_back(message); });
     }
 
-    void TearDown() override { fs::remove_all(work); }
 
     SessionPlan plan() const
     {
@@ -539,6 +528,7 @@ protected:
         EXPECT_TRUE(messages.empty());
     }
 
+    flowell::test::ScratchFolder scratch;
     fs::path                 work;
     std::vector<std::string> messages;
     std::optional<Cache>     cache;

@@ -16,6 +16,7 @@
 #include "flow/characterise.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
+#include "scratch.hpp"
 
 namespace fs = std::filesystem;
 
@@ -134,12 +135,7 @@ class Characterise : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
-        folder_ = fs::temp_directory_path()
-                  / ("flowell_" + std::string(test->test_suite_name()) + "_" + test->name() + "_"
-                     + std::to_string(::getpid()));
-        fs::remove_all(folder_);
-        fs::create_directories(folder_);
+        folder_ = scratch_.path();
 
         options_.config_path  = (folder_ / "flowell.toml").string();
         options_.decks_folder = "decks";
@@ -151,12 +147,6 @@ protected:
 
         flowell::write_file_atomic(options_.config_path, config_text());
         write_grid(kit_slews, "0.8");
-    }
-
-    void TearDown() override
-    {
-        std::error_code ignored;
-        fs::remove_all(folder_, ignored);
     }
 
     void write_grid(const std::string& kit_index_1, const std::string& bound_ratio)
@@ -184,6 +174,7 @@ protected:
         return "no error";
     }
 
+    flowell::test::ScratchFolder scratch_;
     fs::path               folder_;
     flowell::flow::Options options_;
 };

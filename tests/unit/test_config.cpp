@@ -13,6 +13,7 @@
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "config/config.hpp"
+#include "scratch.hpp"
 
 namespace fs = std::filesystem;
 
@@ -60,19 +61,8 @@ class ConfigFaults : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        const auto* test = ::testing::UnitTest::GetInstance()->current_test_info();
-        folder_ = fs::temp_directory_path()
-                  / ("flowell_" + std::string(test->test_suite_name()) + "_" + test->name() + "_"
-                     + std::to_string(::getpid()));
-        fs::remove_all(folder_);
-        fs::create_directories(folder_);
+        folder_ = scratch_.path();
         text_ = flowell::read_file(base_file);
-    }
-
-    void TearDown() override
-    {
-        std::error_code ignored;
-        fs::remove_all(folder_, ignored);
     }
 
     // The first occurrence of a text replaced; the file is written to the work folder
@@ -117,6 +107,7 @@ protected:
         EXPECT_NE(message.find("method." + key + " must be"), std::string::npos) << message;
     }
 
+    flowell::test::ScratchFolder scratch_;
     fs::path    folder_;
     std::string text_;
 };
