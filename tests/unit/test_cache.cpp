@@ -145,7 +145,6 @@ protected:
         write_file_atomic(work / "models" / "unused.inc", ".param unused=1\n");
     }
 
-
     std::string deck() const { return "title\n.lib \"" + (work / "models" / "models.lib").string() + "\" tt\n"; }
 
     std::string fresh_digest() const
@@ -273,7 +272,6 @@ protected:
         cache.emplace(work / "cache", [this](const std::string& message) { messages.push_back(message); });
         key = Cache::key("block", "preamble", "ngspice-45", "files");
     }
-
 
     // Writes the entry text, loads it and expects it rejected, deleted and logged once
     void expect_rejected(const std::string& text)

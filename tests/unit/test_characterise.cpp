@@ -3,8 +3,6 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include <unistd.h>
-
 #include <filesystem>
 #include <iostream>
 #include <sstream>
@@ -135,8 +133,6 @@ class Characterise : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        folder_ = scratch_.path();
-
         options_.config_path  = (folder_ / "flowell.toml").string();
         options_.decks_folder = "decks";
         options_.grids_folder = (folder_ / "grids").string();
@@ -175,8 +171,8 @@ protected:
     }
 
     flowell::test::ScratchFolder scratch_;
-    fs::path               folder_;
-    flowell::flow::Options options_;
+    const fs::path&              folder_ = scratch_.path();
+    flowell::flow::Options       options_;
 };
 
 // ----------------------------------------------------------------------------

@@ -3,8 +3,6 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
-#include <unistd.h>
-
 #include <cstdlib>
 #include <filesystem>
 #include <string>
@@ -61,7 +59,6 @@ class ConfigFaults : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        folder_ = scratch_.path();
         text_ = flowell::read_file(base_file);
     }
 
@@ -108,8 +105,8 @@ protected:
     }
 
     flowell::test::ScratchFolder scratch_;
-    fs::path    folder_;
-    std::string text_;
+    const fs::path&              folder_ = scratch_.path();
+    std::string                  text_;
 };
 
 class ConfigLimits : public ConfigFaults {};
@@ -507,4 +504,9 @@ TEST_F(ConfigLimits, FractionalWindowTriesFails)
 TEST_F(ConfigLimits, FractionalLoadIndexFails)
 {
     expect_out_of_range("input_load_index", "2.5");
+}
+
+TEST_F(ConfigLimits, FractionalStepsPerWindowFails)
+{
+    expect_out_of_range("steps_per_window", "1000.5");
 }
