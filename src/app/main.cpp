@@ -5,6 +5,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include "check/check.hpp"
 #include "common/files.hpp"
 #include "flow/characterise.hpp"
 #include "liberty/merge.hpp"
@@ -41,6 +42,17 @@ int main(int argc, char** argv)
     add_common(deck);
     deck->add_option("--session", kind, "timing, input or leakage");
 
+    flowell::check::CheckOptions check;
+    std::string                  figure;
+    auto* crosscheck = app.add_subcommand("crosscheck", "one-point check of a cell's written libraries");
+    crosscheck->add_option("--figure", figure, "energy or leakage")->required()
+        ->check(CLI::IsMember({"energy", "leakage"}));
+    crosscheck->add_option("--cell", cell, "full cell name")->required();
+    crosscheck->add_option("--config", check.config_path, "kit paths, cells and corners");
+    crosscheck->add_option("--decks", check.decks_folder, "SPICE deck templates");
+    crosscheck->add_option("--lib", check.library_folder, "folder of CORNER/LIBRARY__CORNER.lib");
+    crosscheck->add_option("--run", check.run_folder, "run folder");
+
     std::vector<std::string> inputs;
     std::string              output;
     std::string              comment = "Merged by flowell merge from the cells' own libraries; do not edit.";
@@ -56,6 +68,11 @@ int main(int argc, char** argv)
             return flowell::flow::characterise(options, cell);
         if (refine->parsed())
             return flowell::flow::refine(options, cell);
+        if (crosscheck->parsed()) {
+            auto rows = figure == "energy" ? flowell::check::energy_check(check, cell)
+                                           : flowell::check::leakage_check(check, cell);
+            return flowell::check::print_rows(rows, std::cout) ? 0 : 1;
+        }
         if (deck->parsed()) {
             std::cout << flowell::flow::session_deck(options, cell, kind);
             return 0;
