@@ -10,18 +10,20 @@
 
 namespace flowell::flow {
 
-namespace {
-
 using spice::Fields;
 
-std::string node(const std::string& port)
-{
-    return to_lower(port);
-}
+namespace {
 
 std::string volts(double value)
 {
     return format_spice(value);
+}
+
+}  // namespace
+
+std::string node(const std::string& port)
+{
+    return to_lower(port);
 }
 
 // ----------------------------------------------------------------------------
@@ -111,6 +113,8 @@ std::string state_alters(const CellContext& context, const Corner& corner, const
 // Edge points
 // ----------------------------------------------------------------------------
 
+namespace {
+
 Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& arc, double slew, double load,
                    bool input_rising)
 {
@@ -143,6 +147,8 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
             {"slew_high_level", volts(slew_high)}};
 }
 
+}  // namespace
+
 Fields arc_fields(const CellContext& context, const Arc& arc)
 {
     Fields fields = common_fields(context);
@@ -163,8 +169,6 @@ const State& only_side_state(const CellContext& context, const Arc& arc)
                     + " sensitising side states; the slowest-state search is not built yet");
     return arc.side_states.front();
 }
-
-}  // namespace
 
 // ----------------------------------------------------------------------------
 // Public

@@ -37,6 +37,43 @@ bool output_rises(const Arc& arc, bool input_rising);
 // Point ids: "p<k>_rise" and "p<k>_fall" by output edge, k indexing the points
 std::string timing_point_id(size_t index, bool output_rising);
 
+// ----------------------------------------------------------------------------
+// Deck fields shared by the session kinds and the checks
+// ----------------------------------------------------------------------------
+
+// The SPICE node of a cell port
+std::string node(const std::string& port);
+
+// vpwr, kapwr, vgnd, vpb and vnb of a corner, as volts
+spice::Fields supply_values(const Corner& corner);
+
+// cell, models, process, netlist, ports and supplies of a session's preamble
+spice::Fields common_fields(const CellContext& context);
+
+// block, temp and supply_alters of one corner's block
+spice::Fields corner_fields(const CellContext& context, const Corner& corner);
+
+// The kit's driver waveform on one input, from method.start_ns; ramp_end is
+// set to the time the edge ends, in seconds
+std::string pwl_text(const CellContext& context, const Corner& corner, const std::string& pin, double slew,
+                     bool rising, double& ramp_end);
+
+// A source for every input: a PWL on the switching one, DC 0 on the others
+std::string input_sources(const CellContext& context, const std::string& switching);
+
+// alter lines that set the inputs of a state at the corner's rails
+std::string state_alters(const CellContext& context, const Corner& corner, const State& state);
+
+// common_fields with the arc's pins, input sources and first load
+spice::Fields arc_fields(const CellContext& context, const Arc& arc);
+
+// The arc's one sensitising side state; more than one is not built yet
+const State& only_side_state(const CellContext& context, const Arc& arc);
+
+// ----------------------------------------------------------------------------
+// Sessions
+// ----------------------------------------------------------------------------
+
 spice::SessionPlan timing_session(const CellContext& context, const Arc& arc,
                                   const std::vector<TablePoint>& points);
 
