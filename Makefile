@@ -12,10 +12,11 @@ SAMPLE_CELL    := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
 SAMPLE_CORNERS := tt_027C_1v80 tt_125C_1v80_rbb0v60
 
 MERGED  := $(foreach corner,$(CORNERS),build/lib/$(corner)/$(LIBRARY)__$(corner).lib)
+CHECKS  := $(foreach cell,$(CELLS),$(foreach figure,energy leakage,build/crosscheck/$(cell).$(figure).txt))
 STAMPS  := $(foreach cell,$(CELLS),build/cells/$(cell).done)
 SAMPLES := $(foreach corner,$(SAMPLE_CORNERS),build/samples/$(LIBRARY)__$(corner).lib)
 
-.PHONY: all deps test grids samples bench clean FORCE
+.PHONY: all deps test grids samples crosscheck bench clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(MERGED) $(SAMPLES)
@@ -57,6 +58,19 @@ build/samples/$(LIBRARY)__%.lib: $(STAMPS)
 
 samples: $(SAMPLES)
 	cp $(SAMPLES) liberty/
+
+# ----------------------------------------------------------------------------
+# One-point checks of the merged libraries, one run folder a check
+# ----------------------------------------------------------------------------
+
+build/crosscheck/%.txt: $(MERGED) $(FLOWELL) $(wildcard decks/*.sp)
+	@mkdir -p $(dir $@)
+	$(FLOWELL) crosscheck --figure $(subst .,,$(suffix $*)) --cell $(basename $*) \
+	    --run build/run/crosscheck/$* > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
+	mv $@.part $@
+
+crosscheck: $(CHECKS)
+	@cat $(CHECKS)
 
 # ----------------------------------------------------------------------------
 # Grids, tests and bench

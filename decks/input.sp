@@ -52,6 +52,7 @@ else
 end
 
 *@ part end
+rusage netloadtime
 echo flowell DONE
 quit
 .endc

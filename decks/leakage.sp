@@ -40,6 +40,7 @@ let v_out   = v({{pin_node}})
 echo flowell POINT block={{block}} id={{id}} status=ok i_vpwr=$&i_vpwr i_kapwr=$&i_kapwr i_vgnd=$&i_vgnd i_vpb=$&i_vpb i_vnb=$&i_vnb v_vpwr=$&v_vpwr v_kapwr=$&v_kapwr v_vgnd=$&v_vgnd v_vpb=$&v_vpb v_vnb=$&v_vnb v_out=$&v_out
 
 *@ part end
+rusage netloadtime
 echo flowell DONE
 quit
 .endc

@@ -47,12 +47,20 @@ if reached = 1
   meas tran t_mid when v({{pin_node}})={{output_level}} {{output_edge}}=last
   meas tran t_low when v({{pin_node}})={{slew_low_level}} {{output_edge}}=last
   meas tran t_high when v({{pin_node}})={{slew_high_level}} {{output_edge}}=last
-  echo flowell POINT block={{block}} id={{id}} status=ok window=$&window t_in=$&t_in t_mid=$&t_mid t_low=$&t_low t_high=$&t_high v_end=$&v_end
+  * charge from every supply and well source over the window, for internal power
+  meas tran q_vpwr integ i(vvpwr) from=0 to=$&window
+  meas tran q_kapwr integ i(vkapwr) from=0 to=$&window
+  meas tran q_vgnd integ i(vvgnd) from=0 to=$&window
+  meas tran q_vpb integ i(vvpb) from=0 to=$&window
+  meas tran q_vnb integ i(vvnb) from=0 to=$&window
+  let v_start = v({{pin_node}})[0]
+  echo flowell POINT block={{block}} id={{id}} status=ok window=$&window t_in=$&t_in t_mid=$&t_mid t_low=$&t_low t_high=$&t_high v_start=$&v_start v_end=$&v_end q_vpwr=$&q_vpwr q_kapwr=$&q_kapwr q_vgnd=$&q_vgnd q_vpb=$&q_vpb q_vnb=$&q_vnb
 else
   echo flowell POINT block={{block}} id={{id}} status=window window=$&window v_end=$&v_end
 end
 
 *@ part end
+rusage netloadtime
 echo flowell DONE
 quit
 .endc

@@ -120,8 +120,8 @@ Config read_config(const std::string& path)
 
     // method
     const toml::table& method = section(root, "method", path);
-    only_keys(method, {"window_tries", "settle_ns", "settle_ns_per_pf", "start_ns", "steps_per_window",
-                       "max_step_ps", "leakage_gmin", "input_load_index", "input_slew_below_ns"},
+    only_keys(method, {"window_tries", "settle_ns", "settle_ns_at_last_load", "final_rail_pct",
+                       "start_ns", "steps_per_window", "max_step_ps", "leakage_gmin", "input_load_index", "input_slew_below_ns"},
               path, "method");
     // each setting with its least value; counts must be whole numbers
     struct Setting {
@@ -132,7 +132,8 @@ Config read_config(const std::string& path)
     };
     const Setting settings[] = {
         {"window_tries", 1, false, true},      {"settle_ns", 0, true, false},
-        {"settle_ns_per_pf", 0, false, false}, {"start_ns", 0, true, false},
+        {"settle_ns_at_last_load", 0, false, false}, {"final_rail_pct", 0, true, false},
+        {"start_ns", 0, true, false},
         {"steps_per_window", 10, false, true}, {"max_step_ps", 0, true, false},
         {"leakage_gmin", 0, true, false},      {"input_load_index", 1, false, true},
         {"input_slew_below_ns", 0, true, false}};
@@ -150,7 +151,11 @@ Config read_config(const std::string& path)
     Method& m             = config.method;
     m.window_tries        = static_cast<int>(values["window_tries"]);
     m.settle_ns           = values["settle_ns"];
-    m.settle_ns_per_pf    = values["settle_ns_per_pf"];
+    m.settle_ns_at_last_load = values["settle_ns_at_last_load"];
+    m.final_rail_pct      = values["final_rail_pct"];
+    if (m.final_rail_pct >= 20)
+        throw Error(path, line_of(*method.get("final_rail_pct")),
+                    "method.final_rail_pct must be below 20, inside the slew thresholds");
     m.start_ns            = values["start_ns"];
     m.steps_per_window    = static_cast<int>(values["steps_per_window"]);
     m.max_step_ps         = values["max_step_ps"];

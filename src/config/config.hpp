@@ -26,7 +26,8 @@ struct Corner {
 struct Method {
     int    window_tries     = 0;    // the first window and its extensions
     double settle_ns        = 0;    // window after the input edge, fixed part
-    double settle_ns_per_pf = 0;    // and the part that grows with load
+    double settle_ns_at_last_load = 0;    // and the part that grows with load, at the last load
+    double final_rail_pct   = 0;    // the output's distance from its final rail at the window's end
     double start_ns         = 0;    // input edge start
     int    steps_per_window = 0;    // print step as a share of the window
     double max_step_ps      = 0;

@@ -74,9 +74,13 @@ std::vector<SessionOutcome> run_sessions(const Options& options, const std::stri
             total.blocks_cached    += stats.blocks_cached;
             total.points_simulated += stats.points_simulated;
             total.seconds          += stats.seconds;
-            std::cout << fmt::format("flowell: {} {} blocks simulated ({} points), {} from the cache, {:.1f} s\n",
+            total.load_seconds     += stats.load_seconds;
+            total.load_unknown     += stats.load_unknown;
+            std::string loading = stats.load_unknown > 0 ? "model loading not printed"
+                                                         : fmt::format("{:.1f} s loading models", stats.load_seconds);
+            std::cout << fmt::format("flowell: {} {} blocks simulated ({} points), {} from the cache, {}, {:.1f} s\n",
                                      plans[k].name, stats.blocks_simulated, stats.points_simulated,
-                                     stats.blocks_cached, stats.seconds)
+                                     stats.blocks_cached, loading, stats.seconds)
                       << std::flush;
         }
     };
@@ -138,26 +142,62 @@ double input_slew(const fit::Grid& grid, double below)
 // Tables from records
 // ----------------------------------------------------------------------------
 
+// Static power of every leakage state of one corner, watts
+using StatePowers = std::vector<std::pair<State, double>>;
+
+double state_power(const StatePowers& powers, const State& inputs, const std::string& cell)
+{
+    for (const auto& [state, power] : powers)
+        if (state == inputs)
+            return power;
+    std::vector<std::string> order;
+    for (const auto& [pin, level] : inputs)
+        order.push_back(pin);
+    throw Error("cell " + cell + " has no leakage state " + when_text(inputs, order) + " to subtract from an edge");
+}
+
+measure::SupplyVoltages supply_voltages(const Corner& corner)
+{
+    return {corner.vpwr, corner.kapwr(), corner.vgnd(), corner.vpb(), corner.vnb()};
+}
+
 void fill_timing(const CellContext& context, const Corner& corner, const Arc& arc, const fit::Grid& grid,
-                 const spice::BlockResult& block, liberty::TimingData& timing)
+                 const spice::BlockResult& block, const StatePowers& powers, liberty::TimingData& timing)
 {
     auto rows = static_cast<Eigen::Index>(grid.index_1.size());
     auto cols = static_cast<Eigen::Index>(grid.index_2.size());
-    for (fit::Table* table : {&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition}) {
+    for (fit::Table* table : {&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition,
+                              &timing.rise_power, &timing.fall_power}) {
         table->index_1 = grid.index_1;
         table->index_2 = grid.index_2;
         table->values.resize(rows, cols);
     }
-    double swing = pin_voltage(corner, context.cell.pin(arc.pin).related_power_pin);
-    double unit  = context.kit.units().time;
+    const auto& units = context.kit.units();
+    double swing  = pin_voltage(corner, context.cell.pin(arc.pin).related_power_pin);
+    double energy = units.capacitance * units.voltage * units.voltage;
+
+    // the states before and after each output edge
+    std::map<bool, measure::EdgeLeakage> leakage;
+    for (bool input_rising : {true, false}) {
+        State before = only_side_state(context, arc), after = before;
+        before[arc.related_pin] = !input_rising;
+        after[arc.related_pin]  = input_rising;
+        leakage[output_rises(arc, input_rising)] = {state_power(powers, before, context.cell.name),
+                                                    state_power(powers, after, context.cell.name)};
+    }
+
     size_t k = 0;
     for (Eigen::Index i = 0; i < rows; ++i)
         for (Eigen::Index j = 0; j < cols; ++j, ++k)
             for (bool rising : {true, false}) {
                 const auto& record = block.points.at(timing_point_id(k, rising));
                 auto edge = measure::edge_timing(record, rising, context.kit.thresholds(), swing);
-                (rising ? timing.cell_rise : timing.cell_fall).values(i, j) = edge.delay / unit;
-                (rising ? timing.rise_transition : timing.fall_transition).values(i, j) = edge.slew / unit;
+                double load = grid.index_2[static_cast<size_t>(j)] * units.capacitance;
+                double joules = measure::internal_energy(record, rising, supply_voltages(corner), load, swing,
+                                                         leakage.at(rising), context.config.method.final_rail_pct);
+                (rising ? timing.cell_rise : timing.cell_fall).values(i, j) = edge.delay / units.time;
+                (rising ? timing.rise_transition : timing.fall_transition).values(i, j) = edge.slew / units.time;
+                (rising ? timing.rise_power : timing.fall_power).values(i, j) = joules / energy;
             }
 }
 
@@ -227,13 +267,25 @@ int characterise(const Options& options, const std::string& cell)
             data.max_slew  = grid.index_1.back();
             size_t session = 0;
 
+            // leakage first, because every edge's internal energy subtracts it
+            const auto& leakage = outcomes.back().blocks.at(corner.name);
+            const liberty::Pin& out = *context.cell.outputs().front();
+            double      out_swing = pin_voltage(corner, out.related_power_pin);
+            StatePowers powers;
+            for (size_t k = 0; k < states.size(); ++k) {
+                const auto& record = leakage.points.at("state" + std::to_string(k));
+                double power = measure::leakage_power(record, states[k].outputs.at(out.name), out_swing);
+                powers.emplace_back(states[k].inputs, power);
+                data.leakage.push_back({states[k].when, power / loaded.kit.units().power});
+            }
+
             liberty::PinData output;
             output.name = arcs.front().pin;
             for (const auto& arc : arcs) {
                 liberty::TimingData timing;
                 timing.related_pin  = arc.related_pin;
                 timing.timing_sense = arc.timing_sense;
-                fill_timing(context, corner, arc, grid, outcomes[session++].blocks.at(corner.name), timing);
+                fill_timing(context, corner, arc, grid, outcomes[session++].blocks.at(corner.name), powers, timing);
                 output.timings.push_back(timing);
             }
             data.pins.push_back(output);
@@ -247,15 +299,6 @@ int characterise(const Options& options, const std::string& cell)
                 pin.rise_capacitance = measure::pin_capacitance(block.points.at("rise"), true, swing) / unit;
                 pin.fall_capacitance = measure::pin_capacitance(block.points.at("fall"), false, swing) / unit;
                 data.pins.push_back(pin);
-            }
-
-            const auto& leakage = outcomes[session].blocks.at(corner.name);
-            const liberty::Pin& out = *context.cell.outputs().front();
-            double out_swing = pin_voltage(corner, out.related_power_pin);
-            for (size_t k = 0; k < states.size(); ++k) {
-                const auto& record = leakage.points.at("state" + std::to_string(k));
-                double power = measure::leakage_power(record, states[k].outputs.at(out.name), out_swing);
-                data.leakage.push_back({states[k].when, power / loaded.kit.units().power});
             }
 
             std::string name = liberty::library_name(loaded.config.library_name, corner);

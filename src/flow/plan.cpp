@@ -127,7 +127,8 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
     double ramp_end = 0;
     std::string pwl = pwl_text(context, corner, arc.related_pin, slew, input_rising, ramp_end);
     double load_farads = load * context.kit.units().capacitance;
-    double window = ramp_end + (method.settle_ns + method.settle_ns_per_pf * load_farads * 1e12) * 1e-9;
+    double last_load = context.cell.index_2.back();
+    double window = ramp_end + (method.settle_ns + method.settle_ns_at_last_load * load / last_load) * 1e-9;
     double step   = std::min(window / method.steps_per_window, method.max_step_ps * 1e-12);
 
     double slew_low  = (output_rising ? t.slew_lower_rise : t.slew_lower_fall) / 100.0 * out_swing;
@@ -138,7 +139,8 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
             {"step", format_spice(step)},
             {"window_tries", std::to_string(method.window_tries)},
             {"reach_compare", output_rising ? "gt" : "lt"},
-            {"reach_level", volts(output_rising ? slew_high : slew_low)},
+            {"reach_level", volts(output_rising ? (1 - method.final_rail_pct / 100.0) * out_swing
+                                                : method.final_rail_pct / 100.0 * out_swing)},
             {"input_level", volts((input_rising ? t.input_rise : t.input_fall) / 100.0 * in_swing)},
             {"input_edge", input_rising ? "rise" : "fall"},
             {"output_level", volts((output_rising ? t.output_rise : t.output_fall) / 100.0 * out_swing)},

@@ -45,11 +45,11 @@ void copy_attribute(const Group& from, Group& to, const std::string& name)
     }
 }
 
-Group table_group(const std::string& type, const fit::Table& table)
+Group table_group(const std::string& type, const std::string& table_template, const fit::Table& table)
 {
     Group group;
     group.type = type;
-    group.args = {quoted("flowell_delay")};
+    group.args = {quoted(table_template)};
     group.add_complex("index_1", {quoted(list_text(table.index_1))});
     group.add_complex("index_2", {quoted(list_text(table.index_2))});
     std::vector<Value> rows;
@@ -169,11 +169,24 @@ Group cell_group(const CellData& data)
                     arc.add_simple("when", timing.when, true);
                     arc.add_simple("sdf_cond", timing.when, true);
                 }
-                arc.groups.push_back(table_group("cell_rise", timing.cell_rise));
-                arc.groups.push_back(table_group("rise_transition", timing.rise_transition));
-                arc.groups.push_back(table_group("cell_fall", timing.cell_fall));
-                arc.groups.push_back(table_group("fall_transition", timing.fall_transition));
+                arc.groups.push_back(table_group("cell_rise", "flowell_delay", timing.cell_rise));
+                arc.groups.push_back(table_group("rise_transition", "flowell_delay", timing.rise_transition));
+                arc.groups.push_back(table_group("cell_fall", "flowell_delay", timing.cell_fall));
+                arc.groups.push_back(table_group("fall_transition", "flowell_delay", timing.fall_transition));
                 pin.groups.push_back(arc);
+            }
+            for (const auto& timing : measured->timings) {
+                if (timing.rise_power.values.size() == 0 || timing.fall_power.values.size() == 0)
+                    throw Error("cell " + cell.name + " arc " + timing.related_pin + " to " + source.name
+                                + " has no internal power");
+                Group power;
+                power.type = "internal_power";
+                power.add_simple("related_pin", timing.related_pin, true);
+                if (!timing.when.empty())
+                    power.add_simple("when", timing.when, true);
+                power.groups.push_back(table_group("rise_power", "flowell_power", timing.rise_power));
+                power.groups.push_back(table_group("fall_power", "flowell_power", timing.fall_power));
+                pin.groups.push_back(power);
             }
         }
         group.groups.push_back(pin);
@@ -216,13 +229,20 @@ Group library_group(const KitHeader& kit, const Corner& corner, const std::strin
     conditions.add_simple("tree_type", "balanced_tree", true);
     library.groups.push_back(conditions);
 
-    // one template; every table gives its own index
+    // one template a kind of table; every table gives its own index
     Group delay;
     delay.type = "lu_table_template";
     delay.args = {quoted("flowell_delay")};
     delay.add_simple("variable_1", "input_net_transition");
     delay.add_simple("variable_2", "total_output_net_capacitance");
     library.groups.push_back(delay);
+
+    Group power;
+    power.type = "power_lut_template";
+    power.args = {quoted("flowell_power")};
+    power.add_simple("variable_1", "input_transition_time");
+    power.add_simple("variable_2", "total_output_net_capacitance");
+    library.groups.push_back(power);
 
     for (const Group* waveform : source.groups_of("lu_table_template"))
         if (waveform->name() == "driver_waveform_template")

@@ -22,6 +22,8 @@ struct TimingData {
     fit::Table  cell_fall;
     fit::Table  rise_transition;
     fit::Table  fall_transition;
+    fit::Table  rise_power;         // internal energy, pJ, by output edge
+    fit::Table  fall_power;
 };
 
 struct PinData {

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// measure.hpp    Delay, slew, capacitance and leakage from records
+// measure.hpp    Delay, slew, energy, capacitance and leakage from records
 // ----------------------------------------------------------------------------
 #pragma once
 
@@ -25,6 +25,29 @@ struct EdgeTiming {
 // Keys: window t_in t_mid t_low t_high v_end; swing in volts
 EdgeTiming edge_timing(const spice::Record& record, bool output_rising, const liberty::Thresholds& thresholds,
                        double swing);
+
+// Volts of the five supply and well sources of a corner
+struct SupplyVoltages {
+    double vpwr  = 0;
+    double kapwr = 0;
+    double vgnd  = 0;
+    double vpb   = 0;
+    double vnb   = 0;
+};
+
+// Static power before and after an edge, watts
+struct EdgeLeakage {
+    double before = 0;
+    double after  = 0;
+};
+
+// Keys: window t_mid v_start v_end and q_X of vpwr kapwr vgnd vpb vnb. Joules
+// from every source over the window, less the leakage before and after the
+// output's 50% crossing and, on a rising output, the charge given to the load
+// (load farads) at the rail's voltage. The output must end within
+// final_rail_pct of the swing from its final rail, so the whole edge is in it.
+double internal_energy(const spice::Record& record, bool output_rising, const SupplyVoltages& supplies,
+                       double load, double rail, const EdgeLeakage& leakage, double final_rail_pct);
 
 // Keys: window q_in v_in_start v_in_end v_end; farads, the charge over the swing
 double pin_capacitance(const spice::Record& record, bool input_rising, double swing);

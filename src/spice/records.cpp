@@ -67,18 +67,35 @@ Log parse_log(const std::string& text)
 {
     static const std::regex error_line(R"(^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted)",
                                        std::regex::icase);
+    // printed by "rusage netloadtime" at the end of a session
+    static const std::regex load_line(R"(^\s*Netlist loading time\s*=\s*(\S+)\s*$)");
+    std::smatch        match;
     Log                log;
-    std::istringstream stream(text);
     std::string        line;
     int                number = 0;
+    // ngspice ends its progress lines with a bare carriage return, so a message
+    // printed after one would sit mid-line: a lone one ends a line here too
+    std::string lines;
+    lines.reserve(text.size());
+    for (size_t i = 0; i < text.size(); ++i) {
+        if (text[i] != '\r')
+            lines += text[i];
+        else if (i + 1 == text.size() || text[i + 1] != '\n')
+            lines += '\n';
+    }
+    std::istringstream stream(lines);
     while (std::getline(stream, line)) {
         ++number;
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
         if (starts_with(line, "flowell POINT")) {
             log.records.push_back(parse_record(line, number));
         } else if (trim(line) == "flowell DONE") {
             log.finished = true;
+        } else if (std::regex_search(line, match, load_line)) {
+            auto seconds = parse_number(match[1].str());
+            if (!seconds)
+                log.errors.push_back("line " + std::to_string(number) + ": unreadable " + trim(line));
+            else
+                log.load_seconds = *seconds;
         } else if (std::regex_search(line, error_line)) {
             log.errors.push_back("line " + std::to_string(number) + ": " + trim(line));
         }

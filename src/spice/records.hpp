@@ -26,6 +26,7 @@ struct Log {
     std::vector<Record>      records;
     std::vector<std::string> errors;     // "line N: text" of every error line
     bool                     finished = false;
+    double                   load_seconds = -1;    // "Netlist loading time", or -1 if not printed
 };
 
 // The session's last line is "flowell DONE"; without it the session did not finish

@@ -90,6 +90,10 @@ std::map<std::string, BlockResult> run_session(const SessionPlan& plan, Cache& c
         if (!log.finished || run.exit_code != 0)
             throw Error("session " + plan.name + " did not finish (exit code " + std::to_string(run.exit_code)
                         + "), " + run.log_path.string());
+        if (log.load_seconds >= 0)
+            stats.load_seconds += log.load_seconds;
+        else
+            ++stats.load_unknown;
 
         for (size_t i : missing) {
             const BlockPlan& block  = plan.blocks[i];

@@ -47,6 +47,8 @@ struct SessionStats {
     int    blocks_cached    = 0;
     int    points_simulated = 0;
     double seconds          = 0;
+    double load_seconds     = 0;    // ngspice's netlist and model loading
+    int    load_unknown     = 0;    // runs that printed no loading time
 };
 
 // Blocks found in the cache are not simulated. Any error line in the log, or a

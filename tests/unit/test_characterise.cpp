@@ -36,7 +36,7 @@ const std::string kit_loads = "[0.0005, 0.00170445, 0.00581031, 0.0198068, 0.067
 // Method settings that differ between tests. The input sessions take the
 // last load of the 2 x 2 grid, the highest index it allows.
 struct Settings {
-    std::string window_tries        = "3";
+    std::string window_tries        = "4";
     std::string input_load_index    = "2";
     std::string input_slew_below_ns = "0.1";
 };
@@ -54,15 +54,16 @@ std::string config_text(const Settings& settings = Settings())
            "cells = [\"" + cell_name + "\"]\n"
            "\n"
            "[method]\n"
-           "window_tries        = " + settings.window_tries + "\n"
-           "start_ns            = 0.01\n"
-           "settle_ns           = 0.2\n"
-           "settle_ns_per_pf    = 6.0\n"
-           "steps_per_window    = 1000\n"
-           "max_step_ps         = 10.0\n"
-           "leakage_gmin        = 1e-15\n"
-           "input_load_index    = " + settings.input_load_index + "\n"
-           "input_slew_below_ns = " + settings.input_slew_below_ns + "\n"
+           "window_tries           = " + settings.window_tries + "\n"
+           "start_ns               = 0.01\n"
+           "settle_ns              = 0.3\n"
+           "settle_ns_at_last_load = 6.0\n"
+           "final_rail_pct         = 0.5\n"
+           "steps_per_window       = 1000\n"
+           "max_step_ps            = 10.0\n"
+           "leakage_gmin           = 1e-15\n"
+           "input_load_index       = " + settings.input_load_index + "\n"
+           "input_slew_below_ns    = " + settings.input_slew_below_ns + "\n"
            "\n"
            "[[corner]]\n"
            "name    = \"" + corner_name + "\"\n"

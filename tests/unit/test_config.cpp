@@ -121,6 +121,7 @@ TEST(Config, ProjectFileReads)
     EXPECT_EQ(config.path, "config/flowell.toml");
     EXPECT_EQ(config.library_name, "sky130_fd_sc_hd_flowell");
     EXPECT_EQ(config.cells, (std::vector<std::string>{"sky130_fd_sc_hd__lpflow_clkbufkapwr_1",
+                                                      "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
                                                       "sky130_fd_sc_hd__lpflow_clkinvkapwr_4"}));
 
     std::vector<std::string> names;
@@ -142,10 +143,11 @@ TEST(Config, ProjectFileReads)
     }
 
     const flowell::Method& method = config.method;
-    EXPECT_EQ(method.window_tries, 3);
+    EXPECT_EQ(method.window_tries, 4);
     EXPECT_DOUBLE_EQ(method.start_ns, 0.01);
-    EXPECT_DOUBLE_EQ(method.settle_ns, 0.2);
-    EXPECT_DOUBLE_EQ(method.settle_ns_per_pf, 6.0);
+    EXPECT_DOUBLE_EQ(method.settle_ns, 0.3);
+    EXPECT_DOUBLE_EQ(method.settle_ns_at_last_load, 6.0);
+    EXPECT_DOUBLE_EQ(method.final_rail_pct, 0.5);
     EXPECT_EQ(method.steps_per_window, 1000);
     EXPECT_DOUBLE_EQ(method.max_step_ps, 10.0);
     EXPECT_DOUBLE_EQ(method.leakage_gmin, 1e-15);
@@ -271,7 +273,7 @@ TEST_F(ConfigFaults, MissingKitKeyFails)
 
 TEST_F(ConfigFaults, MissingMethodKeyFails)
 {
-    replace("leakage_gmin        = 1e-15\n", "");
+    replace("leakage_gmin           = 1e-15\n", "");
     std::string message = error();
     EXPECT_NE(message.find(place("[method]")), std::string::npos) << message;
     EXPECT_NE(message.find("method has no key leakage_gmin"), std::string::npos) << message;
@@ -485,15 +487,37 @@ TEST_F(ConfigLimits, SmallStartPasses)
     EXPECT_DOUBLE_EQ(read_config(path()).method.start_ns, 1e-6);
 }
 
-TEST_F(ConfigLimits, NegativeSettlePerPicofaradFails)
+TEST_F(ConfigLimits, NegativeSettleAtLastLoadFails)
 {
-    expect_out_of_range("settle_ns_per_pf", "-0.001");
+    expect_out_of_range("settle_ns_at_last_load", "-0.001");
 }
 
-TEST_F(ConfigLimits, SettlePerPicofaradOfZeroPasses)
+TEST_F(ConfigLimits, SettleAtLastLoadOfZeroPasses)
 {
-    set_method("settle_ns_per_pf", "0.0");
-    EXPECT_DOUBLE_EQ(read_config(path()).method.settle_ns_per_pf, 0.0);
+    set_method("settle_ns_at_last_load", "0.0");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.settle_ns_at_last_load, 0.0);
+}
+
+TEST_F(ConfigLimits, FinalRailOfZeroFails)
+{
+    expect_out_of_range("final_rail_pct", "0");
+}
+
+TEST_F(ConfigLimits, SmallFinalRailPasses)
+{
+    set_method("final_rail_pct", "1e-6");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.final_rail_pct, 1e-6);
+}
+
+TEST_F(ConfigLimits, FinalRailAtTheSlewThresholdFails)
+{
+    expect_out_of_range("final_rail_pct", "20");
+}
+
+TEST_F(ConfigLimits, FinalRailJustInsideTheSlewThresholdPasses)
+{
+    set_method("final_rail_pct", "19.99");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.final_rail_pct, 19.99);
 }
 
 TEST_F(ConfigLimits, FractionalWindowTriesFails)

@@ -152,6 +152,8 @@ CellData characterised(const char* name, const std::string& output, const std::s
     timing.cell_fall       = table(0.03);
     timing.rise_transition = table(0.04);
     timing.fall_transition = table(0.05);
+    timing.rise_power      = table(0.006);
+    timing.fall_power      = table(-0.007);
     out.timings.push_back(timing);
     data.pins.push_back(out);
 
@@ -615,6 +617,44 @@ TEST(Writer, TimingGroupCarriesSenseAndType)
     EXPECT_EQ(timing.attribute("timing_type").text(), "combinational");
     for (const char* type : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
         EXPECT_EQ(timing.groups_of(type).size(), 1u) << type;
+}
+
+TEST(Writer, InternalPowerOfEveryArc)
+{
+    Group library = inverter_library(biased_corner());
+    const Group& y = library.group("cell", inverter).group("pin", "Y");
+    ASSERT_EQ(y.groups_of("internal_power").size(), 1u);
+    const Group& power = *y.groups_of("internal_power")[0];
+    EXPECT_EQ(power.attribute("related_pin").text(), "A");
+    EXPECT_EQ(power.find_attribute("when"), nullptr);
+
+    // each edge's own table, a negative energy kept as it is
+    const Group& rise = power.group("rise_power", "flowell_power");
+    const Group& fall = power.group("fall_power", "flowell_power");
+    EXPECT_EQ(rise.attribute("values").values[0].text, "0.006, 0.129457");
+    EXPECT_EQ(fall.attribute("values").values[0].text, "-0.007, 0.116457");
+    EXPECT_EQ(rise.attribute("index_1").text(), "0.01, 1.5");
+    EXPECT_EQ(rise.attribute("index_2").text(), "0.0005, 0.784617");
+}
+
+TEST(Writer, PowerTemplateIsSlewByLoad)
+{
+    Group library = inverter_library(biased_corner());
+    const Group& power = library.group("power_lut_template", "flowell_power");
+    EXPECT_EQ(power.attribute("variable_1").text(), "input_transition_time");
+    EXPECT_EQ(power.attribute("variable_2").text(), "total_output_net_capacitance");
+}
+
+TEST(Writer, ArcWithoutInternalPowerFails)
+{
+    CellData data = characterised(inverter, "Y", "negative_unate");
+    data.pins[1].timings[0].fall_power = flowell::fit::Table();
+    try {
+        flowell::liberty::library_group(kit(), biased_corner(), "demo", {data}, "demo");
+        FAIL() << "a library without the fall energy of A to Y was written";
+    } catch (const flowell::Error& error) {
+        EXPECT_NE(std::string(error.what()).find("A to Y has no internal power"), std::string::npos) << error.what();
+    }
 }
 
 TEST(Writer, ValuesKeepSixSignificantDigits)

@@ -423,3 +423,43 @@ TEST(Records, GoodPointsAreDroppedWhenAnotherFails)
     EXPECT_TRUE(names(result, "tt/p1_rise")) << result.failure;
     EXPECT_TRUE(result.points.empty());
 }
+
+// ----------------------------------------------------------------------------
+// Model loading time
+// ----------------------------------------------------------------------------
+
+TEST(Records, ModelLoadingTimeIsRead)
+{
+    Log log = parse_log("Netlist loading time= 8.36605\nflowell DONE\n");
+    EXPECT_DOUBLE_EQ(log.load_seconds, 8.36605);
+    EXPECT_TRUE(log.errors.empty());
+}
+
+TEST(Records, LogWithoutModelLoadingTimeSaysSo)
+{
+    Log log = parse_log("Netlist parsing time= 0.0124\nflowell DONE\n");
+    EXPECT_LT(log.load_seconds, 0);
+    EXPECT_TRUE(log.errors.empty());
+}
+
+TEST(Records, GarbledModelLoadingTimeIsAnError)
+{
+    Log log = parse_log("Netlist loading time= 8.3s\nflowell DONE\n");
+    ASSERT_EQ(log.errors.size(), 1u);
+    EXPECT_NE(log.errors.front().find("line 1"), std::string::npos) << log.errors.front();
+}
+
+TEST(Records, ErrorAfterAProgressLineIsFound)
+{
+    Log log = parse_log(" Reference value :  0.00000e+00\rError: &v_int: no such variable.\nflowell DONE\n");
+    ASSERT_EQ(log.errors.size(), 1u);
+    EXPECT_NE(log.errors.front().find("no such variable"), std::string::npos) << log.errors.front();
+}
+
+TEST(Records, WindowsLineEndsKeepTheLineNumbers)
+{
+    Log log = parse_log("title\r\nError: no such vector\r\nflowell DONE\r\n");
+    ASSERT_EQ(log.errors.size(), 1u);
+    EXPECT_EQ(log.errors.front().find("line 2:"), 0u) << log.errors.front();
+    EXPECT_TRUE(log.finished);
+}

@@ -261,5 +261,5 @@ TEST(Template, TimingDeckHasEveryPartOfASession)
     Template deck = Template::load("decks/timing.sp");
     for (const char* part : {"title", "preamble", "block", "point", "end"})
         EXPECT_TRUE(deck.has_part(part)) << part;
-    EXPECT_EQ(deck.render("end", {}), "echo flowell DONE\nquit\n.endc\n.end\n");
+    EXPECT_EQ(deck.render("end", {}), "rusage netloadtime\necho flowell DONE\nquit\n.endc\n.end\n");
 }

@@ -12,15 +12,16 @@ name  = "sky130_fd_sc_hd_flowell"
 cells = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_4"]
 
 [method]
-window_tries        = 3
-start_ns            = 0.01
-settle_ns           = 0.2
-settle_ns_per_pf    = 6.0
-steps_per_window    = 1000
-max_step_ps         = 10.0
-leakage_gmin        = 1e-15
-input_load_index    = 4
-input_slew_below_ns = 0.1
+window_tries           = 3
+start_ns               = 0.01
+settle_ns              = 0.2
+settle_ns_at_last_load = 6.0
+final_rail_pct         = 0.5
+steps_per_window       = 1000
+max_step_ps            = 10.0
+leakage_gmin           = 1e-15
+input_load_index       = 4
+input_slew_below_ns    = 0.1
 
 [[corner]]
 name    = "tt_027C_1v80"
