@@ -1,0 +1,750 @@
+// ----------------------------------------------------------------------------
+// test_check_energy.cpp    Energy check of written internal_power tables
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include <fmt/format.h>
+
+#include "check/check.hpp"
+#include "check/energy.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/text.hpp"
+#include "config/config.hpp"
+#include "flow/arcs.hpp"
+#include "flow/plan.hpp"
+#include "liberty/kit.hpp"
+#include "liberty/parser.hpp"
+#include "scratch.hpp"
+#include "spice/records.hpp"
+#include "spice/session.hpp"
+
+namespace fs = std::filesystem;
+
+using flowell::Config;
+using flowell::Error;
+using flowell::check::CheckOptions;
+using flowell::check::CheckRow;
+using flowell::check::EdgeEnergies;
+using flowell::check::EdgeLevels;
+using flowell::check::PowerPoint;
+using flowell::liberty::Group;
+using flowell::spice::Record;
+
+namespace {
+
+const std::string cell_name   = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1";
+const std::string corner_name = "tt_027C_1v80_rbb0v60";
+const std::string library     = "sky130_fd_sc_hd_flowell__" + corner_name;
+
+// ----------------------------------------------------------------------------
+// Liberty texts
+// ----------------------------------------------------------------------------
+
+// 3 slews by 4 loads; neighbouring entries differ by more than 2%, and the
+// middle point is row 1, column 2 (0.2 ns, 0.05 pF)
+const std::string case_slews     = "0.01, 0.2, 1.5";
+const std::string case_loads     = "0.001, 0.01, 0.05, 0.13";
+const std::string case_rise_rows = R"("0.011, 0.012, 0.013, 0.014", "0.021, 0.022, 0.023, 0.024", "0.031, 0.032, 0.033, 0.034")";
+const std::string case_fall_rows = R"("0.0165, 0.018, 0.0195, 0.021", "0.0315, 0.033, 0.0345, 0.036", "0.0465, 0.048, 0.0495, 0.051")";
+const double      rise_middle    = 0.023;
+const double      fall_middle    = 0.0345;
+
+struct LibraryParts {
+    std::string slews     = case_slews;
+    std::string loads     = case_loads;
+    std::string rise_rows = case_rise_rows;
+    std::string fall_rows = case_fall_rows;
+};
+
+std::string table_text(const std::string& type, const std::string& index_1, const std::string& index_2,
+                       const std::string& rows)
+{
+    return "                " + type + " (\"flowell_power\") {\n"
+           "                    index_1 (\"" + index_1 + "\");\n"
+           "                    index_2 (\"" + index_2 + "\");\n"
+           "                    values (" + rows + ");\n"
+           "                }\n";
+}
+
+std::string library_text(const LibraryParts& parts = LibraryParts())
+{
+    return "library (\"" + library + "\") {\n"
+           "    capacitive_load_unit (1.0, \"pf\");\n"
+           "    power_lut_template (\"flowell_power\") {\n"
+           "        variable_1 : input_transition_time;\n"
+           "        variable_2 : total_output_net_capacitance;\n"
+           "    }\n"
+           "    cell (\"" + cell_name + "\") {\n"
+           "        pin (\"A\") {\n"
+           "            direction : input;\n"
+           "        }\n"
+           "        pin (\"X\") {\n"
+           "            direction : output;\n"
+           "            internal_power () {\n"
+           "                related_pin : \"A\";\n"
+           + table_text("rise_power", parts.slews, parts.loads, parts.rise_rows)
+           + table_text("fall_power", parts.slews, parts.loads, parts.fall_rows)
+           + "            }\n"
+             "        }\n"
+             "    }\n"
+             "}\n";
+}
+
+// The text with its one occurrence of from replaced
+std::string replaced(const std::string& text, const std::string& from, const std::string& to)
+{
+    size_t at = text.find(from);
+    EXPECT_NE(at, std::string::npos) << from;
+    EXPECT_EQ(text.find(from, at + 1), std::string::npos) << from;
+    if (at == std::string::npos)
+        return text;
+    return text.substr(0, at) + to + text.substr(at + from.size());
+}
+
+Group cell_of(const std::string& text)
+{
+    Group parsed = flowell::liberty::parse(text, "energy_case.lib");
+    return parsed.group("cell", cell_name);
+}
+
+std::vector<CheckRow> rows_of(const std::string& text, const EdgeEnergies& simulated)
+{
+    return flowell::check::energy_rows(cell_of(text), corner_name, "A", "X", simulated);
+}
+
+std::string rows_error(const std::string& text)
+{
+    try {
+        rows_of(text, {rise_middle, fall_middle});
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+bool contains(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+// ----------------------------------------------------------------------------
+// Configuration of one corner
+// ----------------------------------------------------------------------------
+
+std::string config_text()
+{
+    return "[kit]\n"
+           "header  = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib\"\n"
+           "netlist = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"\n"
+           "models  = \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\"\n"
+           "\n"
+           "[library]\n"
+           "name  = \"sky130_fd_sc_hd_flowell\"\n"
+           "cells = [\"" + cell_name + "\"]\n"
+           "\n"
+           "[method]\n"
+           "window_tries        = 3\n"
+           "start_ns            = 0.01\n"
+           "settle_ns           = 0.2\n"
+           "settle_ns_per_pf    = 6.0\n"
+           "steps_per_window    = 1000\n"
+           "max_step_ps         = 10.0\n"
+           "leakage_gmin        = 1e-15\n"
+           "input_load_index    = 4\n"
+           "input_slew_below_ns = 0.1\n"
+           "\n"
+           "[[corner]]\n"
+           "name    = \"" + corner_name + "\"\n"
+           "process = \"tt\"\n"
+           "temp    = 27\n"
+           "vpwr    = 1.8\n"
+           "vrbb    = 0.6\n";
+}
+
+// A scratch folder holding the configuration, and the library once written
+class CheckFolder {
+public:
+    CheckFolder()
+    {
+        options.config_path    = (scratch_.path() / "flowell.toml").string();
+        options.decks_folder   = "decks";
+        options.library_folder = (scratch_.path() / "lib").string();
+        options.run_folder     = (scratch_.path() / "run").string();
+        flowell::write_file_atomic(options.config_path, config_text());
+    }
+
+    fs::path library_path() const { return fs::path(options.library_folder) / corner_name / (library + ".lib"); }
+
+    void write_library(const std::string& text) const { flowell::write_file_atomic(library_path(), text); }
+
+    std::string check_error() const
+    {
+        try {
+            flowell::check::energy_check(options, cell_name);
+        } catch (const Error& error) {
+            return error.what();
+        }
+        return "no error";
+    }
+
+    CheckOptions options;
+
+private:
+    flowell::test::ScratchFolder scratch_;
+};
+
+// ----------------------------------------------------------------------------
+// Records
+// ----------------------------------------------------------------------------
+
+// Levels of a rising output at 1.8 V rails, the input falling
+EdgeLevels rising_levels()
+{
+    EdgeLevels levels;
+    levels.input_start  = 1.8;
+    levels.input_end    = 0.0;
+    levels.input_swing  = 1.8;
+    levels.output_start = 0.0;
+    levels.output_end   = 1.8;
+    levels.output_swing = 1.8;
+    return levels;
+}
+
+Record settled_record()
+{
+    Record record;
+    record.block  = corner_name;
+    record.id     = "rise";
+    record.status = "ok";
+    record.values = {{"e_internal", 2.0e-15}, {"t50", 4.0e-10}, {"window", 1.5e-9}, {"p_start", 8e-12},
+                     {"p_end", 8e-12}, {"v_start", 0.0}, {"v_end", 1.8}, {"v_in_start", 1.8}, {"v_in_end", 0.0}};
+    return record;
+}
+
+std::string record_error(const Record& record)
+{
+    try {
+        flowell::check::edge_energy(record, rising_levels());
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Rows against the written tables
+// ----------------------------------------------------------------------------
+
+TEST(CheckEnergyRows, AgreeingValuesPass)
+{
+    auto rows = rows_of(library_text(), {rise_middle, fall_middle});
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_EQ(rows[0].item, "A>X rise_power");
+    EXPECT_EQ(rows[1].item, "A>X fall_power");
+    for (const auto& row : rows) {
+        EXPECT_EQ(row.figure, "energy");
+        EXPECT_EQ(row.cell, cell_name);
+        EXPECT_EQ(row.corner, corner_name);
+        EXPECT_DOUBLE_EQ(row.bound_pct, 2.0);
+        EXPECT_TRUE(row.pass) << row.item << " " << row.error_pct;
+    }
+}
+
+TEST(CheckEnergyRows, OffByMoreThanTwoPercentFailsAndLessPasses)
+{
+    // liberty = ngspice * (1 + share) gives an error of exactly |share|
+    for (double share : {0.021, -0.021, 0.019, -0.019}) {
+        bool should_pass = std::abs(share) < 0.02;
+        auto rows = rows_of(library_text(), {rise_middle / (1 + share), fall_middle});
+        EXPECT_EQ(rows[0].pass, should_pass) << "rise_power " << share << ": " << rows[0].error_pct;
+        EXPECT_TRUE(rows[1].pass);
+        EXPECT_NEAR(rows[0].error_pct, 100 * std::abs(share), 1e-9);
+
+        rows = rows_of(library_text(), {rise_middle, fall_middle / (1 + share)});
+        EXPECT_TRUE(rows[0].pass);
+        EXPECT_EQ(rows[1].pass, should_pass) << "fall_power " << share << ": " << rows[1].error_pct;
+    }
+}
+
+TEST(CheckEnergyRows, SwappedEdgesFail)
+{
+    LibraryParts swapped;
+    swapped.rise_rows = case_fall_rows;
+    swapped.fall_rows = case_rise_rows;
+    ASSERT_GT(std::abs(fall_middle - rise_middle) / rise_middle, 0.02);
+    auto rows = rows_of(library_text(swapped), {rise_middle, fall_middle});
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_FALSE(rows[0].pass);
+    EXPECT_FALSE(rows[1].pass);
+}
+
+TEST(CheckEnergyRows, DoubledRisePowerFails)
+{
+    auto rows = rows_of(library_text(), {rise_middle / 2, fall_middle});
+    EXPECT_FALSE(rows[0].pass);
+    EXPECT_NEAR(rows[0].error_pct, 100.0, 1e-9);
+    EXPECT_TRUE(rows[1].pass);
+}
+
+TEST(CheckEnergyRows, DoubledFallPowerFails)
+{
+    auto rows = rows_of(library_text(), {rise_middle, fall_middle / 2});
+    EXPECT_TRUE(rows[0].pass);
+    EXPECT_FALSE(rows[1].pass);
+    EXPECT_NEAR(rows[1].error_pct, 100.0, 1e-9);
+}
+
+TEST(CheckEnergyRows, NegativeEnergiesCompareBySign)
+{
+    LibraryParts negative;
+    negative.fall_rows = R"("-0.0165, -0.018, -0.0195, -0.021", "-0.0315, -0.033, -0.0345, -0.036", "-0.0465, -0.048, -0.0495, -0.051")";
+    auto rows = rows_of(library_text(negative), {rise_middle, -fall_middle});
+    EXPECT_TRUE(rows[1].pass);
+    rows = rows_of(library_text(negative), {rise_middle, fall_middle});
+    EXPECT_FALSE(rows[1].pass);
+}
+
+TEST(CheckEnergyRows, ZeroSimulatedEnergyCannotBeCompared)
+{
+    EXPECT_THROW(rows_of(library_text(), {0.0, fall_middle}), Error);
+}
+
+// ----------------------------------------------------------------------------
+// The chosen point
+// ----------------------------------------------------------------------------
+
+TEST(CheckEnergyPoint, MiddleGridPointIsChosen)
+{
+    auto tables = flowell::check::power_tables(cell_of(library_text()), "A", "X");
+    PowerPoint point = flowell::check::middle_point(tables, "case");
+    EXPECT_EQ(point.row, 1u);
+    EXPECT_EQ(point.column, 2u);
+    EXPECT_DOUBLE_EQ(point.slew, 0.2);
+    EXPECT_DOUBLE_EQ(point.load, 0.05);
+
+    auto rows = rows_of(library_text(), {rise_middle, fall_middle});
+    EXPECT_DOUBLE_EQ(rows[0].liberty, rise_middle);
+    EXPECT_DOUBLE_EQ(rows[1].liberty, fall_middle);
+}
+
+TEST(CheckEnergyPoint, EveryOtherEntryFailsAgainstTheMiddleOne)
+{
+    auto tables = flowell::check::power_tables(cell_of(library_text()), "A", "X");
+    for (Eigen::Index i = 0; i < tables.rise.values.rows(); ++i)
+        for (Eigen::Index j = 0; j < tables.rise.values.cols(); ++j) {
+            if (i == 1 && j == 2)
+                continue;
+            auto rows = rows_of(library_text(), {tables.rise.values(i, j), tables.fall.values(i, j)});
+            EXPECT_FALSE(rows[0].pass) << i << ", " << j;
+            EXPECT_FALSE(rows[1].pass) << i << ", " << j;
+        }
+}
+
+TEST(CheckEnergyPoint, EvenAxesTakeTheUpperMiddle)
+{
+    LibraryParts parts;
+    parts.slews     = "0.01, 0.2";
+    parts.loads     = "0.001, 0.01";
+    parts.rise_rows = R"("0.011, 0.012", "0.021, 0.022")";
+    parts.fall_rows = R"("0.031, 0.032", "0.041, 0.042")";
+    auto rows = rows_of(library_text(parts), {0.022, 0.042});
+    EXPECT_DOUBLE_EQ(rows[0].liberty, 0.022);
+    EXPECT_DOUBLE_EQ(rows[1].liberty, 0.042);
+}
+
+TEST(CheckEnergyPoint, UnequalIndexesAreAnError)
+{
+    std::string text = replaced(library_text(),
+                                "fall_power (\"flowell_power\") {\n                    index_1 (\"0.01, 0.2, 1.5\")",
+                                "fall_power (\"flowell_power\") {\n                    index_1 (\"0.01, 0.3, 1.5\")");
+    EXPECT_TRUE(contains(rows_error(text), "different indexes")) << rows_error(text);
+
+    text = replaced(library_text(),
+                    "fall_power (\"flowell_power\") {\n                    index_1 (\"0.01, 0.2, 1.5\");\n"
+                    "                    index_2 (\"0.001, 0.01, 0.05, 0.13\")",
+                    "fall_power (\"flowell_power\") {\n                    index_1 (\"0.01, 0.2, 1.5\");\n"
+                    "                    index_2 (\"0.001, 0.02, 0.05, 0.13\")");
+    EXPECT_TRUE(contains(rows_error(text), "different indexes")) << rows_error(text);
+}
+
+// ----------------------------------------------------------------------------
+// Missing and garbled groups
+// ----------------------------------------------------------------------------
+
+TEST(CheckEnergyLibrary, MissingInternalPowerThrows)
+{
+    std::string text = replaced(library_text(), "internal_power ()", "timing ()");
+    std::string error = rows_error(text);
+    EXPECT_TRUE(contains(error, "no internal_power group with related_pin A")) << error;
+}
+
+TEST(CheckEnergyLibrary, InternalPowerOfAnotherPinThrows)
+{
+    std::string text = replaced(library_text(), "related_pin : \"A\";", "related_pin : \"B\";");
+    EXPECT_TRUE(contains(rows_error(text), "no internal_power group with related_pin A")) << rows_error(text);
+}
+
+TEST(CheckEnergyLibrary, InternalPowerWithoutRelatedPinThrows)
+{
+    std::string text = replaced(library_text(), "related_pin : \"A\";", "");
+    EXPECT_TRUE(contains(rows_error(text), "has no related_pin")) << rows_error(text);
+}
+
+TEST(CheckEnergyLibrary, TwoGroupsOfOneArcThrow)
+{
+    std::string power = "            internal_power () {\n                related_pin : \"A\";\n"
+                        + table_text("rise_power", case_slews, case_loads, case_rise_rows)
+                        + table_text("fall_power", case_slews, case_loads, case_fall_rows) + "            }\n";
+    std::string text = replaced(library_text(), "            internal_power () {\n", power + "            internal_power () {\n");
+    EXPECT_TRUE(contains(rows_error(text), "two internal_power groups")) << rows_error(text);
+}
+
+TEST(CheckEnergyLibrary, MissingOutputPinThrows)
+{
+    std::string text = replaced(library_text(), "pin (\"X\")", "pin (\"Q\")");
+    EXPECT_TRUE(contains(rows_error(text), "has no pin X")) << rows_error(text);
+}
+
+TEST(CheckEnergyLibrary, MissingRisePowerThrows)
+{
+    std::string text = replaced(library_text(), "rise_power (", "rise_energy (");
+    EXPECT_TRUE(contains(rows_error(text), "has no rise_power")) << rows_error(text);
+}
+
+TEST(CheckEnergyLibrary, MissingFallPowerThrows)
+{
+    std::string text = replaced(library_text(), "fall_power (", "fall_energy (");
+    EXPECT_TRUE(contains(rows_error(text), "has no fall_power")) << rows_error(text);
+}
+
+TEST(CheckEnergyLibrary, MissingValuesThrow)
+{
+    LibraryParts parts;
+    std::string  text = replaced(library_text(parts), "values (" + case_fall_rows + ");\n", "");
+    EXPECT_TRUE(contains(rows_error(text), "values")) << rows_error(text);
+}
+
+TEST(CheckEnergyLibrary, WordInAValuesRowThrows)
+{
+    LibraryParts parts;
+    parts.fall_rows = R"("0.0165, 0.018, 0.0195, 0.021", "0.0315, 0.033, high, 0.036", "0.0465, 0.048, 0.0495, 0.051")";
+    std::string error = rows_error(library_text(parts));
+    EXPECT_TRUE(contains(error, "'high' is not a number")) << error;
+}
+
+TEST(CheckEnergyLibrary, ShortValuesRowThrows)
+{
+    LibraryParts parts;
+    parts.rise_rows = R"("0.011, 0.012, 0.013, 0.014", "0.021, 0.022, 0.023", "0.031, 0.032, 0.033, 0.034")";
+    std::string error = rows_error(library_text(parts));
+    EXPECT_TRUE(contains(error, "row 2 has 3 values for 4 loads")) << error;
+}
+
+TEST(CheckEnergyLibrary, MissingRowThrows)
+{
+    LibraryParts parts;
+    parts.rise_rows = R"("0.011, 0.012, 0.013, 0.014", "0.021, 0.022, 0.023, 0.024")";
+    std::string error = rows_error(library_text(parts));
+    EXPECT_TRUE(contains(error, "2 rows of values for 3 slews")) << error;
+}
+
+TEST(CheckEnergyLibrary, TemplateMustExistWithSlewFirst)
+{
+    Group lib = flowell::liberty::parse(library_text(), "energy_case.lib");
+    const Group& power = flowell::check::internal_power(lib.group("cell", cell_name), "A", "X");
+    EXPECT_NO_THROW(flowell::check::check_power_templates(lib, power));
+
+    std::string text = replaced(library_text(), "power_lut_template (\"flowell_power\")",
+                                "power_lut_template (\"other_power\")");
+    Group missing = flowell::liberty::parse(text, "energy_case.lib");
+    EXPECT_THROW(flowell::check::check_power_templates(
+                     missing, flowell::check::internal_power(missing.group("cell", cell_name), "A", "X")),
+                 Error);
+
+    text = replaced(library_text(), "variable_1 : input_transition_time;\n        variable_2 : total_output_net_capacitance;",
+                    "variable_1 : total_output_net_capacitance;\n        variable_2 : input_transition_time;");
+    Group swapped = flowell::liberty::parse(text, "energy_case.lib");
+    EXPECT_THROW(flowell::check::check_power_templates(
+                     swapped, flowell::check::internal_power(swapped.group("cell", cell_name), "A", "X")),
+                 Error);
+}
+
+// The check reads every library before it simulates, so these fail without ngspice
+TEST(CheckEnergyLibrary, MissingLibraryThrows)
+{
+    CheckFolder folder;
+    std::string error = folder.check_error();
+    EXPECT_TRUE(contains(error, "no library " + folder.library_path().string())) << error;
+}
+
+TEST(CheckEnergyLibrary, MissingCellThrows)
+{
+    CheckFolder folder;
+    folder.write_library(replaced(library_text(), "cell (\"" + cell_name + "\")",
+                                  "cell (\"sky130_fd_sc_hd__lpflow_clkbufkapwr_2\")"));
+    std::string error = folder.check_error();
+    EXPECT_TRUE(contains(error, "has no cell " + cell_name)) << error;
+    EXPECT_TRUE(contains(error, folder.library_path().string())) << error;
+}
+
+TEST(CheckEnergyLibrary, MissingGroupInTheLibraryNamesTheFile)
+{
+    CheckFolder folder;
+    folder.write_library(replaced(library_text(), "fall_power (", "fall_energy ("));
+    std::string error = folder.check_error();
+    EXPECT_TRUE(contains(error, "has no fall_power")) << error;
+    EXPECT_TRUE(contains(error, folder.library_path().string())) << error;
+}
+
+TEST(CheckEnergyLibrary, UnreadableLibraryThrows)
+{
+    CheckFolder folder;
+    folder.write_library("library (\"" + library + "\") {\n    cell (\"" + cell_name + "\") {\n");
+    EXPECT_NE(folder.check_error(), "no error");
+}
+
+// ----------------------------------------------------------------------------
+// Records of one edge
+// ----------------------------------------------------------------------------
+
+TEST(CheckEnergyRecord, SettledRecordGivesItsEnergy)
+{
+    EXPECT_DOUBLE_EQ(flowell::check::edge_energy(settled_record(), rising_levels()), 2.0e-15);
+}
+
+TEST(CheckEnergyRecord, OutputShortOfItsRailFails)
+{
+    // 0.5% of 1.8 V is 9 mV
+    for (const char* key : {"v_end", "v_start", "v_in_start", "v_in_end"})
+        for (double offset : {0.0085, -0.0085, 0.0095, -0.0095}) {
+            Record record = settled_record();
+            record.values[key] += offset;
+            bool   settled = std::abs(offset) < 0.009;
+            EXPECT_EQ(record_error(record) == "no error", settled) << key << " " << offset << ": " << record_error(record);
+        }
+}
+
+TEST(CheckEnergyRecord, CrossingOutsideTheWindowFails)
+{
+    Record record = settled_record();
+    record.values["t50"] = 1.6e-9;
+    EXPECT_TRUE(contains(record_error(record), "outside the window")) << record_error(record);
+    record.values["t50"] = -1e-12;
+    EXPECT_TRUE(contains(record_error(record), "outside the window")) << record_error(record);
+}
+
+TEST(CheckEnergyRecord, CellDeliveringPowerFails)
+{
+    for (const char* key : {"p_start", "p_end"}) {
+        Record record = settled_record();
+        record.values[key] = -1e-12;
+        EXPECT_TRUE(contains(record_error(record), "delivers power")) << record_error(record);
+    }
+}
+
+TEST(CheckEnergyRecord, MissingValueFails)
+{
+    for (const char* key : {"e_internal", "t50", "v_end", "p_end"}) {
+        Record record = settled_record();
+        record.values.erase(key);
+        EXPECT_TRUE(contains(record_error(record), std::string("has no value ") + key)) << record_error(record);
+    }
+}
+
+TEST(CheckEnergyRecord, NonFiniteEnergyFails)
+{
+    Record record = settled_record();
+    record.values["e_internal"] = std::nan("");
+    EXPECT_TRUE(contains(record_error(record), "not a number")) << record_error(record);
+}
+
+// ----------------------------------------------------------------------------
+// Session deck
+// ----------------------------------------------------------------------------
+
+class CheckEnergySession : public ::testing::Test {
+protected:
+    static void SetUpTestSuite()
+    {
+        config  = std::make_unique<Config>(flowell::read_config("config/flowell.toml"));
+        kit     = std::make_unique<flowell::liberty::KitHeader>(flowell::liberty::KitHeader::read(config->kit_header));
+        context = std::make_unique<flowell::flow::CellContext>(
+            flowell::flow::make_context(*config, *kit, "sky130_fd_sc_hd__lpflow_clkinvkapwr_4", "decks"));
+        arc = std::make_unique<flowell::flow::Arc>(flowell::flow::combinational_arcs(context->cell).front());
+    }
+
+    static void TearDownTestSuite()
+    {
+        arc.reset();
+        context.reset();
+        kit.reset();
+        config.reset();
+    }
+
+    // A point of its own at each corner: the k-th corner at load 0.01 * (k + 1) pF
+    static std::map<std::string, PowerPoint> points()
+    {
+        std::map<std::string, PowerPoint> result;
+        for (size_t k = 0; k < config->corners.size(); ++k)
+            result[config->corners[k].name] = {1, 1, 0.2, 0.01 * static_cast<double>(k + 1)};
+        return result;
+    }
+
+    static std::unique_ptr<Config>                      config;
+    static std::unique_ptr<flowell::liberty::KitHeader> kit;
+    static std::unique_ptr<flowell::flow::CellContext>  context;
+    static std::unique_ptr<flowell::flow::Arc>          arc;
+};
+
+std::unique_ptr<Config>                      CheckEnergySession::config;
+std::unique_ptr<flowell::liberty::KitHeader> CheckEnergySession::kit;
+std::unique_ptr<flowell::flow::CellContext>  CheckEnergySession::context;
+std::unique_ptr<flowell::flow::Arc>          CheckEnergySession::arc;
+
+TEST_F(CheckEnergySession, OneBlockACornerAndBothEdges)
+{
+    auto plan = flowell::check::energy_session(*context, *arc, points());
+    ASSERT_EQ(plan.blocks.size(), config->corners.size());
+    for (size_t k = 0; k < plan.blocks.size(); ++k) {
+        const auto& block = plan.blocks[k];
+        EXPECT_EQ(block.name, config->corners[k].name);
+        ASSERT_EQ(block.points.size(), 2u);
+        EXPECT_EQ(block.points[0].id, "fall");    // input rising on the inverter
+        EXPECT_EQ(block.points[1].id, "rise");
+        EXPECT_EQ(block.fields.at("gmin"), "1e-15");
+        for (const auto& point : block.points) {
+            double load = flowell::parse_number(point.fields.at("load")).value();
+            EXPECT_NEAR(load, 0.01e-12 * static_cast<double>(k + 1), 1e-20);
+        }
+    }
+}
+
+TEST_F(CheckEnergySession, WindowSettlesAndStepIsFine)
+{
+    auto plan = flowell::check::energy_session(*context, *arc, points());
+    const auto& method = config->method;
+    for (size_t k = 0; k < plan.blocks.size(); ++k)
+        for (const auto& point : plan.blocks[k].points) {
+            double window = flowell::parse_number(point.fields.at("window")).value();
+            double step   = flowell::parse_number(point.fields.at("step")).value();
+            double ramp_end = 0;
+            flowell::flow::pwl_text(*context, config->corners[k], "A", 0.2, point.id == "fall", ramp_end);
+            double load_pf = 0.01 * static_cast<double>(k + 1);
+            EXPECT_GE(window - ramp_end, 3.3 * (method.settle_ns + method.settle_ns_per_pf * load_pf) * 1e-9);
+            EXPECT_LE(step, window / 2000 * (1 + 1e-9));
+        }
+}
+
+TEST_F(CheckEnergySession, LoadEnergyOnlyOnARisingOutput)
+{
+    auto plan = flowell::check::energy_session(*context, *arc, points());
+    for (const auto& block : plan.blocks)
+        for (const auto& point : block.points) {
+            EXPECT_EQ(point.fields.at("output_rising"), point.id == "rise" ? "1" : "0");
+            EXPECT_EQ(point.fields.at("output_edge"), point.id);
+            EXPECT_EQ(point.fields.at("rail"), "1.8");
+            EXPECT_EQ(point.fields.at("output_half"), "0.9");
+            EXPECT_EQ(point.fields.at("input_end"), point.id == "fall" ? "1.8" : "0");
+        }
+}
+
+TEST_F(CheckEnergySession, DeckRendersEveryFieldWithARecordAPoint)
+{
+    auto plan = flowell::check::energy_session(*context, *arc, points());
+    auto text = flowell::spice::render_session(plan);
+    ASSERT_EQ(text.blocks.size(), config->corners.size());
+    EXPECT_EQ(text.preamble.rfind("flowell energy check sky130_fd_sc_hd__lpflow_clkinvkapwr_4 A to Y\n", 0), 0u);
+    for (size_t k = 0; k < text.blocks.size(); ++k) {
+        const std::string& block = text.blocks[k];
+        EXPECT_FALSE(contains(block, "{{"));
+        for (const char* id : {"rise", "fall"})
+            EXPECT_TRUE(contains(block, "echo flowell POINT block=" + config->corners[k].name + " id=" + id + " status=ok"));
+        EXPECT_TRUE(contains(block, "option gmin=1e-15"));
+    }
+    EXPECT_TRUE(contains(text.end, "echo flowell DONE"));
+}
+
+TEST_F(CheckEnergySession, InverterLevelsFollowItsSense)
+{
+    const auto& corner = config->corners.back();
+    EdgeLevels  rising = flowell::check::edge_levels(*context, corner, *arc, true);
+    EXPECT_DOUBLE_EQ(rising.input_start, 1.8);
+    EXPECT_DOUBLE_EQ(rising.input_end, 0.0);
+    EXPECT_DOUBLE_EQ(rising.output_start, 0.0);
+    EXPECT_DOUBLE_EQ(rising.output_end, 1.8);
+    EXPECT_DOUBLE_EQ(rising.output_swing, 1.8);
+
+    EdgeLevels falling = flowell::check::edge_levels(*context, corner, *arc, false);
+    EXPECT_DOUBLE_EQ(falling.input_start, 0.0);
+    EXPECT_DOUBLE_EQ(falling.input_end, 1.8);
+    EXPECT_DOUBLE_EQ(falling.output_start, 1.8);
+    EXPECT_DOUBLE_EQ(falling.output_end, 0.0);
+}
+
+TEST_F(CheckEnergySession, CornerWithoutAPointThrows)
+{
+    auto some = points();
+    some.erase(config->corners.back().name);
+    EXPECT_THROW(flowell::check::energy_session(*context, *arc, some), Error);
+}
+
+// ----------------------------------------------------------------------------
+// Through ngspice: one corner of lpflow_clkbufkapwr_1
+// ----------------------------------------------------------------------------
+
+// The first run compares placeholder values and gives the simulated energies
+// at 0.0517641 pF, a large load for the cell (the sixth of the kit's index).
+// The second run reads a library holding those energies with rise_power doubled.
+TEST(CheckEnergyNgspice, DoubledRisePowerFailsAndTheSameFallPowerPasses)
+{
+    CheckFolder  folder;
+    LibraryParts parts;
+    parts.slews     = "0.01, 0.282311, 1.5";
+    parts.loads     = "0.0005, 0.0517641, 0.13093";
+    parts.rise_rows = R"("1, 1, 1", "1, 1, 1", "1, 1, 1")";
+    parts.fall_rows = parts.rise_rows;
+    folder.write_library(library_text(parts));
+
+    auto first = flowell::check::energy_check(folder.options, cell_name);
+    ASSERT_EQ(first.size(), 2u);
+    EXPECT_EQ(first[0].item, "A>X rise_power");
+    EXPECT_EQ(first[1].item, "A>X fall_power");
+    double rise = first[0].ngspice;
+    double fall = first[1].ngspice;
+
+    // hand calculation at the rising output: the supplies deliver C V^2 to the
+    // load, and E_internal is positive and small against it
+    double load_energy = 0.0517641e-12 * 1.8 * 1.8;
+    auto   log = flowell::spice::parse_log(flowell::read_file(
+        fs::path(folder.options.run_folder) / cell_name / (cell_name + "__energy__A_X.log")));
+    const Record* rising = nullptr;
+    for (const auto& record : log.records)
+        if (record.id == "rise")
+            rising = &record;
+    ASSERT_NE(rising, nullptr);
+    EXPECT_NEAR(rising->value("e_load") / load_energy, 1.0, 0.01);
+    EXPECT_GT(rising->value("e_supplies") / load_energy, 1.0);
+    EXPECT_LT(rising->value("e_supplies") / load_energy, 1.25);
+    EXPECT_GT(rise * 1e-12, 0.0);
+    EXPECT_LT(rise * 1e-12, 0.25 * load_energy);
+    EXPECT_NEAR(rising->value("e_internal") * 1e12, rise, 1e-9 * std::abs(rise));
+
+    parts.rise_rows = fmt::format(R"("1, 1, 1", "1, {:.6g}, 1", "1, 1, 1")", 2 * rise);
+    parts.fall_rows = fmt::format(R"("1, 1, 1", "1, {:.6g}, 1", "1, 1, 1")", fall);
+    folder.write_library(library_text(parts));
+    auto second = flowell::check::energy_check(folder.options, cell_name);
+    ASSERT_EQ(second.size(), 2u);
+    EXPECT_FALSE(second[0].pass);
+    EXPECT_NEAR(second[0].error_pct, 100.0, 0.01);
+    EXPECT_TRUE(second[1].pass);
+    EXPECT_LT(second[1].error_pct, 0.01);
+}
