@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <filesystem>
 #include <memory>
 #include <string>
@@ -237,6 +238,55 @@ std::string record_error(const Record& record)
     }
     return "no error";
 }
+
+// ----------------------------------------------------------------------------
+// Logs in place of ngspice
+// ----------------------------------------------------------------------------
+
+// A record line of a settled edge at 1.8 V rails, with its energy in joules
+std::string record_line(const std::string& id, double energy)
+{
+    bool rising = id == "rise";
+    return fmt::format("flowell POINT block={} id={} status=ok e_internal={:g} e_supplies=1e-13 e_leakage=1e-20 "
+                       "e_load=0 p_start=8e-12 p_end=8e-12 t50=4e-10 window=2.5e-09 v_start={} v_end={} "
+                       "v_in_start={} v_in_end={}\n",
+                       corner_name, id, energy, rising ? 0 : 1.8, rising ? 1.8 : 0, rising ? 0 : 1.8,
+                       rising ? 1.8 : 0);
+}
+
+std::string settled_log()
+{
+    return "Circuit: flowell energy check\n" + record_line("rise", rise_middle * 1e-12)
+           + record_line("fall", fall_middle * 1e-12) + "flowell DONE\n";
+}
+
+// While in scope, the runner's LAUNCH prefix replaces ngspice with a command
+// that prints the log
+class FakeNgspice {
+public:
+    FakeNgspice(const CheckFolder& folder, const std::string& log)
+    {
+        if (const char* value = std::getenv("LAUNCH"))
+            saved_ = value;
+        fs::path path = fs::path(folder.options.run_folder).parent_path() / "canned.log";
+        flowell::write_file_atomic(path, log);
+        ::setenv("LAUNCH", ("sh -c 'cat " + path.string() + "'").c_str(), 1);
+    }
+
+    ~FakeNgspice()
+    {
+        if (saved_.empty())
+            ::unsetenv("LAUNCH");
+        else
+            ::setenv("LAUNCH", saved_.c_str(), 1);
+    }
+
+    FakeNgspice(const FakeNgspice&)            = delete;
+    FakeNgspice& operator=(const FakeNgspice&) = delete;
+
+private:
+    std::string saved_;
+};
 
 }  // namespace
 
@@ -568,6 +618,81 @@ TEST(CheckEnergyRecord, NonFiniteEnergyFails)
 }
 
 // ----------------------------------------------------------------------------
+// Session logs
+// ----------------------------------------------------------------------------
+
+TEST(CheckEnergyLog, SettledLogGivesRowsInPicojoules)
+{
+    CheckFolder folder;
+    folder.write_library(library_text());
+    FakeNgspice fake(folder, settled_log());
+    auto rows = flowell::check::energy_check(folder.options, cell_name);
+    ASSERT_EQ(rows.size(), 2u);
+    EXPECT_NEAR(rows[0].ngspice, rise_middle, 1e-12);
+    EXPECT_NEAR(rows[1].ngspice, fall_middle, 1e-12);
+    EXPECT_TRUE(rows[0].pass);
+    EXPECT_TRUE(rows[1].pass);
+}
+
+TEST(CheckEnergyLog, ErrorLineFailsNamingTheLog)
+{
+    CheckFolder folder;
+    folder.write_library(library_text());
+    std::string log = settled_log();
+    log.insert(0, "Error: measure  t50  when(WHEN) : out of interval\n");
+    FakeNgspice fake(folder, log);
+    std::string error = folder.check_error();
+    EXPECT_TRUE(contains(error, "failed")) << error;
+    EXPECT_TRUE(contains(error, "__energy__A_X.log")) << error;
+}
+
+TEST(CheckEnergyLog, LogWithoutItsLastLineFails)
+{
+    CheckFolder folder;
+    folder.write_library(library_text());
+    std::string log = settled_log();
+    FakeNgspice fake(folder, log.substr(0, log.find("flowell DONE")));
+    std::string error = folder.check_error();
+    EXPECT_TRUE(contains(error, "did not finish")) << error;
+    EXPECT_TRUE(contains(error, "__energy__A_X.log")) << error;
+}
+
+TEST(CheckEnergyLog, UnsettledWindowFails)
+{
+    CheckFolder folder;
+    folder.write_library(library_text());
+    std::string log = "flowell POINT block=" + corner_name + " id=rise status=window window=1e-08 v_end=1.7\n"
+                      + record_line("fall", fall_middle * 1e-12) + "flowell DONE\n";
+    FakeNgspice fake(folder, log);
+    std::string error = folder.check_error();
+    EXPECT_TRUE(contains(error, "rise: failed (window)")) << error;
+    EXPECT_TRUE(contains(error, "__energy__A_X.log")) << error;
+}
+
+TEST(CheckEnergyLog, MissingRecordFails)
+{
+    CheckFolder folder;
+    folder.write_library(library_text());
+    FakeNgspice fake(folder, record_line("rise", rise_middle * 1e-12) + "flowell DONE\n");
+    std::string error = folder.check_error();
+    EXPECT_TRUE(contains(error, "fall: no record")) << error;
+    EXPECT_TRUE(contains(error, "__energy__A_X.log")) << error;
+}
+
+TEST(CheckEnergyLog, OutputShortOfItsRailFails)
+{
+    CheckFolder folder;
+    folder.write_library(library_text());
+    std::string log = settled_log();
+    std::string line = record_line("rise", rise_middle * 1e-12);
+    log.replace(log.find(line), line.size(), replaced(line, "v_end=1.8", "v_end=1.79"));
+    FakeNgspice fake(folder, log);
+    std::string error = folder.check_error();
+    EXPECT_TRUE(contains(error, "v_end = 1.79 V")) << error;
+    EXPECT_TRUE(contains(error, "__energy__A_X.log")) << error;
+}
+
+// ----------------------------------------------------------------------------
 // Session deck
 // ----------------------------------------------------------------------------
 
@@ -721,8 +846,8 @@ TEST(CheckEnergyNgspice, DoubledRisePowerFailsAndTheSameFallPowerPasses)
     double rise = first[0].ngspice;
     double fall = first[1].ngspice;
 
-    // hand calculation at the rising output: the supplies deliver C V^2 to the
-    // load, and E_internal is positive and small against it
+    // At the rising output the supplies deliver C V^2 to the load, and
+    // E_internal is positive and small against it
     double load_energy = 0.0517641e-12 * 1.8 * 1.8;
     auto   log = flowell::spice::parse_log(flowell::read_file(
         fs::path(folder.options.run_folder) / cell_name / (cell_name + "__energy__A_X.log")));
