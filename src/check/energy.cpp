@@ -3,11 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "check/energy.hpp"
 
-#include <algorithm>
 #include <cmath>
 #include <filesystem>
-
-#include <fmt/format.h>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -34,7 +31,7 @@ namespace {
 // has not settled.
 constexpr double settle_factor = 8.0;
 
-// At most this many print steps a window, which is also the largest time step
+// Print steps a window; the print step is also the largest time step
 constexpr double steps_per_window = 2000.0;
 
 std::string where_of(const Group& group)
