@@ -23,13 +23,10 @@ using liberty::Group;
 
 namespace {
 
-// The method's settling time is sized for the far slew threshold (80%), and
-// an RC tail takes ln(200) / ln(5) = 3.3 times as long to come within 0.5% of
-// its rail. The first window settles eight times as long, because the rising
-// output of lpflow_clkbufkapwr_1 at 0.6 V of reverse bias and 27 C needs more
-// than four times at 0.13093 pF. The deck doubles the window while the output
-// has not settled.
-constexpr double settle_factor = 8.0;
+// The check's window settles twice as long as the characteriser's first
+// window, so the two runs do not share their time points. The deck doubles
+// the window while the output has not settled.
+constexpr double settle_factor = 2.0;
 
 // Print steps a window; the print step is also the largest time step
 constexpr double steps_per_window = 2000.0;
@@ -230,8 +227,9 @@ spice::SessionPlan energy_session(const flow::CellContext& context, const flow::
 
         double rail        = flow::pin_voltage(corner, context.cell.pin(arc.pin).related_power_pin);
         double load_farads = point.load * units.capacitance;
-        double load_pf     = load_farads * 1e12;
-        double settle      = settle_factor * (method.settle_ns + method.settle_ns_per_pf * load_pf) * 1e-9;
+        double last_load   = context.cell.index_2.back();
+        double settle      = settle_factor * (method.settle_ns + method.settle_ns_at_last_load * point.load / last_load)
+                        * 1e-9;
         for (bool input_rising : {true, false}) {
             bool       output_rising = flow::output_rises(arc, input_rising);
             EdgeLevels levels        = edge_levels(context, corner, arc, output_rising);

@@ -151,15 +151,16 @@ std::string config_text()
            "cells = [\"" + cell_name + "\"]\n"
            "\n"
            "[method]\n"
-           "window_tries        = 3\n"
-           "start_ns            = 0.01\n"
-           "settle_ns           = 0.2\n"
-           "settle_ns_per_pf    = 6.0\n"
-           "steps_per_window    = 1000\n"
-           "max_step_ps         = 10.0\n"
-           "leakage_gmin        = 1e-15\n"
-           "input_load_index    = 4\n"
-           "input_slew_below_ns = 0.1\n"
+           "window_tries           = 4\n"
+           "start_ns               = 0.01\n"
+           "settle_ns              = 0.3\n"
+           "settle_ns_at_last_load = 6.0\n"
+           "final_rail_pct         = 0.5\n"
+           "steps_per_window       = 1000\n"
+           "max_step_ps            = 10.0\n"
+           "leakage_gmin           = 1e-15\n"
+           "input_load_index       = 4\n"
+           "input_slew_below_ns    = 0.1\n"
            "\n"
            "[[corner]]\n"
            "name    = \"" + corner_name + "\"\n"
@@ -763,8 +764,10 @@ TEST_F(CheckEnergySession, WindowSettlesAndStepIsFine)
             double step   = flowell::parse_number(point.fields.at("step")).value();
             double ramp_end = 0;
             flowell::flow::pwl_text(*context, config->corners[k], "A", 0.2, point.id == "fall", ramp_end);
-            double load_pf = 0.01 * static_cast<double>(k + 1);
-            EXPECT_GE(window - ramp_end, 3.3 * (method.settle_ns + method.settle_ns_per_pf * load_pf) * 1e-9);
+            double load_pf   = 0.01 * static_cast<double>(k + 1);
+            double last_load = context->cell.index_2.back();
+            double settle    = (method.settle_ns + method.settle_ns_at_last_load * load_pf / last_load) * 1e-9;
+            EXPECT_NEAR(window - ramp_end, 2 * settle, 1e-15);
             EXPECT_LE(step, window / 2000 * (1 + 1e-9));
         }
 }
