@@ -1,15 +1,444 @@
 // ----------------------------------------------------------------------------
-// leakage.cpp    placeholder until the leakage check is written
+// leakage.cpp    Leakage states against their off devices alone
 // ----------------------------------------------------------------------------
-#include "check/check.hpp"
+#include "check/leakage.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <set>
+#include <sstream>
 
 #include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/text.hpp"
+#include "config/config.hpp"
+#include "flow/arcs.hpp"
+#include "liberty/kit.hpp"
+#include "liberty/readback.hpp"
+#include "liberty/writer.hpp"
+#include "spice/runner.hpp"
 
 namespace flowell::check {
 
-std::vector<CheckRow> leakage_check(const CheckOptions&, const std::string& cell)
+namespace fs = std::filesystem;
+
+namespace {
+
+const double bound_pct = 10.0;
+
+const std::string nfet_prefix = "sky130_fd_pr__nfet_";
+const std::string pfet_prefix = "sky130_fd_pr__pfet_";
+
+struct NetlistLine {
+    std::string text;
+    int         number = 0;
+};
+
+bool is_name(const std::string& text)
 {
-    throw Error("the leakage check of " + cell + " is not written yet");
+    return !text.empty() && std::all_of(text.begin(), text.end(), [](unsigned char c) {
+        return std::isalnum(c) || c == '_';
+    });
+}
+
+// Continuation lines joined to the line they continue; comments and blank lines dropped
+std::vector<NetlistLine> logical_lines(const std::string& text)
+{
+    std::vector<NetlistLine> lines;
+    std::istringstream       stream(text);
+    std::string              line;
+    int                      number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        std::string body = trim(line);
+        if (body.empty() || body[0] == '*')
+            continue;
+        if (body[0] == '+' && !lines.empty())
+            lines.back().text += " " + body.substr(1);
+        else
+            lines.push_back({body, number});
+    }
+    return lines;
+}
+
+Device parse_device(const NetlistLine& line, const std::string& where)
+{
+    auto words = split_whitespace(line.text);
+    auto fail  = [&](const std::string& why) -> Error {
+        return Error(where, line.number, "can't read '" + line.text + "' as a device: " + why);
+    };
+    if (std::tolower(static_cast<unsigned char>(words[0][0])) != 'x')
+        throw fail("only subcircuit transistors Xn d g s b MODEL w=... l=... are read");
+    if (!is_name(words[0]))
+        throw fail("the instance name holds characters other than letters, digits and _");
+    if (words.size() < 6)
+        throw fail("it needs four nodes and a model");
+
+    Device device;
+    device.name   = words[0];
+    device.drain  = words[1];
+    device.gate   = words[2];
+    device.source = words[3];
+    device.bulk   = words[4];
+    device.model  = words[5];
+    device.line   = line.number;
+    for (const std::string& node : {device.drain, device.gate, device.source, device.bulk})
+        if (node.find('=') != std::string::npos)
+            throw fail("it needs four nodes and a model");
+
+    std::string model = to_lower(device.model);
+    if (starts_with(model, pfet_prefix))
+        device.pfet = true;
+    else if (!starts_with(model, nfet_prefix))
+        throw fail("model " + device.model + " is neither an nfet nor a pfet of sky130_fd_pr");
+
+    std::set<std::string> given;
+    for (size_t i = 6; i < words.size(); ++i) {
+        auto equals = words[i].find('=');
+        if (equals == std::string::npos || equals == 0 || equals + 1 == words[i].size())
+            throw fail("'" + words[i] + "' is not a parameter name=value");
+        given.insert(to_lower(words[i].substr(0, equals)));
+        device.parameters += (device.parameters.empty() ? "" : " ") + words[i];
+    }
+    if (given.count("w") == 0 || given.count("l") == 0)
+        throw fail("it gives no w or no l");
+    return device;
+}
+
+// ----------------------------------------------------------------------------
+// Deck fields
+// ----------------------------------------------------------------------------
+
+std::string lone_node(const Device& device, const std::string& terminal)
+{
+    return "lone_" + to_lower(device.name) + "_" + terminal;
+}
+
+std::string lone_source(const Device& device, const std::string& terminal)
+{
+    return "v" + lone_node(device, terminal);
+}
+
+// The cell's voltage at a subcircuit node: ports by their own node, internal nodes through xdut
+std::string cell_voltage(const flow::CellContext& context, const std::string& subckt_node)
+{
+    for (const auto& port : context.ports)
+        if (to_lower(port) == to_lower(subckt_node))
+            return "v(" + flow::node(port) + ")";
+    return "v(xdut." + to_lower(subckt_node) + ")";
+}
+
+struct TerminalNode {
+    const char*        terminal;
+    const std::string& node;
+};
+
+std::vector<TerminalNode> terminals_of(const Device& device)
+{
+    return {{"d", device.drain}, {"g", device.gate}, {"s", device.source}, {"b", device.bulk}};
+}
+
+spice::Fields lone_fields(const flow::CellContext& context, const std::vector<Device>& devices)
+{
+    std::string instances, alters, powers, values;
+    for (const auto& device : devices) {
+        instances += "xlone_" + to_lower(device.name);
+        for (const auto& [terminal, node] : terminals_of(device))
+            instances += " " + lone_node(device, terminal);
+        instances += " " + device.model + " " + device.parameters + "\n";
+
+        std::string sum;
+        for (const auto& [terminal, node] : terminals_of(device)) {
+            std::string source = lone_source(device, terminal);
+            std::string volts  = "v(" + lone_node(device, terminal) + ")";
+            instances += source + " " + lone_node(device, terminal) + " 0 dc 0\n";
+            alters    += "alter " + source + " dc = " + cell_voltage(context, node) + "\n";
+            sum       += (sum.empty() ? "" : " + ") + volts + "*i(" + source + ")";
+            values    += " " + device_key("v" + std::string(terminal), device) + "=$&" + volts;
+        }
+        powers += "let " + device_key("p", device) + " = -(" + sum + ")\n";
+        values += " " + device_key("p", device) + "=$&" + device_key("p", device);
+    }
+    return {{"lone_devices", trim(instances)}, {"lone_alters", trim(alters)}, {"lone_powers", trim(powers)},
+            {"lone_values", trim(values)}};
+}
+
+std::string log_name(const spice::RunResult& run)
+{
+    return run.log_path.string();
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Devices
+// ----------------------------------------------------------------------------
+
+std::vector<Device> read_devices(const std::string& text, const std::string& cell, const std::string& where)
+{
+    std::vector<Device> devices;
+    std::set<std::string> names;
+    bool inside = false;
+    for (const auto& line : logical_lines(text)) {
+        auto        words = split_whitespace(line.text);
+        std::string first = to_lower(words[0]);
+        if (!inside) {
+            inside = first == ".subckt" && words.size() >= 2 && words[1] == cell;
+            continue;
+        }
+        if (first == ".ends") {
+            if (devices.empty())
+                throw Error(where, line.number, ".subckt " + cell + " holds no device");
+            return devices;
+        }
+        if (first[0] == '.')
+            throw Error(where, line.number, "can't read '" + line.text + "' inside .subckt " + cell);
+        Device device = parse_device(line, where);
+        if (!names.insert(to_lower(device.name)).second)
+            throw Error(where, line.number, ".subckt " + cell + " names device " + device.name + " twice");
+        devices.push_back(device);
+    }
+    if (inside)
+        throw Error(where + ": .subckt " + cell + " has no .ends");
+    throw Error(where + ": no .subckt " + cell);
+}
+
+std::vector<Device> read_device_file(const std::string& netlist_path, const std::string& cell)
+{
+    return read_devices(read_file(netlist_path), cell, netlist_path);
+}
+
+// ----------------------------------------------------------------------------
+// Off devices
+// ----------------------------------------------------------------------------
+
+bool device_off(bool pfet, const Terminals& terminals, double swing)
+{
+    if (pfet) {
+        double source = std::max(terminals.drain, terminals.source);
+        return source - terminals.gate < 0.5 * swing;
+    }
+    double source = std::min(terminals.drain, terminals.source);
+    return terminals.gate - source < 0.5 * swing;
+}
+
+std::string device_key(const std::string& quantity, const Device& device)
+{
+    return quantity + "_" + to_lower(device.name);
+}
+
+OffPower off_power(const std::vector<Device>& devices, const spice::Record& record, double swing)
+{
+    OffPower result;
+    for (const auto& device : devices) {
+        Terminals terminals;
+        terminals.drain  = record.value(device_key("vd", device));
+        terminals.gate   = record.value(device_key("vg", device));
+        terminals.source = record.value(device_key("vs", device));
+        terminals.bulk   = record.value(device_key("vb", device));
+        double watts     = record.value(device_key("p", device));
+        if (!device_off(device.pfet, terminals, swing))
+            continue;
+        result.watts += watts;
+        result.devices.push_back(device.name);
+    }
+    if (result.devices.empty())
+        throw Error("point " + record.block + "/" + record.id + " has no off device to sum");
+    return result;
+}
+
+// ----------------------------------------------------------------------------
+// Library values
+// ----------------------------------------------------------------------------
+
+double library_leakage(const liberty::Group& library, const std::string& cell, const std::string& when)
+{
+    const liberty::Group& group = liberty::library_cell(library, cell);
+    const liberty::Group* found = nullptr;
+    for (const liberty::Group* leakage : group.groups_of("leakage_power")) {
+        const liberty::Attribute* state = leakage->find_attribute("when");
+        if (state == nullptr || state->text() != when)
+            continue;
+        if (found != nullptr)
+            throw Error("library " + library.name() + " cell " + cell + " gives leakage_power when \"" + when
+                        + "\" twice, on lines " + std::to_string(found->line) + " and "
+                        + std::to_string(leakage->line));
+        found = leakage;
+    }
+    if (found == nullptr)
+        throw Error("library " + library.name() + " cell " + cell + " has no leakage_power when \"" + when + "\"");
+
+    const liberty::Attribute& value = found->attribute("value");
+    auto number = parse_number(value.text());
+    if (!number)
+        throw Error("library " + library.name() + " cell " + cell + " leakage_power when \"" + when + "\" on line "
+                    + std::to_string(found->line) + ": value '" + value.text() + "' is not a number");
+    return *number;
+}
+
+void require_power_unit(const liberty::Group& library, const std::string& kit_unit)
+{
+    const std::string& unit = library.attribute("leakage_power_unit").text();
+    if (unit != kit_unit)
+        throw Error("library " + library.name() + " gives leakage_power_unit " + unit + ", the kit header "
+                    + kit_unit);
+}
+
+void require_states(const liberty::Group& library, const std::string& cell, const std::vector<std::string>& whens)
+{
+    std::set<std::string> states(whens.begin(), whens.end());
+    for (const liberty::Group* leakage : liberty::library_cell(library, cell).groups_of("leakage_power")) {
+        const liberty::Attribute* state = leakage->find_attribute("when");
+        std::string when = state == nullptr ? std::string() : state->text();
+        if (states.count(when) == 0)
+            throw Error("library " + library.name() + " cell " + cell + " leakage_power on line "
+                        + std::to_string(leakage->line) + " is for no state of the cell (when \"" + when + "\")");
+    }
+    for (const auto& when : whens)
+        library_leakage(library, cell, when);
+}
+
+std::vector<CheckRow> compare_states(const liberty::Group& library, const std::string& cell,
+                                     const std::string& corner, const std::vector<StateFigure>& figures)
+{
+    std::vector<std::string> whens;
+    for (const auto& figure : figures)
+        whens.push_back(figure.when);
+    require_states(library, cell, whens);
+
+    std::vector<CheckRow> rows;
+    for (const auto& figure : figures)
+        rows.push_back(compare("leakage", cell, corner, "state " + figure.when,
+                               library_leakage(library, cell, figure.when), figure.simulated, bound_pct));
+    return rows;
+}
+
+// ----------------------------------------------------------------------------
+// Session
+// ----------------------------------------------------------------------------
+
+spice::SessionPlan leakage_check_session(const flow::CellContext& context, const std::vector<Device>& devices)
+{
+    spice::SessionPlan plan;
+    plan.name          = context.cell.name + "__leakage_check";
+    plan.template_path = context.decks_folder + "/leakage_check.sp";
+    plan.fields        = flow::common_fields(context);
+    plan.fields["inputs"] = flow::input_sources(context, "");
+    for (const auto& [name, text] : lone_fields(context, devices))
+        plan.fields[name] = text;
+
+    auto states = flow::leakage_states(context.cell);
+    for (const auto& corner : context.config.corners) {
+        spice::BlockPlan block;
+        block.name   = corner.name;
+        block.fields = flow::corner_fields(context, corner);
+        block.fields["gmin"] = format_spice(context.config.method.leakage_gmin);
+        for (size_t k = 0; k < states.size(); ++k) {
+            spice::PointPlan point;
+            point.id     = "state" + std::to_string(k);
+            point.fields = {{"id", point.id},
+                            {"when", states[k].when},
+                            {"state_alters", flow::state_alters(context, corner, states[k].inputs)}};
+            block.points.push_back(point);
+        }
+        plan.blocks.push_back(block);
+    }
+    return plan;
+}
+
+std::map<std::string, std::vector<StatePower>> simulate_states(const flow::CellContext& context,
+                                                               const std::vector<Device>& devices,
+                                                               const fs::path& run_folder)
+{
+    spice::SessionPlan  plan = leakage_check_session(context, devices);
+    spice::SessionText  text = spice::render_session(plan);
+    std::vector<size_t> all;
+    for (size_t i = 0; i < text.blocks.size(); ++i)
+        all.push_back(i);
+
+    spice::RunResult run = spice::run_ngspice(run_folder, plan.name + ".sp", text.deck(all));
+    spice::Log       log = spice::parse_log(run.log);
+    if (!log.errors.empty())
+        throw Error("session " + plan.name + " failed, " + log_name(run) + " " + log.errors.front());
+    if (!log.finished || run.exit_code != 0)
+        throw Error("session " + plan.name + " did not finish (exit code " + std::to_string(run.exit_code) + "), "
+                    + log_name(run));
+
+    auto states = flow::leakage_states(context.cell);
+    std::map<std::string, std::vector<StatePower>> result;
+    for (const auto& block : plan.blocks) {
+        std::vector<std::string> ids;
+        for (const auto& point : block.points)
+            ids.push_back(point.id);
+        spice::BlockResult checked = spice::check_block(block.name, ids, log.records);
+        if (!checked.ok())
+            throw Error("session " + plan.name + " " + checked.failure + ", " + log_name(run));
+
+        const Corner& corner = context.config.corner(block.name);
+        double        swing  = flow::pin_voltage(corner, "VPWR") - corner.vgnd();
+        for (size_t k = 0; k < states.size(); ++k) {
+            const spice::Record& record = checked.points.at(ids[k]);
+            try {
+                OffPower   off = off_power(devices, record, swing);
+                StatePower state;
+                state.when        = states[k].when;
+                state.off_watts   = off.watts;
+                state.cell_watts  = record.value("p_cell");
+                state.off_devices = off.devices;
+                if (!(state.cell_watts > 0))
+                    throw Error("point " + record.block + "/" + record.id
+                                + ": the cell delivers power, which a passive cell cannot");
+                result[block.name].push_back(state);
+            } catch (const Error& error) {
+                throw Error(std::string(error.what()) + ", " + log_name(run));
+            }
+        }
+    }
+    return result;
+}
+
+// ----------------------------------------------------------------------------
+// Check
+// ----------------------------------------------------------------------------
+
+std::vector<CheckRow> leakage_check(const CheckOptions& options, const std::string& cell)
+{
+    Config             config  = read_config(options.config_path);
+    liberty::KitHeader kit     = liberty::KitHeader::read(config.kit_header);
+    flow::CellContext  context = flow::make_context(config, kit, cell, options.decks_folder);
+    std::string        unit    = kit.header().attribute("leakage_power_unit").text();
+
+    std::vector<std::string> whens;
+    for (const auto& state : flow::leakage_states(context.cell))
+        whens.push_back(state.when);
+
+    // libraries before the session, so a faulty one costs no simulation
+    std::map<std::string, liberty::Group> libraries;
+    for (const auto& corner : config.corners) {
+        std::string name = liberty::library_name(config.library_name, corner);
+        fs::path    path = fs::path(options.library_folder) / corner.name / (name + ".lib");
+        liberty::Group library = liberty::parse_file(path.string());
+        try {
+            require_power_unit(library, unit);
+            require_states(library, cell, whens);
+        } catch (const Error& error) {
+            throw Error(path.string() + ": " + error.what());
+        }
+        libraries.emplace(corner.name, std::move(library));
+    }
+
+    std::vector<Device> devices = read_device_file(config.kit_netlist, cell);
+    auto simulated = simulate_states(context, devices, fs::path(options.run_folder) / cell);
+
+    std::vector<CheckRow> rows;
+    for (const auto& corner : config.corners) {
+        std::vector<StateFigure> figures;
+        for (const auto& state : simulated.at(corner.name))
+            figures.push_back({state.when, state.off_watts / kit.units().power});
+        auto corner_rows = compare_states(libraries.at(corner.name), cell, corner.name, figures);
+        rows.insert(rows.end(), corner_rows.begin(), corner_rows.end());
+    }
+    return rows;
 }
 
 }  // namespace flowell::check

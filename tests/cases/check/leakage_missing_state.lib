@@ -1,0 +1,13 @@
+/* ----------------------------------------------------------------------------
+   leakage_missing_state.lib    Buffer without a group for A
+   ---------------------------------------------------------------------------- */
+
+library ("sky130_fd_sc_hd_flowell__tt_027C_1v80") {
+    leakage_power_unit : "1nW";
+    cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_1") {
+        leakage_power () {
+            value : 2.5;
+            when : "!A";
+        }
+    }
+}

@@ -1,0 +1,16 @@
+/* ----------------------------------------------------------------------------
+   leakage_no_value.lib    Buffer whose !A group has no value
+   ---------------------------------------------------------------------------- */
+
+library ("sky130_fd_sc_hd_flowell__tt_027C_1v80") {
+    leakage_power_unit : "1nW";
+    cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_1") {
+        leakage_power () {
+            when : "!A";
+        }
+        leakage_power () {
+            value : 4.0;
+            when : "A";
+        }
+    }
+}

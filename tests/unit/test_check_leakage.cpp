@@ -1,0 +1,666 @@
+// ----------------------------------------------------------------------------
+// test_check_leakage.cpp    Leakage check against off devices alone
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <functional>
+#include <future>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "check/check.hpp"
+#include "check/leakage.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/text.hpp"
+#include "config/config.hpp"
+#include "flow/arcs.hpp"
+#include "flow/plan.hpp"
+#include "liberty/kit.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/writer.hpp"
+#include "measure/measure.hpp"
+#include "scratch.hpp"
+#include "spice/cache.hpp"
+#include "spice/records.hpp"
+#include "spice/session.hpp"
+
+namespace fs = std::filesystem;
+
+using flowell::Error;
+using flowell::check::CheckRow;
+using flowell::check::Device;
+using flowell::check::StateFigure;
+using flowell::check::Terminals;
+using flowell::check::compare_states;
+using flowell::check::device_off;
+using flowell::check::off_power;
+using flowell::check::read_device_file;
+using flowell::spice::Record;
+
+namespace {
+
+const std::string cases  = "tests/cases/check/";
+const std::string buffer = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1";
+const std::string corner = "tt_027C_1v80";
+const double      swing  = 1.8;
+
+std::string error_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+bool contains(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+// ----------------------------------------------------------------------------
+// Libraries and figures
+// ----------------------------------------------------------------------------
+
+flowell::liberty::Group library(const std::string& file)
+{
+    return flowell::liberty::parse_file(cases + file);
+}
+
+std::vector<CheckRow> rows_of(const std::string& file, double not_a, double a)
+{
+    return compare_states(library(file), buffer, corner, {{"!A", not_a}, {"A", a}});
+}
+
+const CheckRow& row_of(const std::vector<CheckRow>& rows, const std::string& item)
+{
+    for (const auto& row : rows)
+        if (row.item == item)
+            return row;
+    throw Error("no row " + item);
+}
+
+// ----------------------------------------------------------------------------
+// Records
+// ----------------------------------------------------------------------------
+
+Device transistor(const std::string& name, bool pfet)
+{
+    Device device;
+    device.name  = name;
+    device.model = pfet ? "sky130_fd_pr__pfet_01v8_hvt" : "sky130_fd_pr__nfet_01v8";
+    device.pfet  = pfet;
+    return device;
+}
+
+void put_device(Record& record, const std::string& name, double drain, double gate, double source, double bulk,
+                double watts)
+{
+    record.values["vd_" + name] = drain;
+    record.values["vg_" + name] = gate;
+    record.values["vs_" + name] = source;
+    record.values["vb_" + name] = bulk;
+    record.values["p_" + name]  = watts;
+}
+
+// Buffer at !A: the input nfet x0 and the output pfet x1 are off
+Record buffer_low_input()
+{
+    Record record;
+    record.block  = corner;
+    record.id     = "state0";
+    record.status = "ok";
+    record.values["p_cell"] = 2.9e-12;
+    put_device(record, "x0", 0.0, 0.0, 1.8, 0.0, 1.4e-12);
+    put_device(record, "x1", 0.0, 1.8, 1.8, 1.8, 1.5e-12);
+    put_device(record, "x2", 0.0, 1.8, 0.0, 0.0, 2.0e-15);
+    put_device(record, "x3", 1.8, 0.0, 1.8, 1.8, 3.0e-15);
+    return record;
+}
+
+std::vector<Device> buffer_devices()
+{
+    return {transistor("X0", false), transistor("X1", true), transistor("X2", false), transistor("X3", true)};
+}
+
+// ----------------------------------------------------------------------------
+// One-corner configuration
+// ----------------------------------------------------------------------------
+
+const std::string rbb_corner = "tt_027C_1v80_rbb0v60";
+
+std::string one_corner_config()
+{
+    return "[kit]\n"
+           "header  = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib\"\n"
+           "netlist = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"\n"
+           "models  = \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\"\n"
+           "\n"
+           "[library]\n"
+           "name  = \"sky130_fd_sc_hd_flowell\"\n"
+           "cells = [\"" + buffer + "\"]\n"
+           "\n"
+           "[method]\n"
+           "window_tries        = 3\n"
+           "start_ns            = 0.01\n"
+           "settle_ns           = 0.2\n"
+           "settle_ns_per_pf    = 6.0\n"
+           "steps_per_window    = 1000\n"
+           "max_step_ps         = 10.0\n"
+           "leakage_gmin        = 1e-15\n"
+           "input_load_index    = 4\n"
+           "input_slew_below_ns = 0.1\n"
+           "\n"
+           "[[corner]]\n"
+           "name    = \"" + rbb_corner + "\"\n"
+           "process = \"tt\"\n"
+           "temp    = 27\n"
+           "vpwr    = 1.8\n"
+           "vrbb    = 0.6\n";
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Devices of the netlist
+// ----------------------------------------------------------------------------
+
+TEST(CheckLeakageDevices, ReadsTheBufferBetweenItsNeighbours)
+{
+    auto devices = read_device_file(cases + "leakage_devices.spice", buffer);
+    ASSERT_EQ(devices.size(), 4u);
+
+    EXPECT_EQ(devices[0].name, "X0");
+    EXPECT_FALSE(devices[0].pfet);
+    EXPECT_EQ(devices[0].drain, "VGND");
+    EXPECT_EQ(devices[0].gate, "A");
+    EXPECT_EQ(devices[0].source, "a_75_212#");
+    EXPECT_EQ(devices[0].bulk, "VNB");
+
+    // written over three lines
+    EXPECT_EQ(devices[1].name, "X1");
+    EXPECT_TRUE(devices[1].pfet);
+    EXPECT_EQ(devices[1].model, "sky130_fd_pr__pfet_01v8_hvt");
+    EXPECT_EQ(devices[1].parameters, "w=790000u l=150000u");
+    EXPECT_EQ(devices[1].line, 14);
+
+    EXPECT_EQ(devices[2].name, "X2");
+    EXPECT_EQ(devices[3].name, "X3");
+    EXPECT_TRUE(devices[3].pfet);
+}
+
+TEST(CheckLeakageDevices, UnreadableDeviceLinesThrow)
+{
+    const std::string path = cases + "leakage_faulty_devices.spice";
+    const std::vector<std::pair<std::string, std::string>> faults = {
+        {"no_model", "four nodes and a model"},
+        {"parameter_without_value", "is not a parameter"},
+        {"no_length", "no w or no l"},
+        {"resistor", "only subcircuit transistors"},
+        {"mosfet_element", "only subcircuit transistors"},
+        {"other_kit", "neither an nfet nor a pfet of sky130_fd_pr"},
+        {"not_a_transistor", "neither an nfet nor a pfet of sky130_fd_pr"},
+        {"named_twice", "twice"},
+        {"option_inside", "can't read '.param"},
+        {"no_device", "holds no device"},
+        {"no_ends", "has no .ends"},
+        {"absent_cell", "no .subckt absent_cell"},
+    };
+    for (const auto& [cell, why] : faults) {
+        std::string message = error_of([&] { read_device_file(path, cell); });
+        EXPECT_TRUE(contains(message, why)) << cell << ": " << message;
+        EXPECT_TRUE(contains(message, path)) << cell << ": " << message;
+    }
+}
+
+TEST(CheckLeakageDevices, MissingNetlistThrows)
+{
+    std::string message = error_of([] { read_device_file(cases + "absent.spice", buffer); });
+    EXPECT_TRUE(contains(message, "absent.spice")) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Off devices
+// ----------------------------------------------------------------------------
+
+TEST(CheckLeakageOffDevices, NfetEitherSideOfHalfTheSwing)
+{
+    // source is the lower of drain and source, 0.5 V, so the limit is a gate at 1.4 V
+    EXPECT_TRUE(device_off(false, Terminals{1.2, 1.399, 0.5, 0.0}, swing));
+    EXPECT_TRUE(device_off(false, Terminals{0.5, 1.399, 1.2, 0.0}, swing));
+    EXPECT_FALSE(device_off(false, Terminals{1.2, 1.401, 0.5, 0.0}, swing));
+    EXPECT_FALSE(device_off(false, Terminals{0.5, 1.401, 1.2, 0.0}, swing));
+}
+
+TEST(CheckLeakageOffDevices, PfetEitherSideOfHalfTheSwing)
+{
+    // source is the higher of drain and source, 1.3 V, so the limit is a gate at 0.4 V
+    EXPECT_TRUE(device_off(true, Terminals{0.6, 0.401, 1.3, 1.8}, swing));
+    EXPECT_TRUE(device_off(true, Terminals{1.3, 0.401, 0.6, 1.8}, swing));
+    EXPECT_FALSE(device_off(true, Terminals{0.6, 0.399, 1.3, 1.8}, swing));
+    EXPECT_FALSE(device_off(true, Terminals{1.3, 0.399, 0.6, 1.8}, swing));
+}
+
+TEST(CheckLeakageOffDevices, SumsOnlyTheOffDevices)
+{
+    auto off = off_power(buffer_devices(), buffer_low_input(), swing);
+    EXPECT_DOUBLE_EQ(off.watts, 1.4e-12 + 1.5e-12);
+    EXPECT_EQ(off.devices, (std::vector<std::string>{"X0", "X1"}));
+}
+
+TEST(CheckLeakageOffDevices, StateWithoutOffDeviceThrows)
+{
+    Record record = buffer_low_input();
+    record.values["vg_x0"] = 1.8;    // x0 on
+    record.values["vg_x1"] = 0.0;    // x1 on
+    std::string message = error_of([&] { off_power(buffer_devices(), record, swing); });
+    EXPECT_TRUE(contains(message, corner + "/state0")) << message;
+    EXPECT_TRUE(contains(message, "no off device")) << message;
+}
+
+TEST(CheckLeakageOffDevices, MissingDeviceValueThrows)
+{
+    Record record = buffer_low_input();
+    record.values.erase("p_x3");
+    std::string message = error_of([&] { off_power(buffer_devices(), record, swing); });
+    EXPECT_TRUE(contains(message, "p_x3")) << message;
+}
+
+// Records of the inverter at !A under reverse body bias, where each on pfet
+// adds its junction power between VPB and its drain and source
+TEST(CheckLeakageOffDevices, InverterLowInputOffDevicesMatchTheCell)
+{
+    flowell::Config config = flowell::read_config("config/flowell.toml");
+    auto devices = read_device_file(config.kit_netlist, "sky130_fd_sc_hd__lpflow_clkinvkapwr_4");
+    auto log     = flowell::spice::parse_log(flowell::read_file(cases + "leakage_inverter_low_input.log"));
+    ASSERT_TRUE(log.errors.empty());
+    ASSERT_EQ(log.records.size(), 2u);
+    for (const auto& record : log.records) {
+        auto off = off_power(devices, record, swing);
+        EXPECT_EQ(off.devices, (std::vector<std::string>{"X2", "X3", "X4", "X6"})) << record.block;
+        double cell = record.value("p_cell");
+        EXPECT_NEAR(off.watts / cell, 1.0, 0.1) << record.block << ": off devices " << off.watts << " W, cell "
+                                                << cell << " W";
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Library values
+// ----------------------------------------------------------------------------
+
+TEST(CheckLeakageLibrary, AgreeingStatesPass)
+{
+    auto rows = rows_of("leakage_two_states.lib", 2.5, 4.0);
+    ASSERT_EQ(rows.size(), 2u);
+    for (const auto& row : rows) {
+        EXPECT_TRUE(row.pass) << row.item;
+        EXPECT_EQ(row.figure, "leakage");
+        EXPECT_EQ(row.cell, buffer);
+        EXPECT_EQ(row.corner, corner);
+        EXPECT_DOUBLE_EQ(row.bound_pct, 10.0);
+    }
+    EXPECT_DOUBLE_EQ(row_of(rows, "state !A").liberty, 2.5);
+    EXPECT_DOUBLE_EQ(row_of(rows, "state A").liberty, 4.0);
+}
+
+TEST(CheckLeakageLibrary, StatesAreFoundByTheirWhenNotTheirOrder)
+{
+    auto rows = rows_of("leakage_reordered.lib", 2.5, 4.0);
+    EXPECT_TRUE(row_of(rows, "state !A").pass);
+    EXPECT_TRUE(row_of(rows, "state A").pass);
+}
+
+TEST(CheckLeakageLibrary, TenAndAHalfPercentOffFails)
+{
+    for (double ratio : {1.105, 0.895}) {
+        auto rows = rows_of("leakage_two_states.lib", 2.5 / ratio, 4.0);
+        const CheckRow& row = row_of(rows, "state !A");
+        EXPECT_NEAR(row.error_pct, 10.5, 1e-9) << ratio;
+        EXPECT_FALSE(row.pass) << ratio;
+        EXPECT_TRUE(row_of(rows, "state A").pass) << ratio;
+    }
+}
+
+TEST(CheckLeakageLibrary, NineAndAHalfPercentOffPasses)
+{
+    for (double ratio : {1.095, 0.905}) {
+        auto rows = rows_of("leakage_two_states.lib", 2.5 / ratio, 4.0);
+        const CheckRow& row = row_of(rows, "state !A");
+        EXPECT_NEAR(row.error_pct, 9.5, 1e-9) << ratio;
+        EXPECT_TRUE(row.pass) << ratio;
+    }
+}
+
+TEST(CheckLeakageLibrary, SwappedStatesFailInBothOrders)
+{
+    for (const auto& file : {"leakage_two_states.lib", "leakage_swapped.lib"}) {
+        bool   low_first = std::string(file) == "leakage_swapped.lib";
+        double not_a     = low_first ? 2.5 : 4.0;
+        double a         = low_first ? 4.0 : 2.5;
+        auto   rows      = rows_of(file, not_a, a);
+        EXPECT_FALSE(row_of(rows, "state !A").pass) << file;
+        EXPECT_FALSE(row_of(rows, "state A").pass) << file;
+
+        auto right = rows_of(file, a, not_a);
+        EXPECT_TRUE(row_of(right, "state !A").pass) << file;
+        EXPECT_TRUE(row_of(right, "state A").pass) << file;
+    }
+}
+
+TEST(CheckLeakageLibrary, DoubledValueFails)
+{
+    auto rows = rows_of("leakage_doubled.lib", 2.5, 4.0);
+    EXPECT_FALSE(row_of(rows, "state !A").pass);
+    EXPECT_NEAR(row_of(rows, "state !A").error_pct, 100.0, 1e-9);
+    EXPECT_TRUE(row_of(rows, "state A").pass);
+}
+
+TEST(CheckLeakageLibrary, MissingStateGroupThrows)
+{
+    std::string message = error_of([] { rows_of("leakage_missing_state.lib", 2.5, 4.0); });
+    EXPECT_TRUE(contains(message, "no leakage_power when \"A\"")) << message;
+}
+
+TEST(CheckLeakageLibrary, GarbledValueThrows)
+{
+    std::string message = error_of([] { rows_of("leakage_garbled_value.lib", 2.5, 4.0); });
+    EXPECT_TRUE(contains(message, "'2.5nW' is not a number")) << message;
+}
+
+TEST(CheckLeakageLibrary, GroupWithoutValueThrows)
+{
+    std::string message = error_of([] { rows_of("leakage_no_value.lib", 2.5, 4.0); });
+    EXPECT_TRUE(contains(message, "has no value")) << message;
+}
+
+TEST(CheckLeakageLibrary, StateGivenTwiceThrows)
+{
+    std::string message = error_of([] { rows_of("leakage_state_twice.lib", 2.5, 4.0); });
+    EXPECT_TRUE(contains(message, "when \"!A\" twice")) << message;
+}
+
+TEST(CheckLeakageLibrary, GroupForAnotherStateThrows)
+{
+    std::string message = error_of([] { rows_of("leakage_other_state.lib", 2.5, 4.0); });
+    EXPECT_TRUE(contains(message, "for no state of the cell (when \"B\")")) << message;
+}
+
+TEST(CheckLeakageLibrary, MissingCellThrows)
+{
+    std::string message = error_of([] {
+        compare_states(library("leakage_two_states.lib"), "sky130_fd_sc_hd__lpflow_clkinvkapwr_4", corner,
+                       {{"!A", 2.5}, {"A", 4.0}});
+    });
+    EXPECT_TRUE(contains(message, "has no cell sky130_fd_sc_hd__lpflow_clkinvkapwr_4")) << message;
+}
+
+TEST(CheckLeakageLibrary, OtherPowerUnitThrows)
+{
+    EXPECT_NO_THROW(flowell::check::require_power_unit(library("leakage_two_states.lib"), "1nW"));
+    std::string message =
+        error_of([] { flowell::check::require_power_unit(library("leakage_picowatt.lib"), "1nW"); });
+    EXPECT_TRUE(contains(message, "leakage_power_unit 1pW")) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Session deck
+// ----------------------------------------------------------------------------
+
+TEST(CheckLeakageSession, LoneDevicesTakeTheCellNodeVoltages)
+{
+    flowell::Config             config  = flowell::read_config("config/flowell.toml");
+    flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
+    flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, buffer, "decks");
+    auto devices = read_device_file(config.kit_netlist, buffer);
+    auto plan    = flowell::check::leakage_check_session(context, devices);
+    ASSERT_EQ(plan.blocks.size(), config.corners.size());
+    ASSERT_EQ(plan.blocks.front().points.size(), 2u);
+
+    auto text = flowell::spice::render_session(plan);
+    EXPECT_TRUE(contains(text.preamble,
+                         "xlone_x1 lone_x1_d lone_x1_g lone_x1_s lone_x1_b sky130_fd_pr__pfet_01v8_hvt "
+                         "w=790000u l=150000u\n"));
+    EXPECT_TRUE(contains(text.preamble, "vlone_x1_b lone_x1_b 0 dc 0\n"));
+
+    // X1 is the output pfet: d X, g a_75_212#, s KAPWR, b VPB
+    const std::string& block = text.blocks.back();
+    EXPECT_TRUE(contains(block, "alter vlone_x1_d dc = v(x)\n"));
+    EXPECT_TRUE(contains(block, "alter vlone_x1_g dc = v(xdut.a_75_212#)\n"));
+    EXPECT_TRUE(contains(block, "alter vlone_x1_s dc = v(kapwr)\n"));
+    EXPECT_TRUE(contains(block, "alter vlone_x1_b dc = v(vpb)\n"));
+    EXPECT_TRUE(contains(block, "option gmin=1e-15\n"));
+    EXPECT_TRUE(contains(block, "id=state1 status=ok p_cell=$cell_power"));
+    EXPECT_TRUE(contains(block, " p_x3=$&p_x3\n"));
+}
+
+// ----------------------------------------------------------------------------
+// Stored logs in place of ngspice
+// ----------------------------------------------------------------------------
+
+// Each test hands the runner a stored log through its LAUNCH prefix, which
+// puts tests/cases/check/leakage_canned_log.sh in front of ngspice
+class CheckLeakageLog : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        if (const char* launch = std::getenv("LAUNCH"))
+            saved_launch_ = launch;
+        flowell::write_file_atomic(folder_ / "flowell.toml", one_corner_config());
+        config_  = std::make_unique<flowell::Config>(flowell::read_config((folder_ / "flowell.toml").string()));
+        kit_     = std::make_unique<flowell::liberty::KitHeader>(flowell::liberty::KitHeader::read(config_->kit_header));
+        context_ = std::make_unique<flowell::flow::CellContext>(
+            flowell::flow::make_context(*config_, *kit_, buffer, "decks"));
+        devices_ = read_device_file(config_->kit_netlist, buffer);
+    }
+
+    void TearDown() override
+    {
+        if (saved_launch_.empty())
+            ::unsetenv("LAUNCH");
+        else
+            ::setenv("LAUNCH", saved_launch_.c_str(), 1);
+    }
+
+    std::map<std::string, std::vector<flowell::check::StatePower>> simulate_with(const std::string& log)
+    {
+        std::string script = fs::absolute(cases + "leakage_canned_log.sh").string();
+        std::string stored = fs::absolute(cases + log).string();
+        ::setenv("LAUNCH", ("sh " + script + " " + stored).c_str(), 1);
+        return flowell::check::simulate_states(*context_, devices_, folder_ / "run");
+    }
+
+    std::string error_with(const std::string& log)
+    {
+        return error_of([&] { simulate_with(log); });
+    }
+
+    flowell::test::ScratchFolder                scratch_;
+    const fs::path&                             folder_ = scratch_.path();
+    std::string                                 saved_launch_;
+    std::unique_ptr<flowell::Config>            config_;
+    std::unique_ptr<flowell::liberty::KitHeader> kit_;
+    std::unique_ptr<flowell::flow::CellContext> context_;
+    std::vector<Device>                         devices_;
+};
+
+TEST_F(CheckLeakageLog, StoredBlockGivesTheOffDevicesOfEachState)
+{
+    auto states = simulate_with("leakage_log_rbb0v60.log");
+    ASSERT_EQ(states.size(), 1u);
+    const auto& block = states.at(rbb_corner);
+    ASSERT_EQ(block.size(), 2u);
+
+    EXPECT_EQ(block[0].when, "!A");
+    EXPECT_EQ(block[0].off_devices, (std::vector<std::string>{"X0", "X1"}));
+    EXPECT_DOUBLE_EQ(block[0].off_watts, 4.21902e-14 + 8.10957e-12);
+    EXPECT_DOUBLE_EQ(block[0].cell_watts, 8.17726e-12);
+
+    EXPECT_EQ(block[1].when, "A");
+    EXPECT_EQ(block[1].off_devices, (std::vector<std::string>{"X2", "X3"}));
+    EXPECT_DOUBLE_EQ(block[1].cell_watts, 8.17724e-12);
+}
+
+TEST_F(CheckLeakageLog, ErrorLineFailsNamingTheLog)
+{
+    std::string message = error_with("leakage_log_error_line.log");
+    EXPECT_TRUE(contains(message, "Error: vlone_x9_d: no such device.")) << message;
+    EXPECT_TRUE(contains(message, "__leakage_check.log")) << message;
+}
+
+TEST_F(CheckLeakageLog, UnfinishedLogFails)
+{
+    std::string message = error_with("leakage_log_unfinished.log");
+    EXPECT_TRUE(contains(message, "did not finish")) << message;
+    EXPECT_TRUE(contains(message, "__leakage_check.log")) << message;
+}
+
+TEST_F(CheckLeakageLog, MissingRecordFails)
+{
+    std::string message = error_with("leakage_log_missing_record.log");
+    EXPECT_TRUE(contains(message, rbb_corner + "/state1: no record")) << message;
+    EXPECT_TRUE(contains(message, "__leakage_check.log")) << message;
+}
+
+TEST_F(CheckLeakageLog, GarbledRecordFails)
+{
+    std::string message = error_with("leakage_log_garbled_record.log");
+    EXPECT_TRUE(contains(message, rbb_corner + "/state1: garbled record")) << message;
+    EXPECT_TRUE(contains(message, "p_x3")) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Through ngspice
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// The characteriser's leakage session and measurement, in library units by when
+std::vector<StateFigure> characterised_states(const flowell::flow::CellContext& context, const fs::path& folder)
+{
+    flowell::spice::Cache         cache(folder / "cache");
+    flowell::spice::IncludeDigest digest;
+    flowell::spice::SessionStats  stats;
+    auto results = flowell::spice::run_session(flowell::flow::leakage_session(context), cache, digest,
+                                               folder / "characterise", stats);
+    const auto& block = results.at(rbb_corner);
+    if (!block.ok())
+        throw Error(block.failure);
+
+    const flowell::Corner&         at     = context.config.corner(rbb_corner);
+    const flowell::liberty::Pin&   output = *context.cell.outputs().front();
+    double                         out_swing = flowell::flow::pin_voltage(at, output.related_power_pin);
+    auto                           states = flowell::flow::leakage_states(context.cell);
+    std::vector<StateFigure>       figures;
+    for (size_t k = 0; k < states.size(); ++k) {
+        double watts = flowell::measure::leakage_power(block.points.at("state" + std::to_string(k)),
+                                                       states[k].outputs.at(output.name), out_swing);
+        figures.push_back({states[k].when, watts / context.kit.units().power});
+    }
+    return figures;
+}
+
+// A library of the cell's leakage groups alone, values scaled
+void write_library(const flowell::flow::CellContext& context, const std::vector<StateFigure>& figures,
+                   double scale, const fs::path& folder)
+{
+    using flowell::liberty::Group;
+    const flowell::Corner& at = context.config.corner(rbb_corner);
+
+    Group library;
+    library.type = "library";
+    library.args = {{flowell::liberty::library_name(context.config.library_name, at), true}};
+    library.attributes.push_back(context.kit.header().attribute("leakage_power_unit"));
+
+    Group cell;
+    cell.type = "cell";
+    cell.args = {{context.cell.name, true}};
+    for (const auto& figure : figures) {
+        Group leakage;
+        leakage.type = "leakage_power";
+        leakage.add_simple("value", flowell::format_value(scale * figure.simulated));
+        leakage.add_simple("when", figure.when, true);
+        cell.groups.push_back(leakage);
+    }
+    library.groups.push_back(cell);
+    flowell::write_file_atomic(folder / rbb_corner / (library.name() + ".lib"), flowell::liberty::write(library));
+}
+
+}  // namespace
+
+TEST(CheckLeakageNgspice, CharacterisedBufferPassesAndDoubledFails)
+{
+    flowell::test::ScratchFolder scratch;
+    const fs::path&              folder = scratch.path();
+    flowell::write_file_atomic(folder / "flowell.toml", one_corner_config());
+
+    flowell::Config             config  = flowell::read_config((folder / "flowell.toml").string());
+    flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
+    flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, buffer, "decks");
+    auto figures = characterised_states(context, folder);
+    ASSERT_EQ(figures.size(), 2u);
+    write_library(context, figures, 1.0, folder / "lib");
+    write_library(context, figures, 2.0, folder / "doubled");
+
+    auto options_for = [&](const std::string& name) {
+        flowell::check::CheckOptions options;
+        options.config_path    = (folder / "flowell.toml").string();
+        options.decks_folder   = "decks";
+        options.library_folder = (folder / name).string();
+        options.run_folder     = (folder / ("run_" + name)).string();
+        return options;
+    };
+
+    // both checks at once, two ngspice runs
+    auto right   = std::async(std::launch::async, flowell::check::leakage_check, options_for("lib"), buffer);
+    auto doubled = std::async(std::launch::async, flowell::check::leakage_check, options_for("doubled"), buffer);
+    auto right_rows   = right.get();
+    auto doubled_rows = doubled.get();
+
+    ASSERT_EQ(right_rows.size(), 2u);
+    for (const auto& row : right_rows) {
+        EXPECT_EQ(row.corner, rbb_corner);
+        EXPECT_TRUE(row.pass) << row.item << ": liberty " << row.liberty << " ngspice " << row.ngspice;
+    }
+    ASSERT_EQ(doubled_rows.size(), 2u);
+    for (const auto& row : doubled_rows)
+        EXPECT_FALSE(row.pass) << row.item << ": liberty " << row.liberty << " ngspice " << row.ngspice;
+}
+
+TEST(CheckLeakageCheck, MissingLibraryThrowsBeforeAnyRun)
+{
+    flowell::test::ScratchFolder scratch;
+    const fs::path&              folder = scratch.path();
+    flowell::write_file_atomic(folder / "flowell.toml", one_corner_config());
+
+    flowell::check::CheckOptions options;
+    options.config_path    = (folder / "flowell.toml").string();
+    options.library_folder = (folder / "lib").string();
+    options.run_folder     = (folder / "run").string();
+    std::string message = error_of([&] { flowell::check::leakage_check(options, buffer); });
+    EXPECT_TRUE(contains(message, rbb_corner + "/sky130_fd_sc_hd_flowell__" + rbb_corner + ".lib")) << message;
+    EXPECT_FALSE(fs::exists(options.run_folder));
+}
+
+TEST(CheckLeakageCheck, LibraryWithoutAStateThrowsBeforeAnyRun)
+{
+    flowell::test::ScratchFolder scratch;
+    const fs::path&              folder = scratch.path();
+    flowell::write_file_atomic(folder / "flowell.toml", one_corner_config());
+    fs::path library = folder / "lib" / rbb_corner / ("sky130_fd_sc_hd_flowell__" + rbb_corner + ".lib");
+    flowell::write_file_atomic(library, flowell::read_file(cases + "leakage_missing_state.lib"));
+
+    flowell::check::CheckOptions options;
+    options.config_path    = (folder / "flowell.toml").string();
+    options.library_folder = (folder / "lib").string();
+    options.run_folder     = (folder / "run").string();
+    std::string message = error_of([&] { flowell::check::leakage_check(options, buffer); });
+    EXPECT_TRUE(contains(message, library.string())) << message;
+    EXPECT_TRUE(contains(message, "no leakage_power when \"A\"")) << message;
+    EXPECT_FALSE(fs::exists(options.run_folder));
+}
