@@ -72,7 +72,7 @@ OffPower off_power(const std::vector<Device>& devices, const spice::Record& reco
 // Library values
 // ----------------------------------------------------------------------------
 
-// value of the cell's leakage_power group whose when is WHEN, in library units
+// The value of the cell's leakage_power group whose when is WHEN, in library units
 double library_leakage(const liberty::Group& library, const std::string& cell, const std::string& when);
 
 // The library's leakage_power_unit must read exactly as the kit's
