@@ -14,6 +14,7 @@
 #include "flow/characterise.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
+#include "one_corner_config.hpp"
 #include "scratch.hpp"
 
 namespace fs = std::filesystem;
@@ -33,44 +34,19 @@ const std::vector<double> loads = {0.00581031, 0.0198068};
 const std::string kit_slews = "[0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]";
 const std::string kit_loads = "[0.0005, 0.00170445, 0.00581031, 0.0198068, 0.0675194, 0.230167, 0.784617]";
 
-// Method settings that differ between tests. The input sessions take the
-// last load of the 2 x 2 grid, the highest index it allows.
-struct Settings {
-    std::string window_tries        = "4";
-    std::string input_load_index    = "2";
-    std::string input_slew_below_ns = "0.1";
-};
+using Settings = flowell::test::MethodSettings;
 
-// Kit and method of config/flowell.toml with one corner
-std::string config_text(const Settings& settings = Settings())
+// The input sessions take the last load of the 2 x 2 grid, the highest index it allows
+Settings grid_settings()
 {
-    return "[kit]\n"
-           "header  = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib\"\n"
-           "netlist = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"\n"
-           "models  = \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\"\n"
-           "\n"
-           "[library]\n"
-           "name  = \"sky130_fd_sc_hd_flowell\"\n"
-           "cells = [\"" + cell_name + "\"]\n"
-           "\n"
-           "[method]\n"
-           "window_tries           = " + settings.window_tries + "\n"
-           "start_ns               = 0.01\n"
-           "settle_ns              = 0.3\n"
-           "settle_ns_at_last_load = 6.0\n"
-           "final_rail_pct         = 0.5\n"
-           "steps_per_window       = 1000\n"
-           "max_step_ps            = 10.0\n"
-           "leakage_gmin           = 1e-15\n"
-           "input_load_index       = " + settings.input_load_index + "\n"
-           "input_slew_below_ns    = " + settings.input_slew_below_ns + "\n"
-           "\n"
-           "[[corner]]\n"
-           "name    = \"" + corner_name + "\"\n"
-           "process = \"tt\"\n"
-           "temp    = 125\n"
-           "vpwr    = 1.8\n"
-           "vrbb    = 0.3\n";
+    Settings settings;
+    settings.input_load_index = "2";
+    return settings;
+}
+
+std::string config_text(const Settings& settings = grid_settings())
+{
+    return flowell::test::one_corner_config(cell_name, corner_name, "125", "0.3", settings);
 }
 
 std::string grid_text(const std::string& kit_index_1, const std::string& bound_ratio)
@@ -261,7 +237,7 @@ TEST_F(Characterise, FailedPointRemovesTheCornerLibrary)
     put_stale_library();
 
     // one window a point, to keep the run short
-    Settings settings;
+    Settings settings = grid_settings();
     settings.window_tries = "1";
     flowell::write_file_atomic(options_.config_path, config_text(settings));
 
@@ -326,7 +302,7 @@ TEST_F(Characterise, MissingGridFails)
 
 TEST_F(Characterise, InputLoadIndexPastTheGridFails)
 {
-    Settings settings;
+    Settings settings = grid_settings();
     settings.input_load_index = "3";
     flowell::write_file_atomic(options_.config_path, config_text(settings));
     std::string message = error_of_run();
@@ -337,7 +313,7 @@ TEST_F(Characterise, InputLoadIndexPastTheGridFails)
 
 TEST_F(Characterise, NoSlewBelowTheInputBoundFails)
 {
-    Settings settings;
+    Settings settings = grid_settings();
     settings.input_slew_below_ns = "0.0531329";
     flowell::write_file_atomic(options_.config_path, config_text(settings));
     std::string message = error_of_run();

@@ -22,6 +22,7 @@
 #include "flow/plan.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
+#include "one_corner_config.hpp"
 #include "scratch.hpp"
 #include "spice/records.hpp"
 #include "spice/session.hpp"
@@ -141,33 +142,7 @@ bool contains(const std::string& text, const std::string& part)
 
 std::string config_text()
 {
-    return "[kit]\n"
-           "header  = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib\"\n"
-           "netlist = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"\n"
-           "models  = \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\"\n"
-           "\n"
-           "[library]\n"
-           "name  = \"sky130_fd_sc_hd_flowell\"\n"
-           "cells = [\"" + cell_name + "\"]\n"
-           "\n"
-           "[method]\n"
-           "window_tries           = 4\n"
-           "start_ns               = 0.01\n"
-           "settle_ns              = 0.3\n"
-           "settle_ns_at_last_load = 6.0\n"
-           "final_rail_pct         = 0.5\n"
-           "steps_per_window       = 1000\n"
-           "max_step_ps            = 10.0\n"
-           "leakage_gmin           = 1e-15\n"
-           "input_load_index       = 4\n"
-           "input_slew_below_ns    = 0.1\n"
-           "\n"
-           "[[corner]]\n"
-           "name    = \"" + corner_name + "\"\n"
-           "process = \"tt\"\n"
-           "temp    = 27\n"
-           "vpwr    = 1.8\n"
-           "vrbb    = 0.6\n";
+    return flowell::test::one_corner_config(cell_name, corner_name, "27", "0.6");
 }
 
 // A scratch folder holding the configuration, and the library once written

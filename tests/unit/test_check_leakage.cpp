@@ -24,6 +24,7 @@
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
 #include "measure/measure.hpp"
+#include "one_corner_config.hpp"
 #include "scratch.hpp"
 #include "spice/cache.hpp"
 #include "spice/records.hpp"
@@ -137,32 +138,7 @@ const std::string rbb_corner = "tt_027C_1v80_rbb0v60";
 
 std::string one_corner_config()
 {
-    return "[kit]\n"
-           "header  = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib\"\n"
-           "netlist = \"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\"\n"
-           "models  = \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\"\n"
-           "\n"
-           "[library]\n"
-           "name  = \"sky130_fd_sc_hd_flowell\"\n"
-           "cells = [\"" + buffer + "\"]\n"
-           "\n"
-           "[method]\n"
-           "window_tries        = 3\n"
-           "start_ns            = 0.01\n"
-           "settle_ns           = 0.2\n"
-           "settle_ns_per_pf    = 6.0\n"
-           "steps_per_window    = 1000\n"
-           "max_step_ps         = 10.0\n"
-           "leakage_gmin        = 1e-15\n"
-           "input_load_index    = 4\n"
-           "input_slew_below_ns = 0.1\n"
-           "\n"
-           "[[corner]]\n"
-           "name    = \"" + rbb_corner + "\"\n"
-           "process = \"tt\"\n"
-           "temp    = 27\n"
-           "vpwr    = 1.8\n"
-           "vrbb    = 0.6\n";
+    return flowell::test::one_corner_config(buffer, rbb_corner, "27", "0.6");
 }
 
 }  // namespace
