@@ -21,25 +21,21 @@ set num_threads=1
 * ---------------------------------------------------------------------------
 * corner {{block}}
 * ---------------------------------------------------------------------------
+* gmin is the method's 1e-15, written here rather than taken from the
+* configuration, so a library run at another gmin shows against it.
 option temp={{temp}}
-option gmin={{gmin}}
+option gmin=1e-15
 {{supply_alters}}
 
 *@ part point
-* state {{id}}, when {{when}}
+* state {{id}}, when {{when}}: the cell, and every device alone at the rail
+* levels of its nodes in this state
 {{state_alters}}
-op
-let cell_power = -(v(vpwr)*i(vvpwr) + v(kapwr)*i(vkapwr) + v(vgnd)*i(vvgnd) + v(vpb)*i(vvpb) + v(vnb)*i(vvnb))
-
-* Vectors of the first op are out of reach once the second opens its own plot,
-* so the cell's power is carried in a variable. It is unset first, so that a
-* failed set leaves no value of the state before.
-unset cell_power
-set cell_power = "$&cell_power"
 {{lone_alters}}
 op
+let p_cell = -(v(vpwr)*i(vvpwr) + v(kapwr)*i(vkapwr) + v(vgnd)*i(vvgnd) + v(vpb)*i(vvpb) + v(vnb)*i(vvnb))
 {{lone_powers}}
-echo flowell POINT block={{block}} id={{id}} status=ok p_cell=$cell_power {{lone_values}}
+echo flowell POINT block={{block}} id={{id}} status=ok p_cell=$&p_cell {{lone_values}}
 
 *@ part end
 echo flowell DONE

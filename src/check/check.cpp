@@ -37,9 +37,9 @@ bool print_rows(const std::vector<CheckRow>& rows, std::ostream& out)
 {
     size_t failed = 0;
     for (const auto& row : rows) {
-        out << fmt::format("crosscheck {} {} {} {}: liberty {:.6g} ngspice {:.6g} error {:.3f}% bound {:g}% {}\n",
+        out << fmt::format("crosscheck {} {} {} {}: liberty {:.6g} ngspice {:.6g} error {:.3f}% bound {:g}% {}{}\n",
                            row.figure, row.cell, row.corner, row.item, row.liberty, row.ngspice, row.error_pct,
-                           row.bound_pct, row.pass ? "pass" : "FAIL");
+                           row.bound_pct, row.pass ? "pass" : "FAIL", row.note.empty() ? "" : " (" + row.note + ")");
         failed += row.pass ? 0 : 1;
     }
     if (rows.empty()) {

@@ -27,6 +27,7 @@ struct CheckRow {
     double      error_pct = 0;    // |liberty - ngspice| / |ngspice|
     double      bound_pct = 0;
     bool        pass      = false;
+    std::string note;             // a figure printed with the row, not judged
 };
 
 // A row whose error is |liberty - ngspice| / |ngspice|; a zero or

@@ -1,12 +1,17 @@
 // ----------------------------------------------------------------------------
-// leakage.cpp    Leakage states against their off devices alone
+// leakage.cpp    Leakage states against the cell's devices alone
 // ----------------------------------------------------------------------------
 #include "check/leakage.hpp"
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
+#include <functional>
+#include <numeric>
 #include <set>
 #include <sstream>
+
+#include <fmt/format.h>
 
 #include "common/error.hpp"
 #include "common/files.hpp"
@@ -119,15 +124,6 @@ std::string lone_source(const Device& device, const std::string& terminal)
     return "v" + lone_node(device, terminal);
 }
 
-// The cell's voltage at a subcircuit node: ports by their own node, internal nodes through xdut
-std::string cell_voltage(const flow::CellContext& context, const std::string& subckt_node)
-{
-    for (const auto& port : context.ports)
-        if (to_lower(port) == to_lower(subckt_node))
-            return "v(" + flow::node(port) + ")";
-    return "v(xdut." + to_lower(subckt_node) + ")";
-}
-
 struct TerminalNode {
     const char*        terminal;
     const std::string& node;
@@ -138,9 +134,10 @@ std::vector<TerminalNode> terminals_of(const Device& device)
     return {{"d", device.drain}, {"g", device.gate}, {"s", device.source}, {"b", device.bulk}};
 }
 
-spice::Fields lone_fields(const flow::CellContext& context, const std::vector<Device>& devices)
+// Every device alone on four sources of its own, its power and its record values
+spice::Fields lone_fields(const std::vector<Device>& devices)
 {
-    std::string instances, alters, powers, values;
+    std::string instances, powers, values;
     for (const auto& device : devices) {
         instances += "xlone_" + to_lower(device.name);
         for (const auto& [terminal, node] : terminals_of(device))
@@ -152,15 +149,48 @@ spice::Fields lone_fields(const flow::CellContext& context, const std::vector<De
             std::string source = lone_source(device, terminal);
             std::string volts  = "v(" + lone_node(device, terminal) + ")";
             instances += source + " " + lone_node(device, terminal) + " 0 dc 0\n";
-            alters    += "alter " + source + " dc = " + cell_voltage(context, node) + "\n";
             sum       += (sum.empty() ? "" : " + ") + volts + "*i(" + source + ")";
             values    += " " + device_key("v" + std::string(terminal), device) + "=$&" + volts;
         }
         powers += "let " + device_key("p", device) + " = -(" + sum + ")\n";
         values += " " + device_key("p", device) + "=$&" + device_key("p", device);
     }
-    return {{"lone_devices", trim(instances)}, {"lone_alters", trim(alters)}, {"lone_powers", trim(powers)},
-            {"lone_values", trim(values)}};
+    return {{"lone_devices", trim(instances)}, {"lone_powers", trim(powers)}, {"lone_values", trim(values)}};
+}
+
+// alter lines that hold every lone device at the rail levels of its nodes
+std::string lone_alters(const std::vector<Device>& devices, const std::map<std::string, double>& levels)
+{
+    std::string text;
+    for (const auto& device : devices)
+        for (const auto& [terminal, node] : terminals_of(device))
+            text += "alter " + lone_source(device, terminal) + " dc=" + format_spice(levels.at(node)) + "\n";
+    return trim(text);
+}
+
+// The port voltages of a state at a corner, by the netlist's port names
+std::map<std::string, double> port_levels(const flow::CellContext& context, const Corner& corner,
+                                          const flow::State& state)
+{
+    std::map<std::string, double> fixed;
+    for (const auto& port : context.ports) {
+        if (port == "VPWR" || port == "KAPWR" || port == "VGND")
+            fixed[port] = flow::pin_voltage(corner, port);
+        else if (port == "VPB")
+            fixed[port] = corner.vpb();
+        else if (port == "VNB")
+            fixed[port] = corner.vnb();
+    }
+    for (const auto& [pin, high] : state) {
+        const liberty::Pin& input = context.cell.pin(pin);
+        fixed[pin] = flow::pin_voltage(corner, high ? input.related_power_pin : input.related_ground_pin);
+    }
+    return fixed;
+}
+
+double highest_supply(const Corner& corner)
+{
+    return std::max(corner.vpwr, corner.kapwr()) - corner.vgnd();
 }
 
 std::string log_name(const spice::RunResult& run)
@@ -209,8 +239,58 @@ std::vector<Device> read_device_file(const std::string& netlist_path, const std:
 }
 
 // ----------------------------------------------------------------------------
-// Off devices
+// Rail levels and off devices
 // ----------------------------------------------------------------------------
+
+std::map<std::string, double> rail_levels(const std::vector<Device>& devices,
+                                          const std::map<std::string, double>& fixed, double half)
+{
+    std::map<std::string, double> levels = fixed;
+    while (true) {
+        // groups of nodes joined by on devices
+        std::map<std::string, std::string> parent;
+        std::function<std::string(const std::string&)> root = [&](const std::string& node) -> std::string {
+            auto found = parent.find(node);
+            if (found == parent.end() || found->second == node)
+                return node;
+            return found->second = root(found->second);
+        };
+        for (const auto& device : devices) {
+            auto gate = levels.find(device.gate);
+            if (gate == levels.end())
+                continue;
+            bool on = device.pfet ? gate->second < half : gate->second > half;
+            if (on)
+                parent[root(device.drain)] = root(device.source);
+        }
+
+        // each group takes the one fixed voltage it holds
+        std::map<std::string, std::pair<std::string, double>> driven;
+        for (const auto& [node, volts] : fixed) {
+            std::string group = root(node);
+            auto found = driven.find(group);
+            if (found != driven.end() && std::abs(found->second.second - volts) > 1e-9)
+                throw Error("nodes " + found->second.first + " and " + node + " are joined by on devices at "
+                            + format_value(found->second.second) + " V and " + format_value(volts) + " V");
+            driven.emplace(group, std::make_pair(node, volts));
+        }
+        size_t known = levels.size();
+        for (const auto& device : devices)
+            for (const std::string* node : {&device.drain, &device.gate, &device.source, &device.bulk}) {
+                auto found = driven.find(root(*node));
+                if (found != driven.end())
+                    levels.emplace(*node, found->second.second);
+            }
+        if (levels.size() == known)
+            break;
+    }
+
+    for (const auto& device : devices)
+        for (const std::string* node : {&device.drain, &device.gate, &device.source, &device.bulk})
+            if (levels.count(*node) == 0)
+                throw Error("node " + *node + " of device " + device.name + " is driven by no rail");
+    return levels;
+}
 
 bool device_off(bool pfet, const Terminals& terminals, double swing)
 {
@@ -227,9 +307,9 @@ std::string device_key(const std::string& quantity, const Device& device)
     return quantity + "_" + to_lower(device.name);
 }
 
-OffPower off_power(const std::vector<Device>& devices, const spice::Record& record, double swing)
+DevicePowers device_powers(const std::vector<Device>& devices, const spice::Record& record, double swing)
 {
-    OffPower result;
+    DevicePowers result;
     for (const auto& device : devices) {
         Terminals terminals;
         terminals.drain  = record.value(device_key("vd", device));
@@ -237,13 +317,14 @@ OffPower off_power(const std::vector<Device>& devices, const spice::Record& reco
         terminals.source = record.value(device_key("vs", device));
         terminals.bulk   = record.value(device_key("vb", device));
         double watts     = record.value(device_key("p", device));
+        result.watts += watts;
         if (!device_off(device.pfet, terminals, swing))
             continue;
-        result.watts += watts;
-        result.devices.push_back(device.name);
+        result.off_watts += watts;
+        result.off_devices.push_back(device.name);
     }
-    if (result.devices.empty())
-        throw Error("point " + record.block + "/" + record.id + " has no off device to sum");
+    if (result.off_devices.empty())
+        throw Error("point " + record.block + "/" + record.id + " has no off device");
     return result;
 }
 
@@ -307,38 +388,95 @@ std::vector<CheckRow> compare_states(const liberty::Group& library, const std::s
     require_states(library, cell, whens);
 
     std::vector<CheckRow> rows;
-    for (const auto& figure : figures)
-        rows.push_back(compare("leakage", cell, corner, "state " + figure.when,
-                               library_leakage(library, cell, figure.when), figure.simulated, bound_pct));
+    double sum = 0;
+    for (const auto& figure : figures) {
+        CheckRow row = compare("leakage", cell, corner, "state " + figure.when,
+                               library_leakage(library, cell, figure.when), figure.simulated, bound_pct);
+        row.note = fmt::format("off devices give {:.0f}%", 100 * figure.off_share);
+        rows.push_back(row);
+        sum += figure.simulated;
+    }
+    if (figures.empty())
+        throw Error("library " + library.name() + " cell " + cell + " has no state to compare");
+
+    const liberty::Attribute& mean = liberty::library_cell(library, cell).attribute("cell_leakage_power");
+    auto value = parse_number(mean.text());
+    if (!value)
+        throw Error("library " + library.name() + " cell " + cell + " cell_leakage_power '" + mean.text()
+                    + "' is not a number");
+    rows.push_back(compare("leakage", cell, corner, "cell_leakage_power", *value,
+                           sum / static_cast<double>(figures.size()), bound_pct));
     return rows;
+}
+
+Corner library_corner(const liberty::Group& library, const Corner& configured)
+{
+    std::string where = "library " + library.name();
+    auto number = [&](const std::string& text, const std::string& what) {
+        auto value = parse_number(text);
+        if (!value)
+            throw Error(where + ": " + what + " '" + text + "' is not a number");
+        return *value;
+    };
+
+    std::map<std::string, double> supplies;
+    for (const auto& attribute : library.attributes) {
+        if (attribute.name != "voltage_map")
+            continue;
+        if (attribute.values.size() != 2)
+            throw Error(where + ": voltage_map on line " + std::to_string(attribute.line) + " is not (name, volts)");
+        supplies[attribute.values[0].text] = number(attribute.values[1].text, "voltage_map " + attribute.values[0].text);
+    }
+    for (const char* supply : {"VPWR", "KAPWR", "VGND", "VPB", "VNB"})
+        if (supplies.count(supply) == 0)
+            throw Error(where + " has no voltage_map of " + supply);
+
+    const liberty::Group* conditions = nullptr;
+    for (const liberty::Group* group : library.groups_of("operating_conditions"))
+        conditions = group;
+    if (conditions == nullptr || library.groups_of("operating_conditions").size() != 1)
+        throw Error(where + " needs exactly one operating_conditions group");
+
+    Corner corner      = configured;
+    corner.temperature = number(conditions->attribute("temperature").text(), "temperature");
+    corner.vpwr        = supplies["VPWR"];
+    corner.vrbb        = supplies["VPB"] - supplies["VPWR"];
+    auto near = [](double a, double b) { return std::abs(a - b) <= 1e-9; };
+    if (!near(supplies["KAPWR"], corner.kapwr()) || !near(supplies["VGND"], corner.vgnd())
+        || !near(supplies["VNB"], corner.vnb()))
+        throw Error(where + ": its voltage_map is not VPB = VPWR + Vrbb, VNB = -Vrbb, KAPWR = VPWR, VGND = 0");
+    return corner;
 }
 
 // ----------------------------------------------------------------------------
 // Session
 // ----------------------------------------------------------------------------
 
-spice::SessionPlan leakage_check_session(const flow::CellContext& context, const std::vector<Device>& devices)
+spice::SessionPlan leakage_check_session(const flow::CellContext& context, const std::vector<Device>& devices,
+                                         const std::vector<Corner>& corners)
 {
     spice::SessionPlan plan;
     plan.name          = context.cell.name + "__leakage_check";
     plan.template_path = context.decks_folder + "/leakage_check.sp";
     plan.fields        = flow::common_fields(context);
     plan.fields["inputs"] = flow::input_sources(context, "");
-    for (const auto& [name, text] : lone_fields(context, devices))
+    for (const auto& [name, text] : lone_fields(devices))
         plan.fields[name] = text;
 
     auto states = flow::leakage_states(context.cell);
-    for (const auto& corner : context.config.corners) {
+    for (const auto& corner : corners) {
         spice::BlockPlan block;
         block.name   = corner.name;
         block.fields = flow::corner_fields(context, corner);
-        block.fields["gmin"] = format_spice(context.config.method.leakage_gmin);
         for (size_t k = 0; k < states.size(); ++k) {
+            auto levels = rail_levels(devices, port_levels(context, corner, states[k].inputs),
+                                      0.5 * highest_supply(corner));
             spice::PointPlan point;
             point.id     = "state" + std::to_string(k);
             point.fields = {{"id", point.id},
                             {"when", states[k].when},
-                            {"state_alters", flow::state_alters(context, corner, states[k].inputs)}};
+                            {"state_alters", flow::state_alters(context, corner, states[k].inputs)},
+                            {"lone_alters", lone_alters(devices, levels)}};
             block.points.push_back(point);
         }
         plan.blocks.push_back(block);
@@ -348,13 +486,13 @@ spice::SessionPlan leakage_check_session(const flow::CellContext& context, const
 
 std::map<std::string, std::vector<StatePower>> simulate_states(const flow::CellContext& context,
                                                                const std::vector<Device>& devices,
+                                                               const std::vector<Corner>& corners,
                                                                const fs::path& run_folder)
 {
-    spice::SessionPlan  plan = leakage_check_session(context, devices);
+    spice::SessionPlan  plan = leakage_check_session(context, devices, corners);
     spice::SessionText  text = spice::render_session(plan);
-    std::vector<size_t> all;
-    for (size_t i = 0; i < text.blocks.size(); ++i)
-        all.push_back(i);
+    std::vector<size_t> all(text.blocks.size());
+    std::iota(all.begin(), all.end(), 0);
 
     spice::RunResult run = spice::run_ngspice(run_folder, plan.name + ".sp", text.deck(all));
     spice::Log       log = spice::parse_log(run.log);
@@ -366,7 +504,8 @@ std::map<std::string, std::vector<StatePower>> simulate_states(const flow::CellC
 
     auto states = flow::leakage_states(context.cell);
     std::map<std::string, std::vector<StatePower>> result;
-    for (const auto& block : plan.blocks) {
+    for (size_t b = 0; b < plan.blocks.size(); ++b) {
+        const auto& block = plan.blocks[b];
         std::vector<std::string> ids;
         for (const auto& point : block.points)
             ids.push_back(point.id);
@@ -374,20 +513,20 @@ std::map<std::string, std::vector<StatePower>> simulate_states(const flow::CellC
         if (!checked.ok())
             throw Error("session " + plan.name + " " + checked.failure + ", " + log_name(run));
 
-        const Corner& corner = context.config.corner(block.name);
-        double        swing  = flow::pin_voltage(corner, "VPWR") - corner.vgnd();
+        double swing = highest_supply(corners[b]);
         for (size_t k = 0; k < states.size(); ++k) {
             const spice::Record& record = checked.points.at(ids[k]);
             try {
-                OffPower   off = off_power(devices, record, swing);
-                StatePower state;
+                DevicePowers powers = device_powers(devices, record, swing);
+                StatePower   state;
                 state.when        = states[k].when;
-                state.off_watts   = off.watts;
+                state.watts       = powers.watts;
+                state.off_watts   = powers.off_watts;
                 state.cell_watts  = record.value("p_cell");
-                state.off_devices = off.devices;
-                if (!(state.cell_watts > 0))
+                state.off_devices = powers.off_devices;
+                if (!(state.cell_watts > 0) || !(state.watts > 0))
                     throw Error("point " + record.block + "/" + record.id
-                                + ": the cell delivers power, which a passive cell cannot");
+                                + ": the cell or its devices deliver power, which a passive cell cannot");
                 result[block.name].push_back(state);
             } catch (const Error& error) {
                 throw Error(std::string(error.what()) + ", " + log_name(run));
@@ -412,8 +551,10 @@ std::vector<CheckRow> leakage_check(const CheckOptions& options, const std::stri
     for (const auto& state : flow::leakage_states(context.cell))
         whens.push_back(state.when);
 
-    // libraries before the session, so a faulty one costs no simulation
+    // libraries before the session, so a faulty one costs no simulation; each
+    // is simulated at the temperature and supplies it states
     std::map<std::string, liberty::Group> libraries;
+    std::vector<Corner>                   corners;
     for (const auto& corner : config.corners) {
         std::string name = liberty::library_name(config.library_name, corner);
         fs::path    path = fs::path(options.library_folder) / corner.name / (name + ".lib");
@@ -421,6 +562,7 @@ std::vector<CheckRow> leakage_check(const CheckOptions& options, const std::stri
         try {
             require_power_unit(library, unit);
             require_states(library, cell, whens);
+            corners.push_back(library_corner(library, corner));
         } catch (const Error& error) {
             throw Error(path.string() + ": " + error.what());
         }
@@ -428,13 +570,13 @@ std::vector<CheckRow> leakage_check(const CheckOptions& options, const std::stri
     }
 
     std::vector<Device> devices = read_device_file(config.kit_netlist, cell);
-    auto simulated = simulate_states(context, devices, fs::path(options.run_folder) / cell);
+    auto simulated = simulate_states(context, devices, corners, fs::path(options.run_folder) / cell);
 
     std::vector<CheckRow> rows;
-    for (const auto& corner : config.corners) {
+    for (const auto& corner : corners) {
         std::vector<StateFigure> figures;
         for (const auto& state : simulated.at(corner.name))
-            figures.push_back({state.when, state.off_watts / kit.units().power});
+            figures.push_back({state.when, state.watts / kit.units().power, state.off_watts / state.watts});
         auto corner_rows = compare_states(libraries.at(corner.name), cell, corner.name, figures);
         rows.insert(rows.end(), corner_rows.begin(), corner_rows.end());
     }

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// leakage.hpp    Leakage states against their off devices alone
+// leakage.hpp    Leakage states against the cell's devices alone
 // ----------------------------------------------------------------------------
 #pragma once
 
@@ -41,8 +41,16 @@ std::vector<Device> read_devices(const std::string& text, const std::string& cel
 std::vector<Device> read_device_file(const std::string& netlist_path, const std::string& cell);
 
 // ----------------------------------------------------------------------------
-// Off devices
+// Rail levels and off devices
 // ----------------------------------------------------------------------------
+
+// Volts of every node of the devices in one state, by switch level: an on
+// device (an nfet whose gate lies above half, a pfet whose gate lies below
+// half) joins its drain and source, and a group of joined nodes takes the one
+// fixed voltage it holds. fixed gives the ports (inputs, supplies and wells).
+// Two fixed voltages in one group, or a node that no group drives, is an error.
+std::map<std::string, double> rail_levels(const std::vector<Device>& devices,
+                                          const std::map<std::string, double>& fixed, double half);
 
 struct Terminals {
     double drain  = 0;    // volts
@@ -59,14 +67,15 @@ bool device_off(bool pfet, const Terminals& terminals, double swing);
 // Record keys of one device: p_NAME, vd_NAME, vg_NAME, vs_NAME and vb_NAME
 std::string device_key(const std::string& quantity, const Device& device);
 
-struct OffPower {
-    double                   watts = 0;
-    std::vector<std::string> devices;    // names of the off devices
+struct DevicePowers {
+    double                   watts     = 0;    // every device alone
+    double                   off_watts = 0;    // the off devices among them
+    std::vector<std::string> off_devices;
 };
 
-// Sum of the powers of the off devices of one record; a state without an off
-// device, or a missing value, is an error
-OffPower off_power(const std::vector<Device>& devices, const spice::Record& record, double swing);
+// Sum of the powers of the devices of one record, with the share of the off
+// ones; a state without an off device, or a missing value, is an error
+DevicePowers device_powers(const std::vector<Device>& devices, const spice::Record& record, double swing);
 
 // ----------------------------------------------------------------------------
 // Library values
@@ -82,28 +91,38 @@ void require_power_unit(const liberty::Group& library, const std::string& kit_un
 // none for another state
 void require_states(const liberty::Group& library, const std::string& cell, const std::vector<std::string>& whens);
 
-// One state's simulated figure, in library units
+// One state's simulated figure, in library units, and the off devices' share
 struct StateFigure {
     std::string when;
     double      simulated = 0;
+    double      off_share = 0;
 };
 
-// One row a state, after require_states
+// One row a state, after require_states, and one for cell_leakage_power
+// against the mean of the states
 std::vector<CheckRow> compare_states(const liberty::Group& library, const std::string& cell,
                                      const std::string& corner, const std::vector<StateFigure>& figures);
+
+// The corner a library states: temperature from its operating_conditions and
+// supplies from its voltage_map, which must be of the form VPB = VPWR + Vrbb,
+// VNB = -Vrbb, KAPWR = VPWR and VGND = 0
+Corner library_corner(const liberty::Group& library, const Corner& configured);
 
 // ----------------------------------------------------------------------------
 // Session
 // ----------------------------------------------------------------------------
 
-// decks/leakage_check.sp with every device alone; point ids "state<k>",
-// k indexing flow::leakage_states
-spice::SessionPlan leakage_check_session(const flow::CellContext& context, const std::vector<Device>& devices);
+// decks/leakage_check.sp with every device alone at the rail levels of its
+// nodes; one block for each of the corners, which the libraries state;
+// point ids "state<k>", k indexing flow::leakage_states
+spice::SessionPlan leakage_check_session(const flow::CellContext& context, const std::vector<Device>& devices,
+                                         const std::vector<Corner>& corners);
 
 // One state at one corner from the session, in watts
 struct StatePower {
     std::string              when;
-    double                   off_watts  = 0;    // sum of the off devices alone
+    double                   watts      = 0;    // sum of every device alone
+    double                   off_watts  = 0;    // the off devices among them
     double                   cell_watts = 0;    // the cell from its five supplies
     std::vector<std::string> off_devices;
 };
@@ -113,6 +132,7 @@ struct StatePower {
 // that names the log
 std::map<std::string, std::vector<StatePower>> simulate_states(const flow::CellContext& context,
                                                                const std::vector<Device>& devices,
+                                                               const std::vector<Corner>& corners,
                                                                const std::filesystem::path& run_folder);
 
 }  // namespace flowell::check

@@ -39,7 +39,8 @@ using flowell::check::StateFigure;
 using flowell::check::Terminals;
 using flowell::check::compare_states;
 using flowell::check::device_off;
-using flowell::check::off_power;
+using flowell::check::device_powers;
+using flowell::check::rail_levels;
 using flowell::check::read_device_file;
 using flowell::spice::Record;
 
@@ -223,11 +224,12 @@ TEST(CheckLeakageOffDevices, PfetEitherSideOfHalfTheSwing)
     EXPECT_FALSE(device_off(true, Terminals{1.3, 0.399, 0.6, 1.8}, swing));
 }
 
-TEST(CheckLeakageOffDevices, SumsOnlyTheOffDevices)
+TEST(CheckLeakageOffDevices, SumsEveryDeviceAndTheOffOnesApart)
 {
-    auto off = off_power(buffer_devices(), buffer_low_input(), swing);
-    EXPECT_DOUBLE_EQ(off.watts, 1.4e-12 + 1.5e-12);
-    EXPECT_EQ(off.devices, (std::vector<std::string>{"X0", "X1"}));
+    auto powers = device_powers(buffer_devices(), buffer_low_input(), swing);
+    EXPECT_DOUBLE_EQ(powers.watts, 1.4e-12 + 1.5e-12 + 2.0e-15 + 3.0e-15);
+    EXPECT_DOUBLE_EQ(powers.off_watts, 1.4e-12 + 1.5e-12);
+    EXPECT_EQ(powers.off_devices, (std::vector<std::string>{"X0", "X1"}));
 }
 
 TEST(CheckLeakageOffDevices, StateWithoutOffDeviceThrows)
@@ -235,7 +237,7 @@ TEST(CheckLeakageOffDevices, StateWithoutOffDeviceThrows)
     Record record = buffer_low_input();
     record.values["vg_x0"] = 1.8;    // x0 on
     record.values["vg_x1"] = 0.0;    // x1 on
-    std::string message = error_of([&] { off_power(buffer_devices(), record, swing); });
+    std::string message = error_of([&] { device_powers(buffer_devices(), record, swing); });
     EXPECT_TRUE(contains(message, corner + "/state0")) << message;
     EXPECT_TRUE(contains(message, "no off device")) << message;
 }
@@ -244,26 +246,100 @@ TEST(CheckLeakageOffDevices, MissingDeviceValueThrows)
 {
     Record record = buffer_low_input();
     record.values.erase("p_x3");
-    std::string message = error_of([&] { off_power(buffer_devices(), record, swing); });
+    std::string message = error_of([&] { device_powers(buffer_devices(), record, swing); });
     EXPECT_TRUE(contains(message, "p_x3")) << message;
 }
 
-// Records of the inverter at !A under reverse body bias, where each on pfet
-// adds its junction power between VPB and its drain and source
-TEST(CheckLeakageOffDevices, InverterLowInputOffDevicesMatchTheCell)
+// Records of the inverter at !A under reverse body bias, each device alone at
+// the cell's own node voltages, from a run of the first form of this check.
+// The on pfets add their junction power between VPB and their drain and source,
+// so the off devices alone fall short of the cell by 20% and 33%, while every
+// device alone gives the cell's power.
+TEST(CheckLeakageOffDevices, InverterLowInputNeedsTheOnDevicesToo)
 {
     flowell::Config config = flowell::read_config("config/flowell.toml");
     auto devices = read_device_file(config.kit_netlist, "sky130_fd_sc_hd__lpflow_clkinvkapwr_4");
     auto log     = flowell::spice::parse_log(flowell::read_file(cases + "leakage_inverter_low_input.log"));
     ASSERT_TRUE(log.errors.empty());
     ASSERT_EQ(log.records.size(), 2u);
+
+    const std::map<std::string, double> off_shares = {{"tt_027C_1v80_rbb0v30", 0.799}, {"tt_027C_1v80_rbb0v60", 0.666}};
     for (const auto& record : log.records) {
-        auto off = off_power(devices, record, swing);
-        EXPECT_EQ(off.devices, (std::vector<std::string>{"X2", "X3", "X4", "X6"})) << record.block;
-        double cell = record.value("p_cell");
-        EXPECT_NEAR(off.watts / cell, 1.0, 0.1) << record.block << ": off devices " << off.watts << " W, cell "
-                                                << cell << " W";
+        auto   powers = device_powers(devices, record, swing);
+        double cell   = record.value("p_cell");
+        EXPECT_EQ(powers.off_devices, (std::vector<std::string>{"X2", "X3", "X4", "X6"})) << record.block;
+        EXPECT_NEAR(powers.watts / cell, 1.0, 0.005) << record.block;
+        EXPECT_NEAR(powers.off_watts / cell, off_shares.at(record.block), 0.005) << record.block;
     }
+}
+
+// ----------------------------------------------------------------------------
+// Rail levels
+// ----------------------------------------------------------------------------
+
+namespace {
+
+Device wired(const std::string& name, bool pfet, const std::string& drain, const std::string& gate,
+             const std::string& source, const std::string& bulk)
+{
+    Device device = transistor(name, pfet);
+    device.drain  = drain;
+    device.gate   = gate;
+    device.source = source;
+    device.bulk   = bulk;
+    return device;
+}
+
+// the kit's lpflow_clkbufkapwr_1: X0 and X3 drive a_75_212# from A, X1 and X2 drive X
+std::vector<Device> buffer_netlist()
+{
+    return {wired("X0", false, "VGND", "A", "a_75_212#", "VNB"), wired("X1", true, "X", "a_75_212#", "KAPWR", "VPB"),
+            wired("X2", false, "X", "a_75_212#", "VGND", "VNB"), wired("X3", true, "KAPWR", "A", "a_75_212#", "VPB")};
+}
+
+std::map<std::string, double> buffer_ports(double a)
+{
+    return {{"A", a}, {"KAPWR", 1.8}, {"VPWR", 1.8}, {"VGND", 0.0}, {"VPB", 2.4}, {"VNB", -0.6}};
+}
+
+}  // namespace
+
+TEST(CheckLeakageRails, BufferNodesFollowTheInput)
+{
+    auto low = rail_levels(buffer_netlist(), buffer_ports(0.0), 0.9);
+    EXPECT_DOUBLE_EQ(low.at("a_75_212#"), 1.8);
+    EXPECT_DOUBLE_EQ(low.at("X"), 0.0);
+    EXPECT_DOUBLE_EQ(low.at("VPB"), 2.4);
+
+    auto high = rail_levels(buffer_netlist(), buffer_ports(1.8), 0.9);
+    EXPECT_DOUBLE_EQ(high.at("a_75_212#"), 0.0);
+    EXPECT_DOUBLE_EQ(high.at("X"), 1.8);
+    EXPECT_DOUBLE_EQ(high.at("VNB"), -0.6);
+}
+
+TEST(CheckLeakageRails, GateJustEitherSideOfHalf)
+{
+    EXPECT_DOUBLE_EQ(rail_levels(buffer_netlist(), buffer_ports(0.901), 0.9).at("X"), 1.8);
+    EXPECT_DOUBLE_EQ(rail_levels(buffer_netlist(), buffer_ports(0.899), 0.9).at("X"), 0.0);
+}
+
+TEST(CheckLeakageRails, NodeThatNoRailDrivesThrows)
+{
+    // the output stage's nfet alone: X floats while its gate is low
+    std::vector<Device> devices = {wired("X0", false, "VGND", "A", "n1", "VNB"),
+                                   wired("X2", false, "X", "n1", "VGND", "VNB")};
+    std::string message = error_of([&] { rail_levels(devices, buffer_ports(0.0), 0.9); });
+    EXPECT_TRUE(contains(message, "is driven by no rail")) << message;
+}
+
+TEST(CheckLeakageRails, TwoRailsJoinedThrow)
+{
+    std::vector<Device> devices = {wired("X0", false, "n1", "A", "VGND", "VNB"),
+                                   wired("X1", true, "n1", "B", "KAPWR", "VPB")};
+    auto ports = buffer_ports(1.8);
+    ports["B"] = 0.0;
+    std::string message = error_of([&] { rail_levels(devices, ports, 0.9); });
+    EXPECT_TRUE(contains(message, "are joined by on devices at")) << message;
 }
 
 // ----------------------------------------------------------------------------
@@ -273,7 +349,7 @@ TEST(CheckLeakageOffDevices, InverterLowInputOffDevicesMatchTheCell)
 TEST(CheckLeakageLibrary, AgreeingStatesPass)
 {
     auto rows = rows_of("leakage_two_states.lib", 2.5, 4.0);
-    ASSERT_EQ(rows.size(), 2u);
+    ASSERT_EQ(rows.size(), 3u);
     for (const auto& row : rows) {
         EXPECT_TRUE(row.pass) << row.item;
         EXPECT_EQ(row.figure, "leakage");
@@ -283,6 +359,48 @@ TEST(CheckLeakageLibrary, AgreeingStatesPass)
     }
     EXPECT_DOUBLE_EQ(row_of(rows, "state !A").liberty, 2.5);
     EXPECT_DOUBLE_EQ(row_of(rows, "state A").liberty, 4.0);
+    EXPECT_DOUBLE_EQ(row_of(rows, "cell_leakage_power").liberty, 3.25);
+    EXPECT_DOUBLE_EQ(row_of(rows, "cell_leakage_power").ngspice, 3.25);
+}
+
+TEST(CheckLeakageLibrary, OffShareIsNotedWithItsState)
+{
+    auto rows = compare_states(library("leakage_two_states.lib"), buffer, corner, {{"!A", 2.5, 0.666}, {"A", 4.0, 1.0}});
+    EXPECT_EQ(row_of(rows, "state !A").note, "off devices give 67%");
+    EXPECT_EQ(row_of(rows, "state A").note, "off devices give 100%");
+}
+
+TEST(CheckLeakageLibrary, MeanWrittenAsTheSumFails)
+{
+    auto rows = rows_of("leakage_mean_as_sum.lib", 2.5, 4.0);
+    EXPECT_TRUE(row_of(rows, "state !A").pass);
+    EXPECT_FALSE(row_of(rows, "cell_leakage_power").pass);
+    EXPECT_NEAR(row_of(rows, "cell_leakage_power").error_pct, 100.0, 1e-9);
+}
+
+TEST(CheckLeakageLibrary, MeanJustEitherSideOfTheBound)
+{
+    // the simulated mean is 3.25 / ratio while both states stay inside
+    for (double ratio : {1.105, 0.895}) {
+        auto rows = rows_of("leakage_two_states.lib", 2.5 / ratio, 4.0 / ratio);
+        EXPECT_FALSE(row_of(rows, "cell_leakage_power").pass) << ratio;
+    }
+    for (double ratio : {1.095, 0.905}) {
+        auto rows = rows_of("leakage_two_states.lib", 2.5 / ratio, 4.0 / ratio);
+        EXPECT_TRUE(row_of(rows, "cell_leakage_power").pass) << ratio;
+    }
+}
+
+TEST(CheckLeakageLibrary, MissingMeanThrows)
+{
+    std::string message = error_of([] { rows_of("leakage_no_mean.lib", 2.5, 4.0); });
+    EXPECT_TRUE(contains(message, "has no cell_leakage_power")) << message;
+}
+
+TEST(CheckLeakageLibrary, GarbledMeanThrows)
+{
+    std::string message = error_of([] { rows_of("leakage_garbled_mean.lib", 2.5, 4.0); });
+    EXPECT_TRUE(contains(message, "'3.25nW' is not a number")) << message;
 }
 
 TEST(CheckLeakageLibrary, StatesAreFoundByTheirWhenNotTheirOrder)
@@ -388,13 +506,13 @@ TEST(CheckLeakageLibrary, OtherPowerUnitThrows)
 // Session deck
 // ----------------------------------------------------------------------------
 
-TEST(CheckLeakageSession, LoneDevicesTakeTheCellNodeVoltages)
+TEST(CheckLeakageSession, LoneDevicesTakeTheRailLevelsOfTheirNodes)
 {
     flowell::Config             config  = flowell::read_config("config/flowell.toml");
     flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
     flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, buffer, "decks");
     auto devices = read_device_file(config.kit_netlist, buffer);
-    auto plan    = flowell::check::leakage_check_session(context, devices);
+    auto plan    = flowell::check::leakage_check_session(context, devices, config.corners);
     ASSERT_EQ(plan.blocks.size(), config.corners.size());
     ASSERT_EQ(plan.blocks.front().points.size(), 2u);
 
@@ -404,15 +522,27 @@ TEST(CheckLeakageSession, LoneDevicesTakeTheCellNodeVoltages)
                          "w=790000u l=150000u\n"));
     EXPECT_TRUE(contains(text.preamble, "vlone_x1_b lone_x1_b 0 dc 0\n"));
 
-    // X1 is the output pfet: d X, g a_75_212#, s KAPWR, b VPB
+    // X1 is the output pfet: d X, g a_75_212#, s KAPWR, b VPB; at state1 A is
+    // high, so a_75_212# is low and X high, and the last corner biases VPB at 2.4 V
     const std::string& block = text.blocks.back();
-    EXPECT_TRUE(contains(block, "alter vlone_x1_d dc = v(x)\n"));
-    EXPECT_TRUE(contains(block, "alter vlone_x1_g dc = v(xdut.a_75_212#)\n"));
-    EXPECT_TRUE(contains(block, "alter vlone_x1_s dc = v(kapwr)\n"));
-    EXPECT_TRUE(contains(block, "alter vlone_x1_b dc = v(vpb)\n"));
+    std::string state1 = block.substr(block.find("* state state1"));
+    EXPECT_TRUE(contains(state1, "alter vlone_x1_d dc=1.8\n"));
+    EXPECT_TRUE(contains(state1, "alter vlone_x1_g dc=0\n"));
+    EXPECT_TRUE(contains(state1, "alter vlone_x1_s dc=1.8\n"));
+    EXPECT_TRUE(contains(state1, "alter vlone_x1_b dc=2.4\n"));
     EXPECT_TRUE(contains(block, "option gmin=1e-15\n"));
-    EXPECT_TRUE(contains(block, "id=state1 status=ok p_cell=$cell_power"));
-    EXPECT_TRUE(contains(block, " p_x3=$&p_x3\n"));
+    EXPECT_TRUE(contains(state1, "id=state1 status=ok p_cell=$&p_cell"));
+    EXPECT_TRUE(contains(state1, " p_x3=$&p_x3\n"));
+}
+
+TEST(CheckLeakageSession, CharacterisersLeakageDeckUsesTheSameGmin)
+{
+    flowell::Config             config  = flowell::read_config("config/flowell.toml");
+    flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
+    flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, buffer, "decks");
+    auto text = flowell::spice::render_session(flowell::flow::leakage_session(context));
+    for (const auto& block : text.blocks)
+        EXPECT_TRUE(contains(block, "option gmin=1e-15\n")) << block.substr(0, 200);
 }
 
 // ----------------------------------------------------------------------------
@@ -448,7 +578,7 @@ protected:
         std::string script = fs::absolute(cases + "leakage_canned_log.sh").string();
         std::string stored = fs::absolute(cases + log).string();
         ::setenv("LAUNCH", ("sh " + script + " " + stored).c_str(), 1);
-        return flowell::check::simulate_states(*context_, devices_, folder_ / "run");
+        return flowell::check::simulate_states(*context_, devices_, config_->corners, folder_ / "run");
     }
 
     std::string error_with(const std::string& log)
@@ -475,6 +605,7 @@ TEST_F(CheckLeakageLog, StoredBlockGivesTheOffDevicesOfEachState)
     EXPECT_EQ(block[0].when, "!A");
     EXPECT_EQ(block[0].off_devices, (std::vector<std::string>{"X0", "X1"}));
     EXPECT_DOUBLE_EQ(block[0].off_watts, 4.21902e-14 + 8.10957e-12);
+    EXPECT_DOUBLE_EQ(block[0].watts, 4.21902e-14 + 8.10957e-12 + 1.27263e-14 + 1.27658e-14);
     EXPECT_DOUBLE_EQ(block[0].cell_watts, 8.17726e-12);
 
     EXPECT_EQ(block[1].when, "A");
@@ -552,10 +683,23 @@ void write_library(const flowell::flow::CellContext& context, const std::vector<
     library.type = "library";
     library.args = {{flowell::liberty::library_name(context.config.library_name, at), true}};
     library.attributes.push_back(context.kit.header().attribute("leakage_power_unit"));
+    const std::pair<const char*, double> supplies[] = {
+        {"VPWR", at.vpwr}, {"KAPWR", at.kapwr()}, {"VGND", at.vgnd()}, {"VPB", at.vpb()}, {"VNB", at.vnb()}};
+    for (const auto& [supply, volts] : supplies)
+        library.add_complex("voltage_map", {{supply, true}, {flowell::format_value(volts), false}});
+    Group conditions;
+    conditions.type = "operating_conditions";
+    conditions.args = {{at.name, true}};
+    conditions.add_simple("temperature", flowell::format_value(at.temperature));
+    library.groups.push_back(conditions);
 
     Group cell;
     cell.type = "cell";
     cell.args = {{context.cell.name, true}};
+    double sum = 0;
+    for (const auto& figure : figures)
+        sum += figure.simulated;
+    cell.add_simple("cell_leakage_power", flowell::format_value(scale * sum / static_cast<double>(figures.size())));
     for (const auto& figure : figures) {
         Group leakage;
         leakage.type = "leakage_power";
@@ -598,12 +742,12 @@ TEST(CheckLeakageNgspice, CharacterisedBufferPassesAndDoubledFails)
     auto right_rows   = right.get();
     auto doubled_rows = doubled.get();
 
-    ASSERT_EQ(right_rows.size(), 2u);
+    ASSERT_EQ(right_rows.size(), 3u);
     for (const auto& row : right_rows) {
         EXPECT_EQ(row.corner, rbb_corner);
         EXPECT_TRUE(row.pass) << row.item << ": liberty " << row.liberty << " ngspice " << row.ngspice;
     }
-    ASSERT_EQ(doubled_rows.size(), 2u);
+    ASSERT_EQ(doubled_rows.size(), 3u);
     for (const auto& row : doubled_rows)
         EXPECT_FALSE(row.pass) << row.item << ": liberty " << row.liberty << " ngspice " << row.ngspice;
 }
@@ -639,4 +783,70 @@ TEST(CheckLeakageCheck, LibraryWithoutAStateThrowsBeforeAnyRun)
     EXPECT_TRUE(contains(message, library.string())) << message;
     EXPECT_TRUE(contains(message, "no leakage_power when \"A\"")) << message;
     EXPECT_FALSE(fs::exists(options.run_folder));
+}
+
+// ----------------------------------------------------------------------------
+// Conditions the library states
+// ----------------------------------------------------------------------------
+
+namespace {
+
+flowell::liberty::Group stated(const std::string& supplies, const std::string& conditions)
+{
+    return flowell::liberty::parse("library (\"demo\") {\n" + supplies + conditions + "}\n", "stated.lib");
+}
+
+const std::string biased_supplies = "voltage_map (\"VPWR\", 1.8);\nvoltage_map (\"KAPWR\", 1.8);\n"
+                                    "voltage_map (\"VGND\", 0);\nvoltage_map (\"VPB\", 2.1);\n"
+                                    "voltage_map (\"VNB\", -0.3);\nvoltage_map (\"VDD\", 1.8);\n";
+const std::string hot_conditions  = "operating_conditions (\"x\") {\n temperature : 125;\n}\n";
+
+flowell::Corner configured()
+{
+    flowell::Config config = flowell::read_config("config/flowell.toml");
+    return config.corners.front();
+}
+
+}  // namespace
+
+TEST(CheckLeakageCorner, TemperatureAndBiasComeFromTheLibrary)
+{
+    flowell::Corner corner = flowell::check::library_corner(stated(biased_supplies, hot_conditions), configured());
+    EXPECT_EQ(corner.name, configured().name);
+    EXPECT_DOUBLE_EQ(corner.temperature, 125);
+    EXPECT_DOUBLE_EQ(corner.vpwr, 1.8);
+    EXPECT_NEAR(corner.vrbb, 0.3, 1e-12);
+}
+
+TEST(CheckLeakageCorner, BiasNotOfTheProjectsFormThrows)
+{
+    std::string supplies = biased_supplies;
+    supplies.replace(supplies.find("-0.3"), 4, "0.3");
+    std::string message =
+        error_of([&] { flowell::check::library_corner(stated(supplies, hot_conditions), configured()); });
+    EXPECT_TRUE(contains(message, "VNB = -Vrbb")) << message;
+}
+
+TEST(CheckLeakageCorner, MissingSupplyThrows)
+{
+    std::string supplies = biased_supplies;
+    supplies.erase(supplies.find("voltage_map (\"KAPWR\""), std::string("voltage_map (\"KAPWR\", 1.8);\n").size());
+    std::string message =
+        error_of([&] { flowell::check::library_corner(stated(supplies, hot_conditions), configured()); });
+    EXPECT_TRUE(contains(message, "no voltage_map of KAPWR")) << message;
+}
+
+TEST(CheckLeakageCorner, GarbledSupplyThrows)
+{
+    std::string supplies = biased_supplies;
+    supplies.replace(supplies.find("2.1"), 3, "2.1V");
+    std::string message =
+        error_of([&] { flowell::check::library_corner(stated(supplies, hot_conditions), configured()); });
+    EXPECT_TRUE(contains(message, "voltage_map VPB '2.1V' is not a number")) << message;
+}
+
+TEST(CheckLeakageCorner, MissingConditionsThrow)
+{
+    std::string message = error_of([&] { flowell::check::library_corner(stated(biased_supplies, ""), configured()); });
+    EXPECT_TRUE(contains(message, "exactly one operating_conditions")) << message;
 }

@@ -5,6 +5,7 @@
 library ("sky130_fd_sc_hd_flowell__tt_027C_1v80") {
     leakage_power_unit : "1nW";
     cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_1") {
+        cell_leakage_power : 3.25;
         leakage_power () {
             value : 4.0;
             when : "A";

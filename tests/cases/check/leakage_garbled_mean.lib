@@ -1,0 +1,18 @@
+/* ----------------------------------------------------------------------------
+   leakage_garbled_mean.lib    Buffer whose cell_leakage_power carries a unit
+   ---------------------------------------------------------------------------- */
+
+library ("sky130_fd_sc_hd_flowell__tt_027C_1v80") {
+    leakage_power_unit : "1nW";
+    cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_1") {
+        cell_leakage_power : 3.25nW;
+        leakage_power () {
+            value : 2.5;
+            when : "!A";
+        }
+        leakage_power () {
+            value : 4.0;
+            when : "A";
+        }
+    }
+}

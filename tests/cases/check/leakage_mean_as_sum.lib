@@ -1,0 +1,18 @@
+/* ----------------------------------------------------------------------------
+   leakage_mean_as_sum.lib    Buffer whose cell_leakage_power is the sum of its states
+   ---------------------------------------------------------------------------- */
+
+library ("sky130_fd_sc_hd_flowell__tt_027C_1v80") {
+    leakage_power_unit : "1nW";
+    cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_1") {
+        cell_leakage_power : 6.5;
+        leakage_power () {
+            value : 2.5;
+            when : "!A";
+        }
+        leakage_power () {
+            value : 4.0;
+            when : "A";
+        }
+    }
+}
