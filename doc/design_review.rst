@@ -5,10 +5,13 @@ Flowell design review
 1. Scope
 ========
 
-The document *Flowell design review* lists eleven findings, R1 to R11, against the plan in
-*Flowell architecture*, and the plan carries the fix of every finding. This table names, for each finding, the test or run in this
-repository that covers it. A finding whose test or run is not built yet stands in
-``signoff/pending`` as ``review:R<n>``.
+The document *Flowell design review* lists seventeen findings against the plan in *Flowell
+architecture*: R1 to R11 from the first review, R12 from a second reading of the plan, and
+R13 to R17 from the review of the parts built after the first two cells. The plan carries the
+fix of every finding. Section 2 names, for each finding, the test or run in this repository
+that covers it. A finding whose test or run is not built yet stands in ``signoff/pending`` as
+``review:R<n>``. Section 3 holds the review of one change made while the leakage check was
+built, R18 to R24.
 
 2. Findings
 ===========
@@ -67,8 +70,9 @@ The findings, their fixes and what covers them are listed in the following table
      - CI on 2 cores counted at 46 to 60 minutes against a budget of 45.
      - Sessions span all six corners, grids are refined once and committed, and the bias fault
        re-simulates one corner through the block cache (sections 3.1, 3.3, 3.5 and 10).
-     - The stage table printed by ``.ci/run``, and ``make bench`` with points a second and
-       core-minutes by session kind.
+     - The stage table printed by ``.ci/run``, and ``make bench``, which writes points a
+       second, core-minutes and the share of model loading by session kind to
+       ``reports/bench.md``.
    * - R8
      - moderate
      - A session held one corner, so models loaded six times an arc.
@@ -98,4 +102,136 @@ The findings, their fixes and what covers them are listed in the following table
      - A rise and fall swap in ``internal_power`` passed both signoff and the planned check.
      - Read ``rise_power`` and ``fall_power`` back and compare each with its own edge (section
        5.2).
-     - Not built yet: internal power. Pending as ``review:R11``.
+     - ``flowell crosscheck --figure energy``, run by ``make crosscheck`` in CI, reads
+       ``rise_power`` and ``fall_power`` back from every merged library and compares each
+       with its own edge simulated again, within 2%. ``CheckEnergyRows.SwappedEdgesFail``,
+       ``CheckEnergyRows.DoubledRisePowerFails`` and ``CheckEnergyRows.DoubledFallPowerFails``
+       fail a library with the two tables swapped or one doubled, and
+       ``CheckEnergyNgspice.DoubledRisePowerFailsAndTheSameFallPowerPasses`` does so through
+       ngspice.
+   * - R12
+     - serious
+     - The XScale leakage ratio of a path through lpflow_inputisolatch_1 with SLEEP_B low can
+       compare two operating points whose stored Q differs, so the ratio mixes a change of
+       state with the effect of bias.
+     - Q is written by a transient and checked after the operating point in both halves of
+       the ratio, and the ratio is reported for each stored value (section 7).
+     - The case holds: the deck ``tests/cases/review/r12_latch_stored_q.sp`` (ngspice 45,
+       125 C, D high, SLEEP_B low, operating point only) gave Q at 0 V with no bias at 1.80 V
+       but at 1.80 V with 0.6 V of reverse bias at the same VPWR, and with that bias Q fell to
+       0 V at 1.90 V and rose to 1.95 V at 1.95 V. The study is not built yet. Pending as
+       ``review:R12``.
+   * - R13
+     - serious
+     - A timing window accepted at 80% of the swing leaves up to a fifth of the load's charge
+       outside the output current vector.
+     - A window must reach 0.5% of the swing from the final rail, sized so that most points
+       need no extension, and may be doubled three times (section 3.2).
+     - The window rule is built (``method.final_rail_pct``, four windows at most), and
+       ``MeasureEnergy.RisingEndJustShortOfTheFinalRailFails`` and
+       ``MeasureEnergy.FallingEndJustShortOfTheFinalRailFails`` fail a record that ends short
+       of it. Playback of the charge at the largest load is not built yet. Pending as
+       ``review:R13``.
+   * - R14
+     - serious
+     - Latch decks that start with SLEEP_B low leave Q to the operating point, so no edge of
+       SLEEP_B→Q switches.
+     - Q is written opposite the measured edge by a SLEEP_B pulse and checked before the edge
+       (section 3.6).
+     - Not built yet: lpflow_inputisolatch_1. Pending as ``review:R14``.
+   * - R15
+     - serious
+     - The receiver capacitance check drives the pin through 5 kohm but read C1 and C2 at the
+       fastest slew, so a correct library missed.
+     - C1 and C2 are read at the 20%-to-80% time that the pin shows in the transistor run
+       (section 5.2).
+     - Not built yet: receiver capacitance. Pending as ``review:R15``.
+   * - R16
+     - serious
+     - Constraint searches of ten probes from the neighbour's result cannot reach 1 ps where
+       the kit's tables move by hundreds of picoseconds between neighbours.
+     - The bracket grows by doubling steps until one end holds and one is lost, then bisects
+       to 1 ps, in at most 16 probes (sections 3.6 and 10).
+     - Not built yet: constraint searches. Pending as ``review:R16``.
+   * - R17
+     - serious
+     - A pulse narrower than its ramp time gives PWL times that go backwards, and ngspice only
+       warns and draws another edge.
+     - The width is taken between the 50% crossings, a narrower pulse is a triangle at the
+       table's slope, and the warning fails the session (sections 3.2 and 3.4).
+     - Not built yet: pulse width. Pending as ``review:R17``.
+
+3. Review of the leakage check's figure
+=======================================
+
+The plan's own leakage check compared each state with the sum of the off devices of the cell,
+each simulated alone at the cell's node voltages. Run by ``make crosscheck`` on the three
+cells at six corners, 34 of 36 rows agreed within 1.4%, but lpflow_clkinvkapwr_4 in state !A
+missed by 25.1% at tt_027C_1v80_rbb0v30 and by 50.2% at tt_027C_1v80_rbb0v60, while its
+library value agreed with the cell's own operating point within 0.1%. At 27 C the four off
+nfets leak about 38 fW each, and each of the six on pfets adds 6 fW to 13 fW of junction power
+between VPB and its drain and source. ``CheckLeakageOffDevices.InverterLowInputNeedsTheOnDevicesToo``
+keeps the records of that run.
+
+The proposed change, to sum every device alone at the cell's node voltages, was given with
+the requirements alone to one reviewer who had no part in it. The reviewer ran the three cells
+at six corners with decks of their own and about 150 rows with faults put into both runs. The
+findings and what was done are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 48
+
+   * - Id
+     - Severity
+     - Finding
+     - Action and test
+   * - R18
+     - serious
+     - Every device alone at the cell's own node voltages gives the cell's supply power again
+       (within 0.26% at every row), so it passed every row of a run whose operating point was
+       wrong in the same way on both sides: an input left at 0.9 V or 1.5 V, or the bias sign
+       swapped.
+     - Each device alone is held at the rail levels that a switch-level evaluation of the
+       state gives its nodes, with the bulk at VPB or VNB, and the sum of every device is the
+       figure. The reviewer's decks gave this sum within 0.25% of the cell at every right row
+       and caught each of those faults. ``CheckLeakageRails.*`` and
+       ``CheckLeakageSession.LoneDevicesTakeTheRailLevelsOfTheirNodes``.
+   * - R19
+     - moderate
+     - The figure of the plan ("off devices") and the leakage definition (power from every
+       source) disagree under reverse bias.
+     - The off devices' share is printed with every row as a figure, not a gate; the plan's
+       check in *Flowell method* section 10 names the sum of every device.
+   * - R20
+     - moderate
+     - A setting used by both runs is not seen: a gmin of 1e-12 in both moved no row by more
+       than 0.003%.
+     - The check takes the temperature and supplies from the library's
+       ``operating_conditions`` and ``voltage_map`` (``CheckLeakageCorner.*``) and writes gmin
+       1e-15 in its own deck, and
+       ``CheckLeakageSession.CharacterisersLeakageDeckUsesTheSameGmin`` holds the
+       characteriser's leakage deck to 1e-15.
+   * - R21
+     - moderate
+     - ``cell_leakage_power`` was not checked, so a mean written as a sum passed.
+     - A row compares it with the mean of the simulated states within 10%
+       (``CheckLeakageLibrary.MeanWrittenAsTheSumFails``,
+       ``CheckLeakageLibrary.MeanJustEitherSideOfTheBound``).
+   * - R22
+     - minor
+     - The two states of lpflow_clkbufkapwr_1 agree within 0.01% at every corner, so a swap of
+       its states can't be seen there; in the other two cells they differ by 50% or more.
+     - No action; ``CheckLeakageLibrary.SwappedStatesFailInBothOrders`` uses unequal values.
+   * - R23
+     - minor
+     - A wrong unit is caught only if the unit is read back.
+     - The check requires the library's ``leakage_power_unit`` to read as the kit's
+       (``CheckLeakageLibrary.OtherPowerUnitThrows``).
+   * - R24
+     - minor
+     - The off and on rule used the VPWR swing, while these devices are on KAPWR.
+     - The rule uses the higher of VPWR and KAPWR, which are equal at every corner.
+
+The reviewer also noted that cells with series stacks will need each off stack simulated as
+one unit, which none of the three cells has.

@@ -49,14 +49,16 @@ the ``point`` part once a point, and the ``end`` part last. A field without a va
 garbled field, is an error that names the template and its line. The templates are listed in
 the following table.
 
-=================  ============================================================
-Template           Contents
-=================  ============================================================
-``supplies.sp``    the five supply and well sources and their ``alter`` lines
-``timing.sp``      one arc: both output edges at every slew and load point
-``input.sp``       one input pin: both edges at one slew and load
-``leakage.sp``     one operating point a state, at gmin 1e-15
-=================  ============================================================
+=====================  ============================================================
+Template               Contents
+=====================  ============================================================
+``supplies.sp``        the five supply and well sources and their ``alter`` lines
+``timing.sp``          one arc: both output edges at every slew and load point
+``input.sp``           one input pin: both edges at one slew and load
+``leakage.sp``         one operating point a state, at gmin 1e-15
+``energy_check.sp``    the energy check: both edges of one point an arc
+``leakage_check.sp``   the leakage check: every device of the cell alone
+=====================  ============================================================
 
 A session holds one arc, one input pin or the leakage states of one cell, with every corner
 in it as one block. The models are loaded once a session from
@@ -67,10 +69,12 @@ workers, each in its own run folder under ``build/run/CELL/`` with ``set num_thr
 
 The input edge is the kit's driver waveform "ramp", interpolated in slew from its
 ``normalized_driver_waveform`` table, starting at ``method.start_ns``. The transient window
-ends ``settle_ns + settle_ns_per_pf × load`` after the ramp. A point whose output has not
-passed its far slew threshold by then is run again with the window doubled, up to
-``window_tries`` runs in all. The print step is the window over ``steps_per_window``, at most
-``max_step_ps``.
+ends ``settle_ns + settle_ns_at_last_load × load / last load`` after the ramp, where the last
+load is the last entry of the cell's load index. A point whose output is not within
+``final_rail_pct`` (0.5%) of the swing from its final rail by then is run again with the
+window doubled, up to ``window_tries`` (four) runs in all, so the window holds the whole edge
+and the whole charge of the load. The print step is the window over ``steps_per_window``, at
+most ``max_step_ps``.
 
 4. Records and failed points
 ============================
@@ -117,6 +121,11 @@ percent of the swing of the pin's related power pin.
      - total charge into the pin over its swing, with the arc's side state, at the slowest
        slew below ``input_slew_below_ns`` and the load at ``input_load_index``
        (``capacitance`` is their mean)
+   * - ``rise_power``, ``fall_power`` of ``internal_power``
+     - energy from VPWR, KAPWR, VGND, VPB and VNB over the window of the edge whose output
+       rises (falls), less the leakage of the state before the output's 50% crossing and of the
+       state after it, and, on a rising output, less the charge given to the load at the output
+       rail's voltage, C × V × (v_end − v_start); in the library's energy unit, pJ
    * - ``leakage_power``
      - power from VPWR, KAPWR, VGND, VPB and VNB at an operating point with gmin 1e-15, in
        each state of the inputs
@@ -124,7 +133,9 @@ percent of the swing of the pin's related power pin.
      - mean of the states
 
 A measurement fails its point when a crossing lies outside the window, when the output
-crosses its thresholds out of order, when the output ends short of its far threshold, when the
+crosses its thresholds out of order, when the output ends short of its far threshold or, for
+energy, more than ``final_rail_pct`` from its final rail, when the output does not start within
+10% of the swing from the rail it leaves, when the
 input did not make 99% of its swing, when the input charge has the wrong sign for its edge,
 when an output in a leakage state is more than 10% of the swing from the level its function
 gives, or when the cell delivers power. The gmin of 1e-15 is needed because ngspice's default
@@ -162,7 +173,12 @@ Each cell carries its area and footprint, ``always_on`` where the kit gives it, 
 with ``related_bias_pin`` on every power and ground pin (KAPWR takes the nwell pin VPB),
 ``related_power_pin`` and ``related_ground_pin`` on every signal pin, ``function``,
 ``timing_sense`` and ``timing_type`` on every arc, NLDM delay and transition tables,
-``leakage_power`` a state and ``cell_leakage_power``. Values have six significant digits.
+``internal_power`` with ``rise_power`` and ``fall_power`` on every arc, ``leakage_power`` a
+state and ``cell_leakage_power``. The power tables use the template ``flowell_power``
+(``input_transition_time`` by ``total_output_net_capacitance``), and their unit is
+``capacitive_load_unit`` × ``voltage_unit``², 1 pJ, which is how OpenSTA scales them. No cell
+of this library has an input that switches no output, so no input pin carries
+``internal_power``. Values have six significant digits.
 ``flowell merge`` refuses headers that differ and a cell given twice. The samples under
 ``liberty/`` (lpflow_clkinvkapwr_4 at tt_027C_1v80 and tt_125C_1v80_rbb0v60) are rebuilt by
 ``make`` and compared by signoff's ``rebuilt`` check.
@@ -181,8 +197,39 @@ earlier file removed, so nothing half-written or stale is left.
 
 ``signoff run signoff/flowell.toml`` reads every library with OpenSTA and Yosys, simulates the
 logic, runs delays and slews again on and between grid points within 5% or 2 ps, compares
-capacitance and leakage within a factor of 1.35, and compares tt_027C_1v80 with the kit's
-tt_025C_1v80 tables at a median of 25%. Its ``bias_sign`` fault flips the bias of
-tt_125C_1v80_rbb0v60 in a copy of the project, and its ``arcs`` check must fail. The unit tests
-cover the parser, the cache, the measurements, the interpolation and the refinement. The parts
-of the design not built yet stand in ``signoff/pending``.
+capacitance, leakage and each pin's rise plus fall energy within a factor of 1.35, and compares
+tt_027C_1v80 with the kit's tt_025C_1v80 tables at a median of 25%. Its ``bias_sign`` fault
+flips the bias of tt_125C_1v80_rbb0v60 in a copy of the project, and its ``arcs`` check must
+fail. The parts of the design not built yet stand in ``signoff/pending``.
+
+Signoff sums the two edges of a pin's energy, so a swap of ``rise_power`` and ``fall_power``
+passes it. Flowell's own checks read each figure back from the merged library of every corner
+and simulate it again with a deck of their own. ``make crosscheck`` runs both on every cell,
+and ``.ci/run`` fails when a row fails or a check can't run. The checks are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - Check
+     - Second simulation
+     - Bound
+   * - ``flowell crosscheck --figure energy``
+     - For every arc, at the middle grid point of its written tables, both edges: static power
+       from an operating point before and after the edge, the edge in a window twice as long
+       as the characteriser's first window and doubled until the output is within 0.5% of its
+       rail, the charge of every source by ``meas integ``, and the internal energy computed in
+       the deck itself. ``rise_power`` and ``fall_power`` are each compared with their own edge.
+     - 2% of each
+   * - ``flowell crosscheck --figure leakage``
+     - For every state, at the temperature and supplies that the library states and at gmin
+       1e-15: every device of the cell's subcircuit, copied alone on four sources of its own,
+       held at the rail levels that a switch-level evaluation of the state gives its nodes.
+       The figure is the sum of the powers of the devices alone, and the share of the off
+       devices is printed with it. ``cell_leakage_power`` is compared with the mean of the
+       states.
+     - 10%
+
+A check fails, and names what it could not read, when a library, a cell, a group or a table is
+missing or garbled, when ngspice prints an error or does not finish, or when a point fails.
