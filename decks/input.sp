@@ -50,6 +50,9 @@ if reached = 1
 else
   echo flowell POINT block={{block}} id={{id}} status=window window=$&window v_end=$&v_end
 end
+* ngspice keeps every plot, and each command slows as they pile up, so the
+* point's plots are freed; the loop's vectors live in the const plot
+destroy all
 
 *@ part end
 rusage netloadtime
