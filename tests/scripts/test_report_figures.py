@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# test_report_figures.py    worst arc errors and kit median from a report
+# test_report_figures.py    worst arc errors, kit median and crosscheck rows
 # ----------------------------------------------------------------------------
 import importlib.machinery
 import importlib.util
@@ -101,6 +101,47 @@ class KitMedians(unittest.TestCase):
     def test_garbled_figures_fail(self):
         with self.assertRaises(report_figures.ReportError):
             report_figures.kit_medians(report([], figures=[]))
+
+
+def row(figure, corner, error, status="pass", note=""):
+    line = (f"crosscheck {figure} sky130_fd_sc_hd__lpflow_clkinvkapwr_4 {corner} state !A: liberty 1 ngspice 1 "
+            f"error {error:.3f}% bound 10% {status}")
+    return line + (f" ({note})" if note else "") + "\n"
+
+
+class WorstCrosschecks(unittest.TestCase):
+
+    def test_worst_second(self):
+        worst = report_figures.worst_crosschecks([row("leakage", "k", 0.1), row("leakage", "k", 0.3)])
+        self.assertAlmostEqual(worst[("leakage", "k")][0], 0.3)
+        self.assertEqual(worst[("leakage", "k")][5], 2)
+
+    def test_worst_first(self):
+        worst = report_figures.worst_crosschecks([row("leakage", "k", 0.3), row("leakage", "k", 0.1)])
+        self.assertAlmostEqual(worst[("leakage", "k")][0], 0.3)
+        self.assertEqual(worst[("leakage", "k")][5], 2)
+
+    def test_figures_and_corners_apart(self):
+        worst = report_figures.worst_crosschecks([row("leakage", "k", 0.3), row("energy", "k", 0.2),
+                                                  row("leakage", "m", 0.1)])
+        self.assertEqual(len(worst), 3)
+
+    def test_note_and_failure_kept(self):
+        worst = report_figures.worst_crosschecks([row("leakage", "k", 12.0, "FAIL", "off devices give 67%")])
+        self.assertEqual(worst[("leakage", "k")][4], "FAIL")
+        self.assertEqual(worst[("leakage", "k")][6], "off devices give 67%")
+
+    def test_verdict_lines_pass_over(self):
+        lines = [row("energy", "k", 0.2), "crosscheck: 1 of 1 rows passed, PASS\n"]
+        self.assertEqual(len(report_figures.worst_crosschecks(lines)), 1)
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_crosschecks([row("energy", "k", 0.2).replace("error", "err")])
+
+    def test_no_row_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_crosschecks(["crosscheck: 0 of 0 rows passed, PASS\n"])
 
 
 if __name__ == "__main__":
