@@ -74,7 +74,8 @@ load is the last entry of the cell's load index. A point whose output is not wit
 ``final_rail_pct`` (0.5%) of the swing from its final rail by then is run again with the
 window doubled, up to ``window_tries`` (four) runs in all, so the window holds the whole edge
 and the whole charge of the load. The print step is the window over ``steps_per_window``, at
-most ``max_step_ps``.
+most ``max_step_ps``. Each point frees the plots of its analyses, because ngspice keeps every
+plot of a session and its commands slow as they pile up.
 
 4. Records and failed points
 ============================
