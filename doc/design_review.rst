@@ -233,5 +233,7 @@ findings and what was done are listed in the following table.
      - The off and on rule used the VPWR swing, while these devices are on KAPWR.
      - The rule uses the higher of VPWR and KAPWR, which are equal at every corner.
 
-The reviewer also noted that cells with series stacks will need each off stack simulated as
-one unit, which none of the three cells has.
+The reviewer also noted that a cell with a series stack of off devices will need each such
+stack simulated as one unit, because its middle node lies at no rail. None of the three cells
+has one, but both isolation cells do, so the check stands in ``signoff/pending`` as
+``crosscheck:leakage_stacks``.
