@@ -13,7 +13,6 @@
 #include "liberty/kit.hpp"
 #include "liberty/readback.hpp"
 #include "liberty/writer.hpp"
-#include "spice/runner.hpp"
 
 namespace flowell::check {
 
@@ -299,22 +298,9 @@ std::vector<CheckRow> energy_check(const CheckOptions& options, const std::strin
     // one session an arc, which switches its own input
     std::vector<CheckRow> rows;
     for (const auto& arc : arcs) {
-        spice::SessionPlan  plan = energy_session(context, arc, points.at(arc.name()));
-        spice::SessionText  text = spice::render_session(plan);
-        std::vector<size_t> all;
-        for (size_t k = 0; k < plan.blocks.size(); ++k)
-            all.push_back(k);
-
-        // always simulated, never from the cache
-        spice::RunResult run = spice::run_ngspice(fs::path(options.run_folder) / cell, plan.name + ".sp",
-                                                  text.deck(all));
-        spice::Log       log      = spice::parse_log(run.log);
-        std::string      log_name = run.log_path.string();
-        if (!log.errors.empty())
-            throw Error("energy session " + plan.name + " failed, " + log_name + " " + log.errors.front());
-        if (!log.finished || run.exit_code != 0)
-            throw Error("energy session " + plan.name + " did not finish (exit code " + std::to_string(run.exit_code)
-                        + "), " + log_name);
+        spice::SessionPlan plan = energy_session(context, arc, points.at(arc.name()));
+        std::string        log_name;
+        spice::Log         log = spice::run_uncached(plan, fs::path(options.run_folder) / cell, log_name);
 
         for (const auto& corner : config.corners) {
             spice::BlockResult block = spice::check_block(corner.name, {"rise", "fall"}, log.records);

@@ -7,7 +7,6 @@
 #include <cctype>
 #include <cmath>
 #include <functional>
-#include <numeric>
 #include <set>
 #include <sstream>
 
@@ -21,7 +20,6 @@
 #include "liberty/kit.hpp"
 #include "liberty/readback.hpp"
 #include "liberty/writer.hpp"
-#include "spice/runner.hpp"
 
 namespace flowell::check {
 
@@ -191,11 +189,6 @@ std::map<std::string, double> port_levels(const flow::CellContext& context, cons
 double highest_supply(const Corner& corner)
 {
     return std::max(corner.vpwr, corner.kapwr()) - corner.vgnd();
-}
-
-std::string log_name(const spice::RunResult& run)
-{
-    return run.log_path.string();
 }
 
 }  // namespace
@@ -489,18 +482,9 @@ std::map<std::string, std::vector<StatePower>> simulate_states(const flow::CellC
                                                                const std::vector<Corner>& corners,
                                                                const fs::path& run_folder)
 {
-    spice::SessionPlan  plan = leakage_check_session(context, devices, corners);
-    spice::SessionText  text = spice::render_session(plan);
-    std::vector<size_t> all(text.blocks.size());
-    std::iota(all.begin(), all.end(), 0);
-
-    spice::RunResult run = spice::run_ngspice(run_folder, plan.name + ".sp", text.deck(all));
-    spice::Log       log = spice::parse_log(run.log);
-    if (!log.errors.empty())
-        throw Error("session " + plan.name + " failed, " + log_name(run) + " " + log.errors.front());
-    if (!log.finished || run.exit_code != 0)
-        throw Error("session " + plan.name + " did not finish (exit code " + std::to_string(run.exit_code) + "), "
-                    + log_name(run));
+    spice::SessionPlan plan = leakage_check_session(context, devices, corners);
+    std::string        log_name;
+    spice::Log         log = spice::run_uncached(plan, run_folder, log_name);
 
     auto states = flow::leakage_states(context.cell);
     std::map<std::string, std::vector<StatePower>> result;
@@ -511,7 +495,7 @@ std::map<std::string, std::vector<StatePower>> simulate_states(const flow::CellC
             ids.push_back(point.id);
         spice::BlockResult checked = spice::check_block(block.name, ids, log.records);
         if (!checked.ok())
-            throw Error("session " + plan.name + " " + checked.failure + ", " + log_name(run));
+            throw Error("session " + plan.name + " " + checked.failure + ", " + log_name);
 
         double swing = highest_supply(corners[b]);
         for (size_t k = 0; k < states.size(); ++k) {
@@ -529,7 +513,7 @@ std::map<std::string, std::vector<StatePower>> simulate_states(const flow::CellC
                                 + ": the cell or its devices deliver power, which a passive cell cannot");
                 result[block.name].push_back(state);
             } catch (const Error& error) {
-                throw Error(std::string(error.what()) + ", " + log_name(run));
+                throw Error(std::string(error.what()) + ", " + log_name);
             }
         }
     }

@@ -4,6 +4,7 @@
 #include "config/config.hpp"
 
 #include <cmath>
+#include <limits>
 #include <map>
 #include <set>
 
@@ -120,23 +121,30 @@ Config read_config(const std::string& path)
 
     // method
     const toml::table& method = section(root, "method", path);
-    only_keys(method, {"window_tries", "settle_ns", "settle_ns_at_last_load", "final_rail_pct",
-                       "start_ns", "steps_per_window", "max_step_ps", "leakage_gmin", "input_load_index", "input_slew_below_ns"},
+    only_keys(method, {"window_tries", "settle_ns", "settle_ns_at_last_load", "final_rail_pct", "start_ns",
+                       "steps_per_window", "max_step_ps", "leakage_gmin", "input_load_index",
+                       "input_slew_below_ns"},
               path, "method");
-    // each setting with its least value; counts must be whole numbers
+    // each setting with its range; counts must be whole numbers
+    constexpr double none = std::numeric_limits<double>::infinity();
     struct Setting {
         const char* key;
         double      least;
         bool        above;    // the least value itself is out of range
         bool        whole;
+        double      below;    // every value from here up is out of range
     };
     const Setting settings[] = {
-        {"window_tries", 1, false, true},      {"settle_ns", 0, true, false},
-        {"settle_ns_at_last_load", 0, false, false}, {"final_rail_pct", 0, true, false},
-        {"start_ns", 0, true, false},
-        {"steps_per_window", 10, false, true}, {"max_step_ps", 0, true, false},
-        {"leakage_gmin", 0, true, false},      {"input_load_index", 1, false, true},
-        {"input_slew_below_ns", 0, true, false}};
+        {"window_tries",           1,  false, true,  none},
+        {"settle_ns",              0,  true,  false, none},
+        {"settle_ns_at_last_load", 0,  false, false, none},
+        {"final_rail_pct",         0,  true,  false, 20},    // inside the slew thresholds
+        {"start_ns",               0,  true,  false, none},
+        {"steps_per_window",       10, false, true,  none},
+        {"max_step_ps",            0,  true,  false, none},
+        {"leakage_gmin",           0,  true,  false, none},
+        {"input_load_index",       1,  false, true,  none},
+        {"input_slew_below_ns",    0,  true,  false, none}};
     std::map<std::string, double> values;
     for (const auto& setting : settings) {
         double value = number(method, setting.key, path, "method");
@@ -146,22 +154,22 @@ Config read_config(const std::string& path)
         if (setting.above ? !(value > setting.least) : !(value >= setting.least))
             throw Error(path, line, std::string("method.") + setting.key + " must be "
                         + (setting.above ? "above " : "at least ") + format_value(setting.least));
+        if (!(value < setting.below))
+            throw Error(path, line, std::string("method.") + setting.key + " must be below "
+                        + format_value(setting.below));
         values[setting.key] = value;
     }
-    Method& m             = config.method;
-    m.window_tries        = static_cast<int>(values["window_tries"]);
-    m.settle_ns           = values["settle_ns"];
+    Method& m                = config.method;
+    m.window_tries           = static_cast<int>(values["window_tries"]);
+    m.settle_ns              = values["settle_ns"];
     m.settle_ns_at_last_load = values["settle_ns_at_last_load"];
-    m.final_rail_pct      = values["final_rail_pct"];
-    if (m.final_rail_pct >= 20)
-        throw Error(path, line_of(*method.get("final_rail_pct")),
-                    "method.final_rail_pct must be below 20, inside the slew thresholds");
-    m.start_ns            = values["start_ns"];
-    m.steps_per_window    = static_cast<int>(values["steps_per_window"]);
-    m.max_step_ps         = values["max_step_ps"];
-    m.leakage_gmin        = values["leakage_gmin"];
-    m.input_load_index    = static_cast<int>(values["input_load_index"]);
-    m.input_slew_below_ns = values["input_slew_below_ns"];
+    m.final_rail_pct         = values["final_rail_pct"];
+    m.start_ns               = values["start_ns"];
+    m.steps_per_window       = static_cast<int>(values["steps_per_window"]);
+    m.max_step_ps            = values["max_step_ps"];
+    m.leakage_gmin           = values["leakage_gmin"];
+    m.input_load_index       = static_cast<int>(values["input_load_index"]);
+    m.input_slew_below_ns    = values["input_slew_below_ns"];
 
     // corners
     const toml::node* corners = root.get("corner");

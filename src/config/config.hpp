@@ -24,16 +24,16 @@ struct Corner {
 };
 
 struct Method {
-    int    window_tries     = 0;    // the first window and its extensions
-    double settle_ns        = 0;    // window after the input edge, fixed part
+    int    window_tries           = 0;    // the first window and its extensions
+    double settle_ns              = 0;    // window after the input edge, fixed part
     double settle_ns_at_last_load = 0;    // and the part that grows with load, at the last load
-    double final_rail_pct   = 0;    // the output's distance from its final rail at the window's end
-    double start_ns         = 0;    // input edge start
-    int    steps_per_window = 0;    // print step as a share of the window
-    double max_step_ps      = 0;
-    double leakage_gmin     = 0;
-    int    input_load_index = 0;    // 1-based load index of the input sessions
-    double input_slew_below_ns = 0; // pin capacitance at the slowest slew below this
+    double final_rail_pct         = 0;    // the output's largest distance from its final rail at the end
+    double start_ns               = 0;    // input edge start
+    int    steps_per_window       = 0;    // print step as a share of the window
+    double max_step_ps            = 0;
+    double leakage_gmin           = 0;
+    int    input_load_index       = 0;    // 1-based load index of the input sessions
+    double input_slew_below_ns    = 0;    // pin capacitance at the slowest slew below this
 };
 
 struct Config {

@@ -28,6 +28,18 @@ std::vector<std::string> point_ids(const BlockPlan& block)
     return ids;
 }
 
+// The log of a finished run; an error line or an unfinished log throws
+Log finished_log(const std::string& name, const RunResult& run)
+{
+    Log log = parse_log(run.log);
+    if (!log.errors.empty())
+        throw Error("session " + name + " failed, " + run.log_path.string() + " " + log.errors.front());
+    if (!log.finished || run.exit_code != 0)
+        throw Error("session " + name + " did not finish (exit code " + std::to_string(run.exit_code) + "), "
+                    + run.log_path.string());
+    return log;
+}
+
 }  // namespace
 
 std::string SessionText::deck(const std::vector<size_t>& blocks_in_deck) const
@@ -84,12 +96,7 @@ std::map<std::string, BlockResult> run_session(const SessionPlan& plan, Cache& c
 
     if (!missing.empty()) {
         RunResult run = run_ngspice(run_folder, plan.name + ".sp", text.deck(missing));
-        Log       log = parse_log(run.log);
-        if (!log.errors.empty())
-            throw Error("session " + plan.name + " failed, " + run.log_path.string() + " " + log.errors.front());
-        if (!log.finished || run.exit_code != 0)
-            throw Error("session " + plan.name + " did not finish (exit code " + std::to_string(run.exit_code)
-                        + "), " + run.log_path.string());
+        Log       log = finished_log(plan.name, run);
         if (log.load_seconds >= 0)
             stats.load_seconds += log.load_seconds;
         else
@@ -111,6 +118,17 @@ std::map<std::string, BlockResult> run_session(const SessionPlan& plan, Cache& c
     }
     stats.seconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     return results;
+}
+
+Log run_uncached(const SessionPlan& plan, const std::filesystem::path& run_folder, std::string& log_path)
+{
+    SessionText         text = render_session(plan);
+    std::vector<size_t> all(text.blocks.size());
+    for (size_t k = 0; k < all.size(); ++k)
+        all[k] = k;
+    RunResult run = run_ngspice(run_folder, plan.name + ".sp", text.deck(all));
+    log_path      = run.log_path.string();
+    return finished_log(plan.name, run);
 }
 
 }  // namespace flowell::spice

@@ -58,4 +58,9 @@ std::map<std::string, BlockResult> run_session(const SessionPlan& plan, Cache& c
                                                const std::filesystem::path& run_folder,
                                                SessionStats& stats);
 
+// Every block of a plan simulated in run_folder, the cache left alone, as a
+// check needs; an error line, or a log that does not finish, throws naming the
+// log, whose path is returned in log_path
+Log run_uncached(const SessionPlan& plan, const std::filesystem::path& run_folder, std::string& log_path);
+
 }  // namespace flowell::spice
