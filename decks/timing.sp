@@ -54,7 +54,24 @@ if reached = 1
   meas tran q_vpb integ i(vvpb) from=0 to=$&window
   meas tran q_vnb integ i(vvnb) from=0 to=$&window
   let v_start = v({{pin_node}})[0]
+  * dv/dt of the load at shares of the swing, for the output current; each
+  * meas prints a line, so its output is dropped (its errors still show)
+  let dvdt = deriv(v({{pin_node}}))
+  compose levels values {{current_levels}}
+  let ct = levels * 0
+  let ci = levels * 0
+  let k = 0
+  while k < length(levels)
+    let level = levels[k]
+    meas tran t_level when v({{pin_node}})=$&level {{output_edge}}=last > /dev/null
+    meas tran slope_level find dvdt at=$&t_level > /dev/null
+    let ct[k] = t_level
+    let ci[k] = slope_level
+    let k = k + 1
+  end
   echo flowell POINT block={{block}} id={{id}} status=ok window=$&window t_in=$&t_in t_mid=$&t_mid t_low=$&t_low t_high=$&t_high v_start=$&v_start v_end=$&v_end q_vpwr=$&q_vpwr q_kapwr=$&q_kapwr q_vgnd=$&q_vgnd q_vpb=$&q_vpb q_vnb=$&q_vnb
+  echo flowell SERIES block={{block}} id={{id}} name=ct $&ct
+  echo flowell SERIES block={{block}} id={{id}} name=ci $&ci
 else
   echo flowell POINT block={{block}} id={{id}} status=window window=$&window v_end=$&v_end
 end

@@ -4,6 +4,7 @@
 #include "flow/characterise.hpp"
 
 #include <atomic>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <iostream>
@@ -22,6 +23,7 @@
 #include "flow/arcs.hpp"
 #include "flow/plan.hpp"
 #include "liberty/writer.hpp"
+#include "measure/current.hpp"
 #include "measure/measure.hpp"
 
 namespace flowell::flow {
@@ -127,13 +129,14 @@ const Arc& arc_of_input(const std::vector<Arc>& arcs, const std::string& pin, co
     throw Error("cell " + cell + " input " + pin + " drives no arc, so its capacitance has no side state");
 }
 
-double input_slew(const fit::Grid& grid, double below)
+// The slowest slew of the grid below a bound, by its place in index_1
+size_t input_slew_index(const fit::Grid& grid, double below)
 {
-    double chosen = -1;
-    for (double slew : grid.index_1)
-        if (slew < below)
-            chosen = slew;
-    if (chosen < 0)
+    size_t chosen = grid.index_1.size();
+    for (size_t k = 0; k < grid.index_1.size(); ++k)
+        if (grid.index_1[k] < below)
+            chosen = k;
+    if (chosen == grid.index_1.size())
         throw Error("no slew of the grid lies below " + format_value(below) + " ns");
     return chosen;
 }
@@ -175,6 +178,7 @@ void fill_timing(const CellContext& context, const Corner& corner, const Arc& ar
     const auto& units = context.kit.units();
     double swing  = pin_voltage(corner, context.cell.pin(arc.pin).related_power_pin);
     double energy = units.capacitance * units.voltage * units.voltage;
+    double ramp_start = context.config.method.start_ns * 1e-9;
 
     // the states before and after each output edge
     std::map<bool, measure::EdgeLeakage> leakage;
@@ -198,7 +202,31 @@ void fill_timing(const CellContext& context, const Corner& corner, const Arc& ar
                 (rising ? timing.cell_rise : timing.cell_fall).values(i, j) = edge.delay / units.time;
                 (rising ? timing.rise_transition : timing.fall_transition).values(i, j) = edge.slew / units.time;
                 (rising ? timing.rise_power : timing.fall_power).values(i, j) = joules / energy;
+
+                auto current = measure::output_current(record, rising, load, swing, ramp_start);
+                liberty::CurrentVectorData vector;
+                vector.slew           = grid.index_1[static_cast<size_t>(i)];
+                vector.load           = grid.index_2[static_cast<size_t>(j)];
+                vector.reference_time = current.reference_time / units.time;
+                for (size_t m = 0; m < current.times.size(); ++m) {
+                    vector.times.push_back(current.times[m] / units.time);
+                    vector.currents.push_back(current.currents[m] / units.current);
+                }
+                (rising ? timing.output_current_rise : timing.output_current_fall).push_back(vector);
             }
+
+    // OpenSTA keeps one reference_time a slew, the last it reads, so every load
+    // of a slew must give the same one
+    for (auto* vectors : {&timing.output_current_rise, &timing.output_current_fall})
+        for (size_t k = 0; k < vectors->size(); ++k) {
+            auto&  vector = (*vectors)[k];
+            double first  = (*vectors)[k - k % static_cast<size_t>(cols)].reference_time;
+            if (std::abs(vector.reference_time - first) > 1e-15 / units.time)
+                throw Error(fmt::format("cell {} arc {}: the input crossed its threshold at {} and {} at one slew",
+                                        context.cell.name, arc.name(), format_value(first),
+                                        format_value(vector.reference_time)));
+            vector.reference_time = first;
+        }
 }
 
 }  // namespace
@@ -239,11 +267,11 @@ int characterise(const Options& options, const std::string& cell)
     const Method& method = loaded.config.method;
     if (method.input_load_index > static_cast<int>(grid.index_2.size()))
         throw Error(loaded.config.path + ": method.input_load_index lies beyond the grid");
-    double slew = input_slew(grid, method.input_slew_below_ns);
+    size_t slew = input_slew_index(grid, method.input_slew_below_ns);
     double load = grid.index_2[static_cast<size_t>(method.input_load_index - 1)];
     std::vector<const liberty::Pin*> inputs = context.cell.inputs();
     for (const liberty::Pin* input : inputs)
-        plans.push_back(input_session(context, arc_of_input(arcs, input->name, cell), slew, load));
+        plans.push_back(input_session(context, arc_of_input(arcs, input->name, cell), grid.index_1, load));
     plans.push_back(leakage_session(context));
 
     spice::SessionStats stats;
@@ -296,8 +324,21 @@ int characterise(const Options& options, const std::string& cell)
                 double unit  = loaded.kit.units().capacitance;
                 liberty::PinData pin;
                 pin.name             = input->name;
-                pin.rise_capacitance = measure::pin_capacitance(block.points.at("rise"), true, swing) / unit;
-                pin.fall_capacitance = measure::pin_capacitance(block.points.at("fall"), false, swing) / unit;
+                pin.rise_capacitance = measure::pin_capacitance(block.points.at(input_point_id(slew, true)), true,
+                                                                swing) / unit;
+                pin.fall_capacitance = measure::pin_capacitance(block.points.at(input_point_id(slew, false)), false,
+                                                                swing) / unit;
+                for (size_t k = 0; k < grid.index_1.size(); ++k)
+                    for (bool rising : {true, false}) {
+                        auto receiver = measure::receiver_capacitance(block.points.at(input_point_id(k, rising)),
+                                                                      rising, swing);
+                        auto& first  = rising ? pin.receiver_capacitance1_rise : pin.receiver_capacitance1_fall;
+                        auto& second = rising ? pin.receiver_capacitance2_rise : pin.receiver_capacitance2_fall;
+                        first.index.push_back(grid.index_1[k]);
+                        first.values.push_back(receiver.first / unit);
+                        second.index.push_back(grid.index_1[k]);
+                        second.values.push_back(receiver.second / unit);
+                    }
                 data.pins.push_back(pin);
             }
 
@@ -405,7 +446,7 @@ std::string session_deck(const Options& options, const std::string& cell, const 
     if (kind == "timing")
         plan = timing_session(context, arcs.front(), grid_points(grid));
     else if (kind == "input")
-        plan = input_session(context, arcs.front(), input_slew(grid, loaded.config.method.input_slew_below_ns),
+        plan = input_session(context, arcs.front(), grid.index_1,
                              grid.index_2.at(static_cast<size_t>(loaded.config.method.input_load_index - 1)));
     else if (kind == "leakage")
         plan = leakage_session(context);

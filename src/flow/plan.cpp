@@ -5,6 +5,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "measure/current.hpp"
 #include "spice/netlist.hpp"
 #include "spice/template.hpp"
 
@@ -131,6 +132,10 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
     double window = ramp_end + (method.settle_ns + method.settle_ns_at_last_load * load / last_load) * 1e-9;
     double step   = std::min(window / method.steps_per_window, method.max_step_ps * 1e-12);
 
+    std::string current_levels;
+    for (double share : measure::current_shares())
+        current_levels += (current_levels.empty() ? "" : " ") + volts((output_rising ? share : 1 - share) * out_swing);
+
     double slew_low  = (output_rising ? t.slew_lower_rise : t.slew_lower_fall) / 100.0 * out_swing;
     double slew_high = (output_rising ? t.slew_upper_rise : t.slew_upper_fall) / 100.0 * out_swing;
     return {{"load", format_spice(load_farads)},
@@ -146,7 +151,8 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
             {"output_level", volts((output_rising ? t.output_rise : t.output_fall) / 100.0 * out_swing)},
             {"output_edge", output_rising ? "rise" : "fall"},
             {"slew_low_level", volts(slew_low)},
-            {"slew_high_level", volts(slew_high)}};
+            {"slew_high_level", volts(slew_high)},
+            {"current_levels", current_levels}};
 }
 
 }  // namespace
@@ -257,12 +263,19 @@ spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, co
                         });
 }
 
-spice::SessionPlan input_session(const CellContext& context, const Arc& arc, double slew, double load)
+std::string input_point_id(size_t index, bool input_rising)
 {
-    return edge_session(context, arc, context.cell.name + "__input__" + arc.related_pin, "input.sp",
-                        {{slew, load}}, [](size_t, bool input_rising) {
-                            return std::string(input_rising ? "rise" : "fall");
-                        });
+    return "s" + std::to_string(index) + (input_rising ? "_rise" : "_fall");
+}
+
+spice::SessionPlan input_session(const CellContext& context, const Arc& arc, const std::vector<double>& slews,
+                                 double load)
+{
+    std::vector<TablePoint> points;
+    for (double slew : slews)
+        points.emplace_back(slew, load);
+    return edge_session(context, arc, context.cell.name + "__input__" + arc.related_pin, "input.sp", points,
+                        input_point_id);
 }
 
 spice::SessionPlan leakage_session(const CellContext& context)

@@ -77,8 +77,12 @@ const State& only_side_state(const CellContext& context, const Arc& arc);
 spice::SessionPlan timing_session(const CellContext& context, const Arc& arc,
                                   const std::vector<TablePoint>& points);
 
-// Point ids "rise" and "fall" by input edge, at one slew and load
-spice::SessionPlan input_session(const CellContext& context, const Arc& arc, double slew, double load);
+// Point ids input_point_id(k, input_rising) at every slew, at one load
+spice::SessionPlan input_session(const CellContext& context, const Arc& arc, const std::vector<double>& slews,
+                                 double load);
+
+// "s<k>_rise" and "s<k>_fall" by input edge, k indexing the slews
+std::string input_point_id(size_t index, bool input_rising);
 
 // Point ids "state<k>", k indexing leakage_states()
 spice::SessionPlan leakage_session(const CellContext& context);

@@ -63,6 +63,52 @@ Group table_group(const std::string& type, const std::string& table_template, co
     return group;
 }
 
+// output_current_rise or _fall: one vector a grid point, on the input ramp's time axis
+Group current_group(const std::string& type, const std::vector<CurrentVectorData>& vectors, const std::string& where)
+{
+    if (vectors.empty())
+        throw Error(where + " has no " + type + " vectors");
+    Group group;
+    group.type = type;
+    for (const auto& data : vectors) {
+        if (data.times.size() < 2 || data.times.size() != data.currents.size())
+            throw Error(where + " has a " + type + " vector whose times and currents do not pair");
+        Group vector;
+        vector.type = "vector";
+        vector.args = {quoted("flowell_current")};
+        vector.add_simple("reference_time", format_value(data.reference_time));
+        vector.add_complex("index_1", {quoted(format_value(data.slew))});
+        vector.add_complex("index_2", {quoted(format_value(data.load))});
+        vector.add_complex("index_3", {quoted(list_text(data.times))});
+        vector.add_complex("values", {quoted(list_text(data.currents))});
+        group.groups.push_back(vector);
+    }
+    return group;
+}
+
+// The four tables of an input pin's receiver_capacitance group
+Group receiver_group(const PinData& pin, const std::string& where)
+{
+    Group group;
+    group.type = "receiver_capacitance";
+    const std::pair<const char*, const ReceiverTable*> tables[] = {
+        {"receiver_capacitance1_rise", &pin.receiver_capacitance1_rise},
+        {"receiver_capacitance1_fall", &pin.receiver_capacitance1_fall},
+        {"receiver_capacitance2_rise", &pin.receiver_capacitance2_rise},
+        {"receiver_capacitance2_fall", &pin.receiver_capacitance2_fall}};
+    for (const auto& [type, table] : tables) {
+        if (table->index.empty() || table->index.size() != table->values.size())
+            throw Error(where + " has no " + type + " table by slew");
+        Group lookup;
+        lookup.type = type;
+        lookup.args = {quoted("flowell_receiver")};
+        lookup.add_complex("index_1", {quoted(list_text(table->index))});
+        lookup.add_complex("values", {quoted(list_text(table->values))});
+        group.groups.push_back(lookup);
+    }
+    return group;
+}
+
 std::string bias_pin(const CellInterface& cell, const std::string& well_type)
 {
     for (const auto& pg : cell.pg_pins)
@@ -156,6 +202,7 @@ Group cell_group(const CellData& data)
             pin.add_simple("rise_capacitance", format_value(measured->rise_capacitance));
             pin.add_simple("fall_capacitance", format_value(measured->fall_capacitance));
             pin.add_simple("max_transition", format_value(data.max_slew));
+            pin.groups.push_back(receiver_group(*measured, "cell " + cell.name + " pin " + source.name));
         } else {
             if (source.max_capacitance > 0)
                 pin.add_simple("max_capacitance", format_value(source.max_capacitance));
@@ -173,6 +220,9 @@ Group cell_group(const CellData& data)
                 arc.groups.push_back(table_group("rise_transition", "flowell_delay", timing.rise_transition));
                 arc.groups.push_back(table_group("cell_fall", "flowell_delay", timing.cell_fall));
                 arc.groups.push_back(table_group("fall_transition", "flowell_delay", timing.fall_transition));
+                std::string where = "cell " + cell.name + " arc " + timing.related_pin + " to " + source.name;
+                arc.groups.push_back(current_group("output_current_rise", timing.output_current_rise, where));
+                arc.groups.push_back(current_group("output_current_fall", timing.output_current_fall, where));
                 pin.groups.push_back(arc);
             }
             for (const auto& timing : measured->timings) {
@@ -243,6 +293,21 @@ Group library_group(const KitHeader& kit, const Corner& corner, const std::strin
     power.add_simple("variable_1", "input_transition_time");
     power.add_simple("variable_2", "total_output_net_capacitance");
     library.groups.push_back(power);
+
+    // OpenSTA finds a vector's template only among output_current_template groups
+    Group current;
+    current.type = "output_current_template";
+    current.args = {quoted("flowell_current")};
+    current.add_simple("variable_1", "input_net_transition");
+    current.add_simple("variable_2", "total_output_net_capacitance");
+    current.add_simple("variable_3", "time");
+    library.groups.push_back(current);
+
+    Group receiver;
+    receiver.type = "lu_table_template";
+    receiver.args = {quoted("flowell_receiver")};
+    receiver.add_simple("variable_1", "input_net_transition");
+    library.groups.push_back(receiver);
 
     for (const Group* waveform : source.groups_of("lu_table_template"))
         if (waveform->name() == "driver_waveform_template")

@@ -13,6 +13,15 @@
 
 namespace flowell::liberty {
 
+// One output_current vector: the current into the load at one grid point
+struct CurrentVectorData {
+    double              slew           = 0;    // ns, index_1
+    double              load           = 0;    // pF, index_2
+    double              reference_time = 0;    // ns, the input's 50% crossing
+    std::vector<double> times;                 // ns from the input ramp's start, index_3
+    std::vector<double> currents;              // mA into the load
+};
+
 struct TimingData {
     std::string related_pin;
     std::string timing_sense;
@@ -24,12 +33,24 @@ struct TimingData {
     fit::Table  fall_transition;
     fit::Table  rise_power;         // internal energy, pJ, by output edge
     fit::Table  fall_power;
+    std::vector<CurrentVectorData> output_current_rise;    // one a grid point
+    std::vector<CurrentVectorData> output_current_fall;
+};
+
+// Receiver capacitance of an input pin by input slew
+struct ReceiverTable {
+    std::vector<double> index;     // ns, input_net_transition
+    std::vector<double> values;    // pF
 };
 
 struct PinData {
     std::string             name;
     double                  rise_capacitance = 0;    // pF, inputs only
     double                  fall_capacitance = 0;
+    ReceiverTable           receiver_capacitance1_rise;    // inputs only
+    ReceiverTable           receiver_capacitance1_fall;
+    ReceiverTable           receiver_capacitance2_rise;
+    ReceiverTable           receiver_capacitance2_fall;
     std::vector<TimingData> timings;                 // outputs only
 };
 

@@ -52,6 +52,16 @@ double internal_energy(const spice::Record& record, bool output_rising, const Su
 // Keys: window q_in v_in_start v_in_end v_end; farads, the charge over the swing
 double pin_capacitance(const spice::Record& record, bool input_rising, double swing);
 
+// Farads before and after the input's threshold
+struct ReceiverCapacitance {
+    double first  = 0;    // receiver_capacitance1: the edge's start to its threshold
+    double second = 0;    // receiver_capacitance2: the threshold to the window's end
+};
+
+// Keys: window t_in q_first q_second v_in_start v_in_mid v_in_end; each part's
+// charge over its own step of the input
+ReceiverCapacitance receiver_capacitance(const spice::Record& record, bool input_rising, double swing);
+
 // Keys: i_X and v_X of vpwr kapwr vgnd vpb vnb, and v_out; watts from all sources
 double leakage_power(const spice::Record& record, bool output_high, double swing);
 

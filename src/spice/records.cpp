@@ -20,12 +20,25 @@ double Record::value(const std::string& key) const
     return found->second;
 }
 
+const std::vector<double>& Record::values_of(const std::string& key) const
+{
+    auto found = series.find(key);
+    if (found == series.end())
+        throw Error("point " + block + "/" + id + " has no series " + key);
+    return found->second;
+}
+
 std::string Record::text() const
 {
     std::ostringstream line;
     line << "flowell POINT block=" << block << " id=" << id << " status=" << status;
     for (const auto& [key, value] : values)
         line << " " << key << "=" << format_spice(value);
+    for (const auto& [key, numbers] : series) {
+        line << "\nflowell SERIES block=" << block << " id=" << id << " name=" << key;
+        for (double number : numbers)
+            line << " " << format_spice(number);
+    }
     return line.str();
 }
 
@@ -61,6 +74,74 @@ Record parse_record(const std::string& line, int number)
     return record;
 }
 
+// One SERIES line before it joins its point
+struct Series {
+    std::string         block;
+    std::string         id;
+    std::string         name;
+    std::vector<double> numbers;
+    std::string         garbled;
+    int                 line = 0;
+};
+
+Series parse_series(const std::string& line, int number)
+{
+    Series series;
+    series.line = number;
+    auto words = split_whitespace(line);
+    size_t i = 2;
+    for (; i < words.size() && i < 5; ++i) {
+        auto equals = words[i].find('=');
+        std::string key  = equals == std::string::npos ? words[i] : words[i].substr(0, equals);
+        std::string text = equals == std::string::npos ? "" : words[i].substr(equals + 1);
+        std::string* field = key == "block" ? &series.block : key == "id" ? &series.id
+                           : key == "name" ? &series.name : nullptr;
+        if (field == nullptr || text.empty() || !field->empty()) {
+            series.garbled = "series word '" + words[i] + "' is not block=, id= or name=";
+            return series;
+        }
+        *field = text;
+    }
+    for (; i < words.size(); ++i) {
+        auto value = parse_number(words[i]);
+        if (!value) {
+            series.garbled = "series " + series.name + " value '" + words[i] + "' is not a number";
+            return series;
+        }
+        series.numbers.push_back(*value);
+    }
+    if (series.block.empty() || series.id.empty() || series.name.empty())
+        series.garbled = "series block, id or name is missing";
+    else if (series.numbers.empty())
+        series.garbled = "series " + series.name + " holds no values";
+    return series;
+}
+
+// Each series joins the point of its block and id; one that has none is an
+// error of the log, because its point's record was lost
+void join_series(Log& log, const std::vector<Series>& lines)
+{
+    std::map<std::pair<std::string, std::string>, Record*> points;
+    for (auto& record : log.records)
+        points.emplace(std::make_pair(record.block, record.id), &record);
+
+    for (const auto& series : lines) {
+        auto found = points.find({series.block, series.id});
+        if (found == points.end()) {
+            log.errors.push_back("line " + std::to_string(series.line) + ": a series of point " + series.block
+                                 + "/" + series.id + ", which has no POINT record");
+            continue;
+        }
+        Record* owner = found->second;
+        if (!series.garbled.empty()) {
+            if (owner->garbled.empty())
+                owner->garbled = series.garbled;
+        } else if (!owner->series.emplace(series.name, series.numbers).second && owner->garbled.empty()) {
+            owner->garbled = "series " + series.name + " is given twice";
+        }
+    }
+}
+
 }  // namespace
 
 Log parse_log(const std::string& text)
@@ -83,11 +164,14 @@ Log parse_log(const std::string& text)
         else if (i + 1 == text.size() || text[i + 1] != '\n')
             lines += '\n';
     }
-    std::istringstream stream(lines);
+    std::vector<Series> series;
+    std::istringstream  stream(lines);
     while (std::getline(stream, line)) {
         ++number;
         if (starts_with(line, "flowell POINT")) {
             log.records.push_back(parse_record(line, number));
+        } else if (starts_with(line, "flowell SERIES")) {
+            series.push_back(parse_series(line, number));
         } else if (trim(line) == "flowell DONE") {
             log.finished = true;
         } else if (std::regex_search(line, match, load_line)) {
@@ -100,6 +184,7 @@ Log parse_log(const std::string& text)
             log.errors.push_back("line " + std::to_string(number) + ": " + trim(line));
         }
     }
+    join_series(log, series);
     return log;
 }
 

@@ -9,22 +9,25 @@
 
 namespace flowell::spice {
 
-// flowell POINT block=B id=P status=ok key=value ...
+// flowell POINT block=B id=P status=ok key=value ..., followed by any number of
+// flowell SERIES block=B id=P name=KEY value value ...
 struct Record {
-    std::string                   block;
-    std::string                   id;
-    std::string                   status;
-    std::map<std::string, double> values;
-    std::string                   garbled;    // why a value could not be read, or empty
-    int                           line = 0;
+    std::string                                block;
+    std::string                                id;
+    std::string                                status;
+    std::map<std::string, double>              values;
+    std::map<std::string, std::vector<double>> series;
+    std::string                                garbled;    // why a value could not be read, or empty
+    int                                        line = 0;
 
-    double value(const std::string& key) const;    // an error naming the point if absent
-    std::string text() const;                      // the line as it is stored in the cache
+    double value(const std::string& key) const;                        // an error naming the point if absent
+    const std::vector<double>& values_of(const std::string& key) const;    // a series, the same way
+    std::string text() const;    // the lines as they are stored in the cache
 };
 
 struct Log {
     std::vector<Record>      records;
-    std::vector<std::string> errors;     // "line N: text" of every error line
+    std::vector<std::string> errors;     // "line N: text" of every error line, and of a series with no point
     bool                     finished = false;
     double                   load_seconds = -1;    // "Netlist loading time", or -1 if not printed
 };
