@@ -136,6 +136,14 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
     for (double share : measure::current_shares())
         current_levels += (current_levels.empty() ? "" : " ") + volts((output_rising ? share : 1 - share) * out_swing);
 
+    std::string input_corners;
+    for (const auto& [time, fraction] : context.kit.driver_waveform().edge(slew))
+        input_corners += (input_corners.empty() ? "" : " ")
+                         + format_spice(method.start_ns * 1e-9 + time * context.kit.units().time);
+    std::string steps;
+    for (double step : measure::corner_steps())
+        steps += (steps.empty() ? "" : " ") + format_spice(step);
+
     double slew_low  = (output_rising ? t.slew_lower_rise : t.slew_lower_fall) / 100.0 * out_swing;
     double slew_high = (output_rising ? t.slew_upper_rise : t.slew_upper_fall) / 100.0 * out_swing;
     return {{"load", format_spice(load_farads)},
@@ -152,7 +160,10 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
             {"output_edge", output_rising ? "rise" : "fall"},
             {"slew_low_level", volts(slew_low)},
             {"slew_high_level", volts(slew_high)},
-            {"current_levels", current_levels}};
+            {"current_levels", current_levels},
+            {"current_times", std::to_string(measure::current_even_samples)},
+            {"input_corners", input_corners},
+            {"corner_steps", steps}};
 }
 
 }  // namespace

@@ -26,6 +26,12 @@ const std::vector<double>& current_shares()
     return shares;
 }
 
+const std::vector<double>& corner_steps()
+{
+    static const std::vector<double> steps = {0, 0.002, 0.005, 0.01, 0.02, 0.05};
+    return steps;
+}
+
 // ----------------------------------------------------------------------------
 // Compression
 // ----------------------------------------------------------------------------
@@ -42,7 +48,7 @@ double line_charge(const CurrentSamples& samples, size_t a, size_t b, double t)
 }
 
 // Kept samples, each segment reaching as far as its own error allows
-std::vector<size_t> greedy(const CurrentSamples& samples, double segment_tolerance)
+std::vector<size_t> greedy(const CurrentSamples& samples, double segment_tolerance, double direction)
 {
     size_t              last = samples.times.size() - 1;
     std::vector<size_t> kept = {0};
@@ -50,7 +56,7 @@ std::vector<size_t> greedy(const CurrentSamples& samples, double segment_toleran
     while (a < last) {
         size_t reach = a + 1;
         for (size_t b = a + 2; b <= last; ++b) {
-            bool fits = true;
+            bool fits = direction * line_charge(samples, a, b, samples.times[b]) > 0;
             for (size_t k = a + 1; k <= b && fits; ++k) {
                 double truth = samples.charges[k] - samples.charges[a];
                 fits = std::abs(line_charge(samples, a, b, samples.times[k]) - truth) <= segment_tolerance;
@@ -82,7 +88,8 @@ double running_charge_error(const CurrentSamples& samples, const std::vector<siz
     return worst;
 }
 
-std::vector<size_t> compress_current(const CurrentSamples& samples, double tolerance, size_t max_points)
+std::vector<size_t> compress_current(const CurrentSamples& samples, double tolerance, size_t max_points,
+                                     double direction)
 {
     size_t count = samples.times.size();
     if (count < 2 || samples.currents.size() != count || samples.charges.size() != count)
@@ -99,12 +106,42 @@ std::vector<size_t> compress_current(const CurrentSamples& samples, double toler
         throw Error(fmt::format("the current samples themselves miss their charge by {:.2f} times the bound",
                                 own / tolerance));
 
-    // a segment's own share of the bound, halved until the running charge holds
+    // OpenSTA integrates the written current into a voltage that must move
+    // on at every point, so no segment may add nothing or go back
+    auto forward = [&](const std::vector<size_t>& kept) {
+        for (size_t s = 0; s + 1 < kept.size(); ++s)
+            if (!(direction * line_charge(samples, kept[s], kept[s + 1], samples.times[kept[s + 1]]) > 0))
+                return false;
+        return true;
+    };
+    if (!forward(all))
+        throw Error("the current samples hold a stretch that adds no charge in the edge's direction");
+
+    // a segment's own share of the bound: the largest found, by halving and
+    // then bisection, at which the running charge holds
     std::vector<size_t> best = all;
-    for (int halving = 0; halving <= 20; ++halving) {
-        auto kept = greedy(samples, tolerance * std::ldexp(1.0, -halving));
-        if (kept.size() < best.size() && running_charge_error(samples, kept) <= tolerance)
+    auto holds = [&](double segment) {
+        auto kept = greedy(samples, segment, direction);
+        bool good = forward(kept) && running_charge_error(samples, kept) <= tolerance;
+        if (good && kept.size() < best.size())
             best = kept;
+        return good;
+    };
+    double failing = 2 * tolerance;
+    double passing = 0;
+    for (int halving = 0; halving <= 20 && passing == 0; ++halving) {
+        double segment = tolerance * std::ldexp(1.0, -halving);
+        if (holds(segment))
+            passing = segment;
+        else
+            failing = segment;
+    }
+    for (int step = 0; step < 12 && passing > 0; ++step) {
+        double middle = 0.5 * (passing + failing);
+        if (holds(middle))
+            passing = middle;
+        else
+            failing = middle;
     }
     if (best.size() > max_points)
         throw Error(fmt::format("the current needs {} points to keep its charge within the bound, more than {}",
@@ -122,27 +159,52 @@ CurrentVector output_current(const spice::Record& record, bool output_rising, do
     if (!(swing > 0) || !(load > 0))
         throw PointFailure(record, "the swing or the load is not positive");
     const auto& shares = current_shares();
-    const auto& times  = record.values_of("ct");
-    const auto& slopes = record.values_of("ci");
-    if (times.size() != shares.size() || slopes.size() != shares.size())
-        throw PointFailure(record, fmt::format("the output current has {} times and {} slopes, not {}",
-                                               times.size(), slopes.size(), shares.size()));
+    const auto& times  = record.values_of("wt0");
+    if (times.size() != shares.size())
+        throw PointFailure(record, fmt::format("the output current has {} times at shares, not {}", times.size(),
+                                               shares.size()));
+    for (size_t k = 1; k < times.size(); ++k)
+        if (!(times[k] > times[k - 1]))
+            throw PointFailure(record, "the output crossed its shares of the swing out of order");
+
+    // (time, dv/dt, share of the swing) of every group inside the span, in time order
+    struct Sample {
+        double time, slope, share;
+    };
+    std::vector<Sample> merged;
+    size_t              groups = 0;
+    for (; record.series.count("wt" + std::to_string(groups)) > 0; ++groups) {
+        std::string group  = std::to_string(groups);
+        const auto& at     = record.values_of("wt" + group);
+        const auto& levels = record.values_of("wv" + group);
+        const auto& slopes = record.values_of("wi" + group);
+        if (levels.size() != at.size() || slopes.size() != at.size())
+            throw PointFailure(record, "the output current's sample group " + group + " has unpaired values");
+        for (size_t k = 0; k < at.size(); ++k) {
+            if (at[k] < times.front() || at[k] > times.back())
+                continue;
+            double share = output_rising ? levels[k] / swing : 1 - levels[k] / swing;
+            merged.push_back({at[k], slopes[k], share});
+        }
+    }
+    size_t even = static_cast<size_t>(current_even_samples);
+    if (groups < 2 || record.values_of("wt1").size() != even)
+        throw PointFailure(record, "the output current lacks its samples at the shares and at even times");
+    std::stable_sort(merged.begin(), merged.end(), [](const Sample& a, const Sample& b) { return a.time < b.time; });
 
     CurrentSamples samples;
     double         sign = output_rising ? 1.0 : -1.0;
-    for (size_t k = 0; k < shares.size(); ++k) {
-        // a zero current would repeat a voltage of the integrated waveform
-        if (!(sign * slopes[k] > 0))
-            throw PointFailure(record, fmt::format("the output current at {:g}% of the swing is zero or has the "
-                                                   "sign of the other edge", 100 * shares[k]));
-        samples.times.push_back(times[k]);
-        samples.currents.push_back(load * slopes[k]);
-        samples.charges.push_back(sign * load * swing * shares[k]);
+    for (const auto& sample : merged) {
+        if (!samples.times.empty() && !(sample.time > samples.times.back()))
+            continue;    // a time printed twice keeps its first sample
+        samples.times.push_back(sample.time);
+        samples.currents.push_back(load * sample.slope);
+        samples.charges.push_back(sign * load * swing * (sample.share - merged.front().share));
     }
 
     std::vector<size_t> kept;
     try {
-        kept = compress_current(samples, vector_charge_pct / 100.0 * load * swing, vector_points_max);
+        kept = compress_current(samples, vector_charge_pct / 100.0 * load * swing, vector_points_max, sign);
     } catch (const Error& error) {
         throw PointFailure(record, error.what());
     }

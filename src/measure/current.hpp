@@ -19,6 +19,15 @@ constexpr double vector_charge_pct = 0.5;    // running charge against C·ΔV, p
 // near both ends, where the current changes fastest against the charge.
 const std::vector<double>& current_shares();
 
+// Samples at even times between the first share's time and the last's, where
+// the shares leave a long stretch of little current unsampled
+constexpr int current_even_samples = 39;
+
+// Samples after each corner of the input's waveform, as shares of the span
+// between the first and last share's times: a light load follows the input's
+// corner within a picosecond or two
+const std::vector<double>& corner_steps();
+
 // One edge's current into the load on the input ramp's time axis (0 at the
 // ramp start): seconds and amperes, positive on a rising output
 struct CurrentVector {
@@ -39,13 +48,18 @@ struct CurrentSamples {
 double running_charge_error(const CurrentSamples& samples, const std::vector<size_t>& kept);
 
 // The fewest samples found whose running charge stays within tolerance
-// coulombs at every sample; an Error when more than max_points are needed or
-// the samples themselves miss by more than tolerance
-std::vector<size_t> compress_current(const CurrentSamples& samples, double tolerance, size_t max_points);
+// coulombs at every sample, each kept segment adding charge of the sign of
+// direction; an Error when more than max_points are needed or the samples
+// themselves miss by more than tolerance
+std::vector<size_t> compress_current(const CurrentSamples& samples, double tolerance, size_t max_points,
+                                     double direction);
 
-// Keys t_in and the series ct (seconds) and ci (volts a second) at
-// current_shares() of the swing; load in farads, ramp_start in seconds.
-// An unordered, short or wrong-signed series fails the point.
+// Keys t_in and groups of samples wtK (seconds), wvK (volts) and wiK (volts
+// a second) for K from 0: the times at current_shares() of the swing, the
+// even times and the times after each corner of the input; samples outside
+// the span of the shares' times are not used. load in farads,
+// ramp_start in seconds. A short series, or a written segment that adds no
+// charge in the edge's direction, fails the point.
 CurrentVector output_current(const spice::Record& record, bool output_rising, double load, double swing,
                              double ramp_start);
 

@@ -187,9 +187,38 @@ TEST_F(Characterise, PassingRunWritesTheLibrary)
         }
     }
 
+    // one current vector a grid point, on the ramp's axis, of the edge's sign,
+    // each load of a slew with the same reference time
+    for (const char* type : {"output_current_rise", "output_current_fall"}) {
+        ASSERT_EQ(timing.groups_of(type).size(), 1u) << type;
+        auto vectors = timing.groups_of(type)[0]->groups_of("vector");
+        ASSERT_EQ(vectors.size(), 4u) << type;
+        for (size_t k = 0; k < vectors.size(); ++k) {
+            const Group& vector = *vectors[k];
+            EXPECT_EQ(std::stod(vector.attribute("index_1").text()), slews[k / 2]) << type;
+            EXPECT_EQ(std::stod(vector.attribute("index_2").text()), loads[k % 2]) << type;
+            EXPECT_EQ(vector.attribute("reference_time").text(), vectors[k - k % 2]->attribute("reference_time").text());
+            auto times    = parse_list(vector.attribute("index_3").text(), where);
+            auto currents = parse_list(vector.attribute("values").text(), where);
+            ASSERT_EQ(times.size(), currents.size()) << type;
+            EXPECT_LE(times.size(), 40u) << type;
+            EXPECT_GT(times.front(), 0.0) << type;
+            for (double current : currents)
+                EXPECT_GT(type[15] == 'r' ? current : -current, 0.0) << type;
+        }
+    }
+
     const Group& input = cell.group("pin", "A");
     EXPECT_GT(std::stod(input.attribute("rise_capacitance").text()), 0.0);
     EXPECT_GT(std::stod(input.attribute("fall_capacitance").text()), 0.0);
+    const Group& receiver = *input.groups_of("receiver_capacitance").at(0);
+    for (const char* type : {"receiver_capacitance1_rise", "receiver_capacitance1_fall", "receiver_capacitance2_rise",
+                             "receiver_capacitance2_fall"}) {
+        const Group& table = receiver.group(type, "flowell_receiver");
+        EXPECT_EQ(parse_list(table.attribute("index_1").text(), where), slews) << type;
+        for (double value : parse_list(table.attribute("values").text(), where))
+            EXPECT_GT(value, 0.0) << type;
+    }
 }
 
 TEST_F(Characterise, SecondRunTakesEveryBlockFromTheCache)

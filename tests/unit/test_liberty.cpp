@@ -131,6 +131,28 @@ flowell::fit::Table table(double base)
     return result;
 }
 
+// One vector a point of table(), its current falling on a falling output
+std::vector<flowell::liberty::CurrentVectorData> vectors(double sign)
+{
+    std::vector<flowell::liberty::CurrentVectorData> list;
+    for (double slew : {0.01, 1.5})
+        for (double load : {0.0005, 0.784617}) {
+            flowell::liberty::CurrentVectorData vector;
+            vector.slew           = slew;
+            vector.load           = load;
+            vector.reference_time = 0.5 * slew / 0.6 + 0.0012345678;
+            vector.times          = {0.0123456789, 0.02, 0.05 + slew};
+            vector.currents       = {sign * 0.1, sign * 0.4, sign * 0.0123456789};
+            list.push_back(vector);
+        }
+    return list;
+}
+
+flowell::liberty::ReceiverTable receiver(double base)
+{
+    return {{0.01, 0.5, 1.5}, {base, base + 0.0001, base + 0.0002345678}};
+}
+
 CellData characterised(const char* name, const std::string& output, const std::string& sense)
 {
     CellData data;
@@ -141,6 +163,10 @@ CellData characterised(const char* name, const std::string& output, const std::s
     input.name             = "A";
     input.rise_capacitance = 0.0109241234;
     input.fall_capacitance = 0.0095761234;
+    input.receiver_capacitance1_rise = receiver(0.001);
+    input.receiver_capacitance1_fall = receiver(0.002);
+    input.receiver_capacitance2_rise = receiver(0.003);
+    input.receiver_capacitance2_fall = receiver(0.004);
     data.pins.push_back(input);
 
     PinData out;
@@ -154,6 +180,8 @@ CellData characterised(const char* name, const std::string& output, const std::s
     timing.fall_transition = table(0.05);
     timing.rise_power      = table(0.006);
     timing.fall_power      = table(-0.007);
+    timing.output_current_rise = vectors(1.0);
+    timing.output_current_fall = vectors(-1.0);
     out.timings.push_back(timing);
     data.pins.push_back(out);
 
@@ -654,6 +682,93 @@ TEST(Writer, ArcWithoutInternalPowerFails)
         FAIL() << "a library without the fall energy of A to Y was written";
     } catch (const flowell::Error& error) {
         EXPECT_NE(std::string(error.what()).find("A to Y has no internal power"), std::string::npos) << error.what();
+    }
+}
+
+TEST(Writer, OutputCurrentOfEveryGridPoint)
+{
+    Group library = inverter_library(biased_corner());
+    const Group& timing = *library.group("cell", inverter).group("pin", "Y").groups_of("timing")[0];
+    ASSERT_EQ(timing.groups_of("output_current_rise").size(), 1u);
+    ASSERT_EQ(timing.groups_of("output_current_fall").size(), 1u);
+
+    const Group& rise = *timing.groups_of("output_current_rise")[0];
+    auto rise_vectors = rise.groups_of("vector");
+    ASSERT_EQ(rise_vectors.size(), 4u);
+    const Group& last = *rise_vectors[3];
+    EXPECT_EQ(last.name(), "flowell_current");
+    EXPECT_EQ(last.attribute("reference_time").text(), "1.25123");
+    EXPECT_EQ(last.attribute("index_1").text(), "1.5");
+    EXPECT_EQ(last.attribute("index_2").text(), "0.784617");
+    EXPECT_EQ(last.attribute("index_3").text(), "0.0123457, 0.02, 1.55");
+    EXPECT_EQ(last.attribute("values").text(), "0.1, 0.4, 0.0123457");
+
+    // the falling output's current leaves the load
+    const Group& fall = *timing.groups_of("output_current_fall")[0];
+    EXPECT_EQ(fall.groups_of("vector")[0]->attribute("values").text(), "-0.1, -0.4, -0.0123457");
+}
+
+TEST(Writer, CurrentTemplateIsSlewLoadAndTime)
+{
+    // OpenSTA looks a vector's template up among output_current_template groups only
+    Group library = inverter_library(biased_corner());
+    const Group& current = library.group("output_current_template", "flowell_current");
+    EXPECT_EQ(current.attribute("variable_1").text(), "input_net_transition");
+    EXPECT_EQ(current.attribute("variable_2").text(), "total_output_net_capacitance");
+    EXPECT_EQ(current.attribute("variable_3").text(), "time");
+    EXPECT_EQ(library.find_group("lu_table_template", "flowell_current"), nullptr);
+}
+
+TEST(Writer, ReceiverCapacitanceOfEveryInput)
+{
+    Group library = inverter_library(biased_corner());
+    const Group& a = library.group("cell", inverter).group("pin", "A");
+    const Group& receiver = *a.groups_of("receiver_capacitance").at(0);
+    std::map<std::string, std::string> values;
+    for (const auto& child : receiver.groups) {
+        EXPECT_EQ(child.name(), "flowell_receiver") << child.type;
+        EXPECT_EQ(child.attribute("index_1").text(), "0.01, 0.5, 1.5") << child.type;
+        values[child.type] = child.attribute("values").text();
+    }
+    EXPECT_EQ(values, (std::map<std::string, std::string>{{"receiver_capacitance1_rise", "0.001, 0.0011, 0.00123457"},
+                                                          {"receiver_capacitance1_fall", "0.002, 0.0021, 0.00223457"},
+                                                          {"receiver_capacitance2_rise", "0.003, 0.0031, 0.00323457"},
+                                                          {"receiver_capacitance2_fall", "0.004, 0.0041, 0.00423457"}}));
+    const Group& slew = library.group("lu_table_template", "flowell_receiver");
+    EXPECT_EQ(slew.attribute("variable_1").text(), "input_net_transition");
+    EXPECT_EQ(slew.find_attribute("variable_2"), nullptr);
+}
+
+TEST(Writer, ArcWithoutOutputCurrentFails)
+{
+    CellData data = characterised(inverter, "Y", "negative_unate");
+    data.pins[1].timings[0].output_current_fall.clear();
+    try {
+        flowell::liberty::library_group(kit(), biased_corner(), "demo", {data}, "demo");
+        FAIL() << "a library without the falling current of A to Y was written";
+    } catch (const flowell::Error& error) {
+        EXPECT_NE(std::string(error.what()).find("A to Y has no output_current_fall"), std::string::npos)
+            << error.what();
+    }
+}
+
+TEST(Writer, UnpairedCurrentVectorFails)
+{
+    CellData data = characterised(inverter, "Y", "negative_unate");
+    data.pins[1].timings[0].output_current_rise[2].currents.pop_back();
+    EXPECT_THROW(flowell::liberty::library_group(kit(), biased_corner(), "demo", {data}, "demo"), flowell::Error);
+}
+
+TEST(Writer, InputWithoutReceiverCapacitanceFails)
+{
+    CellData data = characterised(inverter, "Y", "negative_unate");
+    data.pins[0].receiver_capacitance2_fall.values.pop_back();
+    try {
+        flowell::liberty::library_group(kit(), biased_corner(), "demo", {data}, "demo");
+        FAIL() << "a library with a short receiver_capacitance2_fall was written";
+    } catch (const flowell::Error& error) {
+        EXPECT_NE(std::string(error.what()).find("pin A has no receiver_capacitance2_fall"), std::string::npos)
+            << error.what();
     }
 }
 

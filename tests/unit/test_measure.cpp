@@ -449,3 +449,79 @@ TEST(MeasureLeakage, MissingKeyFails)
         EXPECT_THROW(leakage_power(record, true, swing), flowell::Error) << key;
     }
 }
+
+// ----------------------------------------------------------------------------
+// Receiver capacitance
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// 8 fF up to the threshold and 12 fF after it on a rising input, 9 fF and
+// 14 fF on a falling one
+Record receiver_input(bool rising)
+{
+    Record record = point(rising ? "s3_rise" : "s3_fall");
+    double sense  = rising ? 1.0 : -1.0;
+    record.values = {{"window", 2.0e-9},
+                     {"t_in", 0.2e-9},
+                     {"v_in_start", rising ? 0.0 : 1.8},
+                     {"v_in_mid", 0.9},
+                     {"v_in_end", rising ? 1.8 : 0.0},
+                     {"q_first", -sense * (rising ? 8e-15 : 9e-15) * 0.9},
+                     {"q_second", -sense * (rising ? 12e-15 : 14e-15) * 0.9}};
+    return record;
+}
+
+}  // namespace
+
+TEST(MeasureReceiver, EachPartIsItsChargeOverItsStep)
+{
+    auto rise = flowell::measure::receiver_capacitance(receiver_input(true), true, swing);
+    EXPECT_NEAR(rise.first, 8e-15, 1e-21);
+    EXPECT_NEAR(rise.second, 12e-15, 1e-21);
+    auto fall = flowell::measure::receiver_capacitance(receiver_input(false), false, swing);
+    EXPECT_NEAR(fall.first, 9e-15, 1e-21);
+    EXPECT_NEAR(fall.second, 14e-15, 1e-21);
+}
+
+TEST(MeasureReceiver, SwappedEdgeFails)
+{
+    EXPECT_THROW(flowell::measure::receiver_capacitance(receiver_input(true), false, swing), PointFailure);
+    EXPECT_THROW(flowell::measure::receiver_capacitance(receiver_input(false), true, swing), PointFailure);
+}
+
+TEST(MeasureReceiver, WrongChargeSignInEitherPartFails)
+{
+    for (const char* key : {"q_first", "q_second"}) {
+        Record record      = receiver_input(true);
+        record.values[key] = -record.values[key];
+        EXPECT_THROW(flowell::measure::receiver_capacitance(record, true, swing), PointFailure) << key;
+    }
+}
+
+TEST(MeasureReceiver, ThresholdOutsideTheWindowFails)
+{
+    Record late = receiver_input(true);
+    late.values["t_in"] = 2.1e-9;
+    EXPECT_THROW(flowell::measure::receiver_capacitance(late, true, swing), PointFailure);
+    Record early = receiver_input(true);
+    early.values["t_in"] = 0;
+    EXPECT_THROW(flowell::measure::receiver_capacitance(early, true, swing), PointFailure);
+}
+
+TEST(MeasureReceiver, IncompleteEdgeFails)
+{
+    Record short_edge = receiver_input(true);
+    short_edge.values["v_in_end"] = 1.7;
+    EXPECT_THROW(flowell::measure::receiver_capacitance(short_edge, true, swing), PointFailure);
+    Record off_middle = receiver_input(false);
+    off_middle.values["v_in_mid"] = 1.7;
+    EXPECT_THROW(flowell::measure::receiver_capacitance(off_middle, false, swing), PointFailure);
+}
+
+TEST(MeasureReceiver, MissingValueFails)
+{
+    Record record = receiver_input(true);
+    record.values.erase("q_second");
+    EXPECT_THROW(flowell::measure::receiver_capacitance(record, true, swing), flowell::Error);
+}

@@ -463,3 +463,69 @@ TEST(Records, WindowsLineEndsKeepTheLineNumbers)
     EXPECT_EQ(log.errors.front().find("line 2:"), 0u) << log.errors.front();
     EXPECT_TRUE(log.finished);
 }
+
+// ----------------------------------------------------------------------------
+// Series
+// ----------------------------------------------------------------------------
+
+TEST(RecordSeries, SeriesJoinsItsPoint)
+{
+    Log log = parse_log(point_line("tt", "p0_rise") + point_line("tt", "p0_fall")
+                        + "flowell SERIES block=tt id=p0_fall name=ct 1.5E-11 2.5e-11 4e-11\n"
+                        + "flowell SERIES block=tt id=p0_rise name=ct 3e-11\n"
+                        + "flowell DONE\n");
+    ASSERT_TRUE(log.errors.empty());
+    ASSERT_EQ(log.records.size(), 2u);
+    EXPECT_EQ(log.records[0].values_of("ct"), std::vector<double>({3e-11}));
+    EXPECT_EQ(log.records[1].values_of("ct"), std::vector<double>({1.5e-11, 2.5e-11, 4e-11}));
+    EXPECT_EQ(log.records[1].garbled, "");
+}
+
+TEST(RecordSeries, AbsentSeriesNamesThePoint)
+{
+    Log log = parse_log(point_line("tt", "p0_rise") + "flowell DONE\n");
+    try {
+        log.records.front().values_of("ci");
+        FAIL() << "an absent series was read";
+    } catch (const Error& error) {
+        EXPECT_NE(std::string(error.what()).find("tt/p0_rise has no series ci"), std::string::npos);
+    }
+}
+
+TEST(RecordSeries, SeriesWithoutItsPointIsALogError)
+{
+    Log log = parse_log(point_line("tt", "p0_rise") + "flowell SERIES block=tt id=p9_rise name=ct 1e-11\n"
+                        + "flowell DONE\n");
+    ASSERT_EQ(log.errors.size(), 1u);
+    EXPECT_NE(log.errors.front().find("line 2"), std::string::npos);
+    EXPECT_NE(log.errors.front().find("tt/p9_rise"), std::string::npos);
+}
+
+TEST(RecordSeries, GarbledSeriesFailsItsBlock)
+{
+    for (const std::string& series : {"flowell SERIES block=tt id=p0_fall name=ct 1e-11 x2\n",
+                                      "flowell SERIES block=tt id=p0_fall name=ct\n",
+                                      "flowell SERIES block=tt id=p0_fall 1e-11 2e-11\n",
+                                      "flowell SERIES block=tt name=ct id=p0_fall name=ct 1e-11\n",
+                                      "flowell SERIES block=tt id=p0_fall name=ct 1e-11\n"
+                                      "flowell SERIES block=tt id=p0_fall name=ct 2e-11\n"}) {
+        Log log = parse_log(point_line("tt", "p0_rise") + point_line("tt", "p0_fall") + series + "flowell DONE\n");
+        BlockResult result = check_block("tt", both_points, log.records);
+        EXPECT_FALSE(result.ok()) << series;
+        EXPECT_TRUE(names(result, "p0_fall: garbled record")) << result.failure;
+    }
+}
+
+TEST(RecordSeries, TextRoundTripsWithSeries)
+{
+    Log log = parse_log(point_line("tt", "p0_fall") + "flowell SERIES block=tt id=p0_fall name=ut 1.25e-11 2e-11\n"
+                        + "flowell SERIES block=tt id=p0_fall name=ci -3.5e+11 -1e+10\n" + "flowell DONE\n");
+    ASSERT_EQ(log.records.size(), 1u);
+    std::string text = log.records.front().text();
+    EXPECT_EQ(text, "flowell POINT block=tt id=p0_fall status=ok t_mid=1.5e-10\n"
+                    "flowell SERIES block=tt id=p0_fall name=ci -3.5e+11 -1e+10\n"
+                    "flowell SERIES block=tt id=p0_fall name=ut 1.25e-11 2e-11");
+    Log again = parse_log(text + "\nflowell DONE\n");
+    ASSERT_EQ(again.records.size(), 1u);
+    EXPECT_EQ(again.records.front().text(), text);
+}
