@@ -54,7 +54,7 @@ Template               Contents
 =====================  ============================================================
 ``supplies.sp``        the five supply and well sources and their ``alter`` lines
 ``timing.sp``          one arc: both output edges at every slew and load point
-``input.sp``           one input pin: both edges at one slew and load
+``input.sp``           one input pin: both edges at every slew, at one load
 ``leakage.sp``         one operating point a state, at gmin 1e-15
 ``energy_check.sp``    the energy check: both edges of one point an arc
 ``leakage_check.sp``   the leakage check: every device of the cell alone
@@ -77,13 +77,26 @@ and the whole charge of the load. The print step is the window over ``steps_per_
 most ``max_step_ps``. Each point frees the plots of its analyses, because ngspice keeps every
 plot of a session and its commands slow as they pile up.
 
+The timing deck also samples the load's voltage and its derivative for the output current, in
+the same transient. It finds the times at which the output crosses 29 shares of its swing,
+from 0.5% to 99.5%, closer together near both ends. It then interpolates v and dv/dt at those
+times, at 39 even times between the first and the last of them, and at 0, 0.2%, 0.5%, 1%, 2%
+and 5% of that span after each corner of the input's waveform. The shares alone draw a line
+across any stretch in which little charge flows for a long time. On lpflow_clkinvkapwr_4 at
+0.5 fF the output rests near 98% of the swing until the input's ramp ends and then moves on
+within a picosecond, which the shares alone missed by up to 6% of C·ΔV. Each group is
+interpolated in a plot whose scale is the group, because ngspice's ``interpolate`` needs an
+increasing scale, and the results are echoed as ``flowell SERIES`` lines.
+
 4. Records and failed points
 ============================
 
 Every point echoes one line of the form ``flowell POINT block=CORNER id=POINT status=ok
-key=value ...``. A block is rejected when one of its points has no record, has two, has a
+key=value ...``, which lines of the form ``flowell SERIES block=CORNER id=POINT name=KEY
+value value ...`` may follow. A series joins the point of its block and id, and one whose
+point has no record is an error of the log. A block is rejected when one of its points has no record, has two, has a
 status other than ``ok`` (a window that was never reached gives ``status=window``), or has a
-value that is not a number. A rejected block fails its cell at that corner, which then gets no
+value that is not a number or a series given twice. A rejected block fails its cell at that corner, which then gets no
 Liberty file, and the error names the point. An error line in the ngspice log (``Error``,
 ``timestep too small``, ``simulation(s) aborted``), or a log without its closing
 ``flowell DONE`` line, fails the whole session. A failed point is never given a value.
@@ -127,6 +140,20 @@ percent of the swing of the pin's related power pin.
        rises (falls), less the leakage of the state before the output's 50% crossing and of the
        state after it, and, on a rising output, less the charge given to the load at the output
        rail's voltage, C × V × (v_end − v_start); in the library's energy unit, pJ
+   * - ``output_current_rise``, ``output_current_fall``
+     - C × dv/dt of the load on the input ramp's time axis (0 at the ramp's start), from the
+       time at which 0.5% of C·ΔV has flowed to the time at which 0.5% remains, so a vector
+       may start before ``reference_time``, the input's threshold crossing on the same axis;
+       positive into the load on a rising output and negative on a falling one; at most 40
+       points, chosen from the samples so that the charge of the written vector, drawn as
+       straight lines between its points, stays within 0.5% of C·ΔV of the true charge at
+       every sample
+   * - ``receiver_capacitance1_rise``, ``_fall``
+     - input charge over the input's own step from the start of the window to its threshold
+       crossing, at every slew of the index, with the arc's side state and the load at
+       ``input_load_index``
+   * - ``receiver_capacitance2_rise``, ``_fall``
+     - the same from the threshold crossing to the end of the window
    * - ``leakage_power``
      - power from VPWR, KAPWR, VGND, VPB and VNB at an operating point with gmin 1e-15, in
        each state of the inputs
@@ -139,7 +166,17 @@ energy, more than ``final_rail_pct`` from its final rail, when the output does n
 10% of the swing from the rail it leaves, when the
 input did not make 99% of its swing, when the input charge has the wrong sign for its edge,
 when an output in a leakage state is more than 10% of the swing from the level its function
-gives, or when the cell delivers power. The gmin of 1e-15 is needed because ngspice's default
+gives, or when the cell delivers power. An output current fails its point when the output
+crosses its shares out of order, when its samples themselves miss the true charge by more than
+0.5% of C·ΔV, when a written stretch adds no charge in the edge's direction, or when more than
+40 points are needed.
+
+The written vector is chosen greedily. From each kept sample the next one is the farthest for
+which the stretch's own charge error stays within a share of the bound at every sample in
+between, and the share is the largest found, by halving and then bisection, at which the
+running error holds the 0.5% bound over the whole vector. No stretch may add nothing or go
+back, because OpenSTA integrates the currents into a voltage that must rise from sample to
+sample and stops on a repeated value. The gmin of 1e-15 is needed because ngspice's default
 of 1e-12 across every junction adds current of the size of the true leakage.
 
 7. Grids
@@ -180,6 +217,24 @@ state and ``cell_leakage_power``. The power tables use the template ``flowell_po
 ``capacitive_load_unit`` × ``voltage_unit``², 1 pJ, which is how OpenSTA scales them. No cell
 of this library has an input that switches no output, so no input pin carries
 ``internal_power``. Values have six significant digits.
+
+Every timing group also carries ``output_current_rise`` and ``output_current_fall``, one
+``vector`` a grid point under the ``output_current_template`` ``flowell_current``
+(``input_net_transition``, ``total_output_net_capacitance``, ``time``). A vector gives its
+point's slew and load as ``index_1`` and ``index_2``, its times in ns as ``index_3``, its
+currents in mA as ``values``, and ``reference_time``. Every input pin carries a
+``receiver_capacitance`` group with the four tables by slew under the ``lu_table_template``
+``flowell_receiver`` (``input_net_transition``). The form follows what OpenSTA 3.1.0 does with
+it, which was read in its Liberty reader and its ``ccs_ceff`` calculator and tried on small
+libraries with the installed ``sta``. OpenSTA looks a vector's template up among
+``output_current_template`` groups only, so the template is not an ``lu_table_template``. It
+keeps one ``reference_time`` a slew, the last it reads, so every load of a slew carries the
+same one, and the characteriser refuses a grid whose loads disagree. It integrates a vector's
+currents from 0 V at its first sample, divides by the vector's load and sets the last voltage
+to VDD, and it stops on a voltage that repeats. A vector that holds about 99% of C·ΔV, with no
+stretch that adds nothing, therefore reaches VDD only at its last point. OpenSTA 3.1.0 reads
+pin-level receiver capacitance without a message but no delay calculator of it uses the
+tables; ``ccs_ceff`` lumps the receiver into its load.
 ``flowell merge`` refuses headers that differ and a cell given twice. The samples under
 ``liberty/`` (lpflow_clkinvkapwr_4 at tt_027C_1v80 and tt_125C_1v80_rbb0v60) are rebuilt by
 ``make`` and compared by signoff's ``rebuilt`` check.
