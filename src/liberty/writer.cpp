@@ -279,35 +279,22 @@ Group library_group(const KitHeader& kit, const Corner& corner, const std::strin
     conditions.add_simple("tree_type", "balanced_tree", true);
     library.groups.push_back(conditions);
 
-    // one template a kind of table; every table gives its own index
-    Group delay;
-    delay.type = "lu_table_template";
-    delay.args = {quoted("flowell_delay")};
-    delay.add_simple("variable_1", "input_net_transition");
-    delay.add_simple("variable_2", "total_output_net_capacitance");
-    library.groups.push_back(delay);
-
-    Group power;
-    power.type = "power_lut_template";
-    power.args = {quoted("flowell_power")};
-    power.add_simple("variable_1", "input_transition_time");
-    power.add_simple("variable_2", "total_output_net_capacitance");
-    library.groups.push_back(power);
-
-    // OpenSTA finds a vector's template only among output_current_template groups
-    Group current;
-    current.type = "output_current_template";
-    current.args = {quoted("flowell_current")};
-    current.add_simple("variable_1", "input_net_transition");
-    current.add_simple("variable_2", "total_output_net_capacitance");
-    current.add_simple("variable_3", "time");
-    library.groups.push_back(current);
-
-    Group receiver;
-    receiver.type = "lu_table_template";
-    receiver.args = {quoted("flowell_receiver")};
-    receiver.add_simple("variable_1", "input_net_transition");
-    library.groups.push_back(receiver);
+    // one template a kind of table; every table gives its own index. OpenSTA
+    // finds a vector's template only among output_current_template groups.
+    const std::pair<const char*, std::vector<const char*>> templates[] = {
+        {"lu_table_template", {"flowell_delay", "input_net_transition", "total_output_net_capacitance"}},
+        {"power_lut_template", {"flowell_power", "input_transition_time", "total_output_net_capacitance"}},
+        {"output_current_template",
+         {"flowell_current", "input_net_transition", "total_output_net_capacitance", "time"}},
+        {"lu_table_template", {"flowell_receiver", "input_net_transition"}}};
+    for (const auto& [type, words] : templates) {
+        Group lookup;
+        lookup.type = type;
+        lookup.args = {quoted(words.front())};
+        for (size_t k = 1; k < words.size(); ++k)
+            lookup.add_simple("variable_" + std::to_string(k), words[k]);
+        library.groups.push_back(lookup);
+    }
 
     for (const Group* waveform : source.groups_of("lu_table_template"))
         if (waveform->name() == "driver_waveform_template")
