@@ -412,14 +412,7 @@ Corner library_corner(const liberty::Group& library, const Corner& configured)
         return *value;
     };
 
-    std::map<std::string, double> supplies;
-    for (const auto& attribute : library.attributes) {
-        if (attribute.name != "voltage_map")
-            continue;
-        if (attribute.values.size() != 2)
-            throw Error(where + ": voltage_map on line " + std::to_string(attribute.line) + " is not (name, volts)");
-        supplies[attribute.values[0].text] = number(attribute.values[1].text, "voltage_map " + attribute.values[0].text);
-    }
+    std::map<std::string, double> supplies = liberty::voltage_map(library);
     for (const char* supply : {"VPWR", "KAPWR", "VGND", "VPB", "VNB"})
         if (supplies.count(supply) == 0)
             throw Error(where + " has no voltage_map of " + supply);

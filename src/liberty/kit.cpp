@@ -128,6 +128,35 @@ std::vector<double> parse_list(const std::string& text, const std::string& where
     return values;
 }
 
+Units read_units(const Group& library, const std::string& where)
+{
+    Units units;
+    units.time    = unit_scale(library.attribute("time_unit").text(), "s", where);
+    units.voltage = unit_scale(library.attribute("voltage_unit").text(), "v", where);
+    units.power   = unit_scale(library.attribute("leakage_power_unit").text(), "w", where);
+    units.current = unit_scale(library.attribute("current_unit").text(), "a", where);
+    const Attribute& load = library.attribute("capacitive_load_unit");
+    if (load.values.size() != 2)
+        throw Error(where, load.line, "capacitive_load_unit needs a number and a unit");
+    units.capacitance = unit_scale(load.values[0].text + load.values[1].text, "f", where);
+    return units;
+}
+
+Thresholds read_thresholds(const Group& library, const std::string& where)
+{
+    Thresholds t;
+    t.input_rise      = number(library, "input_threshold_pct_rise", where);
+    t.input_fall      = number(library, "input_threshold_pct_fall", where);
+    t.output_rise     = number(library, "output_threshold_pct_rise", where);
+    t.output_fall     = number(library, "output_threshold_pct_fall", where);
+    t.slew_lower_rise = number(library, "slew_lower_threshold_pct_rise", where);
+    t.slew_lower_fall = number(library, "slew_lower_threshold_pct_fall", where);
+    t.slew_upper_rise = number(library, "slew_upper_threshold_pct_rise", where);
+    t.slew_upper_fall = number(library, "slew_upper_threshold_pct_fall", where);
+    t.slew_derate     = number(library, "slew_derate_from_library", where);
+    return t;
+}
+
 std::vector<std::pair<double, double>> DriverWaveform::edge(double slew) const
 {
     if (slews.size() < 2)
@@ -187,28 +216,9 @@ KitHeader KitHeader::read(const std::string& path)
                          library.groups.end());
     kit.header_ = std::move(library);
 
-    // units
-    const Group& h = kit.header_;
-    kit.units_.time    = unit_scale(h.attribute("time_unit").text(), "s", path);
-    kit.units_.voltage = unit_scale(h.attribute("voltage_unit").text(), "v", path);
-    kit.units_.power   = unit_scale(h.attribute("leakage_power_unit").text(), "w", path);
-    kit.units_.current = unit_scale(h.attribute("current_unit").text(), "a", path);
-    const Attribute& load = h.attribute("capacitive_load_unit");
-    if (load.values.size() != 2)
-        throw Error(path, load.line, "capacitive_load_unit needs a number and a unit");
-    kit.units_.capacitance = unit_scale(load.values[0].text + load.values[1].text, "f", path);
-
-    // thresholds
-    Thresholds& t    = kit.thresholds_;
-    t.input_rise      = number(h, "input_threshold_pct_rise", path);
-    t.input_fall      = number(h, "input_threshold_pct_fall", path);
-    t.output_rise     = number(h, "output_threshold_pct_rise", path);
-    t.output_fall     = number(h, "output_threshold_pct_fall", path);
-    t.slew_lower_rise = number(h, "slew_lower_threshold_pct_rise", path);
-    t.slew_lower_fall = number(h, "slew_lower_threshold_pct_fall", path);
-    t.slew_upper_rise = number(h, "slew_upper_threshold_pct_rise", path);
-    t.slew_upper_fall = number(h, "slew_upper_threshold_pct_fall", path);
-    t.slew_derate     = number(h, "slew_derate_from_library", path);
+    const Group& h   = kit.header_;
+    kit.units_      = read_units(h, path);
+    kit.thresholds_ = read_thresholds(h, path);
 
     // driver waveform
     auto waveforms = h.groups_of("normalized_driver_waveform");

@@ -101,6 +101,10 @@ private:
     std::map<std::string, CellInterface> cells_;
 };
 
+// Units and thresholds of a library group; where names it in errors
+Units      read_units(const Group& library, const std::string& where);
+Thresholds read_thresholds(const Group& library, const std::string& where);
+
 // Parses "0.01, 0.02" from an index or values attribute
 std::vector<double> parse_list(const std::string& text, const std::string& where);
 

@@ -4,6 +4,7 @@
 #include "liberty/readback.hpp"
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "liberty/kit.hpp"
 
 namespace flowell::liberty {
@@ -46,6 +47,25 @@ fit::Table read_table(const Group& table)
             result.values(i, j) = row[static_cast<size_t>(j)];
     }
     return result;
+}
+
+std::map<std::string, double> voltage_map(const Group& library)
+{
+    std::string where = "library " + library.name();
+    std::map<std::string, double> supplies;
+    for (const auto& attribute : library.attributes) {
+        if (attribute.name != "voltage_map")
+            continue;
+        if (attribute.values.size() != 2)
+            throw Error(where + ": voltage_map on line " + std::to_string(attribute.line) + " is not (name, volts)");
+        const std::string& name  = attribute.values[0].text;
+        auto               volts = parse_number(attribute.values[1].text);
+        if (!volts)
+            throw Error(where + ": voltage_map " + name + " '" + attribute.values[1].text + "' is not a number");
+        if (!supplies.emplace(name, *volts).second)
+            throw Error(where + ": voltage_map " + name + " is given twice");
+    }
+    return supplies;
 }
 
 }  // namespace flowell::liberty

@@ -146,8 +146,11 @@ void join_series(Log& log, const std::vector<Series>& lines)
 
 Log parse_log(const std::string& text)
 {
-    static const std::regex error_line(R"(^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted)",
-                                       std::regex::icase);
+    // ngspice only warns of PWL times that go backwards, and then draws another
+    // waveform than the deck asks for, so the warning fails the session too
+    static const std::regex error_line(
+        R"(^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|non-increasing PWL time points)",
+        std::regex::icase);
     // printed by "rusage netloadtime" at the end of a session
     static const std::regex load_line(R"(^\s*Netlist loading time\s*=\s*(\S+)\s*$)");
     std::smatch        match;

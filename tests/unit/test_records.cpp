@@ -130,6 +130,22 @@ TEST(Records, ErrorLinesAreCollectedWithTheirLineNumbers)
     EXPECT_TRUE(log.finished);
 }
 
+TEST(Records, NonIncreasingPwlWarningIsAnError)
+{
+    // the line ngspice 45 prints for a current source whose PWL times go backwards
+    Log log = parse_log("Circuit: flowell playback\n"
+                        "Warning : current source iplay has non-increasing PWL time points.\n"
+                        "flowell DONE\n");
+    ASSERT_EQ(log.errors.size(), 1u);
+    EXPECT_EQ(log.errors[0], "line 2: Warning : current source iplay has non-increasing PWL time points.");
+}
+
+TEST(Records, OtherWarningsAreNotErrors)
+{
+    Log log = parse_log("Warning: vpwr: no DC value, transient time 0 value used\nflowell DONE\n");
+    EXPECT_TRUE(log.errors.empty());
+}
+
 TEST(Records, OrdinaryLinesAreNotErrors)
 {
     Log log = parse_log("Note: No compatibility mode selected!\n"
