@@ -6,6 +6,7 @@
 #include <CLI/CLI.hpp>
 
 #include "check/check.hpp"
+#include "check/playback.hpp"
 #include "common/files.hpp"
 #include "flow/characterise.hpp"
 #include "liberty/merge.hpp"
@@ -53,6 +54,15 @@ int main(int argc, char** argv)
     crosscheck->add_option("--lib", check.library_folder, "folder of CORNER/LIBRARY__CORNER.lib");
     crosscheck->add_option("--run", check.run_folder, "run folder");
 
+    flowell::check::CheckOptions ccs;
+    ccs.run_folder = "build/run/check-ccs";
+    auto* playback = app.add_subcommand("playback", "CCS playback and receiver capacitance of a cell's written libraries");
+    playback->add_option("--cell", cell, "full cell name")->required();
+    playback->add_option("--config", ccs.config_path, "kit paths, cells and corners");
+    playback->add_option("--decks", ccs.decks_folder, "SPICE deck templates");
+    playback->add_option("--lib", ccs.library_folder, "folder of CORNER/LIBRARY__CORNER.lib");
+    playback->add_option("--run", ccs.run_folder, "run folder");
+
     std::vector<std::string> inputs;
     std::string              output;
     std::string              comment = "Merged by flowell merge from the cells' own libraries; do not edit.";
@@ -73,6 +83,8 @@ int main(int argc, char** argv)
                                            : flowell::check::leakage_check(check, cell);
             return flowell::check::print_rows(rows, std::cout) ? 0 : 1;
         }
+        if (playback->parsed())
+            return flowell::check::print_report(flowell::check::playback_check(ccs, cell), std::cout) ? 0 : 1;
         if (deck->parsed()) {
             std::cout << flowell::flow::session_deck(options, cell, kind);
             return 0;

@@ -1,0 +1,211 @@
+// ----------------------------------------------------------------------------
+// receiver.cpp    Receiver capacitance against the driven pin
+// ----------------------------------------------------------------------------
+#include "check/receiver.hpp"
+
+#include <cmath>
+
+#include <fmt/format.h>
+
+#include "common/error.hpp"
+#include "common/text.hpp"
+
+namespace flowell::check {
+
+namespace {
+
+// Print steps of the first window; the step stays while the window doubles
+constexpr double receiver_steps = 8000.0;
+
+std::string edge_id(bool rising)
+{
+    return rising ? "rise" : "fall";
+}
+
+double error_pct(double model, double transistor)
+{
+    return 100.0 * std::abs(model - transistor) / std::abs(transistor);
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Crossings and comparison
+// ----------------------------------------------------------------------------
+
+PinCrossings pin_crossings(const spice::Record& record, bool rising)
+{
+    PinCrossings crossings;
+    crossings.source_mid = record.value("t_source");
+    crossings.pin_low    = record.value("t_low");
+    crossings.pin_mid    = record.value("t_mid");
+    crossings.pin_high   = record.value("t_high");
+    crossings.pin_tail   = record.value("t_tail");
+
+    // a rising pin passes the lower slew threshold first, a falling one the upper
+    double first = rising ? crossings.pin_low : crossings.pin_high;
+    double last  = rising ? crossings.pin_high : crossings.pin_low;
+    if (!(crossings.source_mid > 0) || !(first < crossings.pin_mid) || !(crossings.pin_mid < last)
+        || !(last < crossings.pin_tail))
+        throw Error("point " + record.block + "/" + record.id + ": the pin's crossings are out of order for a "
+                    + edge_id(rising) + " edge");
+    return crossings;
+}
+
+double pin_slew(const PinCrossings& crossings, double slew_derate, double time_unit)
+{
+    if (!(slew_derate > 0) || !(time_unit > 0))
+        throw Error("slew_derate_from_library and the time unit must be positive");
+    return std::abs(crossings.pin_high - crossings.pin_low) / slew_derate / time_unit;
+}
+
+ReceiverCaps receiver_caps(const ReceiverTables& tables, bool rising, double slew, const std::string& where)
+{
+    std::string  edge = edge_id(rising);
+    ReceiverCaps caps;
+    caps.first  = interpolate_receiver(tables.first(rising), slew, where + " receiver_capacitance1_" + edge);
+    caps.second = interpolate_receiver(tables.second(rising), slew, where + " receiver_capacitance2_" + edge);
+    return caps;
+}
+
+ReceiverRow compare_receiver(const ReceiverRow& place, const PinCrossings& transistor, const PinCrossings& model)
+{
+    std::string where = "receiver " + place.cell + " " + place.corner + " " + place.pin + " " + edge_id(place.rising);
+    if (!(transistor.delay() > 0) || !(transistor.tail() > 0))
+        throw Error(where + ": the transistor run's delay or 50%-to-90% time is not positive");
+    for (double value : {model.delay(), model.tail()})
+        if (!std::isfinite(value))
+            throw Error(where + ": the model run's times are not numbers");
+
+    ReceiverRow row     = place;
+    row.transistor      = transistor;
+    row.model           = model;
+    row.delay_error_pct = error_pct(model.delay(), transistor.delay());
+    row.tail_error_pct  = error_pct(model.tail(), transistor.tail());
+    row.pass            = row.delay_error_pct <= receiver_bound_pct && row.tail_error_pct <= receiver_bound_pct;
+    row.failure.clear();
+    return row;
+}
+
+// ----------------------------------------------------------------------------
+// Sessions
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// Levels and window of one input edge at one corner, as deck fields
+spice::Fields edge_fields(const flow::CellContext& context, const ReceiverCorner& stated, const std::string& pin,
+                          bool rising)
+{
+    const Corner& corner = stated.corner;
+    const auto&   t      = stated.thresholds;
+    const auto&   method = context.config.method;
+    double        slew   = (rising ? stated.slew_rise : stated.slew_fall) * stated.units.time / context.kit.units().time;
+    const auto& input  = context.cell.pin(pin);
+    double      high   = flow::pin_voltage(corner, input.related_power_pin);
+    double      low    = flow::pin_voltage(corner, input.related_ground_pin);
+    auto at = [&](double share) { return format_spice(rising ? low + share * (high - low) : high - share * (high - low)); };
+
+    double      ramp_end = 0;
+    std::string pwl      = flow::pwl_text(context, corner, pin, slew, rising, ramp_end);
+    double      window   = ramp_end + method.settle_ns * 1e-9;
+    double      rail     = method.final_rail_pct / 100.0;
+
+    return {{"id", edge_id(rising)},
+            {"pwl", pwl},
+            {"window", format_spice(window)},
+            {"step", format_spice(window / receiver_steps)},
+            {"window_tries", std::to_string(method.window_tries)},
+            {"reach_compare", rising ? "gt" : "lt"},
+            {"reach_level", at(1 - rail)},
+            {"edge", edge_id(rising)},
+            {"mid_level", format_spice(low + (rising ? t.input_rise : t.input_fall) / 100.0 * (high - low))},
+            {"low_level", format_spice(low + (rising ? t.slew_lower_rise : t.slew_lower_fall) / 100.0 * (high - low))},
+            {"high_level", format_spice(low + (rising ? t.slew_upper_rise : t.slew_upper_fall) / 100.0 * (high - low))},
+            {"tail_level", at(receiver_tail_share)},
+            {"sense", rising ? "1" : "-1"}};
+}
+
+// DC sources on every input but the driven one, whose source and resistance the deck holds
+std::string other_inputs(const flow::CellContext& context, const std::string& pin)
+{
+    std::string text;
+    for (const liberty::Pin* input : context.cell.inputs())
+        if (input->name != pin)
+            text += "v" + flow::node(input->name) + " " + flow::node(input->name) + " 0 dc 0\n";
+    return text;
+}
+
+}  // namespace
+
+spice::SessionPlan receiver_session(const flow::CellContext& context, const flow::Arc& arc,
+                                    const std::vector<ReceiverCorner>& corners)
+{
+    const flow::State& side = flow::only_side_state(context, arc);
+
+    spice::SessionPlan plan;
+    plan.name          = context.cell.name + "__receiver__" + arc.related_pin;
+    plan.template_path = context.decks_folder + "/receiver_check.sp";
+    plan.fields        = flow::arc_fields(context, arc);
+    plan.fields["inputs"]     = other_inputs(context, arc.related_pin);
+    plan.fields["drive_ohms"] = format_spice(receiver_drive_ohms);
+
+    for (const auto& stated : corners) {
+        spice::BlockPlan block;
+        block.name   = stated.corner.name;
+        block.fields = flow::corner_fields(context, stated.corner);
+        block.fields["side_alters"] = flow::state_alters(context, stated.corner, side);
+        block.fields["load"]        = format_spice(stated.load * stated.units.capacitance);
+        for (bool rising : {true, false}) {
+            spice::PointPlan point;
+            point.fields = edge_fields(context, stated, arc.related_pin, rising);
+            point.id     = point.fields.at("id");
+            block.points.push_back(point);
+        }
+        plan.blocks.push_back(block);
+    }
+    return plan;
+}
+
+spice::SessionPlan receiver_model_session(const flow::CellContext& context, const flow::Arc& arc,
+                                          const std::vector<ReceiverCorner>& corners,
+                                          const std::map<std::string, std::map<std::string, ReceiverCaps>>& caps,
+                                          const std::map<std::string, std::map<std::string, double>>& windows)
+{
+    spice::SessionPlan plan;
+    plan.name          = context.cell.name + "__receiver_model__" + arc.related_pin;
+    plan.template_path = context.decks_folder + "/receiver_model.sp";
+    plan.fields        = {{"cell", context.cell.name},
+                          {"related_pin", arc.related_pin},
+                          {"drive_ohms", format_spice(receiver_drive_ohms)}};
+
+    for (const auto& stated : corners) {
+        auto found = caps.find(stated.corner.name);
+        if (found == caps.end())
+            continue;
+        spice::BlockPlan block;
+        block.name   = stated.corner.name;
+        block.fields = {{"block", stated.corner.name}};
+        for (bool rising : {true, false}) {
+            auto edge = found->second.find(edge_id(rising));
+            if (edge == found->second.end())
+                continue;
+            double window = windows.at(stated.corner.name).at(edge_id(rising));
+
+            spice::PointPlan point;
+            point.fields = edge_fields(context, stated, arc.related_pin, rising);
+            point.id     = point.fields.at("id");
+            double first_window = flowell::parse_number(point.fields.at("window")).value();
+            point.fields["window"]   = format_spice(window);
+            point.fields["step"]     = format_spice(first_window / receiver_steps);
+            point.fields["c_first"]  = format_spice(edge->second.first * stated.units.capacitance);
+            point.fields["c_second"] = format_spice(edge->second.second * stated.units.capacitance);
+            block.points.push_back(point);
+        }
+        if (!block.points.empty())
+            plan.blocks.push_back(block);
+    }
+    return plan;
+}
+
+}  // namespace flowell::check
