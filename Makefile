@@ -16,7 +16,7 @@ CHECKS  := $(foreach cell,$(CELLS),$(foreach figure,energy leakage,build/crossch
 STAMPS  := $(foreach cell,$(CELLS),build/cells/$(cell).done)
 SAMPLES := $(foreach corner,$(SAMPLE_CORNERS),build/samples/$(LIBRARY)__$(corner).lib)
 
-.PHONY: all deps test grids samples crosscheck bench clean FORCE
+.PHONY: all deps test grids samples crosscheck check-ccs bench clean FORCE
 .DELETE_ON_ERROR:
 
 all: $(MERGED) $(SAMPLES)
@@ -71,6 +71,16 @@ build/crosscheck/%.txt: $(MERGED) $(FLOWELL) $(wildcard decks/*.sp)
 
 crosscheck: $(CHECKS)
 	@cat $(CHECKS)
+
+# CCS playback and receiver capacitance, one run folder a cell. Every cell is
+# checked and printed, and the target fails afterwards if any cell failed, so
+# that a failing cell does not hide the report of the next.
+check-ccs: $(MERGED) $(FLOWELL)
+	@mkdir -p build/check-ccs
+	@status=0; for cell in $(CELLS); do \
+	    $(FLOWELL) playback --cell $$cell --run build/run/check-ccs > build/check-ccs/$$cell.txt 2>&1 || status=1; \
+	    cat build/check-ccs/$$cell.txt; \
+	done; exit $$status
 
 # ----------------------------------------------------------------------------
 # Grids, tests and bench
