@@ -1,0 +1,735 @@
+// ----------------------------------------------------------------------------
+// test_check_receiver.cpp    Receiver capacitance check of an input pin
+// ----------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <filesystem>
+#include <functional>
+#include <map>
+#include <memory>
+#include <string>
+#include <system_error>
+#include <vector>
+
+#include <unistd.h>
+
+#include "check/ccs.hpp"
+#include "check/leakage.hpp"
+#include "check/playback.hpp"
+#include "check/receiver.hpp"
+#include "common/error.hpp"
+#include "common/files.hpp"
+#include "common/text.hpp"
+#include "config/config.hpp"
+#include "flow/arcs.hpp"
+#include "flow/plan.hpp"
+#include "liberty/kit.hpp"
+#include "liberty/parser.hpp"
+#include "liberty/readback.hpp"
+#include "one_corner_config.hpp"
+#include "scratch.hpp"
+#include "spice/records.hpp"
+#include "spice/session.hpp"
+
+namespace fs = std::filesystem;
+
+using flowell::Error;
+using flowell::check::PinCrossings;
+using flowell::check::ReceiverCaps;
+using flowell::check::ReceiverCorner;
+using flowell::check::ReceiverRow;
+
+namespace {
+
+const std::string cell_name   = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1";
+const std::string corner_name = "tt_027C_1v80";
+const std::string fixture     = "tests/cases/check/ccs_clkbufkapwr_1.lib";
+
+bool contains(const std::string& text, const std::string& part)
+{
+    return text.find(part) != std::string::npos;
+}
+
+// A rising pin: the source at 10 ps, the pin at 20% 15 ps, 50% 20 ps, 80% 26 ps, 90% 30 ps
+PinCrossings rising_pin()
+{
+    return {10e-12, 15e-12, 20e-12, 26e-12, 30e-12};
+}
+
+ReceiverRow place()
+{
+    ReceiverRow row;
+    row.cell   = cell_name;
+    row.corner = corner_name;
+    row.pin    = "A";
+    row.rising = true;
+    return row;
+}
+
+flowell::spice::Record crossing_record(const PinCrossings& crossings)
+{
+    flowell::spice::Record record;
+    record.block  = corner_name;
+    record.id     = "rise";
+    record.status = "ok";
+    record.values = {{"t_source", crossings.source_mid}, {"t_low", crossings.pin_low}, {"t_mid", crossings.pin_mid},
+                     {"t_high", crossings.pin_high},     {"t_tail", crossings.pin_tail}};
+    return record;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Comparison
+// ----------------------------------------------------------------------------
+
+TEST(CheckReceiverCompare, DelayJustPastThreePercentFailsAndJustInsidePasses)
+{
+    PinCrossings transistor = rising_pin();    // delay 10 ps, 50%-to-90% 10 ps
+    for (double share : {0.0301, -0.0301, 0.0299, -0.0299}) {
+        PinCrossings model = transistor;
+        model.pin_mid += share * transistor.delay();
+        model.pin_tail = model.pin_mid + transistor.tail();
+        ReceiverRow row = flowell::check::compare_receiver(place(), transistor, model);
+        EXPECT_NEAR(row.delay_error_pct, 100 * std::abs(share), 1e-6);
+        EXPECT_NEAR(row.tail_error_pct, 0.0, 1e-6);
+        EXPECT_EQ(row.pass, std::abs(share) < 0.03) << share;
+    }
+}
+
+TEST(CheckReceiverCompare, TailJustPastThreePercentFailsAndJustInsidePasses)
+{
+    PinCrossings transistor = rising_pin();
+    for (double share : {0.0301, -0.0301, 0.0299, -0.0299}) {
+        PinCrossings model = transistor;
+        model.pin_tail += share * transistor.tail();
+        ReceiverRow row = flowell::check::compare_receiver(place(), transistor, model);
+        EXPECT_NEAR(row.delay_error_pct, 0.0, 1e-6);
+        EXPECT_NEAR(row.tail_error_pct, 100 * std::abs(share), 1e-6);
+        EXPECT_EQ(row.pass, std::abs(share) < 0.03) << share;
+    }
+}
+
+TEST(CheckReceiverCompare, EitherTimeAloneFailsTheRow)
+{
+    PinCrossings transistor = rising_pin();
+    PinCrossings late_tail  = transistor;
+    late_tail.pin_tail += 2 * transistor.tail();    // C2 doubled sets a tail about twice as long
+    EXPECT_FALSE(flowell::check::compare_receiver(place(), transistor, late_tail).pass);
+
+    PinCrossings late_mid = transistor;
+    late_mid.pin_mid += 0.5 * transistor.delay();
+    late_mid.pin_tail += 0.5 * transistor.delay();
+    ReceiverRow row = flowell::check::compare_receiver(place(), transistor, late_mid);
+    EXPECT_FALSE(row.pass);
+    EXPECT_NEAR(row.tail_error_pct, 0.0, 1e-6);
+}
+
+TEST(CheckReceiverCompare, TransistorTimeThatIsNotPositiveThrows)
+{
+    PinCrossings transistor = rising_pin();
+    transistor.source_mid   = transistor.pin_mid;
+    EXPECT_THROW(flowell::check::compare_receiver(place(), transistor, rising_pin()), Error);
+
+    transistor          = rising_pin();
+    transistor.pin_tail = transistor.pin_mid;
+    EXPECT_THROW(flowell::check::compare_receiver(place(), transistor, rising_pin()), Error);
+
+    PinCrossings model = rising_pin();
+    model.pin_tail     = std::nan("");
+    EXPECT_THROW(flowell::check::compare_receiver(place(), rising_pin(), model), Error);
+}
+
+// ----------------------------------------------------------------------------
+// Crossings, slew and capacitances
+// ----------------------------------------------------------------------------
+
+TEST(CheckReceiverCrossings, RisingAndFallingOrdersAreRead)
+{
+    PinCrossings read = flowell::check::pin_crossings(crossing_record(rising_pin()), true);
+    EXPECT_DOUBLE_EQ(read.delay(), 10e-12);
+    EXPECT_DOUBLE_EQ(read.tail(), 10e-12);
+
+    // a falling pin passes its upper slew threshold first
+    PinCrossings falling = {10e-12, 26e-12, 20e-12, 15e-12, 30e-12};
+    EXPECT_NO_THROW(flowell::check::pin_crossings(crossing_record(falling), false));
+    EXPECT_THROW(flowell::check::pin_crossings(crossing_record(falling), true), Error);
+    EXPECT_THROW(flowell::check::pin_crossings(crossing_record(rising_pin()), false), Error);
+}
+
+TEST(CheckReceiverCrossings, OutOfOrderOrMissingCrossingFails)
+{
+    PinCrossings tail_first = rising_pin();
+    tail_first.pin_tail     = 25e-12;
+    try {
+        flowell::check::pin_crossings(crossing_record(tail_first), true);
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        EXPECT_TRUE(contains(error.what(), "point " + corner_name + "/rise: the pin's crossings are out of order"))
+            << error.what();
+    }
+
+    PinCrossings no_source = rising_pin();
+    no_source.source_mid   = -1e-12;
+    EXPECT_THROW(flowell::check::pin_crossings(crossing_record(no_source), true), Error);
+
+    for (const char* key : {"t_source", "t_low", "t_mid", "t_high", "t_tail"}) {
+        auto record = crossing_record(rising_pin());
+        record.values.erase(key);
+        EXPECT_THROW(flowell::check::pin_crossings(record, true), Error) << key;
+    }
+}
+
+TEST(CheckReceiverCrossings, PinSlewIsTheTwentyToEightyTimeOverTheDerate)
+{
+    EXPECT_NEAR(flowell::check::pin_slew(rising_pin(), 1.0, 1e-9), 0.011, 1e-12);
+    EXPECT_NEAR(flowell::check::pin_slew(rising_pin(), 0.5, 1e-9), 0.022, 1e-12);
+    PinCrossings falling = {10e-12, 26e-12, 20e-12, 15e-12, 30e-12};
+    EXPECT_NEAR(flowell::check::pin_slew(falling, 1.0, 1e-12), 11.0, 1e-9);
+    EXPECT_THROW(flowell::check::pin_slew(falling, 0.0, 1e-9), Error);
+}
+
+TEST(CheckReceiverCaps, EachEdgeReadsItsOwnTables)
+{
+    flowell::check::ReceiverTables tables;
+    tables.first_rise  = {{0.01, 0.1}, {1.0, 2.0}};
+    tables.first_fall  = {{0.01, 0.1}, {3.0, 4.0}};
+    tables.second_rise = {{0.01, 0.1}, {5.0, 6.0}};
+    tables.second_fall = {{0.01, 0.1}, {7.0, 8.0}};
+    ReceiverCaps rise = flowell::check::receiver_caps(tables, true, 0.055, "case");
+    ReceiverCaps fall = flowell::check::receiver_caps(tables, false, 0.055, "case");
+    EXPECT_DOUBLE_EQ(rise.first, 1.5);
+    EXPECT_DOUBLE_EQ(rise.second, 5.5);
+    EXPECT_DOUBLE_EQ(fall.first, 3.5);
+    EXPECT_DOUBLE_EQ(fall.second, 7.5);
+}
+
+TEST(CheckReceiverCaps, SlewOutsideEitherTableFailsNamingIt)
+{
+    flowell::check::ReceiverTables tables;
+    tables.first_rise  = {{0.01, 0.1}, {1.0, 2.0}};
+    tables.first_fall  = tables.first_rise;
+    tables.second_rise = {{0.02, 0.1}, {5.0, 6.0}};
+    tables.second_fall = tables.second_rise;
+    try {
+        flowell::check::receiver_caps(tables, true, 0.015, "cell C pin A corner K");
+        ADD_FAILURE() << "no error";
+    } catch (const Error& error) {
+        EXPECT_TRUE(contains(error.what(), "cell C pin A corner K receiver_capacitance2_rise: slew 0.015 lies "
+                                           "outside the index 0.02 to 0.1"))
+            << error.what();
+    }
+    EXPECT_THROW(flowell::check::receiver_caps(tables, false, 0.2, "case"), Error);
+}
+
+// ----------------------------------------------------------------------------
+// Session decks
+// ----------------------------------------------------------------------------
+
+namespace {
+
+class CheckReceiverSession : public ::testing::Test {
+protected:
+    static void SetUpTestSuite()
+    {
+        config  = std::make_unique<flowell::Config>(flowell::read_config("config/flowell.toml"));
+        kit     = std::make_unique<flowell::liberty::KitHeader>(flowell::liberty::KitHeader::read(config->kit_header));
+        context = std::make_unique<flowell::flow::CellContext>(flowell::flow::make_context(*config, *kit, cell_name, "decks"));
+        arc = std::make_unique<flowell::flow::Arc>(flowell::flow::combinational_arcs(context->cell).front());
+    }
+
+    static void TearDownTestSuite()
+    {
+        arc.reset();
+        context.reset();
+        kit.reset();
+        config.reset();
+    }
+
+    // Every configured corner with its own load, and slews unlike each other
+    static std::vector<ReceiverCorner> corners()
+    {
+        std::vector<ReceiverCorner> result;
+        for (size_t k = 0; k < config->corners.size(); ++k) {
+            ReceiverCorner corner;
+            corner.corner     = config->corners[k];
+            corner.units      = kit->units();
+            corner.thresholds = kit->thresholds();
+            corner.load       = 0.001 * static_cast<double>(k + 1);
+            corner.slew_rise  = 0.01;
+            corner.slew_fall  = 0.02;
+            result.push_back(corner);
+        }
+        return result;
+    }
+
+    static std::unique_ptr<flowell::Config>             config;
+    static std::unique_ptr<flowell::liberty::KitHeader> kit;
+    static std::unique_ptr<flowell::flow::CellContext>  context;
+    static std::unique_ptr<flowell::flow::Arc>          arc;
+};
+
+std::unique_ptr<flowell::Config>             CheckReceiverSession::config;
+std::unique_ptr<flowell::liberty::KitHeader> CheckReceiverSession::kit;
+std::unique_ptr<flowell::flow::CellContext>  CheckReceiverSession::context;
+std::unique_ptr<flowell::flow::Arc>          CheckReceiverSession::arc;
+
+double number(const flowell::spice::Fields& fields, const std::string& key)
+{
+    return flowell::parse_number(fields.at(key)).value();
+}
+
+}  // namespace
+
+TEST_F(CheckReceiverSession, TransistorRunHasABlockACornerAndBothInputEdges)
+{
+    auto plan = flowell::check::receiver_session(*context, *arc, corners());
+    EXPECT_EQ(plan.fields.at("drive_ohms"), "5000");
+    EXPECT_EQ(plan.fields.at("related_node"), "a");
+    ASSERT_EQ(plan.blocks.size(), config->corners.size());
+    for (size_t k = 0; k < plan.blocks.size(); ++k) {
+        const auto& block = plan.blocks[k];
+        EXPECT_EQ(block.name, config->corners[k].name);
+        EXPECT_NEAR(number(block.fields, "load"), 1e-15 * static_cast<double>(k + 1), 1e-24);
+        ASSERT_EQ(block.points.size(), 2u);
+        EXPECT_EQ(block.points[0].id, "rise");
+        EXPECT_EQ(block.points[1].id, "fall");
+        const auto& rise = block.points[0].fields;
+        const auto& fall = block.points[1].fields;
+        EXPECT_DOUBLE_EQ(number(rise, "mid_level"), 0.9);
+        EXPECT_DOUBLE_EQ(number(rise, "low_level"), 0.36);
+        EXPECT_DOUBLE_EQ(number(rise, "high_level"), 1.44);
+        EXPECT_NEAR(number(rise, "tail_level"), 1.62, 1e-12);
+        EXPECT_NEAR(number(fall, "tail_level"), 0.18, 1e-12);
+        EXPECT_NEAR(number(rise, "reach_level"), 1.791, 1e-12);
+        EXPECT_NEAR(number(fall, "reach_level"), 0.009, 1e-12);
+        EXPECT_EQ(rise.at("edge"), "rise");
+        EXPECT_EQ(fall.at("edge"), "fall");
+
+        // each edge is the kit's ramp at its own slew, 0 to 100% in slew / 0.6
+        double rise_end = 0, fall_end = 0;
+        EXPECT_EQ(rise.at("pwl"), flowell::flow::pwl_text(*context, config->corners[k], "A", 0.01, true, rise_end));
+        EXPECT_EQ(fall.at("pwl"), flowell::flow::pwl_text(*context, config->corners[k], "A", 0.02, false, fall_end));
+        EXPECT_NEAR(rise_end - config->method.start_ns * 1e-9, 0.01e-9 / 0.6, 1e-15);
+        EXPECT_NEAR(number(rise, "window"), rise_end + config->method.settle_ns * 1e-9, 1e-18);
+    }
+}
+
+TEST_F(CheckReceiverSession, DecksRenderEveryField)
+{
+    auto transistor = flowell::spice::render_session(flowell::check::receiver_session(*context, *arc, corners()));
+    EXPECT_EQ(transistor.preamble.rfind("flowell receiver check " + cell_name + " A\n", 0), 0u);
+    EXPECT_TRUE(contains(transistor.preamble, "rdrive drive a 5000\n")) << transistor.preamble;
+    EXPECT_TRUE(contains(transistor.preamble, ".lib \"")) << transistor.preamble;
+    for (const auto& block : transistor.blocks) {
+        EXPECT_FALSE(contains(block, "{{")) << block;
+        EXPECT_TRUE(contains(block, "meas tran t_tail when v(a)=1.62 rise=1")) << block;
+        EXPECT_TRUE(contains(block, "meas tran t_source when v(drive)=0.9 fall=1")) << block;
+    }
+
+    std::map<std::string, std::map<std::string, ReceiverCaps>> caps;
+    std::map<std::string, std::map<std::string, double>>       windows;
+    for (const auto& corner : config->corners) {
+        caps[corner.name]["rise"]    = {0.0013, 0.0019};
+        windows[corner.name]["rise"] = 4e-10;
+    }
+    auto plan = flowell::check::receiver_model_session(*context, *arc, corners(), caps, windows);
+    ASSERT_EQ(plan.blocks.size(), config->corners.size());
+    ASSERT_EQ(plan.blocks[0].points.size(), 1u);
+    const auto& fields = plan.blocks[0].points[0].fields;
+    EXPECT_NEAR(number(fields, "c_first"), 1.3e-15, 1e-24);
+    EXPECT_NEAR(number(fields, "c_second"), 1.9e-15, 1e-24);
+    EXPECT_EQ(fields.at("sense"), "1");
+    EXPECT_DOUBLE_EQ(number(fields, "window"), 4e-10);
+    auto model = flowell::spice::render_session(plan);
+    EXPECT_FALSE(contains(model.preamble, ".lib")) << model.preamble;
+    EXPECT_TRUE(contains(model.preamble, "rdrive drive pin 5000\n")) << model.preamble;
+    for (const auto& block : model.blocks)
+        EXPECT_FALSE(contains(block, "{{")) << block;
+}
+
+// ----------------------------------------------------------------------------
+// Through ngspice: the model with one capacitance against the RC response
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// A ramp of swing v over ramp seconds into R and C, from rest; seconds after
+// the ramp starts at which the capacitor reaches share of v
+double rc_crossing(double ramp, double tau, double share)
+{
+    auto level = [&](double t) {
+        if (t <= ramp)
+            return (t - tau * (1 - std::exp(-t / tau))) / ramp;
+        return 1 - tau / ramp * (std::exp(ramp / tau) - 1) * std::exp(-t / tau);
+    };
+    double low = 0, high = ramp + 50 * tau;
+    for (int k = 0; k < 200; ++k) {
+        double mid = 0.5 * (low + high);
+        (level(mid) < share ? low : high) = mid;
+    }
+    return 0.5 * (low + high);
+}
+
+}  // namespace
+
+TEST_F(CheckReceiverSession, EqualCapacitancesGiveTheRcResponseOfTheRamp)
+{
+    flowell::test::ScratchFolder scratch;
+    auto                         all = corners();
+    std::vector<ReceiverCorner>  one = {all.front()};
+
+    // 2 fF through 5 kohm: tau = 10 ps; a ramp runs 0 to 100% in slew / 0.6
+    std::map<std::string, std::map<std::string, ReceiverCaps>> caps;
+    std::map<std::string, std::map<std::string, double>>       windows;
+    caps[one[0].corner.name]["rise"]    = {0.002, 0.002};
+    caps[one[0].corner.name]["fall"]    = {0.002, 0.002};
+    windows[one[0].corner.name]["rise"] = 4e-10;
+    windows[one[0].corner.name]["fall"] = 4e-10;
+    auto        plan = flowell::check::receiver_model_session(*context, *arc, one, caps, windows);
+    std::string log_name;
+    auto        log   = flowell::spice::run_uncached(plan, scratch.path(), log_name);
+    auto        block = flowell::spice::check_block(one[0].corner.name, {"rise", "fall"}, log.records);
+    ASSERT_TRUE(block.ok()) << block.failure;
+
+    double tau = flowell::check::receiver_drive_ohms * 2e-15;
+    for (bool rising : {true, false}) {
+        double ramp = (rising ? one[0].slew_rise : one[0].slew_fall) * 1e-9 / 0.6;
+        double mid  = rc_crossing(ramp, tau, 0.5);
+        double tail = rc_crossing(ramp, tau, 0.9);
+        PinCrossings model = flowell::check::pin_crossings(block.points.at(rising ? "rise" : "fall"), rising);
+        EXPECT_NEAR(model.source_mid - config->method.start_ns * 1e-9, 0.5 * ramp, 0.01e-12) << rising;
+        EXPECT_NEAR(model.delay(), mid - 0.5 * ramp, 0.005 * (mid - 0.5 * ramp)) << rising;
+        EXPECT_NEAR(model.tail(), tail - mid, 0.005 * (tail - mid)) << rising;
+    }
+}
+
+TEST_F(CheckReceiverSession, SecondCapacitanceSetsOnlyTheTail)
+{
+    flowell::test::ScratchFolder scratch;
+    std::vector<ReceiverCorner>  one = {corners().front()};
+    std::map<std::string, std::map<std::string, double>> windows;
+    windows[one[0].corner.name]["rise"] = 4e-10;
+
+    auto run = [&](double first, double second) {
+        std::map<std::string, std::map<std::string, ReceiverCaps>> caps;
+        caps[one[0].corner.name]["rise"] = {first, second};
+        auto        plan = flowell::check::receiver_model_session(*context, *arc, one, caps, windows);
+        std::string log_name;
+        auto        log   = flowell::spice::run_uncached(plan, scratch.path(), log_name);
+        auto        block = flowell::spice::check_block(one[0].corner.name, {"rise"}, log.records);
+        EXPECT_TRUE(block.ok()) << block.failure;
+        return flowell::check::pin_crossings(block.points.at("rise"), true);
+    };
+    PinCrossings even    = run(0.002, 0.002);
+    PinCrossings doubled = run(0.002, 0.004);
+    EXPECT_NEAR(doubled.delay(), even.delay(), 1e-15);
+    EXPECT_GT(doubled.tail(), 1.8 * even.tail());
+}
+
+// ----------------------------------------------------------------------------
+// Through ngspice: a written library at its own corner
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// The values of one receiver table, found by its type
+std::string table_values(const std::string& text, const std::string& type)
+{
+    size_t at    = text.find(type + " (");
+    size_t from  = text.find("values (\"", at) + 9;
+    size_t until = text.find('"', from);
+    return text.substr(from, until - from);
+}
+
+// Every entry of one receiver table set to value
+std::string with_table(const std::string& text, const std::string& type, const std::string& values)
+{
+    size_t at    = text.find(type + " (");
+    size_t from  = text.find("values (\"", at) + 9;
+    size_t until = text.find('"', from);
+    return text.substr(0, from) + values + text.substr(until);
+}
+
+std::string constant_values(double value)
+{
+    std::string text;
+    for (int k = 0; k < 9; ++k)
+        text += (k ? ", " : "") + flowell::format_value(value);
+    return text;
+}
+
+std::string edge_name(bool rising)
+{
+    return rising ? "rise" : "fall";
+}
+
+// A project folder of the whole suite with the configuration of the fixture's
+// corner; the scratch folder of a test can't serve, because the suite's set-up
+// runs outside any test
+class SuiteFolder {
+public:
+    SuiteFolder()
+        : path_(fs::temp_directory_path() / ("flowell_CheckReceiverNgspice_" + std::to_string(::getpid())))
+    {
+        fs::remove_all(path_);
+        fs::create_directories(path_);
+    }
+
+    ~SuiteFolder()
+    {
+        std::error_code ignored;
+        fs::remove_all(path_, ignored);
+    }
+
+    SuiteFolder(const SuiteFolder&)            = delete;
+    SuiteFolder& operator=(const SuiteFolder&) = delete;
+
+    const fs::path& path() const { return path_; }
+
+private:
+    fs::path path_;
+};
+
+class LibraryFolder {
+public:
+    LibraryFolder()
+    {
+        options.config_path    = (scratch_.path() / "flowell.toml").string();
+        options.decks_folder   = "decks";
+        options.library_folder = (scratch_.path() / "lib").string();
+        options.run_folder     = (scratch_.path() / "run").string();
+        flowell::write_file_atomic(options.config_path,
+                                   flowell::test::one_corner_config(cell_name, corner_name, "27", "0.0"));
+    }
+
+    flowell::check::PlaybackReport check(const std::string& text) const
+    {
+        flowell::write_file_atomic(fs::path(options.library_folder) / corner_name
+                                       / ("sky130_fd_sc_hd_flowell__" + corner_name + ".lib"),
+                                   text);
+        return flowell::check::playback_check(options, cell_name);
+    }
+
+    const fs::path& path() const { return scratch_.path(); }
+
+    flowell::check::CheckOptions options;
+
+private:
+    SuiteFolder scratch_;
+};
+
+const ReceiverRow& row_of(const flowell::check::PlaybackReport& report, bool rising)
+{
+    for (const auto& row : report.receivers)
+        if (row.rising == rising)
+            return row;
+    throw Error("no receiver row of the " + edge_name(rising) + " edge");
+}
+
+// Secant steps on one capacitance until the model's time is within 0.05% of target
+double solve(const std::function<double(double)>& time_of, double target, double guess)
+{
+    double a = guess, b = 1.1 * guess;
+    double fa = time_of(a) - target, fb = time_of(b) - target;
+    for (int step = 0; step < 12 && std::abs(fb) > 5e-4 * target; ++step) {
+        double next = b - fb * (b - a) / (fb - fa);
+        a = b, fa = fb;
+        b = next, fb = time_of(b) - target;
+    }
+    EXPECT_LE(std::abs(fb), 5e-4 * target);
+    return b;
+}
+
+}  // namespace
+
+// The written library is checked as it stands. The receiver check then runs on
+// a copy whose tables hold, for each edge, the C1 and C2 that make the model
+// meet the transistor run's delay and 50%-to-90% time at the pin's own slew,
+// found by secant steps on model runs alone. That copy must pass, and the
+// same copy with C2 doubled or swapped between the edges must fail. ctest runs
+// each test in a process of its own, so each part is made when a test first
+// asks for it.
+class CheckReceiverNgspice : public ::testing::Test {
+protected:
+    static void SetUpTestSuite() { folder = std::make_unique<LibraryFolder>(); }
+
+    static void TearDownTestSuite()
+    {
+        matched.reset();
+        written.reset();
+        folder.reset();
+    }
+
+    static const flowell::check::PlaybackReport& written_report()
+    {
+        if (!written)
+            written = std::make_unique<flowell::check::PlaybackReport>(folder->check(flowell::read_file(fixture)));
+        return *written;
+    }
+
+    static const std::string& matched_text()
+    {
+        if (!matched)
+            match();
+        return *matched;
+    }
+
+    static void match()
+    {
+        const auto& report = written_report();
+
+        flowell::Config             config = flowell::read_config(folder->options.config_path);
+        flowell::liberty::KitHeader kit    = flowell::liberty::KitHeader::read(config.kit_header);
+        auto                        context = flowell::flow::make_context(config, kit, cell_name, "decks");
+        auto                        arc     = flowell::flow::combinational_arcs(context.cell).front();
+        flowell::liberty::Group     library = flowell::liberty::parse(flowell::read_file(fixture), fixture);
+
+        ReceiverCorner stated;
+        stated.corner     = flowell::check::library_corner(library, config.corners.front());
+        stated.units      = flowell::liberty::read_units(library, fixture);
+        stated.thresholds = flowell::liberty::read_thresholds(library, fixture);
+        stated.slew_rise  = 0.01;
+        stated.slew_fall  = 0.01;
+
+        // one model run of one edge
+        auto model_of = [&](bool rising, ReceiverCaps caps) {
+            std::map<std::string, std::map<std::string, ReceiverCaps>> all;
+            std::map<std::string, std::map<std::string, double>>       windows;
+            all[corner_name][edge_name(rising)]     = caps;
+            windows[corner_name][edge_name(rising)] = 1e-9;
+            auto        plan = flowell::check::receiver_model_session(context, arc, {stated}, all, windows);
+            std::string log_name;
+            auto        log = flowell::spice::run_uncached(plan, folder->path() / "solve", log_name);
+            auto        block = flowell::spice::check_block(corner_name, {edge_name(rising)}, log.records);
+            if (!block.ok())
+                throw Error(block.failure);
+            return flowell::check::pin_crossings(block.points.at(edge_name(rising)), rising);
+        };
+
+        std::string text = flowell::read_file(fixture);
+        for (bool rising : {true, false}) {
+            const ReceiverRow& row  = row_of(report, rising);
+            ReceiverCaps       caps = row.caps;
+            caps.first  = solve([&](double c) { return model_of(rising, {c, caps.second}).delay(); },
+                                row.transistor.delay(), caps.first);
+            caps.second = solve([&](double c) { return model_of(rising, {caps.first, c}).tail(); },
+                                row.transistor.tail(), caps.second);
+            solved[rising] = caps;
+            text = with_table(text, "receiver_capacitance1_" + edge_name(rising), constant_values(caps.first));
+            text = with_table(text, "receiver_capacitance2_" + edge_name(rising), constant_values(caps.second));
+        }
+        matched = std::make_unique<std::string>(text);
+    }
+
+    static std::unique_ptr<LibraryFolder>                  folder;
+    static std::unique_ptr<flowell::check::PlaybackReport> written;
+    static std::unique_ptr<std::string>                    matched;
+    static std::map<bool, ReceiverCaps>                    solved;
+};
+
+std::unique_ptr<LibraryFolder>                  CheckReceiverNgspice::folder;
+std::unique_ptr<flowell::check::PlaybackReport> CheckReceiverNgspice::written;
+std::unique_ptr<std::string>                    CheckReceiverNgspice::matched;
+std::map<bool, ReceiverCaps>                    CheckReceiverNgspice::solved;
+
+TEST_F(CheckReceiverNgspice, WrittenVectorsPassAndThePinSlewLiesInTheIndex)
+{
+    const auto& report = written_report();
+    ASSERT_EQ(report.vectors.size(), 8u);
+    for (const auto& vector : report.vectors)
+        EXPECT_TRUE(vector.pass()) << vector.place.arc << " " << edge_name(vector.place.rising) << " load "
+                                   << vector.place.load << ": delay error " << vector.delay_error() * 1e12
+                                   << " ps, charge error " << vector.charge_error_pct << "%";
+
+    // the ramp is the index's first slew, and the resistance slows the pin a little
+    ASSERT_EQ(report.receivers.size(), 2u);
+    for (const auto& row : report.receivers) {
+        EXPECT_GT(row.pin_slew, 0.01) << edge_name(row.rising);
+        EXPECT_LT(row.pin_slew, 0.0230506) << edge_name(row.rising);
+    }
+}
+
+// The written C2 holds the input charge from 50% to the end of the window,
+// which includes charge that flows after the driving ramp has ended.
+TEST_F(CheckReceiverNgspice, WrittenLibraryPassesAtItsOwnCorner)
+{
+    const auto& report = written_report();
+    ASSERT_EQ(report.receivers.size(), 2u);
+    for (const auto& row : report.receivers) {
+        EXPECT_TRUE(row.failure.empty()) << row.failure;
+        EXPECT_LE(row.delay_error_pct, flowell::check::receiver_bound_pct) << edge_name(row.rising);
+        EXPECT_LE(row.tail_error_pct, flowell::check::receiver_bound_pct) << edge_name(row.rising);
+    }
+}
+
+TEST_F(CheckReceiverNgspice, MatchedCapacitancesPass)
+{
+    auto report = folder->check(matched_text());
+    ASSERT_EQ(report.receivers.size(), 2u);
+    for (const auto& row : report.receivers) {
+        EXPECT_TRUE(row.pass) << edge_name(row.rising) << ": delay " << row.delay_error_pct << "%, tail "
+                              << row.tail_error_pct << "%";
+        EXPECT_LT(row.delay_error_pct, 0.2);
+        EXPECT_LT(row.tail_error_pct, 0.2);
+    }
+}
+
+TEST_F(CheckReceiverNgspice, DoubledSecondCapacitanceFails)
+{
+    const std::string& base = matched_text();
+    std::string        text = with_table(base, "receiver_capacitance2_rise", constant_values(2 * solved[true].second));
+    auto        report = folder->check(text);
+    const ReceiverRow& rise = row_of(report, true);
+    EXPECT_FALSE(rise.pass);
+    EXPECT_GT(rise.tail_error_pct, 50.0);
+    EXPECT_LT(rise.delay_error_pct, 0.2);
+    EXPECT_TRUE(row_of(report, false).pass);
+}
+
+TEST_F(CheckReceiverNgspice, SecondCapacitanceSwappedBetweenTheEdgesFails)
+{
+    // the swap moves each tail by about the ratio of the two values
+    const std::string& base  = matched_text();
+    double             ratio = solved[true].second / solved[false].second;
+    ASSERT_GT(std::abs(ratio - 1), 0.06) << "the edges' C2 differ too little for a swap to show";
+
+    std::string rise = table_values(base, "receiver_capacitance2_rise");
+    std::string fall = table_values(base, "receiver_capacitance2_fall");
+    std::string text = with_table(base, "receiver_capacitance2_rise", fall);
+    text             = with_table(text, "receiver_capacitance2_fall", rise);
+    auto report      = folder->check(text);
+    for (bool rising : {true, false}) {
+        const ReceiverRow& row = row_of(report, rising);
+        EXPECT_FALSE(row.pass) << edge_name(rising) << ": tail " << row.tail_error_pct << "%";
+        EXPECT_GT(row.tail_error_pct, 3.0) << edge_name(rising);
+        EXPECT_LT(row.delay_error_pct, 0.2) << edge_name(rising);
+    }
+}
+
+TEST_F(CheckReceiverNgspice, DoubledFirstCapacitanceFailsOnTheDelay)
+{
+    const std::string& base = matched_text();
+    std::string        text = with_table(base, "receiver_capacitance1_rise", constant_values(2 * solved[true].first));
+    auto        report = folder->check(text);
+    EXPECT_FALSE(row_of(report, true).pass);
+    EXPECT_GT(row_of(report, true).delay_error_pct, 50.0);
+    EXPECT_TRUE(row_of(report, false).pass);
+}
+
+TEST_F(CheckReceiverNgspice, PinSlewOutsideTheIndexFailsTheRow)
+{
+    // an index that starts above the pin's slew: the ramp is the first slew of
+    // receiver_capacitance1_fall, so the pin's own 20%-to-80% time lies below 0.03
+    std::string text = flowell::read_file(fixture);
+    size_t      at   = text.find("receiver_capacitance2_fall (");
+    size_t      from = text.find("index_1 (\"", at) + 10;
+    text = text.substr(0, from) + "0.03, 0.04" + text.substr(text.find(", 0.0531329", from));
+    auto report = folder->check(text);
+    const ReceiverRow& fall = row_of(report, false);
+    EXPECT_FALSE(fall.pass);
+    EXPECT_TRUE(contains(fall.failure, "receiver_capacitance2_fall: slew")) << fall.failure;
+    EXPECT_TRUE(contains(fall.failure, "lies outside the index 0.03 to 1.5")) << fall.failure;
+    EXPECT_TRUE(row_of(report, true).failure.empty()) << row_of(report, true).failure;
+}
