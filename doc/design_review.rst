@@ -33,7 +33,13 @@ The findings, their fixes and what covers them are listed in the following table
        (about 36% of C·ΔV on clkinvkapwr_4 A→Y fall at 1.5 ns and 0.5 fF).
      - Vectors run on the input ramp's time axis from 0.5% to 99.5% of the charge
        (*Flowell architecture*, section 3.4).
-     - Not built yet: the CCS writer and its playback. Pending as ``review:R1``.
+     - ``flowell playback``, run for every cell by ``make check-ccs`` in CI, plays every vector
+       of every arc at every grid point and corner into its load in ngspice and compares the
+       charge with C·ΔV within 2% and the delay with the written one within 5% or 2 ps.
+       ``CheckPlaybackJudge.*`` fail a vector just past each bound, a swapped edge and a
+       doubled value. The failing case itself (lpflow_clkinvkapwr_4 A→Y fall at 1.5 ns and
+       0.5 fF) is not played yet, because that cell's current vectors are not written yet.
+       Pending as ``review:R1``.
    * - R2
      - serious
      - OpenSTA's ``ccs_ceff`` stops with "VDD not defined in library" when ``voltage_map`` has
@@ -64,7 +70,16 @@ The findings, their fixes and what covers them are listed in the following table
      - The receiver capacitance check compared only the 50% time, which C1 alone sets.
      - 50%-to-50% delay for C1 and 50%-to-90% time for C2, each read back from the Liberty
        (section 5.2).
-     - Not built yet: receiver capacitance. Pending as ``review:R6``.
+     - ``flowell playback`` compares the 50%-to-50% delay and the pin's 50%-to-90% time of
+       the pin driven through 5 kohm with those of the same driver into C1 and C2 read back
+       from the library, each within 3%, on both edges of every input pin at every corner.
+       ``CheckReceiverNgspice.DoubledSecondCapacitanceFails`` and
+       ``CheckReceiverNgspice.SecondCapacitanceSwappedBetweenTheEdgesFails`` fail a library
+       whose C1 and C2 otherwise meet the transistor run within 0.2%. The libraries written for
+       lpflow_clkbufkapwr_1 and lpflow_clkbufkapwr_8 miss the 50%-to-90% time by 13% to 37%
+       at every corner, and ``CheckReceiverNgspice.WrittenLibraryPassesAtItsOwnCorner`` fails
+       on the first of them. Their C2 includes charge that flows after the driving ramp has
+       ended. Pending as ``review:R6``.
    * - R7
      - serious
      - CI on 2 cores counted at 46 to 60 minutes against a budget of 45.
@@ -130,8 +145,9 @@ The findings, their fixes and what covers them are listed in the following table
      - The window rule is built (``method.final_rail_pct``, four windows at most), and
        ``MeasureEnergy.RisingEndJustShortOfTheFinalRailFails`` and
        ``MeasureEnergy.FallingEndJustShortOfTheFinalRailFails`` fail a record that ends short
-       of it. Playback of the charge at the largest load is not built yet. Pending as
-       ``review:R13``.
+       of it. ``flowell playback`` compares the charge of every vector, the largest load of
+       every arc included, with C·ΔV within 2%. Pending as ``review:R13`` until every cell
+       of the plan is played.
    * - R14
      - serious
      - Latch decks that start with SLEEP_B low leave Q to the operating point, so no edge of
@@ -145,7 +161,11 @@ The findings, their fixes and what covers them are listed in the following table
        fastest slew, so a correct library missed.
      - C1 and C2 are read at the 20%-to-80% time that the pin shows in the transistor run
        (section 5.2).
-     - Not built yet: receiver capacitance. Pending as ``review:R15``.
+     - ``flowell playback`` measures the pin's own 20%-to-80% time in the transistor run and
+       interpolates C1 and C2 at it, and a time outside the table's index fails the row.
+       ``CheckReceiverNgspice.PinSlewOutsideTheIndexFailsTheRow`` and
+       ``CheckCcsInterpolate.SlewOutsideTheIndexFails`` cover the index. Pending as
+       ``review:R15`` while the written libraries miss the 50%-to-90% time.
    * - R16
      - serious
      - Constraint searches of ten probes from the neighbour's result cannot reach 1 ps where

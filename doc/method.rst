@@ -58,6 +58,9 @@ Template               Contents
 ``leakage.sp``         one operating point a state, at gmin 1e-15
 ``energy_check.sp``    the energy check: both edges of one point an arc
 ``leakage_check.sp``   the leakage check: every device of the cell alone
+``playback.sp``        CCS playback: each output current vector into its own load
+``receiver_check.sp``  the receiver check: one input pin driven through 5 kohm
+``receiver_model.sp``  the receiver check: the same driver into C1 and C2
 =====================  ============================================================
 
 A session holds one arc, one input pin or the leakage states of one cell, with every corner
@@ -85,8 +88,10 @@ key=value ...``. A block is rejected when one of its points has no record, has t
 status other than ``ok`` (a window that was never reached gives ``status=window``), or has a
 value that is not a number. A rejected block fails its cell at that corner, which then gets no
 Liberty file, and the error names the point. An error line in the ngspice log (``Error``,
-``timestep too small``, ``simulation(s) aborted``), or a log without its closing
-``flowell DONE`` line, fails the whole session. A failed point is never given a value.
+``timestep too small``, ``simulation(s) aborted``), the warning ``non-increasing PWL time
+points``, or a log without its closing ``flowell DONE`` line, fails the whole session. The
+warning counts as an error because ngspice then draws another waveform than the deck asks for.
+A failed point is never given a value.
 
 5. Cache
 ========
@@ -231,6 +236,44 @@ following table.
        devices is printed with it. ``cell_leakage_power`` is compared with the mean of the
        states.
      - 10%
+
+``flowell playback`` checks the CCS data of one cell in every merged library, and ``make
+check-ccs`` runs it on every cell and fails when any cell fails. Its two parts are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - Check
+     - Second simulation
+     - Bound
+   * - CCS playback
+     - Every vector of ``output_current_rise`` and ``output_current_fall`` of every arc, at
+       every grid point and corner, is played in one session a cell as a PWL current into a
+       capacitor of its ``index_2``. The current is zero before the vector's first time and
+       after its last, and the output starts at the rail it leaves. The output's threshold
+       crossing in the edge's direction, less ``reference_time``, is compared with the same
+       point's ``cell_rise`` or ``cell_fall``, and the charge with C·ΔV, ΔV being the voltage
+       of the output's ``related_power_pin`` in ``voltage_map``. A vector that never crosses
+       its threshold in its edge's direction is a miss.
+     - delay 5% or 2 ps, whichever is larger, and charge 2%
+   * - receiver capacitance
+     - For each input pin and both of its edges, at the temperature and supplies that each
+       library states, with the arc's side state and the output loaded by the
+       ``method.input_load_index``-th load of ``cell_rise``, the kit's ramp at the receiver
+       table's first slew drives the pin through 5 kohm. The pin's 20%-to-80% time over ``slew_derate_from_library`` must lie in
+       the index of ``receiver_capacitance1`` and ``receiver_capacitance2`` of that edge, and
+       C1 and C2 are interpolated linearly at it. The same source and resistance then drive a
+       capacitor whose charge is C1 times the voltage step before the pin's threshold and C2
+       times the step beyond it. The source-to-pin delay at the threshold and the pin's
+       50%-to-90% time of the two runs are compared.
+     - 3% each
+
+``flowell playback`` prints a line for each corner, arc and edge with its worst delay error
+(as a share of its bound) and worst charge error and the points where they lie, a line for
+each vector that misses, a line for each pin and edge of the receiver check, and a verdict
+line. It exits with 0 only when every line passed.
 
 A check fails, and names what it could not read, when a library, a cell, a group or a table is
 missing or garbled, when ngspice prints an error or does not finish, or when a point fails.

@@ -652,7 +652,8 @@ TEST_F(CheckReceiverNgspice, WrittenVectorsPassAndThePinSlewLiesInTheIndex)
 }
 
 // The written C2 holds the input charge from 50% to the end of the window,
-// which includes charge that flows after the driving ramp has ended.
+// which includes charge that flows after the driving ramp has ended. This
+// case fails on the libraries of this branch.
 TEST_F(CheckReceiverNgspice, WrittenLibraryPassesAtItsOwnCorner)
 {
     const auto& report = written_report();
