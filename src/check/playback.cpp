@@ -466,7 +466,8 @@ PlaybackReport playback_check(const CheckOptions& options, const std::string& ce
                 if (!(swing > 0))
                     throw Error("cell " + cell + " pin " + arc.pin + " has no positive swing in the voltage_map");
                 for (bool rising : {true, false}) {
-                    EdgeCurrents edge = read_edge_currents(library, group, arc.related_pin, arc.pin, rising, corner.name);
+                    EdgeCurrents edge =
+                        read_edge_currents(library, group, arc.related_pin, arc.pin, rising, corner.name);
                     double threshold  = rising ? thresholds.output_rise : thresholds.output_fall;
                     if (rising)
                         rise_delays[arc.name()] = edge.delay;
@@ -543,7 +544,8 @@ PlaybackReport playback_check(const CheckOptions& options, const std::string& ce
 
     // receiver capacitance, one transistor and one model session a pin
     for (const liberty::Pin* input : context.cell.inputs()) {
-        auto rows = receiver_rows(context, arc_of_input(arcs, input->name, cell), receivers.at(input->name), run_folder);
+        const flow::Arc& arc  = arc_of_input(arcs, input->name, cell);
+        auto             rows = receiver_rows(context, arc, receivers.at(input->name), run_folder);
         report.receivers.insert(report.receivers.end(), rows.begin(), rows.end());
     }
     return report;

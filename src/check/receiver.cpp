@@ -100,11 +100,14 @@ spice::Fields edge_fields(const flow::CellContext& context, const ReceiverCorner
     const Corner& corner = stated.corner;
     const auto&   t      = stated.thresholds;
     const auto&   method = context.config.method;
-    double        slew   = (rising ? stated.slew_rise : stated.slew_fall) * stated.units.time / context.kit.units().time;
+    double        ramp   = rising ? stated.slew_rise : stated.slew_fall;
+    double        slew   = ramp * stated.units.time / context.kit.units().time;
     const auto& input  = context.cell.pin(pin);
     double      high   = flow::pin_voltage(corner, input.related_power_pin);
     double      low    = flow::pin_voltage(corner, input.related_ground_pin);
-    auto at = [&](double share) { return format_spice(rising ? low + share * (high - low) : high - share * (high - low)); };
+    auto at = [&](double share) {
+        return format_spice(rising ? low + share * (high - low) : high - share * (high - low));
+    };
 
     double      ramp_end = 0;
     std::string pwl      = flow::pwl_text(context, corner, pin, slew, rising, ramp_end);

@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <regex>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -955,4 +956,82 @@ TEST(CheckPlaybackLibrary, GarbledUnitOrVoltageMapFails)
 
     folder.write_library(replaced(fixture_text(), "output_threshold_pct_rise : 50.000000000;", ""));
     EXPECT_TRUE(contains(folder.check_error(), "output_threshold_pct_rise")) << folder.check_error();
+}
+
+// ----------------------------------------------------------------------------
+// Through ngspice: the written library in ps or with its edges swapped
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// Every reference_time and index_3 of the text multiplied by 1000
+std::string in_picoseconds(const std::string& text)
+{
+    static const std::regex reference(R"re(reference_time : ([0-9.eE+-]+);)re");
+    static const std::regex times(R"re(index_3 \("([^"]*)"\))re");
+    auto scaled = [](const std::string& list) {
+        std::string out;
+        for (const auto& part : flowell::split(list, ',')) {
+            double value = flowell::parse_number(flowell::trim(part)).value();
+            out += (out.empty() ? "" : ", ") + flowell::format_value(1000 * value);
+        }
+        return out;
+    };
+
+    std::string result;
+    std::string rest = text;
+    std::smatch match;
+    while (std::regex_search(rest, match, reference)) {
+        result += match.prefix().str() + "reference_time : " + scaled(match[1].str()) + ";";
+        rest = match.suffix().str();
+    }
+    rest   = result + rest;
+    result.clear();
+    while (std::regex_search(rest, match, times)) {
+        result += match.prefix().str() + "index_3 (\"" + scaled(match[1].str()) + "\")";
+        rest = match.suffix().str();
+    }
+    return result + rest;
+}
+
+std::string printed_check(const PlaybackFolder& folder)
+{
+    std::ostringstream out;
+    EXPECT_FALSE(flowell::check::print_report(flowell::check::playback_check(folder.options, cell_name), out));
+    return out.str();
+}
+
+}  // namespace
+
+TEST(CheckPlaybackNgspice, TimeAxisInPicosecondsMissesEveryVector)
+{
+    PlaybackFolder folder;
+    std::string    text = in_picoseconds(fixture_text());
+    ASSERT_TRUE(contains(text, "reference_time : 8.3333;"));
+    ASSERT_TRUE(contains(text, "index_3 (\"33.5386, 35.5171,"));
+    folder.write_library(text);
+    std::string report = printed_check(folder);
+    EXPECT_TRUE(contains(report, "playback " + cell_name + " " + corner_name
+                                     + " A>X rise slew 0.01 load 0.0005: MISS delay and charge"))
+        << report;
+    EXPECT_TRUE(contains(report, "playback " + cell_name + ": 8 vectors, 8 missed;")) << report;
+}
+
+TEST(CheckPlaybackNgspice, SwappedEdgesNeverCrossTheirThreshold)
+{
+    PlaybackFolder folder;
+    std::string    text = fixture_text();
+    text = replaced(text, "output_current_rise () {", "output_current_swap () {");
+    text = replaced(text, "output_current_fall () {", "output_current_rise () {");
+    text = replaced(text, "output_current_swap () {", "output_current_fall () {");
+    folder.write_library(text);
+    std::string report = printed_check(folder);
+    EXPECT_TRUE(contains(report, "playback " + cell_name + " " + corner_name
+                                     + " A>X rise slew 0.01 load 0.0005: MISS, the played output never crosses "
+                                       "50% rising"))
+        << report;
+    EXPECT_TRUE(contains(report, "A>X fall slew 0.01 load 0.00809106: MISS, the played output never crosses 50% "
+                                 "falling"))
+        << report;
+    EXPECT_TRUE(contains(report, "playback " + cell_name + ": 8 vectors, 8 missed;")) << report;
 }
