@@ -37,8 +37,8 @@ The findings, their fixes and what covers them are listed in the following table
        of every arc at every grid point and corner into its load in ngspice and compares the
        charge with C·ΔV within 2% and the delay with the written one within 5% or 2 ps.
        ``CheckPlaybackJudge.*`` fail a vector just past each bound, a swapped edge and a
-       doubled value. The failing case itself (lpflow_clkinvkapwr_4 A→Y fall at 1.5 ns and
-       0.5 fF) is not played yet, because that cell's current vectors are not written yet.
+       doubled value. The failing case itself, lpflow_clkinvkapwr_4 A→Y fall at 1.5 ns and
+       0.5 fF, is one of the vectors played whenever that cell is in the merged libraries.
        Pending as ``review:R1``.
    * - R2
      - serious
