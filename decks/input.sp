@@ -47,10 +47,11 @@ if reached = 1
   meas tran v_in_start find v({{related_node}}) at=0
   * the last sample, because $&window prints six digits and may lie past it
   let v_in_end = v({{related_node}})[length(v({{related_node}})) - 1]
-  * charge before and after the input's threshold, for receiver capacitance
+  * charge over the input's ramp before and after its threshold, for
+  * receiver capacitance; what flows after the ramp moves no voltage
   meas tran t_in when v({{related_node}})={{input_level}} {{input_edge}}=1
-  meas tran q_first integ i(v{{related_node}}) from=0 to=$&t_in
-  meas tran q_second integ i(v{{related_node}}) from=$&t_in to=$&window
+  meas tran q_first integ i(v{{related_node}}) from={{ramp_start}} to=$&t_in
+  meas tran q_second integ i(v{{related_node}}) from=$&t_in to={{ramp_end}}
   meas tran v_in_mid find v({{related_node}}) at=$&t_in
   echo flowell POINT block={{block}} id={{id}} status=ok window=$&window q_in=$&q_in v_in_start=$&v_in_start v_in_end=$&v_in_end v_end=$&v_end t_in=$&t_in q_first=$&q_first q_second=$&q_second v_in_mid=$&v_in_mid
 else

@@ -162,6 +162,8 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
             {"slew_high_level", volts(slew_high)},
             {"current_levels", current_levels},
             {"current_times", std::to_string(measure::current_even_samples)},
+            {"ramp_start", format_spice(method.start_ns * 1e-9)},
+            {"ramp_end", format_spice(ramp_end)},
             {"input_corners", input_corners},
             {"corner_steps", steps}};
 }
