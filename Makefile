@@ -13,6 +13,7 @@ SAMPLE_CORNERS := tt_027C_1v80 tt_125C_1v80_rbb0v60
 
 MERGED  := $(foreach corner,$(CORNERS),build/lib/$(corner)/$(LIBRARY)__$(corner).lib)
 CHECKS  := $(foreach cell,$(CELLS),$(foreach figure,energy leakage,build/crosscheck/$(cell).$(figure).txt))
+CCS     := $(foreach cell,$(CELLS),build/check-ccs/$(cell).txt)
 STAMPS  := $(foreach cell,$(CELLS),build/cells/$(cell).done)
 SAMPLES := $(foreach corner,$(SAMPLE_CORNERS),build/samples/$(LIBRARY)__$(corner).lib)
 
@@ -72,15 +73,15 @@ build/crosscheck/%.txt: $(MERGED) $(FLOWELL) $(wildcard decks/*.sp)
 crosscheck: $(CHECKS)
 	@cat $(CHECKS)
 
-# CCS playback and receiver capacitance, one run folder a cell. Every cell is
-# checked and printed, and the target fails afterwards if any cell failed, so
-# that a failing cell does not hide the report of the next.
-check-ccs: $(MERGED) $(FLOWELL)
-	@mkdir -p build/check-ccs
-	@status=0; for cell in $(CELLS); do \
-	    $(FLOWELL) playback --cell $$cell --run build/run/check-ccs > build/check-ccs/$$cell.txt 2>&1 || status=1; \
-	    cat build/check-ccs/$$cell.txt; \
-	done; exit $$status
+# CCS playback and receiver capacitance, one run folder a cell; a receiver
+# group left out must stand in signoff/pending, so the list is a prerequisite
+build/check-ccs/%.txt: $(MERGED) $(FLOWELL) $(wildcard decks/*.sp) signoff/pending
+	@mkdir -p $(dir $@)
+	$(FLOWELL) playback --cell $* --run build/run/check-ccs > $@.part 2>&1 || { cat $@.part; rm -f $@.part; exit 1; }
+	mv $@.part $@
+
+check-ccs: $(CCS)
+	@cat $(CCS)
 
 # ----------------------------------------------------------------------------
 # Grids, tests and bench
@@ -90,7 +91,7 @@ grids: $(FLOWELL)
 	for cell in $(CELLS); do $(FLOWELL) refine --cell $$cell --jobs $(JOBS) || exit 1; done
 
 test: $(FLOWELL)
-	cd build/cmake && ctest --output-on-failure
+	cd build/cmake && ctest -j 2 --output-on-failure
 
 bench: $(FLOWELL)
 	scripts/bench

@@ -37,9 +37,10 @@ The findings, their fixes and what covers them are listed in the following table
        of every arc at every grid point and corner into its load in ngspice and compares the
        charge with C·ΔV within 2% and the delay with the written one within 5% or 2 ps.
        ``CheckPlaybackJudge.*`` fail a vector just past each bound, a swapped edge and a
-       doubled value. The failing case itself, lpflow_clkinvkapwr_4 A→Y fall at 1.5 ns and
-       0.5 fF, is one of the vectors played whenever that cell is in the merged libraries.
-       Pending as ``review:R1``.
+       doubled value, and ``OutputCurrent.ChargeBeforeTheReferenceTimeIsKept`` keeps the charge
+       that flows before ``reference_time``. The failing case itself, lpflow_clkinvkapwr_4 A→Y
+       fall at 1.5 ns and 0.5 fF, is played at every corner and passes. The second case of the
+       finding, lpflow_isobufsrc_2 SLEEP→X, is played once that cell is characterised.
    * - R2
      - serious
      - OpenSTA's ``ccs_ceff`` stops with "VDD not defined in library" when ``voltage_map`` has
@@ -72,14 +73,12 @@ The findings, their fixes and what covers them are listed in the following table
        (section 5.2).
      - ``flowell playback`` compares the 50%-to-50% delay and the pin's 50%-to-90% time of
        the pin driven through 5 kohm with those of the same driver into C1 and C2 read back
-       from the library, each within 3%, on both edges of every input pin at every corner.
+       from the library, each within 3%, on both edges of every input pin at every corner, and
+       ``flowell characterise`` runs the same comparison before it writes a pin's tables.
        ``CheckReceiverNgspice.DoubledSecondCapacitanceFails`` and
        ``CheckReceiverNgspice.SecondCapacitanceSwappedBetweenTheEdgesFails`` fail a library
-       whose C1 and C2 otherwise meet the transistor run within 0.2%. The libraries written for
-       lpflow_clkbufkapwr_1 and lpflow_clkbufkapwr_8 miss the 50%-to-90% time by 13% to 37%
-       at every corner, and ``CheckReceiverNgspice.WrittenLibraryPassesAtItsOwnCorner`` fails
-       on the first of them. Their C2 includes charge that flows after the driving ramp has
-       ended. Pending as ``review:R6``.
+       whose C1 and C2 otherwise meet the transistor run within 0.2%. The tables measured for
+       the three cells miss the check (finding R15), so they are left out of the libraries.
    * - R7
      - serious
      - CI on 2 cores counted at 46 to 60 minutes against a budget of 45.
@@ -146,8 +145,7 @@ The findings, their fixes and what covers them are listed in the following table
        ``MeasureEnergy.RisingEndJustShortOfTheFinalRailFails`` and
        ``MeasureEnergy.FallingEndJustShortOfTheFinalRailFails`` fail a record that ends short
        of it. ``flowell playback`` compares the charge of every vector, the largest load of
-       every arc included, with C·ΔV within 2%. Pending as ``review:R13`` until every cell
-       of the plan is played.
+       every arc included, with C·ΔV within 2%, and every vector of the three cells passes.
    * - R14
      - serious
      - Latch decks that start with SLEEP_B low leave Q to the operating point, so no edge of
@@ -164,8 +162,17 @@ The findings, their fixes and what covers them are listed in the following table
      - ``flowell playback`` measures the pin's own 20%-to-80% time in the transistor run and
        interpolates C1 and C2 at it, and a time outside the table's index fails the row.
        ``CheckReceiverNgspice.PinSlewOutsideTheIndexFailsTheRow`` and
-       ``CheckCcsInterpolate.SlewOutsideTheIndexFails`` cover the index. Pending as
-       ``review:R15`` while the written libraries miss the 50%-to-90% time.
+       ``CheckCcsInterpolate.SlewOutsideTheIndexFails`` cover the index. The fix does not make
+       a correct library pass. With C1 and C2 taken over the input's ramp before and after its
+       threshold, the driven pin's 50%-to-90% time differs from the model's by 3.3% to 3.9%
+       (lpflow_clkbufkapwr_8), 10% to 12% (lpflow_clkbufkapwr_1) and 10% to 30%
+       (lpflow_clkinvkapwr_4), because the input charge that the output's swing draws through
+       the gate-to-drain capacitance flows at other times on a 5 kohm edge than on a ramp.
+       Taking C2 to the end of the window instead gave 13% to 37% on the buffers. The tables
+       are left out of every library, and
+       ``CheckReceiverNgspice.MeasuredTablesMissAtTheirOwnCornerAsListed`` holds the measured
+       miss of lpflow_clkbufkapwr_1. Pending as ``review:R15`` and
+       ``ccs:receiver_capacitance``.
    * - R16
      - serious
      - Constraint searches of ten probes from the neighbour's result cannot reach 1 ps where

@@ -154,11 +154,12 @@ percent of the swing of the pin's related power pin.
        straight lines between its points, stays within 0.5% of C·ΔV of the true charge at
        every sample
    * - ``receiver_capacitance1_rise``, ``_fall``
-     - input charge over the input's own step from the start of the window to its threshold
+     - input charge over the input's own step from the start of its ramp to its threshold
        crossing, at every slew of the index, with the arc's side state and the load at
        ``input_load_index``
    * - ``receiver_capacitance2_rise``, ``_fall``
-     - the same from the threshold crossing to the end of the window
+     - the same from the threshold crossing to the end of the ramp; the charge that flows
+       after the ramp moves no voltage of the input and is not counted
    * - ``leakage_power``
      - power from VPWR, KAPWR, VGND, VPB and VNB at an operating point with gmin 1e-15, in
        each state of the inputs
@@ -227,9 +228,13 @@ Every timing group also carries ``output_current_rise`` and ``output_current_fal
 ``vector`` a grid point under the ``output_current_template`` ``flowell_current``
 (``input_net_transition``, ``total_output_net_capacitance``, ``time``). A vector gives its
 point's slew and load as ``index_1`` and ``index_2``, its times in ns as ``index_3``, its
-currents in mA as ``values``, and ``reference_time``. Every input pin carries a
+currents in mA as ``values``, and ``reference_time``. An input pin carries a
 ``receiver_capacitance`` group with the four tables by slew under the ``lu_table_template``
-``flowell_receiver`` (``input_net_transition``). The form follows what OpenSTA 3.1.0 does with
+``flowell_receiver`` (``input_net_transition``) at each corner where its tables pass the
+receiver check of section 10. ``flowell characterise`` runs that check on the tables it has
+just measured, leaves out those of a corner where either edge misses, and prints the errors.
+The tables of all three cells miss at every corner, so no library carries them, and
+``signoff/pending`` lists them. The form follows what OpenSTA 3.1.0 does with
 it, which was read in its Liberty reader and its ``ccs_ceff`` calculator and tried on small
 libraries with the installed ``sta``. OpenSTA looks a vector's template up among
 ``output_current_template`` groups only, so the template is not an ``lu_table_template``. It
@@ -317,8 +322,8 @@ following table.
      - For each input pin and both of its edges, at the temperature and supplies that each
        library states, with the arc's side state and the output loaded by the
        ``method.input_load_index``-th load of ``cell_rise``, the kit's ramp at the receiver
-       table's first slew drives the pin through 5 kohm. The pin's 20%-to-80% time over ``slew_derate_from_library`` must lie in
-       the index of ``receiver_capacitance1`` and ``receiver_capacitance2`` of that edge, and
+       table's first slew drives the pin through 5 kohm. The pin's 20%-to-80% time over
+       ``slew_derate_from_library`` must lie in the index of ``receiver_capacitance1`` and ``receiver_capacitance2`` of that edge, and
        C1 and C2 are interpolated linearly at it. The same source and resistance then drive a
        capacitor whose charge is C1 times the voltage step before the pin's threshold and C2
        times the step beyond it. The source-to-pin delay at the threshold and the pin's
@@ -327,8 +332,12 @@ following table.
 
 ``flowell playback`` prints a line for each corner, arc and edge with its worst delay error
 (as a share of its bound) and worst charge error and the points where they lie, a line for
-each vector that misses, a line for each pin and edge of the receiver check, and a verdict
-line. It exits with 0 only when every line passed.
+each vector that misses, a line for each pin and edge of the receiver check, a line for each
+pin whose receiver capacitance is left out, and a verdict line. It exits with 0 only when
+every line passed. A pin without a ``receiver_capacitance`` group at a corner must have a row
+``ccs:receiver_capacitance:CELL/PIN/CORNER`` in ``signoff/pending``, where ``*`` in a row
+matches any text, and a pin that has the group must have none, so the list of left-out tables
+and the libraries cannot drift apart.
 
 A check fails, and names what it could not read, when a library, a cell, a group or a table is
 missing or garbled, when ngspice prints an error or does not finish, or when a point fails.

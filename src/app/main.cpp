@@ -62,6 +62,7 @@ int main(int argc, char** argv)
     playback->add_option("--decks", ccs.decks_folder, "SPICE deck templates");
     playback->add_option("--lib", ccs.library_folder, "folder of CORNER/LIBRARY__CORNER.lib");
     playback->add_option("--run", ccs.run_folder, "run folder");
+    playback->add_option("--pending", ccs.pending_path, "the list of unmet figures");
 
     std::vector<std::string> inputs;
     std::string              output;

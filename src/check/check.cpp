@@ -4,6 +4,10 @@
 #include "check/check.hpp"
 
 #include <cmath>
+#include <fstream>
+#include <sstream>
+
+#include <fnmatch.h>
 
 #include <fmt/format.h>
 
@@ -31,6 +35,23 @@ CheckRow compare(const std::string& figure, const std::string& cell, const std::
     row.bound_pct = bound_pct;
     row.pass      = row.error_pct <= bound_pct;
     return row;
+}
+
+std::string pending_row(const std::string& pending_path, const std::string& key)
+{
+    std::ifstream file(pending_path);
+    if (!file)
+        throw Error("can't read the pending list " + pending_path);
+    std::string line;
+    while (std::getline(file, line)) {
+        std::istringstream words(line);
+        std::string        row;
+        if (!(words >> row) || row[0] == '#')
+            continue;
+        if (fnmatch(row.c_str(), key.c_str(), 0) == 0)
+            return row;
+    }
+    return {};
 }
 
 bool print_rows(const std::vector<CheckRow>& rows, std::ostream& out)

@@ -14,7 +14,12 @@ struct CheckOptions {
     std::string decks_folder   = "decks";
     std::string library_folder = "build/lib";              // CORNER/LIBRARY__CORNER.lib
     std::string run_folder     = "build/run/crosscheck";
+    std::string pending_path   = "signoff/pending";
 };
+
+// The key of the first row of the pending list that matches key, '*' in a row
+// matching any text, or empty; an unreadable list is an error
+std::string pending_row(const std::string& pending_path, const std::string& key);
 
 // One compared figure: the value read back from the library against ngspice
 struct CheckRow {

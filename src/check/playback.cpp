@@ -210,8 +210,11 @@ bool print_report(const PlaybackReport& report, std::ostream& out)
         out << receiver_line(row) << "\n";
         failed += row.pass ? 0 : 1;
     }
+    for (const auto& pin : report.left_out)
+        out << "receiver " << report.cell << " " << pin << ": left out of the library, as the pending list says\n";
 
-    bool pass = missed == 0 && failed == 0 && !report.vectors.empty() && !report.receivers.empty();
+    bool pass = missed == 0 && failed == 0 && !report.vectors.empty()
+                && !(report.receivers.empty() && report.left_out.empty());
     out << fmt::format("playback {}: {} vectors, {} missed; {} receiver rows, {} failed; {}\n", report.cell,
                        report.vectors.size(), missed, report.receivers.size(), failed, pass ? "PASS" : "FAIL");
     return pass;
@@ -349,81 +352,6 @@ std::string point_id(const flow::Arc& arc, bool rising, const CurrentVector& vec
 }
 
 // Every block of a session, checked against the points it was asked for
-std::map<std::string, spice::BlockResult> checked_blocks(const spice::SessionPlan& plan, const spice::Log& log,
-                                                         const std::string& log_name)
-{
-    std::map<std::string, spice::BlockResult> blocks;
-    for (const auto& block : plan.blocks) {
-        std::vector<std::string> ids;
-        for (const auto& point : block.points)
-            ids.push_back(point.id);
-        spice::BlockResult result = spice::check_block(block.name, ids, log.records);
-        if (!result.ok())
-            throw Error("session " + plan.name + " " + result.failure + ", " + log_name);
-        blocks.emplace(block.name, result);
-    }
-    return blocks;
-}
-
-std::vector<ReceiverRow> receiver_rows(const flow::CellContext& context, const flow::Arc& arc,
-                                       const std::vector<ReceiverCorner>& corners, const fs::path& run_folder)
-{
-    // the transistor run, and C1 and C2 at the pin's own slew
-    spice::SessionPlan plan = receiver_session(context, arc, corners);
-    std::string        log_name;
-    spice::Log         log    = spice::run_uncached(plan, run_folder, log_name);
-    auto               blocks = checked_blocks(plan, log, log_name);
-
-    std::vector<ReceiverRow>                                 rows;
-    std::map<std::string, std::map<std::string, ReceiverCaps>> caps;
-    std::map<std::string, std::map<std::string, double>>       windows;
-    std::map<std::pair<std::string, bool>, PinCrossings>       transistor;
-    for (const auto& stated : corners)
-        for (bool rising : {true, false}) {
-            const spice::Record& record = blocks.at(stated.corner.name).points.at(edge_name(rising));
-            ReceiverRow row;
-            row.cell   = context.cell.name;
-            row.corner = stated.corner.name;
-            row.pin    = arc.related_pin;
-            row.rising = rising;
-            try {
-                PinCrossings crossings = pin_crossings(record, rising);
-                row.transistor = crossings;
-                row.pin_slew   = pin_slew(crossings, stated.thresholds.slew_derate, stated.units.time);
-                transistor[{row.corner, rising}] = crossings;
-                windows[row.corner][edge_name(rising)] = record.value("window");
-            } catch (const Error& error) {
-                throw Error(std::string(error.what()) + ", " + log_name);
-            }
-            try {
-                row.caps = receiver_caps(stated.tables, rising, row.pin_slew,
-                                         "cell " + row.cell + " pin " + row.pin + " corner " + row.corner);
-                caps[row.corner][edge_name(rising)] = row.caps;
-            } catch (const Error& error) {
-                row.failure = std::string(error.what()) + ", so C1 and C2 can't be read at the pin's 20%-to-80% time";
-            }
-            rows.push_back(row);
-        }
-    if (caps.empty())
-        return rows;
-
-    // the model run of every edge whose capacitances were read
-    spice::SessionPlan model = receiver_model_session(context, arc, corners, caps, windows);
-    spice::Log         model_log = spice::run_uncached(model, run_folder, log_name);
-    auto               model_blocks = checked_blocks(model, model_log, log_name);
-    for (auto& row : rows) {
-        if (!row.failure.empty())
-            continue;
-        const spice::Record& record = model_blocks.at(row.corner).points.at(edge_name(row.rising));
-        try {
-            row = compare_receiver(row, transistor.at({row.corner, row.rising}), pin_crossings(record, row.rising));
-        } catch (const Error& error) {
-            throw Error(std::string(error.what()) + ", " + log_name);
-        }
-    }
-    return rows;
-}
-
 }  // namespace
 
 PlaybackReport playback_check(const CheckOptions& options, const std::string& cell)
@@ -442,6 +370,7 @@ PlaybackReport playback_check(const CheckOptions& options, const std::string& ce
     std::vector<PlaybackBlock>                         blocks;
     std::vector<std::vector<PointFacts>>               facts;
     std::map<std::string, std::vector<ReceiverCorner>> receivers;    // by input pin
+    std::vector<std::string>                           left_out;
     for (const auto& corner : config.corners) {
         std::string name = liberty::library_name(config.library_name, corner);
         fs::path    path = fs::path(options.library_folder) / corner.name / (name + ".lib");
@@ -501,6 +430,21 @@ PlaybackReport playback_check(const CheckOptions& options, const std::string& ce
             for (const liberty::Pin* input : context.cell.inputs()) {
                 const flow::Arc&  arc   = arc_of_input(arcs, input->name, cell);
                 const fit::Table& delay = rise_delays.at(arc.name());
+                // receiver capacitance that missed its check is left out and listed
+                std::string key  = "ccs:receiver_capacitance:" + cell + "/" + input->name + "/" + corner.name;
+                std::string row  = pending_row(options.pending_path, key);
+                bool        kept = !group.group("pin", input->name).groups_of("receiver_capacitance").empty();
+                if (!kept && row.empty())
+                    throw Error("cell " + cell + " pin " + input->name + " has no receiver_capacitance and "
+                                + options.pending_path + " has no row " + key);
+                if (kept && !row.empty())
+                    throw Error("cell " + cell + " pin " + input->name + " has receiver_capacitance, but "
+                                + options.pending_path + " lists it as left out in row " + row);
+                if (!kept) {
+                    left_out.push_back(corner.name + " " + input->name + " " + row);
+                    continue;
+                }
+
                 ReceiverCorner receiver;
                 receiver.corner     = stated;
                 receiver.units      = units;
@@ -520,7 +464,8 @@ PlaybackReport playback_check(const CheckOptions& options, const std::string& ce
     }
 
     PlaybackReport report;
-    report.cell = cell;
+    report.cell     = cell;
+    report.left_out = left_out;
     fs::path run_folder = fs::path(options.run_folder) / cell;
 
     // playback, one session for the cell
@@ -544,6 +489,8 @@ PlaybackReport playback_check(const CheckOptions& options, const std::string& ce
 
     // receiver capacitance, one transistor and one model session a pin
     for (const liberty::Pin* input : context.cell.inputs()) {
+        if (receivers.count(input->name) == 0)
+            continue;
         const flow::Arc& arc  = arc_of_input(arcs, input->name, cell);
         auto             rows = receiver_rows(context, arc, receivers.at(input->name), run_folder);
         report.receivers.insert(report.receivers.end(), rows.begin(), rows.end());

@@ -84,11 +84,12 @@ struct PlaybackReport {
     std::string               cell;
     std::vector<VectorResult> vectors;
     std::vector<ReceiverRow>  receivers;
+    std::vector<std::string>  left_out;    // "CORNER PIN ROW": receiver capacitance the pending list names
 };
 
 // A line a corner, arc and edge, a line a failed vector, a line a receiver
-// row and a verdict line; true when every vector and row passed and there is
-// at least one of each
+// row or pin left out, and a verdict line; true when every vector and row
+// passed and there is at least one vector and one receiver row or pin left out
 bool print_report(const PlaybackReport& report, std::ostream& out);
 
 // The line of a failed vector, without a newline

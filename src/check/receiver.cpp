@@ -211,4 +211,83 @@ spice::SessionPlan receiver_model_session(const flow::CellContext& context, cons
     return plan;
 }
 
+// ----------------------------------------------------------------------------
+// Check of one pin
+// ----------------------------------------------------------------------------
+
+std::map<std::string, spice::BlockResult> checked_blocks(const spice::SessionPlan& plan, const spice::Log& log,
+                                                         const std::string& log_name)
+{
+    std::map<std::string, spice::BlockResult> blocks;
+    for (const auto& block : plan.blocks) {
+        std::vector<std::string> ids;
+        for (const auto& point : block.points)
+            ids.push_back(point.id);
+        spice::BlockResult result = spice::check_block(block.name, ids, log.records);
+        if (!result.ok())
+            throw Error("session " + plan.name + " " + result.failure + ", " + log_name);
+        blocks.emplace(block.name, result);
+    }
+    return blocks;
+}
+
+std::vector<ReceiverRow> receiver_rows(const flow::CellContext& context, const flow::Arc& arc,
+                                       const std::vector<ReceiverCorner>& corners, const std::filesystem::path& run_folder)
+{
+    // the transistor run, and C1 and C2 at the pin's own slew
+    spice::SessionPlan plan = receiver_session(context, arc, corners);
+    std::string        log_name;
+    spice::Log         log    = spice::run_uncached(plan, run_folder, log_name);
+    auto               blocks = checked_blocks(plan, log, log_name);
+
+    std::vector<ReceiverRow>                                 rows;
+    std::map<std::string, std::map<std::string, ReceiverCaps>> caps;
+    std::map<std::string, std::map<std::string, double>>       windows;
+    std::map<std::pair<std::string, bool>, PinCrossings>       transistor;
+    for (const auto& stated : corners)
+        for (bool rising : {true, false}) {
+            const spice::Record& record = blocks.at(stated.corner.name).points.at(edge_id(rising));
+            ReceiverRow row;
+            row.cell   = context.cell.name;
+            row.corner = stated.corner.name;
+            row.pin    = arc.related_pin;
+            row.rising = rising;
+            try {
+                PinCrossings crossings = pin_crossings(record, rising);
+                row.transistor = crossings;
+                row.pin_slew   = pin_slew(crossings, stated.thresholds.slew_derate, stated.units.time);
+                transistor[{row.corner, rising}] = crossings;
+                windows[row.corner][edge_id(rising)] = record.value("window");
+            } catch (const Error& error) {
+                throw Error(std::string(error.what()) + ", " + log_name);
+            }
+            try {
+                row.caps = receiver_caps(stated.tables, rising, row.pin_slew,
+                                         "cell " + row.cell + " pin " + row.pin + " corner " + row.corner);
+                caps[row.corner][edge_id(rising)] = row.caps;
+            } catch (const Error& error) {
+                row.failure = std::string(error.what()) + ", so C1 and C2 can't be read at the pin's 20%-to-80% time";
+            }
+            rows.push_back(row);
+        }
+    if (caps.empty())
+        return rows;
+
+    // the model run of every edge whose capacitances were read
+    spice::SessionPlan model = receiver_model_session(context, arc, corners, caps, windows);
+    spice::Log         model_log = spice::run_uncached(model, run_folder, log_name);
+    auto               model_blocks = checked_blocks(model, model_log, log_name);
+    for (auto& row : rows) {
+        if (!row.failure.empty())
+            continue;
+        const spice::Record& record = model_blocks.at(row.corner).points.at(edge_id(row.rising));
+        try {
+            row = compare_receiver(row, transistor.at({row.corner, row.rising}), pin_crossings(record, row.rising));
+        } catch (const Error& error) {
+            throw Error(std::string(error.what()) + ", " + log_name);
+        }
+    }
+    return rows;
+}
+
 }  // namespace flowell::check

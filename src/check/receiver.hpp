@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <filesystem>
 #include <map>
 #include <string>
 #include <vector>
@@ -106,5 +107,22 @@ spice::SessionPlan receiver_model_session(const flow::CellContext& context, cons
                                           const std::vector<ReceiverCorner>& corners,
                                           const std::map<std::string, std::map<std::string, ReceiverCaps>>& caps,
                                           const std::map<std::string, std::map<std::string, double>>& windows);
+
+// ----------------------------------------------------------------------------
+// Check of one pin
+// ----------------------------------------------------------------------------
+
+// The records of every block of a plan from its log; a failed block is an
+// error naming the session and the log
+std::map<std::string, spice::BlockResult> checked_blocks(const spice::SessionPlan& plan, const spice::Log& log,
+                                                         const std::string& log_name);
+
+// Both edges of one pin at every corner: the transistor run, C1 and C2 at the
+// pin's own slew and the model run, in run_folder without the cache. A row
+// whose tables can't be read at that slew carries its failure; a failed
+// session throws naming its log.
+std::vector<ReceiverRow> receiver_rows(const flow::CellContext& context, const flow::Arc& arc,
+                                       const std::vector<ReceiverCorner>& corners,
+                                       const std::filesystem::path& run_folder);
 
 }  // namespace flowell::check

@@ -14,6 +14,7 @@
 
 #include <fmt/format.h>
 
+#include "check/receiver.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/text.hpp"
@@ -229,6 +230,71 @@ void fill_timing(const CellContext& context, const Corner& corner, const Arc& ar
         }
 }
 
+// The four receiver tables of one input session's block, in library units
+check::ReceiverTables receiver_tables(const spice::BlockResult& block, const fit::Grid& grid, double swing,
+                                      double unit)
+{
+    check::ReceiverTables tables;
+    for (size_t k = 0; k < grid.index_1.size(); ++k)
+        for (bool rising : {true, false}) {
+            auto  receiver = measure::receiver_capacitance(block.points.at(input_point_id(k, rising)), rising, swing);
+            auto& first    = rising ? tables.first_rise : tables.first_fall;
+            auto& second   = rising ? tables.second_rise : tables.second_fall;
+            first.index.push_back(grid.index_1[k]);
+            first.values.push_back(receiver.first / unit);
+            second.index.push_back(grid.index_1[k]);
+            second.values.push_back(receiver.second / unit);
+        }
+    return tables;
+}
+
+// Why a pin's receiver capacitance is left out at each corner where its
+// tables miss the receiver check on either edge, by pin and corner
+using LeftOut = std::map<std::string, std::map<std::string, std::string>>;
+
+LeftOut receiver_misses(const Options& options, const CellContext& context, const std::vector<Arc>& arcs,
+                        const fit::Grid& grid, const std::vector<SessionOutcome>& outcomes, size_t first_input)
+{
+    const Method& method = context.config.method;
+    const auto&   units  = context.kit.units();
+    LeftOut       left_out;
+    size_t        session = first_input;
+    for (const liberty::Pin* input : context.cell.inputs()) {
+        const SessionOutcome&              outcome = outcomes[session++];
+        std::vector<check::ReceiverCorner> corners;
+        for (const auto& corner : context.config.corners) {
+            auto found = outcome.blocks.find(corner.name);
+            if (!outcome.failure.empty() || found == outcome.blocks.end() || !found->second.ok())
+                continue;    // the corner fails with its session's own message
+            check::ReceiverCorner stated;
+            stated.corner     = corner;
+            stated.units      = units;
+            stated.thresholds = context.kit.thresholds();
+            stated.load       = grid.index_2.at(static_cast<size_t>(method.input_load_index - 1));
+            stated.slew_rise  = grid.index_1.front();
+            stated.slew_fall  = grid.index_1.front();
+            stated.tables     = receiver_tables(found->second, grid, pin_voltage(corner, input->related_power_pin),
+                                                units.capacitance);
+            corners.push_back(stated);
+        }
+        if (corners.empty())
+            continue;
+
+        fs::path folder = fs::path(options.run_folder) / context.cell.name / "receiver";
+        for (const auto& row : check::receiver_rows(context, arc_of_input(arcs, input->name, context.cell.name),
+                                                    corners, folder)) {
+            if (row.pass)
+                continue;
+            std::string& why = left_out[input->name][row.corner];
+            why += (why.empty() ? "" : "; ") + std::string(row.rising ? "rise" : "fall") + " "
+                   + (row.failure.empty() ? fmt::format("delay {:.2f}%, 50%-to-90% time {:.2f}%",
+                                                        row.delay_error_pct, row.tail_error_pct)
+                                          : row.failure);
+        }
+    }
+    return left_out;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -276,6 +342,9 @@ int characterise(const Options& options, const std::string& cell)
 
     spice::SessionStats stats;
     auto outcomes = run_sessions(options, cell, plans, stats);
+
+    // receiver capacitance that misses its check at a corner is left out there
+    LeftOut left_out = receiver_misses(options, context, arcs, grid, outcomes, arcs.size());
 
     // measurements a corner
     auto states = leakage_states(context.cell);
@@ -328,17 +397,17 @@ int characterise(const Options& options, const std::string& cell)
                                                                 swing) / unit;
                 pin.fall_capacitance = measure::pin_capacitance(block.points.at(input_point_id(slew, false)), false,
                                                                 swing) / unit;
-                for (size_t k = 0; k < grid.index_1.size(); ++k)
-                    for (bool rising : {true, false}) {
-                        auto receiver = measure::receiver_capacitance(block.points.at(input_point_id(k, rising)),
-                                                                      rising, swing);
-                        auto& first  = rising ? pin.receiver_capacitance1_rise : pin.receiver_capacitance1_fall;
-                        auto& second = rising ? pin.receiver_capacitance2_rise : pin.receiver_capacitance2_fall;
-                        first.index.push_back(grid.index_1[k]);
-                        first.values.push_back(receiver.first / unit);
-                        second.index.push_back(grid.index_1[k]);
-                        second.values.push_back(receiver.second / unit);
-                    }
+                auto tables = receiver_tables(block, grid, swing, unit);
+                pin.receiver_capacitance1_rise = tables.first_rise;
+                pin.receiver_capacitance1_fall = tables.first_fall;
+                pin.receiver_capacitance2_rise = tables.second_rise;
+                pin.receiver_capacitance2_fall = tables.second_fall;
+                if (left_out.count(input->name) > 0 && left_out.at(input->name).count(corner.name) > 0) {
+                    pin.receiver_left_out = true;
+                    std::cout << fmt::format("flowell: {} pin {} receiver capacitance left out at {}: {} (bound {}%)\n",
+                                             cell, input->name, corner.name, left_out.at(input->name).at(corner.name),
+                                             check::receiver_bound_pct);
+                }
                 data.pins.push_back(pin);
             }
 

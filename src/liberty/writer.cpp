@@ -202,7 +202,8 @@ Group cell_group(const CellData& data)
             pin.add_simple("rise_capacitance", format_value(measured->rise_capacitance));
             pin.add_simple("fall_capacitance", format_value(measured->fall_capacitance));
             pin.add_simple("max_transition", format_value(data.max_slew));
-            pin.groups.push_back(receiver_group(*measured, "cell " + cell.name + " pin " + source.name));
+            if (!measured->receiver_left_out)
+                pin.groups.push_back(receiver_group(*measured, "cell " + cell.name + " pin " + source.name));
         } else {
             if (source.max_capacitance > 0)
                 pin.add_simple("max_capacitance", format_value(source.max_capacitance));

@@ -51,6 +51,7 @@ struct PinData {
     ReceiverTable           receiver_capacitance1_fall;
     ReceiverTable           receiver_capacitance2_rise;
     ReceiverTable           receiver_capacitance2_fall;
+    bool                    receiver_left_out = false;    // its tables missed the receiver check
     std::vector<TimingData> timings;                 // outputs only
 };
 

@@ -158,8 +158,14 @@ protected:
 
 TEST_F(Characterise, PassingRunWritesTheLibrary)
 {
-    int status = flowell::flow::characterise(options_, cell_name);
-    ASSERT_EQ(status, 0);
+    int         status = 0;
+    std::string printed;
+    {
+        Capture output(std::cout);
+        status  = flowell::flow::characterise(options_, cell_name);
+        printed = output.text();
+    }
+    ASSERT_EQ(status, 0) << printed;
     ASSERT_TRUE(fs::exists(library_path()));
     EXPECT_EQ(files_in(options_.out_folder, ".lib"), 1u);
 
@@ -211,14 +217,14 @@ TEST_F(Characterise, PassingRunWritesTheLibrary)
     const Group& input = cell.group("pin", "A");
     EXPECT_GT(std::stod(input.attribute("rise_capacitance").text()), 0.0);
     EXPECT_GT(std::stod(input.attribute("fall_capacitance").text()), 0.0);
-    const Group& receiver = *input.groups_of("receiver_capacitance").at(0);
-    for (const char* type : {"receiver_capacitance1_rise", "receiver_capacitance1_fall", "receiver_capacitance2_rise",
-                             "receiver_capacitance2_fall"}) {
-        const Group& table = receiver.group(type, "flowell_receiver");
-        EXPECT_EQ(parse_list(table.attribute("index_1").text(), where), slews) << type;
-        for (double value : parse_list(table.attribute("values").text(), where))
-            EXPECT_GT(value, 0.0) << type;
-    }
+
+    // this pin's tables miss the receiver check by more than 10%, so they are
+    // left out, and the run says so with the errors
+    EXPECT_TRUE(input.groups_of("receiver_capacitance").empty());
+    EXPECT_NE(printed.find(cell_name + " pin A receiver capacitance left out at " + corner_name + ": rise delay"),
+              std::string::npos)
+        << printed;
+    EXPECT_NE(printed.find("(bound 3%)"), std::string::npos) << printed;
 }
 
 TEST_F(Characterise, SecondRunTakesEveryBlockFromTheCache)

@@ -316,8 +316,8 @@ TEST(CheckCcsReceiver, FourTablesAreRead)
     EXPECT_EQ(tables.first_rise.index.size(), 9u);
     EXPECT_DOUBLE_EQ(tables.first_rise.values.front(), 0.00134697);
     EXPECT_DOUBLE_EQ(tables.first_fall.values.front(), 0.00124368);
-    EXPECT_DOUBLE_EQ(tables.second_rise.values.front(), 0.00193692);
-    EXPECT_DOUBLE_EQ(tables.second_fall.values.back(), 0.00195657);
+    EXPECT_DOUBLE_EQ(tables.second_rise.values.front(), 0.00145105);
+    EXPECT_DOUBLE_EQ(tables.second_fall.values.back(), 0.00195448);
     EXPECT_EQ(&tables.first(true), &tables.first_rise);
     EXPECT_EQ(&tables.second(false), &tables.second_fall);
 }
@@ -358,7 +358,7 @@ TEST(CheckCcsReceiver, TemplateMustExistWithOneSlewVariable)
 
 TEST(CheckCcsReceiver, MissingOrGarbledAttributeFails)
 {
-    const std::string c2_rise = "0.00193692, 0.00187998";
+    const std::string c2_rise = "0.00145105, 0.001563";
     std::string text = replaced_in(fixture_text(), "receiver_capacitance2_rise", c2_rise,
                                    "index_1 (\"0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, "
                                    "1.07537, 1.5\");",
@@ -366,13 +366,13 @@ TEST(CheckCcsReceiver, MissingOrGarbledAttributeFails)
     EXPECT_TRUE(contains(receiver_error(text), "receiver_capacitance2_rise on line")) << receiver_error(text);
     EXPECT_TRUE(contains(receiver_error(text), "has no index_1")) << receiver_error(text);
 
-    text = replaced(fixture_text(), c2_rise, "0.00193692, two");
+    text = replaced(fixture_text(), c2_rise, "0.00145105, two");
     EXPECT_TRUE(contains(receiver_error(text), "'two' is not a number")) << receiver_error(text);
 
-    text = replaced(fixture_text(), c2_rise, "0.00187998");
+    text = replaced(fixture_text(), c2_rise, "0.001563");
     EXPECT_TRUE(contains(receiver_error(text), "has 8 values for 9 slews")) << receiver_error(text);
 
-    text = replaced(fixture_text(), c2_rise, "0.00193692, -0.00187998");
+    text = replaced(fixture_text(), c2_rise, "0.00145105, -0.001563");
     EXPECT_TRUE(contains(receiver_error(text), "is not a positive capacitance")) << receiver_error(text);
 
     text = replaced_in(fixture_text(), "receiver_capacitance1_fall", "0.00124368, 0.00127451", "0.0230506, 0.0531329",
@@ -884,8 +884,10 @@ public:
         options.decks_folder   = "decks";
         options.library_folder = (scratch_.path() / "lib").string();
         options.run_folder     = (scratch_.path() / "run").string();
+        options.pending_path   = (scratch_.path() / "pending").string();
         flowell::write_file_atomic(options.config_path,
                                    flowell::test::one_corner_config(cell_name, corner_name, "27", "0.0"));
+        flowell::write_file_atomic(options.pending_path, "# Open items of the test\nccs:in_use   not built\n");
     }
 
     fs::path library_path() const
@@ -941,8 +943,48 @@ TEST(CheckPlaybackLibrary, MissingVectorOrReceiverGroupFailsBeforeAnySimulation)
 
     folder.write_library(replaced(fixture_text(), "receiver_capacitance () {", "receiver_capacity () {"));
     error = folder.check_error();
-    EXPECT_TRUE(contains(error, "pin A corner " + corner_name + " has no receiver_capacitance")) << error;
+    EXPECT_TRUE(contains(error, "pin A has no receiver_capacitance and " + folder.options.pending_path
+                                    + " has no row ccs:receiver_capacitance:" + cell_name + "/A/" + corner_name))
+        << error;
     EXPECT_FALSE(fs::exists(folder.options.run_folder)) << "a session ran";
+}
+
+TEST(CheckPlaybackLibrary, ReceiverGroupListedAsLeftOutFails)
+{
+    PlaybackFolder folder;
+    folder.write_library(fixture_text());
+    flowell::write_file_atomic(folder.options.pending_path,
+                               "ccs:receiver_capacitance:" + cell_name + "/A/*   misses its check\n");
+    std::string error = folder.check_error();
+    EXPECT_TRUE(contains(error, "pin A has receiver_capacitance, but " + folder.options.pending_path
+                                    + " lists it as left out in row ccs:receiver_capacitance:" + cell_name + "/A/*"))
+        << error;
+    EXPECT_FALSE(fs::exists(folder.options.run_folder)) << "a session ran";
+}
+
+TEST(CheckPlaybackLibrary, UnreadablePendingListFails)
+{
+    PlaybackFolder folder;
+    folder.write_library(fixture_text());
+    fs::remove(folder.options.pending_path);
+    EXPECT_TRUE(contains(folder.check_error(), "can't read the pending list")) << folder.check_error();
+}
+
+TEST(CheckPendingRow, RowsMatchByPatternAndCommentsAreSkipped)
+{
+    flowell::test::ScratchFolder scratch;
+    std::string path = (scratch.path() / "pending").string();
+    flowell::write_file_atomic(path, "# ccs:receiver_capacitance:cell/A/*  a comment\n"
+                                     "\n"
+                                     "ccs:receiver_capacitance:cell/B/tt_027C_1v80   one corner\n"
+                                     "ccs:receiver_capacitance:other/*   every pin\n");
+    using flowell::check::pending_row;
+    EXPECT_EQ(pending_row(path, "ccs:receiver_capacitance:cell/A/tt_027C_1v80"), "");
+    EXPECT_EQ(pending_row(path, "ccs:receiver_capacitance:cell/B/tt_027C_1v80"),
+              "ccs:receiver_capacitance:cell/B/tt_027C_1v80");
+    EXPECT_EQ(pending_row(path, "ccs:receiver_capacitance:cell/B/tt_125C_1v80"), "");
+    EXPECT_EQ(pending_row(path, "ccs:receiver_capacitance:other/A/tt_125C_1v80"), "ccs:receiver_capacitance:other/*");
+    EXPECT_THROW(pending_row((scratch.path() / "none").string(), "ccs:x"), Error);
 }
 
 TEST(CheckPlaybackLibrary, GarbledUnitOrVoltageMapFails)

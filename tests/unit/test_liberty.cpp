@@ -739,6 +739,17 @@ TEST(Writer, ReceiverCapacitanceOfEveryInput)
     EXPECT_EQ(slew.find_attribute("variable_2"), nullptr);
 }
 
+TEST(Writer, ReceiverCapacitanceLeftOutIsNotWritten)
+{
+    CellData data = characterised(inverter, "Y", "negative_unate");
+    data.pins[0].receiver_left_out = true;
+    data.pins[0].receiver_capacitance1_rise.values.clear();
+    Group library = flowell::liberty::library_group(kit(), biased_corner(), "demo", {data}, "demo");
+    const Group& a = library.group("cell", inverter).group("pin", "A");
+    EXPECT_TRUE(a.groups_of("receiver_capacitance").empty());
+    EXPECT_EQ(a.attribute("rise_capacitance").text(), "0.0109241");
+}
+
 TEST(Writer, ArcWithoutOutputCurrentFails)
 {
     CellData data = characterised(inverter, "Y", "negative_unate");

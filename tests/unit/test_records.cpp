@@ -519,12 +519,12 @@ TEST(RecordSeries, SeriesWithoutItsPointIsALogError)
 
 TEST(RecordSeries, GarbledSeriesFailsItsBlock)
 {
-    for (const std::string& series : {"flowell SERIES block=tt id=p0_fall name=ct 1e-11 x2\n",
-                                      "flowell SERIES block=tt id=p0_fall name=ct\n",
-                                      "flowell SERIES block=tt id=p0_fall 1e-11 2e-11\n",
-                                      "flowell SERIES block=tt name=ct id=p0_fall name=ct 1e-11\n",
-                                      "flowell SERIES block=tt id=p0_fall name=ct 1e-11\n"
-                                      "flowell SERIES block=tt id=p0_fall name=ct 2e-11\n"}) {
+    for (const char* series : {"flowell SERIES block=tt id=p0_fall name=ct 1e-11 x2\n",
+                               "flowell SERIES block=tt id=p0_fall name=ct\n",
+                               "flowell SERIES block=tt id=p0_fall 1e-11 2e-11\n",
+                               "flowell SERIES block=tt name=ct id=p0_fall name=ct 1e-11\n",
+                               "flowell SERIES block=tt id=p0_fall name=ct 1e-11\n"
+                               "flowell SERIES block=tt id=p0_fall name=ct 2e-11\n"}) {
         Log log = parse_log(point_line("tt", "p0_rise") + point_line("tt", "p0_fall") + series + "flowell DONE\n");
         BlockResult result = check_block("tt", both_points, log.records);
         EXPECT_FALSE(result.ok()) << series;

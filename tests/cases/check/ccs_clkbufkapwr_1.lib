@@ -1,5 +1,5 @@
 library ("sky130_fd_sc_hd_flowell__tt_027C_1v80") {
-    comment : "Cut of a library written by flowell characterise and flowell merge: one cell, one slew and four loads, for the unit tests of flowell playback.";
+    comment : "Cut of a library written by flowell characterise and flowell merge: one cell, one slew and four loads, for the unit tests of flowell playback; its receiver tables are those that flowell characterise measured over the input ramp and then left out of the library.";
     technology ("cmos");
     capacitive_load_unit (1.0000000000, "pf");
     library_features ("report_delay_calculation");
@@ -131,11 +131,11 @@ library ("sky130_fd_sc_hd_flowell__tt_027C_1v80") {
                 }
                 receiver_capacitance2_rise ("flowell_receiver") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
-                    values ("0.00193692, 0.00187998, 0.00181044, 0.00174177, 0.00168056, 0.00164586, 0.00161717, 0.00156484, 0.00152561");
+                    values ("0.00145105, 0.001563, 0.00177505, 0.00173507, 0.0016762, 0.00164436, 0.0016162, 0.00156426, 0.00152514");
                 }
                 receiver_capacitance2_fall ("flowell_receiver") {
                     index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
-                    values ("0.0020398, 0.00200944, 0.00198875, 0.00197557, 0.00196716, 0.00196314, 0.00196084, 0.00195799, 0.00195657");
+                    values ("0.00141928, 0.00146414, 0.00157102, 0.00183193, 0.00194108, 0.00195646, 0.00195611, 0.00195513, 0.00195448");
                 }
             }
         }
