@@ -144,5 +144,88 @@ class WorstCrosschecks(unittest.TestCase):
             report_figures.worst_crosschecks(["crosscheck: 0 of 0 rows passed, PASS\n"])
 
 
+def playback(corner, error, bound, charge, status="pass", cell="sky130_fd_sc_hd__lpflow_clkinvkapwr_4"):
+    return (f"playback {cell} {corner} A>Y fall: 156 vectors, worst delay error {error:+.4g} ps "
+            f"(1.500% of 40 ps, bound {bound:g} ps) at slew 1.5 load 0.0005, worst charge error {charge:.3f}% "
+            f"(bound 2%) at slew 0.01 load 0.0005, {status}\n")
+
+
+class WorstPlayback(unittest.TestCase):
+
+    # 1 ps against a 2 ps bound outweighs 20 ps against 60 ps
+    def test_worst_share_second(self):
+        worst = report_figures.worst_playback([playback("k", 20.0, 60.0, 1.1), playback("k", 1.0, 2.0, 1.3)])
+        self.assertAlmostEqual(worst["k"]["delay"][0], 0.5)
+        self.assertAlmostEqual(worst["k"]["charge"][0], 1.3)
+        self.assertEqual(worst["k"]["vectors"], 312)
+
+    def test_worst_share_first(self):
+        worst = report_figures.worst_playback([playback("k", 1.0, 2.0, 1.3), playback("k", 20.0, 60.0, 1.1)])
+        self.assertAlmostEqual(worst["k"]["delay"][1], 1.0)
+        self.assertAlmostEqual(worst["k"]["charge"][0], 1.3)
+
+    def test_early_error_counts_by_size(self):
+        worst = report_figures.worst_playback([playback("k", 0.5, 2.0, 1.0), playback("k", -1.5, 2.0, 1.0)])
+        self.assertAlmostEqual(worst["k"]["delay"][1], -1.5)
+
+    def test_failure_kept(self):
+        worst = report_figures.worst_playback([playback("k", 3.0, 2.0, 1.0, "1 of 156 missed, FAIL")])
+        self.assertEqual(worst["k"]["status"], "FAIL")
+
+    def test_verdict_and_left_out_lines_pass_over(self):
+        lines = [playback("k", 1.0, 2.0, 1.0),
+                 "receiver sky130_fd_sc_hd__lpflow_clkinvkapwr_4 k A ccs:x/*: left out of the library, as the pending "
+                 "list says\n",
+                 "playback sky130_fd_sc_hd__lpflow_clkinvkapwr_4: 156 vectors, 0 missed; 0 receiver rows, 0 failed; PASS\n"]
+        self.assertEqual(len(report_figures.worst_playback(lines)), 1)
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_playback([playback("k", 1.0, 2.0, 1.0).replace("worst charge", "charge")])
+
+    def test_no_row_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_playback([])
+
+
+def left_out(corner, rise_delay, rise_tail, fall_delay, fall_tail, cell="sky130_fd_sc_hd__lpflow_clkbufkapwr_1"):
+    return (f"flowell: {cell} pin A receiver capacitance left out at {corner}: rise delay {rise_delay:.2f}%, "
+            f"50%-to-90% time {rise_tail:.2f}%; fall delay {fall_delay:.2f}%, 50%-to-90% time {fall_tail:.2f}% "
+            f"(bound 3%)\n")
+
+
+class WorstReceivers(unittest.TestCase):
+
+    def test_worst_of_both_edges_and_cells(self):
+        worst = report_figures.worst_receivers([left_out("k", 1.5, 11.6, 3.0, 4.1),
+                                                left_out("k", 0.4, 3.5, 2.0, 23.1, "m")])
+        self.assertEqual(worst["k"]["pins"], 2)
+        self.assertEqual(worst["k"]["delay"], (3.0, "lpflow_clkbufkapwr_1 A fall"))
+        self.assertEqual(worst["k"]["tail"], (23.1, "m A fall"))
+
+    def test_order_does_not_matter(self):
+        worst = report_figures.worst_receivers([left_out("k", 0.4, 3.5, 2.0, 23.1, "m"),
+                                                left_out("k", 1.5, 11.6, 3.0, 4.1)])
+        self.assertEqual(worst["k"]["delay"][0], 3.0)
+        self.assertEqual(worst["k"]["tail"][0], 23.1)
+
+    def test_one_edge_alone_is_read(self):
+        line = ("flowell: c pin A receiver capacitance left out at k: rise delay 0.40%, 50%-to-90% time 3.48% "
+                "(bound 3%)\n")
+        self.assertEqual(report_figures.worst_receivers([line])["k"]["tail"][0], 3.48)
+
+    def test_other_lines_pass_over(self):
+        lines = ["flowell: c done, 0 blocks simulated\n", left_out("k", 1.0, 2.0, 1.0, 2.0)]
+        self.assertEqual(len(report_figures.worst_receivers(lines)), 1)
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_receivers([left_out("k", 1.0, 2.0, 1.0, 2.0).replace("delay 1.00%", "delay x")])
+
+    def test_no_line_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_receivers(["flowell: c done\n"])
+
+
 if __name__ == "__main__":
     unittest.main()
