@@ -57,13 +57,14 @@ biased as VNB = VGND − Vrbb and VPB = VPWR + Vrbb.
 | `make grids` | refines each cell's grid and rewrites `config/grids/CELL.toml`; it must be run when a cell, a corner or the models change |
 | `make samples` | copies the rebuilt samples into `liberty/` |
 | `make crosscheck` | checks the merged libraries' internal energy and leakage at one point against ngspice (`flowell crosscheck`) |
-| `make check-ccs` | plays every output current vector of the merged libraries into its load in ngspice and checks each input pin's receiver capacitance against the transistor netlist (`flowell playback`) |
+| `make check-ccs` | plays every output current vector of the merged libraries into its load in ngspice and checks each input pin's receiver capacitance against the transistor netlist, or that `signoff/pending` lists it as left out (`flowell playback`) |
 | `make bench` | characterises every cell afresh on one core and writes points a second, core-minutes and the share of model loading by session kind to `reports/bench.md` |
 | `make JOBS=N` | runs each cell's sessions on N ngspice workers |
 
 ## 5. Sign-off
 
 `signoff run signoff/flowell.toml` judges the libraries, and `.ci/run` runs it whole after a
-fresh characterisation, `make crosscheck` and `make check-ccs`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+fresh characterisation, `make crosscheck` and `make check-ccs`. Its last line is the verdict,
+and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the list of the parts
 of the design that are not built yet.
