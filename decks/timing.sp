@@ -55,7 +55,7 @@ if reached = 1
   meas tran q_vnb integ i(vvnb) from=0 to=$&window
   let v_start = v({{pin_node}})[0]
   * output current: times at shares of the swing, then v and dv/dt at those
-  * times, at even times between the first and last share and just after
+  * times, at even times between the first and last share and around
   * each corner of the input, where the shares leave stretches unsampled;
   * each meas prints a line, so its output is dropped (its errors still show)
   let dvdt = deriv(v({{pin_node}}))
@@ -77,7 +77,7 @@ if reached = 1
   echo flowell POINT block={{block}} id={{id}} status=ok window=$&window t_in=$&t_in t_mid=$&t_mid t_low=$&t_low t_high=$&t_high v_start=$&v_start v_end=$&v_end q_vpwr=$&q_vpwr q_kapwr=$&q_kapwr q_vgnd=$&q_vgnd q_vpb=$&q_vpb q_vnb=$&q_vnb
   * v and dv/dt at each group of times, interpolated in a plot whose scale
   * is the group, which must increase: the shares, the even times, and the
-  * times after each corner of the input
+  * times around each corner of the input
   set tran_plot = $curplot
   let group = 0
   while group < length(corner_times) + 2

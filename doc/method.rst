@@ -81,13 +81,16 @@ most ``max_step_ps``. Each point frees the plots of its analyses, because ngspic
 plot of a session and its commands slow as they pile up.
 
 The timing deck also samples the load's voltage and its derivative for the output current, in
-the same transient. It finds the times at which the output crosses 29 shares of its swing,
+the same transient. It finds the times at which the output crosses 51 shares of its swing,
 from 0.5% to 99.5%, closer together near both ends. It then interpolates v and dv/dt at those
-times, at 39 even times between the first and the last of them, and at 0, 0.2%, 0.5%, 1%, 2%
-and 5% of that span after each corner of the input's waveform. The shares alone draw a line
-across any stretch in which little charge flows for a long time. On lpflow_clkinvkapwr_4 at
-0.5 fF the output rests near 98% of the swing until the input's ramp ends and then moves on
-within a picosecond, which the shares alone missed by up to 6% of C·ΔV. Each group is
+times, at 119 even times between the first and the last of them, and around each corner of the
+input's waveform, at 1% and 0.2% of that span before the corner and at 0, 0.2%, 0.5%, 1%, 2%
+and 5% after it. The shares alone draw a line across any stretch in which little charge flows
+for a long time. On lpflow_clkinvkapwr_4 at 0.5 fF the output rests near 98% of the swing
+until the input's ramp ends and then moves on within a picosecond, which the shares alone
+missed by up to 6% of C·ΔV. ngspice's ``deriv`` blends the slopes on both sides of a corner
+over a time step or so, so a sample at the corner alone drew a line from well before it; with
+forward-biased wells that line alone cost 0.45 of the 0.5% bound. Each group is
 interpolated in a plot whose scale is the group, because ngspice's ``interpolate`` needs an
 increasing scale, and the results are echoed as ``flowell SERIES`` lines.
 

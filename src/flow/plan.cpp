@@ -140,9 +140,10 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
     for (const auto& [time, fraction] : context.kit.driver_waveform().edge(slew))
         input_corners += (input_corners.empty() ? "" : " ")
                          + format_spice(method.start_ns * 1e-9 + time * context.kit.units().time);
+    // compose reads "-0.01 -0.002" as one difference, so each value is bracketed
     std::string steps;
     for (double step : measure::corner_steps())
-        steps += (steps.empty() ? "" : " ") + format_spice(step);
+        steps += (steps.empty() ? "(" : " (") + format_spice(step) + ")";
 
     double slew_low  = (output_rising ? t.slew_lower_rise : t.slew_lower_fall) / 100.0 * out_swing;
     double slew_high = (output_rising ? t.slew_upper_rise : t.slew_upper_fall) / 100.0 * out_swing;

@@ -28,7 +28,7 @@ const std::vector<double>& current_shares()
 
 const std::vector<double>& corner_steps()
 {
-    static const std::vector<double> steps = {0, 0.002, 0.005, 0.01, 0.02, 0.05};
+    static const std::vector<double> steps = {-0.01, -0.002, 0, 0.002, 0.005, 0.01, 0.02, 0.05};
     return steps;
 }
 
@@ -153,8 +153,7 @@ std::vector<size_t> compress_current(const CurrentSamples& samples, double toler
 // Vector of a record
 // ----------------------------------------------------------------------------
 
-CurrentVector output_current(const spice::Record& record, bool output_rising, double load, double swing,
-                             double ramp_start)
+CurrentSamples current_samples(const spice::Record& record, bool output_rising, double load, double swing)
 {
     if (!(swing > 0) || !(load > 0))
         throw PointFailure(record, "the swing or the load is not positive");
@@ -201,7 +200,14 @@ CurrentVector output_current(const spice::Record& record, bool output_rising, do
         samples.currents.push_back(load * sample.slope);
         samples.charges.push_back(sign * load * swing * (sample.share - merged.front().share));
     }
+    return samples;
+}
 
+CurrentVector output_current(const spice::Record& record, bool output_rising, double load, double swing,
+                             double ramp_start)
+{
+    CurrentSamples      samples = current_samples(record, output_rising, load, swing);
+    double              sign    = output_rising ? 1.0 : -1.0;
     std::vector<size_t> kept;
     try {
         kept = compress_current(samples, vector_charge_pct / 100.0 * load * swing, vector_points_max, sign);

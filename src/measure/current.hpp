@@ -21,11 +21,12 @@ const std::vector<double>& current_shares();
 
 // Samples at even times between the first share's time and the last's, where
 // the shares leave a long stretch of little current unsampled
-constexpr int current_even_samples = 39;
+constexpr int current_even_samples = 119;
 
-// Samples after each corner of the input's waveform, as shares of the span
+// Samples around each corner of the input's waveform, as shares of the span
 // between the first and last share's times: a light load follows the input's
-// corner within a picosecond or two
+// corner within a picosecond or two, and ngspice's deriv blends the slopes on
+// both sides of a corner over a step or so, so both sides are sampled
 const std::vector<double>& corner_steps();
 
 // One edge's current into the load on the input ramp's time axis (0 at the
@@ -54,12 +55,16 @@ double running_charge_error(const CurrentSamples& samples, const std::vector<siz
 std::vector<size_t> compress_current(const CurrentSamples& samples, double tolerance, size_t max_points,
                                      double direction);
 
-// Keys t_in and groups of samples wtK (seconds), wvK (volts) and wiK (volts
-// a second) for K from 0: the times at current_shares() of the swing, the
-// even times and the times after each corner of the input; samples outside
-// the span of the shares' times are not used. load in farads,
-// ramp_start in seconds. A short series, or a written segment that adds no
-// charge in the edge's direction, fails the point.
+// Groups of samples wtK (seconds), wvK (volts) and wiK (volts a second) for K
+// from 0: the times at current_shares() of the swing, the even times and the
+// times around each corner of the input, merged in time order; samples
+// outside the span of the shares' times are not used. Load in farads. A short
+// or unpaired series fails the point.
+CurrentSamples current_samples(const spice::Record& record, bool output_rising, double load, double swing);
+
+// The samples of the record, compressed, on the input ramp's axis: key t_in,
+// ramp_start in seconds. A written segment that adds no charge in the edge's
+// direction, or more than vector_points_max points, fails the point.
 CurrentVector output_current(const spice::Record& record, bool output_rising, double load, double swing,
                              double ramp_start);
 

@@ -130,6 +130,14 @@ Record logged(const std::string& path)
     return log.records.front();
 }
 
+std::vector<size_t> keep_all(const CurrentSamples& samples)
+{
+    std::vector<size_t> kept(samples.times.size());
+    for (size_t k = 0; k < kept.size(); ++k)
+        kept[k] = k;
+    return kept;
+}
+
 double vector_charge(const CurrentVector& vector)
 {
     double charge = 0;
@@ -283,19 +291,24 @@ TEST(OutputCurrent, JumpAfterTheInputsCornerIsKept)
     EXPECT_NEAR(vector_charge(vector), 0.99 * kink_load * swing, 0.005 * kink_load * swing);
 }
 
-TEST(OutputCurrent, JumpWithoutTheCornerSamplesFails)
+TEST(OutputCurrent, CornerSamplesHalveTheJumpsOwnError)
 {
-    Record record = logged(kink_case);
+    // measured on this record: 0.10 of the bound with the samples around the
+    // input's corners and 0.26 without them, the even times alone drawing the
+    // jump; with 39 even times instead of 119 the even times alone missed
+    Record record  = logged(kink_case);
+    auto   all     = flowell::measure::current_samples(record, true, kink_load, swing);
+    double bound   = 0.005 * kink_load * swing;
+    double with    = running_charge_error(all, keep_all(all));
     for (auto key = record.series.begin(); key != record.series.end();)
         key = key->first.size() > 2 && key->first[2] >= '2' ? record.series.erase(key) : std::next(key);
     ASSERT_EQ(record.series.count("wt2"), 0u);
     ASSERT_EQ(record.series.count("wt1"), 1u);
-    try {
-        output_current(record, true, kink_load, swing, ramp_start);
-        FAIL() << "the jump was drawn as a line across the rest";
-    } catch (const PointFailure& failure) {
-        EXPECT_NE(std::string(failure.what()).find("samples themselves miss"), std::string::npos) << failure.what();
-    }
+    auto   evens   = flowell::measure::current_samples(record, true, kink_load, swing);
+    double without = running_charge_error(evens, keep_all(evens));
+    EXPECT_LT(evens.times.size(), all.times.size());
+    EXPECT_LT(with, 0.15 * bound);
+    EXPECT_GT(without, 2 * with);
 }
 
 TEST(OutputCurrent, ShortOrMissingSeriesFails)
