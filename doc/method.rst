@@ -257,6 +257,7 @@ tables; ``ccs_ceff`` lumps the receiver into its load.
 
 A missing kit file, an unknown cell or corner, a garbled configuration or template field, or
 a failed point stops that cell's job with a message that names the file and line or the point.
+A receiver check that can't run, because its session fails, fails the cell at every corner.
 The one exception is an unreadable cache entry, which is simulated again. Liberty files and
 cache entries are written to a temporary name and renamed, and a corner that fails has its
 earlier file removed, so nothing half-written or stale is left.

@@ -273,8 +273,12 @@ LeftOut receiver_misses(const Options& options, const CellContext& context, cons
             stated.load       = grid.index_2.at(static_cast<size_t>(method.input_load_index - 1));
             stated.slew_rise  = grid.index_1.front();
             stated.slew_fall  = grid.index_1.front();
-            stated.tables     = receiver_tables(found->second, grid, pin_voltage(corner, input->related_power_pin),
+            try {
+                stated.tables = receiver_tables(found->second, grid, pin_voltage(corner, input->related_power_pin),
                                                 units.capacitance);
+            } catch (const Error&) {
+                continue;    // the corner fails with the same message when its library is written
+            }
             corners.push_back(stated);
         }
         if (corners.empty())
@@ -343,8 +347,17 @@ int characterise(const Options& options, const std::string& cell)
     spice::SessionStats stats;
     auto outcomes = run_sessions(options, cell, plans, stats);
 
-    // receiver capacitance that misses its check at a corner is left out there
-    LeftOut left_out = receiver_misses(options, context, arcs, grid, outcomes, arcs.size());
+    // receiver capacitance that misses its check at a corner is left out there;
+    // a check that can't run fails the cell, and no earlier library stays
+    LeftOut left_out;
+    try {
+        left_out = receiver_misses(options, context, arcs, grid, outcomes, arcs.size());
+    } catch (const std::exception& error) {
+        for (const auto& corner : loaded.config.corners)
+            remove_outputs(corner);
+        std::cerr << "flowell: " << cell << " failed: the receiver check could not run: " << error.what() << "\n";
+        return 1;
+    }
 
     // measurements a corner
     auto states = leakage_states(context.cell);

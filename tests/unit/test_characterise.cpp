@@ -257,6 +257,33 @@ TEST_F(Characterise, SecondRunTakesEveryBlockFromTheCache)
 // Failed points and left-out cells
 // ----------------------------------------------------------------------------
 
+TEST_F(Characterise, ReceiverCheckThatCantRunFailsTheCell)
+{
+    // the check's transistor deck asks for a vector ngspice does not have
+    fs::path decks = folder_ / "decks";
+    fs::copy("decks", decks, fs::copy_options::recursive);
+    std::string deck = flowell::read_file(decks / "receiver_check.sp");
+    std::string meas = "meas tran t_source when v(drive)";
+    size_t      at   = deck.find(meas);
+    ASSERT_NE(at, std::string::npos);
+    deck.replace(at, meas.size(), "meas tran t_source when v(nodrive)");
+    flowell::write_file_atomic(decks / "receiver_check.sp", deck);
+    options_.decks_folder = decks.string();
+    put_stale_library();
+
+    int         status = 0;
+    std::string errors;
+    {
+        Capture output(std::cout);
+        Capture error(std::cerr);
+        status = flowell::flow::characterise(options_, cell_name);
+        errors = error.text();
+    }
+    EXPECT_NE(status, 0);
+    EXPECT_FALSE(fs::exists(library_path()));
+    EXPECT_NE(errors.find(cell_name + " failed: the receiver check could not run"), std::string::npos) << errors;
+}
+
 TEST_F(Characterise, FailedPointRemovesTheCornerLibrary)
 {
     // every point's output compared against a level it never reaches

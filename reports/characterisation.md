@@ -2,12 +2,13 @@
 
 This report covers sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflow_clkbufkapwr_8
 and sky130_fd_sc_hd__lpflow_clkinvkapwr_4 at the six corners of `config/flowell.toml`. Every
-figure in sections 1 to 4 comes from one run: `.ci/run` on a clean clone of commit dc8f086 with
+figure in sections 1 to 5 comes from one run: `.ci/run` on a clean clone of commit 1be35ec with
 an empty HOME, which characterised the three cells afresh with no cache, ran `make crosscheck`
-and then `signoff run signoff/flowell.toml` (verdict SIGNOFF OPEN, every failing item on the
-pending list). The accuracy and crosscheck tables were printed by `scripts/report-figures` from
-that run's `build/signoff/flowell/report.json` and `build/crosscheck/`, and the leakage and
-energy values were read from its merged libraries and leakage session log.
+and `make check-ccs` and then `signoff run signoff/flowell.toml` (verdict SIGNOFF OPEN, every
+failing item on the pending list). The accuracy, crosscheck, playback and receiver tables were
+printed by `scripts/report-figures` from that run's `build/signoff/flowell/report.json`,
+`build/crosscheck/`, `build/check-ccs/` and its own output, and the leakage and energy values
+were read from its merged libraries and leakage session log.
 
 ## 1. Bias settings
 
@@ -121,7 +122,63 @@ the load in ngspice is within 1% of it, the supplies give between 1.0 and 1.25 t
 the internal energy is positive and below a quarter of it, so a factor of 2 in the load term
 or the supply term fails.
 
-## 4. Grids
+## 4. Output current and receiver capacitance
+
+Every timing group carries one output current vector a grid point and edge, taken from the
+same transient as the point's delay. A vector runs on the input ramp's time axis from where
+0.5% of C·ΔV has flowed to where 0.5% remains, and holds the fewest points found whose
+running charge stays within 0.5% of C·ΔV at every sample. The vectors of
+lpflow_clkbufkapwr_1 hold 8 to 29 points (mean 12.8), those of lpflow_clkbufkapwr_8 10 to 21
+(14.1) and those of lpflow_clkinvkapwr_4 7 to 28 (11.5), against a limit of 40.
+
+`make check-ccs` played every vector of the three cells, 598 a corner and 3,588 in all, as a
+PWL current into its own load in ngspice. Every vector passed. The worst
+vector of each corner is shown in the following table, with the error of its 50% crossing
+after `reference_time` against the same point's `cell_rise` or `cell_fall`, and the worst
+charge error. The bounds are 5% or 2 ps, whichever is larger, and 2% of C·ΔV.
+
+| corner | vectors | worst delay | error (ps) | error (%) | share of bound | worst charge (%) | status |
+|---|---:|---|---:|---:|---:|---|---|
+| tt_027C_1v80 | 598 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.00375738 | +1.02 | 3.46 | 0.51 | 1.22 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_027C_1v80_rbb0v30 | 598 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.00170445 | +0.99 | 2.72 | 0.49 | 1.28 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_027C_1v80_rbb0v60 | 598 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.0005 | +1.09 | 2.59 | 0.52 | 1.25 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_125C_1v80 | 598 | lpflow_clkbufkapwr_1 A>X rise at slew 1.07537 load 0.13093 | +21.73 | 1.82 | 0.36 | 1.19 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_125C_1v80_rbb0v30 | 598 | lpflow_clkbufkapwr_1 A>X rise at slew 1.07537 load 0.13093 | +23.32 | 1.81 | 0.36 | 1.21 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_125C_1v80_rbb0v60 | 598 | lpflow_clkbufkapwr_1 A>X rise at slew 0.01 load 0.13093 | +22.61 | 1.77 | 0.35 | 1.26 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+
+The worst played delay of every corner, arc and edge is late, and the charge errors lie near
+1%. The vector starts where 0.5% of C·ΔV has already flowed and ends where 0.5% remains, and
+the playback integrates it from the start rail, as OpenSTA does. The largest share of the
+bound, 0.52, is lpflow_clkinvkapwr_4 A→Y fall at the last slew (1.5 ns) and the lightest
+loads, where the delay is about 30 ps to 42 ps and the 2 ps floor sets the bound. The case of design review finding R1, the same arc at 1.5 ns and
+0.5 fF, is among the vectors played, and it passes at every corner.
+
+The receiver capacitance check drives each input pin from the kit's ramp at the first slew of
+the index through 5 kohm, and compares the source-to-pin delay and the pin's 50%-to-90% time
+with those of the same driver into C1 and C2, interpolated at the pin's own 20%-to-80% time.
+The tables of all three cells miss its 3% bound at every corner, so `flowell characterise`
+left them out of every library, and `signoff/pending` lists them under
+`ccs:receiver_capacitance`. The worst errors of each corner are shown in the following table.
+
+| corner | pins left out | worst delay error (%) | worst 50%-to-90% error (%) |
+|---|---:|---|---|
+| tt_027C_1v80 | 3 | 3.02 (lpflow_clkbufkapwr_1 A fall) | 23.11 (lpflow_clkinvkapwr_4 A fall) |
+| tt_027C_1v80_rbb0v30 | 3 | 2.93 (lpflow_clkbufkapwr_1 A fall) | 26.99 (lpflow_clkinvkapwr_4 A fall) |
+| tt_027C_1v80_rbb0v60 | 3 | 2.66 (lpflow_clkbufkapwr_1 A fall) | 30.27 (lpflow_clkinvkapwr_4 A fall) |
+| tt_125C_1v80 | 3 | 3.46 (lpflow_clkbufkapwr_1 A fall) | 13.66 (lpflow_clkinvkapwr_4 A fall) |
+| tt_125C_1v80_rbb0v30 | 3 | 3.74 (lpflow_clkbufkapwr_1 A fall) | 18.00 (lpflow_clkinvkapwr_4 A fall) |
+| tt_125C_1v80_rbb0v60 | 3 | 3.84 (lpflow_clkbufkapwr_1 A fall) | 21.76 (lpflow_clkinvkapwr_4 A fall) |
+
+C1 sets the delay, which the model meets within 3.84%. C2 sets the 50%-to-90% time, which
+misses by up to 3.9% on lpflow_clkbufkapwr_8, 11.6% on lpflow_clkbufkapwr_1 and 30.3% on
+lpflow_clkinvkapwr_4. The charge that the output's swing draws through the gate-to-drain
+capacitance of the input devices flows at other times on a 5 kohm edge than on the ramp that
+measures C2, and a single C2 over the second half of the swing can't hold both. Taking C2 to
+the end of the window, with the charge that flows after the ramp, gave 13% to 37% on the
+buffers instead. Note that OpenSTA 3.1.0 reads pin-level receiver capacitance without a message
+but none of its delay calculators uses it.
+
+## 5. Grids
 
 The grids of lpflow_clkbufkapwr_1 and lpflow_clkinvkapwr_4 were committed in 4ae2f41 and that
 of lpflow_clkbufkapwr_8 in 427c9aa, each made by `flowell refine` (the command that
@@ -139,23 +196,35 @@ The windows of the timing points now run until the output is within 0.5% of its 
 The delays and slews of the committed samples moved by at most 0.084% (0.05 ps) against the
 samples built with the earlier 80% windows, so the grids were not refined again.
 
-## 5. Performance
+## 6. Performance
 
-The time of each stage of the run named above is shown in the following table, from its
-stage table, on 2 cores.
+The time of each stage of the run named above is shown in the following table, on 2 cores,
+beside the run of the previous report (`.ci/run` at commit dc8f086, before the CCS data).
 
-| stage | minutes |
-|---|---:|
-| test | 4.3 |
-| characterise | 5.8 |
-| crosscheck | 0.6 |
-| signoff, with the bias_sign fault | 4.7 |
+| stage | dc8f086 (minutes) | 1be35ec (minutes) |
+|---|---:|---:|
+| test | 4.3 | 6.7 |
+| characterise | 5.8 | 8.6 |
+| crosscheck | 0.6 | 0.8 |
+| check-ccs | | 1.7 |
+| signoff, with its faults | 4.7 (bias_sign) | 13.5 (bias_sign, ccs_time_ps, ccs_swap_edges) |
+| whole run | 15.4 | 31.3 |
+
+The characterisation stage grew by 2.8 minutes. The timing sessions now sample the output
+current in the same transient, the input sessions run every slew of the index instead of one,
+and each cell runs the receiver check on the tables it has measured. The run printed 125,
+354 and 352 session-seconds for lpflow_clkbufkapwr_1, lpflow_clkbufkapwr_8 and
+lpflow_clkinvkapwr_4. The tests run on both cores now (`ctest -j 2`), and the new tests that
+run ngspice, such as `CheckReceiverNgspice.*` at 12 s to 30 s each in that run, add the most to that stage. Each
+planted CCS fault rebuilds `flowell`, writes the libraries again from the cache and runs
+`make check-ccs`, which is most of signoff's added time. The whole run stays within the
+45 minutes that the plan allows on 2 cores.
 
 `make bench` at commit dc8f086 (`reports/bench.md`) characterised the three cells on one core
 at 6.69 points a second over all sessions (7.39 in the timing sessions) in 9.12 core-minutes,
 of which loading models took 15.5%. The run started while the machine's load average was
-3.88, which the figures include. Each point of a timing session now frees its plots, because
-ngspice's commands slow as plots pile up. Before that change, `make bench` at commit 0eec2b8
-ran the timing session of lpflow_clkinvkapwr_4 in 815 s on one core (that run wrote no report,
-because of a fault in the script since mended), while at dc8f086 the timing sessions of all
-three cells took 485 s together.
+3.88, which the figures include. It was not run again for this report. Each point of a timing
+session frees its plots, because ngspice's commands slow as plots pile up. Before that change,
+`make bench` at commit 0eec2b8 ran the timing session of lpflow_clkinvkapwr_4 in 815 s on one
+core (that run wrote no report, because of a fault in the script since mended), while at
+dc8f086 the timing sessions of all three cells took 485 s together.
