@@ -112,6 +112,21 @@ void check_variables(const Group& lookup, const std::vector<std::string>& variab
     }
 }
 
+// The one template of a type and name that where names, with these variables
+void check_template(const Group& library, const std::string& type, const std::string& name,
+                    const std::vector<std::string>& variables, const std::string& where)
+{
+    std::vector<const Group*> found;
+    for (const Group* lookup : library.groups_of(type))
+        if (lookup->name() == name)
+            found.push_back(lookup);
+    if (found.empty())
+        throw Error(where + " names " + type + " " + name + ", which library " + library.name() + " does not hold");
+    if (found.size() > 1)
+        throw Error("library " + library.name() + " has " + type + " " + name + " twice");
+    check_variables(*found.front(), variables, type + " " + name);
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -144,17 +159,8 @@ const Group& timing_group(const Group& cell, const std::string& related_pin, con
 
 void check_current_template(const Group& library, const std::string& name, const std::string& where)
 {
-    std::vector<const Group*> found;
-    for (const Group* lookup : library.groups_of("output_current_template"))
-        if (lookup->name() == name)
-            found.push_back(lookup);
-    if (found.empty())
-        throw Error(where + " names output_current_template " + name + ", which library " + library.name()
-                    + " does not hold");
-    if (found.size() > 1)
-        throw Error("library " + library.name() + " has output_current_template " + name + " twice");
-    check_variables(*found.front(), {"input_net_transition", "total_output_net_capacitance", "time"},
-                    "output_current_template " + name);
+    check_template(library, "output_current_template", name,
+                   {"input_net_transition", "total_output_net_capacitance", "time"}, where);
 }
 
 EdgeCurrents read_edge_currents(const Group& library, const Group& cell, const std::string& related_pin,
@@ -232,16 +238,7 @@ namespace {
 
 void check_receiver_template(const Group& library, const std::string& name, const std::string& where)
 {
-    std::vector<const Group*> found;
-    for (const Group* lookup : library.groups_of("lu_table_template"))
-        if (lookup->name() == name)
-            found.push_back(lookup);
-    if (found.empty())
-        throw Error(where + " names lu_table_template " + name + ", which library " + library.name()
-                    + " does not hold");
-    if (found.size() > 1)
-        throw Error("library " + library.name() + " has lu_table_template " + name + " twice");
-    check_variables(*found.front(), {"input_net_transition"}, "lu_table_template " + name);
+    check_template(library, "lu_table_template", name, {"input_net_transition"}, where);
 }
 
 liberty::ReceiverTable receiver_table(const Group& library, const Group& receiver, const std::string& type,

@@ -131,6 +131,19 @@ protected:
 
     fs::path library_path() const { return fs::path(options_.out_folder) / corner_name / (cell_name + ".lib"); }
 
+    // A copy of decks/ in which one template has one line changed
+    void use_decks_with(const std::string& file, const std::string& from, const std::string& to)
+    {
+        fs::path decks = folder_ / "decks";
+        fs::copy("decks", decks, fs::copy_options::recursive);
+        std::string text = flowell::read_file(decks / file);
+        size_t      at   = text.find(from);
+        ASSERT_NE(at, std::string::npos) << file << " has no " << from;
+        text.replace(at, from.size(), to);
+        flowell::write_file_atomic(decks / file, text);
+        options_.decks_folder = decks.string();
+    }
+
     void put_stale_library() const
     {
         flowell::write_file_atomic(library_path(), "library (stale) {\n}\n");
@@ -260,15 +273,7 @@ TEST_F(Characterise, SecondRunTakesEveryBlockFromTheCache)
 TEST_F(Characterise, ReceiverCheckThatCantRunFailsTheCell)
 {
     // the check's transistor deck asks for a vector ngspice does not have
-    fs::path decks = folder_ / "decks";
-    fs::copy("decks", decks, fs::copy_options::recursive);
-    std::string deck = flowell::read_file(decks / "receiver_check.sp");
-    std::string meas = "meas tran t_source when v(drive)";
-    size_t      at   = deck.find(meas);
-    ASSERT_NE(at, std::string::npos);
-    deck.replace(at, meas.size(), "meas tran t_source when v(nodrive)");
-    flowell::write_file_atomic(decks / "receiver_check.sp", deck);
-    options_.decks_folder = decks.string();
+    use_decks_with("receiver_check.sp", "meas tran t_source when v(drive)", "meas tran t_source when v(nodrive)");
     put_stale_library();
 
     int         status = 0;
@@ -287,15 +292,7 @@ TEST_F(Characterise, ReceiverCheckThatCantRunFailsTheCell)
 TEST_F(Characterise, FailedPointRemovesTheCornerLibrary)
 {
     // every point's output compared against a level it never reaches
-    fs::path decks = folder_ / "decks";
-    fs::copy("decks", decks, fs::copy_options::recursive);
-    std::string timing = flowell::read_file(decks / "timing.sp");
-    std::string check  = "if v_end {{reach_compare}} {{reach_level}}";
-    size_t      at     = timing.find(check);
-    ASSERT_NE(at, std::string::npos);
-    timing.replace(at, check.size(), "if v_end gt 99");
-    flowell::write_file_atomic(decks / "timing.sp", timing);
-    options_.decks_folder = decks.string();
+    use_decks_with("timing.sp", "if v_end {{reach_compare}} {{reach_level}}", "if v_end gt 99");
     put_stale_library();
 
     // one window a point, to keep the run short

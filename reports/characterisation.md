@@ -132,10 +132,10 @@ lpflow_clkbufkapwr_1 hold 8 to 29 points (mean 12.8), those of lpflow_clkbufkapw
 (14.1) and those of lpflow_clkinvkapwr_4 7 to 28 (11.5), against a limit of 40.
 
 `make check-ccs` played every vector of the three cells, 598 a corner and 3,588 in all, as a
-PWL current into its own load in ngspice. Every vector passed. The worst
-vector of each corner is shown in the following table, with the error of its 50% crossing
-after `reference_time` against the same point's `cell_rise` or `cell_fall`, and the worst
-charge error. The bounds are 5% or 2 ps, whichever is larger, and 2% of C·ΔV.
+PWL current into its own load in ngspice. Every vector passed. The worst vector of each
+corner is shown in the following table, with the error of its 50% crossing after
+`reference_time` against the same point's `cell_rise` or `cell_fall`, and the worst charge
+error. The bounds are 5% or 2 ps, whichever is larger, and 2% of C·ΔV.
 
 | corner | vectors | worst delay | error (ps) | error (%) | share of bound | worst charge (%) | status |
 |---|---:|---|---:|---:|---:|---|---|
@@ -150,8 +150,9 @@ The worst played delay of every corner, arc and edge is late, and the charge err
 1%. The vector starts where 0.5% of C·ΔV has already flowed and ends where 0.5% remains, and
 the playback integrates it from the start rail, as OpenSTA does. The largest share of the
 bound, 0.52, is lpflow_clkinvkapwr_4 A→Y fall at the last slew (1.5 ns) and the lightest
-loads, where the delay is about 30 ps to 42 ps and the 2 ps floor sets the bound. The case of design review finding R1, the same arc at 1.5 ns and
-0.5 fF, is among the vectors played, and it passes at every corner.
+loads, where the delay is about 30 ps to 42 ps and the 2 ps floor sets the bound. The failing
+case of finding R1 of *Flowell design review*, the same arc at 1.5 ns and 0.5 fF, is among the
+vectors played, and it passes at every corner.
 
 The receiver capacitance check drives each input pin from the kit's ramp at the first slew of
 the index through 5 kohm, and compares the source-to-pin delay and the pin's 50%-to-90% time
