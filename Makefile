@@ -5,7 +5,7 @@
 CELLS   := $(shell sed -n '/^cells/,/]/p' config/flowell.toml | grep -o 'sky130_fd_sc_hd__[a-z0-9_]*')
 CORNERS := $(shell grep -o '^name *= *"tt_[^"]*"' config/flowell.toml | grep -o 'tt_[^"]*')
 LIBRARY := sky130_fd_sc_hd_flowell
-JOBS    ?= 1
+JOBS    ?= 2
 FLOWELL := build/cmake/flowell
 
 SAMPLE_CELL    := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
@@ -14,7 +14,8 @@ SAMPLE_CORNERS := tt_027C_1v80 tt_125C_1v80_rbb0v60
 MERGED  := $(foreach corner,$(CORNERS),build/lib/$(corner)/$(LIBRARY)__$(corner).lib)
 CHECKS  := $(foreach cell,$(CELLS),$(foreach figure,energy leakage,build/crosscheck/$(cell).$(figure).txt))
 CCS     := $(foreach cell,$(CELLS),build/check-ccs/$(cell).txt)
-STAMPS  := $(foreach cell,$(CELLS),build/cells/$(cell).done)
+GRIDS   := $(foreach cell,$(CELLS),config/grids/$(cell).toml)
+STAMPS  := build/cells/done
 SAMPLES := $(foreach corner,$(SAMPLE_CORNERS),build/samples/$(LIBRARY)__$(corner).lib)
 
 .PHONY: all deps test grids samples crosscheck check-ccs bench clean FORCE
@@ -40,11 +41,11 @@ $(FLOWELL): FORCE | deps
 	cmake --build build/cmake -j 2
 
 # ----------------------------------------------------------------------------
-# Characterisation: one job a cell, every corner in it
+# Characterisation: every cell's sessions on one pool of JOBS workers
 # ----------------------------------------------------------------------------
 
-build/cells/%.done: $(FLOWELL) config/flowell.toml config/grids/%.toml $(wildcard decks/*.sp)
-	$(FLOWELL) characterise --cell $* --jobs $(JOBS)
+build/cells/done: $(FLOWELL) config/flowell.toml $(GRIDS) $(wildcard decks/*.sp)
+	$(FLOWELL) characterise --jobs $(JOBS)
 	touch $@
 
 # A corner merges the cells that were written; a cell left out has no file there

@@ -18,29 +18,31 @@ int main(int argc, char** argv)
 
     flowell::flow::Options options;
     std::string            cell;
-    auto add_common = [&](CLI::App* command) {
+    auto add_common = [&](CLI::App* command, bool cell_required) {
         command->add_option("--config", options.config_path, "kit paths, cells and corners");
         command->add_option("--decks", options.decks_folder, "SPICE deck templates");
         command->add_option("--grids", options.grids_folder, "refined grids");
-        command->add_option("--cell", cell, "full cell name")->required();
+        auto* option = command->add_option("--cell", cell, "full cell name");
+        if (cell_required)
+            option->required();
     };
 
-    auto* characterise = app.add_subcommand("characterise", "one cell at every corner");
-    add_common(characterise);
+    auto* characterise = app.add_subcommand("characterise", "every configured cell, or one, at every corner");
+    add_common(characterise, false);
     characterise->add_option("--out", options.out_folder, "folder of CORNER/CELL.lib");
     characterise->add_option("--run", options.run_folder, "run folders of the workers");
     characterise->add_option("--cache", options.cache_folder, "block cache (FLOWELL_CACHE)");
     characterise->add_option("--jobs", options.jobs, "ngspice workers")->check(CLI::PositiveNumber);
 
     auto* refine = app.add_subcommand("refine", "refine a cell's grid and write its record");
-    add_common(refine);
+    add_common(refine, true);
     refine->add_option("--run", options.run_folder, "run folders of the workers");
     refine->add_option("--cache", options.cache_folder, "block cache (FLOWELL_CACHE)");
     refine->add_option("--jobs", options.jobs, "ngspice workers")->check(CLI::PositiveNumber);
 
     std::string kind = "timing";
     auto* deck = app.add_subcommand("deck", "print the deck of one session of a cell");
-    add_common(deck);
+    add_common(deck, true);
     deck->add_option("--session", kind, "timing, input or leakage");
 
     flowell::check::CheckOptions check;
@@ -76,7 +78,8 @@ int main(int argc, char** argv)
 
     try {
         if (characterise->parsed())
-            return flowell::flow::characterise(options, cell);
+            return flowell::flow::characterise(options, cell.empty() ? std::vector<std::string>{}
+                                                                     : std::vector<std::string>{cell});
         if (refine->parsed())
             return flowell::flow::refine(options, cell);
         if (crosscheck->parsed()) {

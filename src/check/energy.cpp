@@ -201,7 +201,7 @@ spice::SessionPlan energy_session(const flow::CellContext& context, const flow::
                                   const std::map<std::string, PowerPoint>& points)
 {
     const Method&      method = context.config.method;
-    const flow::State& side   = flow::only_side_state(context, arc);
+    const flow::State& side   = arc.side();
     const auto&        units  = context.kit.units();
 
     spice::SessionPlan plan;
@@ -284,8 +284,15 @@ std::vector<CheckRow> energy_check(const CheckOptions& options, const std::strin
         Group library = liberty::parse_file(path.string());
         try {
             const Group& group = liberty::library_cell(library, cell);
-            for (const auto& arc : arcs) {
-                check_power_templates(library, internal_power(group, arc.related_pin, arc.pin));
+            for (auto& arc : arcs) {
+                const Group& power = internal_power(group, arc.related_pin, arc.pin);
+                const liberty::Attribute* when = power.find_attribute("when");
+                flow::Arc stated = flow::with_when(arc, when == nullptr ? "" : when->text(), context.cell);
+                if (corner.name != config.corners.front().name && stated.chosen != arc.chosen)
+                    throw Error("cell " + cell + " arc " + arc.name() + " has a when unlike that of corner "
+                                + config.corners.front().name);
+                arc = stated;
+                check_power_templates(library, power);
                 points[arc.name()][corner.name] =
                     middle_point(power_tables(group, arc.related_pin, arc.pin), "cell " + cell + " arc " + arc.name());
             }

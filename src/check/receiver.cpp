@@ -144,7 +144,7 @@ std::string other_inputs(const flow::CellContext& context, const std::string& pi
 spice::SessionPlan receiver_session(const flow::CellContext& context, const flow::Arc& arc,
                                     const std::vector<ReceiverCorner>& corners)
 {
-    const flow::State& side = flow::only_side_state(context, arc);
+    const flow::State& side = arc.side();
 
     spice::SessionPlan plan;
     plan.name          = context.cell.name + "__receiver__" + arc.related_pin;

@@ -4,6 +4,8 @@
 #include "flow/characterise.hpp"
 
 #include <atomic>
+#include <functional>
+#include <memory>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -23,6 +25,7 @@
 #include "fit/refine.hpp"
 #include "flow/arcs.hpp"
 #include "flow/plan.hpp"
+#include "flow/pool.hpp"
 #include "liberty/writer.hpp"
 #include "measure/current.hpp"
 #include "measure/measure.hpp"
@@ -51,27 +54,38 @@ std::string cache_folder(const Options& options)
     return "build/cache";
 }
 
-std::vector<SessionOutcome> run_sessions(const Options& options, const std::string& cell,
-                                         const std::vector<spice::SessionPlan>& plans, spice::SessionStats& total)
+// A session's size for the pool's order: its points over every block
+size_t plan_points(const spice::SessionPlan& plan)
+{
+    size_t points = 0;
+    for (const auto& block : plan.blocks)
+        points += block.points.size();
+    return points;
+}
+
+// One pool runs every plan, the longest first, one run folder a worker.
+// done(k) runs on the worker that finished plan k.
+void run_sessions(const Options& options, const std::vector<spice::SessionPlan>& plans, spice::SessionStats& total,
+                  std::vector<SessionOutcome>& outcomes, const std::function<void(size_t)>& done = {})
 {
     spice::Cache         cache(cache_folder(options));
     spice::IncludeDigest digest;
-    std::vector<SessionOutcome> outcomes(plans.size());
-    std::atomic<size_t>  next{0};
     std::mutex           mutex;
+    outcomes.assign(plans.size(), SessionOutcome{});
 
-    auto worker = [&](int index) {
-        fs::path folder = fs::path(options.run_folder) / cell / ("w" + std::to_string(index));
-        while (true) {
-            size_t k = next++;
-            if (k >= plans.size())
-                return;
-            spice::SessionStats stats;
-            try {
-                outcomes[k].blocks = spice::run_session(plans[k], cache, digest, folder, stats);
-            } catch (const std::exception& error) {
-                outcomes[k].failure = error.what();
-            }
+    std::vector<size_t> sizes;
+    for (const auto& plan : plans)
+        sizes.push_back(plan_points(plan));
+
+    auto run = [&](size_t k, int worker) {
+        fs::path            folder = fs::path(options.run_folder) / ("w" + std::to_string(worker));
+        spice::SessionStats stats;
+        try {
+            outcomes[k].blocks = spice::run_session(plans[k], cache, digest, folder, stats);
+        } catch (const std::exception& error) {
+            outcomes[k].failure = error.what();
+        }
+        {
             std::lock_guard<std::mutex> lock(mutex);
             total.blocks_simulated += stats.blocks_simulated;
             total.blocks_cached    += stats.blocks_cached;
@@ -86,15 +100,10 @@ std::vector<SessionOutcome> run_sessions(const Options& options, const std::stri
                                      stats.blocks_cached, loading, stats.seconds)
                       << std::flush;
         }
+        if (done)
+            done(k);
     };
-
-    int count = std::max(1, std::min<int>(options.jobs, static_cast<int>(plans.size())));
-    std::vector<std::thread> threads;
-    for (int i = 0; i < count; ++i)
-        threads.emplace_back(worker, i);
-    for (auto& thread : threads)
-        thread.join();
-    return outcomes;
+    run_pool(options.jobs, sizes, run, [] { return false; });
 }
 
 // ----------------------------------------------------------------------------
@@ -184,7 +193,7 @@ void fill_timing(const CellContext& context, const Corner& corner, const Arc& ar
     // the states before and after each output edge
     std::map<bool, measure::EdgeLeakage> leakage;
     for (bool input_rising : {true, false}) {
-        State before = only_side_state(context, arc), after = before;
+        State before = arc.side(), after = before;
         before[arc.related_pin] = !input_rising;
         after[arc.related_pin]  = input_rising;
         leakage[output_rises(arc, input_rising)] = {state_power(powers, before, context.cell.name),
@@ -253,14 +262,14 @@ check::ReceiverTables receiver_tables(const spice::BlockResult& block, const fit
 using LeftOut = std::map<std::string, std::map<std::string, std::string>>;
 
 LeftOut receiver_misses(const Options& options, const CellContext& context, const std::vector<Arc>& arcs,
-                        const fit::Grid& grid, const std::vector<SessionOutcome>& outcomes, size_t first_input)
+                        const fit::Grid& grid, const std::vector<SessionOutcome>& input_outcomes)
 {
     const Method& method = context.config.method;
     const auto&   units  = context.kit.units();
     LeftOut       left_out;
-    size_t        session = first_input;
+    size_t        session = 0;
     for (const liberty::Pin* input : context.cell.inputs()) {
-        const SessionOutcome&              outcome = outcomes[session++];
+        const SessionOutcome&              outcome = input_outcomes.at(session++);
         std::vector<check::ReceiverCorner> corners;
         for (const auto& corner : context.config.corners) {
             auto found = outcome.blocks.find(corner.name);
@@ -299,86 +308,199 @@ LeftOut receiver_misses(const Options& options, const CellContext& context, cons
     return left_out;
 }
 
-}  // namespace
 
 // ----------------------------------------------------------------------------
-// Characterise
+// Cells on the pool
 // ----------------------------------------------------------------------------
 
-int characterise(const Options& options, const std::string& cell)
+// A timing session of more points than this, over every block, is split by
+// input edge, which costs one more model load
+const size_t split_points = 1000;
+
+// The sessions of one side state of one arc, one or split by edge
+struct TimingSessions {
+    Arc                 arc;        // chosen is the side state
+    std::vector<size_t> plans;
+};
+
+struct CellJob {
+    std::string                              name;
+    std::unique_ptr<CellContext>             context;
+    fit::Grid                                grid;
+    std::vector<Arc>                         arcs;
+    std::vector<std::vector<TimingSessions>> timing;    // by arc, then side state
+    std::vector<size_t>                      inputs;    // one plan an input pin
+    size_t                                   leakage = 0;
+    std::atomic<size_t>                      remaining{0};
+    int                                      failed = 0;
+    bool                                     left_out = false;
+};
+
+// The outcome of sessions split by edge, their blocks merged by corner
+SessionOutcome merged_outcome(const std::vector<SessionOutcome>& outcomes, const std::vector<size_t>& plans)
 {
-    Loaded      loaded  = load(options);
-    CellContext context = make_context(loaded.config, loaded.kit, cell, options.decks_folder);
-    fit::Grid   grid    = fit::read_grid(options.grids_folder + "/" + cell + ".toml");
+    SessionOutcome merged;
+    for (size_t k : plans) {
+        const SessionOutcome& part = outcomes.at(k);
+        if (merged.failure.empty() && !part.failure.empty())
+            merged.failure = part.failure;
+        for (const auto& [corner, block] : part.blocks) {
+            auto [found, fresh] = merged.blocks.emplace(corner, block);
+            if (fresh)
+                continue;
+            spice::BlockResult& into = found->second;
+            if (into.ok() && !block.ok())
+                into.failure = block.failure;
+            for (const auto& [id, record] : block.points)
+                into.points.emplace(id, record);
+        }
+    }
+    for (size_t k : plans)
+        for (auto& [corner, block] : merged.blocks)
+            if (outcomes.at(k).failure.empty() && outcomes.at(k).blocks.count(corner) == 0 && block.ok())
+                block.failure = "no block " + corner + " in one half of the session";
+    return merged;
+}
+
+// The sum of cell_rise and cell_fall over the grid at one corner, for the
+// choice of the slowest side state
+double delay_sum(const CellContext& context, const Corner& corner, const Arc& arc, const fit::Grid& grid,
+                 const spice::BlockResult& block)
+{
+    double swing = pin_voltage(corner, context.cell.pin(arc.pin).related_power_pin);
+    double sum   = 0;
+    for (size_t k = 0; k < grid.index_1.size() * grid.index_2.size(); ++k)
+        for (bool rising : {true, false})
+            sum += measure::edge_timing(block.points.at(timing_point_id(k, rising)), rising, context.kit.thresholds(),
+                                        swing).delay;
+    return sum;
+}
+
+void remove_outputs(const Options& options, const std::string& cell, const Corner& corner)
+{
+    std::error_code ignored;
+    fs::remove(fs::path(options.out_folder) / corner.name / (cell + ".lib"), ignored);
+}
+
+// Reads the grid and plans the sessions; a grid that misses leaves the cell out
+void plan_cell(const Options& options, const Loaded& loaded, CellJob& job, std::vector<spice::SessionPlan>& plans)
+{
+    const std::string& cell = job.name;
+    job.context = std::make_unique<CellContext>(make_context(loaded.config, loaded.kit, cell, options.decks_folder));
+    const CellContext& context = *job.context;
+    job.grid = fit::read_grid(options.grids_folder + "/" + cell + ".toml");
+    const fit::Grid& grid = job.grid;
     if (grid.cell != cell)
         throw Error(options.grids_folder + "/" + cell + ".toml: holds the grid of " + grid.cell);
     if (grid.kit_index_1 != context.cell.index_1 || grid.kit_index_2 != context.cell.index_2)
         throw Error(options.grids_folder + "/" + cell + ".toml: was refined from another kit index; run make grids");
 
-    auto remove_outputs = [&](const Corner& corner) {
-        std::error_code ignored;
-        fs::remove(fs::path(options.out_folder) / corner.name / (cell + ".lib"), ignored);
-    };
     if (grid.misses()) {
         for (const auto& corner : loaded.config.corners)
-            remove_outputs(corner);
-        std::cout << "flowell: " << cell << " is left out: its grid misses the bound between points in";
+            remove_outputs(options, cell, corner);
+        std::string tables;
         for (const auto& table : grid.missed_tables())
-            std::cout << " [" << table << "]";
-        std::cout << "\n";
-        return 0;
+            tables += " [" + table + "]";
+        std::cout << "flowell: " << cell << " is left out: its grid misses the bound between points in" << tables
+                  << "\n";
+        job.left_out = true;
+        return;
     }
 
-    // sessions
-    std::vector<Arc>                arcs = combinational_arcs(context.cell);
-    std::vector<spice::SessionPlan> plans;
-    for (const auto& arc : arcs)
-        plans.push_back(timing_session(context, arc, grid_points(grid)));
     const Method& method = loaded.config.method;
     if (method.input_load_index > static_cast<int>(grid.index_2.size()))
         throw Error(loaded.config.path + ": method.input_load_index lies beyond the grid");
-    size_t slew = input_slew_index(grid, method.input_slew_below_ns);
-    double load = grid.index_2[static_cast<size_t>(method.input_load_index - 1)];
-    std::vector<const liberty::Pin*> inputs = context.cell.inputs();
-    for (const liberty::Pin* input : inputs)
-        plans.push_back(input_session(context, arc_of_input(arcs, input->name, cell), grid.index_1, load));
-    plans.push_back(leakage_session(context));
+    input_slew_index(grid, method.input_slew_below_ns);
 
-    spice::SessionStats stats;
-    auto outcomes = run_sessions(options, cell, plans, stats);
+    // timing: every side state of every arc, split by edge when long
+    job.arcs = combinational_arcs(context.cell);
+    auto points = grid_points(grid);
+    size_t first = plans.size();
+    for (const auto& arc : job.arcs) {
+        std::vector<TimingSessions> sides;
+        for (size_t side = 0; side < arc.side_states.size(); ++side) {
+            TimingSessions sessions;
+            sessions.arc        = arc;
+            sessions.arc.chosen = side;
+            auto whole = timing_session(context, sessions.arc, points);
+            if (plan_points(whole) > split_points) {
+                for (Edges edges : {Edges::rising, Edges::falling}) {
+                    sessions.plans.push_back(plans.size());
+                    plans.push_back(timing_session(context, sessions.arc, points, edges));
+                }
+            } else {
+                sessions.plans.push_back(plans.size());
+                plans.push_back(whole);
+            }
+            sides.push_back(sessions);
+        }
+        job.timing.push_back(sides);
+    }
+
+    // input pins and leakage
+    double load = grid.index_2[static_cast<size_t>(method.input_load_index - 1)];
+    for (const liberty::Pin* input : context.cell.inputs()) {
+        job.inputs.push_back(plans.size());
+        plans.push_back(input_session(context, arc_of_input(job.arcs, input->name, cell), grid.index_1, load));
+    }
+    job.leakage = plans.size();
+    plans.push_back(leakage_session(context));
+    job.remaining = plans.size() - first;
+}
+
+// Measures, checks the receiver capacitance and writes every corner whose
+// sessions passed; returns the corners that failed
+int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const std::vector<SessionOutcome>& all)
+{
+    const std::string& cell    = job.name;
+    const CellContext& context = *job.context;
+    const fit::Grid&   grid    = job.grid;
+    const Method&      method  = loaded.config.method;
+    size_t             slew    = input_slew_index(grid, method.input_slew_below_ns);
+
+    std::vector<std::vector<SessionOutcome>> timing;
+    for (const auto& sides : job.timing) {
+        std::vector<SessionOutcome> outcomes;
+        for (const auto& sessions : sides)
+            outcomes.push_back(merged_outcome(all, sessions.plans));
+        timing.push_back(outcomes);
+    }
+    std::vector<SessionOutcome> inputs;
+    for (size_t k : job.inputs)
+        inputs.push_back(all.at(k));
+    const SessionOutcome& leakage_outcome = all.at(job.leakage);
 
     // receiver capacitance that misses its check at a corner is left out there;
     // a check that can't run fails the cell, and no earlier library stays
     LeftOut left_out;
     try {
-        left_out = receiver_misses(options, context, arcs, grid, outcomes, arcs.size());
+        left_out = receiver_misses(options, context, job.arcs, grid, inputs);
     } catch (const std::exception& error) {
         for (const auto& corner : loaded.config.corners)
-            remove_outputs(corner);
+            remove_outputs(options, cell, corner);
         std::cerr << "flowell: " << cell << " failed: the receiver check could not run: " << error.what() << "\n";
-        return 1;
+        return static_cast<int>(loaded.config.corners.size());
     }
 
-    // measurements a corner
     auto states = leakage_states(context.cell);
     int  failed = 0;
     for (const auto& corner : loaded.config.corners) {
         try {
-            for (size_t k = 0; k < outcomes.size(); ++k) {
-                if (!outcomes[k].failure.empty())
-                    throw Error(outcomes[k].failure);
-                const auto& block = outcomes[k].blocks.at(corner.name);
+            auto block_of = [&](const SessionOutcome& outcome) -> const spice::BlockResult& {
+                if (!outcome.failure.empty())
+                    throw Error(outcome.failure);
+                const auto& block = outcome.blocks.at(corner.name);
                 if (!block.ok())
                     throw Error(block.failure);
-            }
+                return block;
+            };
 
             liberty::CellData data;
             data.interface = &context.cell;
             data.max_slew  = grid.index_1.back();
-            size_t session = 0;
 
             // leakage first, because every edge's internal energy subtracts it
-            const auto& leakage = outcomes.back().blocks.at(corner.name);
+            const auto& leakage = block_of(leakage_outcome);
             const liberty::Pin& out = *context.cell.outputs().front();
             double      out_swing = pin_voltage(corner, out.related_power_pin);
             StatePowers powers;
@@ -389,19 +511,31 @@ int characterise(const Options& options, const std::string& cell)
                 data.leakage.push_back({states[k].when, power / loaded.kit.units().power});
             }
 
+            // each arc at its slowest side state
             liberty::PinData output;
-            output.name = arcs.front().pin;
-            for (const auto& arc : arcs) {
-                liberty::TimingData timing;
-                timing.related_pin  = arc.related_pin;
-                timing.timing_sense = arc.timing_sense;
-                fill_timing(context, corner, arc, grid, outcomes[session++].blocks.at(corner.name), powers, timing);
-                output.timings.push_back(timing);
+            output.name = job.arcs.front().pin;
+            for (size_t a = 0; a < job.arcs.size(); ++a) {
+                std::vector<double> sums;
+                for (size_t side = 0; side < timing[a].size(); ++side)
+                    sums.push_back(timing[a].size() == 1
+                                       ? 0.0
+                                       : delay_sum(context, corner, job.timing[a][side].arc, grid,
+                                                   block_of(timing[a][side])));
+                size_t     side = slowest_side_state(sums, job.arcs[a].name());
+                const Arc& arc  = job.timing[a][side].arc;
+
+                liberty::TimingData data_arc;
+                data_arc.related_pin  = arc.related_pin;
+                data_arc.timing_sense = arc.timing_sense;
+                data_arc.when         = arc_when(arc, context.cell);
+                fill_timing(context, corner, arc, grid, block_of(timing[a][side]), powers, data_arc);
+                output.timings.push_back(data_arc);
             }
             data.pins.push_back(output);
 
-            for (const liberty::Pin* input : inputs) {
-                const auto& block = outcomes[session++].blocks.at(corner.name);
+            size_t session = 0;
+            for (const liberty::Pin* input : context.cell.inputs()) {
+                const auto& block = block_of(inputs.at(session++));
                 double swing = pin_voltage(corner, input->related_power_pin);
                 double unit  = loaded.kit.units().capacitance;
                 liberty::PinData pin;
@@ -430,18 +564,82 @@ int characterise(const Options& options, const std::string& cell)
             auto library = liberty::library_group(loaded.kit, corner, name, {data}, comment);
             write_file_atomic(fs::path(options.out_folder) / corner.name / (cell + ".lib"), liberty::write(library));
         } catch (const std::exception& error) {
-            remove_outputs(corner);
+            remove_outputs(options, cell, corner);
             std::cerr << "flowell: " << cell << " failed at " << corner.name << ": " << error.what() << "\n";
             ++failed;
         }
     }
+    return failed;
+}
 
-    std::cout << fmt::format("flowell: {} done, {} blocks simulated ({} points), {} from the cache, "
-                             "{:.1f} session-seconds, {} of {} corners written\n",
-                             cell, stats.blocks_simulated, stats.points_simulated, stats.blocks_cached,
-                             stats.seconds, loaded.config.corners.size() - static_cast<size_t>(failed),
-                             loaded.config.corners.size());
-    return failed == 0 ? 0 : 1;
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Characterise
+// ----------------------------------------------------------------------------
+
+int characterise(const Options& options, const std::vector<std::string>& cells)
+{
+    Loaded loaded = load(options);
+    const std::vector<std::string>& names = cells.empty() ? loaded.config.cells : cells;
+
+    // every cell's sessions, planned before any runs
+    std::vector<std::unique_ptr<CellJob>> jobs;
+    std::vector<spice::SessionPlan>       plans;
+    std::vector<size_t>                   owner;    // the job of each plan
+    int                                   failed_cells = 0;
+    for (const auto& name : names) {
+        auto job  = std::make_unique<CellJob>();
+        job->name = name;
+        size_t first = plans.size();
+        try {
+            plan_cell(options, loaded, *job, plans);
+        } catch (const std::exception& error) {
+            plans.resize(first);
+            std::cerr << "flowell: " << name << " failed: " << error.what() << "\n";
+            ++failed_cells;
+            continue;
+        }
+        owner.resize(plans.size(), jobs.size());
+        jobs.push_back(std::move(job));
+    }
+
+    // the worker that ends a cell's last session writes its libraries
+    spice::SessionStats stats;
+    std::vector<SessionOutcome> outcomes;
+    std::mutex output;
+    auto done = [&](size_t k) {
+        CellJob& job = *jobs.at(owner.at(k));
+        if (--job.remaining > 0)
+            return;
+        int failed = static_cast<int>(loaded.config.corners.size());
+        try {
+            failed = write_cell(options, loaded, job, outcomes);
+        } catch (const std::exception& error) {
+            std::cerr << "flowell: " << job.name << " failed: " << error.what() << "\n";
+        }
+        std::lock_guard<std::mutex> lock(output);
+        job.failed = failed;
+        std::cout << fmt::format("flowell: {} done, {} of {} corners written\n", job.name,
+                                 loaded.config.corners.size() - static_cast<size_t>(failed),
+                                 loaded.config.corners.size())
+                  << std::flush;
+    };
+    run_sessions(options, plans, stats, outcomes, done);
+
+    for (const auto& job : jobs)
+        if (job->failed > 0)
+            ++failed_cells;
+    std::cout << fmt::format("flowell: {} sessions of {} cells, {} blocks simulated ({} points), {} from the cache, "
+                             "{:.1f} session-seconds, {} cells failed\n",
+                             plans.size(), names.size(), stats.blocks_simulated, stats.points_simulated,
+                             stats.blocks_cached, stats.seconds, failed_cells);
+    return failed_cells == 0 ? 0 : 1;
+}
+
+int characterise(const Options& options, const std::string& cell)
+{
+    return characterise(options, std::vector<std::string>{cell});
 }
 
 // ----------------------------------------------------------------------------
@@ -477,8 +675,9 @@ int refine(const Options& options, const std::string& cell)
                 plan_arcs.push_back(&arc);
             }
 
-        spice::SessionStats stats;
-        auto outcomes = run_sessions(options, cell, plans, stats);
+        spice::SessionStats         stats;
+        std::vector<SessionOutcome> outcomes;
+        run_sessions(options, plans, stats, outcomes);
         std::vector<fit::Sample> samples(points.size());
         for (size_t p = 0; p < plans.size(); ++p) {
             if (!outcomes[p].failure.empty())

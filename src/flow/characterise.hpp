@@ -4,6 +4,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 namespace flowell::flow {
 
@@ -17,9 +18,12 @@ struct Options {
     int         jobs = 1;
 };
 
-// Writes OUT/CORNER/CELL.lib for every corner whose points all passed; returns
-// non-zero when a corner failed. A cell whose grid record holds a miss is left
-// out, and says so.
+// Runs the sessions of every cell (of the configuration's cells when none is
+// given) on one pool of options.jobs workers, the longest first, and writes
+// OUT/CORNER/CELL.lib for every corner whose points all passed as soon as the
+// cell's sessions are done; returns non-zero when a corner failed. A cell
+// whose grid record holds a miss is left out, and says so.
+int characterise(const Options& options, const std::vector<std::string>& cells);
 int characterise(const Options& options, const std::string& cell);
 
 // Writes GRIDS/CELL.toml from the kit's index

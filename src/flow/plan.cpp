@@ -183,15 +183,6 @@ Fields arc_fields(const CellContext& context, const Arc& arc)
     return fields;
 }
 
-const State& only_side_state(const CellContext& context, const Arc& arc)
-{
-    if (arc.side_states.size() != 1)
-        throw Error("cell " + context.cell.name + " arc " + arc.name() + " has "
-                    + std::to_string(arc.side_states.size())
-                    + " sensitising side states; the slowest-state search is not built yet");
-    return arc.side_states.front();
-}
-
 // ----------------------------------------------------------------------------
 // Public
 // ----------------------------------------------------------------------------
@@ -243,13 +234,14 @@ std::string timing_point_id(size_t index, bool output_rising)
 // a point's id is id_of(k, input_rising)
 template <typename IdOf>
 spice::SessionPlan edge_session(const CellContext& context, const Arc& arc, const std::string& name,
-                                const std::string& deck, const std::vector<TablePoint>& points, IdOf id_of)
+                                const std::string& deck, const std::vector<TablePoint>& points, IdOf id_of,
+                                Edges edges = Edges::both)
 {
     spice::SessionPlan plan;
     plan.name          = name;
     plan.template_path = context.decks_folder + "/" + deck;
     plan.fields        = arc_fields(context, arc);
-    const State& side  = only_side_state(context, arc);
+    const State& side  = arc.side();
 
     for (const auto& corner : context.config.corners) {
         spice::BlockPlan block;
@@ -258,6 +250,8 @@ spice::SessionPlan edge_session(const CellContext& context, const Arc& arc, cons
         block.fields["side_alters"] = state_alters(context, corner, side);
         for (size_t k = 0; k < points.size(); ++k)
             for (bool input_rising : {true, false}) {
+                if ((edges == Edges::rising && !input_rising) || (edges == Edges::falling && input_rising))
+                    continue;
                 spice::PointPlan point;
                 point.id     = id_of(k, input_rising);
                 point.fields = edge_fields(context, corner, arc, points[k].first, points[k].second, input_rising);
@@ -269,12 +263,17 @@ spice::SessionPlan edge_session(const CellContext& context, const Arc& arc, cons
     return plan;
 }
 
-spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, const std::vector<TablePoint>& points)
+spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, const std::vector<TablePoint>& points,
+                                  Edges edges)
 {
-    return edge_session(context, arc, context.cell.name + "__timing__" + arc.related_pin + "_" + arc.pin,
-                        "timing.sp", points, [&](size_t k, bool input_rising) {
-                            return timing_point_id(k, output_rises(arc, input_rising));
-                        });
+    std::string name = context.cell.name + "__timing__" + arc.related_pin + "_" + arc.pin;
+    if (arc.chosen > 0)
+        name += "__side" + std::to_string(arc.chosen);
+    if (edges != Edges::both)
+        name += edges == Edges::rising ? "__in_rise" : "__in_fall";
+    return edge_session(context, arc, name, "timing.sp", points,
+                        [&](size_t k, bool input_rising) { return timing_point_id(k, output_rises(arc, input_rising)); },
+                        edges);
 }
 
 std::string input_point_id(size_t index, bool input_rising)

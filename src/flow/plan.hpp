@@ -67,15 +67,17 @@ std::string state_alters(const CellContext& context, const Corner& corner, const
 // common_fields with the arc's pins, input sources and first load
 spice::Fields arc_fields(const CellContext& context, const Arc& arc);
 
-// The arc's one sensitising side state; more than one is not built yet
-const State& only_side_state(const CellContext& context, const Arc& arc);
-
 // ----------------------------------------------------------------------------
 // Sessions
 // ----------------------------------------------------------------------------
 
+// Input edges of a timing session: both, or one when a long session is split
+enum class Edges { both, rising, falling };
+
+// Points at the arc's chosen side state; a session of one edge, or of a side
+// state other than the first, carries it in its name
 spice::SessionPlan timing_session(const CellContext& context, const Arc& arc,
-                                  const std::vector<TablePoint>& points);
+                                  const std::vector<TablePoint>& points, Edges edges = Edges::both);
 
 // Point ids input_point_id(k, input_rising) at every slew, at one load
 spice::SessionPlan input_session(const CellContext& context, const Arc& arc, const std::vector<double>& slews,

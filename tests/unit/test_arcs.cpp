@@ -7,9 +7,13 @@
 #include <string>
 #include <vector>
 
+#include <cmath>
+
 #include "common/error.hpp"
+#include "config/config.hpp"
 #include "flow/arcs.hpp"
 #include "liberty/function.hpp"
+#include "liberty/kit.hpp"
 
 using flowell::flow::Arc;
 using flowell::flow::combinational_arcs;
@@ -262,12 +266,28 @@ TEST(Arcs, InputOutsideTheFunctionHasNoArc)
     EXPECT_EQ(arcs[0].related_pin, "A");
 }
 
-TEST(Arcs, InputWithoutEffectHasNoArc)
+TEST(Arcs, InputWithoutSensitisingStateFails)
 {
-    auto arcs = combinational_arcs(
-        cell("buf", {pin("A", "input"), pin("B", "input"), pin("X", "output", "A | (B & !B)")}));
-    ASSERT_EQ(arcs.size(), 1u);
-    EXPECT_EQ(arcs[0].related_pin, "A");
+    try {
+        combinational_arcs(cell("buf", {pin("A", "input"), pin("B", "input"), pin("X", "output", "A | (B & !B)")}));
+        FAIL() << "an input that no side state sensitises gave arcs";
+    } catch (const flowell::Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("cell buf output X"), std::string::npos) << message;
+        EXPECT_NE(message.find("pin B"), std::string::npos) << message;
+    }
+}
+
+TEST(Arcs, FunctionNamingAnAbsentPinFails)
+{
+    try {
+        combinational_arcs(cell("iso", {pin("A", "input"), pin("X", "output", "(A&!SLEEP)")}));
+        FAIL() << "a function naming a pin the cell lacks gave arcs";
+    } catch (const flowell::Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("cell iso output X"), std::string::npos) << message;
+        EXPECT_NE(message.find("pin SLEEP"), std::string::npos) << message;
+    }
 }
 
 TEST(Arcs, OutputWithoutFunctionFails)
@@ -277,7 +297,138 @@ TEST(Arcs, OutputWithoutFunctionFails)
 
 TEST(Arcs, GarbledFunctionFails)
 {
-    EXPECT_THROW(combinational_arcs(cell("buf", {pin("A", "input"), pin("X", "output", "(A")})), flowell::Error);
+    try {
+        combinational_arcs(cell("buf", {pin("A", "input"), pin("X", "output", "(A")}));
+        FAIL() << "a garbled function gave arcs";
+    } catch (const flowell::Error& error) {
+        EXPECT_NE(std::string(error.what()).find("cell buf output X"), std::string::npos) << error.what();
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Side states and when
+// ----------------------------------------------------------------------------
+
+TEST(SideState, SlowerSecondStateIsChosen)
+{
+    EXPECT_EQ(flowell::flow::slowest_side_state({41.5, 57.25}, "A>X"), 1u);
+}
+
+TEST(SideState, SlowerFirstStateIsChosen)
+{
+    EXPECT_EQ(flowell::flow::slowest_side_state({57.25, 41.5}, "A>X"), 0u);
+}
+
+TEST(SideState, SlowestOfThreeInTheMiddle)
+{
+    EXPECT_EQ(flowell::flow::slowest_side_state({3.0, 9.0, 4.0}, "A>X"), 1u);
+}
+
+TEST(SideState, EqualStatesKeepTheFirst)
+{
+    EXPECT_EQ(flowell::flow::slowest_side_state({5.0, 5.0}, "A>X"), 0u);
+}
+
+TEST(SideState, NoStateFails)
+{
+    EXPECT_THROW(flowell::flow::slowest_side_state({}, "A>X"), flowell::Error);
+}
+
+TEST(SideState, NonFiniteSumFails)
+{
+    EXPECT_THROW(flowell::flow::slowest_side_state({1.0, std::nan("")}, "A>X"), flowell::Error);
+    EXPECT_THROW(flowell::flow::slowest_side_state({HUGE_VAL, 1.0}, "A>X"), flowell::Error);
+}
+
+TEST(SideState, ChosenStateOutsideTheListFails)
+{
+    auto arcs = combinational_arcs(
+        cell("iso", {pin("A", "input"), pin("SLEEP", "input"), pin("X", "output", "(A&!SLEEP)")}));
+    Arc arc    = arc_from(arcs, "A");
+    arc.chosen = 1;
+    EXPECT_THROW(arc.side(), flowell::Error);
+}
+
+TEST(SideState, ThreeInputArcHasEveryState)
+{
+    auto arcs = combinational_arcs(cell(
+        "ao21", {pin("A1", "input"), pin("A2", "input"), pin("B1", "input"), pin("X", "output", "(A1&A2) | (B1)")}));
+    const Arc& arc = arc_from(arcs, "A1");
+    EXPECT_EQ(arc.side_states, (std::vector<State>{State{{"A2", true}, {"B1", false}}}));
+    const Arc& b1 = arc_from(arcs, "B1");
+    ASSERT_EQ(b1.side_states.size(), 3u);
+
+    Arc chosen    = b1;
+    chosen.chosen = 2;
+    EXPECT_EQ(flowell::flow::arc_when(chosen, cell("ao21", {pin("A1", "input"), pin("A2", "input"),
+                                                            pin("B1", "input"), pin("X", "output", "(A1&A2) | (B1)")})),
+              "A1&!A2");
+}
+
+TEST(When, IsolationAndArcs)
+{
+    CellInterface iso =
+        cell("isobufsrc", {pin("A", "input"), pin("SLEEP", "input"), pin("X", "output", "(A&!SLEEP)")});
+    auto arcs = combinational_arcs(iso);
+    EXPECT_EQ(flowell::flow::arc_when(arc_from(arcs, "A"), iso), "!SLEEP");
+    EXPECT_EQ(flowell::flow::arc_when(arc_from(arcs, "SLEEP"), iso), "A");
+}
+
+TEST(When, IsolationOrArcs)
+{
+    CellInterface iso =
+        cell("inputiso1p", {pin("A", "input"), pin("SLEEP", "input"), pin("X", "output", "(A) | (SLEEP)")});
+    auto arcs = combinational_arcs(iso);
+    EXPECT_EQ(flowell::flow::arc_when(arc_from(arcs, "A"), iso), "!SLEEP");
+    EXPECT_EQ(flowell::flow::arc_when(arc_from(arcs, "SLEEP"), iso), "!A");
+}
+
+TEST(When, BufferHasNone)
+{
+    CellInterface buffer = cell("buf", {pin("A", "input"), pin("X", "output", "(A)")});
+    EXPECT_EQ(flowell::flow::arc_when(combinational_arcs(buffer).front(), buffer), "");
+}
+
+TEST(When, SideStateNamingAnAbsentPinFails)
+{
+    CellInterface iso =
+        cell("isobufsrc", {pin("A", "input"), pin("SLEEP", "input"), pin("X", "output", "(A&!SLEEP)")});
+    Arc arc = arc_from(combinational_arcs(iso), "A");
+    arc.side_states = {State{{"SLEEP_B", false}}};
+    try {
+        flowell::flow::arc_when(arc, iso);
+        FAIL() << "a side state naming a pin the cell lacks gave a when";
+    } catch (const flowell::Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("cell isobufsrc"), std::string::npos) << message;
+        EXPECT_NE(message.find("pin SLEEP_B"), std::string::npos) << message;
+    }
+}
+
+TEST(When, KitCellsArcsAndSenses)
+{
+    auto config = flowell::read_config("config/flowell.toml");
+    auto kit    = flowell::liberty::KitHeader::read(config.kit_header);
+    struct Expected {
+        const char* cell;
+        const char* related_pin;
+        const char* sense;
+        const char* when;
+    };
+    const Expected expected[] = {
+        {"sky130_fd_sc_hd__lpflow_isobufsrc_2", "A", "positive_unate", "!SLEEP"},
+        {"sky130_fd_sc_hd__lpflow_isobufsrc_2", "SLEEP", "negative_unate", "A"},
+        {"sky130_fd_sc_hd__lpflow_inputiso1p_1", "A", "positive_unate", "!SLEEP"},
+        {"sky130_fd_sc_hd__lpflow_inputiso1p_1", "SLEEP", "positive_unate", "!A"},
+        {"sky130_fd_sc_hd__lpflow_clkinvkapwr_4", "A", "negative_unate", ""}};
+    for (const auto& item : expected) {
+        const CellInterface& kit_cell = kit.cell(item.cell);
+        auto                 arcs     = combinational_arcs(kit_cell);
+        const Arc&           arc      = arc_from(arcs, item.related_pin);
+        EXPECT_EQ(arc.timing_sense, item.sense) << item.cell << " " << arc.name();
+        EXPECT_EQ(arc.side_states.size(), 1u) << item.cell << " " << arc.name();
+        EXPECT_EQ(flowell::flow::arc_when(arc, kit_cell), item.when) << item.cell << " " << arc.name();
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -341,4 +492,51 @@ TEST(Arcs, WhenTextSkipsAbsentNames)
 {
     State state = {{"A", true}, {"SLEEP", false}};
     EXPECT_EQ(flowell::flow::when_text(state, {"SLEEP", "B", "A"}), "!SLEEP&A");
+}
+
+TEST(When, LibraryWhenChoosesItsSideState)
+{
+    CellInterface ao21 = cell(
+        "ao21", {pin("A1", "input"), pin("A2", "input"), pin("B1", "input"), pin("X", "output", "(A1&A2) | (B1)")});
+    auto       arcs = combinational_arcs(ao21);
+    const Arc& b1   = arc_from(arcs, "B1");
+    EXPECT_EQ(flowell::flow::with_when(b1, "A1&!A2", ao21).chosen, 2u);
+    EXPECT_EQ(flowell::flow::with_when(b1, "!A1&A2", ao21).chosen, 1u);
+}
+
+TEST(When, LibraryWhenOfNoSensitisingStateFails)
+{
+    CellInterface iso =
+        cell("isobufsrc", {pin("A", "input"), pin("SLEEP", "input"), pin("X", "output", "(A&!SLEEP)")});
+    auto       arcs = combinational_arcs(iso);
+    const Arc& data = arc_from(arcs, "A");
+    EXPECT_THROW(flowell::flow::with_when(data, "SLEEP", iso), flowell::Error);
+    EXPECT_THROW(flowell::flow::with_when(data, "", iso), flowell::Error);
+    EXPECT_THROW(flowell::flow::with_when(data, "!SLEEP&", iso), flowell::Error);
+    EXPECT_EQ(flowell::flow::with_when(data, "!SLEEP", iso).chosen, 0u);
+}
+
+TEST(When, LibraryWhenNamingAnAbsentPinFails)
+{
+    CellInterface iso =
+        cell("isobufsrc", {pin("A", "input"), pin("SLEEP", "input"), pin("X", "output", "(A&!SLEEP)")});
+    auto       arcs = combinational_arcs(iso);
+    const Arc& data = arc_from(arcs, "A");
+    try {
+        flowell::flow::with_when(data, "!SLEEP_B", iso);
+        FAIL() << "a when naming a pin the cell lacks was taken";
+    } catch (const flowell::Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("cell isobufsrc arc A>X"), std::string::npos) << message;
+        EXPECT_NE(message.find("pin SLEEP_B"), std::string::npos) << message;
+    }
+}
+
+TEST(When, BufferTakesNoWhen)
+{
+    CellInterface buffer = cell("buf", {pin("A", "input"), pin("X", "output", "(A)")});
+    auto          arcs   = combinational_arcs(buffer);
+    const Arc&    arc    = arcs.front();
+    EXPECT_EQ(flowell::flow::with_when(arc, "", buffer).chosen, 0u);
+    EXPECT_THROW(flowell::flow::with_when(arc, "A", buffer), flowell::Error);
 }

@@ -150,14 +150,19 @@ protected:
         ASSERT_TRUE(fs::exists(library_path()));
     }
 
+    // A cell that can't be planned fails alone, with a message on stderr, and
+    // the run returns non-zero
     std::string error_of_run() const
     {
-        try {
-            flowell::flow::characterise(options_, cell_name);
-        } catch (const flowell::Error& error) {
-            return error.what();
+        int         status = 0;
+        std::string printed;
+        {
+            Capture error(std::cerr);
+            Capture output(std::cout);
+            status  = flowell::flow::characterise(options_, cell_name);
+            printed = error.text();
         }
-        return "no error";
+        return status == 0 ? "no error" : printed;
     }
 
     flowell::test::ScratchFolder scratch_;
@@ -248,7 +253,7 @@ TEST_F(Characterise, SecondRunTakesEveryBlockFromTheCache)
         ASSERT_EQ(flowell::flow::characterise(options_, cell_name), 0);
         first_output = output.text();
     }
-    EXPECT_NE(first_output.find("done, 3 blocks simulated"), std::string::npos) << first_output;
+    EXPECT_NE(first_output.find("3 sessions of 1 cells, 3 blocks simulated"), std::string::npos) << first_output;
     size_t entries = files_in(options_.cache_folder, ".rec");
     EXPECT_EQ(entries, 3u);
 
@@ -260,7 +265,7 @@ TEST_F(Characterise, SecondRunTakesEveryBlockFromTheCache)
         second_output = output.text();
     }
 
-    EXPECT_NE(second_output.find("done, 0 blocks simulated (0 points), 3 from the cache"), std::string::npos)
+    EXPECT_NE(second_output.find("3 sessions of 1 cells, 0 blocks simulated (0 points), 3 from the cache"), std::string::npos)
         << second_output;
     EXPECT_EQ(files_in(options_.cache_folder, ".rec"), entries);
     EXPECT_TRUE(fs::exists(library_path()));

@@ -256,6 +256,42 @@ TEST_F(SessionDeck, PointIdsNameBothOutputEdgesOfEachTablePoint)
     }
 }
 
+TEST_F(SessionDeck, SplitSessionsHoldOneInputEdgeEach)
+{
+    using flowell::flow::Edges;
+    auto rising  = flowell::flow::timing_session(*context, *arc, table_points, Edges::rising);
+    auto falling = flowell::flow::timing_session(*context, *arc, table_points, Edges::falling);
+    EXPECT_EQ(rising.name, plan->name + "__in_rise");
+    EXPECT_EQ(falling.name, plan->name + "__in_fall");
+    ASSERT_EQ(rising.blocks.size(), plan->blocks.size());
+    ASSERT_EQ(falling.blocks.size(), plan->blocks.size());
+
+    // the inverter's rising input gives the falling output
+    for (size_t i = 0; i < plan->blocks.size(); ++i) {
+        std::vector<std::string> up, down;
+        for (const auto& point : rising.blocks[i].points)
+            up.push_back(point.id);
+        for (const auto& point : falling.blocks[i].points)
+            down.push_back(point.id);
+        EXPECT_EQ(up, (std::vector<std::string>{"p0_fall", "p1_fall", "p2_fall"})) << rising.blocks[i].name;
+        EXPECT_EQ(down, (std::vector<std::string>{"p0_rise", "p1_rise", "p2_rise"})) << falling.blocks[i].name;
+    }
+}
+
+TEST_F(SessionDeck, SideStateBeyondTheFirstIsNamed)
+{
+    auto config_file = read_config("config/flowell.toml");
+    auto iso = flowell::flow::make_context(config_file, *kit, "sky130_fd_sc_hd__lpflow_isobufsrc_2", "decks");
+    auto arcs = flowell::flow::combinational_arcs(iso.cell);
+    Arc  data = arcs.front();
+    EXPECT_EQ(flowell::flow::timing_session(iso, data, table_points).name,
+              "sky130_fd_sc_hd__lpflow_isobufsrc_2__timing__A_X");
+    data.side_states.push_back(data.side_states.front());
+    data.chosen = 1;
+    EXPECT_EQ(flowell::flow::timing_session(iso, data, table_points).name,
+              "sky130_fd_sc_hd__lpflow_isobufsrc_2__timing__A_X__side1");
+}
+
 TEST_F(SessionDeck, DeckOfSomeBlocksHoldsOnlyThose)
 {
     std::string deck = text->deck({4, 1});
