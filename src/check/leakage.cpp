@@ -1,12 +1,11 @@
 // ----------------------------------------------------------------------------
-// leakage.cpp    Leakage states against the cell's devices alone
+// leakage.cpp    Leakage states against lone devices and off stacks
 // ----------------------------------------------------------------------------
 #include "check/leakage.hpp"
 
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <functional>
 #include <set>
 #include <sstream>
 
@@ -156,13 +155,118 @@ spice::Fields lone_fields(const std::vector<Device>& devices)
     return {{"lone_devices", trim(instances)}, {"lone_powers", trim(powers)}, {"lone_values", trim(values)}};
 }
 
-// alter lines that hold every lone device at the rail levels of its nodes
-std::string lone_alters(const std::vector<Device>& devices, const std::map<std::string, double>& levels)
+// The devices of a stack, in netlist order
+std::vector<const Device*> stack_members(const Stack& stack, const std::vector<Device>& devices)
+{
+    std::vector<const Device*> members;
+    for (const auto& device : devices)
+        if (std::find(stack.devices.begin(), stack.devices.end(), device.name) != stack.devices.end())
+            members.push_back(&device);
+    if (members.size() != stack.devices.size())
+        throw Error(stack.name + " names a device that the cell does not hold");
+    return members;
+}
+
+// Every node of a stack's devices, in order of first use; the deck numbers them
+std::vector<std::string> stack_nodes(const Stack& stack, const std::vector<Device>& devices)
+{
+    std::vector<std::string> nodes;
+    for (const Device* device : stack_members(stack, devices))
+        for (const auto& [terminal, node] : terminals_of(*device))
+            if (std::find(nodes.begin(), nodes.end(), node) == nodes.end())
+                nodes.push_back(node);
+    return nodes;
+}
+
+size_t node_index(const std::vector<std::string>& nodes, const std::string& node)
+{
+    return static_cast<size_t>(std::find(nodes.begin(), nodes.end(), node) - nodes.begin());
+}
+
+std::string stack_node(const Stack& stack, size_t index)
+{
+    return stack.name + "_n" + std::to_string(index);
+}
+
+bool is_inner(const Stack& stack, const std::string& node)
+{
+    return std::find(stack.inner_nodes.begin(), stack.inner_nodes.end(), node) != stack.inner_nodes.end();
+}
+
+// Every stack wired as in the cell, its inner nodes free and each other node
+// on a source of its own, with its power and its record values
+spice::Fields stack_fields(const std::vector<Stack>& stacks, const std::vector<Device>& devices)
+{
+    std::string instances, powers, values;
+    for (const auto& stack : stacks) {
+        auto nodes = stack_nodes(stack, devices);
+        std::string inner;
+        for (const auto& node : stack.inner_nodes)
+            inner += " " + node;
+        instances += "* " + stack.name + ", inner nodes" + inner + "\n";
+        for (const Device* device : stack_members(stack, devices)) {
+            instances += "x" + stack.name + "_" + to_lower(device->name);
+            for (const auto& [terminal, node] : terminals_of(*device))
+                instances += " " + stack_node(stack, node_index(nodes, node));
+            instances += " " + device->model + " " + device->parameters + "\n";
+        }
+
+        std::string sum;
+        for (size_t k = 0; k < nodes.size(); ++k) {
+            std::string node  = stack_node(stack, k);
+            std::string volts = "v(" + node + ")";
+            values += " v_" + node + "=$&" + volts;
+            if (is_inner(stack, nodes[k]))
+                continue;
+            instances += "v" + node + " " + node + " 0 dc 0\n";
+            sum       += (sum.empty() ? "" : " + ") + volts + "*i(v" + node + ")";
+        }
+        powers += "let " + stack_key("p", stack) + " = -(" + sum + ")\n";
+        values += " " + stack_key("p", stack) + "=$&" + stack_key("p", stack);
+    }
+    return {{"stack_devices", trim(instances)}, {"stack_powers", trim(powers)}, {"stack_values", values}};
+}
+
+bool holds(const std::vector<Stack>& stacks, const std::string& name)
+{
+    return std::any_of(stacks.begin(), stacks.end(), [&](const Stack& stack) { return stack.name == name; });
+}
+
+bool in_stack(const std::vector<Stack>& stacks, const Device& device)
+{
+    return std::any_of(stacks.begin(), stacks.end(), [&](const Stack& stack) {
+        return std::find(stack.devices.begin(), stack.devices.end(), device.name) != stack.devices.end();
+    });
+}
+
+// alter lines that hold the stacks of the state at the rail levels of their
+// outer nodes; the session's other stacks stand at 0 V
+std::string stack_alters(const std::vector<Stack>& session_stacks, const std::vector<Device>& devices,
+                         const StateLevels& state)
 {
     std::string text;
-    for (const auto& device : devices)
+    for (const auto& stack : session_stacks) {
+        bool active = holds(state.stacks, stack.name);
+        auto nodes  = stack_nodes(stack, devices);
+        for (size_t k = 0; k < nodes.size(); ++k)
+            if (!is_inner(stack, nodes[k]))
+                text += "alter v" + stack_node(stack, k) + " dc="
+                        + format_spice(active ? state.levels.at(nodes[k]) : 0.0) + "\n";
+    }
+    return trim(text);
+}
+
+// alter lines that hold every lone device at the rail levels of its nodes;
+// a device of a stack of the state stands at 0 V
+std::string lone_alters(const std::vector<Device>& devices, const StateLevels& state)
+{
+    std::string text;
+    for (const auto& device : devices) {
+        bool stacked = in_stack(state.stacks, device);
         for (const auto& [terminal, node] : terminals_of(device))
-            text += "alter " + lone_source(device, terminal) + " dc=" + format_spice(levels.at(node)) + "\n";
+            text += "alter " + lone_source(device, terminal) + " dc="
+                    + format_spice(stacked ? 0.0 : state.levels.at(node)) + "\n";
+    }
     return trim(text);
 }
 
@@ -232,57 +336,159 @@ std::vector<Device> read_device_file(const std::string& netlist_path, const std:
 }
 
 // ----------------------------------------------------------------------------
-// Rail levels and off devices
+// Rail levels, stacks and off devices
 // ----------------------------------------------------------------------------
 
-std::map<std::string, double> rail_levels(const std::vector<Device>& devices,
-                                          const std::map<std::string, double>& fixed, double half)
+namespace {
+
+bool device_on(const Device& device, double gate, double half)
+{
+    return device.pfet ? gate < half : gate > half;
+}
+
+// Disjoint sets of node names
+class NodeSets {
+public:
+    std::string root(const std::string& node)
+    {
+        std::string top = node;
+        while (parent_.count(top) != 0)
+            top = parent_.at(top);
+        for (std::string at = node; at != top;) {
+            std::string next = parent_[at];
+            parent_[at] = top;
+            at = next;
+        }
+        return top;
+    }
+
+    void join(const std::string& a, const std::string& b)
+    {
+        std::string root_a = root(a), root_b = root(b);
+        if (root_a != root_b)
+            parent_[root_a] = root_b;
+    }
+
+private:
+    std::map<std::string, std::string> parent_;
+};
+
+// Each node joined by on devices to a fixed voltage that those devices pass
+// whole: nfets pass a level below half and pfets a level above it. A pfet
+// passing a low level leaves its far node about a threshold above it, so that
+// node takes no rail; in this check's deck a_150_297# of lpflow_inputiso1p_1
+// settled at 0.40 V in state !A&SLEEP at tt_027C_1v80.
+std::map<std::string, double> switch_levels(const std::vector<Device>& devices,
+                                            const std::map<std::string, double>& fixed, double half)
 {
     std::map<std::string, double> levels = fixed;
     while (true) {
-        // groups of nodes joined by on devices
-        std::map<std::string, std::string> parent;
-        std::function<std::string(const std::string&)> root = [&](const std::string& node) -> std::string {
-            auto found = parent.find(node);
-            if (found == parent.end() || found->second == node)
-                return node;
-            return found->second = root(found->second);
-        };
+        NodeSets any, low, high;
         for (const auto& device : devices) {
             auto gate = levels.find(device.gate);
-            if (gate == levels.end())
+            if (gate == levels.end() || !device_on(device, gate->second, half))
                 continue;
-            bool on = device.pfet ? gate->second < half : gate->second > half;
-            if (on)
-                parent[root(device.drain)] = root(device.source);
+            any.join(device.drain, device.source);
+            (device.pfet ? high : low).join(device.drain, device.source);
         }
 
-        // each group takes the one fixed voltage it holds
-        std::map<std::string, std::pair<std::string, double>> driven;
+        // two fixed voltages joined by on devices of either kind
+        std::map<std::string, std::pair<std::string, double>> joined;
         for (const auto& [node, volts] : fixed) {
-            std::string group = root(node);
-            auto found = driven.find(group);
-            if (found != driven.end() && std::abs(found->second.second - volts) > 1e-9)
+            std::string group = any.root(node);
+            auto found = joined.find(group);
+            if (found != joined.end() && std::abs(found->second.second - volts) > 1e-9)
                 throw Error("nodes " + found->second.first + " and " + node + " are joined by on devices at "
                             + format_value(found->second.second) + " V and " + format_value(volts) + " V");
-            driven.emplace(group, std::make_pair(node, volts));
+            joined.emplace(group, std::make_pair(node, volts));
+        }
+
+        // each group of one kind takes the fixed voltage that kind passes
+        std::map<std::string, double> low_driven, high_driven;
+        for (const auto& [node, volts] : fixed) {
+            if (volts < half)
+                low_driven.emplace(low.root(node), volts);
+            else
+                high_driven.emplace(high.root(node), volts);
         }
         size_t known = levels.size();
         for (const auto& device : devices)
             for (const std::string* node : {&device.drain, &device.gate, &device.source, &device.bulk}) {
-                auto found = driven.find(root(*node));
-                if (found != driven.end())
-                    levels.emplace(*node, found->second.second);
+                auto by_nfets = low_driven.find(low.root(*node));
+                auto by_pfets = high_driven.find(high.root(*node));
+                if (by_nfets != low_driven.end())
+                    levels.emplace(*node, by_nfets->second);
+                else if (by_pfets != high_driven.end())
+                    levels.emplace(*node, by_pfets->second);
             }
         if (levels.size() == known)
-            break;
+            return levels;
     }
+}
 
+}  // namespace
+
+std::map<std::string, double> rail_levels(const std::vector<Device>& devices,
+                                          const std::map<std::string, double>& fixed, double half)
+{
+    std::map<std::string, double> levels = switch_levels(devices, fixed, half);
     for (const auto& device : devices)
         for (const std::string* node : {&device.drain, &device.gate, &device.source, &device.bulk})
             if (levels.count(*node) == 0)
                 throw Error("node " + *node + " of device " + device.name + " is driven by no rail");
     return levels;
+}
+
+StateLevels state_levels(const std::vector<Device>& devices, const std::map<std::string, double>& fixed,
+                         double half)
+{
+    StateLevels result;
+    result.levels = switch_levels(devices, fixed, half);
+    auto floating = [&](const std::string& node) { return result.levels.count(node) == 0; };
+
+    // a gate or bulk without a level leaves its device undecided
+    auto require_level = [&](const Device& device, const std::string& node, const std::string& terminal) {
+        if (floating(node))
+            throw Error("node " + node + " of device " + device.name + " is driven by no rail, and as its "
+                        + terminal + " it lies in no off stack");
+    };
+    for (const auto& device : devices) {
+        require_level(device, device.gate, "gate");
+        require_level(device, device.bulk, "bulk");
+    }
+
+    // floating nodes, the devices that reach each, and the stacks they form
+    std::map<std::string, std::vector<std::string>> reach;
+    NodeSets                                        joined;
+    for (const auto& device : devices) {
+        for (const std::string* node : {&device.drain, &device.source})
+            if (floating(*node) && (reach[*node].empty() || reach[*node].back() != device.name))
+                reach[*node].push_back(device.name);
+        if (floating(device.drain) && floating(device.source))
+            joined.join(device.drain, device.source);
+    }
+    for (const auto& [node, names] : reach)
+        if (names.size() < 2)
+            throw Error("node " + node + " of device " + names.front() + " is driven by no rail and reached by "
+                        "no other device, so it lies in no off stack");
+
+    // stacks in netlist order of their first device
+    std::map<std::string, size_t> stack_index;
+    for (const auto& device : devices) {
+        std::string end = floating(device.drain) ? device.drain : floating(device.source) ? device.source : "";
+        if (end.empty())
+            continue;
+        std::string key = joined.root(end);
+        if (stack_index.emplace(key, result.stacks.size()).second)
+            result.stacks.push_back({"stack", {}, {}});
+        Stack& stack = result.stacks[stack_index.at(key)];
+        stack.name += "_" + to_lower(device.name);
+        stack.devices.push_back(device.name);
+        for (const std::string* node : {&device.drain, &device.source})
+            if (floating(*node) && !is_inner(stack, *node))
+                stack.inner_nodes.push_back(*node);
+    }
+    return result;
 }
 
 bool device_off(bool pfet, const Terminals& terminals, double swing)
@@ -300,10 +506,47 @@ std::string device_key(const std::string& quantity, const Device& device)
     return quantity + "_" + to_lower(device.name);
 }
 
-DevicePowers device_powers(const std::vector<Device>& devices, const spice::Record& record, double swing)
+std::string stack_key(const std::string& quantity, const Stack& stack)
+{
+    return quantity + "_" + stack.name;
+}
+
+DevicePowers device_powers(const std::vector<Device>& devices, const std::vector<Stack>& stacks,
+                           const spice::Record& record, double swing)
 {
     DevicePowers result;
+    for (const auto& stack : stacks) {
+        auto nodes = stack_nodes(stack, devices);
+        auto volts = [&](const std::string& node) {
+            return record.value("v_" + stack_node(stack, node_index(nodes, node)));
+        };
+        double watts = record.value(stack_key("p", stack));
+        result.watts += watts;
+
+        // off unless a chain of conducting devices joins two outer nodes
+        NodeSets                 conducting;
+        std::vector<std::string> outer;
+        for (const Device* device : stack_members(stack, devices)) {
+            Terminals terminals{volts(device->drain), volts(device->gate), volts(device->source), volts(device->bulk)};
+            if (!device_off(device->pfet, terminals, swing))
+                conducting.join(device->drain, device->source);
+            for (const std::string* node : {&device->drain, &device->source})
+                if (!is_inner(stack, *node))
+                    outer.push_back(*node);
+        }
+        std::set<std::string> reached;
+        bool                  off = true;
+        for (const auto& node : std::set<std::string>(outer.begin(), outer.end()))
+            off = off && reached.insert(conducting.root(node)).second;
+        if (!off)
+            continue;
+        result.off_watts += watts;
+        result.off_stacks.push_back(stack.name);
+    }
+
     for (const auto& device : devices) {
+        if (in_stack(stacks, device))
+            continue;
         Terminals terminals;
         terminals.drain  = record.value(device_key("vd", device));
         terminals.gate   = record.value(device_key("vg", device));
@@ -316,9 +559,15 @@ DevicePowers device_powers(const std::vector<Device>& devices, const spice::Reco
         result.off_watts += watts;
         result.off_devices.push_back(device.name);
     }
-    if (result.off_devices.empty())
-        throw Error("point " + record.block + "/" + record.id + " has no off device");
+
+    if (result.off_devices.empty() && result.off_stacks.empty())
+        throw Error("point " + record.block + "/" + record.id + " has no off device or off stack");
     return result;
+}
+
+DevicePowers device_powers(const std::vector<Device>& devices, const spice::Record& record, double swing)
+{
+    return device_powers(devices, {}, record, swing);
 }
 
 // ----------------------------------------------------------------------------
@@ -438,6 +687,12 @@ Corner library_corner(const liberty::Group& library, const Corner& configured)
 // Session
 // ----------------------------------------------------------------------------
 
+StateLevels leakage_state_levels(const flow::CellContext& context, const std::vector<Device>& devices,
+                                 const Corner& corner, const flow::State& state)
+{
+    return state_levels(devices, port_levels(context, corner, state), 0.5 * highest_supply(corner));
+}
+
 spice::SessionPlan leakage_check_session(const flow::CellContext& context, const std::vector<Device>& devices,
                                          const std::vector<Corner>& corners)
 {
@@ -446,23 +701,47 @@ spice::SessionPlan leakage_check_session(const flow::CellContext& context, const
     plan.template_path = context.decks_folder + "/leakage_check.sp";
     plan.fields        = flow::common_fields(context);
     plan.fields["inputs"] = flow::input_sources(context, "");
-    for (const auto& [name, text] : lone_fields(devices))
-        plan.fields[name] = text;
 
+    // every state's levels first, for the stacks of the whole session
     auto states = flow::leakage_states(context.cell);
+    std::vector<std::vector<StateLevels>> levels;
+    std::vector<Stack>                    stacks;
     for (const auto& corner : corners) {
+        levels.emplace_back();
+        for (const auto& state : states) {
+            levels.back().push_back(leakage_state_levels(context, devices, corner, state.inputs));
+            for (const auto& stack : levels.back().back().stacks) {
+                auto same = std::find_if(stacks.begin(), stacks.end(),
+                                         [&](const Stack& known) { return known.name == stack.name; });
+                if (same == stacks.end())
+                    stacks.push_back(stack);
+                else if (same->inner_nodes != stack.inner_nodes)
+                    throw Error("cell " + context.cell.name + " has two stacks " + stack.name
+                                + " with different inner nodes, and a session wires one");
+            }
+        }
+    }
+
+    spice::Fields lone  = lone_fields(devices);
+    spice::Fields stack = stack_fields(stacks, devices);
+    plan.fields["lone_devices"]  = lone.at("lone_devices");
+    plan.fields["lone_powers"]   = lone.at("lone_powers");
+    plan.fields["stack_devices"] = stack.at("stack_devices");
+    plan.fields["stack_powers"]  = stack.at("stack_powers");
+    plan.fields["record_values"] = lone.at("lone_values") + stack.at("stack_values");
+
+    for (size_t b = 0; b < corners.size(); ++b) {
         spice::BlockPlan block;
-        block.name   = corner.name;
-        block.fields = flow::corner_fields(context, corner);
+        block.name   = corners[b].name;
+        block.fields = flow::corner_fields(context, corners[b]);
         for (size_t k = 0; k < states.size(); ++k) {
-            auto levels = rail_levels(devices, port_levels(context, corner, states[k].inputs),
-                                      0.5 * highest_supply(corner));
             spice::PointPlan point;
             point.id     = "state" + std::to_string(k);
             point.fields = {{"id", point.id},
                             {"when", states[k].when},
-                            {"state_alters", flow::state_alters(context, corner, states[k].inputs)},
-                            {"lone_alters", lone_alters(devices, levels)}};
+                            {"state_alters", flow::state_alters(context, corners[b], states[k].inputs)},
+                            {"lone_alters", lone_alters(devices, levels[b][k])},
+                            {"stack_alters", stack_alters(stacks, devices, levels[b][k])}};
             block.points.push_back(point);
         }
         plan.blocks.push_back(block);
@@ -494,13 +773,15 @@ std::map<std::string, std::vector<StatePower>> simulate_states(const flow::CellC
         for (size_t k = 0; k < states.size(); ++k) {
             const spice::Record& record = checked.points.at(ids[k]);
             try {
-                DevicePowers powers = device_powers(devices, record, swing);
+                StateLevels  levels = leakage_state_levels(context, devices, corners[b], states[k].inputs);
+                DevicePowers powers = device_powers(devices, levels.stacks, record, swing);
                 StatePower   state;
                 state.when        = states[k].when;
                 state.watts       = powers.watts;
                 state.off_watts   = powers.off_watts;
                 state.cell_watts  = record.value("p_cell");
                 state.off_devices = powers.off_devices;
+                state.off_stacks  = powers.off_stacks;
                 if (!(state.cell_watts > 0) || !(state.watts > 0))
                     throw Error("point " + record.block + "/" + record.id
                                 + ": the cell or its devices deliver power, which a passive cell cannot");

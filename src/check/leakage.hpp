@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// leakage.hpp    Leakage states against the cell's devices alone
+// leakage.hpp    Leakage states against lone devices and off stacks
 // ----------------------------------------------------------------------------
 #pragma once
 
@@ -41,16 +41,38 @@ std::vector<Device> read_devices(const std::string& text, const std::string& cel
 std::vector<Device> read_device_file(const std::string& netlist_path, const std::string& cell);
 
 // ----------------------------------------------------------------------------
-// Rail levels and off devices
+// Rail levels, stacks and off devices
 // ----------------------------------------------------------------------------
 
 // Volts of every node of the devices in one state, by switch level: an on
 // device (an nfet whose gate lies above half, a pfet whose gate lies below
-// half) joins its drain and source, and a group of joined nodes takes the one
-// fixed voltage it holds. fixed gives the ports (inputs, supplies and wells).
-// Two fixed voltages in one group, or a node that no group drives, is an error.
+// half) joins its drain and source. A node takes a fixed voltage below half
+// through on nfets and one above half through on pfets, so a pfet passes no
+// low rail and an nfet no high one. fixed gives the ports (inputs, supplies
+// and wells). Two fixed voltages joined by on devices, or a node that no rail
+// drives, is an error.
 std::map<std::string, double> rail_levels(const std::vector<Device>& devices,
                                           const std::map<std::string, double>& fixed, double half);
+
+// Devices joined through nodes that no rail drives, with the devices that
+// reach those nodes by drain or source: off devices, and on devices that pass
+// no rail whole
+struct Stack {
+    std::string              name;           // "stack_" and its devices, e.g. stack_x0_x4
+    std::vector<std::string> devices;        // in netlist order
+    std::vector<std::string> inner_nodes;    // left free in the deck
+};
+
+struct StateLevels {
+    std::map<std::string, double> levels;    // every node but the stacks' inner ones
+    std::vector<Stack>            stacks;    // by their first device
+};
+
+// rail_levels, with each node that no rail drives placed inside a stack. Such a
+// node must be reached by the drains or sources of at least two devices and be
+// no gate or bulk; any other node without a level is an error that names it.
+StateLevels state_levels(const std::vector<Device>& devices, const std::map<std::string, double>& fixed,
+                         double half);
 
 struct Terminals {
     double drain  = 0;    // volts
@@ -67,14 +89,24 @@ bool device_off(bool pfet, const Terminals& terminals, double swing);
 // Record keys of one device: p_NAME, vd_NAME, vg_NAME, vs_NAME and vb_NAME
 std::string device_key(const std::string& quantity, const Device& device);
 
+// Record keys of one stack: p_NAME, and v_NAME_nK for its node K, the nodes
+// numbered from 0 in order of first use over the drain, gate, source and bulk
+// of its devices
+std::string stack_key(const std::string& quantity, const Stack& stack);
+
 struct DevicePowers {
-    double                   watts     = 0;    // every device alone
-    double                   off_watts = 0;    // the off devices among them
+    double                   watts     = 0;    // the devices alone and the stacks
+    double                   off_watts = 0;    // the off devices and off stacks among them
     std::vector<std::string> off_devices;
+    std::vector<std::string> off_stacks;
 };
 
-// Sum of the powers of the devices of one record, with the share of the off
-// ones; a state without an off device, or a missing value, is an error
+// Sum of the powers of the devices outside the stacks and of the stacks of one
+// record, with the share of the off ones. A stack is off unless devices that
+// conduct at the voltages recorded join two of its outer drain or source
+// nodes. A state without an off device or stack, or a missing value, is an error.
+DevicePowers device_powers(const std::vector<Device>& devices, const std::vector<Stack>& stacks,
+                           const spice::Record& record, double swing);
 DevicePowers device_powers(const std::vector<Device>& devices, const spice::Record& record, double swing);
 
 // ----------------------------------------------------------------------------
@@ -91,7 +123,8 @@ void require_power_unit(const liberty::Group& library, const std::string& kit_un
 // none for another state
 void require_states(const liberty::Group& library, const std::string& cell, const std::vector<std::string>& whens);
 
-// One state's simulated figure, in library units, and the off devices' share
+// One state's simulated figure, in library units, and the share of its off
+// devices and off stacks
 struct StateFigure {
     std::string when;
     double      simulated = 0;
@@ -112,19 +145,26 @@ Corner library_corner(const liberty::Group& library, const Corner& configured);
 // Session
 // ----------------------------------------------------------------------------
 
-// decks/leakage_check.sp with every device alone at the rail levels of its
-// nodes; one block for each of the corners, which the libraries state;
-// point ids "state<k>", k indexing flow::leakage_states
+// The levels and off stacks of one leakage state at a corner, from the
+// voltages of the cell's ports
+StateLevels leakage_state_levels(const flow::CellContext& context, const std::vector<Device>& devices,
+                                 const Corner& corner, const flow::State& state);
+
+// decks/leakage_check.sp with every device outside a stack alone at the rail
+// levels of its nodes, and every stack of the state at the levels of its outer
+// nodes; one block for each of the corners, which the libraries state; point
+// ids "state<k>", k indexing flow::leakage_states
 spice::SessionPlan leakage_check_session(const flow::CellContext& context, const std::vector<Device>& devices,
                                          const std::vector<Corner>& corners);
 
 // One state at one corner from the session, in watts
 struct StatePower {
     std::string              when;
-    double                   watts      = 0;    // sum of every device alone
-    double                   off_watts  = 0;    // the off devices among them
+    double                   watts      = 0;    // sum of the devices alone and the stacks
+    double                   off_watts  = 0;    // the off devices and stacks among them
     double                   cell_watts = 0;    // the cell from its five supplies
     std::vector<std::string> off_devices;
+    std::vector<std::string> off_stacks;
 };
 
 // Runs the session in run_folder without the cache; a log with an error line,

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <functional>
@@ -343,6 +344,259 @@ TEST(CheckLeakageRails, TwoRailsJoinedThrow)
 }
 
 // ----------------------------------------------------------------------------
+// Off stacks
+// ----------------------------------------------------------------------------
+
+namespace {
+
+const std::string isolation_buffer = "sky130_fd_sc_hd__lpflow_isobufsrc_2";
+const std::string input_isolator   = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+
+struct ExpectedStack {
+    std::string              when;
+    std::vector<std::string> devices;    // none where the state has no stack
+    std::vector<std::string> inner_nodes;
+};
+
+// The kit netlist's stacks in every state at every corner of config/flowell.toml
+void expect_stacks(const std::string& cell, const std::vector<ExpectedStack>& expected)
+{
+    flowell::Config             config  = flowell::read_config("config/flowell.toml");
+    flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
+    flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, cell, "decks");
+    auto devices = read_device_file(config.kit_netlist, cell);
+    auto states  = flowell::flow::leakage_states(context.cell);
+    ASSERT_EQ(states.size(), expected.size());
+
+    for (const auto& at : config.corners)
+        for (size_t k = 0; k < states.size(); ++k) {
+            ASSERT_EQ(states[k].when, expected[k].when);
+            auto levels = flowell::check::leakage_state_levels(context, devices, at, states[k].inputs);
+            if (expected[k].devices.empty()) {
+                EXPECT_TRUE(levels.stacks.empty()) << at.name << " " << states[k].when;
+                continue;
+            }
+            ASSERT_EQ(levels.stacks.size(), 1u) << at.name << " " << states[k].when;
+            EXPECT_EQ(levels.stacks[0].devices, expected[k].devices) << at.name << " " << states[k].when;
+            EXPECT_EQ(levels.stacks[0].inner_nodes, expected[k].inner_nodes) << at.name << " " << states[k].when;
+            for (const auto& node : expected[k].inner_nodes)
+                EXPECT_EQ(levels.levels.count(node), 0u) << node;
+        }
+}
+
+// Three nfets in series from Y to VGND, gates G1 to G3, and a pfet from Y to VPWR on A
+std::vector<Device> nand_chain()
+{
+    return {wired("X1", false, "n1", "G1", "VGND", "VNB"), wired("X2", false, "n2", "G2", "n1", "VNB"),
+            wired("X3", false, "Y", "G3", "n2", "VNB"), wired("X4", true, "Y", "A", "VPWR", "VPB")};
+}
+
+std::map<std::string, double> chain_ports(double g1, double g2, double g3)
+{
+    return {{"A", 0.0}, {"G1", g1}, {"G2", g2}, {"G3", g3}, {"VPWR", 1.8}, {"VGND", 0.0}, {"VPB", 1.8}, {"VNB", 0.0}};
+}
+
+}  // namespace
+
+TEST(CheckLeakageStacks, IsolationBufferHasItsPullUpStackWhileSleepIsHigh)
+{
+    // SLEEP high turns X1 and X5 off, so a_27_297# floats (!A) or hangs a
+    // threshold above X through the on pfets X2 and X4 (A)
+    const std::vector<std::string> pull_up = {"X1", "X2", "X4", "X5"};
+    expect_stacks(isolation_buffer, {{"!A&!SLEEP", {}, {}},
+                                     {"!A&SLEEP", pull_up, {"a_27_297#"}},
+                                     {"A&!SLEEP", {}, {}},
+                                     {"A&SLEEP", pull_up, {"a_27_297#"}}});
+}
+
+TEST(CheckLeakageStacks, InputIsolatorHasItsPullUpStackWhileSleepIsHigh)
+{
+    expect_stacks(input_isolator, {{"!A&!SLEEP", {}, {}},
+                                   {"!A&SLEEP", {"X0", "X4"}, {"a_150_297#"}},
+                                   {"A&!SLEEP", {}, {}},
+                                   {"A&SLEEP", {"X0", "X4"}, {"a_150_297#"}}});
+}
+
+TEST(CheckLeakageStacks, StateWithoutStackKeepsItsRailLevels)
+{
+    for (double a : {0.0, 1.8}) {
+        auto state = flowell::check::state_levels(buffer_netlist(), buffer_ports(a), 0.9);
+        EXPECT_TRUE(state.stacks.empty()) << a;
+        EXPECT_EQ(state.levels, rail_levels(buffer_netlist(), buffer_ports(a), 0.9)) << a;
+        EXPECT_DOUBLE_EQ(state.levels.at("a_75_212#"), 1.8 - a);
+        EXPECT_DOUBLE_EQ(state.levels.at("X"), a);
+    }
+}
+
+TEST(CheckLeakageStacks, ChainOfThreeOffDevicesHasTwoInnerNodes)
+{
+    auto state = flowell::check::state_levels(nand_chain(), chain_ports(0.0, 0.0, 0.0), 0.9);
+    ASSERT_EQ(state.stacks.size(), 1u);
+    EXPECT_EQ(state.stacks[0].name, "stack_x1_x2_x3");
+    EXPECT_EQ(state.stacks[0].devices, (std::vector<std::string>{"X1", "X2", "X3"}));
+    EXPECT_EQ(state.stacks[0].inner_nodes, (std::vector<std::string>{"n1", "n2"}));
+    EXPECT_DOUBLE_EQ(state.levels.at("Y"), 1.8);
+    EXPECT_EQ(state.levels.count("n1") + state.levels.count("n2"), 0u);
+}
+
+TEST(CheckLeakageStacks, OnDeviceBetweenTwoOffDevicesLiesInTheStack)
+{
+    auto state = flowell::check::state_levels(nand_chain(), chain_ports(0.0, 1.8, 0.0), 0.9);
+    ASSERT_EQ(state.stacks.size(), 1u);
+    EXPECT_EQ(state.stacks[0].devices, (std::vector<std::string>{"X1", "X2", "X3"}));
+    EXPECT_EQ(state.stacks[0].inner_nodes, (std::vector<std::string>{"n1", "n2"}));
+}
+
+TEST(CheckLeakageStacks, OnNfetsBelowTheOffOneTakeTheirRail)
+{
+    // X1 and X2 on take n1 and n2 to VGND; X3 alone is off, and no stack forms
+    auto state = flowell::check::state_levels(nand_chain(), chain_ports(1.8, 1.8, 0.0), 0.9);
+    EXPECT_TRUE(state.stacks.empty());
+    EXPECT_DOUBLE_EQ(state.levels.at("n2"), 0.0);
+}
+
+TEST(CheckLeakageStacks, PfetPassingLowLeavesItsNodeToAStack)
+{
+    // X3 holds Y low, and the pfet X2 passes that level only to a threshold above it
+    std::vector<Device> devices = {wired("X1", true, "VPWR", "B", "n1", "VPB"),
+                                   wired("X2", true, "n1", "A", "Y", "VPB"),
+                                   wired("X3", false, "Y", "B", "VGND", "VNB")};
+    auto ports = buffer_ports(0.0);
+    ports["B"] = 1.8;
+    auto state = flowell::check::state_levels(devices, ports, 0.9);
+    ASSERT_EQ(state.stacks.size(), 1u);
+    EXPECT_EQ(state.stacks[0].devices, (std::vector<std::string>{"X1", "X2"}));
+    EXPECT_EQ(state.stacks[0].inner_nodes, (std::vector<std::string>{"n1"}));
+    EXPECT_DOUBLE_EQ(state.levels.at("Y"), 0.0);
+
+    std::string message = error_of([&] { rail_levels(devices, ports, 0.9); });
+    EXPECT_TRUE(contains(message, "node n1 of device X1 is driven by no rail")) << message;
+}
+
+TEST(CheckLeakageStacks, NfetPassingHighLeavesItsNodeToAStack)
+{
+    std::vector<Device> devices = {wired("X1", false, "VPWR", "B", "n1", "VNB"),
+                                   wired("X2", false, "n1", "A", "VGND", "VNB")};
+    auto ports = buffer_ports(0.0);
+    ports["B"] = 1.8;
+    auto state = flowell::check::state_levels(devices, ports, 0.9);
+    ASSERT_EQ(state.stacks.size(), 1u);
+    EXPECT_EQ(state.stacks[0].devices, (std::vector<std::string>{"X1", "X2"}));
+    EXPECT_EQ(state.stacks[0].inner_nodes, (std::vector<std::string>{"n1"}));
+}
+
+TEST(CheckLeakageStacks, NodeReachedByOneDeviceIsNoStack)
+{
+    std::vector<Device> devices = {wired("X1", false, "n9", "A", "VGND", "VNB")};
+    std::string message = error_of([&] { flowell::check::state_levels(devices, buffer_ports(0.0), 0.9); });
+    EXPECT_TRUE(contains(message, "node n9 of device X1 is driven by no rail")) << message;
+    EXPECT_TRUE(contains(message, "no off stack")) << message;
+}
+
+TEST(CheckLeakageStacks, FloatingGateIsNoStack)
+{
+    // n1 floats between the off X0 and the gate of X2
+    std::vector<Device> devices = {wired("X0", false, "VGND", "A", "n1", "VNB"),
+                                   wired("X1", false, "n1", "A", "VGND", "VNB"),
+                                   wired("X2", false, "X", "n1", "VGND", "VNB")};
+    std::string message = error_of([&] { flowell::check::state_levels(devices, buffer_ports(0.0), 0.9); });
+    EXPECT_TRUE(contains(message, "node n1 of device X2 is driven by no rail, and as its gate")) << message;
+    EXPECT_TRUE(contains(message, "no off stack")) << message;
+}
+
+TEST(CheckLeakageStacks, FloatingBulkIsNoStack)
+{
+    std::vector<Device> devices = {wired("X1", false, "X", "A", "VGND", "nb")};
+    std::string message = error_of([&] { flowell::check::state_levels(devices, buffer_ports(0.0), 0.9); });
+    EXPECT_TRUE(contains(message, "node nb of device X1 is driven by no rail, and as its bulk")) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Stack powers
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// The pull-up stack X1, X2 of PfetPassingLowLeavesItsNodeToAStack and X3 alone.
+// The stack's nodes in order of first use: n0 VPWR, n1 B, n2 n1 (inner),
+// n3 VPB, n4 A, n5 Y.
+std::vector<Device> pull_up_devices()
+{
+    return {wired("X1", true, "VPWR", "B", "n1", "VPB"), wired("X2", true, "n1", "A", "Y", "VPB"),
+            wired("X3", false, "Y", "B", "VGND", "VNB")};
+}
+
+flowell::check::Stack pull_up_stack()
+{
+    return {"stack_x1_x2", {"X1", "X2"}, {"n1"}};
+}
+
+Record pull_up_record()
+{
+    Record record;
+    record.block  = corner;
+    record.id     = "state0";
+    record.status = "ok";
+    record.values["p_cell"] = 5.0e-12;
+    put_device(record, "x3", 0.0, 1.8, 0.0, 0.0, 1.0e-12);    // on, no power
+    const double volts[] = {1.8, 1.8, 0.4, 1.8, 0.0, 0.0};
+    for (size_t k = 0; k < 6; ++k)
+        record.values["v_stack_x1_x2_n" + std::to_string(k)] = volts[k];
+    record.values["p_stack_x1_x2"] = 4.0e-12;
+    return record;
+}
+
+}  // namespace
+
+TEST(CheckLeakageStackPowers, StackIsSummedAsOneOffUnit)
+{
+    // p_x1 and p_x2 are not in the record, so reading them would throw
+    auto powers = device_powers(pull_up_devices(), {pull_up_stack()}, pull_up_record(), swing);
+    EXPECT_DOUBLE_EQ(powers.watts, 1.0e-12 + 4.0e-12);
+    EXPECT_DOUBLE_EQ(powers.off_watts, 4.0e-12);
+    EXPECT_TRUE(powers.off_devices.empty());
+    EXPECT_EQ(powers.off_stacks, (std::vector<std::string>{"stack_x1_x2"}));
+}
+
+TEST(CheckLeakageStackPowers, ConductingChainBetweenOuterNodesIsNotOff)
+{
+    // X1's gate low makes it conduct; the inner node then sets X2's source
+    // either side of half the swing above its gate at 0 V
+    Record record = pull_up_record();
+    record.values["v_stack_x1_x2_n1"] = 0.0;
+    record.values["v_stack_x1_x2_n2"] = 0.899;
+    EXPECT_EQ(device_powers(pull_up_devices(), {pull_up_stack()}, record, swing).off_stacks.size(), 1u);
+
+    record.values["v_stack_x1_x2_n2"] = 0.901;
+    std::string message = error_of([&] { device_powers(pull_up_devices(), {pull_up_stack()}, record, swing); });
+    EXPECT_TRUE(contains(message, corner + "/state0 has no off device or off stack")) << message;
+
+    // with X3 off the state still has an off device, and the stack adds to the sum only
+    record.values["vg_x3"] = 0.0;
+    auto powers = device_powers(pull_up_devices(), {pull_up_stack()}, record, swing);
+    EXPECT_TRUE(powers.off_stacks.empty());
+    EXPECT_DOUBLE_EQ(powers.off_watts, 1.0e-12);
+    EXPECT_DOUBLE_EQ(powers.watts, 5.0e-12);
+}
+
+TEST(CheckLeakageStackPowers, MissingStackValueThrows)
+{
+    for (const std::string key : {"p_stack_x1_x2", "v_stack_x1_x2_n2"}) {
+        Record record = pull_up_record();
+        record.values.erase(key);
+        std::string message = error_of([&] { device_powers(pull_up_devices(), {pull_up_stack()}, record, swing); });
+        EXPECT_TRUE(contains(message, key)) << message;
+    }
+}
+
+TEST(CheckLeakageStackPowers, StackNamingAnAbsentDeviceThrows)
+{
+    flowell::check::Stack stack = {"stack_x1_x7", {"X1", "X7"}, {"n1"}};
+    std::string message = error_of([&] { device_powers(pull_up_devices(), {stack}, pull_up_record(), swing); });
+    EXPECT_TRUE(contains(message, "stack_x1_x7 names a device that the cell does not hold")) << message;
+}
+
+// ----------------------------------------------------------------------------
 // Library values
 // ----------------------------------------------------------------------------
 
@@ -533,6 +787,54 @@ TEST(CheckLeakageSession, LoneDevicesTakeTheRailLevelsOfTheirNodes)
     EXPECT_TRUE(contains(block, "option gmin=1e-15\n"));
     EXPECT_TRUE(contains(state1, "id=state1 status=ok p_cell=$&p_cell"));
     EXPECT_TRUE(contains(state1, " p_x3=$&p_x3\n"));
+    for (const char* part : {"xstack", "vstack", "p_stack", "v_stack"})
+        EXPECT_FALSE(contains(text.preamble + block, part)) << part;
+}
+
+TEST(CheckLeakageSession, StackIsWiredWithItsInnerNodeFree)
+{
+    flowell::Config             config  = flowell::read_config("config/flowell.toml");
+    flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
+    flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, input_isolator, "decks");
+    auto devices = read_device_file(config.kit_netlist, input_isolator);
+    auto text    = flowell::spice::render_session(flowell::check::leakage_check_session(context, devices,
+                                                                                        config.corners));
+
+    // X0: d a_150_297# (n0), g SLEEP (n1), s VPWR (n2), b VPB (n3);
+    // X4: d a_68_297# (n4), g A (n5), s a_150_297#, b VPB
+    const std::string& preamble = text.preamble;
+    EXPECT_TRUE(contains(preamble, "* stack_x0_x4, inner nodes a_150_297#\n"));
+    EXPECT_TRUE(contains(preamble, "xstack_x0_x4_x0 stack_x0_x4_n0 stack_x0_x4_n1 stack_x0_x4_n2 stack_x0_x4_n3 "
+                                   "sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u\n"));
+    EXPECT_TRUE(contains(preamble, "xstack_x0_x4_x4 stack_x0_x4_n4 stack_x0_x4_n5 stack_x0_x4_n0 stack_x0_x4_n3 "
+                                   "sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u\n"));
+    EXPECT_FALSE(contains(preamble, "vstack_x0_x4_n0 "));
+    for (int k = 1; k <= 5; ++k) {
+        std::string node = "stack_x0_x4_n" + std::to_string(k);
+        EXPECT_TRUE(contains(preamble, "v" + node + " " + node + " 0 dc 0\n")) << node;
+    }
+    EXPECT_EQ(preamble.find("xstack_x0_x4_x0"), preamble.rfind("xstack_x0_x4_x0"));
+
+    // the last corner biases VPB at 2.4 V; at !A&SLEEP a_68_297# is low
+    const std::string& block = text.blocks.back();
+    auto point = [&](const std::string& id, const std::string& next) {
+        size_t start = block.find("* state " + id);
+        return block.substr(start, block.find("* state " + next) - start);
+    };
+    std::string state1 = point("state1", "state2");
+    std::string state2 = point("state2", "state3");
+    for (const auto& [node, volts] : std::vector<std::pair<std::string, std::string>>{
+             {"n1", "1.8"}, {"n2", "1.8"}, {"n3", "2.4"}, {"n4", "0"}, {"n5", "0"}})
+        EXPECT_TRUE(contains(state1, "alter vstack_x0_x4_" + node + " dc=" + volts + "\n")) << node;
+    EXPECT_TRUE(contains(state1, "alter vlone_x0_b dc=0\n"));
+    EXPECT_TRUE(contains(state1, "alter vlone_x4_b dc=0\n"));
+    EXPECT_TRUE(contains(state1, "let p_stack_x0_x4 = -(v(stack_x0_x4_n1)*i(vstack_x0_x4_n1) + "));
+    EXPECT_TRUE(contains(state1, " v_stack_x0_x4_n0=$&v(stack_x0_x4_n0) "));
+    EXPECT_TRUE(contains(state1, " p_stack_x0_x4=$&p_stack_x0_x4\n"));
+
+    // A&!SLEEP has no stack: X0 alone at its rails, the stack at 0 V
+    EXPECT_TRUE(contains(state2, "alter vlone_x0_b dc=2.4\n"));
+    EXPECT_TRUE(contains(state2, "alter vstack_x0_x4_n3 dc=0\n"));
 }
 
 TEST(CheckLeakageSession, CharacterisersLeakageDeckUsesTheSameGmin)
@@ -557,12 +859,20 @@ protected:
     {
         if (const char* launch = std::getenv("LAUNCH"))
             saved_launch_ = launch;
-        flowell::write_file_atomic(folder_ / "flowell.toml", one_corner_config());
+        use_cell(buffer);
+    }
+
+    void use_cell(const std::string& cell)
+    {
+        flowell::write_file_atomic(folder_ / "flowell.toml",
+                                   flowell::test::one_corner_config(cell, rbb_corner, "27", "0.6"));
+        // the context refers to the configuration and kit, so it goes first
+        context_.reset();
         config_  = std::make_unique<flowell::Config>(flowell::read_config((folder_ / "flowell.toml").string()));
         kit_     = std::make_unique<flowell::liberty::KitHeader>(flowell::liberty::KitHeader::read(config_->kit_header));
         context_ = std::make_unique<flowell::flow::CellContext>(
-            flowell::flow::make_context(*config_, *kit_, buffer, "decks"));
-        devices_ = read_device_file(config_->kit_netlist, buffer);
+            flowell::flow::make_context(*config_, *kit_, cell, "decks"));
+        devices_ = read_device_file(config_->kit_netlist, cell);
     }
 
     void TearDown() override
@@ -611,6 +921,29 @@ TEST_F(CheckLeakageLog, StoredBlockGivesTheOffDevicesOfEachState)
     EXPECT_EQ(block[1].when, "A");
     EXPECT_EQ(block[1].off_devices, (std::vector<std::string>{"X2", "X3"}));
     EXPECT_DOUBLE_EQ(block[1].cell_watts, 8.17724e-12);
+}
+
+// The isolator's block from a run of the check with the stack X0, X4: at
+// !A&SLEEP the stack gives 81% of the cell's power and a_150_297# sits at 0.47 V
+TEST_F(CheckLeakageLog, StoredIsolatorBlockSumsItsStack)
+{
+    use_cell(input_isolator);
+    auto states = simulate_with("leakage_log_inputiso1p_rbb0v60.log");
+    const auto& block = states.at(rbb_corner);
+    ASSERT_EQ(block.size(), 4u);
+
+    for (size_t k : {0u, 2u})
+        EXPECT_TRUE(block[k].off_stacks.empty()) << block[k].when;
+    for (size_t k : {1u, 3u})
+        EXPECT_EQ(block[k].off_stacks, (std::vector<std::string>{"stack_x0_x4"})) << block[k].when;
+    for (const auto& state : block)
+        EXPECT_NEAR(state.watts / state.cell_watts, 1.0, 0.001) << state.when;
+
+    EXPECT_EQ(block[1].when, "!A&SLEEP");
+    EXPECT_EQ(block[1].off_devices, (std::vector<std::string>{"X1", "X2"}));
+    EXPECT_DOUBLE_EQ(block[1].off_watts, 3.69543e-13 + 4.81074e-14 + 1.27263e-14);
+    EXPECT_DOUBLE_EQ(block[1].watts, 3.69543e-13 + 4.81074e-14 + 1.27263e-14 + 1.27263e-14 + 1.27627e-14);
+    EXPECT_DOUBLE_EQ(block[1].cell_watts, 4.56024e-13);
 }
 
 TEST_F(CheckLeakageLog, ErrorLineFailsNamingTheLog)
@@ -750,6 +1083,40 @@ TEST(CheckLeakageNgspice, CharacterisedBufferPassesAndDoubledFails)
     ASSERT_EQ(doubled_rows.size(), 3u);
     for (const auto& row : doubled_rows)
         EXPECT_FALSE(row.pass) << row.item << ": liberty " << row.liberty << " ngspice " << row.ngspice;
+}
+
+// Each state of both isolation cells at every corner of config/flowell.toml:
+// the devices alone and the stacks against the cell's own power in the same
+// deck, within the check's bound
+TEST(CheckLeakageNgspice, IsolationCellsMatchTheirOwnPowerInEveryState)
+{
+    flowell::test::ScratchFolder scratch;
+    flowell::Config              config = flowell::read_config("config/flowell.toml");
+    flowell::liberty::KitHeader  kit    = flowell::liberty::KitHeader::read(config.kit_header);
+    auto simulate = [&](const std::string& cell) {
+        flowell::flow::CellContext context = flowell::flow::make_context(config, kit, cell, "decks");
+        auto devices = read_device_file(config.kit_netlist, cell);
+        return flowell::check::simulate_states(context, devices, config.corners, scratch.path() / cell);
+    };
+
+    // both cells at once, two ngspice runs
+    auto isolation_buffer_run = std::async(std::launch::async, simulate, isolation_buffer);
+    auto input_isolator_run   = std::async(std::launch::async, simulate, input_isolator);
+    const std::pair<std::string, std::map<std::string, std::vector<flowell::check::StatePower>>> runs[] = {
+        {isolation_buffer, isolation_buffer_run.get()}, {input_isolator, input_isolator_run.get()}};
+
+    for (const auto& [cell, corners] : runs) {
+        ASSERT_EQ(corners.size(), config.corners.size()) << cell;
+        for (const auto& [name, states] : corners) {
+            ASSERT_EQ(states.size(), 4u) << cell << " " << name;
+            for (const auto& state : states) {
+                double error_pct = 100 * std::abs(state.watts / state.cell_watts - 1);
+                EXPECT_LE(error_pct, 10.0) << cell << " " << name << " " << state.when;
+                bool asleep = state.when.size() > 6 && state.when.substr(state.when.size() - 6) == "&SLEEP";
+                EXPECT_EQ(state.off_stacks.size(), asleep ? 1u : 0u) << cell << " " << name << " " << state.when;
+            }
+        }
+    }
 }
 
 TEST(CheckLeakageCheck, MissingLibraryThrowsBeforeAnyRun)
