@@ -57,7 +57,7 @@ Template               Contents
 ``input.sp``           one input pin: both edges at every slew, at one load
 ``leakage.sp``         one operating point a state, at gmin 1e-15
 ``energy_check.sp``    the energy check: both edges of one point an arc
-``leakage_check.sp``   the leakage check: every device of the cell alone
+``leakage_check.sp``   the leakage check: each device of the cell alone, and each stack
 ``playback.sp``        CCS playback: each output current vector into its own load
 ``receiver_check.sp``  the receiver check: one input pin driven through 5 kohm
 ``receiver_model.sp``  the receiver check: the same driver into C1 and C2
@@ -294,12 +294,60 @@ following table.
      - 2% of each
    * - ``flowell crosscheck --figure leakage``
      - For every state, at the temperature and supplies that the library states and at gmin
-       1e-15: every device of the cell's subcircuit, copied alone on four sources of its own,
-       held at the rail levels that a switch-level evaluation of the state gives its nodes.
-       The figure is the sum of the powers of the devices alone, and the share of the off
-       devices is printed with it. ``cell_leakage_power`` is compared with the mean of the
-       states.
+       1e-15, a switch-level evaluation gives each node of the cell's subcircuit a rail. Each
+       device whose nodes all have rails is copied alone on four sources of its own and held
+       at those levels. The devices joined through nodes without a rail form a stack, which
+       is copied as one unit, wired as in the cell, with those inner nodes free and every
+       other node on a source of its own. The figure is the sum of the powers of the devices
+       alone and of the stacks, and the share of the off devices and off stacks is printed
+       with it. ``cell_leakage_power`` is compared with the mean of the states.
      - 10%
+
+In the switch-level evaluation an on nfet passes a rail below half the supply and an on pfet
+passes a rail above it. A node reached only through the other kind of device takes no rail,
+because it settles about a threshold from the rail. A stack is off unless devices that
+conduct at the voltages of its run join two of its outer nodes. A node without a rail fails
+the check when it is a gate or a bulk, or when fewer than two devices reach it by drain or
+source.
+
+The stacks of the isolation cells are listed in the following table, from the check's session
+for both cells at every corner at commit 7fb3945. In each state the sum of the devices alone
+and the stack lies within 0.04% of the cell's own power in the same deck. In an earlier run of
+the same session, in which an on device of either kind passed every rail, ``a_27_297#`` of
+lpflow_isobufsrc_2 in state A&SLEEP and ``a_150_297#`` of lpflow_inputiso1p_1 in state
+!A&SLEEP were held at 0 V. The sum of the devices alone then came to 2.2 times the cell's
+power for the first at tt_027C_1v80, and to 9.4 times for the second at tt_027C_1v80 and 28
+times at tt_027C_1v80_rbb0v60.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 20 16 24
+
+   * - Cell
+     - State
+     - Stack
+     - Inner node
+     - Inner node voltage
+   * - ``lpflow_isobufsrc_2``
+     - !A&SLEEP
+     - X1, X2, X4, X5
+     - ``a_27_297#``
+     - 1.73 V to 1.94 V
+   * - ``lpflow_isobufsrc_2``
+     - A&SLEEP
+     - X1, X2, X4, X5
+     - ``a_27_297#``
+     - 0.29 V to 0.45 V
+   * - ``lpflow_inputiso1p_1``
+     - !A&SLEEP
+     - X0, X4
+     - ``a_150_297#``
+     - 0.29 V to 0.47 V
+   * - ``lpflow_inputiso1p_1``
+     - A&SLEEP
+     - X0, X4
+     - ``a_150_297#``
+     - 1.75 V to 1.96 V
 
 ``flowell playback`` checks the CCS data of one cell in every merged library, and ``make
 check-ccs`` runs it on every cell and fails when any cell fails. Its two parts are listed in the
