@@ -123,6 +123,13 @@ An entry is written to a temporary name and renamed. It holds a title line, the 
 records, and the records. An entry that does not parse, or whose digest differs, is deleted,
 logged, and its block is simulated again.
 
+A session whose run did not finish (ngspice killed, a non-zero exit code, or no closing
+``flowell DONE`` line) still fails, but each block of it whose records pass the block check is
+stored first, provided that a line of a later block or the closing line follows the block's
+last line. That condition is needed because a point's ``SERIES`` lines come after its
+``POINT`` line, so the last point written before the cut may lack some of them. A log with an
+error line stores nothing. Each block kept this way is logged in one line.
+
 6. Measurements
 ===============
 
@@ -261,6 +268,13 @@ A receiver check that can't run, because its session fails, fails the cell at ev
 The one exception is an unreadable cache entry, which is simulated again. Liberty files and
 cache entries are written to a temporary name and renamed, and a corner that fails has its
 earlier file removed, so nothing half-written or stale is left.
+
+Each ngspice run is started through ``/bin/sh -c`` in a process group of its own, so a
+terminal's Ctrl-C reaches flowell alone. On SIGINT, SIGTERM or SIGHUP, flowell kills the
+process group of every running ngspice with SIGKILL, starts no further session, writes no
+library, prints one line that names the signal and exits with 128 plus the signal number (130
+for SIGINT). An ignored SIGHUP, as under ``nohup``, stays ignored. The blocks that were complete
+are kept in the cache (section 5).
 
 10. Proof
 =========

@@ -10,6 +10,7 @@
 #include "common/files.hpp"
 #include "flow/characterise.hpp"
 #include "liberty/merge.hpp"
+#include "spice/runner.hpp"
 
 int main(int argc, char** argv)
 {
@@ -74,7 +75,11 @@ int main(int argc, char** argv)
 
     CLI11_PARSE(app, argc, argv);
 
-    try {
+    // subcommands that run ngspice
+    if (characterise->parsed() || refine->parsed() || crosscheck->parsed() || playback->parsed())
+        flowell::spice::install_interrupt_handlers();
+
+    auto run = [&]() -> int {
         if (characterise->parsed())
             return flowell::flow::characterise(options, cell);
         if (refine->parsed())
@@ -92,8 +97,21 @@ int main(int argc, char** argv)
         }
         flowell::write_file_atomic(output, flowell::liberty::merge_libraries(inputs, comment));
         return 0;
+    };
+
+    // A failure that follows a signal is its consequence, so only the signal
+    // is named
+    int status = 1;
+    try {
+        status = run();
     } catch (const std::exception& error) {
-        std::cerr << "flowell: " << error.what() << "\n";
-        return 1;
+        if (flowell::spice::interrupted() == 0)
+            std::cerr << "flowell: " << error.what() << "\n";
     }
+    if (int signal = flowell::spice::interrupted()) {
+        std::cout << std::flush;
+        std::cerr << "flowell: stopped by " << flowell::spice::signal_name(signal) << "\n";
+        return 128 + signal;
+    }
+    return status;
 }

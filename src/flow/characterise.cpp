@@ -26,6 +26,7 @@
 #include "liberty/writer.hpp"
 #include "measure/current.hpp"
 #include "measure/measure.hpp"
+#include "spice/runner.hpp"    // interrupted run
 
 namespace flowell::flow {
 
@@ -63,6 +64,8 @@ std::vector<SessionOutcome> run_sessions(const Options& options, const std::stri
     auto worker = [&](int index) {
         fs::path folder = fs::path(options.run_folder) / cell / ("w" + std::to_string(index));
         while (true) {
+            if (spice::interrupted() != 0)    // interrupted run
+                return;
             size_t k = next++;
             if (k >= plans.size())
                 return;
@@ -72,6 +75,8 @@ std::vector<SessionOutcome> run_sessions(const Options& options, const std::stri
             } catch (const std::exception& error) {
                 outcomes[k].failure = error.what();
             }
+            if (spice::interrupted() != 0)    // interrupted run
+                return;
             std::lock_guard<std::mutex> lock(mutex);
             total.blocks_simulated += stats.blocks_simulated;
             total.blocks_cached    += stats.blocks_cached;
@@ -346,12 +351,16 @@ int characterise(const Options& options, const std::string& cell)
 
     spice::SessionStats stats;
     auto outcomes = run_sessions(options, cell, plans, stats);
+    if (int signal = spice::interrupted())    // interrupted run
+        throw spice::Interrupted(signal);
 
     // receiver capacitance that misses its check at a corner is left out there;
     // a check that can't run fails the cell, and no earlier library stays
     LeftOut left_out;
     try {
         left_out = receiver_misses(options, context, arcs, grid, outcomes, arcs.size());
+    } catch (const spice::Interrupted&) {    // interrupted run
+        throw;
     } catch (const std::exception& error) {
         for (const auto& corner : loaded.config.corners)
             remove_outputs(corner);
@@ -363,6 +372,8 @@ int characterise(const Options& options, const std::string& cell)
     auto states = leakage_states(context.cell);
     int  failed = 0;
     for (const auto& corner : loaded.config.corners) {
+        if (int signal = spice::interrupted())    // interrupted run
+            throw spice::Interrupted(signal);
         try {
             for (size_t k = 0; k < outcomes.size(); ++k) {
                 if (!outcomes[k].failure.empty())
@@ -479,6 +490,8 @@ int refine(const Options& options, const std::string& cell)
 
         spice::SessionStats stats;
         auto outcomes = run_sessions(options, cell, plans, stats);
+        if (int signal = spice::interrupted())    // interrupted run
+            throw spice::Interrupted(signal);
         std::vector<fit::Sample> samples(points.size());
         for (size_t p = 0; p < plans.size(); ++p) {
             if (!outcomes[p].failure.empty())

@@ -20,9 +20,11 @@ struct Options {
 // Writes OUT/CORNER/CELL.lib for every corner whose points all passed; returns
 // non-zero when a corner failed. A cell whose grid record holds a miss is left
 // out, and says so.
+// A signal to flowell throws spice::Interrupted, and no library is written after it.
 int characterise(const Options& options, const std::string& cell);
 
-// Writes GRIDS/CELL.toml from the kit's index
+// Writes GRIDS/CELL.toml from the kit's index, unless a signal throws
+// spice::Interrupted first
 int refine(const Options& options, const std::string& cell);
 
 // The rendered deck of one session of a cell, every corner block in it

@@ -161,6 +161,11 @@ std::optional<std::vector<Record>> Cache::load(const std::string& key)
     return log.records;
 }
 
+void Cache::log(const std::string& message) const
+{
+    log_(message);
+}
+
 void Cache::store(const std::string& key, const std::vector<Record>& records)
 {
     std::string body = records_text(records);

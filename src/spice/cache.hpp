@@ -47,6 +47,9 @@ public:
 
     std::filesystem::path entry_path(const std::string& key) const;
 
+    // One line to the cache's log
+    void log(const std::string& message) const;
+
 private:
     std::filesystem::path                     folder_;
     std::function<void(const std::string&)>   log_;

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "spice/records.hpp"
 
+#include <algorithm>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -47,7 +48,8 @@ namespace {
 Record parse_record(const std::string& line, int number)
 {
     Record record;
-    record.line = number;
+    record.line      = number;
+    record.last_line = number;
     auto words = split_whitespace(line);
     for (size_t i = 2; i < words.size(); ++i) {
         auto equals = words[i].find('=');
@@ -132,7 +134,8 @@ void join_series(Log& log, const std::vector<Series>& lines)
                                  + "/" + series.id + ", which has no POINT record");
             continue;
         }
-        Record* owner = found->second;
+        Record* owner    = found->second;
+        owner->last_line = std::max(owner->last_line, series.line);
         if (!series.garbled.empty()) {
             if (owner->garbled.empty())
                 owner->garbled = series.garbled;
@@ -176,7 +179,8 @@ Log parse_log(const std::string& text)
         } else if (starts_with(line, "flowell SERIES")) {
             series.push_back(parse_series(line, number));
         } else if (trim(line) == "flowell DONE") {
-            log.finished = true;
+            log.finished  = true;
+            log.done_line = number;
         } else if (std::regex_search(line, match, load_line)) {
             auto seconds = parse_number(match[1].str());
             if (!seconds)

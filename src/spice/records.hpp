@@ -18,7 +18,8 @@ struct Record {
     std::map<std::string, double>              values;
     std::map<std::string, std::vector<double>> series;
     std::string                                garbled;    // why a value could not be read, or empty
-    int                                        line = 0;
+    int                                        line      = 0;    // its POINT line
+    int                                        last_line = 0;    // its last SERIES line, else its POINT line
 
     double value(const std::string& key) const;                        // an error naming the point if absent
     const std::vector<double>& values_of(const std::string& key) const;    // a series, the same way
@@ -29,6 +30,7 @@ struct Log {
     std::vector<Record>      records;
     std::vector<std::string> errors;     // "line N: text" of every error line, and of a series with no point
     bool                     finished = false;
+    int                      done_line = 0;    // the line of "flowell DONE", or 0
     double                   load_seconds = -1;    // "Netlist loading time", or -1 if not printed
 };
 

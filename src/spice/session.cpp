@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include "spice/session.hpp"
 
+#include <algorithm>
 #include <chrono>
 
 #include "common/error.hpp"
@@ -28,16 +29,63 @@ std::vector<std::string> point_ids(const BlockPlan& block)
     return ids;
 }
 
-// The log of a finished run; an error line or an unfinished log throws
-Log finished_log(const std::string& name, const RunResult& run)
+// A signal to flowell, an error line or an unfinished log throws
+void check_finished(const std::string& name, const RunResult& run, const Log& log)
 {
-    Log log = parse_log(run.log);
+    if (run.interrupt != 0)
+        throw Interrupted(run.interrupt);
     if (!log.errors.empty())
         throw Error("session " + name + " failed, " + run.log_path.string() + " " + log.errors.front());
     if (!log.finished || run.exit_code != 0)
         throw Error("session " + name + " did not finish (exit code " + std::to_string(run.exit_code) + "), "
                     + run.log_path.string());
-    return log;
+}
+
+std::vector<Record> block_records(const BlockPlan& block, const BlockResult& result)
+{
+    std::vector<Record> records;
+    for (const auto& point : block.points)
+        records.push_back(result.points.at(point.id));
+    return records;
+}
+
+// A block of a run that did not finish is complete only when a line of a
+// later block, or the closing DONE line, follows its last line. The SERIES
+// lines of a point come after its POINT line, so the cut may have taken some
+// of the last point's series.
+bool followed(const Log& log, const std::vector<std::string>& order, size_t position)
+{
+    int last = 0;
+    for (const auto& record : log.records)
+        if (record.block == order[position])
+            last = std::max(last, record.last_line);
+    if (last == 0)
+        return false;
+    if (log.done_line > last)
+        return true;
+    for (const auto& record : log.records)
+        if (record.line > last && std::find(order.begin() + position + 1, order.end(), record.block) != order.end())
+            return true;
+    return false;
+}
+
+// Complete blocks of a run that did not finish, kept before the session fails
+void keep_complete_blocks(const SessionPlan& plan, const std::vector<size_t>& missing,
+                          const std::vector<std::string>& keys, const Log& log, const RunResult& run, Cache& cache)
+{
+    std::vector<std::string> order;
+    for (size_t i : missing)
+        order.push_back(plan.blocks[i].name);
+
+    for (size_t position = 0; position < missing.size(); ++position) {
+        const BlockPlan& block  = plan.blocks[missing[position]];
+        BlockResult      result = check_block(block.name, point_ids(block), log.records);
+        if (!result.ok() || !followed(log, order, position))
+            continue;
+        cache.store(keys[missing[position]], block_records(block, result));
+        cache.log("cache: kept block " + block.name + " of session " + plan.name + " from "
+                  + run.log_path.string() + ", a run that did not finish");
+    }
 }
 
 }  // namespace
@@ -95,8 +143,13 @@ std::map<std::string, BlockResult> run_session(const SessionPlan& plan, Cache& c
     }
 
     if (!missing.empty()) {
-        RunResult run = run_ngspice(run_folder, plan.name + ".sp", text.deck(missing));
-        Log       log = finished_log(plan.name, run);
+        RunResult run   = run_ngspice(run_folder, plan.name + ".sp", text.deck(missing));
+        Log       log   = parse_log(run.log);
+        bool      whole = log.finished && run.exit_code == 0 && run.interrupt == 0;
+        if (log.errors.empty() && !whole)
+            keep_complete_blocks(plan, missing, keys, log, run, cache);
+        check_finished(plan.name, run, log);
+
         if (log.load_seconds >= 0)
             stats.load_seconds += log.load_seconds;
         else
@@ -105,12 +158,8 @@ std::map<std::string, BlockResult> run_session(const SessionPlan& plan, Cache& c
         for (size_t i : missing) {
             const BlockPlan& block  = plan.blocks[i];
             BlockResult      result = check_block(block.name, point_ids(block), log.records);
-            if (result.ok()) {
-                std::vector<Record> records;
-                for (const auto& point : block.points)
-                    records.push_back(result.points.at(point.id));
-                cache.store(keys[i], records);
-            }
+            if (result.ok())
+                cache.store(keys[i], block_records(block, result));
             results[block.name] = result;
             ++stats.blocks_simulated;
             stats.points_simulated += static_cast<int>(block.points.size());
@@ -128,7 +177,9 @@ Log run_uncached(const SessionPlan& plan, const std::filesystem::path& run_folde
         all[k] = k;
     RunResult run = run_ngspice(run_folder, plan.name + ".sp", text.deck(all));
     log_path      = run.log_path.string();
-    return finished_log(plan.name, run);
+    Log log       = parse_log(run.log);
+    check_finished(plan.name, run, log);
+    return log;
 }
 
 }  // namespace flowell::spice

@@ -53,14 +53,16 @@ struct SessionStats {
 
 // Blocks found in the cache are not simulated. Any error line in the log, or a
 // log that does not finish, fails the whole session with an exception that
-// names the log; a failed point fails only its block.
+// names the log; a failed point fails only its block. Every complete block of
+// a run that did not finish is cached first, unless the log holds an error
+// line. A run ended by a signal to flowell throws Interrupted.
 std::map<std::string, BlockResult> run_session(const SessionPlan& plan, Cache& cache, IncludeDigest& digest,
                                                const std::filesystem::path& run_folder,
                                                SessionStats& stats);
 
 // Every block of a plan simulated in run_folder, the cache left alone, as a
 // check needs; an error line, or a log that does not finish, throws naming the
-// log, whose path is returned in log_path
+// log, whose path is returned in log_path, and a signal throws Interrupted
 Log run_uncached(const SessionPlan& plan, const std::filesystem::path& run_folder, std::string& log_path);
 
 }  // namespace flowell::spice
