@@ -56,7 +56,7 @@ using flowell::spice::signal_name;
 namespace {
 
 // ----------------------------------------------------------------------------
-// Helpers
+// Stand-ins, polls and cache entries
 // ----------------------------------------------------------------------------
 
 const fs::path cases = fs::absolute("tests/cases/interrupt");
