@@ -29,6 +29,7 @@
 #include "liberty/writer.hpp"
 #include "measure/current.hpp"
 #include "measure/measure.hpp"
+#include "spice/runner.hpp"
 
 namespace flowell::flow {
 
@@ -100,10 +101,10 @@ void run_sessions(const Options& options, const std::vector<spice::SessionPlan>&
                                      stats.blocks_cached, loading, stats.seconds)
                       << std::flush;
         }
-        if (done)
+        if (done && spice::interrupted() == 0)
             done(k);
     };
-    run_pool(options.jobs, sizes, run, [] { return false; });
+    run_pool(options.jobs, sizes, run, [] { return spice::interrupted() != 0; });
 }
 
 // ----------------------------------------------------------------------------
@@ -475,6 +476,8 @@ int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const
     LeftOut left_out;
     try {
         left_out = receiver_misses(options, context, job.arcs, grid, inputs);
+    } catch (const spice::Interrupted&) {
+        return static_cast<int>(loaded.config.corners.size());
     } catch (const std::exception& error) {
         for (const auto& corner : loaded.config.corners)
             remove_outputs(options, cell, corner);
@@ -485,6 +488,8 @@ int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const
     auto states = leakage_states(context.cell);
     int  failed = 0;
     for (const auto& corner : loaded.config.corners) {
+        if (spice::interrupted() != 0)
+            return failed;
         try {
             auto block_of = [&](const SessionOutcome& outcome) -> const spice::BlockResult& {
                 if (!outcome.failure.empty())
@@ -626,6 +631,8 @@ int characterise(const Options& options, const std::vector<std::string>& cells)
                   << std::flush;
     };
     run_sessions(options, plans, stats, outcomes, done);
+    if (int signal = spice::interrupted())
+        throw spice::Interrupted(signal);
 
     for (const auto& job : jobs)
         if (job->failed > 0)
@@ -678,6 +685,8 @@ int refine(const Options& options, const std::string& cell)
         spice::SessionStats         stats;
         std::vector<SessionOutcome> outcomes;
         run_sessions(options, plans, stats, outcomes);
+        if (int signal = spice::interrupted())
+            throw spice::Interrupted(signal);
         std::vector<fit::Sample> samples(points.size());
         for (size_t p = 0; p < plans.size(); ++p) {
             if (!outcomes[p].failure.empty())
