@@ -108,9 +108,13 @@ The findings, their fixes and what covers them are listed in the following table
        left isobufsrc_2 SLEEP→X fall short.
      - Refine toward half the bound, list only tables that miss the full bound, six points an
        axis and three rounds (section 3.5).
-     - The refinement itself is built and tested (``Refine.*``), and the grid records of both
-       built cells hold their probe errors. The record of lpflow_isobufsrc_2 is not made yet.
-       Pending as ``review:R10``.
+     - The refinement itself is built and tested (``Refine.*``). The grid record of
+       lpflow_isobufsrc_2 (``config/grids/sky130_fd_sc_hd__lpflow_isobufsrc_2.toml``, written by
+       ``flowell refine`` at 009b0c0) reached 13 slews by 12 loads in two rounds, with six
+       points added on the slew axis and five on the load axis. Its worst probe is SLEEP→X
+       cell_fall at tt_027C_1v80 (slew 1.288 ns, load 1.79 fF), 2.82% or 0.88 ps, which is
+       0.44 of the full bound, so the last slew interval of SLEEP→X fall now meets half the
+       bound.
    * - R11
      - moderate
      - A rise and fall swap in ``internal_power`` passed both signoff and the planned check.

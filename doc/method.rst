@@ -67,8 +67,37 @@ A session holds one arc, one input pin or the leakage states of one cell, with e
 in it as one block. The models are loaded once a session from
 ``libs.tech/combined/sky130.lib.spice``. A block sets ``option temp``, alters every supply and
 well source, and sets the side inputs, so that a block is complete in itself. A point alters
-the load capacitor and the input's PWL source. Each job runs its sessions on ``--jobs``
-workers, each in its own run folder under ``build/run/CELL/`` with ``set num_threads=1``.
+the load capacitor and the input's PWL source.
+
+``flowell characterise`` plans the sessions of every configured cell (or of one, with
+``--cell``) before any runs, and runs them all on one pool of ``--jobs`` workers, each in its
+own run folder ``build/run/wN/`` with ``set num_threads=1``. The pool starts the session with
+the most points first, counted over every block, so a long session does not leave a worker
+idle at the end. A timing session of more than 1,000 points is split into two sessions, one
+for each input edge, which costs one more model load of about 7 s. The worker that ends a
+cell's last session merges the two halves by corner, runs the receiver check and writes the
+cell's libraries, while the other workers go on with the next sessions. A signal to flowell
+(SIGINT, SIGTERM or SIGHUP) kills the process group of every running ngspice, stops the pool
+and writes no further library, and flowell exits with 128 plus the signal. ngspice runs in a
+process group of its own, so a terminal's Ctrl-C reaches flowell, which then stops it.
+
+The side state of an arc is each state of the other inputs in which the boolean difference of
+the output function with respect to the arc's input is true. Each sensitising side state of an
+arc gets its own timing session. At each corner the state whose cell_rise and cell_fall sum to
+the most over the grid is written, and that state is the arc's ``when`` and ``sdf_cond``. Every
+arc of the five cells has exactly one sensitising state, so each arc runs one session. A
+function that names a pin the cell has no input of, or an input that no state sensitises,
+fails with the cell and the pin named. The isolation cells' arcs are listed in the following
+table.
+
+=====================  =======  ==============  ===========
+Cell                   Arc      timing_sense    when
+=====================  =======  ==============  ===========
+lpflow_isobufsrc_2     A→X      positive_unate  ``!SLEEP``
+lpflow_isobufsrc_2     SLEEP→X  negative_unate  ``A``
+lpflow_inputiso1p_1    A→X      positive_unate  ``!SLEEP``
+lpflow_inputiso1p_1    SLEEP→X  positive_unate  ``!A``
+=====================  =======  ==============  ===========
 
 The input edge is the kit's driver waveform "ramp", interpolated in slew from its
 ``normalized_driver_waveform`` table, starting at ``method.start_ns``. The transient window
@@ -226,9 +255,14 @@ cells are identical.
 Each cell carries its area and footprint, ``always_on`` where the kit gives it, pg_pin groups
 with ``related_bias_pin`` on every power and ground pin (KAPWR takes the nwell pin VPB),
 ``related_power_pin`` and ``related_ground_pin`` on every signal pin, ``function``,
-``timing_sense`` and ``timing_type`` on every arc, NLDM delay and transition tables,
+``timing_sense`` and ``timing_type`` on every arc, ``when`` and ``sdf_cond`` on every arc
+with a side state, NLDM delay and transition tables,
 ``internal_power`` with ``rise_power`` and ``fall_power`` on every arc, ``leakage_power`` a
-state and ``cell_leakage_power``. The power tables use the template ``flowell_power``
+state and ``cell_leakage_power``. The isolation cells carry ``is_isolation_cell``,
+``isolation_cell_enable_pin`` on SLEEP, ``isolation_cell_data_pin`` on A and
+``power_down_function`` on X as the kit's header gives them. They have no KAPWR port, so they
+have pg_pins VPWR, VGND, VPB and VNB only, and their signal pins relate to VPWR and VGND. The
+power tables use the template ``flowell_power``
 (``input_transition_time`` by ``total_output_net_capacitance``), and their unit is
 ``capacitive_load_unit`` × ``voltage_unit``², 1 pJ, which is how OpenSTA scales them. No cell
 of this library has an input that switches no output, so no input pin carries
@@ -243,8 +277,9 @@ currents in mA as ``values``, and ``reference_time``. An input pin carries a
 ``flowell_receiver`` (``input_net_transition``) at each corner where its tables pass the
 receiver check of section 10. ``flowell characterise`` runs that check on the tables it has
 just measured, leaves out those of a corner where either edge misses, and prints the errors.
-The tables of all three cells miss at every corner, so no library carries them, and
-``signoff/pending`` lists them. The form follows what OpenSTA 3.1.0 does with
+The tables of every input pin miss at every corner, except those of lpflow_isobufsrc_2 pin A
+at tt_027C_1v80_rbb0v30 and tt_027C_1v80_rbb0v60, so only those two libraries carry them, and
+``signoff/pending`` lists the others. The form follows what OpenSTA 3.1.0 does with
 it, which was read in its Liberty reader and its ``ccs_ceff`` calculator and tried on small
 libraries with the installed ``sta``. OpenSTA looks a vector's template up among
 ``output_current_template`` groups only, so the template is not an ``lu_table_template``. It

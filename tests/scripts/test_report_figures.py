@@ -89,6 +89,26 @@ class WorstArcs(unittest.TestCase):
             report_figures.worst_arcs(report([{"name": "c/k/leakage/A", "status": "pass"}]))
 
 
+class WorstBetweenPoints(unittest.TestCase):
+
+    def test_worst_between_second(self):
+        items = [item("c/k/delay/A-Y/rise", 110.0, [100.0]), item("c/k/delay/A-Y/rise/between", 101.0, [100.0]),
+                 item("c/k/slew/A-Y/fall/between", 103.0, [100.0])]
+        worst = report_figures.worst_arcs(report(items), between_points=True)
+        self.assertEqual(worst["k"][3], "c/k/slew/A-Y/fall/between")
+        self.assertEqual(worst["k"][5], 2)
+
+    def test_worst_between_first(self):
+        items = [item("c/k/slew/A-Y/fall/between", 103.0, [100.0]), item("c/k/delay/A-Y/rise/between", 101.0, [100.0]),
+                 item("c/k/delay/A-Y/rise", 110.0, [100.0])]
+        self.assertEqual(report_figures.worst_arcs(report(items), between_points=True)["k"][3],
+                         "c/k/slew/A-Y/fall/between")
+
+    def test_no_item_between_points_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_arcs(report([item("c/k/delay/A-Y/rise", 101.0, [100.0])]), between_points=True)
+
+
 class KitMedians(unittest.TestCase):
 
     def test_median_read(self):
