@@ -181,17 +181,25 @@ but none of its delay calculators uses it.
 
 ## 5. Grids
 
-The grids of lpflow_clkbufkapwr_1 and lpflow_clkinvkapwr_4 were committed in 4ae2f41 and that
-of lpflow_clkbufkapwr_8 in 427c9aa, each made by `flowell refine` (the command that
-`make grids` runs) from the kit's index, with `--jobs 3` and `--jobs 6`. Their worst probe
-between grid points, against bilinear interpolation, is shown in the following table, as each
-run recorded it in `config/grids/`.
+The grids of lpflow_clkbufkapwr_1 and lpflow_clkinvkapwr_4 were committed in 4ae2f41, that of
+lpflow_clkbufkapwr_8 in 427c9aa and those of lpflow_isobufsrc_2 and lpflow_inputiso1p_1 in
+2255f4f. Each was made by `flowell refine` (the command that `make grids` runs) from the kit's
+index, with `--jobs 3` or `--jobs 6`; the two isolation cells were refined by the binary of
+009b0c0. Their worst probe between grid points, against bilinear interpolation, is shown in
+the following table, as each run recorded it in `config/grids/`.
 
 | cell | grid (slews × loads) | rounds | worst probe | error (%) | error (ps) | share of bound |
 |---|---|---:|---|---:|---:|---:|
 | lpflow_clkbufkapwr_1 | 9 × 7 | 1 | tt_027C_1v80 cell_rise | 2.31 | 1.73 | 0.46 |
 | lpflow_clkbufkapwr_8 | 10 × 8 | 2 | tt_027C_1v80 fall_transition | 2.33 | 3.91 | 0.47 |
 | lpflow_clkinvkapwr_4 | 12 × 13 | 3 | tt_027C_1v80 cell_fall | 2.89 | 6.65 | 0.58 |
+| lpflow_isobufsrc_2 | 13 × 12 | 2 | tt_027C_1v80 SLEEP→X cell_fall | 2.82 | 0.88 | 0.44 |
+| lpflow_inputiso1p_1 | 10 × 7 | 1 | tt_125C_1v80 A→X cell_rise | 2.50 | 2.72 | 0.50 |
+
+The record of lpflow_isobufsrc_2 is the case of finding R10 of *Flowell design review*. The
+refinement added six slews, the most it may add on one axis, and five loads, and its worst
+probe of SLEEP→X fall, in the last slew interval (1.075 ns to 1.5 ns), is 0.44 of the bound.
+No grid holds a miss, so no table of the two cells is left out.
 
 The windows of the timing points now run until the output is within 0.5% of its final rail.
 The delays and slews of the committed samples moved by at most 0.084% (0.05 ps) against the
