@@ -11,9 +11,15 @@ flowell energy check {{cell}} {{related_pin}} to {{pin}}
 xdut {{ports}} {{cell}}
 cload {{pin_node}} 0 {{first_load}}
 
+* tail run breakpoints, flat and outside every edge's window until a tail
+* sets them
+vbreak breaks 0 pwl(0 0 1 0)
+rbreak breaks 0 1meg
+
 .option noinit
 .control
 set num_threads=1
+set settle_nodes = ( {{settle_nodes}} )
 
 * The window loop's vectors are made here, in the const plot, because every
 * later plot sees the const plot; a vector made after an analysis belongs to
@@ -74,24 +80,115 @@ if settled = 1
   let t_end = time[length(time) - 1]
   let v_out_start = v({{pin_node}})[0]
   let e_supplies = -({{vpwr}} * q_vpwr + {{kapwr}} * q_kapwr + {{vgnd}} * q_vgnd + {{vpb}} * q_vpb + {{vnb}} * q_vnb)
-  let e_load = {{output_rising}} * {{load}} * {{rail}} * (v_out_end - v_out_start)
   set e_supplies = "$&e_supplies"
-  set e_load = "$&e_load"
   set t50 = "$&t50"
   set t_end = "$&t_end"
   set v_out_start = "$&v_out_start"
   set v_out_end = "$&v_out_end"
+  set v_final = "$&v_out_end"
 
-  * static power after the edge
+  * every node of the cell at the end of the window
+  set edge_plot = $curplot
+  let end_levels = vector($#settle_nodes)
+  let node_index = 0
+  foreach node $settle_nodes
+    let end_levels[node_index] = v($node)[length(v($node)) - 1]
+    let node_index = node_index + 1
+  end
+
+  * static power and levels after the edge
   alter @v{{related_node}}[pwl] = [ 0 {{input_end}} 1 {{input_end}} ]
   op
+  set op_plot = $curplot
   let p_end = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb))
   let v_in = v({{related_node}})
+  set p_end = "$&p_end"
+  set v_in_end = "$&v_in"
+  let static_levels = vector($#settle_nodes)
+  let node_index = 0
+  foreach node $settle_nodes
+    let static_levels[node_index] = v($node)
+    let node_index = node_index + 1
+  end
+  let end_off = vecmax(abs(static_levels - {$edge_plot}.end_levels))
+  set end_off = "$&end_off"
 
-  * E_internal = E_supplies - E_leakage - E_load
-  let e_leakage = ($p_start) * ($t50) + p_end * (($t_end) - ($t50))
-  let e_internal = ($e_supplies) - e_leakage - ($e_load)
-  echo flowell POINT block={{block}} id={{id}} status=ok e_internal=$&e_internal e_supplies=$e_supplies e_leakage=$&e_leakage e_load=$e_load p_start=$p_start p_end=$&p_end t50=$t50 window=$t_end v_start=$v_out_start v_end=$v_out_end v_in_start=$v_in_start v_in_end=$&v_in
+  * A node that the edge leaves between two paths that are both off moves for
+  * up to milliseconds after the output has settled, so the point then runs
+  * its tail.
+  set tail_off = 0
+  set t_settled = "$t_end"
+  set e_tail = 0
+  set tail_failed = 0
+  if end_off gt {{settle_band}}
+    * tail breakpoints: the window's own spacing through it, then growing
+    let break_step = window / {{tail_steps}}
+    compose break_lin start=$&break_step stop=$&window step=$&break_step
+    let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
+    let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
+    let breaks = vector(2 * (length(break_lin) + break_count)) * 0
+    let break_index = 0
+    while break_index < length(break_lin)
+      let breaks[2 * break_index] = break_lin[break_index]
+      let break_index = break_index + 1
+    end
+    let geo_index = 0
+    while geo_index < break_count
+      let breaks[2 * (break_index + geo_index)] = break_geo[geo_index]
+      let geo_index = geo_index + 1
+    end
+    alter @vbreak[pwl] = breaks
+    alter @v{{related_node}}[pwl] = [ {{pwl}} ]
+    tran {{tail_step}} {{tail_end}} 0 {{tail_step}}
+    alter @vbreak[pwl] = [ 0 0 1 0 ]
+    let p_excess = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb)) - $p_end
+
+    * each time's largest distance from a static level, and the tail run's
+    * distance from the window's end levels, which it must pass through
+    let deviation = time * 0
+    let window_off = vector($#settle_nodes)
+    let node_index = 0
+    foreach node $settle_nodes
+      let node_off = abs(v($node) - {$op_plot}.static_levels[node_index])
+      let deviation = deviation + (node_off - deviation) * (node_off gt deviation)
+      meas tran level_at_end find v($node) at=$t_end > /dev/null
+      let window_off[node_index] = abs(level_at_end - {$edge_plot}.end_levels[node_index])
+      let node_index = node_index + 1
+    end
+    let tail_off = vecmax(window_off)
+    set tail_off = "$&tail_off"
+    * excess power from the window's end to a decade after the first decade
+    * mark from which every node stays settled
+    let mark = window * 10
+    let settled_at = 0
+    while mark * 10 le {{tail_end}}
+      meas tran off_after max deviation from=$&mark to={{tail_end}} > /dev/null
+      if off_after le {{settle_band}}
+        let settled_at = mark * 10
+        break
+      end
+      let mark = mark * 10
+    end
+    if settled_at gt 0
+      meas tran e_tail integ p_excess from=$t_end to=$&settled_at
+      meas tran v_final find v({{pin_node}}) at=$&settled_at
+      set t_settled = "$&settled_at"
+      set e_tail = "$&e_tail"
+      set v_final = "$&v_final"
+    else
+      set tail_failed = 1
+    end
+  end
+
+  * E_internal = E_supplies - E_leakage + E_tail - E_load
+  let e_leakage = ($p_start) * ($t50) + ($p_end) * (($t_end) - ($t50))
+  let e_load = {{output_rising}} * {{load}} * {{rail}} * (($v_final) - ($v_out_start))
+  let e_internal = ($e_supplies) - e_leakage + ($e_tail) - e_load
+  if $tail_failed = 1
+    echo flowell POINT block={{block}} id={{id}} status=tail window=$t_end end_off=$end_off
+  else
+    echo flowell POINT block={{block}} id={{id}} status=ok e_internal=$&e_internal e_supplies=$e_supplies e_leakage=$&e_leakage e_tail=$e_tail e_load=$&e_load p_start=$p_start p_end=$p_end t50=$t50 window=$t_end v_start=$v_out_start v_end=$v_out_end v_in_start=$v_in_start v_in_end=$v_in_end end_off=$end_off tail_off=$tail_off t_settled=$t_settled v_final=$v_final
+  end
 else
   echo flowell POINT block={{block}} id={{id}} status=window window=$&window v_end=$&v_out_end
 end

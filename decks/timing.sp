@@ -11,15 +11,22 @@ flowell timing {{cell}} {{related_pin}} to {{pin}}
 xdut {{ports}} {{cell}}
 cload {{pin_node}} 0 {{first_load}}
 
+* tail run breakpoints, flat and outside every edge's window until a tail
+* sets them
+vbreak breaks 0 pwl(0 0 1 0)
+rbreak breaks 0 1meg
+
 .option noinit
 .control
 set num_threads=1
+set settle_nodes = ( {{settle_nodes}} )
 
 *@ part block
 * ---------------------------------------------------------------------------
 * corner {{block}}
 * ---------------------------------------------------------------------------
 option temp={{temp}}
+option gmin={{gmin}}
 {{supply_alters}}
 {{side_alters}}
 
@@ -54,6 +61,97 @@ if reached = 1
   meas tran q_vpb integ i(vvpb) from=0 to=$&window
   meas tran q_vnb integ i(vvnb) from=0 to=$&window
   let v_start = v({{pin_node}})[0]
+
+  * Every node against its static level after the edge. A node that the edge
+  * leaves between two paths that are both off moves for up to milliseconds
+  * after the output has settled, so the point then runs its tail.
+  set edge_plot = $curplot
+  set window_end = "$&window"
+  set v_final = "$&v_end"
+  let end_levels = vector($#settle_nodes)
+  let node_index = 0
+  foreach node $settle_nodes
+    let end_levels[node_index] = v($node)[length(v($node)) - 1]
+    let node_index = node_index + 1
+  end
+  alter @v{{related_node}}[pwl] = [ 0 {{input_end}} 1 {{input_end}} ]
+  op
+  set op_plot = $curplot
+  let p_after = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb))
+  set p_after = "$&p_after"
+  let static_levels = vector($#settle_nodes)
+  let node_index = 0
+  foreach node $settle_nodes
+    let static_levels[node_index] = v($node)
+    let node_index = node_index + 1
+  end
+  let end_off = vecmax(abs(static_levels - {$edge_plot}.end_levels))
+  set end_off = "$&end_off"
+  set tail_off = 0
+  set t_settled = "$window_end"
+  set e_tail = 0
+  set tail_failed = 0
+  if end_off gt {{settle_band}}
+    * tail breakpoints: the window's own spacing through it, then growing
+    let break_step = window / {{tail_steps}}
+    compose break_lin start=$&break_step stop=$&window step=$&break_step
+    let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
+    let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
+    let breaks = vector(2 * (length(break_lin) + break_count)) * 0
+    let break_index = 0
+    while break_index < length(break_lin)
+      let breaks[2 * break_index] = break_lin[break_index]
+      let break_index = break_index + 1
+    end
+    let geo_index = 0
+    while geo_index < break_count
+      let breaks[2 * (break_index + geo_index)] = break_geo[geo_index]
+      let geo_index = geo_index + 1
+    end
+    alter @vbreak[pwl] = breaks
+    alter @v{{related_node}}[pwl] = [ {{pwl}} ]
+    tran {{tail_step}} {{tail_end}} 0 {{tail_step}}
+    alter @vbreak[pwl] = [ 0 0 1 0 ]
+    let p_excess = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb)) - $p_after
+
+    * each time's largest distance from a static level, and the tail run's
+    * distance from the window's end levels, which it must pass through
+    let deviation = time * 0
+    let window_off = vector($#settle_nodes)
+    let node_index = 0
+    foreach node $settle_nodes
+      let node_off = abs(v($node) - {$op_plot}.static_levels[node_index])
+      let deviation = deviation + (node_off - deviation) * (node_off gt deviation)
+      meas tran level_at_end find v($node) at=$window_end > /dev/null
+      let window_off[node_index] = abs(level_at_end - {$edge_plot}.end_levels[node_index])
+      let node_index = node_index + 1
+    end
+    let tail_off = vecmax(window_off)
+    set tail_off = "$&tail_off"
+    * excess power from the window's end to a decade after the first decade
+    * mark from which every node stays settled
+    let mark = window * 10
+    let settled_at = 0
+    while mark * 10 le {{tail_end}}
+      meas tran off_after max deviation from=$&mark to={{tail_end}} > /dev/null
+      if off_after le {{settle_band}}
+        let settled_at = mark * 10
+        break
+      end
+      let mark = mark * 10
+    end
+    if settled_at gt 0
+      meas tran e_tail integ p_excess from=$window_end to=$&settled_at
+      meas tran v_final find v({{pin_node}}) at=$&settled_at
+      set t_settled = "$&settled_at"
+      set e_tail = "$&e_tail"
+      set v_final = "$&v_final"
+    else
+      set tail_failed = 1
+    end
+  end
+  setplot $edge_plot
+
   * output current: times at shares of the swing, then v and dv/dt at those
   * times, at even times between the first and last share and around
   * each corner of the input, where the shares leave stretches unsampled;
@@ -74,7 +172,11 @@ if reached = 1
   let evens = (vector({{current_times}}) + 1) * span / ({{current_times}} + 1) + t_first
   compose corner_times values {{input_corners}}
   compose corner_steps values {{corner_steps}}
-  echo flowell POINT block={{block}} id={{id}} status=ok window=$&window t_in=$&t_in t_mid=$&t_mid t_low=$&t_low t_high=$&t_high v_start=$&v_start v_end=$&v_end q_vpwr=$&q_vpwr q_kapwr=$&q_kapwr q_vgnd=$&q_vgnd q_vpb=$&q_vpb q_vnb=$&q_vnb
+  if $tail_failed = 1
+    echo flowell POINT block={{block}} id={{id}} status=tail window=$&window end_off=$end_off
+  else
+    echo flowell POINT block={{block}} id={{id}} status=ok window=$&window t_in=$&t_in t_mid=$&t_mid t_low=$&t_low t_high=$&t_high v_start=$&v_start v_end=$&v_end q_vpwr=$&q_vpwr q_kapwr=$&q_kapwr q_vgnd=$&q_vgnd q_vpb=$&q_vpb q_vnb=$&q_vnb p_after=$p_after end_off=$end_off tail_off=$tail_off t_settled=$t_settled e_tail=$e_tail v_final=$v_final
+  end
   * v and dv/dt at each group of times, interpolated in a plot whose scale
   * is the group, which must increase: the shares, the even times, and the
   * times around each corner of the input

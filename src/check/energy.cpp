@@ -30,6 +30,11 @@ constexpr double settle_factor = 2.0;
 // Print steps a window; the print step is also the largest time step
 constexpr double steps_per_window = 2000.0;
 
+// The tail run's breakpoints lie closer than the characteriser's, for the
+// same reason
+constexpr double tail_steps_per_window = 300.0;
+constexpr double tail_ratio            = 1.05;
+
 std::string where_of(const Group& group)
 {
     return group.type + " (" + group.name() + ") on line " + std::to_string(group.line);
@@ -186,6 +191,26 @@ double edge_energy(const spice::Record& record, const EdgeLevels& levels)
     if (!(t50 > 0 && t50 < window))
         throw Error(where + ": the output's 50% crossing " + format_value(t50) + " s lies outside the window "
                     + format_value(window) + " s");
+
+    // a node still moving at the window's end must have had its tail run
+    double band      = settle_share * levels.output_swing;
+    double end_off   = record.value("end_off");
+    double tail_off  = record.value("tail_off");
+    double t_settled = record.value("t_settled");
+    double e_tail    = record.value("e_tail");
+    if (!(end_off >= 0) || !(tail_off >= 0))
+        throw Error(where + ": a distance from the static levels is negative");
+    if (end_off > band) {
+        if (!(t_settled > window))
+            throw Error(where + ": a node ends the window " + format_value(end_off)
+                        + " V from its static level and no tail runs past the window");
+        if (tail_off > band)
+            throw Error(where + ": the tail run lies " + format_value(tail_off)
+                        + " V from the window's end levels, so it is not the same edge");
+    } else if (t_settled != window || e_tail != 0 || tail_off != 0) {
+        throw Error(where + ": every node settled in the window, yet the record holds a tail");
+    }
+    check_level("v_final", levels.output_end, levels.output_swing);
     for (const char* key : {"p_start", "p_end"})
         if (!(record.value(key) >= 0))
             throw Error(where + ": " + key + " = " + format_value(record.value(key))
@@ -208,6 +233,7 @@ spice::SessionPlan energy_session(const flow::CellContext& context, const flow::
     plan.name          = context.cell.name + "__energy__" + arc.related_pin + "_" + arc.pin;
     plan.template_path = context.decks_folder + "/energy_check.sp";
     plan.fields        = flow::arc_fields(context, arc);
+    plan.fields["settle_nodes"] = flow::settle_nodes(context, arc);
 
     for (const auto& corner : context.config.corners) {
         auto found = points.find(corner.name);
@@ -252,6 +278,8 @@ spice::SessionPlan energy_session(const flow::CellContext& context, const flow::
                            {"output_rising", output_rising ? "1" : "0"},
                            {"rail", format_spice(rail)},
                            {"input_end", format_spice(levels.input_end)}};
+            for (const auto& [name, value] : flow::tail_fields(method, tail_steps_per_window, tail_ratio))
+                edge.fields[name] = value;
             block.points.push_back(edge);
         }
         plan.blocks.push_back(block);

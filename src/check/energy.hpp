@@ -86,8 +86,12 @@ EdgeLevels edge_levels(const flow::CellContext& context, const Corner& corner, c
                        bool output_rising);
 
 // E_internal of one record in joules; an error naming the point when a level
-// is off by more than settle_share, t50 lies outside the window, or the cell
-// delivers power in a static state
+// (the output's at the window's end and at the tail's) is off by more than
+// settle_share, t50 lies outside the window, or the cell delivers power in a
+// static state. A node further than settle_share from its static level at the
+// window's end (end_off) needs a tail past the window that passes through the
+// window's end levels within the same share (tail_off); without one, e_tail
+// must be 0 and t_settled the window.
 double edge_energy(const spice::Record& record, const EdgeLevels& levels);
 
 // One block a corner, at that corner's point; point ids "rise" and "fall" by

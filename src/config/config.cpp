@@ -122,8 +122,8 @@ Config read_config(const std::string& path)
     // method
     const toml::table& method = section(root, "method", path);
     only_keys(method, {"window_tries", "settle_ns", "settle_ns_at_last_load", "final_rail_pct", "start_ns",
-                       "steps_per_window", "max_step_ps", "leakage_gmin", "input_load_index",
-                       "input_slew_below_ns"},
+                       "steps_per_window", "max_step_ps", "leakage_gmin", "tail_steps_per_window", "tail_ratio",
+                       "tail_end_ms", "input_load_index", "input_slew_below_ns"},
               path, "method");
     // each setting with its range; counts must be whole numbers
     constexpr double none = std::numeric_limits<double>::infinity();
@@ -143,6 +143,9 @@ Config read_config(const std::string& path)
         {"steps_per_window",       10, false, true,  none},
         {"max_step_ps",            0,  true,  false, none},
         {"leakage_gmin",           0,  true,  false, none},
+        {"tail_steps_per_window",  10, false, true,  none},
+        {"tail_ratio",             1,  true,  false, 2},     // so a tail step stays shorter than its time
+        {"tail_end_ms",            0,  true,  false, none},
         {"input_load_index",       1,  false, true,  none},
         {"input_slew_below_ns",    0,  true,  false, none}};
     std::map<std::string, double> values;
@@ -168,6 +171,9 @@ Config read_config(const std::string& path)
     m.steps_per_window       = static_cast<int>(values["steps_per_window"]);
     m.max_step_ps            = values["max_step_ps"];
     m.leakage_gmin           = values["leakage_gmin"];
+    m.tail_steps_per_window  = static_cast<int>(values["tail_steps_per_window"]);
+    m.tail_ratio             = values["tail_ratio"];
+    m.tail_end_ms            = values["tail_end_ms"];
     m.input_load_index       = static_cast<int>(values["input_load_index"]);
     m.input_slew_below_ns    = values["input_slew_below_ns"];
 

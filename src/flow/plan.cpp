@@ -147,26 +147,32 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
 
     double slew_low  = (output_rising ? t.slew_lower_rise : t.slew_lower_fall) / 100.0 * out_swing;
     double slew_high = (output_rising ? t.slew_upper_rise : t.slew_upper_fall) / 100.0 * out_swing;
-    return {{"load", format_spice(load_farads)},
-            {"pwl", pwl},
-            {"window", format_spice(window)},
-            {"step", format_spice(step)},
-            {"window_tries", std::to_string(method.window_tries)},
-            {"reach_compare", output_rising ? "gt" : "lt"},
-            {"reach_level", volts(output_rising ? (1 - method.final_rail_pct / 100.0) * out_swing
-                                                : method.final_rail_pct / 100.0 * out_swing)},
-            {"input_level", volts((input_rising ? t.input_rise : t.input_fall) / 100.0 * in_swing)},
-            {"input_edge", input_rising ? "rise" : "fall"},
-            {"output_level", volts((output_rising ? t.output_rise : t.output_fall) / 100.0 * out_swing)},
-            {"output_edge", output_rising ? "rise" : "fall"},
-            {"slew_low_level", volts(slew_low)},
-            {"slew_high_level", volts(slew_high)},
-            {"current_levels", current_levels},
-            {"current_times", std::to_string(measure::current_even_samples)},
-            {"ramp_start", format_spice(method.start_ns * 1e-9)},
-            {"ramp_end", format_spice(ramp_end)},
-            {"input_corners", input_corners},
-            {"corner_steps", steps}};
+    double in_low    = pin_voltage(corner, context.cell.pin(arc.related_pin).related_ground_pin);
+    Fields fields    = {{"load", format_spice(load_farads)},
+                       {"pwl", pwl},
+                       {"window", format_spice(window)},
+                       {"step", format_spice(step)},
+                       {"window_tries", std::to_string(method.window_tries)},
+                       {"reach_compare", output_rising ? "gt" : "lt"},
+                       {"reach_level", volts(output_rising ? (1 - method.final_rail_pct / 100.0) * out_swing
+                                                           : method.final_rail_pct / 100.0 * out_swing)},
+                       {"input_level", volts((input_rising ? t.input_rise : t.input_fall) / 100.0 * in_swing)},
+                       {"input_edge", input_rising ? "rise" : "fall"},
+                       {"output_level", volts((output_rising ? t.output_rise : t.output_fall) / 100.0 * out_swing)},
+                       {"output_edge", output_rising ? "rise" : "fall"},
+                       {"slew_low_level", volts(slew_low)},
+                       {"slew_high_level", volts(slew_high)},
+                       {"current_levels", current_levels},
+                       {"current_times", std::to_string(measure::current_even_samples)},
+                       {"ramp_start", format_spice(method.start_ns * 1e-9)},
+                       {"ramp_end", format_spice(ramp_end)},
+                       {"input_corners", input_corners},
+                       {"corner_steps", steps},
+                       {"input_end", volts(input_rising ? in_swing : in_low)},
+                       {"settle_band", volts(method.final_rail_pct / 100.0 * out_swing)}};
+    for (const auto& [name, value] : tail_fields(method, method.tail_steps_per_window, method.tail_ratio))
+        fields[name] = value;
+    return fields;
 }
 
 }  // namespace
@@ -181,6 +187,23 @@ Fields arc_fields(const CellContext& context, const Arc& arc)
     fields["inputs"]       = input_sources(context, arc.related_pin);
     fields["first_load"]   = format_spice(context.cell.index_2.front() * context.kit.units().capacitance);
     return fields;
+}
+
+std::string settle_nodes(const CellContext& context, const Arc& arc)
+{
+    std::string text;
+    for (const auto& inner : context.inner_nodes)
+        text += "xdut." + to_lower(inner) + " ";
+    return text + node(arc.pin);
+}
+
+Fields tail_fields(const Method& method, double steps_per_window, double ratio)
+{
+    double end = method.tail_end_ms * 1e-3;
+    return {{"tail_steps", format_spice(steps_per_window)},
+            {"tail_ratio", format_spice(ratio)},
+            {"tail_end", format_spice(end)},
+            {"tail_step", format_spice(end / 1000)}};
 }
 
 // ----------------------------------------------------------------------------
@@ -202,7 +225,8 @@ CellContext make_context(const Config& config, const liberty::KitHeader& kit, co
             throw Error(config.path, corner.line, "corner " + corner.name + " does not start with " + base
                         + ", the kit's name for its process, temperature and supply");
     }
-    return CellContext{config, kit, interface, spice::subckt_ports(config.kit_netlist, cell), decks_folder};
+    return CellContext{config, kit, interface, spice::subckt_ports(config.kit_netlist, cell), decks_folder,
+                       spice::subckt_inner_node_file(config.kit_netlist, cell)};
 }
 
 double pin_voltage(const Corner& corner, const std::string& pg_pin)
@@ -248,6 +272,9 @@ spice::SessionPlan edge_session(const CellContext& context, const Arc& arc, cons
         block.name   = corner.name;
         block.fields = corner_fields(context, corner);
         block.fields["side_alters"] = state_alters(context, corner, side);
+        block.fields["gmin"]        = format_spice(context.config.method.leakage_gmin);
+        for (const auto& [name, value] : supply_values(corner))
+            block.fields[name] = value;
         for (size_t k = 0; k < points.size(); ++k)
             for (bool input_rising : {true, false}) {
                 if ((edges == Edges::rising && !input_rising) || (edges == Edges::falling && input_rising))
@@ -271,9 +298,11 @@ spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, co
         name += "__side" + std::to_string(arc.chosen);
     if (edges != Edges::both)
         name += edges == Edges::rising ? "__in_rise" : "__in_fall";
-    return edge_session(context, arc, name, "timing.sp", points,
-                        [&](size_t k, bool input_rising) { return timing_point_id(k, output_rises(arc, input_rising)); },
-                        edges);
+    auto plan = edge_session(context, arc, name, "timing.sp", points,
+                             [&](size_t k, bool input_rising) { return timing_point_id(k, output_rises(arc, input_rising)); },
+                             edges);
+    plan.fields["settle_nodes"] = settle_nodes(context, arc);
+    return plan;
 }
 
 std::string input_point_id(size_t index, bool input_rising)

@@ -23,6 +23,7 @@ struct CellContext {
     const liberty::CellInterface& cell;
     std::vector<std::string>      ports;         // the kit netlist's port order
     std::string                   decks_folder;
+    std::vector<std::string>      inner_nodes;    // the subcircuit's nodes that are not ports
 };
 
 CellContext make_context(const Config& config, const liberty::KitHeader& kit, const std::string& cell,
@@ -66,6 +67,14 @@ std::string state_alters(const CellContext& context, const Corner& corner, const
 
 // common_fields with the arc's pins, input sources and first load
 spice::Fields arc_fields(const CellContext& context, const Arc& arc);
+
+// The nodes whose static levels end an edge: every inner node of the cell
+// instance xdut, then the arc's output, as ngspice names them
+std::string settle_nodes(const CellContext& context, const Arc& arc);
+
+// The tail run's fields of a point: tail_steps, tail_ratio, tail_end and
+// tail_step (its print and largest step)
+spice::Fields tail_fields(const Method& method, double steps_per_window, double ratio);
 
 // ----------------------------------------------------------------------------
 // Sessions

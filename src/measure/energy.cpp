@@ -5,6 +5,8 @@
 
 #include <cmath>
 
+#include "common/text.hpp"
+
 namespace flowell::measure {
 
 double internal_energy(const spice::Record& record, bool output_rising, const SupplyVoltages& supplies,
@@ -29,8 +31,30 @@ double internal_energy(const spice::Record& record, bool output_rising, const Su
     if (!at_start_rail)
         throw PointFailure(record, "the output did not start at the rail its edge leaves");
     double final_rail = output_rising ? rail : 0.0;
-    if (std::abs(v_end - final_rail) > final_rail_pct / 100.0 * rail)
+    double band       = final_rail_pct / 100.0 * rail;
+    if (std::abs(v_end - final_rail) > band)
         throw PointFailure(record, "the output ended short of its final rail, so the edge is not all in the window");
+
+    // the tail of a node still moving at the window's end
+    double end_off   = record.value("end_off");
+    double tail_off  = record.value("tail_off");
+    double t_settled = record.value("t_settled");
+    double e_tail    = record.value("e_tail");
+    double v_final   = record.value("v_final");
+    if (!(end_off >= 0) || !(tail_off >= 0))
+        throw PointFailure(record, "a distance from the static levels is negative");
+    if (end_off > band) {
+        if (!(t_settled > window))
+            throw PointFailure(record, "a node ends the window " + format_value(end_off)
+                               + " V from its static level and no tail runs past the window");
+        if (tail_off > band)
+            throw PointFailure(record, "the tail run lies " + format_value(tail_off)
+                               + " V from the window's end levels, so it is not the same edge");
+    } else if (t_settled != window || e_tail != 0 || tail_off != 0) {
+        throw PointFailure(record, "every node settled in the window, yet the record holds a tail");
+    }
+    if (std::abs(v_final - final_rail) > band)
+        throw PointFailure(record, "the output ended its tail short of its final rail");
 
     // a source delivers -V*Q, its current being positive into its + node
     double supplied = -(supplies.vpwr * record.value("q_vpwr") + supplies.kapwr * record.value("q_kapwr")
@@ -38,8 +62,8 @@ double internal_energy(const spice::Record& record, bool output_rising, const Su
                         + supplies.vnb * record.value("q_vnb"));
 
     double leaked = leakage.before * t_mid + leakage.after * (window - t_mid);
-    double loaded = output_rising ? load * rail * (v_end - v_start) : 0.0;
-    return supplied - leaked - loaded;
+    double loaded = output_rising ? load * rail * (v_final - v_start) : 0.0;
+    return supplied - leaked + e_tail - loaded;
 }
 
 }  // namespace flowell::measure

@@ -41,11 +41,16 @@ struct EdgeLeakage {
     double after  = 0;
 };
 
-// Keys: window t_mid v_start v_end and q_X of vpwr kapwr vgnd vpb vnb. Joules
-// from every source over the window, less the leakage before and after the
-// output's 50% crossing and, on a rising output, the charge given to the load
-// (load farads) at the rail's voltage. The output must end within
-// final_rail_pct of the swing from its final rail, so the whole edge is in it.
+// Keys: window t_mid v_start v_end, q_X of vpwr kapwr vgnd vpb vnb, and the
+// tail's end_off tail_off t_settled e_tail v_final. Joules from every source
+// over the window, less the leakage before and after the output's 50%
+// crossing, plus the tail's excess over the static power up to t_settled and,
+// on a rising output, less the charge given to the load (load farads) at the
+// rail's voltage up to t_settled. The output must end the window within
+// final_rail_pct of the swing from its final rail. A node further than that
+// from its static level at the window's end (end_off) needs a tail that runs
+// past the window and passes through the window's end levels within the same
+// share (tail_off); without one, e_tail must be 0 and t_settled the window.
 double internal_energy(const spice::Record& record, bool output_rising, const SupplyVoltages& supplies,
                        double load, double rail, const EdgeLeakage& leakage, double final_rail_pct);
 

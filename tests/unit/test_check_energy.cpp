@@ -19,6 +19,7 @@
 #include "common/text.hpp"
 #include "config/config.hpp"
 #include "flow/arcs.hpp"
+#include "flow/characterise.hpp"
 #include "flow/plan.hpp"
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
@@ -201,7 +202,20 @@ Record settled_record()
     record.id     = "rise";
     record.status = "ok";
     record.values = {{"e_internal", 2.0e-15}, {"t50", 4.0e-10}, {"window", 1.5e-9}, {"p_start", 8e-12},
-                     {"p_end", 8e-12}, {"v_start", 0.0}, {"v_end", 1.8}, {"v_in_start", 1.8}, {"v_in_end", 0.0}};
+                     {"p_end", 8e-12}, {"v_start", 0.0}, {"v_end", 1.8}, {"v_in_start", 1.8}, {"v_in_end", 0.0},
+                     {"end_off", 1e-5}, {"tail_off", 0.0}, {"t_settled", 1.5e-9}, {"e_tail", 0.0},
+                     {"v_final", 1.8}};
+    return record;
+}
+
+// A node 0.4 V from its static level at the window's end, and its tail to 1 ms
+Record tail_record()
+{
+    Record record = settled_record();
+    record.values["end_off"]   = 0.4;
+    record.values["tail_off"]  = 3e-6;
+    record.values["t_settled"] = 1e-3;
+    record.values["e_tail"]    = 0.5e-15;
     return record;
 }
 
@@ -224,10 +238,10 @@ std::string record_line(const std::string& id, double energy)
 {
     bool rising = id == "rise";
     return fmt::format("flowell POINT block={} id={} status=ok e_internal={:g} e_supplies=1e-13 e_leakage=1e-20 "
-                       "e_load=0 p_start=8e-12 p_end=8e-12 t50=4e-10 window=2.5e-09 v_start={} v_end={} "
-                       "v_in_start={} v_in_end={}\n",
+                       "e_tail=0 e_load=0 p_start=8e-12 p_end=8e-12 t50=4e-10 window=2.5e-09 v_start={} v_end={} "
+                       "v_in_start={} v_in_end={} end_off=1e-05 tail_off=0 t_settled=2.5e-09 v_final={}\n",
                        corner_name, id, energy, rising ? 0 : 1.8, rising ? 1.8 : 0, rising ? 0 : 1.8,
-                       rising ? 1.8 : 0);
+                       rising ? 1.8 : 0, rising ? 1.8 : 0);
 }
 
 std::string settled_log()
@@ -593,6 +607,70 @@ TEST(CheckEnergyRecord, NonFiniteEnergyFails)
     EXPECT_TRUE(contains(record_error(record), "not a number")) << record_error(record);
 }
 
+TEST(CheckEnergyRecord, TailRecordGivesItsEnergy)
+{
+    // e_internal already holds the tail; the record's other values are checked
+    EXPECT_DOUBLE_EQ(flowell::check::edge_energy(tail_record(), rising_levels()), 2.0e-15);
+}
+
+TEST(CheckEnergyRecord, NodeJustOutsideItsStaticLevelWithoutATailFails)
+{
+    // 0.5% of 1.8 V is 9 mV
+    Record record = settled_record();
+    record.values["end_off"] = 0.00899;
+    EXPECT_EQ(record_error(record), "no error");
+    record.values["end_off"] = 0.00901;
+    EXPECT_TRUE(contains(record_error(record), "no tail runs past the window")) << record_error(record);
+}
+
+TEST(CheckEnergyRecord, TailJustOffTheWindowsEndLevelsFails)
+{
+    Record record = tail_record();
+    record.values["tail_off"] = 0.00899;
+    EXPECT_EQ(record_error(record), "no error");
+    record.values["tail_off"] = 0.00901;
+    EXPECT_TRUE(contains(record_error(record), "not the same edge")) << record_error(record);
+}
+
+TEST(CheckEnergyRecord, TailEndJustShortOfTheFinalRailFails)
+{
+    Record record = tail_record();
+    record.values["v_final"] = 1.8 - 0.0085;
+    EXPECT_EQ(record_error(record), "no error");
+    record.values["v_final"] = 1.8 - 0.0095;
+    EXPECT_TRUE(contains(record_error(record), "v_final = 1.7905 V")) << record_error(record);
+}
+
+TEST(CheckEnergyRecord, TailEndingOnTheWindowFails)
+{
+    Record record = tail_record();
+    record.values["t_settled"] = 1.5e-9;
+    EXPECT_TRUE(contains(record_error(record), "no tail runs past the window")) << record_error(record);
+}
+
+TEST(CheckEnergyRecord, TailWithoutAMovingNodeFails)
+{
+    for (const auto& [key, value] : {std::pair{"e_tail", 1e-18}, {"t_settled", 1e-3}, {"tail_off", 1e-6}}) {
+        Record record = settled_record();
+        record.values[key] = value;
+        EXPECT_TRUE(contains(record_error(record), "yet the record holds a tail")) << key << ": " << record_error(record);
+    }
+}
+
+TEST(CheckEnergyRecord, MissingOrNegativeTailValueFails)
+{
+    for (const char* key : {"end_off", "tail_off", "t_settled", "e_tail", "v_final"}) {
+        Record record = tail_record();
+        record.values.erase(key);
+        EXPECT_TRUE(contains(record_error(record), std::string("has no value ") + key)) << record_error(record);
+    }
+    for (const char* key : {"end_off", "tail_off"}) {
+        Record record = tail_record();
+        record.values[key] = -1e-6;
+        EXPECT_TRUE(contains(record_error(record), "is negative")) << key << ": " << record_error(record);
+    }
+}
+
 // ----------------------------------------------------------------------------
 // Session logs
 // ----------------------------------------------------------------------------
@@ -642,6 +720,18 @@ TEST(CheckEnergyLog, UnsettledWindowFails)
     FakeNgspice fake(folder, log);
     std::string error = folder.check_error();
     EXPECT_TRUE(contains(error, "rise: failed (window)")) << error;
+    EXPECT_TRUE(contains(error, "__energy__A_X.log")) << error;
+}
+
+TEST(CheckEnergyLog, TailThatNeverSettlesFails)
+{
+    CheckFolder folder;
+    folder.write_library(library_text());
+    std::string log = "flowell POINT block=" + corner_name + " id=rise status=tail window=2.5e-09 end_off=0.4\n"
+                      + record_line("fall", fall_middle * 1e-12) + "flowell DONE\n";
+    FakeNgspice fake(folder, log);
+    std::string error = folder.check_error();
+    EXPECT_TRUE(contains(error, "rise: failed (tail)")) << error;
     EXPECT_TRUE(contains(error, "__energy__A_X.log")) << error;
 }
 
@@ -776,6 +866,38 @@ TEST_F(CheckEnergySession, DeckRendersEveryFieldWithARecordAPoint)
     EXPECT_TRUE(contains(text.end, "echo flowell DONE"));
 }
 
+TEST_F(CheckEnergySession, SettleNodesAreTheInnerNodesAndTheOutput)
+{
+    // every node of the inverter is a port, so only its output is named
+    auto plan = flowell::check::energy_session(*context, *arc, points());
+    EXPECT_EQ(plan.fields.at("settle_nodes"), "y");
+
+    auto iso  = flowell::flow::make_context(*config, *kit, "sky130_fd_sc_hd__lpflow_isobufsrc_2", "decks");
+    auto arcs = flowell::flow::combinational_arcs(iso.cell);
+    ASSERT_EQ(arcs.size(), 2u);
+    for (const auto& iso_arc : arcs) {
+        auto iso_plan = flowell::check::energy_session(iso, iso_arc, points());
+        EXPECT_EQ(iso_plan.fields.at("settle_nodes"), "xdut.a_251_21# xdut.a_27_297# x") << iso_arc.name();
+    }
+}
+
+TEST_F(CheckEnergySession, TailBreakpointsDifferFromTheCharacterisers)
+{
+    auto plan = flowell::check::energy_session(*context, *arc, points());
+    const auto& method = config->method;
+    for (const auto& block : plan.blocks)
+        for (const auto& point : block.points) {
+            double steps = flowell::parse_number(point.fields.at("tail_steps")).value();
+            double ratio = flowell::parse_number(point.fields.at("tail_ratio")).value();
+            double end   = flowell::parse_number(point.fields.at("tail_end")).value();
+            EXPECT_GT(steps, method.tail_steps_per_window);
+            EXPECT_GT(ratio, 1.0);
+            EXPECT_LT(ratio, method.tail_ratio);
+            EXPECT_DOUBLE_EQ(end, method.tail_end_ms * 1e-3);
+            EXPECT_EQ(point.fields.at("settle_band"), "0.009");
+        }
+}
+
 TEST_F(CheckEnergySession, InverterLevelsFollowItsSense)
 {
     const auto& corner = config->corners.back();
@@ -850,4 +972,97 @@ TEST(CheckEnergyNgspice, DoubledRisePowerFailsAndTheSameFallPowerPasses)
     EXPECT_NEAR(second[0].error_pct, 100.0, 0.01);
     EXPECT_TRUE(second[1].pass);
     EXPECT_LT(second[1].error_pct, 0.01);
+}
+
+// ----------------------------------------------------------------------------
+// Through ngspice: the stack node of lpflow_isobufsrc_2 at tt_125C_1v80
+// ----------------------------------------------------------------------------
+
+// The characteriser writes a 2 x 2 grid whose middle point is the check's
+// (0.282311 ns, 0.0150691 pF), the point of the issue; its library is then
+// checked. When SLEEP rises, X falls and a_27_297# is left between the off
+// SLEEP pfets and the A pfets, which pass it only to near their threshold;
+// it reaches its static level microseconds after X has settled.
+TEST(CheckEnergyNgspice, StackNodeTailIsInBothRunsAndTheyAgree)
+{
+    const std::string iso    = "sky130_fd_sc_hd__lpflow_isobufsrc_2";
+    const std::string corner = "tt_125C_1v80";
+    flowell::test::ScratchFolder scratch;
+    const fs::path&              folder = scratch.path();
+
+    flowell::test::MethodSettings settings;
+    settings.input_load_index = "2";
+    flowell::flow::Options characterise;
+    characterise.config_path  = (folder / "flowell.toml").string();
+    characterise.grids_folder = (folder / "grids").string();
+    characterise.out_folder   = (folder / "cells").string();
+    characterise.run_folder   = (folder / "run").string();
+    characterise.cache_folder = (folder / "cache").string();
+    characterise.jobs         = 2;
+    flowell::write_file_atomic(characterise.config_path,
+                               flowell::test::one_corner_config(iso, corner, "125", "0.0", settings));
+    flowell::write_file_atomic(
+        folder / "grids" / (iso + ".toml"),
+        "cell        = \"" + iso + "\"\n"
+        "index_1     = [0.0531329, 0.282311]\n"
+        "index_2     = [0.00329298, 0.0150691]\n"
+        "kit_index_1 = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]\n"
+        "kit_index_2 = [0.0005, 0.00128316, 0.00329298, 0.00845081, 0.0216874, 0.0556566, 0.142832]\n"
+        "rounds      = 1\n"
+        "\n"
+        "[[probe]]\n"
+        "table       = \"" + corner + " SLEEP>X cell_fall\"\n"
+        "error_pct   = 2.5\n"
+        "error_ps    = 1.6\n"
+        "bound_ratio = 0.8\n"
+        "slew_ns     = 0.16772\n"
+        "load_pf     = 0.00918104\n");
+    ASSERT_EQ(flowell::flow::characterise(characterise, iso), 0);
+
+    // the characteriser's record of the middle point, the fourth of the grid
+    const Record* written = nullptr;
+    flowell::spice::Log timing;
+    for (const auto& entry : fs::recursive_directory_iterator(characterise.run_folder))
+        if (entry.path().filename().string().find("__timing__SLEEP_X") != std::string::npos
+            && entry.path().extension() == ".log")
+            timing = flowell::spice::parse_log(flowell::read_file(entry.path()));
+    for (const auto& record : timing.records)
+        if (record.id == "p3_fall")
+            written = &record;
+    ASSERT_NE(written, nullptr);
+    EXPECT_GT(written->value("end_off"), 0.1);
+    EXPECT_GT(written->value("t_settled"), 1e-6);
+    EXPECT_GT(written->value("e_tail"), 0.0);
+
+    CheckOptions check;
+    check.config_path    = characterise.config_path;
+    check.decks_folder   = "decks";
+    check.library_folder = (folder / "lib").string();
+    check.run_folder     = (folder / "check").string();
+    fs::create_directories(folder / "lib" / corner);
+    fs::copy_file(folder / "cells" / corner / (iso + ".lib"),
+                  folder / "lib" / corner / ("sky130_fd_sc_hd_flowell__" + corner + ".lib"));
+    auto rows = flowell::check::energy_check(check, iso);
+    ASSERT_EQ(rows.size(), 4u);
+    for (const auto& row : rows)
+        EXPECT_TRUE(row.pass) << row.item << ": liberty " << row.liberty << " ngspice " << row.ngspice << " error "
+                              << row.error_pct << "%";
+    EXPECT_EQ(rows[3].item, "SLEEP>X fall_power");
+
+    // the check's falling edge ran its tail, which holds more than the whole
+    // edge's energy: a tenth of a volt and more from the static level at the
+    // window's end, settled within microseconds
+    auto log = flowell::spice::parse_log(flowell::read_file(fs::path(check.run_folder) / iso
+                                                             / (iso + "__energy__SLEEP_X.log")));
+    const Record* falling = nullptr;
+    for (const auto& record : log.records)
+        if (record.id == "fall")
+            falling = &record;
+    ASSERT_NE(falling, nullptr);
+    EXPECT_GT(falling->value("end_off"), 0.1);
+    EXPECT_LT(falling->value("tail_off"), 0.009);
+    EXPECT_GT(falling->value("t_settled"), 1e-6);
+    EXPECT_LT(falling->value("t_settled"), 1e-3);
+    EXPECT_GT(falling->value("e_tail"), std::abs(falling->value("e_internal")));
+    EXPECT_NEAR(falling->value("e_internal") * 1e12, rows[3].ngspice, 1e-9 * std::abs(rows[3].ngspice));
 }

@@ -151,6 +151,9 @@ TEST(Config, ProjectFileReads)
     EXPECT_EQ(method.steps_per_window, 1000);
     EXPECT_DOUBLE_EQ(method.max_step_ps, 10.0);
     EXPECT_DOUBLE_EQ(method.leakage_gmin, 1e-15);
+    EXPECT_EQ(method.tail_steps_per_window, 200);
+    EXPECT_DOUBLE_EQ(method.tail_ratio, 1.1);
+    EXPECT_DOUBLE_EQ(method.tail_end_ms, 1000.0);
     EXPECT_EQ(method.input_load_index, 4);
     EXPECT_DOUBLE_EQ(method.input_slew_below_ns, 0.1);
 
@@ -277,6 +280,27 @@ TEST_F(ConfigFaults, MissingMethodKeyFails)
     std::string message = error();
     EXPECT_NE(message.find(place("[method]")), std::string::npos) << message;
     EXPECT_NE(message.find("method has no key leakage_gmin"), std::string::npos) << message;
+}
+
+TEST_F(ConfigFaults, MissingTailKeyFails)
+{
+    for (const char* line : {"tail_steps_per_window  = 200\n", "tail_ratio             = 1.1\n",
+                             "tail_end_ms            = 1000.0\n"}) {
+        SetUp();
+        replace(line, "");
+        std::string key     = std::string(line).substr(0, std::string(line).find(' '));
+        std::string message = error();
+        EXPECT_NE(message.find(place("[method]")), std::string::npos) << message;
+        EXPECT_NE(message.find("method has no key " + key), std::string::npos) << message;
+    }
+}
+
+TEST_F(ConfigFaults, TextForTailRatioFails)
+{
+    set_method("tail_ratio", "\"1.1\"");
+    std::string message = error();
+    EXPECT_NE(message.find(place("tail_ratio")), std::string::npos) << message;
+    EXPECT_NE(message.find("method.tail_ratio must be a number"), std::string::npos) << message;
 }
 
 TEST_F(ConfigFaults, MissingCornerKeyFails)
@@ -533,4 +557,53 @@ TEST_F(ConfigLimits, FractionalLoadIndexFails)
 TEST_F(ConfigLimits, FractionalStepsPerWindowFails)
 {
     expect_out_of_range("steps_per_window", "1000.5");
+}
+
+TEST_F(ConfigLimits, TailStepsPerWindowOfNineFails)
+{
+    expect_out_of_range("tail_steps_per_window", "9");
+}
+
+TEST_F(ConfigLimits, TailStepsPerWindowOfTenPasses)
+{
+    set_method("tail_steps_per_window", "10");
+    EXPECT_EQ(read_config(path()).method.tail_steps_per_window, 10);
+}
+
+TEST_F(ConfigLimits, FractionalTailStepsPerWindowFails)
+{
+    expect_out_of_range("tail_steps_per_window", "200.5");
+}
+
+TEST_F(ConfigLimits, TailRatioOfOneFails)
+{
+    expect_out_of_range("tail_ratio", "1.0");
+}
+
+TEST_F(ConfigLimits, TailRatioJustAboveOnePasses)
+{
+    set_method("tail_ratio", "1.001");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.tail_ratio, 1.001);
+}
+
+TEST_F(ConfigLimits, TailRatioOfTwoFails)
+{
+    expect_out_of_range("tail_ratio", "2.0");
+}
+
+TEST_F(ConfigLimits, TailRatioJustBelowTwoPasses)
+{
+    set_method("tail_ratio", "1.999");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.tail_ratio, 1.999);
+}
+
+TEST_F(ConfigLimits, TailEndOfZeroFails)
+{
+    expect_out_of_range("tail_end_ms", "0");
+}
+
+TEST_F(ConfigLimits, SmallTailEndPasses)
+{
+    set_method("tail_end_ms", "1e-6");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.tail_end_ms, 1e-6);
 }

@@ -37,7 +37,9 @@ Record rising_output()
     record.status = "ok";
     record.values = {{"window", 2.0e-9},    {"t_mid", 0.5e-9},       {"v_start", 0.0},
                      {"v_end", 1.8},        {"q_vpwr", 0.0},         {"q_kapwr", -40e-15},
-                     {"q_vgnd", 35.95e-15}, {"q_vpb", -0.1e-15},     {"q_vnb", 0.05e-15}};
+                     {"q_vgnd", 35.95e-15}, {"q_vpb", -0.1e-15},     {"q_vnb", 0.05e-15},
+                     {"end_off", 1e-5},     {"tail_off", 0.0},       {"t_settled", 2.0e-9},
+                     {"e_tail", 0.0},       {"v_final", 1.8}};
     return record;
 }
 
@@ -48,7 +50,33 @@ Record falling_output()
     record.id     = "p3_fall";
     record.values = {{"window", 2.0e-9},    {"t_mid", 0.5e-9},       {"v_start", 1.8},
                      {"v_end", 0.0},        {"q_vpwr", 0.0},         {"q_kapwr", -4e-15},
-                     {"q_vgnd", 39.95e-15}, {"q_vpb", -0.1e-15},     {"q_vnb", 0.05e-15}};
+                     {"q_vgnd", 39.95e-15}, {"q_vpb", -0.1e-15},     {"q_vnb", 0.05e-15},
+                     {"end_off", 1e-5},     {"tail_off", 0.0},       {"t_settled", 2.0e-9},
+                     {"e_tail", 0.0},       {"v_final", 0.0}};
+    return record;
+}
+
+// A falling output whose stack node ends the window 0.4 V from its static
+// level: the tail runs to 1 ms and gives 0.5 fJ over the static power
+Record falling_with_tail()
+{
+    Record record = falling_output();
+    record.values["end_off"]   = 0.4;
+    record.values["tail_off"]  = 3e-6;
+    record.values["t_settled"] = 1e-3;
+    record.values["e_tail"]    = 0.5e-15;
+    return record;
+}
+
+// The same on a rising output, which ends its window 5 mV short of the rail
+Record rising_with_tail()
+{
+    Record record = rising_output();
+    record.values["v_end"]     = 1.795;
+    record.values["end_off"]   = 0.4;
+    record.values["tail_off"]  = 3e-6;
+    record.values["t_settled"] = 1e-3;
+    record.values["e_tail"]    = 0.5e-15;
     return record;
 }
 
@@ -208,4 +236,113 @@ TEST(MeasureEnergy, NegativeLeakageFails)
 TEST(MeasureEnergy, NegativeLoadFails)
 {
     EXPECT_THROW(internal_energy(rising_output(), true, biased, -1e-15, rail, {0, 0}, final_pct), PointFailure);
+}
+
+// ----------------------------------------------------------------------------
+// Tail of a node still moving at the window's end
+// ----------------------------------------------------------------------------
+
+TEST(MeasureEnergy, TailAddsItsExcessOverTheStaticPower)
+{
+    EXPECT_NEAR(energy(falling_with_tail(), false), falling_supplied + 0.5e-15, 1e-21);
+}
+
+TEST(MeasureEnergy, TailOfANegativeEdgeMakesItLessNegative)
+{
+    // 1.8 V x 4 fC returned to KAPWR: -7.2 fJ in the window
+    Record record = falling_with_tail();
+    record.values["q_kapwr"] = 4e-15;
+    record.values["q_vpb"]   = 0.0;
+    record.values["q_vnb"]   = 0.0;
+    EXPECT_NEAR(energy(record, false), -7.2e-15 + 0.5e-15, 1e-21);
+}
+
+TEST(MeasureEnergy, LoadChargeRunsToTheEndOfTheTail)
+{
+    // the load takes the charge of the whole swing, 1.8 V, not the 1.795 V of the window
+    EXPECT_NEAR(energy(rising_with_tail(), true), rising_supplied + 0.5e-15 - load * rail * 1.8, 1e-21);
+}
+
+TEST(MeasureEnergy, NodeJustInsideItsStaticLevelNeedsNoTail)
+{
+    // 0.5% of 1.8 V is 9 mV
+    Record record = falling_output();
+    record.values["end_off"] = 0.00899;
+    EXPECT_NO_THROW(energy(record, false));
+}
+
+TEST(MeasureEnergy, NodeJustOutsideItsStaticLevelWithoutATailFails)
+{
+    Record record = falling_output();
+    record.values["end_off"] = 0.00901;
+    EXPECT_THROW(energy(record, false), PointFailure);
+}
+
+TEST(MeasureEnergy, TailEndingOnTheWindowFails)
+{
+    Record record = falling_with_tail();
+    record.values["t_settled"] = 2.0e-9;
+    EXPECT_THROW(energy(record, false), PointFailure);
+}
+
+TEST(MeasureEnergy, TailJustInsideTheWindowsEndLevelsPasses)
+{
+    Record record = falling_with_tail();
+    record.values["tail_off"] = 0.00899;
+    EXPECT_NO_THROW(energy(record, false));
+}
+
+TEST(MeasureEnergy, TailJustOffTheWindowsEndLevelsFails)
+{
+    Record record = falling_with_tail();
+    record.values["tail_off"] = 0.00901;
+    EXPECT_THROW(energy(record, false), PointFailure);
+}
+
+TEST(MeasureEnergy, TailEndJustInsideTheFinalRailPasses)
+{
+    Record record = falling_with_tail();
+    record.values["v_final"] = 0.00899;
+    EXPECT_NO_THROW(energy(record, false));
+    record = rising_with_tail();
+    record.values["v_final"] = 1.8 - 0.00899;
+    EXPECT_NO_THROW(energy(record, true));
+}
+
+TEST(MeasureEnergy, TailEndJustShortOfTheFinalRailFails)
+{
+    Record record = falling_with_tail();
+    record.values["v_final"] = 0.00901;
+    EXPECT_THROW(energy(record, false), PointFailure);
+    record = rising_with_tail();
+    record.values["v_final"] = 1.8 - 0.00901;
+    EXPECT_THROW(energy(record, true), PointFailure);
+}
+
+TEST(MeasureEnergy, TailWithoutAMovingNodeFails)
+{
+    // every node settled in the window, yet a tail is given
+    for (const auto& [key, value] : {std::pair{"e_tail", 1e-18}, {"t_settled", 1e-3}, {"tail_off", 1e-6}}) {
+        Record record = falling_output();
+        record.values[key] = value;
+        EXPECT_THROW(energy(record, false), PointFailure) << key;
+    }
+}
+
+TEST(MeasureEnergy, NegativeDistanceFromTheStaticLevelsFails)
+{
+    for (const char* key : {"end_off", "tail_off"}) {
+        Record record = falling_with_tail();
+        record.values[key] = -1e-6;
+        EXPECT_THROW(energy(record, false), PointFailure) << key;
+    }
+}
+
+TEST(MeasureEnergy, MissingTailValueFails)
+{
+    for (const char* key : {"end_off", "tail_off", "t_settled", "e_tail", "v_final"}) {
+        Record record = falling_with_tail();
+        record.values.erase(key);
+        EXPECT_THROW(energy(record, false), flowell::Error) << key;
+    }
 }

@@ -236,12 +236,14 @@ TEST_F(SessionDeck, EveryPointHasARecordLine)
     for (size_t i = 0; i < plan->blocks.size(); ++i) {
         const auto& block = plan->blocks[i];
         ASSERT_EQ(block.points.size(), 2 * table_points.size()) << block.name;
+        // one line for each status: ok, a tail that never settles, a window never reached
         for (const auto& point : block.points) {
             std::string record = "echo flowell POINT block=" + block.name + " id=" + point.id + " status=";
-            EXPECT_EQ(count_of(text->blocks[i], record + "ok "), 1u) << block.name << "/" << point.id;
-            EXPECT_EQ(count_of(text->blocks[i], record), 2u) << block.name << "/" << point.id;
+            for (const char* status : {"ok ", "tail ", "window "})
+                EXPECT_EQ(count_of(text->blocks[i], record + status), 1u) << block.name << "/" << point.id << " " << status;
+            EXPECT_EQ(count_of(text->blocks[i], record), 3u) << block.name << "/" << point.id;
         }
-        EXPECT_EQ(count_of(text->blocks[i], "echo flowell POINT "), 2 * block.points.size()) << block.name;
+        EXPECT_EQ(count_of(text->blocks[i], "echo flowell POINT "), 3 * block.points.size()) << block.name;
     }
 }
 
@@ -299,6 +301,53 @@ TEST_F(SessionDeck, DeckOfSomeBlocksHoldsOnlyThose)
     EXPECT_LT(deck.find("* corner " + plan->blocks[4].name + "\n"), deck.find("* corner " + plan->blocks[1].name + "\n"));
     EXPECT_EQ(deck.find("* corner " + plan->blocks[0].name + "\n"), std::string::npos);
     EXPECT_TRUE(flowell::starts_with(deck, text->preamble));
+}
+
+// ----------------------------------------------------------------------------
+// Static levels and the tail run
+// ----------------------------------------------------------------------------
+
+TEST_F(SessionDeck, EachBlockSetsTheLeakageGmin)
+{
+    // at ngspice's default of 1e-12 a stack node rests elsewhere than in the
+    // leakage session, and the edge that leaves it starts from another state
+    for (size_t i = 0; i < text->blocks.size(); ++i) {
+        EXPECT_EQ(count_of(text->blocks[i], "\noption gmin="), 1u) << plan->blocks[i].name;
+        EXPECT_EQ(count_of(text->blocks[i], "\noption gmin=1e-15\n"), 1u) << plan->blocks[i].name;
+    }
+}
+
+TEST_F(SessionDeck, SettleNodesAreTheInnerNodesAndTheOutput)
+{
+    std::string expected;
+    for (const auto& inner : context->inner_nodes)
+        expected += "xdut." + flowell::to_lower(inner) + " ";
+    expected += "y";
+    EXPECT_EQ(plan->fields.at("settle_nodes"), expected);
+    EXPECT_EQ(count_of(text->preamble, "set settle_nodes = ( " + expected + " )\n"), 1u);
+}
+
+TEST_F(SessionDeck, TailFieldsFollowTheMethod)
+{
+    const auto& method = config->method;
+    for (const auto& block : plan->blocks)
+        for (const auto& point : block.points) {
+            EXPECT_EQ(flowell::parse_number(point.fields.at("tail_steps")), method.tail_steps_per_window);
+            EXPECT_EQ(flowell::parse_number(point.fields.at("tail_ratio")), method.tail_ratio);
+            EXPECT_DOUBLE_EQ(flowell::parse_number(point.fields.at("tail_end")).value(), method.tail_end_ms * 1e-3);
+            EXPECT_DOUBLE_EQ(flowell::parse_number(point.fields.at("tail_step")).value(), method.tail_end_ms * 1e-6);
+            EXPECT_EQ(point.fields.at("settle_band"), "0.009");
+        }
+}
+
+TEST_F(SessionDeck, StaticStateTakesTheInputsFinalLevel)
+{
+    // the inverter's falling output follows a rising input
+    for (const auto& block : plan->blocks)
+        for (const auto& point : block.points) {
+            bool falling = point.id.find("_fall") != std::string::npos;
+            EXPECT_EQ(point.fields.at("input_end"), falling ? "1.8" : "0") << block.name << "/" << point.id;
+        }
 }
 
 TEST_F(SessionDeck, UnknownCellFails)
