@@ -80,6 +80,34 @@ and the whole charge of the load. The print step is the window over ``steps_per_
 most ``max_step_ps``. Each point frees the plots of its analyses, because ngspice keeps every
 plot of a session and its commands slow as they pile up.
 
+Every block of a timing session sets gmin to ``leakage_gmin`` (1e-15), as the leakage session
+does. In a deck of that state alone at tt_027C_1v80, the stack node ``a_27_297#`` of
+lpflow_isobufsrc_2 rests at 0.474 V with A and SLEEP high at ngspice's default of 1e-12 and at
+0.384 V at 1e-15. The SLEEP to X rise then started from another state than the one whose
+leakage is subtracted, and at 46138b2 its energy at the middle grid point was 0.34% below the
+energy check's.
+
+An edge can leave a node of the cell between two paths that are both off. When SLEEP of
+lpflow_isobufsrc_2 rises with A high, X falls through the SLEEP nfets. The SLEEP pfets cut
+``a_27_297#`` off from VPWR, and the pfets of the A path pass it towards X only until it nears
+their threshold. It then falls by subthreshold current long after X has settled. In the
+characteriser's record of the middle grid point at tt_027C_1v80 at b2ed6c9, it lies 0.40 V above
+its static level at the end of the window (1.41 ns), and every node stays settled from 1.41 ms
+on. The energy that VPB gives the node's junctions on the way belongs to the edge, because the
+next edge starts from the static state.
+
+A timing point therefore compares every node of the cell and its output, at the end of the
+window, with an operating point of the state after the edge. When one lies further than
+``final_rail_pct`` of the output's swing from its level, the point runs a tail. The tail is the
+same edge simulated again up to ``tail_end_ms``, with the breakpoints of a source of its own.
+They lie the window over ``tail_steps_per_window`` apart through the window, so that the tail
+passes through the levels of the window's end, and then each ``tail_ratio`` times later than
+the last, so that the steps follow the decay. The excess of the supplies' power over the static
+power of the operating point is integrated from the end of the window to a decade after the
+first decade mark (the window times a power of ten) from which every node stays within
+``final_rail_pct`` of its level. A point whose nodes have no such mark before ``tail_end_ms``
+fails with ``status=tail``.
+
 The timing deck also samples the load's voltage and its derivative for the output current, in
 the same transient. It finds the times at which the output crosses 51 shares of its swing,
 from 0.5% to 99.5%, closer together near both ends. It then interpolates v and dv/dt at those
@@ -146,8 +174,10 @@ percent of the swing of the pin's related power pin.
    * - ``rise_power``, ``fall_power`` of ``internal_power``
      - energy from VPWR, KAPWR, VGND, VPB and VNB over the window of the edge whose output
        rises (falls), less the leakage of the state before the output's 50% crossing and of the
-       state after it, and, on a rising output, less the charge given to the load at the output
-       rail's voltage, C × V × (v_end − v_start); in the library's energy unit, pJ
+       state after it, plus the tail's energy above the static power where a node had not
+       settled (section 3), and, on a rising output, less the charge given to the load at the
+       output rail's voltage, C × V × (v_end − v_start), with v_end taken where the tail ends;
+       in the library's energy unit, pJ
    * - ``output_current_rise``, ``output_current_fall``
      - C × dv/dt of the load on the input ramp's time axis (0 at the ramp's start), from the
        time at which 0.5% of C·ΔV has flowed to the time at which 0.5% remains, so a vector
@@ -175,7 +205,10 @@ energy, more than ``final_rail_pct`` from its final rail, when the output does n
 10% of the swing from the rail it leaves, when the
 input did not make 99% of its swing, when the input charge has the wrong sign for its edge,
 when an output in a leakage state is more than 10% of the swing from the level its function
-gives, or when the cell delivers power. An output current fails its point when the output
+gives, or when the cell delivers power. An energy also fails its point when a node lies further
+than ``final_rail_pct`` from its static level at the end of the window and no tail runs past it,
+when the tail passes further than that from the levels of the window's end, or when the tail
+ends the output short of its final rail. An output current fails its point when the output
 crosses its shares out of order, when its samples themselves miss the true charge by more than
 0.5% of C·ΔV, when a written stretch adds no charge in the edge's direction, or when more than
 40 points are needed.
@@ -289,8 +322,10 @@ following table.
      - For every arc, at the middle grid point of its written tables, both edges: static power
        from an operating point before and after the edge, the edge in a window twice as long
        as the characteriser's first window and doubled until the output is within 0.5% of its
-       rail, the charge of every source by ``meas integ``, and the internal energy computed in
-       the deck itself. ``rise_power`` and ``fall_power`` are each compared with their own edge.
+       rail, the charge of every source by ``meas integ``, a tail as in section 3 with
+       breakpoints 300 a window and 1.05 apart, so that its time points differ from the
+       characteriser's, and the internal energy computed in the deck itself. ``rise_power`` and
+       ``fall_power`` are each compared with their own edge.
      - 2% of each
    * - ``flowell crosscheck --figure leakage``
      - For every state, at the temperature and supplies that the library states and at gmin
@@ -348,6 +383,27 @@ times at tt_027C_1v80_rbb0v60.
      - X0, X4
      - ``a_150_297#``
      - 1.75 V to 1.96 V
+
+At 46138b2 neither run of an edge held the tail of section 3. The check's window, twice the
+characteriser's, held more of it, and SLEEP to X ``fall_power`` of lpflow_isobufsrc_2 missed the
+check by 3.5% to 9.9% at every corner. The following table gives that ``fall_power`` at the
+middle grid point (0.282311 ns, 0.0150691 pF) as written at 46138b2, and the tail, the written
+value and the check's value from the characterisation and the check of the cell at b2ed6c9.
+At b2ed6c9 both runs end in the static state, and they agree within 0.25%. With these decks
+the SLEEP to X rise of lpflow_inputiso1p_1 runs a tail at every point too, for ``a_150_297#``
+when SLEEP rises with A low.
+
+=====================  ===========  ==========  ===========  ===========  =========
+Corner                 46138b2      Tail (pJ)   Written      Check        Error (%)
+                       (pJ)                     (pJ)         (pJ)
+=====================  ===========  ==========  ===========  ===========  =========
+tt_027C_1v80           −0.00136280  0.00046603  −0.00089680  −0.00089796  0.129
+tt_027C_1v80_rbb0v30   −0.00132272  0.00049592  −0.00082682  −0.00082761  0.096
+tt_027C_1v80_rbb0v60   −0.00122910  0.00052144  −0.00070771  −0.00070736  0.049
+tt_125C_1v80           −0.00052698  0.00032928  −0.00019772  −0.00019795  0.118
+tt_125C_1v80_rbb0v30   −0.00082653  0.00041592  −0.00041063  −0.00041163  0.243
+tt_125C_1v80_rbb0v60   −0.00091282  0.00048673  −0.00042615  −0.00042625  0.023
+=====================  ===========  ==========  ===========  ===========  =========
 
 ``flowell playback`` checks the CCS data of one cell in every merged library, and ``make
 check-ccs`` runs it on every cell and fails when any cell fails. Its two parts are listed in the
