@@ -122,7 +122,9 @@ TEST(Config, ProjectFileReads)
     EXPECT_EQ(config.library_name, "sky130_fd_sc_hd_flowell");
     EXPECT_EQ(config.cells, (std::vector<std::string>{"sky130_fd_sc_hd__lpflow_clkbufkapwr_1",
                                                       "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
-                                                      "sky130_fd_sc_hd__lpflow_clkinvkapwr_4"}));
+                                                      "sky130_fd_sc_hd__lpflow_clkinvkapwr_4",
+                                                      "sky130_fd_sc_hd__lpflow_isobufsrc_2",
+                                                      "sky130_fd_sc_hd__lpflow_inputiso1p_1"}));
 
     std::vector<std::string> names;
     for (const auto& corner : config.corners)
