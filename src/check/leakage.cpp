@@ -19,6 +19,7 @@
 #include "liberty/kit.hpp"
 #include "liberty/readback.hpp"
 #include "liberty/writer.hpp"
+#include "spice/netlist.hpp"
 
 namespace flowell::check {
 
@@ -31,11 +32,6 @@ const double bound_pct = 10.0;
 const std::string nfet_prefix = "sky130_fd_pr__nfet_";
 const std::string pfet_prefix = "sky130_fd_pr__pfet_";
 
-struct NetlistLine {
-    std::string text;
-    int         number = 0;
-};
-
 bool is_name(const std::string& text)
 {
     return !text.empty() && std::all_of(text.begin(), text.end(), [](unsigned char c) {
@@ -43,27 +39,7 @@ bool is_name(const std::string& text)
     });
 }
 
-// Continuation lines joined to the line they continue; comments and blank lines dropped
-std::vector<NetlistLine> logical_lines(const std::string& text)
-{
-    std::vector<NetlistLine> lines;
-    std::istringstream       stream(text);
-    std::string              line;
-    int                      number = 0;
-    while (std::getline(stream, line)) {
-        ++number;
-        std::string body = trim(line);
-        if (body.empty() || body[0] == '*')
-            continue;
-        if (body[0] == '+' && !lines.empty())
-            lines.back().text += " " + body.substr(1);
-        else
-            lines.push_back({body, number});
-    }
-    return lines;
-}
-
-Device parse_device(const NetlistLine& line, const std::string& where)
+Device parse_device(const spice::NetlistLine& line, const std::string& where)
 {
     auto words = split_whitespace(line.text);
     auto fail  = [&](const std::string& why) -> Error {
@@ -306,7 +282,7 @@ std::vector<Device> read_devices(const std::string& text, const std::string& cel
     std::vector<Device> devices;
     std::set<std::string> names;
     bool inside = false;
-    for (const auto& line : logical_lines(text)) {
+    for (const auto& line : spice::netlist_lines(text)) {
         auto        words = split_whitespace(line.text);
         std::string first = to_lower(words[0]);
         if (!inside) {

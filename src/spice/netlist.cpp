@@ -12,6 +12,25 @@
 
 namespace flowell::spice {
 
+std::vector<NetlistLine> netlist_lines(const std::string& text)
+{
+    std::vector<NetlistLine> lines;
+    std::istringstream       stream(text);
+    std::string              raw;
+    int                      number = 0;
+    while (std::getline(stream, raw)) {
+        ++number;
+        std::string body = trim(raw);
+        if (body.empty() || body[0] == '*')
+            continue;
+        if (body[0] == '+' && !lines.empty())
+            lines.back().text += " " + body.substr(1);
+        else
+            lines.push_back({body, number});
+    }
+    return lines;
+}
+
 std::vector<std::string> subckt_ports(const std::string& netlist_path, const std::string& cell)
 {
     std::istringstream stream(read_file(netlist_path));
@@ -45,25 +64,7 @@ std::vector<std::string> subckt_ports(const std::string& netlist_path, const std
 std::vector<std::string> subckt_inner_nodes(const std::string& text, const std::string& cell,
                                             const std::string& where)
 {
-    // continuation lines joined to the line they continue
-    struct Line {
-        std::string text;
-        int         number = 0;
-    };
-    std::vector<Line>  lines;
-    std::istringstream stream(text);
-    std::string        raw;
-    int                number = 0;
-    while (std::getline(stream, raw)) {
-        ++number;
-        std::string body = trim(raw);
-        if (body.empty() || body[0] == '*')
-            continue;
-        if (body[0] == '+' && !lines.empty())
-            lines.back().text += " " + body.substr(1);
-        else
-            lines.push_back({body, number});
-    }
+    std::vector<NetlistLine> lines = netlist_lines(text);
 
     // ngspice reads names in any case, so they are compared in lower case
     std::vector<std::string> ports;

@@ -8,6 +8,15 @@
 
 namespace flowell::spice {
 
+// One logical line of a netlist and the number of its first physical line
+struct NetlistLine {
+    std::string text;
+    int         number = 0;
+};
+
+// Continuation lines joined to the line they continue; comments and blank lines dropped
+std::vector<NetlistLine> netlist_lines(const std::string& text);
+
 // The port order of ".subckt CELL ports", continuation lines included
 std::vector<std::string> subckt_ports(const std::string& netlist_path, const std::string& cell);
 
