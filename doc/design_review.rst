@@ -11,7 +11,8 @@ R13 to R17 from the review of the parts built after the first two cells. The pla
 fix of every finding. Section 2 names, for each finding, the test or run in this repository
 that covers it. A finding whose test or run is not built yet stands in ``signoff/pending`` as
 ``review:R<n>``. Section 3 holds the review of one change made while the leakage check was
-built, R18 to R24.
+built, R18 to R24. Section 4 names what covers the parts built for the two isolation cells and
+the worker pool.
 
 2. Findings
 ===========
@@ -268,3 +269,55 @@ The reviewer also noted that a cell with a series stack of off devices will need
 stack simulated as one unit, because its middle node lies at no rail. None of the three cells
 has one, but both isolation cells do, so the check stands in ``signoff/pending`` as
 ``crosscheck:leakage_stacks``.
+
+4. Isolation cells and the worker pool
+======================================
+
+The parts built for lpflow_isobufsrc_2 and lpflow_inputiso1p_1 and for the one worker pool of
+all cells follow the plan (*Flowell architecture*, sections 3.5, 3.6, 4 and 10), so they had no
+review of their own. The test or run that covers each part is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Test or run that covers it
+   * - Arcs, senses and side states from the kit's ``function``
+     - ``When.KitCellsArcsAndSenses`` reads both cells from the kit header and checks every
+       arc's ``timing_sense`` and ``when``; ``When.IsolationAndArcs`` and
+       ``When.IsolationOrArcs`` give the ``when`` of each arc of both functions.
+       ``Arcs.InputWithoutSensitisingStateFails`` and ``Arcs.FunctionNamingAnAbsentPinFails``
+       fail with the cell and pin named, and ``When.LibraryWhenNamingAnAbsentPinFails`` does so
+       for a ``when`` read back from a library.
+   * - The slowest sensitising side state
+     - ``SideState.SlowerSecondStateIsChosen`` and ``SideState.SlowerFirstStateIsChosen`` give two
+       unequal states in both orders; ``SideState.NoStateFails`` and
+       ``SideState.NonFiniteSumFails`` fail. Each arc of the five cells has one sensitising
+       state, so no written arc depends on the choice. Signoff's ``arcs`` check times every
+       delay at the slowest state its ``when`` allows, at every corner.
+   * - Isolation attributes and pg_pins
+     - Signoff's ``liberty`` and ``logic`` checks read both cells at six corners; the written
+       ``is_isolation_cell``, ``isolation_cell_enable_pin``, ``isolation_cell_data_pin`` and
+       ``power_down_function`` are those of the kit header.
+   * - Grids
+     - The grid records of both cells in ``config/grids/`` (R10 above).
+   * - One pool, longest first, split by edge
+     - ``Pool.LongerSecondSessionStartsFirst`` and ``Pool.LongerFirstSessionStartsFirst`` give
+       unequal sizes in both orders; ``SessionDeck.SplitSessionsHoldOneInputEdgeEach`` checks
+       the two halves of a split session. The characterisation stage before and after the pool
+       is in *Flowell characterisation report*, section 6.
+   * - Interrupts and lost work
+     - ``InterruptSession.KilledAfterTheSecondBlockKeepsExactlyTwo`` and
+       ``InterruptSession.CutInsideTheLastPointOfBlockTwoKeepsOne`` keep the complete blocks of a
+       cut run; ``InterruptFlowell.SigintStopsEveryRunAndWritesNoLibrary`` and
+       ``InterruptFlowell.SigtermStopsEveryRunAndWritesNoLibrary`` send the signal to flowell
+       alone and find no ngspice left, no library and a non-zero exit.
+   * - Leakage check of the off stacks
+     - ``CheckLeakageStacks.*`` find the stack of each state of both cells, and
+       ``CheckLeakageNgspice.IsolationCellsMatchTheirOwnPowerInEveryState`` compares the devices
+       and stacks with the cell at six corners; ``make crosscheck`` runs the check on both cells.
+   * - The tail of a node left between two off paths
+     - ``MeasureEnergy.*`` and ``CheckEnergyRecord.*`` fail a record just outside each limit of
+       the tail, and ``CheckEnergyNgspice.StackNodeTailIsInBothRunsAndTheyAgree`` runs the
+       characteriser and the energy check on lpflow_isobufsrc_2 SLEEP→X at tt_125C_1v80.

@@ -76,10 +76,8 @@ the most points first, counted over every block, so a long session does not leav
 idle at the end. A timing session of more than 1,000 points is split into two sessions, one
 for each input edge, which costs one more model load of about 7 s. The worker that ends a
 cell's last session merges the two halves by corner, runs the receiver check and writes the
-cell's libraries, while the other workers go on with the next sessions. A signal to flowell
-(SIGINT, SIGTERM or SIGHUP) kills the process group of every running ngspice, stops the pool
-and writes no further library, and flowell exits with 128 plus the signal. ngspice runs in a
-process group of its own, so a terminal's Ctrl-C reaches flowell, which then stops it.
+cell's libraries, while the other workers go on with the next sessions. A signal stops the
+pool as section 9 describes.
 
 The side state of an arc is each state of the other inputs in which the boolean difference of
 the output function with respect to the arc's input is true. Each sensitising side state of an

@@ -15,9 +15,9 @@ were read from its merged libraries and leakage session log.
 The wells are biased as VNB = VGND − Vrbb and VPB = VPWR + Vrbb, with VPWR = KAPWR = 1.80 V
 and VGND = 0 V. The kit's device documentation gives the model range as VBS from +0.3 V to
 −1.95 V for sky130_fd_pr__nfet_01v8 and from −0.1 V to +1.95 V for
-sky130_fd_pr__pfet_01v8_hvt, with VDS and VGS up to 1.95 V. In all three cells every nfet has
-its source on VGND and every pfet has its source on KAPWR, so the body-to-source voltages are
-as shown in the following table, and each lies inside that range.
+sky130_fd_pr__pfet_01v8_hvt, with VDS and VGS up to 1.95 V. In the three kapwr cells every
+nfet has its source on VGND and every pfet has its source on KAPWR, so the body-to-source
+voltages are as shown in the following table, and each lies inside that range.
 
 | Vrbb (V) | nfet VBS (V) | pfet VBS (V) | largest drain-to-body reverse bias (V) |
 |---:|---:|---:|---:|
@@ -43,8 +43,15 @@ of Reverse Body Bias for Leakage Control in Scaled Dual Vt CMOS ICs*, section 2)
 | tt_125C_1v80_rbb0v30 | 25.0 | 106 | 59.3 |
 | tt_125C_1v80_rbb0v60 | 14.2 | 63.8 | 36.9 |
 
-Note that a device with both terminals at the far rail sees |VBS| = VPWR + Vrbb, which is
-2.40 V at 0.6 V. None of the three cells has such a device. The pass devices of
+The isolation cells have series pull-up stacks whose lower pfets take their source from the
+stack node rather than from VPWR. Where both devices of a stack are off, the leakage check's
+run at 7fb3945 found the stack node of lpflow_isobufsrc_2 (`a_27_297#`) at 0.384 V to 0.448 V
+at 27 C and 0.290 V to 0.317 V at 125 C, and that of lpflow_inputiso1p_1 (`a_150_297#`) at
+0.404 V to 0.470 V and 0.289 V to 0.306 V. The lower pfets then see VBS = VPB minus that node,
+up to 1.95 V at 27 C with 0.6 V of reverse bias, which is the end of the documented range, and
+up to 2.11 V at 125 C with 0.6 V, which lies 0.16 V beyond it. The results of these two cells at
+tt_125C_1v80_rbb0v60 carry that caveat. Note that a device with both terminals at the far rail
+sees |VBS| = VPWR + Vrbb, which is 2.40 V at 0.6 V. None of the five cells has such a device. The pass devices of
 lpflow_inputisolatch_1 do, which puts them outside the documented VBS range when they are
 off, and the results of that cell must carry this caveat when it is characterised.
 
