@@ -38,7 +38,7 @@ $(FLOWELL): FORCE | deps
 	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then \
 	    rm -rf build/cmake; fi
 	@[ -f build/cmake/Makefile ] || cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
-	cmake --build build/cmake -j 2
+	cmake --build build/cmake -j 2 --target flowell
 
 # ----------------------------------------------------------------------------
 # Characterisation: every cell's sessions on one pool of JOBS workers
@@ -91,7 +91,9 @@ check-ccs: $(CCS)
 grids: $(FLOWELL)
 	for cell in $(CELLS); do $(FLOWELL) refine --cell $$cell --jobs $(JOBS) || exit 1; done
 
+# the unit tests are built here only, so a fault's build compiles flowell alone
 test: $(FLOWELL)
+	cmake --build build/cmake -j 2
 	cd build/cmake && ctest -j 2 --output-on-failure
 
 bench: $(FLOWELL)
