@@ -192,6 +192,17 @@ class WorstPlayback(unittest.TestCase):
         worst = report_figures.worst_playback([playback("k", 3.0, 2.0, 1.0, "1 of 156 missed, FAIL")])
         self.assertEqual(worst["k"]["status"], "FAIL")
 
+    def test_receiver_rows_of_a_kept_group_pass_over(self):
+        lines = [playback("k", 1.0, 2.0, 1.0),
+                 "receiver c k A rise: pin slew 0.0111209, C1 0.000881681, C2 0.000866619 (library units); "
+                 "delay model 4.149 ps transistor 4.27 ps error 2.841%; 50%-to-90% model 8.254 ps transistor "
+                 "8.217 ps error 0.450%; bound 3%, pass"]
+        self.assertEqual(report_figures.worst_playback(lines)["k"]["vectors"], 156)
+
+    def test_garbled_receiver_row_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_playback([playback("k", 1.0, 2.0, 1.0), "receiver c k A sideways: pin slew 0.01"])
+
     def test_verdict_and_left_out_lines_pass_over(self):
         lines = [playback("k", 1.0, 2.0, 1.0),
                  "receiver sky130_fd_sc_hd__lpflow_clkinvkapwr_4 k A ccs:x/*: left out of the library, as the pending "
