@@ -4,6 +4,7 @@
 #include "check/receiver.hpp"
 
 #include <cmath>
+#include <functional>
 
 #include <fmt/format.h>
 
@@ -231,14 +232,19 @@ std::map<std::string, spice::BlockResult> checked_blocks(const spice::SessionPla
     return blocks;
 }
 
-std::vector<ReceiverRow> receiver_rows(const flow::CellContext& context, const flow::Arc& arc,
-                                       const std::vector<ReceiverCorner>& corners, const std::filesystem::path& run_folder)
+namespace {
+
+// The checked blocks of a plan and the name of its log
+using BlockRunner =
+    std::function<std::map<std::string, spice::BlockResult>(const spice::SessionPlan&, std::string& log_name)>;
+
+std::vector<ReceiverRow> rows_of(const flow::CellContext& context, const flow::Arc& arc,
+                                 const std::vector<ReceiverCorner>& corners, const BlockRunner& run_blocks)
 {
     // the transistor run, and C1 and C2 at the pin's own slew
     spice::SessionPlan plan = receiver_session(context, arc, corners);
     std::string        log_name;
-    spice::Log         log    = spice::run_uncached(plan, run_folder, log_name);
-    auto               blocks = checked_blocks(plan, log, log_name);
+    auto               blocks = run_blocks(plan, log_name);
 
     std::vector<ReceiverRow>                                 rows;
     std::map<std::string, std::map<std::string, ReceiverCaps>> caps;
@@ -274,9 +280,8 @@ std::vector<ReceiverRow> receiver_rows(const flow::CellContext& context, const f
         return rows;
 
     // the model run of every edge whose capacitances were read
-    spice::SessionPlan model = receiver_model_session(context, arc, corners, caps, windows);
-    spice::Log         model_log = spice::run_uncached(model, run_folder, log_name);
-    auto               model_blocks = checked_blocks(model, model_log, log_name);
+    spice::SessionPlan model        = receiver_model_session(context, arc, corners, caps, windows);
+    auto               model_blocks = run_blocks(model, log_name);
     for (auto& row : rows) {
         if (!row.failure.empty())
             continue;
@@ -288,6 +293,36 @@ std::vector<ReceiverRow> receiver_rows(const flow::CellContext& context, const f
         }
     }
     return rows;
+}
+
+}  // namespace
+
+std::vector<ReceiverRow> receiver_rows(const flow::CellContext& context, const flow::Arc& arc,
+                                       const std::vector<ReceiverCorner>& corners, const std::filesystem::path& run_folder)
+{
+    return rows_of(context, arc, corners, [&](const spice::SessionPlan& plan, std::string& log_name) {
+        spice::Log log = spice::run_uncached(plan, run_folder, log_name);
+        return checked_blocks(plan, log, log_name);
+    });
+}
+
+std::vector<ReceiverRow> receiver_rows(const flow::CellContext& context, const flow::Arc& arc,
+                                       const std::vector<ReceiverCorner>& corners,
+                                       const std::filesystem::path& run_folder, spice::Cache& cache,
+                                       spice::IncludeDigest& digest)
+{
+    return rows_of(context, arc, corners, [&](const spice::SessionPlan& plan, std::string& log_name) {
+        spice::SessionStats stats;
+        auto blocks = spice::run_session(plan, cache, digest, run_folder, stats);
+        log_name    = (run_folder / (plan.name + ".log")).string();
+        for (const auto& [name, block] : blocks)
+            if (!block.ok())
+                throw Error("session " + plan.name + " " + block.failure + ", " + log_name);
+        if (blocks.size() != plan.blocks.size())
+            throw Error("session " + plan.name + " returned " + std::to_string(blocks.size()) + " of "
+                        + std::to_string(plan.blocks.size()) + " blocks, " + log_name);
+        return blocks;
+    });
 }
 
 }  // namespace flowell::check

@@ -125,4 +125,12 @@ std::vector<ReceiverRow> receiver_rows(const flow::CellContext& context, const f
                                        const std::vector<ReceiverCorner>& corners,
                                        const std::filesystem::path& run_folder);
 
+// The same with every block taken from the cache where it is held, and
+// simulated and stored otherwise, as the characteriser runs it; the block's
+// key holds its whole deck text, C1 and C2 included
+std::vector<ReceiverRow> receiver_rows(const flow::CellContext& context, const flow::Arc& arc,
+                                       const std::vector<ReceiverCorner>& corners,
+                                       const std::filesystem::path& run_folder, spice::Cache& cache,
+                                       spice::IncludeDigest& digest);
+
 }  // namespace flowell::check

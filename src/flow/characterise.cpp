@@ -265,9 +265,11 @@ using LeftOut = std::map<std::string, std::map<std::string, std::string>>;
 LeftOut receiver_misses(const Options& options, const CellContext& context, const std::vector<Arc>& arcs,
                         const fit::Grid& grid, const std::vector<SessionOutcome>& input_outcomes)
 {
-    const Method& method = context.config.method;
-    const auto&   units  = context.kit.units();
-    LeftOut       left_out;
+    const Method&        method = context.config.method;
+    const auto&          units  = context.kit.units();
+    spice::Cache         cache(cache_folder(options));
+    spice::IncludeDigest digest;
+    LeftOut              left_out;
     size_t        session = 0;
     for (const liberty::Pin* input : context.cell.inputs()) {
         const SessionOutcome&              outcome = input_outcomes.at(session++);
@@ -296,7 +298,7 @@ LeftOut receiver_misses(const Options& options, const CellContext& context, cons
 
         fs::path folder = fs::path(options.run_folder) / context.cell.name / "receiver";
         for (const auto& row : check::receiver_rows(context, arc_of_input(arcs, input->name, context.cell.name),
-                                                    corners, folder)) {
+                                                    corners, folder, cache, digest)) {
             if (row.pass)
                 continue;
             std::string& why = left_out[input->name][row.corner];

@@ -254,8 +254,9 @@ TEST_F(Characterise, SecondRunTakesEveryBlockFromTheCache)
         first_output = output.text();
     }
     EXPECT_NE(first_output.find("3 sessions of 1 cells, 3 blocks simulated"), std::string::npos) << first_output;
+    // the three sessions' blocks and the receiver check's transistor and model blocks
     size_t entries = files_in(options_.cache_folder, ".rec");
-    EXPECT_EQ(entries, 3u);
+    EXPECT_EQ(entries, 5u);
 
     fs::remove(library_path());
     std::string second_output;
