@@ -32,14 +32,19 @@ option gmin={{gmin}}
 
 *@ part point
 * point {{id}}
+* Times run from the offset, after any latch write, and the record gives them
+* from there.
 alter cload {{load}}
 alter @v{{related_node}}[pwl] = [ {{pwl}} ]
+{{write_alters}}
+let offset = {{offset}}
 let window = {{window}}
 let step = {{step}}
 let tries = 0
 let reached = 0
 while tries < {{window_tries}}
-  tran $&step $&window
+  let stop = offset + window
+  tran $&step $&stop
   let v_end = v({{pin_node}})[length(v({{pin_node}})) - 1]
   if v_end {{reach_compare}} {{reach_level}}
     let reached = 1
@@ -50,23 +55,29 @@ while tries < {{window_tries}}
   let tries = tries + 1
 end
 if reached = 1
-  meas tran t_in when v({{related_node}})={{input_level}} {{input_edge}}=1
+  let stop = offset + window
+  meas tran t_in when v({{related_node}})={{input_level}} {{input_edge}}=1 from={{offset}}
   meas tran t_mid when v({{pin_node}})={{output_level}} {{output_edge}}=last
   meas tran t_low when v({{pin_node}})={{slew_low_level}} {{output_edge}}=last
   meas tran t_high when v({{pin_node}})={{slew_high_level}} {{output_edge}}=last
+  let t_in = t_in - offset
+  let t_mid = t_mid - offset
+  let t_low = t_low - offset
+  let t_high = t_high - offset
   * charge from every supply and well source over the window, for internal power
-  meas tran q_vpwr integ i(vvpwr) from=0 to=$&window
-  meas tran q_kapwr integ i(vkapwr) from=0 to=$&window
-  meas tran q_vgnd integ i(vvgnd) from=0 to=$&window
-  meas tran q_vpb integ i(vvpb) from=0 to=$&window
-  meas tran q_vnb integ i(vvnb) from=0 to=$&window
-  let v_start = v({{pin_node}})[0]
+  meas tran q_vpwr integ i(vvpwr) from={{offset}} to=$&stop
+  meas tran q_kapwr integ i(vkapwr) from={{offset}} to=$&stop
+  meas tran q_vgnd integ i(vvgnd) from={{offset}} to=$&stop
+  meas tran q_vpb integ i(vvpb) from={{offset}} to=$&stop
+  meas tran q_vnb integ i(vvnb) from={{offset}} to=$&stop
+  meas tran v_start find v({{pin_node}}) at={{offset}}
 
   * Every node against its static level after the edge. A node that the edge
   * leaves between two paths that are both off moves for up to milliseconds
   * after the output has settled, so the point then runs its tail.
   set edge_plot = $curplot
-  set window_end = "$&window"
+  set window_end = "$&stop"
+  set window_length = "$&window"
   set v_final = "$&v_end"
   let end_levels = vector($#settle_nodes)
   let node_index = 0
@@ -75,6 +86,7 @@ if reached = 1
     let node_index = node_index + 1
   end
   alter @v{{related_node}}[pwl] = [ 0 {{input_end}} 1 {{input_end}} ]
+  {{static_alters}}
   op
   set op_plot = $curplot
   let p_after = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb))
@@ -88,28 +100,41 @@ if reached = 1
   let end_off = vecmax(abs(static_levels - {$edge_plot}.end_levels))
   set end_off = "$&end_off"
   set tail_off = 0
-  set t_settled = "$window_end"
+  set t_settled = "$window_length"
   set e_tail = 0
   set tail_failed = 0
   if end_off gt {{settle_band}}
-    * tail breakpoints: the window's own spacing through it, then growing
+    * tail breakpoints: as many through a latch write as through the
+    * window, the window's own spacing through it, then growing
+    let stop = $window_end
+    let window = $window_length
     let break_step = window / {{tail_steps}}
+    let pre_count = 0
+    if offset > 0
+      let pre_count = {{tail_steps}} - 1
+    end
     compose break_lin start=$&break_step stop=$&window step=$&break_step
-    let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
-    let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
-    let breaks = vector(2 * (length(break_lin) + break_count)) * 0
+    let break_count = floor(ln({{tail_end}} / stop) / ln({{tail_ratio}}))
+    let break_geo = stop * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
+    let breaks = vector(2 * (pre_count + length(break_lin) + break_count)) * 0
+    let pre_index = 0
+    while pre_index < pre_count
+      let breaks[2 * pre_index] = offset * (pre_index + 1) / {{tail_steps}}
+      let pre_index = pre_index + 1
+    end
     let break_index = 0
     while break_index < length(break_lin)
-      let breaks[2 * break_index] = break_lin[break_index]
+      let breaks[2 * (pre_count + break_index)] = offset + break_lin[break_index]
       let break_index = break_index + 1
     end
     let geo_index = 0
     while geo_index < break_count
-      let breaks[2 * (break_index + geo_index)] = break_geo[geo_index]
+      let breaks[2 * (pre_count + break_index + geo_index)] = break_geo[geo_index]
       let geo_index = geo_index + 1
     end
     alter @vbreak[pwl] = breaks
     alter @v{{related_node}}[pwl] = [ {{pwl}} ]
+    {{write_alters}}
     tran {{tail_step}} {{tail_end}} 0 {{tail_step}}
     alter @vbreak[pwl] = [ 0 0 1 0 ]
     let p_excess = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb)) - $p_after
@@ -130,7 +155,7 @@ if reached = 1
     set tail_off = "$&tail_off"
     * excess power from the window's end to a decade after the first decade
     * mark from which every node stays settled
-    let mark = window * 10
+    let mark = stop * 10
     let settled_at = 0
     while mark * 10 le {{tail_end}}
       meas tran off_after max deviation from=$&mark to={{tail_end}} > /dev/null
@@ -143,7 +168,8 @@ if reached = 1
     if settled_at gt 0
       meas tran e_tail integ p_excess from=$window_end to=$&settled_at
       meas tran v_final find v({{pin_node}}) at=$&settled_at
-      set t_settled = "$&settled_at"
+      let settled_after = settled_at - offset
+      set t_settled = "$&settled_after"
       set e_tail = "$&e_tail"
       set v_final = "$&v_final"
     else
@@ -199,7 +225,8 @@ if reached = 1
     setscale scale
     let levels = interpolate({$tran_plot}.v({{pin_node}}))
     let slopes = interpolate({$tran_plot}.dvdt)
-    echo flowell SERIES block={{block}} id={{id}} name=wt$group_name $&scale
+    let shown = scale - offset
+    echo flowell SERIES block={{block}} id={{id}} name=wt$group_name $&shown
     echo flowell SERIES block={{block}} id={{id}} name=wv$group_name $&levels
     echo flowell SERIES block={{block}} id={{id}} name=wi$group_name $&slopes
     setplot $tran_plot

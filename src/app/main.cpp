@@ -45,6 +45,8 @@ int main(int argc, char** argv)
     auto* deck = app.add_subcommand("deck", "print the deck of one session of a cell");
     add_common(deck, true);
     deck->add_option("--session", kind, "timing, input or leakage");
+    std::string related_pin;
+    deck->add_option("--arc", related_pin, "the related pin of the arc (default: the first arc's)");
 
     flowell::check::CheckOptions check;
     std::string                  figure;
@@ -95,7 +97,7 @@ int main(int argc, char** argv)
         if (playback->parsed())
             return flowell::check::print_report(flowell::check::playback_check(ccs, cell), std::cout) ? 0 : 1;
         if (deck->parsed()) {
-            std::cout << flowell::flow::session_deck(options, cell, kind);
+            std::cout << flowell::flow::session_deck(options, cell, kind, related_pin);
             return 0;
         }
         flowell::write_file_atomic(output, flowell::liberty::merge_libraries(inputs, comment));

@@ -296,7 +296,7 @@ std::vector<CheckRow> energy_check(const CheckOptions& options, const std::strin
     Config                 config      = read_config(options.config_path);
     liberty::KitHeader     kit         = liberty::KitHeader::read(config.kit_header);
     flow::CellContext      context     = flow::make_context(config, kit, cell, options.decks_folder);
-    std::vector<flow::Arc> arcs        = flow::combinational_arcs(context.cell);
+    std::vector<flow::Arc> arcs        = flow::cell_arcs(context.cell);
     double                 energy_unit = kit.units().capacitance * kit.units().voltage * kit.units().voltage;
 
     // libraries and points

@@ -359,7 +359,7 @@ PlaybackReport playback_check(const CheckOptions& options, const std::string& ce
     Config                 config  = read_config(options.config_path);
     liberty::KitHeader     kit     = liberty::KitHeader::read(config.kit_header);
     flow::CellContext      context = flow::make_context(config, kit, cell, options.decks_folder);
-    std::vector<flow::Arc> arcs    = flow::combinational_arcs(context.cell);
+    std::vector<flow::Arc> arcs    = flow::cell_arcs(context.cell);
     if (arcs.empty())
         throw Error("cell " + cell + " has no arc to play");
     if (config.method.input_load_index < 1)

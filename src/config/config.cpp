@@ -123,7 +123,9 @@ Config read_config(const std::string& path)
     const toml::table& method = section(root, "method", path);
     only_keys(method, {"window_tries", "settle_ns", "settle_ns_at_last_load", "final_rail_pct", "start_ns",
                        "steps_per_window", "max_step_ps", "leakage_gmin", "tail_steps_per_window", "tail_ratio",
-                       "tail_end_ms", "input_load_index", "input_slew_below_ns"},
+                       "tail_end_ms", "input_load_index", "input_slew_below_ns", "write_pulse_ns",
+                       "write_hold_ns", "write_setup_ns", "held_pct", "search_probes", "search_resolution_ps",
+                       "search_step_ps", "search_first_step_ps", "search_range_ns", "probe_settle_ns"},
               path, "method");
     // each setting with its range; counts must be whole numbers
     constexpr double none = std::numeric_limits<double>::infinity();
@@ -147,7 +149,17 @@ Config read_config(const std::string& path)
         {"tail_ratio",             1,  true,  false, 2},     // so a tail step stays shorter than its time
         {"tail_end_ms",            0,  true,  false, none},
         {"input_load_index",       1,  false, true,  none},
-        {"input_slew_below_ns",    0,  true,  false, none}};
+        {"input_slew_below_ns",    0,  true,  false, none},
+        {"write_pulse_ns",         0,  true,  false, none},
+        {"write_hold_ns",          0,  true,  false, none},
+        {"write_setup_ns",         0,  true,  false, none},
+        {"held_pct",               0,  true,  false, 50},    // a level nearer one rail than the other
+        {"search_probes",          2,  false, true,  none},
+        {"search_resolution_ps",   0,  true,  false, none},
+        {"search_step_ps",         0,  true,  false, none},
+        {"search_first_step_ps",   0,  true,  false, none},
+        {"search_range_ns",        0,  true,  false, none},
+        {"probe_settle_ns",        0,  true,  false, none}};
     std::map<std::string, double> values;
     for (const auto& setting : settings) {
         double value = number(method, setting.key, path, "method");
@@ -176,6 +188,16 @@ Config read_config(const std::string& path)
     m.tail_end_ms            = values["tail_end_ms"];
     m.input_load_index       = static_cast<int>(values["input_load_index"]);
     m.input_slew_below_ns    = values["input_slew_below_ns"];
+    m.write_pulse_ns         = values["write_pulse_ns"];
+    m.write_hold_ns          = values["write_hold_ns"];
+    m.write_setup_ns         = values["write_setup_ns"];
+    m.held_pct               = values["held_pct"];
+    m.search_probes          = static_cast<int>(values["search_probes"]);
+    m.search_resolution_ps   = values["search_resolution_ps"];
+    m.search_step_ps         = values["search_step_ps"];
+    m.search_first_step_ps   = values["search_first_step_ps"];
+    m.search_range_ns        = values["search_range_ns"];
+    m.probe_settle_ns        = values["probe_settle_ns"];
 
     // corners
     const toml::node* corners = root.get("corner");

@@ -37,6 +37,16 @@ struct Method {
     double tail_end_ms            = 0;    // the tail run's end
     int    input_load_index       = 0;    // 1-based load index of the input sessions
     double input_slew_below_ns    = 0;    // pin capacitance at the slowest slew below this
+    double write_pulse_ns         = 0;    // a latch's write pulse, 50% to 50%
+    double write_hold_ns          = 0;    // from its closing edge to the data input's move
+    double write_setup_ns         = 0;    // from that move to the point's own waveforms
+    double held_pct               = 0;    // a latch output within this share of its rail holds
+    int    search_probes          = 0;    // a constraint search's most probes
+    double search_resolution_ps   = 0;    // its bracket's width at the end
+    double search_step_ps         = 0;    // its first step from a neighbour's result
+    double search_first_step_ps   = 0;    // and at a table's first point
+    double search_range_ns        = 0;    // the largest separation it draws either way
+    double probe_settle_ns        = 0;    // a probe's window after its last edge
 };
 
 struct Config {

@@ -104,6 +104,155 @@ std::vector<Arc> combinational_arcs(const liberty::CellInterface& cell)
     return arcs;
 }
 
+// ----------------------------------------------------------------------------
+// Latches
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// A latch function of one pin: its name and whether it is that pin (true) or
+// its complement
+struct OnePin {
+    std::string pin;
+    bool        positive = true;
+};
+
+OnePin one_pin(const std::string& text, const std::vector<std::string>& allowed, const std::string& where)
+{
+    liberty::Function function;
+    try {
+        function = liberty::Function::parse(text);
+    } catch (const Error& error) {
+        throw Error(where + ": \"" + text + "\": " + error.what());
+    }
+    if (function.inputs().size() != 1
+        || std::find(allowed.begin(), allowed.end(), function.inputs().front()) == allowed.end())
+        throw Error(where + ": \"" + text + "\" is not one of " + [&] {
+            std::string names;
+            for (const auto& name : allowed)
+                names += (names.empty() ? "" : ", ") + name;
+            return names;
+        }() + " or its complement");
+    OnePin result;
+    result.pin      = function.inputs().front();
+    result.positive = function.evaluate({{result.pin, true}});
+    if (result.positive == function.evaluate({{result.pin, false}}))
+        throw Error(where + ": \"" + text + "\" does not depend on " + result.pin);
+    return result;
+}
+
+std::vector<std::string> input_names(const liberty::CellInterface& cell)
+{
+    std::vector<std::string> names;
+    for (const liberty::Pin* input : cell.inputs())
+        names.push_back(input->name);
+    return names;
+}
+
+// The latch, its enable and data pins, and the output that shows its state
+struct LatchPins {
+    const liberty::Latch* latch = nullptr;
+    OnePin                enable;
+    OnePin                data;
+    const liberty::Pin*   output = nullptr;
+    bool                  output_positive = true;    // the output is the state, not its complement
+};
+
+LatchPins latch_pins(const liberty::CellInterface& cell)
+{
+    LatchPins pins;
+    pins.latch = cell.latch();
+    if (pins.latch == nullptr)
+        throw Error("cell " + cell.name + " has no latch group");
+    std::string where = "cell " + cell.name + " latch";
+    auto inputs  = input_names(cell);
+    pins.enable  = one_pin(pins.latch->enable, inputs, where + " enable");
+    pins.data    = one_pin(pins.latch->data_in, inputs, where + " data_in");
+    if (pins.enable.pin == pins.data.pin)
+        throw Error(where + ": enable and data_in are both pin " + pins.data.pin);
+    if (cell.outputs().size() != 1)
+        throw Error("cell " + cell.name + " has " + std::to_string(cell.outputs().size())
+                    + " outputs; a latch with one is supported");
+    pins.output = cell.outputs().front();
+    OnePin shown = one_pin(pins.output->function, {pins.latch->state, pins.latch->inverted},
+                           "cell " + cell.name + " output " + pins.output->name + " function");
+    pins.output_positive = shown.positive == (shown.pin == pins.latch->state);
+    return pins;
+}
+
+}  // namespace
+
+std::vector<Arc> latch_arcs(const liberty::CellInterface& cell)
+{
+    LatchPins pins = latch_pins(cell);
+
+    Arc data;
+    data.related_pin  = pins.data.pin;
+    data.pin          = pins.output->name;
+    data.timing_sense = pins.data.positive == pins.output_positive ? "positive_unate" : "negative_unate";
+    data.side_states  = {State{{pins.enable.pin, pins.enable.positive}}};
+
+    Arc enable;
+    enable.related_pin  = pins.enable.pin;
+    enable.pin          = pins.output->name;
+    enable.timing_sense = "non_unate";
+    enable.timing_type  = pins.enable.positive ? "rising_edge" : "falling_edge";
+    enable.side_states  = {State{}};
+    enable.data_pin     = pins.data.pin;
+    enable.data_inverts = data.timing_sense == "negative_unate";
+
+    std::vector<Arc> arcs;
+    for (const liberty::Pin* input : cell.inputs()) {
+        if (input->name == data.related_pin)
+            arcs.push_back(data);
+        if (input->name == enable.related_pin)
+            arcs.push_back(enable);
+    }
+    return arcs;
+}
+
+std::vector<Arc> cell_arcs(const liberty::CellInterface& cell)
+{
+    return cell.latch() != nullptr ? latch_arcs(cell) : combinational_arcs(cell);
+}
+
+std::vector<ArcEdge> arc_edges(const Arc& arc)
+{
+    std::vector<ArcEdge> edges;
+    if (!arc.enable_arc()) {
+        for (bool input_rising : {true, false}) {
+            ArcEdge edge;
+            edge.input_rising = input_rising;
+            if (arc.timing_sense == "positive_unate")
+                edge.output_rising = input_rising;
+            else if (arc.timing_sense == "negative_unate")
+                edge.output_rising = !input_rising;
+            else
+                throw Error("arc " + arc.name() + " is " + arc.timing_sense + "; its output edge follows its side state");
+            edge.side = arc.side();
+            edges.push_back(edge);
+        }
+        return edges;
+    }
+
+    // the opening edge sends the data level through; the output was the other
+    bool opening = arc.timing_type == "rising_edge";
+    if (!opening && arc.timing_type != "falling_edge")
+        throw Error("arc " + arc.name() + " is an enable arc of timing_type " + arc.timing_type);
+    if (arc.timing_sense != "non_unate")
+        throw Error("arc " + arc.name() + " is an enable arc with sense " + arc.timing_sense);
+    for (bool data_high : {true, false}) {
+        ArcEdge edge;
+        edge.input_rising       = opening;
+        edge.side               = arc.side();
+        edge.side[arc.data_pin] = data_high;
+        edge.output_rising      = data_high != arc.data_inverts;
+        edge.written            = !edge.output_rising;
+        edges.push_back(edge);
+    }
+    return edges;
+}
+
 std::string arc_when(const Arc& arc, const liberty::CellInterface& cell)
 {
     std::vector<std::string> order;
@@ -164,15 +313,52 @@ std::vector<LeakageState> leakage_states(const liberty::CellInterface& cell)
         order.push_back(input->name);
 
     std::vector<LeakageState> states;
+    if (cell.latch() == nullptr) {
+        for (const State& inputs : all_states(order)) {
+            LeakageState state;
+            state.inputs = inputs;
+            state.when   = when_text(inputs, order);
+            for (const liberty::Pin* output : cell.outputs())
+                state.outputs[output->name] = liberty::Function::parse(output->function).evaluate(inputs);
+            states.push_back(state);
+        }
+        return states;
+    }
+
+    // a latch: the output follows the data while enabled, else holds either level
+    LatchPins pins = latch_pins(cell);
+    const std::string& output = pins.output->name;
     for (const State& inputs : all_states(order)) {
-        LeakageState state;
-        state.inputs = inputs;
-        state.when   = when_text(inputs, order);
-        for (const liberty::Pin* output : cell.outputs())
-            state.outputs[output->name] = liberty::Function::parse(output->function).evaluate(inputs);
-        states.push_back(state);
+        bool enabled = inputs.at(pins.enable.pin) == pins.enable.positive;
+        bool shown   = (inputs.at(pins.data.pin) == pins.data.positive) == pins.output_positive;
+        for (bool level : {false, true}) {
+            if (enabled && level != shown)
+                continue;
+            LeakageState state;
+            state.inputs          = inputs;
+            state.when            = when_text(inputs, order) + (level ? "&" : "&!") + output;
+            state.outputs[output] = level;
+            state.written         = !enabled;
+            states.push_back(state);
+        }
     }
     return states;
+}
+
+const LeakageState& leakage_state_of(const std::vector<LeakageState>& states, const State& inputs,
+                                     const std::map<std::string, bool>& outputs, const std::string& cell)
+{
+    for (const auto& state : states)
+        if (state.inputs == inputs && state.outputs == outputs)
+            return state;
+    std::vector<std::string> order;
+    for (const auto& [pin, level] : inputs)
+        order.push_back(pin);
+    std::vector<std::string> shown;
+    for (const auto& [pin, level] : outputs)
+        shown.push_back(pin);
+    throw Error("cell " + cell + " has no leakage state " + when_text(inputs, order) + " with "
+                + when_text(outputs, shown));
 }
 
 }  // namespace flowell::flow

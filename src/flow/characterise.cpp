@@ -12,6 +12,7 @@
 #include <iostream>
 #include <mutex>
 #include <numeric>
+#include <optional>
 #include <thread>
 
 #include <fmt/format.h>
@@ -156,18 +157,18 @@ size_t input_slew_index(const fit::Grid& grid, double below)
 // Tables from records
 // ----------------------------------------------------------------------------
 
-// Static power of every leakage state of one corner, watts
-using StatePowers = std::vector<std::pair<State, double>>;
+// Static power of every leakage state of one corner, watts, in the order of
+// leakage_states
+struct StatePowers {
+    std::vector<LeakageState> states;
+    std::vector<double>       watts;
+};
 
-double state_power(const StatePowers& powers, const State& inputs, const std::string& cell)
+double state_power(const StatePowers& powers, const State& inputs, const std::string& pin, bool level,
+                   const std::string& cell)
 {
-    for (const auto& [state, power] : powers)
-        if (state == inputs)
-            return power;
-    std::vector<std::string> order;
-    for (const auto& [pin, level] : inputs)
-        order.push_back(pin);
-    throw Error("cell " + cell + " has no leakage state " + when_text(inputs, order) + " to subtract from an edge");
+    const LeakageState& state = leakage_state_of(powers.states, inputs, {{pin, level}}, cell);
+    return powers.watts.at(static_cast<size_t>(&state - powers.states.data()));
 }
 
 measure::SupplyVoltages supply_voltages(const Corner& corner)
@@ -191,21 +192,33 @@ void fill_timing(const CellContext& context, const Corner& corner, const Arc& ar
     double energy = units.capacitance * units.voltage * units.voltage;
     double ramp_start = context.config.method.start_ns * 1e-9;
 
-    // the states before and after each output edge
+    // the states before and after each output edge; a written latch output
+    // starts at its written level
     std::map<bool, measure::EdgeLeakage> leakage;
-    for (bool input_rising : {true, false}) {
-        State before = arc.side(), after = before;
-        before[arc.related_pin] = !input_rising;
-        after[arc.related_pin]  = input_rising;
-        leakage[output_rises(arc, input_rising)] = {state_power(powers, before, context.cell.name),
-                                                    state_power(powers, after, context.cell.name)};
+    std::map<bool, std::optional<bool>>  written;
+    for (const ArcEdge& edge : arc_edges(arc)) {
+        State before = edge.side, after = before;
+        before[arc.related_pin] = !edge.input_rising;
+        after[arc.related_pin]  = edge.input_rising;
+        leakage[edge.output_rising] = {
+            state_power(powers, before, arc.pin, !edge.output_rising, context.cell.name),
+            state_power(powers, after, arc.pin, edge.output_rising, context.cell.name)};
+        written[edge.output_rising] = edge.written;
     }
+    double held_band = context.config.method.held_pct / 100.0 * swing;
 
     size_t k = 0;
     for (Eigen::Index i = 0; i < rows; ++i)
         for (Eigen::Index j = 0; j < cols; ++j, ++k)
             for (bool rising : {true, false}) {
                 const auto& record = block.points.at(timing_point_id(k, rising));
+                if (written.at(rising)) {
+                    double level = *written.at(rising) ? swing : 0.0;
+                    if (std::abs(record.value("v_start") - level) > held_band)
+                        throw measure::PointFailure(record, "the latch output was written to " + format_value(level)
+                                                    + " V but starts the edge at "
+                                                    + format_value(record.value("v_start")) + " V");
+                }
                 auto edge = measure::edge_timing(record, rising, context.kit.thresholds(), swing);
                 double load = grid.index_2[static_cast<size_t>(j)] * units.capacitance;
                 double joules = measure::internal_energy(record, rising, supply_voltages(corner), load, swing,
@@ -416,7 +429,7 @@ void plan_cell(const Options& options, const Loaded& loaded, CellJob& job, std::
     input_slew_index(grid, method.input_slew_below_ns);
 
     // timing: every side state of every arc, split by edge when long
-    job.arcs = combinational_arcs(context.cell);
+    job.arcs = cell_arcs(context.cell);
     auto points = grid_points(grid);
     size_t first = plans.size();
     for (const auto& arc : job.arcs) {
@@ -511,10 +524,11 @@ int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const
             const liberty::Pin& out = *context.cell.outputs().front();
             double      out_swing = pin_voltage(corner, out.related_power_pin);
             StatePowers powers;
+            powers.states = states;
             for (size_t k = 0; k < states.size(); ++k) {
                 const auto& record = leakage.points.at("state" + std::to_string(k));
                 double power = measure::leakage_power(record, states[k].outputs.at(out.name), out_swing);
-                powers.emplace_back(states[k].inputs, power);
+                powers.watts.push_back(power);
                 data.leakage.push_back({states[k].when, power / loaded.kit.units().power});
             }
 
@@ -534,6 +548,7 @@ int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const
                 liberty::TimingData data_arc;
                 data_arc.related_pin  = arc.related_pin;
                 data_arc.timing_sense = arc.timing_sense;
+                data_arc.timing_type  = arc.timing_type;
                 data_arc.when         = arc_when(arc, context.cell);
                 fill_timing(context, corner, arc, grid, block_of(timing[a][side]), powers, data_arc);
                 output.timings.push_back(data_arc);
@@ -659,7 +674,7 @@ int refine(const Options& options, const std::string& cell)
 {
     Loaded           loaded  = load(options);
     CellContext      context = make_context(loaded.config, loaded.kit, cell, options.decks_folder);
-    std::vector<Arc> arcs    = combinational_arcs(context.cell);
+    std::vector<Arc> arcs    = cell_arcs(context.cell);
     int              batch   = 0;
 
     fit::Simulator simulate = [&](const std::vector<fit::Point>& points) {
@@ -727,18 +742,20 @@ int refine(const Options& options, const std::string& cell)
     return grid.misses() ? 1 : 0;
 }
 
-std::string session_deck(const Options& options, const std::string& cell, const std::string& kind)
+std::string session_deck(const Options& options, const std::string& cell, const std::string& kind,
+                         const std::string& related_pin)
 {
     Loaded           loaded  = load(options);
     CellContext      context = make_context(loaded.config, loaded.kit, cell, options.decks_folder);
-    std::vector<Arc> arcs    = combinational_arcs(context.cell);
+    std::vector<Arc> arcs    = cell_arcs(context.cell);
     fit::Grid        grid    = fit::read_grid(options.grids_folder + "/" + cell + ".toml");
+    const Arc&       arc     = related_pin.empty() ? arcs.front() : arc_of_input(arcs, related_pin, cell);
 
     spice::SessionPlan plan;
     if (kind == "timing")
-        plan = timing_session(context, arcs.front(), grid_points(grid));
+        plan = timing_session(context, arc, grid_points(grid));
     else if (kind == "input")
-        plan = input_session(context, arcs.front(), grid.index_1,
+        plan = input_session(context, arc, grid.index_1,
                              grid.index_2.at(static_cast<size_t>(loaded.config.method.input_load_index - 1)));
     else if (kind == "leakage")
         plan = leakage_session(context);

@@ -32,7 +32,9 @@ int characterise(const Options& options, const std::string& cell);
 // spice::Interrupted first
 int refine(const Options& options, const std::string& cell);
 
-// The rendered deck of one session of a cell, every corner block in it
-std::string session_deck(const Options& options, const std::string& cell, const std::string& kind);
+// The rendered deck of one session of a cell, every corner block in it, for
+// the arc from related_pin (the first arc when empty)
+std::string session_deck(const Options& options, const std::string& cell, const std::string& kind,
+                         const std::string& related_pin = "");
 
 }  // namespace flowell::flow

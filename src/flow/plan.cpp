@@ -3,6 +3,9 @@
 // ----------------------------------------------------------------------------
 #include "flow/plan.hpp"
 
+#include <algorithm>
+#include <optional>
+
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "measure/current.hpp"
@@ -85,12 +88,121 @@ std::string pwl_text(const CellContext& context, const Corner& corner, const std
     return text;
 }
 
-std::string input_sources(const CellContext& context, const std::string& switching)
+// ----------------------------------------------------------------------------
+// Latch write
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// The driver waveform of one edge from a start time, as PWL points; end is
+// set to its last time
+std::string edge_points(const CellContext& context, double low, double high, double slew, bool rising, double start,
+                        double& end)
+{
+    std::string text;
+    for (const auto& [time, fraction] : context.kit.driver_waveform().edge(slew)) {
+        double level = rising ? low + fraction * (high - low) : high - fraction * (high - low);
+        end = start + time * context.kit.units().time;
+        text += " " + format_spice(end) + " " + volts(level);
+    }
+    return text;
+}
+
+// The time from an edge's start to its crossing of half the swing
+double half_time(const CellContext& context, double slew)
+{
+    double previous_time = 0, previous_fraction = 0;
+    for (const auto& [time, fraction] : context.kit.driver_waveform().edge(slew)) {
+        if (fraction >= 0.5 && fraction > previous_fraction) {
+            double share = (0.5 - previous_fraction) / (fraction - previous_fraction);
+            return (previous_time + share * (time - previous_time)) * context.kit.units().time;
+        }
+        previous_time     = time;
+        previous_fraction = fraction;
+    }
+    throw Error("the driver waveform of slew " + format_value(slew) + " never reaches half its swing");
+}
+
+}  // namespace
+
+LatchWrite latch_write(const CellContext& context, const Corner& corner, bool level, bool data_high, double load)
+{
+    const liberty::Latch* latch = context.cell.latch();
+    if (latch == nullptr)
+        throw Error("cell " + context.cell.name + " has no latch to write");
+    std::vector<Arc> arcs = latch_arcs(context.cell);
+    const Arc*       data = nullptr;
+    const Arc*       enable = nullptr;
+    for (const auto& arc : arcs)
+        (arc.enable_arc() ? enable : data) = &arc;
+    if (data == nullptr || enable == nullptr)
+        throw Error("cell " + context.cell.name + " has no data and enable arcs to write its latch by");
+
+    const Method&       method = context.config.method;
+    const liberty::Pin& enable_pin = context.cell.pin(enable->related_pin);
+    const liberty::Pin& data_pin   = context.cell.pin(data->related_pin);
+    double enable_low  = pin_voltage(corner, enable_pin.related_ground_pin);
+    double enable_high = pin_voltage(corner, enable_pin.related_power_pin);
+    double data_low    = pin_voltage(corner, data_pin.related_ground_pin);
+    double data_high_v = pin_voltage(corner, data_pin.related_power_pin);
+    bool   opens_rising = enable->timing_type == "rising_edge";
+    bool   positive     = data->timing_sense == "positive_unate";
+    bool   data_written = level == positive;
+    double slew = context.cell.index_1.front();
+    double half = half_time(context, slew);
+
+    // the enable's pulse, 50% to 50%, then the data input's move
+    LatchWrite write;
+    write.enable_pin = enable->related_pin;
+    write.data_pin   = data->related_pin;
+    double start = method.start_ns * 1e-9, end = 0;
+    double idle  = opens_rising ? enable_low : enable_high;
+    write.enable_prefix = "0 " + volts(idle);
+    write.enable_prefix += edge_points(context, enable_low, enable_high, slew, opens_rising, start, end);
+    double closing = start + method.write_pulse_ns * 1e-9;
+    write.enable_prefix += edge_points(context, enable_low, enable_high, slew, !opens_rising, closing, end);
+
+    double move = closing + method.write_hold_ns * 1e-9;
+    double written_v = data_written ? data_high_v : data_low;
+    write.data_pwl   = "0 " + volts(written_v);
+    if (data_written != data_high)
+        write.data_pwl += edge_points(context, data_low, data_high_v, slew, data_high, move, end);
+    double final_v   = data_high ? data_high_v : data_low;
+    write.data_after = "0 " + volts(final_v) + " 1 " + volts(final_v);
+    double settle    = method.write_setup_ns + method.settle_ns_at_last_load * load / context.cell.index_2.back();
+    write.offset     = move + half + settle * 1e-9;
+    return write;
+}
+
+std::string written_pwl(const CellContext& context, const Corner& corner, const LatchWrite& write, double slew,
+                        bool rising, double& ramp_end)
+{
+    const liberty::Pin& pin = context.cell.pin(write.enable_pin);
+    double low   = pin_voltage(corner, pin.related_ground_pin);
+    double high  = pin_voltage(corner, pin.related_power_pin);
+    double start = write.offset + context.config.method.start_ns * 1e-9, end = 0;
+    std::string text = write.enable_prefix + edge_points(context, low, high, slew, rising, start, end);
+    ramp_end = end - write.offset;
+    return text;
+}
+
+Fields write_fields(const LatchWrite* write)
+{
+    if (write == nullptr)
+        return {{"offset", "0"}, {"write_alters", "* no latch write"}, {"static_alters", "* no latch write"}};
+    std::string data = "alter @v" + node(write->data_pin) + "[pwl] = [ ";
+    return {{"offset", format_spice(write->offset)},
+            {"write_alters", data + write->data_pwl + " ]"},
+            {"static_alters", data + write->data_after + " ]"}};
+}
+
+std::string input_sources(const CellContext& context, const std::string& switching,
+                          const std::vector<std::string>& driven)
 {
     std::string text;
     for (const liberty::Pin* input : context.cell.inputs()) {
         std::string n = node(input->name);
-        if (input->name == switching)
+        if (input->name == switching || std::find(driven.begin(), driven.end(), input->name) != driven.end())
             text += "v" + n + " " + n + " 0 pwl(0 0 1e-9 0 2e-9 0 3e-9 0)\n";
         else
             text += "v" + n + " " + n + " 0 dc 0\n";
@@ -116,17 +228,28 @@ std::string state_alters(const CellContext& context, const Corner& corner, const
 
 namespace {
 
-Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& arc, double slew, double load,
-                   bool input_rising)
+Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& arc, const ArcEdge& edge,
+                   double slew, double load)
 {
     const auto& t      = context.kit.thresholds();
     const auto& method = context.config.method;
-    bool        output_rising = output_rises(arc, input_rising);
+    bool        input_rising  = edge.input_rising;
+    bool        output_rising = edge.output_rising;
     double      in_swing  = pin_voltage(corner, context.cell.pin(arc.related_pin).related_power_pin);
     double      out_swing = pin_voltage(corner, context.cell.pin(arc.pin).related_power_pin);
 
+    // a held latch output is written opposite its edge first
     double ramp_end = 0;
-    std::string pwl = pwl_text(context, corner, arc.related_pin, slew, input_rising, ramp_end);
+    std::string pwl;
+    std::optional<LatchWrite> write;
+    if (edge.written) {
+        write = latch_write(context, corner, *edge.written, edge.side.at(arc.data_pin), load);
+        pwl   = written_pwl(context, corner, *write, slew, input_rising, ramp_end);
+    } else {
+        pwl = pwl_text(context, corner, arc.related_pin, slew, input_rising, ramp_end);
+    }
+    double offset = write ? write->offset : 0.0;
+
     double load_farads = load * context.kit.units().capacitance;
     double last_load = context.cell.index_2.back();
     double window = ramp_end + (method.settle_ns + method.settle_ns_at_last_load * load / last_load) * 1e-9;
@@ -139,7 +262,7 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
     std::string input_corners;
     for (const auto& [time, fraction] : context.kit.driver_waveform().edge(slew))
         input_corners += (input_corners.empty() ? "" : " ")
-                         + format_spice(method.start_ns * 1e-9 + time * context.kit.units().time);
+                         + format_spice(offset + method.start_ns * 1e-9 + time * context.kit.units().time);
     // compose reads "-0.01 -0.002" as one difference, so each value is bracketed
     std::string steps;
     for (double step : measure::corner_steps())
@@ -172,6 +295,17 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
                        {"settle_band", volts(method.final_rail_pct / 100.0 * out_swing)}};
     for (const auto& [name, value] : tail_fields(method, method.tail_steps_per_window, method.tail_ratio))
         fields[name] = value;
+    for (const auto& [name, value] : write_fields(write ? &*write : nullptr))
+        fields[name] = value;
+
+    // an enable arc's data input is a PWL, held at its level where nothing is written
+    if (arc.enable_arc() && !write) {
+        const liberty::Pin& data = context.cell.pin(arc.data_pin);
+        double level = pin_voltage(corner, edge.side.at(arc.data_pin) ? data.related_power_pin : data.related_ground_pin);
+        std::string held = "alter @v" + node(arc.data_pin) + "[pwl] = [ 0 " + volts(level) + " 1 " + volts(level) + " ]";
+        fields["write_alters"]  = held;
+        fields["static_alters"] = held;
+    }
     return fields;
 }
 
@@ -184,7 +318,9 @@ Fields arc_fields(const CellContext& context, const Arc& arc)
     fields["related_node"] = node(arc.related_pin);
     fields["pin"]          = arc.pin;
     fields["pin_node"]     = node(arc.pin);
-    fields["inputs"]       = input_sources(context, arc.related_pin);
+    fields["inputs"]       = input_sources(context, arc.related_pin,
+                                           arc.enable_arc() ? std::vector<std::string>{arc.data_pin}
+                                                            : std::vector<std::string>{});
     fields["first_load"]   = format_spice(context.cell.index_2.front() * context.kit.units().capacitance);
     return fields;
 }
@@ -242,6 +378,8 @@ double pin_voltage(const Corner& corner, const std::string& pg_pin)
 
 bool output_rises(const Arc& arc, bool input_rising)
 {
+    if (arc.enable_arc())
+        throw Error("arc " + arc.name() + " is an enable arc; its output edge follows its data input");
     if (arc.timing_sense == "positive_unate")
         return input_rising;
     if (arc.timing_sense == "negative_unate")
@@ -254,12 +392,26 @@ std::string timing_point_id(size_t index, bool output_rising)
     return "p" + std::to_string(index) + (output_rising ? "_rise" : "_fall");
 }
 
-// Both edges of every point at every corner, the side state set in each block;
-// a point's id is id_of(k, input_rising)
+std::vector<ArcEdge> input_edges(const Arc& arc)
+{
+    std::vector<ArcEdge> edges = arc_edges(arc);
+    if (!arc.enable_arc())
+        return edges;
+
+    // the enable's closing edge, from the open latch, holds the data level
+    ArcEdge closing;
+    closing.input_rising  = !edges.front().input_rising;
+    closing.side          = edges.front().side;
+    closing.output_rising = edges.front().output_rising;
+    return {edges.front(), closing};
+}
+
+// Every edge of every point at every corner, the side state set in each block;
+// a point's id is id_of(k, edge)
 template <typename IdOf>
 spice::SessionPlan edge_session(const CellContext& context, const Arc& arc, const std::string& name,
-                                const std::string& deck, const std::vector<TablePoint>& points, IdOf id_of,
-                                Edges edges = Edges::both)
+                                const std::string& deck, const std::vector<TablePoint>& points,
+                                const std::vector<ArcEdge>& edges, IdOf id_of)
 {
     spice::SessionPlan plan;
     plan.name          = name;
@@ -276,12 +428,10 @@ spice::SessionPlan edge_session(const CellContext& context, const Arc& arc, cons
         for (const auto& [name, value] : supply_values(corner))
             block.fields[name] = value;
         for (size_t k = 0; k < points.size(); ++k)
-            for (bool input_rising : {true, false}) {
-                if ((edges == Edges::rising && !input_rising) || (edges == Edges::falling && input_rising))
-                    continue;
+            for (const ArcEdge& edge : edges) {
                 spice::PointPlan point;
-                point.id     = id_of(k, input_rising);
-                point.fields = edge_fields(context, corner, arc, points[k].first, points[k].second, input_rising);
+                point.id     = id_of(k, edge);
+                point.fields = edge_fields(context, corner, arc, edge, points[k].first, points[k].second);
                 point.fields["id"] = point.id;
                 block.points.push_back(point);
             }
@@ -293,14 +443,21 @@ spice::SessionPlan edge_session(const CellContext& context, const Arc& arc, cons
 spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, const std::vector<TablePoint>& points,
                                   Edges edges)
 {
+    std::vector<ArcEdge> all = arc_edges(arc), chosen;
+    for (size_t e = 0; e < all.size(); ++e)
+        if (edges == Edges::both || (edges == Edges::rising) == (e == 0))
+            chosen.push_back(all[e]);
+
     std::string name = context.cell.name + "__timing__" + arc.related_pin + "_" + arc.pin;
     if (arc.chosen > 0)
         name += "__side" + std::to_string(arc.chosen);
-    if (edges != Edges::both)
-        name += edges == Edges::rising ? "__in_rise" : "__in_fall";
-    auto plan = edge_session(context, arc, name, "timing.sp", points,
-                             [&](size_t k, bool input_rising) { return timing_point_id(k, output_rises(arc, input_rising)); },
-                             edges);
+    if (edges != Edges::both) {
+        const ArcEdge& edge = chosen.front();
+        name += arc.enable_arc() ? (edge.output_rising ? "__out_rise" : "__out_fall")
+                                 : (edge.input_rising ? "__in_rise" : "__in_fall");
+    }
+    auto plan = edge_session(context, arc, name, "timing.sp", points, chosen,
+                             [&](size_t k, const ArcEdge& edge) { return timing_point_id(k, edge.output_rising); });
     plan.fields["settle_nodes"] = settle_nodes(context, arc);
     return plan;
 }
@@ -317,7 +474,8 @@ spice::SessionPlan input_session(const CellContext& context, const Arc& arc, con
     for (double slew : slews)
         points.emplace_back(slew, load);
     return edge_session(context, arc, context.cell.name + "__input__" + arc.related_pin, "input.sp", points,
-                        input_point_id);
+                        input_edges(arc),
+                        [](size_t k, const ArcEdge& edge) { return input_point_id(k, edge.input_rising); });
 }
 
 spice::SessionPlan leakage_session(const CellContext& context)

@@ -59,13 +59,45 @@ spice::Fields corner_fields(const CellContext& context, const Corner& corner);
 std::string pwl_text(const CellContext& context, const Corner& corner, const std::string& pin, double slew,
                      bool rising, double& ramp_end);
 
-// A source for every input: a PWL on the switching one, DC 0 on the others
-std::string input_sources(const CellContext& context, const std::string& switching);
+// ----------------------------------------------------------------------------
+// Writing a latch before an edge
+// ----------------------------------------------------------------------------
+
+// A latch whose output is held when a point starts is written first: its
+// enable pulses with the data input at the written level, the data input
+// moves to its level for the edge, and the point's own waveforms follow,
+// shifted by offset. Every time a deck reports is taken from the offset.
+struct LatchWrite {
+    double      offset = 0;       // seconds
+    std::string enable_pin;
+    std::string data_pin;
+    std::string enable_prefix;    // the enable's PWL points before the offset
+    std::string data_pwl;         // the data input through the write and after it
+    std::string data_after;       // the data input held at its level after the write
+};
+
+// The write of the latch output to level, the data input then at data_high;
+// the output, loaded by load (pF), has as long to settle as a window gives
+LatchWrite latch_write(const CellContext& context, const Corner& corner, bool level, bool data_high, double load);
+
+// pwl_text of an edge on the latch's enable, after the write
+std::string written_pwl(const CellContext& context, const Corner& corner, const LatchWrite& write, double slew,
+                        bool rising, double& ramp_end);
+
+// The fields offset, write_alters (the data input's PWL, or a comment) and
+// static_alters (the data input at its level after the write) of a point
+spice::Fields write_fields(const LatchWrite* write);
+
+// A source for every input: a PWL on the switching one and on each of
+// driven, DC 0 on the others
+std::string input_sources(const CellContext& context, const std::string& switching,
+                          const std::vector<std::string>& driven = {});
 
 // alter lines that set the inputs of a state at the corner's rails
 std::string state_alters(const CellContext& context, const Corner& corner, const State& state);
 
-// common_fields with the arc's pins, input sources and first load
+// common_fields with the arc's pins, input sources and first load; an enable
+// arc drives its data pin by a PWL too
 spice::Fields arc_fields(const CellContext& context, const Arc& arc);
 
 // The nodes whose static levels end an edge: every inner node of the cell
@@ -80,8 +112,13 @@ spice::Fields tail_fields(const Method& method, double steps_per_window, double 
 // Sessions
 // ----------------------------------------------------------------------------
 
-// Input edges of a timing session: both, or one when a long session is split
+// Edges of a timing session: both, or one when a long session is split (the
+// input's rise or fall; an enable arc's output rise or fall)
 enum class Edges { both, rising, falling };
+
+// The edges of an input session: the arc's own, or an enable's opening edge
+// and its closing edge from the open latch
+std::vector<ArcEdge> input_edges(const Arc& arc);
 
 // Points at the arc's chosen side state; a session of one edge, or of a side
 // state other than the first, carries it in its name

@@ -57,6 +57,41 @@ const char* const cell_attributes[] = {
 const char* const pin_flags[] = {
     "clock", "isolation_cell_data_pin", "isolation_cell_enable_pin", "power_down_function"};
 
+// The index of the first setup or hold table and of the first pulse-width
+// table; every other such table of the cell must share it
+void read_constraint_index(const Group& cell_group, const std::string& file, CellInterface& cell)
+{
+    auto& index = cell.constraints;
+    for (const Group* source : cell_group.groups_of("pin"))
+        for (const Group* timing : source->groups_of("timing")) {
+            const Attribute* type = timing->find_attribute("timing_type");
+            if (type == nullptr)
+                continue;
+            bool pulse = type->text() == "min_pulse_width";
+            if (!pulse && !starts_with(type->text(), "setup_") && !starts_with(type->text(), "hold_"))
+                continue;
+            if (timing->find_attribute("violation_delay_degrade_pct") != nullptr)
+                index.degrade_pct = number(*timing, "violation_delay_degrade_pct", file);
+            for (const Group& table : timing->groups) {
+                if (table.type != "rise_constraint" && table.type != "fall_constraint")
+                    continue;
+                std::string where = file + ":" + std::to_string(table.line);
+                auto first = parse_list(table.attribute("index_1").text(), where);
+                if (pulse) {
+                    if (!index.pulse.empty() && index.pulse != first)
+                        throw Error(where + ": cell " + cell.name + " has pulse-width tables of two indexes");
+                    index.pulse = first;
+                    continue;
+                }
+                auto second = parse_list(table.attribute("index_2").text(), where);
+                if (!index.related.empty() && (index.related != first || index.constrained != second))
+                    throw Error(where + ": cell " + cell.name + " has constraint tables of two indexes");
+                index.related     = first;
+                index.constrained = second;
+            }
+        }
+}
+
 CellInterface read_cell(const Group& group, const std::string& file)
 {
     CellInterface cell;
@@ -107,6 +142,19 @@ CellInterface read_cell(const Group& group, const std::string& file)
         }
         cell.pins.push_back(pin);
     }
+
+    for (const Group* latch : group.groups_of("latch")) {
+        std::string where = file + ":" + std::to_string(latch->line);
+        if (latch->args.size() != 2)
+            throw Error(where + ": cell " + cell.name + " has a latch group without its two state names");
+        Latch read;
+        read.state    = latch->args[0].text;
+        read.inverted = latch->args[1].text;
+        read.data_in  = latch->attribute("data_in").text();
+        read.enable   = latch->attribute("enable").text();
+        cell.latches.push_back(read);
+    }
+    read_constraint_index(group, file, cell);
     return cell;
 }
 
@@ -191,6 +239,13 @@ std::vector<const Pin*> CellInterface::inputs() const
         if (candidate.direction == "input")
             found.push_back(&candidate);
     return found;
+}
+
+const Latch* CellInterface::latch() const
+{
+    if (latches.size() > 1)
+        throw Error("cell " + name + " has " + std::to_string(latches.size()) + " latch groups; one is supported");
+    return latches.empty() ? nullptr : &latches.front();
 }
 
 std::vector<const Pin*> CellInterface::outputs() const

@@ -63,6 +63,23 @@ struct Pin {
     std::map<std::string, std::string> flags;    // clock, isolation pins, power_down_function
 };
 
+// A latch group: the state and its complement, and the pins that write it
+struct Latch {
+    std::string state;        // e.g. IQ, which the output's function names
+    std::string inverted;     // e.g. IQ_N
+    std::string data_in;
+    std::string enable;       // transparent while this function is true
+};
+
+// Index of the kit's constraint tables: setup and hold by related and
+// constrained pin transition, pulse width by related pin transition
+struct ConstraintIndex {
+    std::vector<double> related;
+    std::vector<double> constrained;
+    std::vector<double> pulse;
+    double              degrade_pct = 0;    // violation_delay_degrade_pct
+};
+
 struct CellInterface {
     std::string                        name;
     double                             area = 0;
@@ -71,10 +88,13 @@ struct CellInterface {
     std::vector<Pin>                   pins;
     std::vector<double>                index_1;          // kit slews of the delay tables
     std::vector<double>                index_2;          // kit loads of the delay tables
+    std::vector<Latch>                 latches;
+    ConstraintIndex                    constraints;      // empty without constraint tables
 
     const Pin& pin(const std::string& pin_name) const;
     std::vector<const Pin*> inputs() const;
     std::vector<const Pin*> outputs() const;
+    const Latch* latch() const;    // the one latch group, or null; two are an error
 };
 
 class KitHeader {

@@ -109,6 +109,51 @@ Group receiver_group(const PinData& pin, const std::string& where)
     return group;
 }
 
+// rise_constraint or fall_constraint of one constraint
+Group constraint_table(const std::string& type, const ConstraintData& data, const Eigen::MatrixXd& values,
+                       const std::string& where)
+{
+    bool pulse = data.constrained.empty();
+    if (static_cast<size_t>(values.rows()) != data.related.size()
+        || static_cast<size_t>(values.cols()) != (pulse ? 1 : data.constrained.size()))
+        throw Error(where + " has a " + type + " table unlike its index");
+    Group group;
+    group.type = type;
+    group.args = {quoted(pulse ? "flowell_pulse" : "flowell_constraint")};
+    group.add_complex("index_1", {quoted(list_text(data.related))});
+    std::vector<Value> rows;
+    if (pulse) {
+        std::vector<double> row;
+        for (Eigen::Index i = 0; i < values.rows(); ++i)
+            row.push_back(values(i, 0));
+        rows.push_back(quoted(list_text(row)));
+    } else {
+        group.add_complex("index_2", {quoted(list_text(data.constrained))});
+        for (Eigen::Index i = 0; i < values.rows(); ++i) {
+            std::vector<double> row;
+            for (Eigen::Index j = 0; j < values.cols(); ++j)
+                row.push_back(values(i, j));
+            rows.push_back(quoted(list_text(row)));
+        }
+    }
+    group.add_complex("values", rows);
+    return group;
+}
+
+Group constraint_group(const ConstraintData& data, const std::string& where)
+{
+    Group timing;
+    timing.type = "timing";
+    timing.add_simple("related_pin", data.related_pin, true);
+    timing.add_simple("timing_type", data.timing_type, true);
+    if (data.rise.size() == 0)
+        throw Error(where + " has no rise_constraint of its " + data.timing_type);
+    timing.groups.push_back(constraint_table("rise_constraint", data, data.rise, where));
+    if (data.fall.size() > 0)
+        timing.groups.push_back(constraint_table("fall_constraint", data, data.fall, where));
+    return timing;
+}
+
 std::string bias_pin(const CellInterface& cell, const std::string& well_type)
 {
     for (const auto& pg : cell.pg_pins)
@@ -159,6 +204,15 @@ Group cell_group(const CellData& data)
         throw Error("cell " + cell.name + " has no leakage states");
     group.add_simple("cell_leakage_power", format_value(total / static_cast<double>(data.leakage.size())));
 
+    for (const auto& latch : cell.latches) {
+        Group stored;
+        stored.type = "latch";
+        stored.args = {quoted(latch.state), quoted(latch.inverted)};
+        stored.add_simple("enable", latch.enable, true);
+        stored.add_simple("data_in", latch.data_in, true);
+        group.groups.push_back(stored);
+    }
+
     for (const auto& pg : cell.pg_pins) {
         Group pin;
         pin.type = "pg_pin";
@@ -204,6 +258,8 @@ Group cell_group(const CellData& data)
             pin.add_simple("max_transition", format_value(data.max_slew));
             if (!measured->receiver_left_out)
                 pin.groups.push_back(receiver_group(*measured, "cell " + cell.name + " pin " + source.name));
+            for (const auto& constraint : measured->constraints)
+                pin.groups.push_back(constraint_group(constraint, "cell " + cell.name + " pin " + source.name));
         } else {
             if (source.max_capacitance > 0)
                 pin.add_simple("max_capacitance", format_value(source.max_capacitance));
@@ -287,7 +343,9 @@ Group library_group(const KitHeader& kit, const Corner& corner, const std::strin
         {"power_lut_template", {"flowell_power", "input_transition_time", "total_output_net_capacitance"}},
         {"output_current_template",
          {"flowell_current", "input_net_transition", "total_output_net_capacitance", "time"}},
-        {"lu_table_template", {"flowell_receiver", "input_net_transition"}}};
+        {"lu_table_template", {"flowell_receiver", "input_net_transition"}},
+        {"lu_table_template", {"flowell_constraint", "related_pin_transition", "constrained_pin_transition"}},
+        {"lu_table_template", {"flowell_pulse", "related_pin_transition"}}};
     for (const auto& [type, words] : templates) {
         Group lookup;
         lookup.type = type;

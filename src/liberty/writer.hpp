@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include <Eigen/Dense>
+
 #include "config/config.hpp"
 #include "fit/table.hpp"
 #include "liberty/kit.hpp"
@@ -43,6 +45,17 @@ struct ReceiverTable {
     std::vector<double> values;    // pF
 };
 
+// A constraint of an input pin to a related pin: setup and hold by related
+// and constrained pin transition, a pulse width by related pin transition
+struct ConstraintData {
+    std::string         related_pin;
+    std::string         timing_type;    // setup_falling, hold_falling, min_pulse_width
+    std::vector<double> related;        // ns, index_1
+    std::vector<double> constrained;    // ns, index_2; empty for a pulse width
+    Eigen::MatrixXd     rise;           // ns by related (rows) and constrained pin transition
+    Eigen::MatrixXd     fall;           // empty where the constraint has no fall table
+};
+
 struct PinData {
     std::string             name;
     double                  rise_capacitance = 0;    // pF, inputs only
@@ -53,6 +66,7 @@ struct PinData {
     ReceiverTable           receiver_capacitance2_fall;
     bool                    receiver_left_out = false;    // its tables missed the receiver check
     std::vector<TimingData> timings;                 // outputs only
+    std::vector<ConstraintData> constraints;         // inputs only
 };
 
 struct LeakageData {

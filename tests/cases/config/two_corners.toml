@@ -25,6 +25,16 @@ tail_ratio             = 1.1
 tail_end_ms            = 1000.0
 input_load_index       = 4
 input_slew_below_ns    = 0.1
+write_pulse_ns         = 0.8
+write_hold_ns          = 0.3
+write_setup_ns         = 0.4
+held_pct               = 10.0
+search_probes          = 16
+search_resolution_ps   = 1.0
+search_step_ps         = 10.0
+search_first_step_ps   = 50.0
+search_range_ns        = 5.0
+probe_settle_ns        = 2.0
 
 [[corner]]
 name    = "tt_027C_1v80"
