@@ -540,3 +540,145 @@ TEST(When, BufferTakesNoWhen)
     EXPECT_EQ(flowell::flow::with_when(arc, "", buffer).chosen, 0u);
     EXPECT_THROW(flowell::flow::with_when(arc, "A", buffer), flowell::Error);
 }
+
+// ----------------------------------------------------------------------------
+// Latch
+// ----------------------------------------------------------------------------
+
+namespace {
+
+CellInterface latch_cell(const std::string& enable = "SLEEP_B", const std::string& output = "IQ")
+{
+    CellInterface result = cell("inputisolatch", {pin("D", "input"), pin("SLEEP_B", "input"), pin("Q", "output", output)});
+    result.latches.push_back({"IQ", "IQ_N", "D", enable});
+    return result;
+}
+
+}  // namespace
+
+TEST(Latch, DataArcIsCombinationalWhileEnabled)
+{
+    auto        arcs = flowell::flow::cell_arcs(latch_cell());
+    const Arc&  data = arc_from(arcs, "D");
+    EXPECT_EQ(data.timing_type, "combinational");
+    EXPECT_EQ(data.timing_sense, "positive_unate");
+    EXPECT_FALSE(data.enable_arc());
+    EXPECT_EQ(flowell::flow::arc_when(data, latch_cell()), "SLEEP_B");
+}
+
+TEST(Latch, EnableArcIsRisingEdgeNonUnate)
+{
+    auto       arcs   = flowell::flow::cell_arcs(latch_cell());
+    const Arc& enable = arc_from(arcs, "SLEEP_B");
+    EXPECT_EQ(enable.timing_type, "rising_edge");
+    EXPECT_EQ(enable.timing_sense, "non_unate");
+    EXPECT_EQ(enable.data_pin, "D");
+    EXPECT_EQ(flowell::flow::arc_when(enable, latch_cell()), "");
+}
+
+TEST(Latch, EnableEdgesWriteTheOppositeLevelFirst)
+{
+    auto       arcs  = flowell::flow::cell_arcs(latch_cell());
+    auto       edges = flowell::flow::arc_edges(arc_from(arcs, "SLEEP_B"));
+    ASSERT_EQ(edges.size(), 2u);
+    for (const auto& edge : edges) {
+        EXPECT_TRUE(edge.input_rising);
+        ASSERT_TRUE(edge.written.has_value());
+        EXPECT_EQ(*edge.written, !edge.output_rising);
+        EXPECT_EQ(edge.side.at("D"), edge.output_rising);
+    }
+    EXPECT_TRUE(edges[0].output_rising);
+    EXPECT_FALSE(edges[1].output_rising);
+}
+
+TEST(Latch, DataEdgesWriteNothing)
+{
+    auto edges = flowell::flow::arc_edges(arc_from(flowell::flow::cell_arcs(latch_cell()), "D"));
+    ASSERT_EQ(edges.size(), 2u);
+    for (const auto& edge : edges) {
+        EXPECT_FALSE(edge.written.has_value());
+        EXPECT_EQ(edge.output_rising, edge.input_rising);
+        EXPECT_EQ(edge.side, (State{{"SLEEP_B", true}}));
+    }
+}
+
+TEST(Latch, LowEnableOpensOnTheFallingEdge)
+{
+    CellInterface low = cell("latch_low", {pin("D", "input"), pin("GATE_B", "input"), pin("Q", "output", "IQ")});
+    low.latches.push_back({"IQ", "IQ_N", "D", "!GATE_B"});
+    auto       arcs   = flowell::flow::cell_arcs(low);
+    const Arc& enable = arc_from(arcs, "GATE_B");
+    EXPECT_EQ(enable.timing_type, "falling_edge");
+    EXPECT_EQ(flowell::flow::arc_when(arc_from(arcs, "D"), low), "!GATE_B");
+    for (const auto& edge : flowell::flow::arc_edges(enable))
+        EXPECT_FALSE(edge.input_rising);
+}
+
+TEST(Latch, InvertedOutputMakesTheDataArcNegative)
+{
+    auto       arcs = flowell::flow::cell_arcs(latch_cell("SLEEP_B", "IQ_N"));
+    const Arc& data = arc_from(arcs, "D");
+    EXPECT_EQ(data.timing_sense, "negative_unate");
+    auto edges = flowell::flow::arc_edges(arc_from(arcs, "SLEEP_B"));
+    ASSERT_EQ(edges.size(), 2u);
+    EXPECT_FALSE(edges[0].output_rising);
+    EXPECT_EQ(edges[0].side.at("D"), true);
+    EXPECT_EQ(*edges[0].written, true);
+}
+
+TEST(Latch, OutputOfAnotherStateFails)
+{
+    EXPECT_THROW(flowell::flow::cell_arcs(latch_cell("SLEEP_B", "IQX")), flowell::Error);
+}
+
+TEST(Latch, EnableNamingAnAbsentPinFails)
+{
+    try {
+        flowell::flow::cell_arcs(latch_cell("GATE"));
+        FAIL() << "an enable naming a pin the cell lacks gave arcs";
+    } catch (const flowell::Error& error) {
+        std::string message = error.what();
+        EXPECT_NE(message.find("cell inputisolatch latch enable"), std::string::npos) << message;
+        EXPECT_NE(message.find("GATE"), std::string::npos) << message;
+    }
+}
+
+TEST(Latch, SixLeakageStatesNameTheOutput)
+{
+    auto states = leakage_states(latch_cell());
+    ASSERT_EQ(states.size(), 6u);
+    const std::vector<std::string> when    = {"!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q", "!D&SLEEP_B&!Q",
+                                              "D&!SLEEP_B&!Q",  "D&!SLEEP_B&Q",  "D&SLEEP_B&Q"};
+    const std::vector<bool>        written = {true, true, false, true, true, false};
+    for (size_t i = 0; i < states.size(); ++i) {
+        EXPECT_EQ(states[i].when, when[i]);
+        EXPECT_EQ(states[i].written, written[i]) << when[i];
+        EXPECT_EQ(states[i].outputs.at("Q"), when[i].substr(when[i].size() - 2) != "!Q") << when[i];
+    }
+}
+
+TEST(Latch, LeakageStateFoundByInputsAndOutput)
+{
+    auto states = leakage_states(latch_cell());
+    const auto& held = flowell::flow::leakage_state_of(states, {{"D", true}, {"SLEEP_B", false}}, {{"Q", false}},
+                                                       "inputisolatch");
+    EXPECT_EQ(held.when, "D&!SLEEP_B&!Q");
+    EXPECT_THROW(flowell::flow::leakage_state_of(states, {{"D", true}, {"SLEEP_B", true}}, {{"Q", false}},
+                                                 "inputisolatch"),
+                 flowell::Error);
+}
+
+TEST(Latch, KitCellArcsAndStates)
+{
+    auto config = flowell::read_config("config/flowell.toml");
+    auto kit    = flowell::liberty::KitHeader::read(config.kit_header);
+    const CellInterface& latch = kit.cell("sky130_fd_sc_hd__lpflow_inputisolatch_1");
+    ASSERT_NE(latch.latch(), nullptr);
+    EXPECT_EQ(latch.latch()->data_in, "D");
+    EXPECT_EQ(latch.latch()->enable, "SLEEP_B");
+    auto arcs = flowell::flow::cell_arcs(latch);
+    ASSERT_EQ(arcs.size(), 2u);
+    EXPECT_EQ(arcs[0].name(), "D>Q");
+    EXPECT_EQ(arcs[1].name(), "SLEEP_B>Q");
+    EXPECT_EQ(leakage_states(latch).size(), 6u);
+}

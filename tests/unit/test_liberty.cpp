@@ -555,6 +555,31 @@ TEST(Kit, InverterIndex)
     EXPECT_EQ(cell.index_2, kit_loads);
 }
 
+TEST(Kit, LatchGroupAndConstraintIndex)
+{
+    const auto& cell = kit().cell("sky130_fd_sc_hd__lpflow_inputisolatch_1");
+    ASSERT_NE(cell.latch(), nullptr);
+    EXPECT_EQ(cell.latch()->state, "IQ");
+    EXPECT_EQ(cell.latch()->inverted, "IQ_N");
+    EXPECT_EQ(cell.latch()->data_in, "D");
+    EXPECT_EQ(cell.latch()->enable, "SLEEP_B");
+    const std::vector<double> kit_constraint = {0.01, 0.5, 1.5};
+    EXPECT_EQ(cell.constraints.related, kit_constraint);
+    EXPECT_EQ(cell.constraints.constrained, kit_constraint);
+    EXPECT_EQ(cell.constraints.pulse, kit_constraint);
+    EXPECT_DOUBLE_EQ(cell.constraints.degrade_pct, 10.0);
+    EXPECT_EQ(cell.pin("SLEEP_B").flags.at("clock"), "true");
+    EXPECT_EQ(cell.pin("Q").flags.at("power_down_function"), "(!VPWR+VGND)");
+}
+
+TEST(Kit, CombinationalCellHasNoLatchOrConstraints)
+{
+    const auto& cell = kit().cell(inverter);
+    EXPECT_EQ(cell.latch(), nullptr);
+    EXPECT_TRUE(cell.constraints.related.empty());
+    EXPECT_TRUE(cell.constraints.pulse.empty());
+}
+
 TEST(Kit, UnknownCellFails)
 {
     EXPECT_THROW(kit().cell("nokit_fd_sc_hd__lpflow_clkinvkapwr_4"), flowell::Error);
@@ -811,6 +836,154 @@ TEST(Writer, WrittenLibraryParses)
     Group library = inverter_library(biased_corner());
     Group back    = flowell::liberty::parse(flowell::liberty::write(library), "written.lib");
     expect_same(library, back);
+}
+
+namespace {
+
+// The latch with both arcs, its constraints and six states; corners of every
+// constraint table differ
+CellData latch_data()
+{
+    CellData data;
+    data.interface = &kit().cell("sky130_fd_sc_hd__lpflow_inputisolatch_1");
+    data.max_slew  = 1.5;
+    for (const char* name : {"D", "SLEEP_B"}) {
+        PinData input;
+        input.name             = name;
+        input.rise_capacitance = 0.0017;
+        input.fall_capacitance = 0.0016;
+        input.receiver_left_out = true;
+        data.pins.push_back(input);
+    }
+    flowell::liberty::ConstraintData setup;
+    setup.related_pin = "SLEEP_B";
+    setup.timing_type = "setup_falling";
+    setup.related     = {0.01, 0.5, 1.5};
+    setup.constrained = {0.01, 0.5, 1.5};
+    setup.rise.resize(3, 3);
+    setup.rise << 0.011, 0.012, 0.013, -0.021, -0.022, -0.023, 0.031, 0.032, 0.033;
+    setup.fall = setup.rise * 2;
+    flowell::liberty::ConstraintData pulse;
+    pulse.related_pin = "SLEEP_B";
+    pulse.timing_type = "min_pulse_width";
+    pulse.related     = {0.01, 0.5, 1.5};
+    pulse.rise.resize(3, 1);
+    pulse.rise << 0.21, 0.32, 0.43;
+    data.pins[0].constraints.push_back(setup);
+    data.pins[1].constraints.push_back(pulse);
+
+    PinData out;
+    out.name = "Q";
+    for (const char* related : {"D", "SLEEP_B"}) {
+        TimingData timing;
+        timing.related_pin     = related;
+        timing.timing_sense    = std::string(related) == "D" ? "positive_unate" : "non_unate";
+        timing.timing_type     = std::string(related) == "D" ? "combinational" : "rising_edge";
+        timing.when            = std::string(related) == "D" ? "SLEEP_B" : "";
+        timing.cell_rise       = table(0.02);
+        timing.cell_fall       = table(0.03);
+        timing.rise_transition = table(0.04);
+        timing.fall_transition = table(0.05);
+        timing.rise_power      = table(0.006);
+        timing.fall_power      = table(0.007);
+        timing.output_current_rise = vectors(1.0);
+        timing.output_current_fall = vectors(-1.0);
+        out.timings.push_back(timing);
+    }
+    data.pins.push_back(out);
+    data.leakage = {{"!D&!SLEEP_B&!Q", 0.01}, {"!D&!SLEEP_B&Q", 0.003}, {"!D&SLEEP_B&!Q", 0.011},
+                    {"D&!SLEEP_B&!Q", 0.012}, {"D&!SLEEP_B&Q", 0.004}, {"D&SLEEP_B&Q", 0.005}};
+    return data;
+}
+
+Group latch_library()
+{
+    return flowell::liberty::library_group(kit(), biased_corner(), "sky130_fd_sc_hd_flowell__tt_027C_1v80_rbb0v30",
+                                           {latch_data()}, "Generated for a test; do not edit.");
+}
+
+}  // namespace
+
+TEST(Writer, LatchGroupAndIsolationPins)
+{
+    Group library = flowell::liberty::parse(flowell::liberty::write(latch_library()), "latch.lib");
+    const Group& cell = library.group("cell", "sky130_fd_sc_hd__lpflow_inputisolatch_1");
+    const Group& latch = cell.group("latch", "IQ");
+    ASSERT_EQ(latch.args.size(), 2u);
+    EXPECT_EQ(latch.args[1].text, "IQ_N");
+    EXPECT_EQ(latch.attribute("enable").text(), "SLEEP_B");
+    EXPECT_EQ(latch.attribute("data_in").text(), "D");
+    EXPECT_EQ(cell.attribute("is_isolation_cell").text(), "true");
+    EXPECT_EQ(cell.group("pin", "D").attribute("isolation_cell_data_pin").text(), "true");
+    EXPECT_EQ(cell.group("pin", "SLEEP_B").attribute("isolation_cell_enable_pin").text(), "true");
+    EXPECT_EQ(cell.group("pin", "SLEEP_B").attribute("clock").text(), "true");
+    EXPECT_EQ(cell.group("pin", "Q").attribute("function").text(), "IQ");
+    EXPECT_EQ(cell.group("pin", "Q").attribute("power_down_function").text(), "(!VPWR+VGND)");
+    EXPECT_EQ(cell.groups_of("leakage_power").size(), 6u);
+}
+
+TEST(Writer, LatchArcsCarryTheirTypes)
+{
+    Group        library = latch_library();
+    const Group& q = library.group("cell", "sky130_fd_sc_hd__lpflow_inputisolatch_1").group("pin", "Q");
+    std::map<std::string, std::string> types, senses, whens;
+    for (const Group* timing : q.groups_of("timing")) {
+        std::string related = timing->attribute("related_pin").text();
+        types[related]  = timing->attribute("timing_type").text();
+        senses[related] = timing->attribute("timing_sense").text();
+        whens[related]  = timing->find_attribute("when") ? timing->attribute("when").text() : "";
+    }
+    EXPECT_EQ(types, (std::map<std::string, std::string>{{"D", "combinational"}, {"SLEEP_B", "rising_edge"}}));
+    EXPECT_EQ(senses, (std::map<std::string, std::string>{{"D", "positive_unate"}, {"SLEEP_B", "non_unate"}}));
+    EXPECT_EQ(whens, (std::map<std::string, std::string>{{"D", "SLEEP_B"}, {"SLEEP_B", ""}}));
+}
+
+TEST(Writer, SetupTablesByRelatedAndConstrainedTransition)
+{
+    Group library = latch_library();
+    const Group& d = library.group("cell", "sky130_fd_sc_hd__lpflow_inputisolatch_1").group("pin", "D");
+    auto timings = d.groups_of("timing");
+    ASSERT_EQ(timings.size(), 1u);
+    EXPECT_EQ(timings[0]->attribute("timing_type").text(), "setup_falling");
+    EXPECT_EQ(timings[0]->attribute("related_pin").text(), "SLEEP_B");
+    const Group& rise = *timings[0]->groups_of("rise_constraint").front();
+    EXPECT_EQ(rise.name(), "flowell_constraint");
+    EXPECT_EQ(rise.attribute("index_1").text(), "0.01, 0.5, 1.5");
+    ASSERT_EQ(rise.attribute("values").values.size(), 3u);
+    EXPECT_EQ(rise.attribute("values").values[1].text, "-0.021, -0.022, -0.023");
+    const Group& fall = *timings[0]->groups_of("fall_constraint").front();
+    EXPECT_EQ(fall.attribute("values").values[2].text, "0.062, 0.064, 0.066");
+
+    const Group& constraint = library.group("lu_table_template", "flowell_constraint");
+    EXPECT_EQ(constraint.attribute("variable_1").text(), "related_pin_transition");
+    EXPECT_EQ(constraint.attribute("variable_2").text(), "constrained_pin_transition");
+}
+
+TEST(Writer, PulseWidthByRelatedTransition)
+{
+    Group library = latch_library();
+    const Group& sleep = library.group("cell", "sky130_fd_sc_hd__lpflow_inputisolatch_1").group("pin", "SLEEP_B");
+    auto timings = sleep.groups_of("timing");
+    ASSERT_EQ(timings.size(), 1u);
+    EXPECT_EQ(timings[0]->attribute("timing_type").text(), "min_pulse_width");
+    EXPECT_EQ(timings[0]->groups_of("fall_constraint").size(), 0u);
+    const Group& rise = *timings[0]->groups_of("rise_constraint").front();
+    EXPECT_EQ(rise.name(), "flowell_pulse");
+    EXPECT_EQ(rise.find_attribute("index_2"), nullptr);
+    ASSERT_EQ(rise.attribute("values").values.size(), 1u);
+    EXPECT_EQ(rise.attribute("values").values[0].text, "0.21, 0.32, 0.43");
+    EXPECT_EQ(library.group("lu_table_template", "flowell_pulse").attribute("variable_1").text(),
+              "related_pin_transition");
+}
+
+TEST(Writer, ConstraintTableUnlikeItsIndexFails)
+{
+    CellData data = latch_data();
+    data.pins[0].constraints[0].rise.resize(2, 3);
+    EXPECT_THROW(flowell::liberty::library_group(kit(), biased_corner(), "demo", {data}, "test"), flowell::Error);
+    data = latch_data();
+    data.pins[0].constraints[0].rise.resize(0, 0);
+    EXPECT_THROW(flowell::liberty::library_group(kit(), biased_corner(), "demo", {data}, "test"), flowell::Error);
 }
 
 TEST(Writer, PinWithoutDataFails)
