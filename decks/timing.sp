@@ -44,7 +44,22 @@ let tries = 0
 let reached = 0
 while tries < {{window_tries}}
   let stop = offset + window
-  tran $&step $&stop
+  if offset > 0
+    * after a latch write: breakpoints at the print step through the window,
+    * and a coarse largest step while the cell relaxes before it
+    compose window_times start=$&offset stop=$&stop step=$&step
+    let window_breaks = vector(2 * length(window_times)) * 0
+    let break_index = 0
+    while break_index < length(window_times)
+      let window_breaks[2 * break_index] = window_times[break_index]
+      let break_index = break_index + 1
+    end
+    alter @vbreak[pwl] = window_breaks
+    tran $&step $&stop 0 {{write_step}}
+    alter @vbreak[pwl] = [ 0 0 1 0 ]
+  else
+    tran $&step $&stop
+  end
   let v_end = v({{pin_node}})[length(v({{pin_node}})) - 1]
   if v_end {{reach_compare}} {{reach_level}}
     let reached = 1
@@ -56,21 +71,32 @@ while tries < {{window_tries}}
 end
 if reached = 1
   let stop = offset + window
-  meas tran t_in when v({{related_node}})={{input_level}} {{input_edge}}=1 from={{offset}}
+  * After a latch write the plot's times run from the offset, because meas
+  * gives seven digits, too few for picoseconds a microsecond after the write.
+  * Then how far any node moved over one window before the offset.
+  let pre_off = 0
+  if offset > 0
+    let relative_time = time - offset
+    setscale relative_time
+    let pre_from = 0 - window
+    foreach node $settle_nodes
+      meas tran pre_a find v($node) at=$&pre_from > /dev/null
+      meas tran pre_b find v($node) at=0 > /dev/null
+      let pre_node = abs(pre_b - pre_a)
+      let pre_off = pre_off + (pre_node - pre_off) * (pre_node gt pre_off)
+    end
+  end
+  meas tran t_in when v({{related_node}})={{input_level}} {{input_edge}}=1 from=0
   meas tran t_mid when v({{pin_node}})={{output_level}} {{output_edge}}=last
   meas tran t_low when v({{pin_node}})={{slew_low_level}} {{output_edge}}=last
   meas tran t_high when v({{pin_node}})={{slew_high_level}} {{output_edge}}=last
-  let t_in = t_in - offset
-  let t_mid = t_mid - offset
-  let t_low = t_low - offset
-  let t_high = t_high - offset
   * charge from every supply and well source over the window, for internal power
-  meas tran q_vpwr integ i(vvpwr) from={{offset}} to=$&stop
-  meas tran q_kapwr integ i(vkapwr) from={{offset}} to=$&stop
-  meas tran q_vgnd integ i(vvgnd) from={{offset}} to=$&stop
-  meas tran q_vpb integ i(vvpb) from={{offset}} to=$&stop
-  meas tran q_vnb integ i(vvnb) from={{offset}} to=$&stop
-  meas tran v_start find v({{pin_node}}) at={{offset}}
+  meas tran q_vpwr integ i(vvpwr) from=0 to=$&window
+  meas tran q_kapwr integ i(vkapwr) from=0 to=$&window
+  meas tran q_vgnd integ i(vvgnd) from=0 to=$&window
+  meas tran q_vpb integ i(vvpb) from=0 to=$&window
+  meas tran q_vnb integ i(vvnb) from=0 to=$&window
+  meas tran v_start find v({{pin_node}}) at=0
 
   * Every node against its static level after the edge. A node that the edge
   * leaves between two paths that are both off moves for up to milliseconds
@@ -201,7 +227,7 @@ if reached = 1
   if $tail_failed = 1
     echo flowell POINT block={{block}} id={{id}} status=tail window=$&window end_off=$end_off
   else
-    echo flowell POINT block={{block}} id={{id}} status=ok window=$&window t_in=$&t_in t_mid=$&t_mid t_low=$&t_low t_high=$&t_high v_start=$&v_start v_end=$&v_end q_vpwr=$&q_vpwr q_kapwr=$&q_kapwr q_vgnd=$&q_vgnd q_vpb=$&q_vpb q_vnb=$&q_vnb p_after=$p_after end_off=$end_off tail_off=$tail_off t_settled=$t_settled e_tail=$e_tail v_final=$v_final
+    echo flowell POINT block={{block}} id={{id}} status=ok window=$&window t_in=$&t_in t_mid=$&t_mid t_low=$&t_low t_high=$&t_high v_start=$&v_start pre_off=$&pre_off v_end=$&v_end q_vpwr=$&q_vpwr q_kapwr=$&q_kapwr q_vgnd=$&q_vgnd q_vpb=$&q_vpb q_vnb=$&q_vnb p_after=$p_after end_off=$end_off tail_off=$tail_off t_settled=$t_settled e_tail=$e_tail v_final=$v_final
   end
   * v and dv/dt at each group of times, interpolated in a plot whose scale
   * is the group, which must increase: the shares, the even times, and the
@@ -225,8 +251,7 @@ if reached = 1
     setscale scale
     let levels = interpolate({$tran_plot}.v({{pin_node}}))
     let slopes = interpolate({$tran_plot}.dvdt)
-    let shown = scale - offset
-    echo flowell SERIES block={{block}} id={{id}} name=wt$group_name $&shown
+    echo flowell SERIES block={{block}} id={{id}} name=wt$group_name $&scale
     echo flowell SERIES block={{block}} id={{id}} name=wv$group_name $&levels
     echo flowell SERIES block={{block}} id={{id}} name=wi$group_name $&slopes
     setplot $tran_plot

@@ -205,7 +205,8 @@ void fill_timing(const CellContext& context, const Corner& corner, const Arc& ar
             state_power(powers, after, arc.pin, edge.output_rising, context.cell.name)};
         written[edge.output_rising] = edge.written;
     }
-    double held_band = context.config.method.held_pct / 100.0 * swing;
+    double held_band   = context.config.method.held_pct / 100.0 * swing;
+    double settle_band = context.config.method.final_rail_pct / 100.0 * swing;
 
     size_t k = 0;
     for (Eigen::Index i = 0; i < rows; ++i)
@@ -218,6 +219,11 @@ void fill_timing(const CellContext& context, const Corner& corner, const Arc& ar
                         throw measure::PointFailure(record, "the latch output was written to " + format_value(level)
                                                     + " V but starts the edge at "
                                                     + format_value(record.value("v_start")) + " V");
+                    if (!(record.value("pre_off") <= settle_band))
+                        throw measure::PointFailure(record, "a node of the cell moved "
+                                                    + format_value(record.value("pre_off"))
+                                                    + " V over one window before the edge, so the cell had not "
+                                                      "settled after the latch write");
                 }
                 auto edge = measure::edge_timing(record, rising, context.kit.thresholds(), swing);
                 double load = grid.index_2[static_cast<size_t>(j)] * units.capacitance;

@@ -125,7 +125,10 @@ double half_time(const CellContext& context, double slew)
 
 }  // namespace
 
-LatchWrite latch_write(const CellContext& context, const Corner& corner, bool level, bool data_high, double load)
+// The rest before a latch's offset is taken in at least this many steps
+constexpr double write_steps = 100;
+
+LatchWrite latch_write(const CellContext& context, const Corner& corner, bool level, bool data_high)
 {
     const liberty::Latch* latch = context.cell.latch();
     if (latch == nullptr)
@@ -169,8 +172,8 @@ LatchWrite latch_write(const CellContext& context, const Corner& corner, bool le
         write.data_pwl += edge_points(context, data_low, data_high_v, slew, data_high, move, end);
     double final_v   = data_high ? data_high_v : data_low;
     write.data_after = "0 " + volts(final_v) + " 1 " + volts(final_v);
-    double settle    = method.write_setup_ns + method.settle_ns_at_last_load * load / context.cell.index_2.back();
-    write.offset     = move + half + settle * 1e-9;
+    write.offset       = move + half + method.write_setup_ns * 1e-9;
+    write.largest_step = method.write_setup_ns * 1e-9 / write_steps;
     return write;
 }
 
@@ -189,11 +192,13 @@ std::string written_pwl(const CellContext& context, const Corner& corner, const 
 Fields write_fields(const LatchWrite* write)
 {
     if (write == nullptr)
-        return {{"offset", "0"}, {"write_alters", "* no latch write"}, {"static_alters", "* no latch write"}};
+        return {{"offset", "0"}, {"write_alters", "* no latch write"}, {"static_alters", "* no latch write"},
+                {"write_step", "0"}};
     std::string data = "alter @v" + node(write->data_pin) + "[pwl] = [ ";
     return {{"offset", format_spice(write->offset)},
             {"write_alters", data + write->data_pwl + " ]"},
-            {"static_alters", data + write->data_after + " ]"}};
+            {"static_alters", data + write->data_after + " ]"},
+            {"write_step", format_spice(write->largest_step)}};
 }
 
 std::string input_sources(const CellContext& context, const std::string& switching,
@@ -243,12 +248,11 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
     std::string pwl;
     std::optional<LatchWrite> write;
     if (edge.written) {
-        write = latch_write(context, corner, *edge.written, edge.side.at(arc.data_pin), load);
+        write = latch_write(context, corner, *edge.written, edge.side.at(arc.data_pin));
         pwl   = written_pwl(context, corner, *write, slew, input_rising, ramp_end);
     } else {
         pwl = pwl_text(context, corner, arc.related_pin, slew, input_rising, ramp_end);
     }
-    double offset = write ? write->offset : 0.0;
 
     double load_farads = load * context.kit.units().capacitance;
     double last_load = context.cell.index_2.back();
@@ -262,7 +266,7 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
     std::string input_corners;
     for (const auto& [time, fraction] : context.kit.driver_waveform().edge(slew))
         input_corners += (input_corners.empty() ? "" : " ")
-                         + format_spice(offset + method.start_ns * 1e-9 + time * context.kit.units().time);
+                         + format_spice(method.start_ns * 1e-9 + time * context.kit.units().time);
     // compose reads "-0.01 -0.002" as one difference, so each value is bracketed
     std::string steps;
     for (double step : measure::corner_steps())
