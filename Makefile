@@ -13,7 +13,8 @@ SAMPLE_CORNERS := tt_027C_1v80 tt_125C_1v80_rbb0v60
 
 MERGED  := $(foreach corner,$(CORNERS),build/lib/$(corner)/$(LIBRARY)__$(corner).lib)
 CHECKS  := $(foreach cell,$(CELLS),$(foreach figure,energy leakage,build/crosscheck/$(cell).$(figure).txt))
-CCS     := $(foreach cell,$(CELLS),build/check-ccs/$(cell).txt)
+CCS_CELLS ?= $(CELLS)
+CCS     := $(foreach cell,$(CCS_CELLS),build/check-ccs/$(cell).txt)
 GRIDS   := $(foreach cell,$(CELLS),config/grids/$(cell).toml)
 STAMPS  := build/cells/done
 SAMPLES := $(foreach corner,$(SAMPLE_CORNERS),build/samples/$(LIBRARY)__$(corner).lib)

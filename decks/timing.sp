@@ -20,6 +20,7 @@ rbreak breaks 0 1meg
 .control
 set num_threads=1
 set settle_nodes = ( {{settle_nodes}} )
+set write_stops = ( "0" )
 
 *@ part block
 * ---------------------------------------------------------------------------
@@ -32,33 +33,38 @@ option gmin={{gmin}}
 
 *@ part point
 * point {{id}}
-* Times run from the offset, after any latch write, and the record gives them
-* from there.
+* After a latch write every time is taken from the offset as a difference,
+* because meas gives seven digits, too few for picoseconds long after the
+* write, and $& prints six; absolute times a meas needs come as rendered text.
 alter cload {{load}}
 alter @v{{related_node}}[pwl] = [ {{pwl}} ]
 {{write_alters}}
+set write_stops = ( {{write_stops}} )
 let offset = {{offset}}
 let window = {{window}}
 let step = {{step}}
 let tries = 0
 let reached = 0
 while tries < {{window_tries}}
-  let stop = offset + window
   if offset > 0
-    * after a latch write: breakpoints at the print step through the window,
-    * and a coarse largest step while the cell relaxes before it
-    compose window_times start=$&offset stop=$&stop step=$&step
-    let window_breaks = vector(2 * length(window_times)) * 0
+    * breakpoints at the print step through the window, and a coarse
+    * largest step while the cell rests before it
+    let break_count = floor(window / step) + 1
+    let window_times = offset + vector(break_count) * step
+    let window_breaks = vector(2 * break_count) * 0
     let break_index = 0
-    while break_index < length(window_times)
+    while break_index < break_count
       let window_breaks[2 * break_index] = window_times[break_index]
       let break_index = break_index + 1
     end
     alter @vbreak[pwl] = window_breaks
-    tran $&step $&stop 0 {{write_step}}
+    let trynumber = tries + 1
+    set window_end = "$write_stops[$&trynumber]"
+    tran $&step $window_end 0 {{write_step}}
     alter @vbreak[pwl] = [ 0 0 1 0 ]
   else
-    tran $&step $&stop
+    set window_end = "$&window"
+    tran $&step $window_end
   end
   let v_end = v({{pin_node}})[length(v({{pin_node}})) - 1]
   if v_end {{reach_compare}} {{reach_level}}
@@ -70,39 +76,33 @@ while tries < {{window_tries}}
   let tries = tries + 1
 end
 if reached = 1
-  let stop = offset + window
-  * After a latch write the plot's times run from the offset, because meas
-  * gives seven digits, too few for picoseconds a microsecond after the write.
-  * Then how far any node moved over one window before the offset.
+  meas tran t_in trig at={{offset}} targ v({{related_node}}) val={{input_level}} {{input_edge}}=1 td={{offset}}
+  meas tran t_mid trig at={{offset}} targ v({{pin_node}}) val={{output_level}} {{output_edge}}=last
+  meas tran t_low trig at={{offset}} targ v({{pin_node}}) val={{slew_low_level}} {{output_edge}}=last
+  meas tran t_high trig at={{offset}} targ v({{pin_node}}) val={{slew_high_level}} {{output_edge}}=last
+  * charge from every supply and well source over the window, for internal power
+  meas tran q_vpwr integ i(vvpwr) from={{offset}} to=$window_end
+  meas tran q_kapwr integ i(vkapwr) from={{offset}} to=$window_end
+  meas tran q_vgnd integ i(vvgnd) from={{offset}} to=$window_end
+  meas tran q_vpb integ i(vvpb) from={{offset}} to=$window_end
+  meas tran q_vnb integ i(vvnb) from={{offset}} to=$window_end
+  meas tran v_start find v({{pin_node}}) at={{offset}}
+
+  * after a latch write, how far any node moved over the last decade of the rest
   let pre_off = 0
   if offset > 0
-    let relative_time = time - offset
-    setscale relative_time
-    let pre_from = 0 - window
     foreach node $settle_nodes
-      meas tran pre_a find v($node) at=$&pre_from > /dev/null
-      meas tran pre_b find v($node) at=0 > /dev/null
+      meas tran pre_a find v($node) at={{rest_from}} > /dev/null
+      meas tran pre_b find v($node) at={{offset}} > /dev/null
       let pre_node = abs(pre_b - pre_a)
       let pre_off = pre_off + (pre_node - pre_off) * (pre_node gt pre_off)
     end
   end
-  meas tran t_in when v({{related_node}})={{input_level}} {{input_edge}}=1 from=0
-  meas tran t_mid when v({{pin_node}})={{output_level}} {{output_edge}}=last
-  meas tran t_low when v({{pin_node}})={{slew_low_level}} {{output_edge}}=last
-  meas tran t_high when v({{pin_node}})={{slew_high_level}} {{output_edge}}=last
-  * charge from every supply and well source over the window, for internal power
-  meas tran q_vpwr integ i(vvpwr) from=0 to=$&window
-  meas tran q_kapwr integ i(vkapwr) from=0 to=$&window
-  meas tran q_vgnd integ i(vvgnd) from=0 to=$&window
-  meas tran q_vpb integ i(vvpb) from=0 to=$&window
-  meas tran q_vnb integ i(vvnb) from=0 to=$&window
-  meas tran v_start find v({{pin_node}}) at=0
 
   * Every node against its static level after the edge. A node that the edge
   * leaves between two paths that are both off moves for up to milliseconds
   * after the output has settled, so the point then runs its tail.
   set edge_plot = $curplot
-  set window_end = "$&stop"
   set window_length = "$&window"
   set v_final = "$&v_end"
   let end_levels = vector($#settle_nodes)
@@ -130,38 +130,30 @@ if reached = 1
   set e_tail = 0
   set tail_failed = 0
   if end_off gt {{settle_band}}
-    * tail breakpoints: as many through a latch write as through the
-    * window, the window's own spacing through it, then growing
-    let stop = $window_end
+    * tail breakpoints: the window's own spacing through it, then growing;
+    * a latch write before the offset is stepped by its own edges, and the
+    * tail runs its full length after the offset
     let window = $window_length
+    let tail_stop = offset + {{tail_end}}
     let break_step = window / {{tail_steps}}
-    let pre_count = 0
-    if offset > 0
-      let pre_count = {{tail_steps}} - 1
-    end
     compose break_lin start=$&break_step stop=$&window step=$&break_step
-    let break_count = floor(ln({{tail_end}} / stop) / ln({{tail_ratio}}))
-    let break_geo = stop * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
-    let breaks = vector(2 * (pre_count + length(break_lin) + break_count)) * 0
-    let pre_index = 0
-    while pre_index < pre_count
-      let breaks[2 * pre_index] = offset * (pre_index + 1) / {{tail_steps}}
-      let pre_index = pre_index + 1
-    end
+    let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
+    let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
+    let breaks = vector(2 * (length(break_lin) + break_count)) * 0
     let break_index = 0
     while break_index < length(break_lin)
-      let breaks[2 * (pre_count + break_index)] = offset + break_lin[break_index]
+      let breaks[2 * break_index] = offset + break_lin[break_index]
       let break_index = break_index + 1
     end
     let geo_index = 0
     while geo_index < break_count
-      let breaks[2 * (pre_count + break_index + geo_index)] = break_geo[geo_index]
+      let breaks[2 * (break_index + geo_index)] = offset + break_geo[geo_index]
       let geo_index = geo_index + 1
     end
     alter @vbreak[pwl] = breaks
     alter @v{{related_node}}[pwl] = [ {{pwl}} ]
     {{write_alters}}
-    tran {{tail_step}} {{tail_end}} 0 {{tail_step}}
+    tran {{tail_step}} $&tail_stop 0 {{tail_step}}
     alter @vbreak[pwl] = [ 0 0 1 0 ]
     let p_excess = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb)) - $p_after
 
@@ -180,11 +172,13 @@ if reached = 1
     let tail_off = vecmax(window_off)
     set tail_off = "$&tail_off"
     * excess power from the window's end to a decade after the first decade
-    * mark from which every node stays settled
-    let mark = stop * 10
+    * mark from which every node stays settled; the marks count from the offset
+    let mark = window * 10
     let settled_at = 0
+    let tail_to = offset + {{tail_end}}
     while mark * 10 le {{tail_end}}
-      meas tran off_after max deviation from=$&mark to={{tail_end}} > /dev/null
+      let mark_at = offset + mark
+      meas tran off_after max deviation from=$&mark_at to=$&tail_to > /dev/null
       if off_after le {{settle_band}}
         let settled_at = mark * 10
         break
@@ -192,10 +186,10 @@ if reached = 1
       let mark = mark * 10
     end
     if settled_at gt 0
-      meas tran e_tail integ p_excess from=$window_end to=$&settled_at
-      meas tran v_final find v({{pin_node}}) at=$&settled_at
-      let settled_after = settled_at - offset
-      set t_settled = "$&settled_after"
+      let settled_end = offset + settled_at
+      meas tran e_tail integ p_excess from=$window_end to=$&settled_end
+      meas tran v_final find v({{pin_node}}) at=$&settled_end
+      set t_settled = "$&settled_at"
       set e_tail = "$&e_tail"
       set v_final = "$&v_final"
     else
@@ -214,8 +208,8 @@ if reached = 1
   let k = 0
   while k < length(levels)
     let level = levels[k]
-    meas tran t_level when v({{pin_node}})=$&level {{output_edge}}=last > /dev/null
-    let ct[k] = t_level
+    meas tran t_level trig at={{offset}} targ v({{pin_node}}) val=$&level {{output_edge}}=last > /dev/null
+    let ct[k] = offset + t_level
     let k = k + 1
   end
   let t_first = ct[0]
@@ -231,7 +225,7 @@ if reached = 1
   end
   * v and dv/dt at each group of times, interpolated in a plot whose scale
   * is the group, which must increase: the shares, the even times, and the
-  * times around each corner of the input
+  * times around each corner of the input; the times are given from the offset
   set tran_plot = $curplot
   let group = 0
   while group < length(corner_times) + 2
@@ -243,7 +237,7 @@ if reached = 1
       let times = evens
     end
     if group > 1
-      let times = corner_times[group - 2] + span * corner_steps
+      let times = offset + corner_times[group - 2] + span * corner_steps
     end
     set group_name = "$&group"
     setplot new
@@ -251,7 +245,8 @@ if reached = 1
     setscale scale
     let levels = interpolate({$tran_plot}.v({{pin_node}}))
     let slopes = interpolate({$tran_plot}.dvdt)
-    echo flowell SERIES block={{block}} id={{id}} name=wt$group_name $&scale
+    let shown = scale - offset
+    echo flowell SERIES block={{block}} id={{id}} name=wt$group_name $&shown
     echo flowell SERIES block={{block}} id={{id}} name=wv$group_name $&levels
     echo flowell SERIES block={{block}} id={{id}} name=wi$group_name $&slopes
     setplot $tran_plot

@@ -88,4 +88,11 @@ std::string format_spice(double value)
     return buffer;
 }
 
+std::string format_time(double seconds)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.17g", seconds);
+    return buffer;
+}
+
 }  // namespace flowell

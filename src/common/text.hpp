@@ -24,4 +24,8 @@ std::string format_value(double value);
 // Full precision for SPICE decks, so a rendered value round-trips
 std::string format_spice(double value);
 
+// A time with every digit a double holds, for times long after zero where
+// format_spice's ten digits would round a picosecond edge away
+std::string format_time(double seconds);
+
 }  // namespace flowell

@@ -124,7 +124,7 @@ Config read_config(const std::string& path)
     only_keys(method, {"window_tries", "settle_ns", "settle_ns_at_last_load", "final_rail_pct", "start_ns",
                        "steps_per_window", "max_step_ps", "leakage_gmin", "tail_steps_per_window", "tail_ratio",
                        "tail_end_ms", "input_load_index", "input_slew_below_ns", "write_pulse_ns",
-                       "write_hold_ns", "write_setup_ns", "held_pct", "search_probes", "search_resolution_ps",
+                       "write_hold_ns", "write_rest_ms", "held_pct", "search_probes", "search_resolution_ps",
                        "search_step_ps", "search_first_step_ps", "search_range_ns", "probe_settle_ns"},
               path, "method");
     // each setting with its range; counts must be whole numbers
@@ -152,7 +152,7 @@ Config read_config(const std::string& path)
         {"input_slew_below_ns",    0,  true,  false, none},
         {"write_pulse_ns",         0,  true,  false, none},
         {"write_hold_ns",          0,  true,  false, none},
-        {"write_setup_ns",         0,  true,  false, none},
+        {"write_rest_ms",          0,  true,  false, none},
         {"held_pct",               0,  true,  false, 50},    // a level nearer one rail than the other
         {"search_probes",          2,  false, true,  none},
         {"search_resolution_ps",   0,  true,  false, none},
@@ -190,7 +190,7 @@ Config read_config(const std::string& path)
     m.input_slew_below_ns    = values["input_slew_below_ns"];
     m.write_pulse_ns         = values["write_pulse_ns"];
     m.write_hold_ns          = values["write_hold_ns"];
-    m.write_setup_ns         = values["write_setup_ns"];
+    m.write_rest_ms          = values["write_rest_ms"];
     m.held_pct               = values["held_pct"];
     m.search_probes          = static_cast<int>(values["search_probes"]);
     m.search_resolution_ps   = values["search_resolution_ps"];

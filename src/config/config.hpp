@@ -39,7 +39,7 @@ struct Method {
     double input_slew_below_ns    = 0;    // pin capacitance at the slowest slew below this
     double write_pulse_ns         = 0;    // a latch's write pulse, 50% to 50%
     double write_hold_ns          = 0;    // from its closing edge to the data input's move
-    double write_setup_ns         = 0;    // from that move to the point's own waveforms
+    double write_rest_ms          = 0;    // from that move to the point's own waveforms
     double held_pct               = 0;    // a latch output within this share of its rail holds
     int    search_probes          = 0;    // a constraint search's most probes
     double search_resolution_ps   = 0;    // its bracket's width at the end

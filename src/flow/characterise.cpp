@@ -222,8 +222,8 @@ void fill_timing(const CellContext& context, const Corner& corner, const Arc& ar
                     if (!(record.value("pre_off") <= settle_band))
                         throw measure::PointFailure(record, "a node of the cell moved "
                                                     + format_value(record.value("pre_off"))
-                                                    + " V over one window before the edge, so the cell had not "
-                                                      "settled after the latch write");
+                                                    + " V over the last decade of the rest after the latch write, "
+                                                      "so the cell had not settled before the edge");
                 }
                 auto edge = measure::edge_timing(record, rising, context.kit.thresholds(), swing);
                 double load = grid.index_2[static_cast<size_t>(j)] * units.capacitance;

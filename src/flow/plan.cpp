@@ -4,6 +4,7 @@
 #include "flow/plan.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <optional>
 
 #include "common/error.hpp"
@@ -103,7 +104,7 @@ std::string edge_points(const CellContext& context, double low, double high, dou
     for (const auto& [time, fraction] : context.kit.driver_waveform().edge(slew)) {
         double level = rising ? low + fraction * (high - low) : high - fraction * (high - low);
         end = start + time * context.kit.units().time;
-        text += " " + format_spice(end) + " " + volts(level);
+        text += " " + format_time(end) + " " + volts(level);
     }
     return text;
 }
@@ -172,8 +173,9 @@ LatchWrite latch_write(const CellContext& context, const Corner& corner, bool le
         write.data_pwl += edge_points(context, data_low, data_high_v, slew, data_high, move, end);
     double final_v   = data_high ? data_high_v : data_low;
     write.data_after = "0 " + volts(final_v) + " 1 " + volts(final_v);
-    write.offset       = move + half + method.write_setup_ns * 1e-9;
-    write.largest_step = method.write_setup_ns * 1e-9 / write_steps;
+    write.rest         = method.write_rest_ms * 1e-3;
+    write.offset       = move + half + write.rest;
+    write.largest_step = method.write_rest_ms * 1e-3 / write_steps;
     return write;
 }
 
@@ -193,12 +195,13 @@ Fields write_fields(const LatchWrite* write)
 {
     if (write == nullptr)
         return {{"offset", "0"}, {"write_alters", "* no latch write"}, {"static_alters", "* no latch write"},
-                {"write_step", "0"}};
+                {"write_step", "0"}, {"rest_from", "0"}};
     std::string data = "alter @v" + node(write->data_pin) + "[pwl] = [ ";
-    return {{"offset", format_spice(write->offset)},
+    return {{"offset", format_time(write->offset)},
             {"write_alters", data + write->data_pwl + " ]"},
             {"static_alters", data + write->data_after + " ]"},
-            {"write_step", format_spice(write->largest_step)}};
+            {"write_step", format_spice(write->largest_step)},
+            {"rest_from", format_time(write->offset - 0.9 * write->rest)}};
 }
 
 std::string input_sources(const CellContext& context, const std::string& switching,
@@ -293,6 +296,8 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
                        {"current_times", std::to_string(measure::current_even_samples)},
                        {"ramp_start", format_spice(method.start_ns * 1e-9)},
                        {"ramp_end", format_spice(ramp_end)},
+                       {"ramp_start_at", format_time((write ? write->offset : 0.0) + method.start_ns * 1e-9)},
+                       {"ramp_end_at", format_time((write ? write->offset : 0.0) + ramp_end)},
                        {"input_corners", input_corners},
                        {"corner_steps", steps},
                        {"input_end", volts(input_rising ? in_swing : in_low)},
@@ -301,6 +306,12 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
         fields[name] = value;
     for (const auto& [name, value] : write_fields(write ? &*write : nullptr))
         fields[name] = value;
+
+    // a written point's stop time at each try, as text with every digit
+    std::string stops;
+    for (int k = 0; k < method.window_tries; ++k)
+        stops += (stops.empty() ? "\"" : " \"") + format_time(write ? write->offset + window * std::pow(2.0, k) : 0.0) + "\"";
+    fields["write_stops"] = stops;
 
     // an enable arc's data input is a PWL, held at its level where nothing is written
     if (arc.enable_arc() && !write) {

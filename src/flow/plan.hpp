@@ -74,13 +74,14 @@ struct LatchWrite {
     std::string enable_prefix;    // the enable's PWL points before the offset
     std::string data_pwl;         // the data input through the write and after it
     std::string data_after;       // the data input held at its level after the write
+    double      rest = 0;         // seconds from the data input's move to the offset
     double      largest_step = 0; // seconds, the transient's before the offset
 };
 
 // The write of the latch output to level, the data input then at data_high.
-// The cell then rests for method.write_setup_ns before the offset, because
-// the nodes of the data input's stage and of the feedback relax for
-// hundreds of nanoseconds after the data input moves.
+// The cell then rests for method.write_rest_ms before the offset, because
+// the nodes of the data input's stage and of the feedback, left between two
+// off devices, relax for milliseconds after the data input moves.
 LatchWrite latch_write(const CellContext& context, const Corner& corner, bool level, bool data_high);
 
 // pwl_text of an edge on the latch's enable, after the write
@@ -88,8 +89,9 @@ std::string written_pwl(const CellContext& context, const Corner& corner, const 
                         bool rising, double& ramp_end);
 
 // The fields offset, write_alters (the data input's PWL, or a comment),
-// static_alters (the data input at its level after the write) and write_step
-// (the largest step before the offset) of a point
+// static_alters (the data input at its level after the write), write_step
+// (the largest step before the offset) and rest_from (the start of the rest's
+// last decade) of a point
 spice::Fields write_fields(const LatchWrite* write);
 
 // A source for every input: a PWL on the switching one and on each of

@@ -43,7 +43,7 @@ inline std::string one_corner_config(const std::string& cell, const std::string&
            "input_slew_below_ns    = " + settings.input_slew_below_ns + "\n"
            "write_pulse_ns         = 0.8\n"
            "write_hold_ns          = 0.3\n"
-           "write_setup_ns         = 1000.0\n"
+           "write_rest_ms          = 100.0\n"
            "held_pct               = 10.0\n"
            "search_probes          = 16\n"
            "search_resolution_ps   = 1.0\n"

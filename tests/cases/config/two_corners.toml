@@ -27,7 +27,7 @@ input_load_index       = 4
 input_slew_below_ns    = 0.1
 write_pulse_ns         = 0.8
 write_hold_ns          = 0.3
-write_setup_ns         = 1000.0
+write_rest_ms          = 100.0
 held_pct               = 10.0
 search_probes          = 16
 search_resolution_ps   = 1.0
