@@ -480,6 +480,9 @@ spice::SessionPlan input_session(const CellContext& context, const Arc& arc, con
 
 spice::SessionPlan leakage_session(const CellContext& context)
 {
+    if (context.cell.latch() != nullptr)
+        return latch_leakage_session(context);
+
     spice::SessionPlan plan;
     plan.name          = context.cell.name + "__leakage";
     plan.template_path = context.decks_folder + "/leakage.sp";

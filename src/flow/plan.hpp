@@ -132,7 +132,13 @@ spice::SessionPlan input_session(const CellContext& context, const Arc& arc, con
 // "s<k>_rise" and "s<k>_fall" by input edge, k indexing the slews
 std::string input_point_id(size_t index, bool input_rising);
 
-// Point ids "state<k>", k indexing leakage_states()
+// Point ids "state<k>", k indexing leakage_states(); a latch's session is
+// latch_leakage_session
 spice::SessionPlan leakage_session(const CellContext& context);
+
+// decks/leakage_latch.sp: each state's output written with the enable open,
+// held and run out to method.tail_end_ms, and the state's power taken at the
+// run's end; the states that the inputs determine run an operating point too
+spice::SessionPlan latch_leakage_session(const CellContext& context);
 
 }  // namespace flowell::flow

@@ -67,7 +67,29 @@ struct ReceiverCapacitance {
 // charge over its own step of the input
 ReceiverCapacitance receiver_capacitance(const spice::Record& record, bool input_rising, double swing);
 
-// Keys: i_X and v_X of vpwr kapwr vgnd vpb vnb, and v_out; watts from all sources
+// Keys: i_X and v_X of vpwr kapwr vgnd vpb vnb, and v_out; watts from all
+// sources. A record that holds any key of a settled run is measured by
+// settled_leakage.
 double leakage_power(const spice::Record& record, bool output_high, double swing);
+
+// The settled run's power and its operating point's must lie this close
+const double op_agreement_pct = 1.0;
+
+struct SettledLeakage {
+    double      watts      = 0;    // the five sources at the run's last time point
+    bool        determined = false;
+    double      op_watts   = 0;    // the operating point of a determined state
+    double      moved      = 0;    // volts, the largest movement over the run's last decade
+    std::string moved_node;
+};
+
+// Keys: those of leakage_power at the run's last time point; settle_pct and
+// held_pct; nodes and moved_NODE for each node; set_PIN and in_PIN for each
+// input; determined, and where it is 1 the operating point's op_i_X, op_v_X,
+// op_v_out and op_in_PIN. A node that moved by more than settle_pct of the
+// swing, an input away from its level by as much, an output further than
+// held_pct of the swing from its level, or an operating point more than
+// op_agreement_pct from the run fails the point.
+SettledLeakage settled_leakage(const spice::Record& record, bool output_high, double swing);
 
 }  // namespace flowell::measure

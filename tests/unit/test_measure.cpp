@@ -3,8 +3,12 @@
 // ----------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <string>
+#include <utility>
+#include <vector>
 
+#include "common/files.hpp"
 #include "measure/measure.hpp"
 #include "spice/records.hpp"
 
@@ -447,6 +451,247 @@ TEST(MeasureLeakage, MissingKeyFails)
         Record record = leakage_state();
         record.values.erase(key);
         EXPECT_THROW(leakage_power(record, true, swing), flowell::Error) << key;
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Leakage of a settled run
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// A held state with Q high at the run's end: 1.8 x (1 + 2) pW
+Record settled_state()
+{
+    Record record = point("state4");
+    record.values = {{"v_vpwr", 1.8},    {"i_vpwr", -1.0e-12}, {"v_kapwr", 1.8},   {"i_kapwr", 0.0},
+                     {"v_vgnd", 0.0},    {"i_vgnd", 3.0e-12},  {"v_vpb", 1.8},     {"i_vpb", -2.0e-12},
+                     {"v_vnb", 0.0},     {"i_vnb", 0.0},       {"v_out", 1.8},     {"settle_pct", 0.5},
+                     {"held_pct", 10.0}, {"nodes", 2.0},       {"moved_a_476_47#", 2.0e-6},
+                     {"moved_q", 1.0e-7}, {"set_d", 1.8},      {"in_d", 1.8},      {"set_sleep_b", 0.0},
+                     {"in_sleep_b", 0.0}, {"determined", 0.0}};
+    return record;
+}
+
+// The state with SLEEP_B high, and its operating point at the same power
+Record determined_state()
+{
+    Record record = settled_state();
+    record.values["set_sleep_b"] = 1.8;
+    record.values["in_sleep_b"]  = 1.8;
+    record.values["determined"]  = 1.0;
+    for (const char* supply : {"vpwr", "kapwr", "vgnd", "vpb", "vnb"})
+        for (const char* quantity : {"i_", "v_"}) {
+            std::string key = quantity + std::string(supply);
+            record.values["op_" + key] = record.values.at(key);
+        }
+    record.values["op_v_out"]      = 1.8;
+    record.values["op_in_d"]       = 1.8;
+    record.values["op_in_sleep_b"] = 1.8;
+    return record;
+}
+
+const double settled_watts = 5.4e-12;
+
+// The operating point's power scaled by factor, through VPWR's current
+Record determined_with_op(double factor)
+{
+    Record record = determined_state();
+    double vpwr_watts = settled_watts * factor - 1.8 * 2.0e-12;
+    record.values["op_i_vpwr"] = -vpwr_watts / 1.8;
+    return record;
+}
+
+}  // namespace
+
+TEST(MeasureSettledLeakage, PowerAtTheRunsEnd)
+{
+    auto settled = flowell::measure::settled_leakage(settled_state(), true, swing);
+    EXPECT_NEAR(settled.watts, settled_watts, 1e-24);
+    EXPECT_FALSE(settled.determined);
+    EXPECT_DOUBLE_EQ(settled.moved, 2.0e-6);
+    EXPECT_EQ(settled.moved_node, "a_476_47#");
+    EXPECT_NEAR(leakage_power(settled_state(), true, swing), settled_watts, 1e-24);
+}
+
+TEST(MeasureSettledLeakage, LargestMovementIsTakenInEitherOrder)
+{
+    for (double first : {1.0e-6, 3.0e-6}) {
+        Record record = settled_state();
+        record.values["moved_a_476_47#"] = first;
+        record.values["moved_q"]         = 4.0e-6 - first;
+        auto settled = flowell::measure::settled_leakage(record, true, swing);
+        EXPECT_DOUBLE_EQ(settled.moved, 3.0e-6);
+        EXPECT_EQ(settled.moved_node, first > 2.0e-6 ? "a_476_47#" : "q");
+    }
+}
+
+TEST(MeasureSettledLeakage, NodeJustInsideItsBandPasses)
+{
+    Record record = settled_state();
+    record.values["moved_a_476_47#"] = 0.00499 * swing;
+    EXPECT_NO_THROW(leakage_power(record, true, swing));
+}
+
+TEST(MeasureSettledLeakage, NodeJustPastItsBandFails)
+{
+    for (const char* node : {"moved_a_476_47#", "moved_q"}) {
+        Record record = settled_state();
+        record.values[node] = 0.00501 * swing;
+        EXPECT_THROW(leakage_power(record, true, swing), PointFailure) << node;
+    }
+}
+
+TEST(MeasureSettledLeakage, HeldOutputJustInsideItsLevelPasses)
+{
+    Record high = settled_state();
+    high.values["v_out"] = swing - 0.0999 * swing;
+    EXPECT_NO_THROW(leakage_power(high, true, swing));
+
+    Record low = settled_state();
+    low.values["v_out"] = 0.0999 * swing;
+    EXPECT_NO_THROW(leakage_power(low, false, swing));
+}
+
+TEST(MeasureSettledLeakage, HeldOutputJustPastItsLevelFails)
+{
+    Record high = settled_state();
+    high.values["v_out"] = swing - 0.1001 * swing;
+    EXPECT_THROW(leakage_power(high, true, swing), PointFailure);
+
+    Record low = settled_state();
+    low.values["v_out"] = 0.1001 * swing;
+    EXPECT_THROW(leakage_power(low, false, swing), PointFailure);
+}
+
+TEST(MeasureSettledLeakage, OutputAtTheWrongLevelFails)
+{
+    // Q lost its written level and followed D
+    EXPECT_THROW(leakage_power(settled_state(), false, swing), PointFailure);
+    Record low = settled_state();
+    low.values["v_out"] = 0.0;
+    EXPECT_THROW(leakage_power(low, true, swing), PointFailure);
+}
+
+TEST(MeasureSettledLeakage, InputAwayFromItsLevelFails)
+{
+    Record inside = settled_state();
+    inside.values["in_sleep_b"] = 0.00499 * swing;
+    EXPECT_NO_THROW(leakage_power(inside, true, swing));
+
+    Record past = settled_state();
+    past.values["in_sleep_b"] = 0.00501 * swing;
+    EXPECT_THROW(leakage_power(past, true, swing), PointFailure);
+}
+
+TEST(MeasureSettledLeakage, DeliveredPowerFails)
+{
+    Record record = settled_state();
+    for (const char* supply : {"vpwr", "kapwr", "vgnd", "vpb", "vnb"})
+        record.values[std::string("i_") + supply] *= -1.0;
+    EXPECT_THROW(leakage_power(record, true, swing), PointFailure);
+}
+
+TEST(MeasureSettledLeakage, DeterminedStateGivesItsOperatingPoint)
+{
+    auto settled = flowell::measure::settled_leakage(determined_with_op(1.002), true, swing);
+    EXPECT_TRUE(settled.determined);
+    EXPECT_NEAR(settled.watts, settled_watts, 1e-24);
+    EXPECT_NEAR(settled.op_watts, 1.002 * settled_watts, 1e-24);
+}
+
+TEST(MeasureSettledLeakage, OperatingPointJustInsideOnePercentPasses)
+{
+    for (double factor : {1.0099, 1 / 1.0099})
+        EXPECT_NO_THROW(leakage_power(determined_with_op(factor), true, swing)) << factor;
+}
+
+TEST(MeasureSettledLeakage, OperatingPointJustPastOnePercentFails)
+{
+    for (double factor : {1.0102, 1 / 1.0102})
+        EXPECT_THROW(leakage_power(determined_with_op(factor), true, swing), PointFailure) << factor;
+}
+
+TEST(MeasureSettledLeakage, OperatingPointWithSleepLowFails)
+{
+    // the PWL source's value at t = 0, which is the write's
+    Record record = determined_state();
+    record.values["op_in_sleep_b"] = 0.0;
+    EXPECT_THROW(leakage_power(record, true, swing), PointFailure);
+}
+
+TEST(MeasureSettledLeakage, OperatingPointWithDAtTheOtherLevelFails)
+{
+    Record record = determined_state();
+    record.values["op_in_d"] = 0.0;
+    EXPECT_THROW(leakage_power(record, true, swing), PointFailure);
+}
+
+TEST(MeasureSettledLeakage, OperatingPointOutputAtTheWrongLevelFails)
+{
+    Record record = determined_state();
+    record.values["op_v_out"] = 0.1001 * swing;
+    EXPECT_THROW(leakage_power(record, true, swing), PointFailure);
+}
+
+TEST(MeasureSettledLeakage, MissingKeyFails)
+{
+    for (const Record& whole : {settled_state(), determined_state()})
+        for (const auto& [key, value] : whole.values) {
+            Record record = whole;
+            record.values.erase(key);
+            EXPECT_THROW(leakage_power(record, true, swing), flowell::Error) << key;
+        }
+}
+
+TEST(MeasureSettledLeakage, GarbledKeyFails)
+{
+    const double nan = std::nan("");
+    std::vector<std::pair<std::string, double>> garbled = {
+        {"nodes", 3.0},        {"nodes", nan},       {"moved_q", nan},    {"moved_q", -1.0e-7},
+        {"settle_pct", 0.0},   {"settle_pct", nan},  {"held_pct", nan},   {"determined", 0.5},
+        {"determined", nan},   {"in_d", nan},        {"v_out", nan},      {"op_v_out", 1.8},
+        {"i_vpb", nan}};
+    for (const auto& [key, value] : garbled) {
+        Record record = settled_state();
+        record.values[key] = value;
+        EXPECT_THROW(leakage_power(record, true, swing), flowell::Error) << key << "=" << value;
+    }
+
+    // an input named on one side only
+    Record renamed = settled_state();
+    renamed.values.erase("in_d");
+    renamed.values["in_dd"] = 1.8;
+    EXPECT_THROW(leakage_power(renamed, true, swing), PointFailure);
+
+    Record op_renamed = determined_state();
+    op_renamed.values.erase("op_in_d");
+    op_renamed.values["op_in_dd"] = 1.8;
+    EXPECT_THROW(leakage_power(op_renamed, true, swing), PointFailure);
+
+    Record op_nan = determined_state();
+    op_nan.values["op_i_vpwr"] = nan;
+    EXPECT_THROW(leakage_power(op_nan, true, swing), PointFailure);
+}
+
+// The six states of the latch's session at tt_027C_1v80, as ngspice echoed them
+TEST(MeasureSettledLeakage, StoredLatchRecordsPass)
+{
+    auto log = flowell::spice::parse_log(flowell::read_file("tests/cases/leakage/latch_tt_027C_1v80.log"));
+    ASSERT_TRUE(log.finished);
+    ASSERT_EQ(log.records.size(), 6u);
+    const bool high[] = {false, true, false, false, true, true};
+    for (size_t k = 0; k < 6; ++k) {
+        const Record& record = log.records[k];
+        ASSERT_TRUE(record.garbled.empty()) << record.garbled;
+        auto settled = flowell::measure::settled_leakage(record, high[k], swing);
+        EXPECT_EQ(settled.determined, k == 2 || k == 5) << record.id;
+        EXPECT_GT(settled.watts, 1e-12) << record.id;
+        EXPECT_LT(settled.watts, 1e-10) << record.id;
+        if (settled.determined) {
+            EXPECT_LT(std::abs(settled.watts / settled.op_watts - 1), 1e-4) << record.id;
+        }
+        EXPECT_THROW(leakage_power(record, !high[k], swing), PointFailure) << record.id;
     }
 }
 
