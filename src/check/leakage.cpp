@@ -29,8 +29,9 @@ namespace {
 
 const double bound_pct = 10.0;
 
-const std::string nfet_prefix = "sky130_fd_pr__nfet_";
-const std::string pfet_prefix = "sky130_fd_pr__pfet_";
+// the latch's feedback nfets are sky130_fd_pr__special_nfet_01v8
+const std::string nfet_prefixes[] = {"sky130_fd_pr__nfet_", "sky130_fd_pr__special_nfet_"};
+const std::string pfet_prefixes[] = {"sky130_fd_pr__pfet_", "sky130_fd_pr__special_pfet_"};
 
 bool is_name(const std::string& text)
 {
@@ -65,9 +66,12 @@ Device parse_device(const spice::NetlistLine& line, const std::string& where)
             throw fail("it needs four nodes and a model");
 
     std::string model = to_lower(device.model);
-    if (starts_with(model, pfet_prefix))
+    auto of_kind = [&](const std::string (&prefixes)[2]) {
+        return starts_with(model, prefixes[0]) || starts_with(model, prefixes[1]);
+    };
+    if (of_kind(pfet_prefixes))
         device.pfet = true;
-    else if (!starts_with(model, nfet_prefix))
+    else if (!of_kind(nfet_prefixes))
         throw fail("model " + device.model + " is neither an nfet nor a pfet of sky130_fd_pr");
 
     std::set<std::string> given;
@@ -415,11 +419,70 @@ std::map<std::string, double> rail_levels(const std::vector<Device>& devices,
     return levels;
 }
 
-StateLevels state_levels(const std::vector<Device>& devices, const std::map<std::string, double>& fixed,
-                         double half)
+std::map<std::string, double> output_seeds(const std::vector<Device>& devices,
+                                           const std::map<std::string, double>& fixed, const std::string& output,
+                                           double volts, double half)
 {
+    std::map<std::string, double> seeds = {{output, volts}};
+    for (std::string at = output;;) {
+        // the pull-up and pull-down between a port and the node, on one gate
+        std::vector<std::pair<const Device*, double>> pull_ups, pull_downs;
+        for (const auto& device : devices) {
+            const std::string& far = device.drain == at ? device.source : device.source == at ? device.drain : at;
+            auto port = fixed.find(far);
+            if (far == at || port == fixed.end())
+                continue;
+            if (device.pfet && port->second >= half)
+                pull_ups.emplace_back(&device, port->second);
+            else if (!device.pfet && port->second < half)
+                pull_downs.emplace_back(&device, port->second);
+        }
+        if (pull_ups.size() != 1 || pull_downs.size() != 1)
+            return seeds;
+        const std::string& gate = pull_ups.front().first->gate;
+        if (pull_downs.front().first->gate != gate || fixed.count(gate) != 0 || seeds.count(gate) != 0)
+            return seeds;
+        seeds[gate] = seeds.at(at) >= half ? pull_downs.front().second : pull_ups.front().second;
+        at = gate;
+    }
+}
+
+StateLevels state_levels(const std::vector<Device>& devices, const std::map<std::string, double>& fixed,
+                         double half, const std::map<std::string, double>& seeds)
+{
+    std::string seeded;
+    for (const auto& [node, volts] : seeds)
+        seeded += (seeded.empty() ? "" : ", ") + node + " at " + format_value(volts) + " V";
+    auto contradiction = [&](const std::string& why) {
+        return Error("the seeded levels (" + seeded + ") contradict the netlist: " + why);
+    };
+
+    // the seeds held as the ports are, then each against the level that every
+    // other node gives it
     StateLevels result;
-    result.levels = switch_levels(devices, fixed, half);
+    std::map<std::string, double> held = fixed;
+    for (const auto& [node, volts] : seeds)
+        if (!held.emplace(node, volts).second && std::abs(held.at(node) - volts) > 1e-9)
+            throw contradiction("node " + node + " is a port at " + format_value(held.at(node)) + " V");
+    try {
+        result.levels = switch_levels(devices, held, half);
+        for (const auto& [node, volts] : seeds) {
+            std::map<std::string, double> others = result.levels;
+            others.erase(node);
+            for (const auto& [port, port_volts] : fixed)
+                others[port] = port_volts;
+            auto levels = switch_levels(devices, others, half);
+            auto found  = levels.find(node);
+            if (found == levels.end())
+                throw Error("node " + node + " is driven by no rail from the levels of the other nodes");
+            if (std::abs(found->second - volts) > 1e-9)
+                throw Error("the other nodes drive " + node + " to " + format_value(found->second) + " V");
+        }
+    } catch (const Error& error) {
+        if (seeds.empty())
+            throw;
+        throw contradiction(error.what());
+    }
     auto floating = [&](const std::string& node) { return result.levels.count(node) == 0; };
 
     // a gate or bulk without a level leaves its device undecided
@@ -664,9 +727,25 @@ Corner library_corner(const liberty::Group& library, const Corner& configured)
 // ----------------------------------------------------------------------------
 
 StateLevels leakage_state_levels(const flow::CellContext& context, const std::vector<Device>& devices,
-                                 const Corner& corner, const flow::State& state)
+                                 const Corner& corner, const flow::LeakageState& state)
 {
-    return state_levels(devices, port_levels(context, corner, state), 0.5 * highest_supply(corner));
+    std::map<std::string, double> fixed = port_levels(context, corner, state.inputs);
+    double half = 0.5 * highest_supply(corner);
+    if (context.cell.latch() == nullptr)
+        return state_levels(devices, fixed, half);
+
+    std::map<std::string, double> seeds;
+    for (const auto& [pin, high] : state.outputs) {
+        const liberty::Pin& output = context.cell.pin(pin);
+        double volts = flow::pin_voltage(corner, high ? output.related_power_pin : output.related_ground_pin);
+        for (const auto& [node, level] : output_seeds(devices, fixed, pin, volts, half))
+            seeds.emplace(node, level);
+    }
+    try {
+        return state_levels(devices, fixed, half, seeds);
+    } catch (const Error& error) {
+        throw Error("cell " + context.cell.name + " state " + state.when + " at " + corner.name + ": " + error.what());
+    }
 }
 
 spice::SessionPlan leakage_check_session(const flow::CellContext& context, const std::vector<Device>& devices,
@@ -685,7 +764,7 @@ spice::SessionPlan leakage_check_session(const flow::CellContext& context, const
     for (const auto& corner : corners) {
         levels.emplace_back();
         for (const auto& state : states) {
-            levels.back().push_back(leakage_state_levels(context, devices, corner, state.inputs));
+            levels.back().push_back(leakage_state_levels(context, devices, corner, state));
             for (const auto& stack : levels.back().back().stacks) {
                 auto same = std::find_if(stacks.begin(), stacks.end(),
                                          [&](const Stack& known) { return known.name == stack.name; });
@@ -749,7 +828,7 @@ std::map<std::string, std::vector<StatePower>> simulate_states(const flow::CellC
         for (size_t k = 0; k < states.size(); ++k) {
             const spice::Record& record = checked.points.at(ids[k]);
             try {
-                StateLevels  levels = leakage_state_levels(context, devices, corners[b], states[k].inputs);
+                StateLevels  levels = leakage_state_levels(context, devices, corners[b], states[k]);
                 DevicePowers powers = device_powers(devices, levels.stacks, record, swing);
                 StatePower   state;
                 state.when        = states[k].when;

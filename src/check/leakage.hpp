@@ -71,8 +71,19 @@ struct StateLevels {
 // rail_levels, with each node that no rail drives placed inside a stack. Such a
 // node must be reached by the drains or sources of at least two devices and be
 // no gate or bulk; any other node without a level is an error that names it.
+// Each node of seeds is held at its level as the ports are, and must be driven
+// to that level by the levels of every other node; a seed that contradicts
+// the netlist is an error.
 StateLevels state_levels(const std::vector<Device>& devices, const std::map<std::string, double>& fixed,
-                         double half);
+                         double half, const std::map<std::string, double>& seeds = {});
+
+// Seeds of a latch's storage loop, which the ports alone leave without a
+// level: the output at volts, and back from each seeded node through the
+// inverter that drives it (one pfet from a port above half and one nfet from
+// a port below it, on one gate) that gate at the opposite port's level
+std::map<std::string, double> output_seeds(const std::vector<Device>& devices,
+                                           const std::map<std::string, double>& fixed, const std::string& output,
+                                           double volts, double half);
 
 struct Terminals {
     double drain  = 0;    // volts
@@ -146,9 +157,10 @@ Corner library_corner(const liberty::Group& library, const Corner& configured);
 // ----------------------------------------------------------------------------
 
 // The levels and off stacks of one leakage state at a corner, from the
-// voltages of the cell's ports
+// voltages of the cell's ports; a latch's output is seeded at the level of
+// the state, and its storage loop from it
 StateLevels leakage_state_levels(const flow::CellContext& context, const std::vector<Device>& devices,
-                                 const Corner& corner, const flow::State& state);
+                                 const Corner& corner, const flow::LeakageState& state);
 
 // decks/leakage_check.sp with every device outside a stack alone at the rail
 // levels of its nodes, and every stack of the state at the levels of its outer
@@ -162,7 +174,8 @@ struct StatePower {
     std::string              when;
     double                   watts      = 0;    // sum of the devices alone and the stacks
     double                   off_watts  = 0;    // the off devices and stacks among them
-    double                   cell_watts = 0;    // the cell from its five supplies
+    double                   cell_watts = 0;    // the cell from its five supplies; for a latch held
+                                                // opposite its data input, an operating point of Q = D
     std::vector<std::string> off_devices;
     std::vector<std::string> off_stacks;
 };

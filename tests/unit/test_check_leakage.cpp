@@ -371,7 +371,7 @@ void expect_stacks(const std::string& cell, const std::vector<ExpectedStack>& ex
     for (const auto& at : config.corners)
         for (size_t k = 0; k < states.size(); ++k) {
             ASSERT_EQ(states[k].when, expected[k].when);
-            auto levels = flowell::check::leakage_state_levels(context, devices, at, states[k].inputs);
+            auto levels = flowell::check::leakage_state_levels(context, devices, at, states[k]);
             if (expected[k].devices.empty()) {
                 EXPECT_TRUE(levels.stacks.empty()) << at.name << " " << states[k].when;
                 continue;
@@ -509,6 +509,160 @@ TEST(CheckLeakageStacks, FloatingBulkIsNoStack)
     std::vector<Device> devices = {wired("X1", false, "X", "A", "VGND", "nb")};
     std::string message = error_of([&] { flowell::check::state_levels(devices, buffer_ports(0.0), 0.9); });
     EXPECT_TRUE(contains(message, "node nb of device X1 is driven by no rail, and as its bulk")) << message;
+}
+
+// ----------------------------------------------------------------------------
+// Latch states
+// ----------------------------------------------------------------------------
+
+namespace {
+
+const std::string latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+
+struct LatchState {
+    std::string              when;
+    bool                     q;
+    std::vector<std::string> stacks;
+};
+
+std::map<std::string, double> latch_ports(double d, double sleep_b)
+{
+    return {{"D", d}, {"SLEEP_B", sleep_b}, {"VPWR", 1.8}, {"VGND", 0.0}, {"VPB", 1.8}, {"VNB", 0.0}};
+}
+
+std::vector<Device> latch_netlist()
+{
+    return read_device_file(flowell::read_config("config/flowell.toml").kit_netlist, latch);
+}
+
+}  // namespace
+
+TEST(CheckLeakageLatch, FeedbackNfetsAreRead)
+{
+    auto devices = latch_netlist();
+    ASSERT_EQ(devices.size(), 16u);
+    EXPECT_EQ(devices[2].name, "X2");
+    EXPECT_EQ(devices[2].model, "sky130_fd_pr__special_nfet_01v8");
+    EXPECT_FALSE(devices[2].pfet);
+    EXPECT_TRUE(devices[3].pfet);
+}
+
+// Q seeds a_476_47# through X1 and X6, and the loop gives a_629_21#; the
+// stack nodes follow D and SLEEP_B
+TEST(CheckLeakageLatch, StoredLevelsOfEveryStateAtEveryCorner)
+{
+    const std::vector<LatchState> expected = {
+        {"!D&!SLEEP_B&!Q", false, {"stack_x2_x4", "stack_x5_x13"}},
+        {"!D&!SLEEP_B&Q", true, {"stack_x0_x3", "stack_x5_x13"}},
+        {"!D&SLEEP_B&!Q", false, {"stack_x2_x4", "stack_x5_x13"}},
+        {"D&!SLEEP_B&!Q", false, {"stack_x2_x4", "stack_x7_x15"}},
+        {"D&!SLEEP_B&Q", true, {"stack_x0_x3", "stack_x7_x15"}},
+        {"D&SLEEP_B&Q", true, {"stack_x0_x3", "stack_x7_x15"}}};
+
+    flowell::Config             config  = flowell::read_config("config/flowell.toml");
+    flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
+    flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, latch, "decks");
+    auto devices = read_device_file(config.kit_netlist, latch);
+    auto states  = flowell::flow::leakage_states(context.cell);
+    ASSERT_EQ(states.size(), expected.size());
+
+    for (const auto& at : config.corners)
+        for (size_t k = 0; k < states.size(); ++k) {
+            ASSERT_EQ(states[k].when, expected[k].when);
+            auto   levels = flowell::check::leakage_state_levels(context, devices, at, states[k]);
+            double q      = expected[k].q ? at.vpwr : 0.0;
+            EXPECT_DOUBLE_EQ(levels.levels.at("Q"), q) << at.name << " " << states[k].when;
+            EXPECT_DOUBLE_EQ(levels.levels.at("a_476_47#"), at.vpwr - q) << at.name << " " << states[k].when;
+            EXPECT_DOUBLE_EQ(levels.levels.at("a_629_21#"), q) << at.name << " " << states[k].when;
+            std::vector<std::string> stacks;
+            for (const auto& stack : levels.stacks)
+                stacks.push_back(stack.name);
+            EXPECT_EQ(stacks, expected[k].stacks) << at.name << " " << states[k].when;
+        }
+}
+
+TEST(CheckLeakageLatch, OutputSeedsTheNodeThatDrivesIt)
+{
+    auto high = flowell::check::output_seeds(latch_netlist(), latch_ports(0.0, 0.0), "Q", 1.8, 0.9);
+    EXPECT_EQ(high, (std::map<std::string, double>{{"Q", 1.8}, {"a_476_47#", 0.0}}));
+    auto low = flowell::check::output_seeds(latch_netlist(), latch_ports(0.0, 0.0), "Q", 0.0, 0.9);
+    EXPECT_EQ(low, (std::map<std::string, double>{{"Q", 0.0}, {"a_476_47#", 1.8}}));
+}
+
+TEST(CheckLeakageLatch, SeedsFollowAChainOfInvertersToAPassDevice)
+{
+    // Y = !n1, n1 = !n2, and n2 is passed from A by X5
+    std::vector<Device> devices = {wired("X1", true, "VPWR", "n1", "Y", "VPB"),
+                                   wired("X2", false, "VGND", "n1", "Y", "VNB"),
+                                   wired("X3", true, "n1", "n2", "VPWR", "VPB"),
+                                   wired("X4", false, "n1", "n2", "VGND", "VNB"),
+                                   wired("X5", false, "n2", "G", "A", "VNB")};
+    auto ports = buffer_ports(0.0);
+    auto seeds = flowell::check::output_seeds(devices, ports, "Y", 1.8, 0.9);
+    EXPECT_EQ(seeds, (std::map<std::string, double>{{"Y", 1.8}, {"n1", 0.0}, {"n2", 1.8}}));
+}
+
+TEST(CheckLeakageLatch, LoopWithoutSeedsHasNoLevel)
+{
+    std::string message = error_of([&] { flowell::check::state_levels(latch_netlist(), latch_ports(0.0, 0.0), 0.9); });
+    EXPECT_TRUE(contains(message, "is driven by no rail")) << message;
+}
+
+TEST(CheckLeakageLatch, HeldLevelsAgreeBothWays)
+{
+    for (double q : {0.0, 1.8}) {
+        auto seeds = flowell::check::output_seeds(latch_netlist(), latch_ports(0.0, 0.0), "Q", q, 0.9);
+        auto state = flowell::check::state_levels(latch_netlist(), latch_ports(0.0, 0.0), 0.9, seeds);
+        EXPECT_DOUBLE_EQ(state.levels.at("a_629_21#"), q);
+    }
+}
+
+TEST(CheckLeakageLatch, SeedAgainstTheOpenLatchFails)
+{
+    // SLEEP_B high passes D = 0 to Q, so Q cannot be seeded high
+    flowell::Config             config  = flowell::read_config("config/flowell.toml");
+    flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
+    flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, latch, "decks");
+    flowell::flow::LeakageState state;
+    state.inputs  = {{"D", false}, {"SLEEP_B", true}};
+    state.outputs = {{"Q", true}};
+    state.when    = "!D&SLEEP_B&Q";
+    std::string message = error_of([&] {
+        flowell::check::leakage_state_levels(context, latch_netlist(), config.corners.front(), state);
+    });
+    EXPECT_TRUE(contains(message, "state !D&SLEEP_B&Q")) << message;
+    EXPECT_TRUE(contains(message, "contradict the netlist")) << message;
+}
+
+TEST(CheckLeakageLatch, SeedThatBreaksTheLoopFails)
+{
+    // Q high with a_476_47# high, and a_629_21# equal to a_476_47#
+    const std::vector<std::map<std::string, double>> broken = {
+        {{"Q", 1.8}, {"a_476_47#", 1.8}},
+        {{"Q", 1.8}, {"a_476_47#", 0.0}, {"a_629_21#", 0.0}},
+        {{"Q", 0.0}, {"a_476_47#", 1.8}, {"a_629_21#", 1.8}}};
+    for (const auto& seeds : broken) {
+        std::string message = error_of(
+            [&] { flowell::check::state_levels(latch_netlist(), latch_ports(0.0, 0.0), 0.9, seeds); });
+        EXPECT_TRUE(contains(message, "contradict the netlist")) << message;
+    }
+}
+
+TEST(CheckLeakageLatch, SeedOfANodeThatNothingDrivesFails)
+{
+    // a_381_47# lies between X13 and X5, both off with D and SLEEP_B low
+    std::map<std::string, double> seeds = {{"Q", 1.8}, {"a_476_47#", 0.0}, {"a_381_47#", 0.0}};
+    std::string message = error_of(
+        [&] { flowell::check::state_levels(latch_netlist(), latch_ports(0.0, 0.0), 0.9, seeds); });
+    EXPECT_TRUE(contains(message, "a_381_47# is driven by no rail from the levels of the other nodes")) << message;
+}
+
+TEST(CheckLeakageLatch, SeedOfAPortAtAnotherLevelFails)
+{
+    std::map<std::string, double> seeds = {{"D", 1.8}};
+    std::string message = error_of(
+        [&] { flowell::check::state_levels(latch_netlist(), latch_ports(0.0, 0.0), 0.9, seeds); });
+    EXPECT_TRUE(contains(message, "node D is a port at 0 V")) << message;
 }
 
 // ----------------------------------------------------------------------------
@@ -1046,17 +1200,22 @@ void write_library(const flowell::flow::CellContext& context, const std::vector<
 
 }  // namespace
 
-TEST(CheckLeakageNgspice, CharacterisedBufferPassesAndDoubledFails)
+namespace {
+
+// The cell's leakage session at rbb_corner written as a library, and checked
+// as written and doubled
+void expect_characterised_passes_and_doubled_fails(const std::string& cell, size_t state_count)
 {
     flowell::test::ScratchFolder scratch;
     const fs::path&              folder = scratch.path();
-    flowell::write_file_atomic(folder / "flowell.toml", one_corner_config());
+    flowell::write_file_atomic(folder / "flowell.toml",
+                               flowell::test::one_corner_config(cell, rbb_corner, "27", "0.6"));
 
     flowell::Config             config  = flowell::read_config((folder / "flowell.toml").string());
     flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
-    flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, buffer, "decks");
+    flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, cell, "decks");
     auto figures = characterised_states(context, folder);
-    ASSERT_EQ(figures.size(), 2u);
+    ASSERT_EQ(figures.size(), state_count);
     write_library(context, figures, 1.0, folder / "lib");
     write_library(context, figures, 2.0, folder / "doubled");
 
@@ -1070,19 +1229,33 @@ TEST(CheckLeakageNgspice, CharacterisedBufferPassesAndDoubledFails)
     };
 
     // both checks at once, two ngspice runs
-    auto right   = std::async(std::launch::async, flowell::check::leakage_check, options_for("lib"), buffer);
-    auto doubled = std::async(std::launch::async, flowell::check::leakage_check, options_for("doubled"), buffer);
+    auto right   = std::async(std::launch::async, flowell::check::leakage_check, options_for("lib"), cell);
+    auto doubled = std::async(std::launch::async, flowell::check::leakage_check, options_for("doubled"), cell);
     auto right_rows   = right.get();
     auto doubled_rows = doubled.get();
 
-    ASSERT_EQ(right_rows.size(), 3u);
+    ASSERT_EQ(right_rows.size(), state_count + 1);
     for (const auto& row : right_rows) {
         EXPECT_EQ(row.corner, rbb_corner);
         EXPECT_TRUE(row.pass) << row.item << ": liberty " << row.liberty << " ngspice " << row.ngspice;
     }
-    ASSERT_EQ(doubled_rows.size(), 3u);
+    ASSERT_EQ(doubled_rows.size(), state_count + 1);
     for (const auto& row : doubled_rows)
         EXPECT_FALSE(row.pass) << row.item << ": liberty " << row.liberty << " ngspice " << row.ngspice;
+}
+
+}  // namespace
+
+TEST(CheckLeakageNgspice, CharacterisedBufferPassesAndDoubledFails)
+{
+    expect_characterised_passes_and_doubled_fails(buffer, 2);
+}
+
+// Every stored state of the latch, settled by the characteriser's transient,
+// against its devices alone and its off stacks
+TEST(CheckLeakageNgspice, CharacterisedLatchPassesAndDoubledFails)
+{
+    expect_characterised_passes_and_doubled_fails(latch, 6);
 }
 
 // Each state of both isolation cells at every corner of config/flowell.toml:
