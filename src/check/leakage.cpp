@@ -30,8 +30,14 @@ namespace {
 const double bound_pct = 10.0;
 
 // the latch's feedback nfets are sky130_fd_pr__special_nfet_01v8
-const std::string nfet_prefixes[] = {"sky130_fd_pr__nfet_", "sky130_fd_pr__special_nfet_"};
-const std::string pfet_prefixes[] = {"sky130_fd_pr__pfet_", "sky130_fd_pr__special_pfet_"};
+const std::vector<std::string> nfet_prefixes = {"sky130_fd_pr__nfet_", "sky130_fd_pr__special_nfet_"};
+const std::vector<std::string> pfet_prefixes = {"sky130_fd_pr__pfet_", "sky130_fd_pr__special_pfet_"};
+
+bool of_kind(const std::string& model, const std::vector<std::string>& prefixes)
+{
+    return std::any_of(prefixes.begin(), prefixes.end(),
+                       [&](const std::string& prefix) { return starts_with(model, prefix); });
+}
 
 bool is_name(const std::string& text)
 {
@@ -66,12 +72,9 @@ Device parse_device(const spice::NetlistLine& line, const std::string& where)
             throw fail("it needs four nodes and a model");
 
     std::string model = to_lower(device.model);
-    auto of_kind = [&](const std::string (&prefixes)[2]) {
-        return starts_with(model, prefixes[0]) || starts_with(model, prefixes[1]);
-    };
-    if (of_kind(pfet_prefixes))
+    if (of_kind(model, pfet_prefixes))
         device.pfet = true;
-    else if (!of_kind(nfet_prefixes))
+    else if (!of_kind(model, nfet_prefixes))
         throw fail("model " + device.model + " is neither an nfet nor a pfet of sky130_fd_pr");
 
     std::set<std::string> given;
@@ -467,10 +470,10 @@ StateLevels state_levels(const std::vector<Device>& devices, const std::map<std:
     try {
         result.levels = switch_levels(devices, held, half);
         for (const auto& [node, volts] : seeds) {
+            if (fixed.count(node) != 0)
+                continue;
             std::map<std::string, double> others = result.levels;
             others.erase(node);
-            for (const auto& [port, port_volts] : fixed)
-                others[port] = port_volts;
             auto levels = switch_levels(devices, others, half);
             auto found  = levels.find(node);
             if (found == levels.end())

@@ -83,9 +83,9 @@ Fields op_fields(const CellContext& context, const Corner& corner, const State& 
 
 spice::SessionPlan latch_leakage_session(const CellContext& context)
 {
-    const Method& method = context.config.method;
-    const Arc*    enable = nullptr;
-    std::vector<Arc> arcs = latch_arcs(context.cell);
+    const Method&    method = context.config.method;
+    std::vector<Arc> arcs   = latch_arcs(context.cell);
+    const Arc*       enable = nullptr;
     for (const auto& arc : arcs)
         if (arc.enable_arc())
             enable = &arc;
@@ -117,14 +117,14 @@ spice::SessionPlan latch_leakage_session(const CellContext& context)
         block.fields["gmin"] = format_spice(method.leakage_gmin);
 
         for (size_t k = 0; k < states.size(); ++k) {
-            const LeakageState& state = states[k];
-            bool level  = state.outputs.at(output.name);
-            bool opened = state.inputs.at(enable->related_pin) == opens_rising;
+            const LeakageState& state  = states[k];
+            bool                level  = state.outputs.at(output.name);
+            bool                opened = state.inputs.at(enable->related_pin) == opens_rising;
 
             // Q written with D at its level, the latch closed, D at the state's
             // level, and the enable opened again where the state holds it open
-            LatchWrite write = latch_write(context, corner, level, state.inputs.at(enable->data_pin), 0.0);
-            double     start = write.offset;
+            LatchWrite  write      = latch_write(context, corner, level, state.inputs.at(enable->data_pin), 0.0);
+            double      start      = write.offset;
             std::string enable_pwl = write.enable_prefix;
             if (opened) {
                 double ramp_end = 0;
