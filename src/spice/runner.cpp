@@ -12,6 +12,7 @@
 #include <mutex>
 
 #include <fcntl.h>
+#include <sys/socket.h>
 #include <sys/types.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -187,6 +188,117 @@ int run_command(const std::string& command)
     if (waited != 0 || reaped != child)
         throw Error("cannot wait for /bin/sh running: " + command);
     return WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+}
+
+// ----------------------------------------------------------------------------
+// Piped commands
+// ----------------------------------------------------------------------------
+
+PipedCommand start_piped(const std::string& command)
+{
+    const char* arguments[] = {"/bin/sh", "-c", command.c_str(), nullptr};
+
+    int input[2];
+    int output[2];
+    if (::socketpair(AF_UNIX, SOCK_STREAM | SOCK_CLOEXEC, 0, input) != 0)
+        throw Error("cannot make the input socket of: " + command + " (" + std::strerror(errno) + ")");
+    if (::pipe2(output, O_CLOEXEC) != 0) {
+        int saved = errno;
+        ::close(input[0]);
+        ::close(input[1]);
+        throw Error("cannot make the output pipe of: " + command + " (" + std::strerror(saved) + ")");
+    }
+    auto close_all = [&] {
+        for (int descriptor : {input[0], input[1], output[0], output[1]})
+            ::close(descriptor);
+    };
+
+    int slot;
+    try {
+        slot = claim_slot();
+    } catch (...) {
+        close_all();
+        throw;
+    }
+
+    sigset_t stopping, previous;
+    sigemptyset(&stopping);
+    for (int signal : stopping_signals)
+        sigaddset(&stopping, signal);
+    pthread_sigmask(SIG_BLOCK, &stopping, &previous);
+
+    pid_t child = ::fork();
+    if (child == 0) {
+        ::setpgid(0, 0);
+        struct sigaction standard = {};
+        standard.sa_handler = SIG_DFL;
+        for (int signal : stopping_signals)
+            ::sigaction(signal, &standard, nullptr);
+        ::sigaction(SIGPIPE, &standard, nullptr);
+        ::sigprocmask(SIG_SETMASK, &previous, nullptr);
+        ::dup2(input[1], STDIN_FILENO);
+        ::dup2(output[1], STDOUT_FILENO);
+        ::dup2(output[1], STDERR_FILENO);
+        ::execv(arguments[0], const_cast<char* const*>(arguments));
+        ::_exit(127);
+    }
+    int fork_errno = errno;
+    pthread_sigmask(SIG_SETMASK, &previous, nullptr);
+    if (child < 0) {
+        running_groups[slot].store(0);
+        close_all();
+        throw Error("cannot start /bin/sh for: " + command + " (" + std::strerror(fork_errno) + ")");
+    }
+
+    ::setpgid(child, child);
+    running_groups[slot].store(child);
+    if (received_signal.load() != 0)
+        ::kill(-child, SIGKILL);
+
+    ::close(input[1]);
+    ::close(output[1]);
+    PipedCommand piped;
+    piped.group  = child;
+    piped.input  = input[0];
+    piped.output = output[0];
+    piped.slot   = slot;
+    return piped;
+}
+
+int finish_piped(PipedCommand& command)
+{
+    for (int* descriptor : {&command.input, &command.output})
+        if (*descriptor >= 0) {
+            ::close(*descriptor);
+            *descriptor = -1;
+        }
+    if (command.group <= 0)
+        return 0;
+
+    // as in run_command: the slot is freed before the group leader is reaped
+    siginfo_t info = {};
+    int       waited;
+    while ((waited = ::waitid(P_PID, static_cast<id_t>(command.group), &info, WEXITED | WNOWAIT)) != 0
+           && errno == EINTR) {
+    }
+    running_groups[command.slot].store(0);
+    int   status = 0;
+    pid_t reaped;
+    while ((reaped = ::waitpid(command.group, &status, 0)) < 0 && errno == EINTR) {
+    }
+    pid_t group   = command.group;
+    command.group = 0;
+    command.slot  = -1;
+    if (waited != 0 || reaped != group)
+        throw Error("cannot wait for a piped command, process " + std::to_string(group));
+    return WIFEXITED(status) ? WEXITSTATUS(status) : 128 + WTERMSIG(status);
+}
+
+int kill_piped(PipedCommand& command)
+{
+    if (command.group > 0)
+        ::kill(-command.group, SIGKILL);
+    return finish_piped(command);
 }
 
 // ----------------------------------------------------------------------------

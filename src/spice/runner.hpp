@@ -7,6 +7,8 @@
 #include <stdexcept>
 #include <string>
 
+#include <sys/types.h>
+
 namespace flowell::spice {
 
 struct RunResult {
@@ -54,5 +56,30 @@ std::string signal_name(int signal);
 // Runs "/bin/sh -c COMMAND" in a process group of its own and waits for it;
 // gives the exit code, or 128 + the signal that ended the shell
 int run_command(const std::string& command);
+
+// ----------------------------------------------------------------------------
+// Piped commands
+// ----------------------------------------------------------------------------
+
+// A command whose standard input is the socket input, so that a write after
+// the command has gone gives EPIPE rather than SIGPIPE, and whose standard
+// output and standard error both come through the pipe output
+struct PipedCommand {
+    pid_t group  = 0;
+    int   input  = -1;
+    int   output = -1;
+    int   slot   = -1;
+};
+
+// Runs "/bin/sh -c COMMAND" in a process group of its own, registered like
+// run_command's, so that a stopping signal kills it
+PipedCommand start_piped(const std::string& command);
+
+// Closes both descriptors, waits for the command and frees its slot; gives
+// the exit code, or 128 + the signal that ended the shell
+int finish_piped(PipedCommand& command);
+
+// Kills the command's process group, then finishes it
+int kill_piped(PipedCommand& command);
 
 }  // namespace flowell::spice
