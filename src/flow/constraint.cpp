@@ -36,42 +36,6 @@ constexpr double relax_steps = 100.0;
 // kept at the fine step's value for every probe
 constexpr double min_break_share = 5e-5;
 
-// ----------------------------------------------------------------------------
-// The latch's pins
-// ----------------------------------------------------------------------------
-
-struct LatchPins {
-    std::string enable;    // SLEEP_B
-    std::string data;      // D
-    std::string output;    // Q
-};
-
-// Only a latch that opens on its enable's rise and passes its data input
-// uninverted is searched: its tables are setup_falling and hold_falling
-LatchPins latch_pins(const CellContext& context)
-{
-    if (context.cell.latch() == nullptr)
-        throw Error("cell " + context.cell.name + " has no latch, so no constraint to search");
-    LatchPins pins;
-    for (const auto& arc : latch_arcs(context.cell)) {
-        if (arc.enable_arc()) {
-            if (arc.timing_type != "rising_edge")
-                throw Error("cell " + context.cell.name + " arc " + arc.name() + " is " + arc.timing_type
-                            + "; constraints are searched for a latch that opens on its enable's rise");
-            pins.enable = arc.related_pin;
-        } else {
-            if (arc.timing_sense != "positive_unate")
-                throw Error("cell " + context.cell.name + " arc " + arc.name() + " is " + arc.timing_sense
-                            + "; constraints are searched for a latch that passes its data input uninverted");
-            pins.data = arc.related_pin;
-        }
-        pins.output = arc.pin;
-    }
-    if (pins.enable.empty() || pins.data.empty())
-        throw Error("cell " + context.cell.name + " has no data and enable arcs to search constraints by");
-    return pins;
-}
-
 struct Rails {
     double low  = 0;
     double high = 0;
@@ -147,6 +111,30 @@ std::string flat_breaks()
 // ----------------------------------------------------------------------------
 // Probes
 // ----------------------------------------------------------------------------
+
+LatchPins latch_pins(const CellContext& context)
+{
+    if (context.cell.latch() == nullptr)
+        throw Error("cell " + context.cell.name + " has no latch, so no constraint to search");
+    LatchPins pins;
+    for (const auto& arc : latch_arcs(context.cell)) {
+        if (arc.enable_arc()) {
+            if (arc.timing_type != "rising_edge")
+                throw Error("cell " + context.cell.name + " arc " + arc.name() + " is " + arc.timing_type
+                            + "; constraints are searched for a latch that opens on its enable's rise");
+            pins.enable = arc.related_pin;
+        } else {
+            if (arc.timing_sense != "positive_unate")
+                throw Error("cell " + context.cell.name + " arc " + arc.name() + " is " + arc.timing_sense
+                            + "; constraints are searched for a latch that passes its data input uninverted");
+            pins.data = arc.related_pin;
+        }
+        pins.output = arc.pin;
+    }
+    if (pins.enable.empty() || pins.data.empty())
+        throw Error("cell " + context.cell.name + " has no data and enable arcs to search constraints by");
+    return pins;
+}
 
 std::string kind_name(ConstraintKind kind)
 {

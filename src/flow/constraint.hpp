@@ -51,6 +51,17 @@ public:
 // Probes
 // ----------------------------------------------------------------------------
 
+struct LatchPins {
+    std::string enable;    // SLEEP_B
+    std::string data;      // D
+    std::string output;    // Q
+};
+
+// Only a latch that opens on its enable's rise and passes its data input
+// uninverted is searched, so its tables are setup_falling and hold_falling;
+// another cell throws naming it
+LatchPins latch_pins(const CellContext& context);
+
 // One probe of a latch closing on its enable's fall. Separation is in
 // seconds, larger always the easier side: setup is the enable's 50% time less
 // the data input's, hold the data input's less the enable's, and a width the
