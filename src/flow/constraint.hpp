@@ -26,18 +26,18 @@ enum class ConstraintKind { setup, hold, width };
 // "setup", "hold" or "width"
 std::string kind_name(ConstraintKind kind);
 
-// A probe's print step and largest step, in seconds. 5 ps cost 0.15 s to
-// 0.25 s a probe on the latch; ngspice's own largest step at a 1 ps print step
-// cost 1.67 s.
+// A probe's print step and largest step, in seconds. At eab1e68 a probe took
+// 0.085 s on average over the searches of two corners; 2.5 ps moved the
+// setup_falling rise table of tt_027C_1v80 by 0.8 ps at most and took 1.7
+// times as long.
 constexpr double probe_step = 5e-12;
 
-// Breakpoints after a latch write lie this many steps apart. ngspice cuts its
-// step to a tenth of the spacing at each breakpoint, so 20 ps apart gave
-// 3.7 ps a step on average on a width probe.
+// ngspice cuts its step to a tenth of the spacing after each breakpoint, so
+// the breakpoints that follow a latch write lie four steps apart
 constexpr double break_steps = 4.0;
 
-// Searches per point take about this many probes, for the pool's order
-constexpr size_t expected_probes = 8;
+// Probes a search takes, for the pool's order: 10.5 on average at eab1e68
+constexpr size_t expected_probes = 10;
 
 // A probe that ran but cannot be judged (Q away from its level at the start,
 // a missing key, a separation unlike the one drawn): it fails its search and
@@ -209,8 +209,8 @@ std::string constraint_preamble(const CellContext& context, const spice::Templat
 // The block text of one corner
 std::string constraint_block(const CellContext& context, const spice::Template& deck, const Corner& corner);
 
-// Starts ngspice in the folder and sources the preamble; load_seconds is set
-// to its model loading time, or -1 when it printed none
+// Writes the preamble into the folder as NAME.cir and sources it; load_seconds
+// is set to the model loading time, or -1 when ngspice printed none
 void source_preamble(spice::PipedNgspice& ngspice, const std::filesystem::path& folder, const std::string& name,
                      const std::string& preamble, double& load_seconds);
 

@@ -488,8 +488,8 @@ TEST(ConstraintPlans, LatchHasFiveTablesOfNinePointsOrSix)
     EXPECT_EQ(plans[4].points.size(), 6u);
     EXPECT_EQ(plans[4].points[3].id, "i0_fall");
     EXPECT_EQ(plans[0].points[3].id, "i1j2");    // serpentine
-    EXPECT_EQ(flowell::flow::constraint_plan_size(plans[0]), 9u * 8u + 3u);
-    EXPECT_EQ(flowell::flow::constraint_plan_size(plans[2]), 9u * 8u);
+    EXPECT_EQ(flowell::flow::constraint_plan_size(plans[0]), 9u * 10u + 3u);
+    EXPECT_EQ(flowell::flow::constraint_plan_size(plans[2]), 9u * 10u);
 }
 
 TEST(ConstraintPlans, CombinationalCellHasNone)
