@@ -180,6 +180,8 @@ std::vector<CheckRow> constraint_rows(const flow::CellContext& context,
 {
     if (tables.empty())
         throw Error("cell " + context.cell.name + ": no constraint table to check");
+    for (const auto& [corner_name, table] : tables)
+        context.config.corner(corner_name);
     const double unit = context.kit.units().time;
 
     spice::Template     deck = spice::Template::load(context.decks_folder + "/constraint.sp");
@@ -200,8 +202,8 @@ std::vector<CheckRow> constraint_rows(const flow::CellContext& context,
         ngspice.exchange(flow::constraint_block(context, deck, corner), "block " + corner.name + " of " + name);
 
         // one probe, judged by the searches' classifier
-        auto run = [&](const flow::ProbeDrawing& probe, flow::ProbeJudgement judgement, std::string& id) {
-            id = "c" + std::to_string(++count);
+        auto run = [&](const flow::ProbeDrawing& probe, const flow::ProbeJudgement& judgement) {
+            std::string id = "c" + std::to_string(++count);
             spice::Record record = flow::run_probe(ngspice, flow::render_probe(deck, context, corner, probe, id),
                                                    corner.name, id);
             try {
@@ -258,8 +260,7 @@ std::vector<CheckRow> constraint_rows(const flow::CellContext& context,
                         }
                         judgement.reference_delay = found->second;
                     }
-                    std::string id;
-                    results.emplace_back(level, run(probe, judgement, id));
+                    results.emplace_back(level, run(probe, judgement));
                 }
 
                 CheckRow row_out;

@@ -193,6 +193,24 @@ TEST(CheckConstraintLibrary, MissingLibraryFails)
     EXPECT_TRUE(contains(why, "no library")) << why;
 }
 
+TEST(CheckConstraintLibrary, TableOfAnUnconfiguredCornerFails)
+{
+    LatchContext latch_context;
+    auto         tables = read_text(latch_context, case_text());
+    std::string  why    = failure_of([&] {
+        flowell::check::constraint_rows(*latch_context.context, {{"tt_100C_1v80", tables.front()}},
+                                        latch_context.scratch.path() / "run");
+    });
+    EXPECT_TRUE(contains(why, "no corner tt_100C_1v80")) << why;
+}
+
+TEST(CheckConstraintLibrary, NoTableFails)
+{
+    LatchContext latch_context;
+    EXPECT_THROW(flowell::check::constraint_rows(*latch_context.context, {}, latch_context.scratch.path() / "run"),
+                 flowell::Error);
+}
+
 // ----------------------------------------------------------------------------
 // Simulation side
 // ----------------------------------------------------------------------------
