@@ -123,7 +123,7 @@ spice::SessionPlan latch_leakage_session(const CellContext& context)
 
             // Q written with D at its level, the latch closed, D at the state's
             // level, and the enable opened again where the state holds it open
-            LatchWrite  write      = latch_write(context, corner, level, state.inputs.at(enable->data_pin), 0.0);
+            LatchWrite  write      = latch_write(context, corner, level, state.inputs.at(enable->data_pin));
             double      start      = write.offset;
             std::string enable_pwl = write.enable_prefix;
             if (opened) {
