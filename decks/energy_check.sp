@@ -24,7 +24,9 @@ set settle_nodes = ( {{settle_nodes}} )
 * The window loop's vectors are made here, in the const plot, because every
 * later plot sees the const plot; a vector made after an analysis belongs to
 * that analysis' plot and is gone once the next analysis runs.
+let offset = 0
 let window = 0
+let stop = 0
 let step = 0
 let tries = 0
 let settled = 0
@@ -42,24 +44,72 @@ option gmin={{gmin}}
 * ---------------------------------------------------------------------------
 * point {{id}}
 * ---------------------------------------------------------------------------
-* Values cross from one analysis to the next as set variables.
+* Values cross from one analysis to the next as set variables. Times run from
+* the offset, after any latch write, and the record gives them from there.
 alter cload {{load}}
+let offset = {{offset}}
+set start_off = 0
+set start_node = 0
+set hold_drift = 0
 
-* static power before the edge
-alter @v{{related_node}}[pwl] = [ {{pwl}} ]
-op
-let p_start = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb))
-let v_in = v({{related_node}})
-set p_start = "$&p_start"
-set v_in_start = "$&v_in"
+if {{written}} = 1
+  * The held state before the edge: op settles a held latch on Q = D, not on
+  * the written level, so the write alone runs to tail_end with the enable
+  * held, and each node's level there is where it comes to rest. Its
+  * breakpoints run through the write as through a window, then grow.
+  let break_step = offset / {{tail_steps}}
+  compose break_lin start=$&break_step stop=$&offset step=$&break_step
+  let break_count = floor(ln({{tail_end}} / offset) / ln({{tail_ratio}}))
+  let break_geo = offset * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
+  let breaks = vector(2 * (length(break_lin) + break_count)) * 0
+  let break_index = 0
+  while break_index < length(break_lin)
+    let breaks[2 * break_index] = break_lin[break_index]
+    let break_index = break_index + 1
+  end
+  let geo_index = 0
+  while geo_index < break_count
+    let breaks[2 * (break_index + geo_index)] = break_geo[geo_index]
+    let geo_index = geo_index + 1
+  end
+  alter @vbreak[pwl] = breaks
+  alter @v{{related_node}}[pwl] = [ {{hold_pwl}} ]
+  {{write_alters}}
+  tran {{tail_step}} {{tail_end}} 0 {{tail_step}}
+  alter @vbreak[pwl] = [ 0 0 1 0 ]
+  set hold_plot = $curplot
+  let held_levels = vector($#settle_nodes)
+  let hold_deviation = time * 0
+  let node_index = 0
+  foreach node $settle_nodes
+    let held_levels[node_index] = v($node)[length(v($node)) - 1]
+    let node_off = abs(v($node) - held_levels[node_index])
+    let hold_deviation = hold_deviation + (node_off - hold_deviation) * (node_off gt hold_deviation)
+    let node_index = node_index + 1
+  end
+  * the last decade of the hold must lie within the band of its end
+  meas tran hold_drift max hold_deviation from={{hold_settled}} to={{tail_end}} > /dev/null
+  set hold_drift = "$&hold_drift"
+else
+  * static power before the edge
+  alter @v{{related_node}}[pwl] = [ {{pwl}} ]
+  op
+  let p_start = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb))
+  let v_in = v({{related_node}})
+  set p_start = "$&p_start"
+  set v_in_start = "$&v_in"
+end
 
 * the edge, its window doubled until the output has settled
+alter @v{{related_node}}[pwl] = [ {{pwl}} ]
+{{write_alters}}
 let window = {{window}}
 let step = {{step}}
 let tries = 0
 let settled = 0
 while tries < {{window_tries}}
-  tran $&step $&window 0 $&step
+  let stop = offset + window
+  tran $&step $&stop 0 $&step
   let v_out_end = v({{pin_node}})[length(v({{pin_node}})) - 1]
   if abs(v_out_end - {{output_end}}) le {{settle_band}}
     let settled = 1
@@ -71,21 +121,53 @@ while tries < {{window_tries}}
 end
 
 if settled = 1
-  meas tran q_vpwr  integ i(vvpwr)
-  meas tran q_kapwr integ i(vkapwr)
-  meas tran q_vgnd  integ i(vvgnd)
-  meas tran q_vpb   integ i(vvpb)
-  meas tran q_vnb   integ i(vvnb)
-  meas tran t50 when v({{pin_node}})={{output_half}} {{output_edge}}=last
-  let t_end = time[length(time) - 1]
-  let v_out_start = v({{pin_node}})[0]
+  let stop = offset + window
+  meas tran q_vpwr  integ i(vvpwr) from={{offset}} to=$&stop
+  meas tran q_kapwr integ i(vkapwr) from={{offset}} to=$&stop
+  meas tran q_vgnd  integ i(vvgnd) from={{offset}} to=$&stop
+  meas tran q_vpb   integ i(vvpb) from={{offset}} to=$&stop
+  meas tran q_vnb   integ i(vvnb) from={{offset}} to=$&stop
+  meas tran t50 when v({{pin_node}})={{output_half}} {{output_edge}}=last from={{offset}}
+  meas tran v_out_start find v({{pin_node}}) at={{offset}}
+  let t50 = t50 - offset
+  let t_last = time[length(time) - 1]
+  let t_end = t_last - offset
   let e_supplies = -({{vpwr}} * q_vpwr + {{kapwr}} * q_kapwr + {{vgnd}} * q_vgnd + {{vpb}} * q_vpb + {{vnb}} * q_vnb)
   set e_supplies = "$&e_supplies"
   set t50 = "$&t50"
   set t_end = "$&t_end"
+  set window_end = "$&t_last"
   set v_out_start = "$&v_out_start"
   set v_out_end = "$&v_out_end"
   set v_final = "$&v_out_end"
+
+  * A written point takes the static power before its edge from this run at
+  * the offset, where every node must lie within the band of its held level.
+  if {{written}} = 1
+    meas tran i_vpwr  find i(vvpwr) at={{offset}}
+    meas tran i_kapwr find i(vkapwr) at={{offset}}
+    meas tran i_vgnd  find i(vvgnd) at={{offset}}
+    meas tran i_vpb   find i(vvpb) at={{offset}}
+    meas tran i_vnb   find i(vvnb) at={{offset}}
+    meas tran v_in find v({{related_node}}) at={{offset}}
+    let p_start = -({{vpwr}} * i_vpwr + {{kapwr}} * i_kapwr + {{vgnd}} * i_vgnd + {{vpb}} * i_vpb + {{vnb}} * i_vnb)
+    set p_start = "$&p_start"
+    set v_in_start = "$&v_in"
+    let start_off = 0
+    let start_node = 0
+    let node_index = 0
+    foreach node $settle_nodes
+      meas tran level_at_offset find v($node) at={{offset}} > /dev/null
+      let node_off = abs(level_at_offset - {$hold_plot}.held_levels[node_index])
+      if node_off gt start_off
+        let start_off = node_off
+        let start_node = node_index
+      end
+      let node_index = node_index + 1
+    end
+    set start_off = "$&start_off"
+    set start_node = "$&start_node"
+  end
 
   * every node of the cell at the end of the window
   set edge_plot = $curplot
@@ -98,6 +180,7 @@ if settled = 1
 
   * static power and levels after the edge
   alter @v{{related_node}}[pwl] = [ 0 {{input_end}} 1 {{input_end}} ]
+  {{static_alters}}
   op
   set op_plot = $curplot
   let p_end = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb))
@@ -121,24 +204,35 @@ if settled = 1
   set e_tail = 0
   set tail_failed = 0
   if end_off gt {{settle_band}}
-    * tail breakpoints: the window's own spacing through it, then growing
+    * tail breakpoints: as many through a latch write as through the
+    * window, the window's own spacing through it, then growing
     let break_step = window / {{tail_steps}}
+    let pre_count = 0
+    if offset > 0
+      let pre_count = {{tail_steps}} - 1
+    end
     compose break_lin start=$&break_step stop=$&window step=$&break_step
-    let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
-    let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
-    let breaks = vector(2 * (length(break_lin) + break_count)) * 0
+    let break_count = floor(ln({{tail_end}} / stop) / ln({{tail_ratio}}))
+    let break_geo = stop * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
+    let breaks = vector(2 * (pre_count + length(break_lin) + break_count)) * 0
+    let pre_index = 0
+    while pre_index < pre_count
+      let breaks[2 * pre_index] = offset * (pre_index + 1) / {{tail_steps}}
+      let pre_index = pre_index + 1
+    end
     let break_index = 0
     while break_index < length(break_lin)
-      let breaks[2 * break_index] = break_lin[break_index]
+      let breaks[2 * (pre_count + break_index)] = offset + break_lin[break_index]
       let break_index = break_index + 1
     end
     let geo_index = 0
     while geo_index < break_count
-      let breaks[2 * (break_index + geo_index)] = break_geo[geo_index]
+      let breaks[2 * (pre_count + break_index + geo_index)] = break_geo[geo_index]
       let geo_index = geo_index + 1
     end
     alter @vbreak[pwl] = breaks
     alter @v{{related_node}}[pwl] = [ {{pwl}} ]
+    {{write_alters}}
     tran {{tail_step}} {{tail_end}} 0 {{tail_step}}
     alter @vbreak[pwl] = [ 0 0 1 0 ]
     let p_excess = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb)) - $p_end
@@ -151,7 +245,7 @@ if settled = 1
     foreach node $settle_nodes
       let node_off = abs(v($node) - {$op_plot}.static_levels[node_index])
       let deviation = deviation + (node_off - deviation) * (node_off gt deviation)
-      meas tran level_at_end find v($node) at=$t_end > /dev/null
+      meas tran level_at_end find v($node) at=$window_end > /dev/null
       let window_off[node_index] = abs(level_at_end - {$edge_plot}.end_levels[node_index])
       let node_index = node_index + 1
     end
@@ -159,7 +253,7 @@ if settled = 1
     set tail_off = "$&tail_off"
     * excess power from the window's end to a decade after the first decade
     * mark from which every node stays settled
-    let mark = window * 10
+    let mark = stop * 10
     let settled_at = 0
     while mark * 10 le {{tail_end}}
       meas tran off_after max deviation from=$&mark to={{tail_end}} > /dev/null
@@ -170,9 +264,10 @@ if settled = 1
       let mark = mark * 10
     end
     if settled_at gt 0
-      meas tran e_tail integ p_excess from=$t_end to=$&settled_at
+      meas tran e_tail integ p_excess from=$window_end to=$&settled_at
       meas tran v_final find v({{pin_node}}) at=$&settled_at
-      set t_settled = "$&settled_at"
+      let settled_after = settled_at - offset
+      set t_settled = "$&settled_after"
       set e_tail = "$&e_tail"
       set v_final = "$&v_final"
     else
@@ -187,11 +282,14 @@ if settled = 1
   if $tail_failed = 1
     echo flowell POINT block={{block}} id={{id}} status=tail window=$t_end end_off=$end_off
   else
-    echo flowell POINT block={{block}} id={{id}} status=ok e_internal=$&e_internal e_supplies=$e_supplies e_leakage=$&e_leakage e_tail=$e_tail e_load=$&e_load p_start=$p_start p_end=$p_end t50=$t50 window=$t_end v_start=$v_out_start v_end=$v_out_end v_in_start=$v_in_start v_in_end=$v_in_end end_off=$end_off tail_off=$tail_off t_settled=$t_settled v_final=$v_final
+    echo flowell POINT block={{block}} id={{id}} status=ok e_internal=$&e_internal e_supplies=$e_supplies e_leakage=$&e_leakage e_tail=$e_tail e_load=$&e_load p_start=$p_start p_end=$p_end t50=$t50 window=$t_end v_start=$v_out_start v_end=$v_out_end v_in_start=$v_in_start v_in_end=$v_in_end end_off=$end_off tail_off=$tail_off t_settled=$t_settled v_final=$v_final start_off=$start_off start_node=$start_node hold_drift=$hold_drift
   end
 else
   echo flowell POINT block={{block}} id={{id}} status=window window=$&window v_end=$&v_out_end
 end
+* ngspice keeps every plot, and each command slows as they pile up, so the
+* point's plots are freed; the loop's vectors live in the const plot
+destroy all
 
 *@ part end
 echo flowell DONE

@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <optional>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
@@ -151,24 +152,44 @@ std::vector<CheckRow> energy_rows(const Group& cell, const std::string& corner, 
 // ----------------------------------------------------------------------------
 
 EdgeLevels edge_levels(const flow::CellContext& context, const Corner& corner, const flow::Arc& arc,
-                       bool output_rising)
+                       const flow::ArcEdge& edge)
 {
-    bool                input_rising = flow::output_rises(arc, true) == output_rising;
-    const liberty::Pin& input        = context.cell.pin(arc.related_pin);
-    const liberty::Pin& output       = context.cell.pin(arc.pin);
+    const liberty::Pin& input  = context.cell.pin(arc.related_pin);
+    const liberty::Pin& output = context.cell.pin(arc.pin);
     double in_high  = flow::pin_voltage(corner, input.related_power_pin);
     double in_low   = flow::pin_voltage(corner, input.related_ground_pin);
     double out_high = flow::pin_voltage(corner, output.related_power_pin);
     double out_low  = flow::pin_voltage(corner, output.related_ground_pin);
+    if (edge.written && *edge.written == edge.output_rising)
+        throw Error("arc " + arc.name() + ": an output written " + (*edge.written ? "high" : "low")
+                    + " can't " + (edge.output_rising ? "rise" : "fall"));
 
     EdgeLevels levels;
-    levels.input_start  = input_rising ? in_low : in_high;
-    levels.input_end    = input_rising ? in_high : in_low;
+    levels.input_start  = edge.input_rising ? in_low : in_high;
+    levels.input_end    = edge.input_rising ? in_high : in_low;
     levels.input_swing  = in_high - in_low;
-    levels.output_start = output_rising ? out_low : out_high;
-    levels.output_end   = output_rising ? out_high : out_low;
+    levels.output_start = edge.output_rising ? out_low : out_high;
+    levels.output_end   = edge.output_rising ? out_high : out_low;
     levels.output_swing = out_high - out_low;
+    levels.written      = edge.written.has_value();
+    levels.held_share   = levels.written ? context.config.method.held_pct / 100.0 : 0.0;
+    levels.nodes        = split_whitespace(flow::settle_nodes(context, arc));
     return levels;
+}
+
+const flow::ArcEdge& output_edge(const std::vector<flow::ArcEdge>& edges, bool output_rising, const flow::Arc& arc)
+{
+    const flow::ArcEdge* found = nullptr;
+    for (const auto& edge : edges) {
+        if (edge.output_rising != output_rising)
+            continue;
+        if (found != nullptr)
+            throw Error("arc " + arc.name() + " has two edges whose output " + (output_rising ? "rises" : "falls"));
+        found = &edge;
+    }
+    if (found == nullptr)
+        throw Error("arc " + arc.name() + " has no edge whose output " + (output_rising ? "rises" : "falls"));
+    return *found;
 }
 
 double edge_energy(const spice::Record& record, const EdgeLevels& levels)
@@ -183,7 +204,16 @@ double edge_energy(const spice::Record& record, const EdgeLevels& levels)
     };
     check_level("v_in_start", levels.input_start, levels.input_swing);
     check_level("v_in_end", levels.input_end, levels.input_swing);
-    check_level("v_start", levels.output_start, levels.output_swing);
+    if (levels.written) {
+        double v_start = record.value("v_start");
+        if (!(std::abs(v_start - levels.output_start) <= levels.held_share * levels.output_swing))
+            throw Error(where + ": the output written to " + format_value(levels.output_start) + " V is "
+                        + format_value(v_start) + " V at the offset, more than "
+                        + format_value(100 * levels.held_share) + "% of " + format_value(levels.output_swing)
+                        + " V from it");
+    } else {
+        check_level("v_start", levels.output_start, levels.output_swing);
+    }
     check_level("v_end", levels.output_end, levels.output_swing);
 
     double t50    = record.value("t50");
@@ -192,8 +222,27 @@ double edge_energy(const spice::Record& record, const EdgeLevels& levels)
         throw Error(where + ": the output's 50% crossing " + format_value(t50) + " s lies outside the window "
                     + format_value(window) + " s");
 
+    // a written point starts from its held state, which must have settled
+    double band       = settle_share * levels.output_swing;
+    double start_off  = record.value("start_off");
+    double hold_drift = record.value("hold_drift");
+    if (!(start_off >= 0) || !(hold_drift >= 0))
+        throw Error(where + ": a distance from the held levels is negative");
+    if (!levels.written && (start_off != 0 || hold_drift != 0))
+        throw Error(where + ": the edge starts from an operating point, yet the record holds a hold run");
+    if (hold_drift > band)
+        throw Error(where + ": a node of the held state still moves " + format_value(hold_drift)
+                    + " V over the last decade of the hold, so the state has no level to start from");
+    if (start_off > band) {
+        double      index = record.value("start_node");
+        std::string node  = "a node";
+        if (index >= 0 && index < static_cast<double>(levels.nodes.size()) && index == std::floor(index))
+            node = "node " + levels.nodes[static_cast<size_t>(index)];
+        throw Error(where + ": " + node + " lies " + format_value(start_off)
+                    + " V from its held level at the offset, so the cell is still moving when the edge starts");
+    }
+
     // a node still moving at the window's end must have had its tail run
-    double band      = settle_share * levels.output_swing;
     double end_off   = record.value("end_off");
     double tail_off  = record.value("tail_off");
     double t_settled = record.value("t_settled");
@@ -255,31 +304,56 @@ spice::SessionPlan energy_session(const flow::CellContext& context, const flow::
         double last_load   = context.cell.index_2.back();
         double settle      = settle_factor * (method.settle_ns + method.settle_ns_at_last_load * point.load / last_load)
                         * 1e-9;
-        for (bool input_rising : {true, false}) {
-            bool       output_rising = flow::output_rises(arc, input_rising);
-            EdgeLevels levels        = edge_levels(context, corner, arc, output_rising);
+        for (const flow::ArcEdge& arc_edge : flow::arc_edges(arc)) {
+            EdgeLevels levels = edge_levels(context, corner, arc, arc_edge);
 
-            double      ramp_end = 0;
-            std::string pwl = flow::pwl_text(context, corner, arc.related_pin, point.slew, input_rising, ramp_end);
-            double      window = ramp_end + settle;
+            // a held latch output is written opposite its edge first
+            double                          ramp_end = 0;
+            std::string                     pwl;
+            std::optional<flow::LatchWrite> write;
+            if (arc_edge.written) {
+                write = flow::latch_write(context, corner, *arc_edge.written, arc_edge.side.at(arc.data_pin),
+                                          point.load);
+                pwl   = flow::written_pwl(context, corner, *write, point.slew, arc_edge.input_rising, ramp_end);
+            } else {
+                pwl = flow::pwl_text(context, corner, arc.related_pin, point.slew, arc_edge.input_rising, ramp_end);
+            }
+            double window = ramp_end + settle;
 
             spice::PointPlan edge;
-            edge.id     = output_rising ? "rise" : "fall";
+            edge.id     = arc_edge.output_rising ? "rise" : "fall";
             edge.fields = {{"id", edge.id},
                            {"load", format_spice(load_farads)},
                            {"pwl", pwl},
+                           {"hold_pwl", write ? write->enable_prefix : pwl},
+                           {"written", write ? "1" : "0"},
                            {"window", format_spice(window)},
                            {"step", format_spice(window / steps_per_window)},
                            {"window_tries", std::to_string(method.window_tries)},
                            {"output_end", format_spice(levels.output_end)},
                            {"settle_band", format_spice(settle_share * levels.output_swing)},
                            {"output_half", format_spice(0.5 * (levels.output_start + levels.output_end))},
-                           {"output_edge", output_rising ? "rise" : "fall"},
-                           {"output_rising", output_rising ? "1" : "0"},
+                           {"output_edge", arc_edge.output_rising ? "rise" : "fall"},
+                           {"output_rising", arc_edge.output_rising ? "1" : "0"},
                            {"rail", format_spice(rail)},
                            {"input_end", format_spice(levels.input_end)}};
             for (const auto& [name, value] : flow::tail_fields(method, tail_steps_per_window, tail_ratio))
                 edge.fields[name] = value;
+            edge.fields["hold_settled"] = format_spice(method.tail_end_ms * 1e-3 / 10);
+            for (const auto& [name, value] : flow::write_fields(write ? &*write : nullptr))
+                edge.fields[name] = value;
+
+            // an enable arc's data input is a PWL, held at its level where nothing is written
+            if (arc.enable_arc() && !write) {
+                const liberty::Pin& data  = context.cell.pin(arc.data_pin);
+                double              level = flow::pin_voltage(corner, arc_edge.side.at(arc.data_pin)
+                                                                          ? data.related_power_pin
+                                                                          : data.related_ground_pin);
+                std::string held = "alter @v" + flow::node(arc.data_pin) + "[pwl] = [ 0 " + format_spice(level)
+                                   + " 1 " + format_spice(level) + " ]";
+                edge.fields["write_alters"]  = held;
+                edge.fields["static_alters"] = held;
+            }
             block.points.push_back(edge);
         }
         plan.blocks.push_back(block);
@@ -333,7 +407,8 @@ std::vector<CheckRow> energy_check(const CheckOptions& options, const std::strin
     // one session an arc, which switches its own input
     std::vector<CheckRow> rows;
     for (const auto& arc : arcs) {
-        spice::SessionPlan plan = energy_session(context, arc, points.at(arc.name()));
+        std::vector<flow::ArcEdge> edges = flow::arc_edges(arc);
+        spice::SessionPlan         plan  = energy_session(context, arc, points.at(arc.name()));
         std::string        log_name;
         spice::Log         log = spice::run_uncached(plan, fs::path(options.run_folder) / cell, log_name);
 
@@ -344,9 +419,11 @@ std::vector<CheckRow> energy_check(const CheckOptions& options, const std::strin
 
             EdgeEnergies simulated;
             try {
-                simulated.rise = edge_energy(block.points.at("rise"), edge_levels(context, corner, arc, true))
+                simulated.rise = edge_energy(block.points.at("rise"),
+                                             edge_levels(context, corner, arc, output_edge(edges, true, arc)))
                                  / energy_unit;
-                simulated.fall = edge_energy(block.points.at("fall"), edge_levels(context, corner, arc, false))
+                simulated.fall = edge_energy(block.points.at("fall"),
+                                             edge_levels(context, corner, arc, output_edge(edges, false, arc)))
                                  / energy_unit;
             } catch (const std::exception& error) {
                 throw Error(std::string(error.what()) + ", " + log_name);

@@ -76,14 +76,22 @@ struct EdgeLevels {
     double output_start = 0;
     double output_end   = 0;
     double output_swing = 0;
+    bool   written      = false;    // a held latch output, written to output_start first
+    double held_share   = 0;        // its distance from that rail at the offset, as a share of the swing
+    std::vector<std::string> nodes;    // the deck's settle nodes, which start_node indexes
 };
 
 // Both levels, the output's and the input's at each operating point, must lie
 // within this share of their swing
 constexpr double settle_share = 0.005;
 
+// The levels of one edge of flow::arc_edges; a written edge's output starts
+// at its written level and must lie within method.held_pct of it
 EdgeLevels edge_levels(const flow::CellContext& context, const Corner& corner, const flow::Arc& arc,
-                       bool output_rising);
+                       const flow::ArcEdge& edge);
+
+// The edge of flow::arc_edges whose output rises (output_rising) or falls
+const flow::ArcEdge& output_edge(const std::vector<flow::ArcEdge>& edges, bool output_rising, const flow::Arc& arc);
 
 // E_internal of one record in joules; an error naming the point when a level
 // (the output's at the window's end and at the tail's) is off by more than
@@ -91,11 +99,17 @@ EdgeLevels edge_levels(const flow::CellContext& context, const Corner& corner, c
 // static state. A node further than settle_share from its static level at the
 // window's end (end_off) needs a tail past the window that passes through the
 // window's end levels within the same share (tail_off); without one, e_tail
-// must be 0 and t_settled the window.
+// must be 0 and t_settled the window. A written point's output must start
+// within held_share of its written rail, and every node must lie within
+// settle_share of its held level at the offset (start_off, the furthest being
+// start_node) and of its level at
+// the end of the hold over the hold's last decade (hold_drift); an edge from
+// an operating point gives 0 for both.
 double edge_energy(const spice::Record& record, const EdgeLevels& levels);
 
 // One block a corner, at that corner's point; point ids "rise" and "fall" by
-// output edge
+// output edge. A held latch output is written first, and its point runs from
+// the write's offset.
 spice::SessionPlan energy_session(const flow::CellContext& context, const flow::Arc& arc,
                                   const std::map<std::string, PowerPoint>& points);
 

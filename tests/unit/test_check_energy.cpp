@@ -204,7 +204,7 @@ Record settled_record()
     record.values = {{"e_internal", 2.0e-15}, {"t50", 4.0e-10}, {"window", 1.5e-9}, {"p_start", 8e-12},
                      {"p_end", 8e-12}, {"v_start", 0.0}, {"v_end", 1.8}, {"v_in_start", 1.8}, {"v_in_end", 0.0},
                      {"end_off", 1e-5}, {"tail_off", 0.0}, {"t_settled", 1.5e-9}, {"e_tail", 0.0},
-                     {"v_final", 1.8}};
+                     {"v_final", 1.8}, {"start_off", 0.0}, {"start_node", 0.0}, {"hold_drift", 0.0}};
     return record;
 }
 
@@ -239,7 +239,8 @@ std::string record_line(const std::string& id, double energy)
     bool rising = id == "rise";
     return fmt::format("flowell POINT block={} id={} status=ok e_internal={:g} e_supplies=1e-13 e_leakage=1e-20 "
                        "e_tail=0 e_load=0 p_start=8e-12 p_end=8e-12 t50=4e-10 window=2.5e-09 v_start={} v_end={} "
-                       "v_in_start={} v_in_end={} end_off=1e-05 tail_off=0 t_settled=2.5e-09 v_final={}\n",
+                       "v_in_start={} v_in_end={} end_off=1e-05 tail_off=0 t_settled=2.5e-09 v_final={} start_off=0 "
+                       "start_node=0 hold_drift=0\n",
                        corner_name, id, energy, rising ? 0 : 1.8, rising ? 1.8 : 0, rising ? 0 : 1.8,
                        rising ? 1.8 : 0, rising ? 1.8 : 0);
 }
@@ -672,6 +673,141 @@ TEST(CheckEnergyRecord, MissingOrNegativeTailValueFails)
 }
 
 // ----------------------------------------------------------------------------
+// Records of a written latch output
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// A rising output written low before its edge, 10% of the swing allowed at the offset
+EdgeLevels written_levels()
+{
+    EdgeLevels levels  = rising_levels();
+    levels.input_start = 0.0;
+    levels.input_end   = 1.8;
+    levels.written     = true;
+    levels.held_share  = 0.1;
+    levels.nodes       = {"xdut.a_381_47#", "xdut.a_381_369#", "q"};
+    return levels;
+}
+
+// Every node within 1 mV of its held level at the offset
+Record written_record()
+{
+    Record record = settled_record();
+    record.values["v_in_start"] = 0.0;
+    record.values["v_in_end"]   = 1.8;
+    record.values["start_off"]  = 0.001;
+    record.values["start_node"] = 1;
+    record.values["hold_drift"] = 2e-6;
+    return record;
+}
+
+std::string written_error(const Record& record, const EdgeLevels& levels = written_levels())
+{
+    try {
+        flowell::check::edge_energy(record, levels);
+    } catch (const Error& error) {
+        return error.what();
+    }
+    return "no error";
+}
+
+}  // namespace
+
+TEST(CheckEnergyWritten, SettledHeldStateGivesItsEnergy)
+{
+    EXPECT_DOUBLE_EQ(flowell::check::edge_energy(written_record(), written_levels()), 2.0e-15);
+}
+
+TEST(CheckEnergyWritten, OutputJustPastTheHeldShareOfItsWrittenRailFails)
+{
+    // 10% of 1.8 V is 0.18 V, on either side of the rail
+    for (double v_start : {0.179, -0.179, 0.181, -0.181}) {
+        Record record = written_record();
+        record.values["v_start"] = v_start;
+        bool held = std::abs(v_start) < 0.18;
+        EXPECT_EQ(written_error(record) == "no error", held) << v_start << ": " << written_error(record);
+        if (!held) {
+            EXPECT_TRUE(contains(written_error(record), "more than 10% of 1.8 V from it")) << written_error(record);
+        }
+    }
+}
+
+TEST(CheckEnergyWritten, OperatingPointOutputKeepsItsOwnBand)
+{
+    // an edge from an operating point has no held share: 9 mV is its band
+    Record record = settled_record();
+    record.values["v_start"] = 0.0095;
+    EXPECT_TRUE(contains(record_error(record), "v_start = 0.0095 V")) << record_error(record);
+}
+
+TEST(CheckEnergyWritten, NodeJustPastItsHeldLevelAtTheOffsetFails)
+{
+    // 0.5% of 1.8 V is 9 mV
+    Record record = written_record();
+    record.values["start_off"] = 0.00899;
+    EXPECT_EQ(written_error(record), "no error");
+    record.values["start_off"] = 0.00901;
+    std::string error = written_error(record);
+    EXPECT_TRUE(contains(error, "node xdut.a_381_369# lies 0.00901 V from its held level at the offset")) << error;
+    EXPECT_TRUE(contains(error, "still moving when the edge starts")) << error;
+}
+
+TEST(CheckEnergyWritten, FurthestNodeOutsideTheListIsStillAFailure)
+{
+    for (double index : {3.0, -1.0, 0.5}) {
+        Record record = written_record();
+        record.values["start_off"]  = 0.44;
+        record.values["start_node"] = index;
+        std::string error = written_error(record);
+        EXPECT_TRUE(contains(error, "a node lies 0.44 V from its held level")) << index << ": " << error;
+    }
+}
+
+TEST(CheckEnergyWritten, HoldStillMovingInItsLastDecadeFails)
+{
+    Record record = written_record();
+    record.values["hold_drift"] = 0.00899;
+    EXPECT_EQ(written_error(record), "no error");
+    record.values["hold_drift"] = 0.00901;
+    EXPECT_TRUE(contains(written_error(record), "still moves 0.00901 V over the last decade of the hold"))
+        << written_error(record);
+}
+
+TEST(CheckEnergyWritten, HoldRunOnAnOperatingPointEdgeFails)
+{
+    for (const char* key : {"start_off", "hold_drift"}) {
+        Record record = settled_record();
+        record.values[key] = 1e-6;
+        EXPECT_TRUE(contains(record_error(record), "yet the record holds a hold run")) << key << ": "
+                                                                                       << record_error(record);
+    }
+}
+
+TEST(CheckEnergyWritten, MissingOrNegativeHoldValueFails)
+{
+    for (const char* key : {"start_off", "hold_drift"}) {
+        Record record = written_record();
+        record.values.erase(key);
+        EXPECT_TRUE(contains(written_error(record), std::string("has no value ") + key)) << written_error(record);
+        record.values[key] = -1e-6;
+        EXPECT_TRUE(contains(written_error(record), "distance from the held levels is negative"))
+            << key << ": " << written_error(record);
+    }
+    Record record = written_record();
+    record.values["start_off"] = 0.44;
+    record.values.erase("start_node");
+    EXPECT_TRUE(contains(written_error(record), "has no value start_node")) << written_error(record);
+}
+
+TEST(CheckEnergyWritten, NegativeStaticPowerAtTheOffsetFails)
+{
+    Record record = written_record();
+    record.values["p_start"] = -2.1e-8;
+    EXPECT_TRUE(contains(written_error(record), "delivers power")) << written_error(record);
+}
+
+// ----------------------------------------------------------------------------
 // Session logs
 // ----------------------------------------------------------------------------
 
@@ -901,14 +1037,19 @@ TEST_F(CheckEnergySession, TailBreakpointsDifferFromTheCharacterisers)
 TEST_F(CheckEnergySession, InverterLevelsFollowItsSense)
 {
     const auto& corner = config->corners.back();
-    EdgeLevels  rising = flowell::check::edge_levels(*context, corner, *arc, true);
+    auto        edges  = flowell::flow::arc_edges(*arc);
+    EdgeLevels  rising = flowell::check::edge_levels(*context, corner, *arc,
+                                                     flowell::check::output_edge(edges, true, *arc));
     EXPECT_DOUBLE_EQ(rising.input_start, 1.8);
     EXPECT_DOUBLE_EQ(rising.input_end, 0.0);
     EXPECT_DOUBLE_EQ(rising.output_start, 0.0);
     EXPECT_DOUBLE_EQ(rising.output_end, 1.8);
     EXPECT_DOUBLE_EQ(rising.output_swing, 1.8);
 
-    EdgeLevels falling = flowell::check::edge_levels(*context, corner, *arc, false);
+    EdgeLevels falling = flowell::check::edge_levels(*context, corner, *arc,
+                                                     flowell::check::output_edge(edges, false, *arc));
+    EXPECT_FALSE(rising.written);
+    EXPECT_FALSE(falling.written);
     EXPECT_DOUBLE_EQ(falling.input_start, 0.0);
     EXPECT_DOUBLE_EQ(falling.input_end, 1.8);
     EXPECT_DOUBLE_EQ(falling.output_start, 1.8);
