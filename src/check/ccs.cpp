@@ -157,6 +157,17 @@ const Group& timing_group(const Group& cell, const std::string& related_pin, con
     return *found;
 }
 
+void check_timing_kind(const Group& timing, const std::string& timing_type, const std::string& timing_sense,
+                       const std::string& where)
+{
+    std::string at = where + " " + on_line(timing);
+    for (const auto& [name, expected] : {std::pair{"timing_type", timing_type}, {"timing_sense", timing_sense}}) {
+        std::string stated = trim(only_attribute(timing, name, at).text());
+        if (stated != expected)
+            throw Error(at + " has " + name + " " + stated + ", but the arc is " + expected);
+    }
+}
+
 void check_current_template(const Group& library, const std::string& name, const std::string& where)
 {
     check_template(library, "output_current_template", name,

@@ -41,6 +41,13 @@ struct EdgeCurrents {
 const liberty::Group& timing_group(const liberty::Group& cell, const std::string& related_pin,
                                    const std::string& pin);
 
+// The timing group must state the arc's timing_type and timing_sense, each
+// once: "combinational" or an enable's "rising_edge" or "falling_edge", and
+// "positive_unate", "negative_unate" or an enable's "non_unate". A vector's
+// output edge is the group it stands in, output_current_rise or _fall.
+void check_timing_kind(const liberty::Group& timing, const std::string& timing_type,
+                       const std::string& timing_sense, const std::string& where);
+
 // The output_current_template named must exist in the library with the
 // variables input_net_transition, total_output_net_capacitance and time
 void check_current_template(const liberty::Group& library, const std::string& name, const std::string& where);

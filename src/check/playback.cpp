@@ -394,6 +394,8 @@ PlaybackReport playback_check(const CheckOptions& options, const std::string& ce
                 double swing = high - low;
                 if (!(swing > 0))
                     throw Error("cell " + cell + " pin " + arc.pin + " has no positive swing in the voltage_map");
+                check_timing_kind(timing_group(group, arc.related_pin, arc.pin), arc.timing_type, arc.timing_sense,
+                                  "cell " + cell + " arc " + arc.name() + " corner " + corner.name);
                 for (bool rising : {true, false}) {
                     EdgeCurrents edge =
                         read_edge_currents(library, group, arc.related_pin, arc.pin, rising, corner.name);

@@ -88,11 +88,29 @@ ReceiverRow compare_receiver(const ReceiverRow& place, const PinCrossings& trans
     return row;
 }
 
+void check_held(const spice::Record& record, double written_level, double swing, double held_share)
+{
+    double v_start = record.value("v_start");
+    if (!(std::abs(v_start - written_level) <= held_share * swing))
+        throw Error("point " + record.block + "/" + record.id + ": the output written to "
+                    + format_value(written_level) + " V is " + format_value(v_start) + " V at the offset, more than "
+                    + format_value(100 * held_share) + "% of " + format_value(swing) + " V from it");
+}
+
 // ----------------------------------------------------------------------------
 // Sessions
 // ----------------------------------------------------------------------------
 
 namespace {
+
+// The edge of the input's rise or fall
+const flow::ArcEdge& edge_of(const std::vector<flow::ArcEdge>& edges, bool input_rising)
+{
+    for (const auto& edge : edges)
+        if (edge.input_rising == input_rising)
+            return edge;
+    throw Error(std::string("no ") + (input_rising ? "rising" : "falling") + " input edge");
+}
 
 // Levels and window of one input edge at one corner, as deck fields
 spice::Fields edge_fields(const flow::CellContext& context, const ReceiverCorner& stated, const std::string& pin,
@@ -130,13 +148,54 @@ spice::Fields edge_fields(const flow::CellContext& context, const ReceiverCorner
             {"sense", rising ? "1" : "-1"}};
 }
 
-// DC sources on every input but the driven one, whose source and resistance the deck holds
-std::string other_inputs(const flow::CellContext& context, const std::string& pin)
+// The write before an edge of the transistor run: a held latch output is
+// written opposite its edge first, and the driven pin's PWL carries the write
+// pulse before the edge, both shifted by the offset; an enable's data input
+// is held at its level where nothing is written
+spice::Fields write_fields(const flow::CellContext& context, const ReceiverCorner& stated, const flow::Arc& arc,
+                           const flow::ArcEdge& edge)
+{
+    const Corner& corner = stated.corner;
+
+    spice::Fields fields;
+    if (edge.written) {
+        double load  = stated.load * stated.units.capacitance / context.kit.units().capacitance;
+        auto   write = flow::latch_write(context, corner, *edge.written, edge.side.at(arc.data_pin), load);
+        double ramp  = edge.input_rising ? stated.slew_rise : stated.slew_fall;
+        double slew  = ramp * stated.units.time / context.kit.units().time;
+        double ramp_end = 0;
+        fields = flow::write_fields(&write);
+        fields["pwl"]    = flow::written_pwl(context, corner, write, slew, edge.input_rising, ramp_end);
+        fields["window"] = format_spice(ramp_end + context.config.method.settle_ns * 1e-9);
+        fields["step"]   = format_spice((ramp_end + context.config.method.settle_ns * 1e-9) / receiver_steps);
+        return fields;
+    }
+
+    fields = flow::write_fields(nullptr);
+    if (arc.enable_arc()) {
+        const liberty::Pin& data  = context.cell.pin(arc.data_pin);
+        double              level = flow::pin_voltage(corner, edge.side.at(arc.data_pin) ? data.related_power_pin
+                                                                                        : data.related_ground_pin);
+        fields["write_alters"] = "alter @v" + flow::node(arc.data_pin) + "[pwl] = [ 0 " + format_spice(level) + " 1 "
+                                 + format_spice(level) + " ]";
+    }
+    return fields;
+}
+
+// DC sources on every input but the driven one, whose source and resistance
+// the deck holds; an enable arc's data input is a PWL, for its write
+std::string other_inputs(const flow::CellContext& context, const flow::Arc& arc)
 {
     std::string text;
-    for (const liberty::Pin* input : context.cell.inputs())
-        if (input->name != pin)
-            text += "v" + flow::node(input->name) + " " + flow::node(input->name) + " 0 dc 0\n";
+    for (const liberty::Pin* input : context.cell.inputs()) {
+        if (input->name == arc.related_pin)
+            continue;
+        std::string n = flow::node(input->name);
+        if (arc.enable_arc() && input->name == arc.data_pin)
+            text += "v" + n + " " + n + " 0 pwl(0 0 1e-9 0 2e-9 0 3e-9 0)\n";
+        else
+            text += "v" + n + " " + n + " 0 dc 0\n";
+    }
     return text;
 }
 
@@ -151,19 +210,24 @@ spice::SessionPlan receiver_session(const flow::CellContext& context, const flow
     plan.name          = context.cell.name + "__receiver__" + arc.related_pin;
     plan.template_path = context.decks_folder + "/receiver_check.sp";
     plan.fields        = flow::arc_fields(context, arc);
-    plan.fields["inputs"]     = other_inputs(context, arc.related_pin);
+    plan.fields["inputs"]     = other_inputs(context, arc);
     plan.fields["drive_ohms"] = format_spice(receiver_drive_ohms);
 
+    std::vector<flow::ArcEdge> edges = flow::input_edges(arc);
+    if (edges.size() != 2 || edges[0].input_rising == edges[1].input_rising)
+        throw Error("cell " + context.cell.name + " pin " + arc.related_pin + " has no rising and falling edge");
     for (const auto& stated : corners) {
         spice::BlockPlan block;
         block.name   = stated.corner.name;
         block.fields = flow::corner_fields(context, stated.corner);
         block.fields["side_alters"] = flow::state_alters(context, stated.corner, side);
         block.fields["load"]        = format_spice(stated.load * stated.units.capacitance);
-        for (bool rising : {true, false}) {
+        for (const flow::ArcEdge& edge : edges) {
             spice::PointPlan point;
-            point.fields = edge_fields(context, stated, arc.related_pin, rising);
-            point.id     = point.fields.at("id");
+            point.fields = edge_fields(context, stated, arc.related_pin, edge.input_rising);
+            for (const auto& [name, value] : write_fields(context, stated, arc, edge))
+                point.fields[name] = value;
+            point.id = point.fields.at("id");
             block.points.push_back(point);
         }
         plan.blocks.push_back(block);
@@ -242,7 +306,8 @@ std::vector<ReceiverRow> rows_of(const flow::CellContext& context, const flow::A
                                  const std::vector<ReceiverCorner>& corners, const BlockRunner& run_blocks)
 {
     // the transistor run, and C1 and C2 at the pin's own slew
-    spice::SessionPlan plan = receiver_session(context, arc, corners);
+    std::vector<flow::ArcEdge> edges = flow::input_edges(arc);
+    spice::SessionPlan         plan  = receiver_session(context, arc, corners);
     std::string        log_name;
     auto               blocks = run_blocks(plan, log_name);
 
@@ -259,6 +324,14 @@ std::vector<ReceiverRow> rows_of(const flow::CellContext& context, const flow::A
             row.pin    = arc.related_pin;
             row.rising = rising;
             try {
+                const flow::ArcEdge& edge = edge_of(edges, rising);
+                if (edge.written) {
+                    const auto& output = context.cell.pin(arc.pin);
+                    double      high   = flow::pin_voltage(stated.corner, output.related_power_pin);
+                    double      low    = flow::pin_voltage(stated.corner, output.related_ground_pin);
+                    check_held(record, *edge.written ? high : low, high - low,
+                               context.config.method.held_pct / 100.0);
+                }
                 PinCrossings crossings = pin_crossings(record, rising);
                 row.transistor = crossings;
                 row.pin_slew   = pin_slew(crossings, stated.thresholds.slew_derate, stated.units.time);

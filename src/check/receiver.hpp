@@ -79,6 +79,11 @@ struct ReceiverRow {
 // within receiver_bound_pct; a transistor time that is not positive is an error
 ReceiverRow compare_receiver(const ReceiverRow& place, const PinCrossings& transistor, const PinCrossings& model);
 
+// A written edge's output (key v_start, at the offset) must lie within
+// held_share of swing from the rail it was written to; an error naming the
+// point otherwise
+void check_held(const spice::Record& record, double written_level, double swing, double held_share);
+
 // ----------------------------------------------------------------------------
 // Sessions
 // ----------------------------------------------------------------------------
@@ -96,7 +101,9 @@ struct ReceiverCorner {
 
 // decks/receiver_check.sp: the kit netlist with the pin driven through
 // receiver_drive_ohms, the arc's side state set; one block a corner and
-// point ids "rise" and "fall" by input edge
+// point ids "rise" and "fall" by input edge, the edges of flow::input_edges.
+// A held latch output is written first through the same resistance, and the
+// point's times run from the write's offset.
 spice::SessionPlan receiver_session(const flow::CellContext& context, const flow::Arc& arc,
                                     const std::vector<ReceiverCorner>& corners);
 
