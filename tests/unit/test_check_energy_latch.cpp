@@ -504,12 +504,14 @@ TEST(LatchEnergyLibrary, MissingEnableGroupFails)
 
 // With SLEEP_B low after the write pulse, D's move to its edge level couples
 // a_381_369# (D rising) above VPWR and a_381_47# (D falling) below VGND, each
-// between two off devices, and they return by junction leakage over some 30 ms.
-// The offset of flow::latch_write is 1.85 ns at this point, so every enable
-// edge starts while a node lies more than the settle band from its held level,
-// and the check fails its point. The same edges run on the characteriser's
-// shifted time axis, in its timing deck, give the same supply, tail and load
-// energy within 0.2%.
+// between two off devices. In a hold of the write alone a_381_369# lies at
+// 2.24 V at the offset of flow::latch_write (1.85 ns at this point), 2.06 V at
+// 100 ns and 1.805 V at 1 ms, against 1.800 V at rest, and a_381_47# at
+// -0.375 V, -0.241 V and -0.003 V. Every enable edge therefore starts while a
+// node lies more than the settle band from its held level, and the check
+// fails its point. The same edges run on the characteriser's shifted time
+// axis, in its timing deck, give the same supply, tail and load energy within
+// 0.2%.
 TEST(LatchEnergyNgspice, EnableEdgesStartBeforeTheHeldStateSettles)
 {
     LatchFolder folder;
