@@ -312,8 +312,7 @@ spice::SessionPlan energy_session(const flow::CellContext& context, const flow::
             std::string                     pwl;
             std::optional<flow::LatchWrite> write;
             if (arc_edge.written) {
-                write = flow::latch_write(context, corner, *arc_edge.written, arc_edge.side.at(arc.data_pin),
-                                          point.load);
+                write = flow::latch_write(context, corner, *arc_edge.written, arc_edge.side.at(arc.data_pin));
                 pwl   = flow::written_pwl(context, corner, *write, point.slew, arc_edge.input_rising, ramp_end);
             } else {
                 pwl = flow::pwl_text(context, corner, arc.related_pin, point.slew, arc_edge.input_rising, ramp_end);

@@ -159,8 +159,7 @@ spice::Fields write_fields(const flow::CellContext& context, const ReceiverCorne
 
     spice::Fields fields;
     if (edge.written) {
-        double load  = stated.load * stated.units.capacitance / context.kit.units().capacitance;
-        auto   write = flow::latch_write(context, corner, *edge.written, edge.side.at(arc.data_pin), load);
+        auto   write = flow::latch_write(context, corner, *edge.written, edge.side.at(arc.data_pin));
         double ramp  = edge.input_rising ? stated.slew_rise : stated.slew_fall;
         double slew  = ramp * stated.units.time / context.kit.units().time;
         double ramp_end = 0;

@@ -97,7 +97,7 @@ std::string edge_text(const std::vector<std::pair<double, double>>& edge, double
 {
     std::string text;
     for (const auto& [time, fraction] : edge)
-        text += " " + format_spice(start + time) + " " + format_spice(from + fraction * (to - from));
+        text += " " + format_time(start + time) + " " + format_spice(from + fraction * (to - from));
     return text;
 }
 
@@ -234,28 +234,27 @@ Fields probe_fields(const CellContext& context, const Corner& corner, const Prob
     } else {
         // Q written opposite the data input's level, then the pulse
         auto       related = edge_seconds(context, probe.related_slew);
-        double     load    = context.cell.index_2.front();
         LatchWrite write   = latch_write(context, corner, !probe.rising, probe.rising);
         double     begin   = write.offset + start;
         std::string pulse;
         double      end = begin;
         for (const auto& [time, fraction] : pulse_points(related, probe.separation)) {
-            pulse += " " + format_spice(begin + time) + " " + format_spice(enable.low + fraction * (enable.high - enable.low));
+            pulse += " " + format_time(begin + time) + " " + format_spice(enable.low + fraction * (enable.high - enable.low));
             end = begin + time;
         }
         stop = end + settle;
         fields["enable_pwl"] = write.enable_prefix + pulse;
         fields["data_pwl"]   = write.data_pwl;
-        fields["offset"]     = format_spice(write.offset);
+        fields["offset"]     = format_time(write.offset);
         fields["max_step"]   = format_spice(std::max(probe_step, write.offset / relax_steps));
 
         std::string breaks = "0 0";
         double      spacing = break_steps * probe_step;
         for (double time = write.offset; time < stop; time += spacing)
-            breaks += " " + format_spice(time) + " 0";
+            breaks += " " + format_time(time) + " 0";
         fields["breaks"] = breaks;
     }
-    fields["stop"] = format_spice(stop);
+    fields["stop"] = format_time(stop);
     return fields;
 }
 

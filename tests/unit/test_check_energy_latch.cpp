@@ -146,7 +146,7 @@ TEST_F(LatchEnergySession, EnableEdgesAreWrittenAndRunFromTheOffset)
         EXPECT_EQ(block.points[1].id, "fall");
         for (const auto& point : block.points) {
             bool rising = point.id == "rise";
-            auto write  = flowell::flow::latch_write(*context, corner, !rising, rising, 0.00900162);
+            auto write  = flowell::flow::latch_write(*context, corner, !rising, rising);
             double ramp_end = 0;
             std::string pwl = flowell::flow::written_pwl(*context, corner, write, 0.122474, true, ramp_end);
             EXPECT_EQ(point.fields.at("written"), "1");

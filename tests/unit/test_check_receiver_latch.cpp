@@ -169,7 +169,7 @@ TEST_F(LatchReceiverSession, EnableRisesAfterAWriteAndFallsFromTheOpenLatch)
 
         // the rise: Q written low with D low, D then high, SLEEP_B's edge after the offset
         const auto& rise  = block.points[0].fields;
-        auto        write = flowell::flow::latch_write(*context, corner, false, true, 0.00900162);
+        auto        write = flowell::flow::latch_write(*context, corner, false, true);
         double      ramp_end = 0;
         EXPECT_EQ(rise.at("pwl"), flowell::flow::written_pwl(*context, corner, write, 0.01, true, ramp_end));
         EXPECT_EQ(rise.at("pwl").rfind(write.enable_prefix + " ", 0), 0u);
