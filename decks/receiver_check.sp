@@ -13,6 +13,10 @@ rdrive drive {{related_node}} {{drive_ohms}}
 xdut {{ports}} {{cell}}
 cload {{pin_node}} 0 {{first_load}}
 
+* breakpoints through the window of a point after a latch write
+vbreak breaks 0 pwl(0 0 1 0)
+rbreak breaks 0 1meg
+
 .option noinit
 .control
 set num_threads=1
@@ -37,10 +41,12 @@ alter cload {{load}}
 
 *@ part point
 * point {{id}}
-* Times run from the offset, after any latch write, and the record gives them
-* from there.
+* After a latch write every time is taken from the offset as a difference,
+* because meas gives seven digits and $& prints six, too few long after the
+* write; absolute times a meas needs come as rendered text.
 alter @vdrive[pwl] = [ {{pwl}} ]
 {{write_alters}}
+set write_stops = ( {{write_stops}} )
 let offset = {{offset}}
 let window = {{window}}
 let step = {{step}}
@@ -48,8 +54,25 @@ let tries = 0
 let reached = 0
 * the step stays fine while the window doubles, because the pin's edge is short
 while tries < {{window_tries}}
-  let stop = offset + window
-  tran $&step $&stop 0 $&step
+  if offset > 0
+    * breakpoints at the step through the window, and a coarse largest step
+    * while the cell rests before it
+    let break_count = floor(window / step) + 1
+    let window_times = offset + vector(break_count) * step
+    let window_breaks = vector(2 * break_count) * 0
+    let break_index = 0
+    while break_index < break_count
+      let window_breaks[2 * break_index] = window_times[break_index]
+      let break_index = break_index + 1
+    end
+    alter @vbreak[pwl] = window_breaks
+    let trynumber = tries + 1
+    set window_end = "$write_stops[$&trynumber]"
+    tran $&step $window_end 0 {{write_step}}
+    alter @vbreak[pwl] = [ 0 0 1 0 ]
+  else
+    tran $&step $&window 0 $&step
+  end
   let v_end = v({{related_node}})[length(v({{related_node}})) - 1]
   if v_end {{reach_compare}} {{reach_level}}
     let reached = 1
@@ -59,17 +82,12 @@ while tries < {{window_tries}}
   let tries = tries + 1
 end
 if reached = 1
-  meas tran t_source when v(drive)={{mid_level}} {{edge}}=1 from={{offset}}
-  meas tran t_low when v({{related_node}})={{low_level}} {{edge}}=1 from={{offset}}
-  meas tran t_mid when v({{related_node}})={{mid_level}} {{edge}}=1 from={{offset}}
-  meas tran t_high when v({{related_node}})={{high_level}} {{edge}}=1 from={{offset}}
-  meas tran t_tail when v({{related_node}})={{tail_level}} {{edge}}=1 from={{offset}}
+  meas tran t_source trig at={{offset}} targ v(drive) val={{mid_level}} {{edge}}=1 td={{offset}}
+  meas tran t_low trig at={{offset}} targ v({{related_node}}) val={{low_level}} {{edge}}=1 td={{offset}}
+  meas tran t_mid trig at={{offset}} targ v({{related_node}}) val={{mid_level}} {{edge}}=1 td={{offset}}
+  meas tran t_high trig at={{offset}} targ v({{related_node}}) val={{high_level}} {{edge}}=1 td={{offset}}
+  meas tran t_tail trig at={{offset}} targ v({{related_node}}) val={{tail_level}} {{edge}}=1 td={{offset}}
   meas tran v_start find v({{pin_node}}) at={{offset}}
-  let t_source = t_source - offset
-  let t_low = t_low - offset
-  let t_mid = t_mid - offset
-  let t_high = t_high - offset
-  let t_tail = t_tail - offset
   echo flowell POINT block={{block}} id={{id}} status=ok window=$&window t_source=$&t_source t_low=$&t_low t_mid=$&t_mid t_high=$&t_high t_tail=$&t_tail v_start=$&v_start
 else
   echo flowell POINT block={{block}} id={{id}} status=window window=$&window v_end=$&v_end

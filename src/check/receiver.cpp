@@ -165,12 +165,15 @@ spice::Fields write_fields(const flow::CellContext& context, const ReceiverCorne
         double ramp_end = 0;
         fields = flow::write_fields(&write);
         fields["pwl"]    = flow::written_pwl(context, corner, write, slew, edge.input_rising, ramp_end);
-        fields["window"] = format_spice(ramp_end + context.config.method.settle_ns * 1e-9);
-        fields["step"]   = format_spice((ramp_end + context.config.method.settle_ns * 1e-9) / receiver_steps);
+        double window = ramp_end + context.config.method.settle_ns * 1e-9;
+        fields["window"]      = format_spice(window);
+        fields["step"]        = format_spice(window / receiver_steps);
+        fields["write_stops"] = flow::write_stops(&write, window, context.config.method.window_tries);
         return fields;
     }
 
     fields = flow::write_fields(nullptr);
+    fields["write_stops"] = flow::write_stops(nullptr, 0, context.config.method.window_tries);
     if (arc.enable_arc()) {
         const liberty::Pin& data  = context.cell.pin(arc.data_pin);
         double              level = flow::pin_voltage(corner, edge.side.at(arc.data_pin) ? data.related_power_pin

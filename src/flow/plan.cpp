@@ -191,6 +191,15 @@ std::string written_pwl(const CellContext& context, const Corner& corner, const 
     return text;
 }
 
+std::string write_stops(const LatchWrite* write, double window, int tries)
+{
+    std::string stops;
+    for (int k = 0; k < tries; ++k)
+        stops += (stops.empty() ? "\"" : " \"") + format_time(write ? write->offset + window * std::pow(2.0, k) : 0.0)
+                 + "\"";
+    return stops;
+}
+
 Fields write_fields(const LatchWrite* write)
 {
     if (write == nullptr)
@@ -307,11 +316,7 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
     for (const auto& [name, value] : write_fields(write ? &*write : nullptr))
         fields[name] = value;
 
-    // a written point's stop time at each try, as text with every digit
-    std::string stops;
-    for (int k = 0; k < method.window_tries; ++k)
-        stops += (stops.empty() ? "\"" : " \"") + format_time(write ? write->offset + window * std::pow(2.0, k) : 0.0) + "\"";
-    fields["write_stops"] = stops;
+    fields["write_stops"] = write_stops(write ? &*write : nullptr, window, method.window_tries);
 
     // an enable arc's data input is a PWL, held at its level where nothing is written
     if (arc.enable_arc() && !write) {

@@ -84,6 +84,11 @@ struct LatchWrite {
 // off devices, relax for milliseconds after the data input moves.
 LatchWrite latch_write(const CellContext& context, const Corner& corner, bool level, bool data_high);
 
+// The stop time of a written point's window at each try, doubling from
+// window, as a list of quoted texts with every digit; "0" where nothing is
+// written
+std::string write_stops(const LatchWrite* write, double window, int tries);
+
 // pwl_text of an edge on the latch's enable, after the write
 std::string written_pwl(const CellContext& context, const Corner& corner, const LatchWrite& write, double slew,
                         bool rising, double& ramp_end);
