@@ -12,7 +12,10 @@ SAMPLE_CELL    := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
 SAMPLE_CORNERS := tt_027C_1v80 tt_125C_1v80_rbb0v60
 
 MERGED  := $(foreach corner,$(CORNERS),build/lib/$(corner)/$(LIBRARY)__$(corner).lib)
-CHECKS  := $(foreach cell,$(CELLS),$(foreach figure,energy leakage,build/crosscheck/$(cell).$(figure).txt))
+# a cell with a latch group carries setup, hold and pulse width
+LATCHES := $(foreach cell,$(CELLS),$(if $(findstring latch,$(cell)),$(cell)))
+CHECKS  := $(foreach cell,$(CELLS),$(foreach figure,energy leakage,build/crosscheck/$(cell).$(figure).txt)) \
+           $(foreach cell,$(LATCHES),build/crosscheck/$(cell).constraint.txt)
 CCS_CELLS ?= $(CELLS)
 CCS     := $(foreach cell,$(CCS_CELLS),build/check-ccs/$(cell).txt)
 GRIDS   := $(foreach cell,$(CELLS),config/grids/$(cell).toml)

@@ -6,6 +6,7 @@
 #include <CLI/CLI.hpp>
 
 #include "check/check.hpp"
+#include "check/constraint.hpp"
 #include "check/playback.hpp"
 #include "common/files.hpp"
 #include "flow/characterise.hpp"
@@ -51,8 +52,8 @@ int main(int argc, char** argv)
     flowell::check::CheckOptions check;
     std::string                  figure;
     auto* crosscheck = app.add_subcommand("crosscheck", "one-point check of a cell's written libraries");
-    crosscheck->add_option("--figure", figure, "energy or leakage")->required()
-        ->check(CLI::IsMember({"energy", "leakage"}));
+    crosscheck->add_option("--figure", figure, "energy, leakage or constraint")->required()
+        ->check(CLI::IsMember({"energy", "leakage", "constraint"}));
     crosscheck->add_option("--cell", cell, "full cell name")->required();
     crosscheck->add_option("--config", check.config_path, "kit paths, cells and corners");
     crosscheck->add_option("--decks", check.decks_folder, "SPICE deck templates");
@@ -90,8 +91,9 @@ int main(int argc, char** argv)
         if (refine->parsed())
             return flowell::flow::refine(options, cell);
         if (crosscheck->parsed()) {
-            auto rows = figure == "energy" ? flowell::check::energy_check(check, cell)
-                                           : flowell::check::leakage_check(check, cell);
+            auto rows = figure == "energy"  ? flowell::check::energy_check(check, cell)
+                        : figure == "leakage" ? flowell::check::leakage_check(check, cell)
+                                              : flowell::check::constraint_check(check, cell);
             return flowell::check::print_rows(rows, std::cout) ? 0 : 1;
         }
         if (playback->parsed())

@@ -25,6 +25,7 @@
 #include "fit/grid.hpp"
 #include "fit/refine.hpp"
 #include "flow/arcs.hpp"
+#include "flow/constraint.hpp"
 #include "flow/plan.hpp"
 #include "flow/pool.hpp"
 #include "liberty/writer.hpp"
@@ -65,27 +66,42 @@ size_t plan_points(const spice::SessionPlan& plan)
     return points;
 }
 
-// One pool runs every plan, the longest first, one run folder a worker.
-// done(k) runs on the worker that finished plan k.
+// One pool runs every plan and every constraint search, the longest first,
+// one run folder a worker. Task k is plan k, or search k less the plans'
+// count; done(k) runs on the worker that finished task k.
 void run_sessions(const Options& options, const std::vector<spice::SessionPlan>& plans, spice::SessionStats& total,
-                  std::vector<SessionOutcome>& outcomes, const std::function<void(size_t)>& done = {})
+                  std::vector<SessionOutcome>& outcomes, const std::function<void(size_t)>& done = {},
+                  const std::vector<ConstraintPlan>& searches = {},
+                  std::vector<ConstraintOutcome>* search_outcomes = nullptr,
+                  std::vector<std::string>* search_failures = nullptr)
 {
     spice::Cache         cache(cache_folder(options));
     spice::IncludeDigest digest;
     std::mutex           mutex;
     outcomes.assign(plans.size(), SessionOutcome{});
+    if (search_outcomes != nullptr)
+        search_outcomes->assign(searches.size(), ConstraintOutcome{});
+    if (search_failures != nullptr)
+        search_failures->assign(searches.size(), std::string{});
 
     std::vector<size_t> sizes;
     for (const auto& plan : plans)
         sizes.push_back(plan_points(plan));
+    for (const auto& search : searches)
+        sizes.push_back(constraint_plan_size(search));
 
     auto run = [&](size_t k, int worker) {
         fs::path            folder = fs::path(options.run_folder) / ("w" + std::to_string(worker));
         spice::SessionStats stats;
+        bool                search = k >= plans.size();
+        size_t              s      = search ? k - plans.size() : 0;
         try {
-            outcomes[k].blocks = spice::run_session(plans[k], cache, digest, folder, stats);
+            if (search)
+                (*search_outcomes)[s] = run_constraint_session(searches[s], cache, digest, folder, stats);
+            else
+                outcomes[k].blocks = spice::run_session(plans[k], cache, digest, folder, stats);
         } catch (const std::exception& error) {
-            outcomes[k].failure = error.what();
+            (search ? (*search_failures)[s] : outcomes[k].failure) = error.what();
         }
         {
             std::lock_guard<std::mutex> lock(mutex);
@@ -97,9 +113,10 @@ void run_sessions(const Options& options, const std::vector<spice::SessionPlan>&
             total.load_unknown     += stats.load_unknown;
             std::string loading = stats.load_unknown > 0 ? "model loading not printed"
                                                          : fmt::format("{:.1f} s loading models", stats.load_seconds);
+            std::string name = search ? searches[s].name : plans[k].name;
             std::cout << fmt::format("flowell: {} {} blocks simulated ({} points), {} from the cache, {}, {:.1f} s\n",
-                                     plans[k].name, stats.blocks_simulated, stats.points_simulated,
-                                     stats.blocks_cached, loading, stats.seconds)
+                                     name, stats.blocks_simulated, stats.points_simulated, stats.blocks_cached,
+                                     loading, stats.seconds)
                       << std::flush;
         }
         if (done && spice::interrupted() == 0)
@@ -353,6 +370,7 @@ struct CellJob {
     std::vector<std::vector<TimingSessions>> timing;    // by arc, then side state
     std::vector<size_t>                      inputs;    // one plan an input pin
     size_t                                   leakage = 0;
+    std::vector<size_t>                      searches;  // constraint searches, by their own index
     std::atomic<size_t>                      remaining{0};
     int                                      failed = 0;
     bool                                     left_out = false;
@@ -405,7 +423,8 @@ void remove_outputs(const Options& options, const std::string& cell, const Corne
 }
 
 // Reads the grid and plans the sessions; a grid that misses leaves the cell out
-void plan_cell(const Options& options, const Loaded& loaded, CellJob& job, std::vector<spice::SessionPlan>& plans)
+void plan_cell(const Options& options, const Loaded& loaded, CellJob& job, std::vector<spice::SessionPlan>& plans,
+               std::vector<ConstraintPlan>& searches)
 {
     const std::string& cell = job.name;
     job.context = std::make_unique<CellContext>(make_context(loaded.config, loaded.kit, cell, options.decks_folder));
@@ -467,12 +486,20 @@ void plan_cell(const Options& options, const Loaded& loaded, CellJob& job, std::
     }
     job.leakage = plans.size();
     plans.push_back(leakage_session(context));
-    job.remaining = plans.size() - first;
+
+    // constraint searches of a latch
+    size_t first_search = searches.size();
+    for (auto& search : constraint_plans(context)) {
+        job.searches.push_back(searches.size());
+        searches.push_back(std::move(search));
+    }
+    job.remaining = plans.size() - first + searches.size() - first_search;
 }
 
 // Measures, checks the receiver capacitance and writes every corner whose
 // sessions passed; returns the corners that failed
-int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const std::vector<SessionOutcome>& all)
+int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const std::vector<SessionOutcome>& all,
+               const std::vector<ConstraintOutcome>& search_all, const std::vector<std::string>& search_failures)
 {
     const std::string& cell    = job.name;
     const CellContext& context = *job.context;
@@ -491,6 +518,13 @@ int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const
     for (size_t k : job.inputs)
         inputs.push_back(all.at(k));
     const SessionOutcome& leakage_outcome = all.at(job.leakage);
+    std::vector<ConstraintOutcome> searches;
+    std::string                    search_failure;
+    for (size_t k : job.searches) {
+        searches.push_back(search_all.at(k));
+        if (search_failure.empty() && !search_failures.at(k).empty())
+            search_failure = search_failures.at(k);
+    }
 
     // receiver capacitance that misses its check at a corner is left out there;
     // a check that can't run fails the cell, and no earlier library stays
@@ -561,6 +595,13 @@ int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const
             }
             data.pins.push_back(output);
 
+            // constraints by pin; a failed search fails the corner
+            if (!search_failure.empty())
+                throw Error(search_failure);
+            std::vector<std::pair<std::string, liberty::ConstraintData>> constraints;
+            if (!searches.empty())
+                constraints = constraint_tables(context, corner, searches);
+
             size_t session = 0;
             for (const liberty::Pin* input : context.cell.inputs()) {
                 const auto& block = block_of(inputs.at(session++));
@@ -583,6 +624,9 @@ int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const
                                              cell, input->name, corner.name, left_out.at(input->name).at(corner.name),
                                              check::receiver_bound_pct);
                 }
+                for (const auto& [pin_name, constraint] : constraints)
+                    if (pin_name == input->name)
+                        pin.constraints.push_back(constraint);
                 data.pins.push_back(pin);
             }
 
@@ -614,35 +658,41 @@ int characterise(const Options& options, const std::vector<std::string>& cells)
     // every cell's sessions, planned before any runs
     std::vector<std::unique_ptr<CellJob>> jobs;
     std::vector<spice::SessionPlan>       plans;
+    std::vector<ConstraintPlan>           searches;
     std::vector<size_t>                   owner;    // the job of each plan
+    std::vector<size_t>                   search_owner;
     int                                   failed_cells = 0;
     for (const auto& name : names) {
         auto job  = std::make_unique<CellJob>();
         job->name = name;
-        size_t first = plans.size();
+        size_t first = plans.size(), first_search = searches.size();
         try {
-            plan_cell(options, loaded, *job, plans);
+            plan_cell(options, loaded, *job, plans, searches);
         } catch (const std::exception& error) {
             plans.resize(first);
+            searches.erase(searches.begin() + static_cast<std::ptrdiff_t>(first_search), searches.end());
             std::cerr << "flowell: " << name << " failed: " << error.what() << "\n";
             ++failed_cells;
             continue;
         }
         owner.resize(plans.size(), jobs.size());
+        search_owner.resize(searches.size(), jobs.size());
         jobs.push_back(std::move(job));
     }
 
     // the worker that ends a cell's last session writes its libraries
     spice::SessionStats stats;
     std::vector<SessionOutcome> outcomes;
+    std::vector<ConstraintOutcome> search_outcomes;
+    std::vector<std::string>       search_failures;
     std::mutex output;
     auto done = [&](size_t k) {
-        CellJob& job = *jobs.at(owner.at(k));
+        CellJob& job = *jobs.at(k < plans.size() ? owner.at(k) : search_owner.at(k - plans.size()));
         if (--job.remaining > 0)
             return;
         int failed = static_cast<int>(loaded.config.corners.size());
         try {
-            failed = write_cell(options, loaded, job, outcomes);
+            failed = write_cell(options, loaded, job, outcomes, search_outcomes, search_failures);
         } catch (const std::exception& error) {
             std::cerr << "flowell: " << job.name << " failed: " << error.what() << "\n";
         }
@@ -653,7 +703,7 @@ int characterise(const Options& options, const std::vector<std::string>& cells)
                                  loaded.config.corners.size())
                   << std::flush;
     };
-    run_sessions(options, plans, stats, outcomes, done);
+    run_sessions(options, plans, stats, outcomes, done, searches, &search_outcomes, &search_failures);
     if (int signal = spice::interrupted())
         throw spice::Interrupted(signal);
 
@@ -662,7 +712,7 @@ int characterise(const Options& options, const std::vector<std::string>& cells)
             ++failed_cells;
     std::cout << fmt::format("flowell: {} sessions of {} cells, {} blocks simulated ({} points), {} from the cache, "
                              "{:.1f} session-seconds, {} cells failed\n",
-                             plans.size(), names.size(), stats.blocks_simulated, stats.points_simulated,
+                             plans.size() + searches.size(), names.size(), stats.blocks_simulated, stats.points_simulated,
                              stats.blocks_cached, stats.seconds, failed_cells);
     return failed_cells == 0 ? 0 : 1;
 }
