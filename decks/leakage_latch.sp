@@ -37,11 +37,12 @@ option gmin={{gmin}}
 alter @v{{enable_node}}[pwl] = [ {{enable_pwl}} ]
 {{write_alters}}
 
-* breakpoints each tail_ratio later than the last, from the end of the
-* state's last edge to the run's end
+* breakpoints each tail_ratio later than the last, counted from the end of
+* the state's last edge, out to the run's end tail_end after it
 let break_first = {{tail_start}}
-let break_count = floor(ln({{tail_end}} / break_first) / ln({{tail_ratio}}))
-let break_geo = break_first * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
+let break_base = {{tail_step}} / 1000
+let break_count = floor(ln({{tail_end}} / break_base) / ln({{tail_ratio}}))
+let break_geo = break_first + break_base * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
 let breaks = vector(2 * break_count) * 0
 let break_index = 0
 while break_index < break_count
@@ -49,7 +50,7 @@ while break_index < break_count
   let break_index = break_index + 1
 end
 alter @vbreak[pwl] = breaks
-tran {{tail_step}} {{tail_end}} 0 {{tail_step}}
+tran {{tail_step}} {{run_end}} 0 {{tail_step}}
 alter @vbreak[pwl] = [ 0 0 1 0 ]
 
 * the settled state at the run's last time point

@@ -12,12 +12,12 @@ using spice::Fields;
 
 namespace {
 
-// meas lines of each node's movement over the run's last decade, and the
-// record values that give it
-Fields settle_fields(const CellContext& context, const std::string& output_node, const Method& method)
+// meas lines of each node's movement over the last decade of a run that
+// settles from start for method.tail_end_ms, and the record values that give it
+Fields settle_fields(const CellContext& context, const std::string& output_node, const Method& method, double start)
 {
-    std::string span = " from=" + format_spice(method.tail_end_ms * 1e-3 / 10)
-                       + " to=" + format_spice(method.tail_end_ms * 1e-3);
+    std::string span = " from=" + format_time(start + method.tail_end_ms * 1e-3 / 10)
+                       + " to=" + format_time(start + method.tail_end_ms * 1e-3);
     std::vector<std::pair<std::string, std::string>> nodes;    // (key, ngspice node)
     for (const auto& inner : context.inner_nodes)
         nodes.emplace_back(to_lower(inner), "xdut." + to_lower(inner));
@@ -106,8 +106,6 @@ spice::SessionPlan latch_leakage_session(const CellContext& context)
     plan.fields["held_pct"]    = format_spice(method.held_pct);
     for (const auto& [name, value] : tail_fields(method, method.tail_steps_per_window, method.tail_ratio))
         plan.fields[name] = value;
-    for (const auto& [name, value] : settle_fields(context, output_node, method))
-        plan.fields[name] = value;
 
     auto states = leakage_states(context.cell);
     for (const auto& corner : context.config.corners) {
@@ -139,11 +137,14 @@ spice::SessionPlan latch_leakage_session(const CellContext& context)
                             {"when", state.when},
                             {"enable_pwl", enable_pwl},
                             {"write_alters", write_fields(&write).at("write_alters")},
-                            {"tail_start", format_spice(start)},
+                            {"tail_start", format_time(start)},
+                            {"run_end", format_time(start + method.tail_end_ms * 1e-3)},
                             {"determined", state.written ? "0" : "1"},
                             {"op_lines", "* Q is held, and an operating point would not keep it"},
                             {"op_values", ""}};
             for (const auto& [name, value] : input_fields(context, corner, state.inputs))
+                point.fields[name] = value;
+            for (const auto& [name, value] : settle_fields(context, output_node, method, start))
                 point.fields[name] = value;
             if (!state.written)
                 for (const auto& [name, value] : op_fields(context, corner, state.inputs, output_node))

@@ -279,7 +279,8 @@ TEST_F(Characterise, SecondRunTakesEveryBlockFromTheCache)
 TEST_F(Characterise, ReceiverCheckThatCantRunFailsTheCell)
 {
     // the check's transistor deck asks for a vector ngspice does not have
-    use_decks_with("receiver_check.sp", "meas tran t_source when v(drive)", "meas tran t_source when v(nodrive)");
+    use_decks_with("receiver_check.sp", "meas tran t_source trig at={{offset}} targ v(drive)",
+                   "meas tran t_source trig at={{offset}} targ v(nodrive)");
     put_stale_library();
 
     int         status = 0;

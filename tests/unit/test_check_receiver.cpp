@@ -324,8 +324,8 @@ TEST_F(CheckReceiverSession, DecksRenderEveryField)
     EXPECT_TRUE(contains(transistor.preamble, ".lib \"")) << transistor.preamble;
     for (const auto& block : transistor.blocks) {
         EXPECT_FALSE(contains(block, "{{")) << block;
-        EXPECT_TRUE(contains(block, "meas tran t_tail when v(a)=1.62 rise=1")) << block;
-        EXPECT_TRUE(contains(block, "meas tran t_source when v(drive)=0.9 fall=1")) << block;
+        EXPECT_TRUE(contains(block, "meas tran t_tail trig at=0 targ v(a) val=1.62 rise=1 td=0")) << block;
+        EXPECT_TRUE(contains(block, "meas tran t_source trig at=0 targ v(drive) val=0.9 fall=1 td=0")) << block;
     }
 
     std::map<std::string, std::map<std::string, ReceiverCaps>> caps;

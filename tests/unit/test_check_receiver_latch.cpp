@@ -211,9 +211,10 @@ TEST_F(LatchReceiverSession, DeckMeasuresFromTheOffsetAndRecordsTheOutputThere)
         const std::string& block  = text.blocks[k];
         const std::string  offset = plan.blocks[k].points[0].fields.at("offset");
         EXPECT_FALSE(contains(block, "{{")) << block;
-        EXPECT_TRUE(contains(block, "meas tran t_source when v(drive)=0.9 rise=1 from=" + offset)) << block;
+        EXPECT_TRUE(contains(block, "meas tran t_source trig at=" + offset + " targ v(drive) val=0.9 rise=1 td=" + offset))
+            << block;
         EXPECT_TRUE(contains(block, "meas tran v_start find v(q) at=" + offset)) << block;
-        EXPECT_TRUE(contains(block, "meas tran t_tail when v(sleep_b)=0.18 fall=1 from=0")) << block;
+        EXPECT_TRUE(contains(block, "meas tran t_tail trig at=0 targ v(sleep_b) val=0.18 fall=1 td=0")) << block;
     }
 }
 
@@ -261,8 +262,8 @@ TEST(LatchReceiverNgspice, MeasuredTablesOfBothPinsMissAtTheirOwnCorner)
     const std::vector<double> slews = {0.01, 0.0230506};
     const double              load  = 0.00900162;
     std::map<std::string, std::map<bool, std::pair<double, double>>> expected = {
-        {"D", {{true, {2.80, 6.00}}, {false, {3.63, 4.01}}}},
-        {"SLEEP_B", {{true, {2.67, 3.56}}, {false, {3.72, 1.01}}}}};
+        {"D", {{true, {2.87, 6.00}}, {false, {3.71, 4.01}}}},
+        {"SLEEP_B", {{true, {2.36, 4.15}}, {false, {3.79, 1.01}}}}};
     for (const auto& arc : arcs) {
         auto                session = flowell::flow::input_session(context, arc, slews, load);
         flowell::spice::SessionStats stats;

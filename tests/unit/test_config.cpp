@@ -124,7 +124,8 @@ TEST(Config, ProjectFileReads)
                                                       "sky130_fd_sc_hd__lpflow_clkbufkapwr_8",
                                                       "sky130_fd_sc_hd__lpflow_clkinvkapwr_4",
                                                       "sky130_fd_sc_hd__lpflow_isobufsrc_2",
-                                                      "sky130_fd_sc_hd__lpflow_inputiso1p_1"}));
+                                                      "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+                                                      "sky130_fd_sc_hd__lpflow_inputisolatch_1"}));
 
     std::vector<std::string> names;
     for (const auto& corner : config.corners)

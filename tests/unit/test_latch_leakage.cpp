@@ -147,14 +147,23 @@ TEST(LatchLeakageSession, RunEndsAtTheTailEndWithEveryNodeMeasuredOverItsLastDec
 {
     Loaded      loaded  = load("config/flowell.toml");
     CellContext context = flowell::flow::make_context(loaded.config, loaded.kit, latch, "decks");
-    auto text = flowell::spice::render_session(flowell::flow::leakage_session(context));
-    for (const auto& block : text.blocks) {
+    auto plan = flowell::flow::leakage_session(context);
+    auto text = flowell::spice::render_session(plan);
+    for (size_t b = 0; b < text.blocks.size(); ++b) {
+        const std::string& block = text.blocks[b];
         EXPECT_TRUE(contains(block, "option gmin=1e-15\n"));
-        EXPECT_TRUE(contains(block, "tran 0.001 1 0 0.001\n"));
-        for (const auto& inner : context.inner_nodes)
-            EXPECT_TRUE(contains(block, "min v(xdut." + flowell::to_lower(inner) + ") from=0.1 to=1 > /dev/null"))
-                << inner;
-        EXPECT_TRUE(contains(block, "max v(q) from=0.1 to=1 > /dev/null"));
+        for (const auto& point : plan.blocks[b].points) {
+            double start = flowell::parse_number(point.fields.at("tail_start")).value();
+            double end   = flowell::parse_number(point.fields.at("run_end")).value();
+            EXPECT_NEAR(end - start, 1.0, 1e-12) << point.id;
+            EXPECT_TRUE(contains(block, "tran 0.001 " + point.fields.at("run_end") + " 0 0.001\n")) << point.id;
+            std::string span = " from=" + flowell::format_time(start + 0.1) + " to=" + flowell::format_time(end);
+            for (const auto& inner : context.inner_nodes)
+                EXPECT_TRUE(contains(point.fields.at("settle_lines"),
+                                     "min v(xdut." + flowell::to_lower(inner) + ")" + span + " > /dev/null"))
+                    << point.id << " " << inner;
+            EXPECT_TRUE(contains(point.fields.at("settle_lines"), "max v(q)" + span + " > /dev/null")) << point.id;
+        }
         EXPECT_TRUE(contains(block, " nodes=9 "));
     }
 }
