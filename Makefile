@@ -5,7 +5,7 @@
 CELLS   := $(shell sed -n '/^cells/,/]/p' config/flowell.toml | grep -o 'sky130_fd_sc_hd__[a-z0-9_]*')
 CORNERS := $(shell grep -o '^name *= *"tt_[^"]*"' config/flowell.toml | grep -o 'tt_[^"]*')
 LIBRARY := sky130_fd_sc_hd_flowell
-JOBS    ?= 2
+JOBS    ?= $(shell nproc)
 FLOWELL := build/cmake/flowell
 
 SAMPLE_CELL    := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
@@ -42,7 +42,7 @@ $(FLOWELL): FORCE | deps
 	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then \
 	    rm -rf build/cmake; fi
 	@[ -f build/cmake/Makefile ] || cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release
-	cmake --build build/cmake -j 2 --target flowell
+	cmake --build build/cmake -j $(JOBS) --target flowell
 
 # ----------------------------------------------------------------------------
 # Characterisation: every cell's sessions on one pool of JOBS workers
@@ -97,8 +97,8 @@ grids: $(FLOWELL)
 
 # the unit tests are built here only, so a fault's build compiles flowell alone
 test: $(FLOWELL)
-	cmake --build build/cmake -j 2
-	cd build/cmake && ctest -j 2 --output-on-failure
+	cmake --build build/cmake -j $(JOBS)
+	cd build/cmake && ctest -j $(JOBS) --output-on-failure
 
 bench: $(FLOWELL)
 	scripts/bench
