@@ -222,26 +222,15 @@ void fill_timing(const CellContext& context, const Corner& corner, const Arc& ar
             state_power(powers, after, arc.pin, edge.output_rising, context.cell.name)};
         written[edge.output_rising] = edge.written;
     }
-    double held_band   = context.config.method.held_pct / 100.0 * swing;
-    double settle_band = context.config.method.final_rail_pct / 100.0 * swing;
 
     size_t k = 0;
     for (Eigen::Index i = 0; i < rows; ++i)
         for (Eigen::Index j = 0; j < cols; ++j, ++k)
             for (bool rising : {true, false}) {
                 const auto& record = block.points.at(timing_point_id(k, rising));
-                if (written.at(rising)) {
-                    double level = *written.at(rising) ? swing : 0.0;
-                    if (std::abs(record.value("v_start") - level) > held_band)
-                        throw measure::PointFailure(record, "the latch output was written to " + format_value(level)
-                                                    + " V but starts the edge at "
-                                                    + format_value(record.value("v_start")) + " V");
-                    if (!(record.value("pre_off") <= settle_band))
-                        throw measure::PointFailure(record, "a node of the cell moved "
-                                                    + format_value(record.value("pre_off"))
-                                                    + " V over the last decade of the rest after the latch write, "
-                                                      "so the cell had not settled before the edge");
-                }
+                if (written.at(rising))
+                    measure::written_start(record, *written.at(rising) ? swing : 0.0, swing,
+                                           context.config.method.held_pct, context.config.method.final_rail_pct);
                 auto edge = measure::edge_timing(record, rising, context.kit.thresholds(), swing);
                 double load = grid.index_2[static_cast<size_t>(j)] * units.capacitance;
                 double joules = measure::internal_energy(record, rising, supply_voltages(corner), load, swing,

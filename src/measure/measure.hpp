@@ -54,6 +54,12 @@ struct EdgeLeakage {
 double internal_energy(const spice::Record& record, bool output_rising, const SupplyVoltages& supplies,
                        double load, double rail, const EdgeLeakage& leakage, double final_rail_pct);
 
+// Keys: v_start pre_off. A point whose latch output was written to level
+// (volts) before its edge fails unless the output starts the edge within
+// held_pct of the swing of that level, and every node of the cell moved by at
+// most settle_pct of the swing over the last decade of the rest before it.
+void written_start(const spice::Record& record, double level, double swing, double held_pct, double settle_pct);
+
 // Keys: window q_in v_in_start v_in_end v_end; farads, the charge over the swing
 double pin_capacitance(const spice::Record& record, bool input_rising, double swing);
 

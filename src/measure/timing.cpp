@@ -3,6 +3,10 @@
 // ----------------------------------------------------------------------------
 #include "measure/measure.hpp"
 
+#include <cmath>
+
+#include "common/text.hpp"
+
 namespace flowell::measure {
 
 PointFailure::PointFailure(const spice::Record& record, const std::string& why)
@@ -52,6 +56,21 @@ EdgeTiming edge_timing(const spice::Record& record, bool output_rising, const li
     timing.delay = t_mid - t_in;
     timing.slew  = (second - first) / thresholds.slew_derate;
     return timing;
+}
+
+void written_start(const spice::Record& record, double level, double swing, double held_pct, double settle_pct)
+{
+    if (!(swing > 0))
+        throw PointFailure(record, "the swing is not positive");
+    double start = record.value("v_start");
+    double moved = record.value("pre_off");
+    if (!(std::abs(start - level) <= held_pct / 100.0 * swing))
+        throw PointFailure(record, "the latch output was written to " + format_value(level) + " V but starts the edge at "
+                                   + format_value(start) + " V");
+    if (!(moved >= 0 && moved <= settle_pct / 100.0 * swing))
+        throw PointFailure(record, "a node of the cell moved " + format_value(moved)
+                                   + " V over the last decade of the rest after the latch write, so the cell had not "
+                                     "settled before the edge");
 }
 
 }  // namespace flowell::measure

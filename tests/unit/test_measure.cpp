@@ -100,6 +100,65 @@ Record leakage_state()
 }  // namespace
 
 // ----------------------------------------------------------------------------
+// Start of a written latch point
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// Q written low, at 0.1 V when the edge starts, nodes settled within 1 mV
+Record written_low_start(double v_start = 0.1, double pre_off = 0.001)
+{
+    Record record = point("p3_rise");
+    record.values = {{"v_start", v_start}, {"pre_off", pre_off}};
+    return record;
+}
+
+}  // namespace
+
+TEST(MeasureWrittenStart, OutputAtItsWrittenRailAndSettledPasses)
+{
+    EXPECT_NO_THROW(flowell::measure::written_start(written_low_start(), 0.0, 1.8, 10, 0.5));
+    EXPECT_NO_THROW(flowell::measure::written_start(written_low_start(1.7), 1.8, 1.8, 10, 0.5));
+}
+
+TEST(MeasureWrittenStart, OutputJustPastTenPercentOfItsRailFails)
+{
+    EXPECT_NO_THROW(flowell::measure::written_start(written_low_start(0.179), 0.0, 1.8, 10, 0.5));
+    EXPECT_THROW(flowell::measure::written_start(written_low_start(0.181), 0.0, 1.8, 10, 0.5),
+                 flowell::measure::PointFailure);
+    EXPECT_THROW(flowell::measure::written_start(written_low_start(1.619), 1.8, 1.8, 10, 0.5),
+                 flowell::measure::PointFailure);
+}
+
+TEST(MeasureWrittenStart, OutputAtTheOtherRailFailsNamingBothLevels)
+{
+    try {
+        flowell::measure::written_start(written_low_start(1.8), 0.0, 1.8, 10, 0.5);
+        FAIL() << "an output at the wrong rail passed";
+    } catch (const flowell::measure::PointFailure& failure) {
+        std::string message = failure.what();
+        EXPECT_NE(message.find("p3_rise"), std::string::npos) << message;
+        EXPECT_NE(message.find("written to 0 V but starts the edge at 1.8 V"), std::string::npos) << message;
+    }
+}
+
+TEST(MeasureWrittenStart, NodeMovingJustPastTheSettleBandFails)
+{
+    EXPECT_NO_THROW(flowell::measure::written_start(written_low_start(0.0, 0.0089), 0.0, 1.8, 10, 0.5));
+    EXPECT_THROW(flowell::measure::written_start(written_low_start(0.0, 0.0091), 0.0, 1.8, 10, 0.5),
+                 flowell::measure::PointFailure);
+}
+
+TEST(MeasureWrittenStart, MissingOrGarbledKeyFails)
+{
+    Record without = written_low_start();
+    without.values.erase("pre_off");
+    EXPECT_THROW(flowell::measure::written_start(without, 0.0, 1.8, 10, 0.5), flowell::Error);
+    Record garbled = written_low_start(0.0, std::nan(""));
+    EXPECT_THROW(flowell::measure::written_start(garbled, 0.0, 1.8, 10, 0.5), flowell::measure::PointFailure);
+}
+
+// ----------------------------------------------------------------------------
 // Edge timing
 // ----------------------------------------------------------------------------
 
