@@ -16,6 +16,8 @@ with ``flowell merge`` into ``build/lib/CORNER/sky130_fd_sc_hd_flowell__CORNER.l
 No value table of the kit is read into the output. The kit header gives the units, the
 thresholds, ``slew_derate_from_library``, the ``normalized_driver_waveform``, the naming of
 operating conditions, and each cell's pins, functions, power pins, area and index breakpoints.
+For lpflow_inputisolatch_1 it also gives the ``latch`` group, the index of the constraint
+tables and ``violation_delay_degrade_pct``.
 
 2. Corners and bias
 ===================
@@ -56,6 +58,8 @@ Template               Contents
 ``timing.sp``          one arc: both output edges at every slew and load point
 ``input.sp``           one input pin: both edges at every slew, at one load
 ``leakage.sp``         one operating point a state, at gmin 1e-15
+``leakage_latch.sp``   the latch: each state written, held and run to its end
+``constraint.sp``      the latch: setup, hold and pulse-width probes, one at a time
 ``energy_check.sp``    the energy check: both edges of one point an arc
 ``leakage_check.sp``   the leakage check: each device of the cell alone, and each stack
 ``playback.sp``        CCS playback: each output current vector into its own load
@@ -63,39 +67,49 @@ Template               Contents
 ``receiver_model.sp``  the receiver check: the same driver into C1 and C2
 =====================  ============================================================
 
-A session holds one arc, one input pin or the leakage states of one cell, with every corner
-in it as one block. The models are loaded once a session from
+A session holds one arc, one input pin, the leakage states of one cell or one constraint table
+of the latch, with every corner in it as one block. The models are loaded once a session from
 ``libs.tech/combined/sky130.lib.spice``. A block sets ``option temp``, alters every supply and
 well source, and sets the side inputs, so that a block is complete in itself. A point alters
-the load capacitor and the input's PWL source.
+the load capacitor and the input's PWL source, and on the latch's SLEEP_B points D's PWL source
+too.
 
 ``flowell characterise`` plans the sessions of every configured cell (or of one, with
 ``--cell``) before any runs, and runs them all on one pool of ``--jobs`` workers, each in its
-own run folder ``build/run/wN/`` with ``set num_threads=1``. The pool starts the session with
-the most points first, counted over every block, so a long session does not leave a worker
-idle at the end. A timing session of more than 1,000 points is split into two sessions, one
-for each input edge, which costs one more model load of about 7 s. The worker that ends a
-cell's last session merges the two halves by corner, runs the receiver check and writes the
-cell's libraries, while the other workers go on with the next sessions. A signal stops the
-pool as section 9 describes.
+own run folder ``build/run/wN/`` with ``set num_threads=1``. The latch's constraint searches
+(section 8) run on the same pool. The pool starts the session with the most points first,
+counted over every block, so a long session does not leave a worker idle at the end. A search
+session counts ten probes a search point and one a reference run for that order. A timing
+session of more than 1,000 points is split into two sessions, one for each input edge, which
+costs one more model load of about 7 s. The worker that ends a cell's last session merges the
+two halves by corner, runs the receiver check and writes the cell's libraries, while the other
+workers go on with the next sessions. A signal stops the pool as section 10 describes.
 
 The side state of an arc is each state of the other inputs in which the boolean difference of
 the output function with respect to the arc's input is true. Each sensitising side state of an
 arc gets its own timing session. At each corner the state whose cell_rise and cell_fall sum to
 the most over the grid is written, and that state is the arc's ``when`` and ``sdf_cond``. Every
-arc of the five cells has exactly one sensitising state, so each arc runs one session. A
-function that names a pin the cell has no input of, or an input that no state sensitises,
-fails with the cell and the pin named. The isolation cells' arcs are listed in the following
-table.
+arc of the five combinational cells has exactly one sensitising state, so each arc runs one
+session. A function that names a pin the cell has no input of, or an input that no state
+sensitises, fails with the cell and the pin named.
 
-=====================  =======  ==============  ===========
-Cell                   Arc      timing_sense    when
-=====================  =======  ==============  ===========
-lpflow_isobufsrc_2     A→X      positive_unate  ``!SLEEP``
-lpflow_isobufsrc_2     SLEEP→X  negative_unate  ``A``
-lpflow_inputiso1p_1    A→X      positive_unate  ``!SLEEP``
-lpflow_inputiso1p_1    SLEEP→X  positive_unate  ``!A``
-=====================  =======  ==============  ===========
+The arcs of lpflow_inputisolatch_1 are read from its ``latch`` group (src/flow/arcs.cpp). D
+drives Q through the open latch, so D to Q is ``combinational`` and ``positive_unate``, with
+the side state SLEEP_B = 1 as its ``when`` and ``sdf_cond``. SLEEP_B to Q is the opening
+edge, ``rising_edge`` and ``non_unate``, with no ``when``. It is measured as two edges with
+SLEEP_B rising, Q rising with D = 1 and Q falling with D = 0. Each arc of the latch also runs
+one session. The arcs of the isolation cells and the latch are listed in the following table.
+
+=======================  =========  =============  ==============  ============
+Cell                     Arc        timing_type    timing_sense    when
+=======================  =========  =============  ==============  ============
+lpflow_isobufsrc_2       A→X        combinational  positive_unate  ``!SLEEP``
+lpflow_isobufsrc_2       SLEEP→X    combinational  negative_unate  ``A``
+lpflow_inputiso1p_1      A→X        combinational  positive_unate  ``!SLEEP``
+lpflow_inputiso1p_1      SLEEP→X    combinational  positive_unate  ``!A``
+lpflow_inputisolatch_1   D→Q        combinational  positive_unate  ``SLEEP_B``
+lpflow_inputisolatch_1   SLEEP_B→Q  rising_edge    non_unate       none
+=======================  =========  =============  ==============  ============
 
 The input edge is the kit's driver waveform "ramp", interpolated in slew from its
 ``normalized_driver_waveform`` table, starting at ``method.start_ns``. The transient window
@@ -149,6 +163,50 @@ forward-biased wells that line alone cost 0.45 of the 0.5% bound. Each group is
 interpolated in a plot whose scale is the group, because ngspice's ``interpolate`` needs an
 increasing scale, and the results are echoed as ``flowell SERIES`` lines.
 
+With SLEEP_B low the latch holds Q, and an operating point settles the cell on Q = D whatever
+was stored. A point that starts with SLEEP_B low therefore first writes Q to the level
+opposite its measured edge (``flow::latch_write``, src/flow/plan.cpp). SLEEP_B pulses high at
+the fastest slew of the index, with D at the written level. D then moves to its level for the
+point, and the cell rests until the offset, from which the point's own waveforms run as they
+would from 0. The settings of the write are listed in the following table.
+
+=====================  =====  ==============================================================
+Setting                Value  Use
+=====================  =====  ==============================================================
+``write_pulse_ns``     0.8    width of the SLEEP_B pulse, 50% to 50%
+``write_hold_ns``      0.3    from the start of the pulse's closing edge to the start of D's
+                              move
+``write_rest_ms``      100    from D's 50% crossing to the offset
+``held_pct``           10     band around its rail, in percent of the swing, within which a
+                              written or stored Q counts as held
+=====================  =====  ==============================================================
+
+The rest is needed because some nodes of the cell move for milliseconds after D has moved.
+The node of D's input stage between the device gated by D and the pass device (``a_381_369#``
+with D high, ``a_381_47#`` with D low) is left between two off devices. The feedback node
+``a_575_47#`` is passed towards a high ``a_476_47#`` by an nfet only until it nears the nfet's
+threshold. In a probe deck of the write at tt_027C_1v80_rbb0v60 (Q written low, D then raised,
+gmin 1e-15, largest step 10 µs), ``a_381_369#`` and ``a_575_47#`` each lay 0.16 V from their
+final levels 1 µs after D moved, and ``a_381_369#`` still lay about 2 mV from its level after
+1 ms. Both lay within 0.1 mV of their levels after 10 ms. A reviewer measured the SLEEP_B to
+Q fall delay 4.8 ps to 5.0 ps longer after a rest of 1 ns than from a relaxed start.
+
+A written point is one transient from 0. Its largest step is ``write_rest_ms``/100, so it
+crosses the rest in coarse steps, and a breakpoint source places a time point at every print
+step through the window. Every time is measured as a difference from the offset
+(``meas ... trig at=OFFSET targ ...``). Every absolute time that a ``meas`` or ``tran`` needs,
+such as the offset and the window's stop at each try, is rendered into the deck as text with
+every digit. A ``meas`` result keeps seven significant digits and ``$&`` prints six, too few
+to hold a picosecond 0.1 s after zero. For the same reason a charge up to a crossing is read
+from the running integral ``integ`` at that crossing. The record then gives every time from the
+offset, as for any other point. A written point's tail runs its full length, ``tail_end_ms``,
+after the offset, its breakpoints and decade marks count from the offset, and the write before
+it is stepped by the breakpoints of its own edges.
+
+The SLEEP_B input session measures the rising edge after a write and the falling edge from the
+open latch, both with D high (``flow::input_edges``). The D input session runs with
+SLEEP_B = 1, so it writes nothing.
+
 4. Records and failed points
 ============================
 
@@ -163,6 +221,12 @@ Liberty file, and the error names the point. An error line in the ngspice log (`
 points``, or a log without its closing ``flowell DONE`` line, fails the whole session. The
 warning counts as an error because ngspice then draws another waveform than the deck asks for.
 A failed point is never given a value.
+
+A timing point that writes the latch first (section 3) fails when Q at the offset is not within
+``held_pct`` of the swing from its written rail. It also fails when a node of the cell, or Q,
+changed by more than ``final_rail_pct`` of the swing between the start of the rest's last
+decade and the offset (the record's ``pre_off``), because the cell had then not settled before
+the edge.
 
 5. Cache
 ========
@@ -184,6 +248,9 @@ stored first, provided that a line of a later block or the closing line follows 
 last line. That condition is needed because a point's ``SERIES`` lines come after its
 ``POINT`` line, so the last point written before the cut may lack some of them. A log with an
 error line stores nothing. Each block kept this way is logged in one line.
+
+The constraint searches keep entries of their own, one a corner block, as section 8
+describes.
 
 6. Measurements
 ===============
@@ -229,9 +296,19 @@ percent of the swing of the pin's related power pin.
        after the ramp moves no voltage of the input and is not counted
    * - ``leakage_power``
      - power from VPWR, KAPWR, VGND, VPB and VNB at an operating point with gmin 1e-15, in
-       each state of the inputs
+       each state of the inputs; for the latch, in each of its six states at the last time
+       point of a transient that settles the state
    * - ``cell_leakage_power``
      - mean of the states
+   * - ``setup_falling`` on D
+     - separation of SLEEP_B's falling 50% crossing after D's 50% crossing, the smallest
+       that holds; ``rise_constraint`` for D rising and ``fall_constraint`` for D falling
+   * - ``hold_falling`` on D
+     - separation of D's 50% crossing after SLEEP_B's falling 50% crossing, the smallest
+       that holds; ``rise_constraint`` and ``fall_constraint`` as for setup
+   * - ``min_pulse_width`` on SLEEP_B
+     - 50%-to-50% width of a SLEEP_B high pulse, the smallest that holds, the greater of the
+       two levels of D; ``rise_constraint`` only
 
 A measurement fails its point when a crossing lies outside the window, when the output
 crosses its thresholds out of order, when the output ends short of its far threshold or, for
@@ -255,6 +332,47 @@ back, because OpenSTA integrates the currents into a voltage that must rise from
 sample and stops on a repeated value. The gmin of 1e-15 is needed because ngspice's default
 of 1e-12 across every junction adds current of the size of the true leakage.
 
+The latch has six leakage states, because Q holds either level while SLEEP_B is low. Each
+state's ``when`` names D, SLEEP_B and Q (for example ``D&!SLEEP_B&!Q``). An operating point
+lands on Q = D with SLEEP_B low whatever was written, so each state is settled by a transient
+instead (src/flow/latch_leakage.cpp, decks/leakage_latch.sp, src/measure/leakage.cpp), at gmin
+1e-15 with Q unloaded. The transient writes Q to the state's level as section 3 describes,
+which closes the latch and moves D to the state's level. In the two states with SLEEP_B = 1 it
+then opens the latch at the offset, at the fastest slew of the index. The transient continues
+for ``tail_end_ms`` from the end of that opening edge, or from the offset in the states with
+SLEEP_B low, with a largest step of ``tail_end_ms``/1000 and breakpoints whose distances from
+that time grow from 1 µs by a factor of ``tail_ratio`` each. The state's power is that of every
+source at the run's last time point. A state fails when any node of the cell moved by more than
+``final_rail_pct`` of the swing over the run's last decade, when an input lies further than
+that from its level, when Q is not within ``held_pct`` of the swing from its level, or when the
+cell delivers power. The two states with SLEEP_B = 1, which the inputs determine, also run an
+operating point with every input held at its level, and its power must agree with the run's
+within 1%.
+
+A larger separation is always the easier side of a constraint, so each value is the smallest
+separation that holds, as the searches of section 8 find it (src/flow/constraint.cpp,
+decks/constraint.sp). A probe is lost when Q ends within ``held_pct`` of the swing from neither
+rail. Otherwise it is judged as follows.
+
+* A setup probe holds when Q ends within ``held_pct`` of the new level and its D to Q delay,
+  from D's 50% crossing to Q's last 50% crossing, is at most (1 +
+  ``violation_delay_degrade_pct``/100) times that of a reference run with SLEEP_B held high at
+  the same slew of D. The kit gives ``violation_delay_degrade_pct`` as 10.
+* A hold probe holds when Q stays within ``held_pct`` of its stored level over the whole probe.
+* A pulse-width probe holds when Q ends within ``held_pct`` of the new level.
+
+Setup and hold probes start with the latch open and D at its old level, so the operating point
+at 0 puts Q at the stored level, and the earlier of the two edges starts at ``start_ns``. A
+pulse-width probe first writes Q opposite the new level as section 3 describes, with D then at
+the new level. A SLEEP_B high pulse of width w follows from the offset, both of its edges at
+the table's slope, so a pulse narrower than the ramp time is a triangle that peaks between 50%
+and 100% of the swing. Its largest step is a hundredth of the offset, so it crosses the rest in
+coarse steps, and breakpoints four steps apart from the offset on keep the pulse's steps fine.
+Both levels of D are searched, and the greater width is written. Every probe loads Q with the
+lightest load of the cell's index, runs at gmin 1e-15 and ends ``probe_settle_ns`` (2 ns) after
+its last edge. Its print step is 5 ps, which is also the largest step of a setup, hold or
+reference run.
+
 7. Grids
 ========
 
@@ -272,16 +390,89 @@ reads these files and does not probe. A cell whose record holds a miss is left o
 library, says so, and stands in ``signoff/pending``. ``make grids`` must be run when a cell, a
 corner or the models change; a grid refined from another kit index is refused.
 
-8. Liberty output
+8. Constraint searches
+======================
+
+The setup, hold and pulse-width tables of the latch lie on the kit's own constraint index,
+which is not refined. Setup and hold are indexed by the slew of SLEEP_B
+(``related_pin_transition``) and of D (``constrained_pin_transition``), each at 0.01, 0.5 and
+1.5 ns, and the pulse width by the slew of SLEEP_B alone at the same three values. Each table
+is one session with a block a corner (src/flow/constraint.cpp): setup and hold at each edge of
+D, and the pulse width at both levels of D, five sessions in all. The settings of the search
+are listed in the following table.
+
+==========================  =====  =========================================================
+Setting                     Value  Use
+==========================  =====  =========================================================
+``search_first_step_ps``    50     first step at a table's first point
+``search_step_ps``          10     least first step from a neighbour's result
+``search_resolution_ps``    1      width of the bracket at the end, and the narrowest pulse
+``search_range_ns``         5      largest separation drawn either way
+``search_probes``           16     most probes a search may take
+``probe_settle_ns``         2      window of a probe after its last edge
+==========================  =====  =========================================================
+
+The points of a table are searched in serpentine order (src/fit/search.cpp). The first row, at
+the first slew of SLEEP_B, runs through the slews of D in order, the next row runs through them
+in the opposite order, and so on. The pulse width searches every slew with D high first and
+then with D low. A search starts at the mean of the
+results of its finished neighbours, one step along a row or a column. Its first step is the
+larger of ``search_step_ps`` and a quarter of the largest change in ramp time (0 to 100%) from
+such a neighbour. A table's first point has no finished neighbour. It starts at 0 for setup and
+hold and at the ramp time of its slew for a pulse width, with a first step of
+``search_first_step_ps``.
+
+From its start a search steps outward, down from a held probe and up from a lost one, and the
+step doubles each time until one end holds and the other is lost. Each probe is clamped to the
+range, which is ±\ ``search_range_ns`` for setup and hold and runs from
+``search_resolution_ps`` to ``search_range_ns`` for a pulse width. A search that reaches a bound
+without a bracket fails after it has probed the bound. The bracket is then bisected until its
+ends lie within ``search_resolution_ps``, and the held end is written. A search takes at most
+``search_probes`` probes, so a search that needs a 17th fails. A bracket without a held end and
+a lost end fails as well, and each failure names both ends. A probe cannot be judged, and fails
+its search, when Q does not start within ``held_pct`` of its level, when a setup probe's Q ends
+at the new level without crossing half its swing, when a value is missing, or when the
+separation that ngspice measures differs from the one drawn by more than 0.05 ps. A setup
+session first runs its reference runs, one a slew of D at each corner. A reference run in which
+Q does not start at its old level, or does not cross half its swing after D and end within
+``held_pct`` of the new level, fails the corner. The first search that fails ends its corner's
+block.
+
+At eab1e68 the 84 searches of tt_027C_1v80 and tt_125C_1v80_rbb0v60 took 10.46 probes on
+average and 12 at most, and a probe took 0.085 s on average. At the same commit a step of
+2.5 ps instead of 5 ps moved the ``setup_falling`` ``rise_constraint`` table of tt_027C_1v80 by
+0.8 ps at most and took 1.7 times as long.
+
+``flowell characterise`` runs these sessions on the pool of section 3. Each session runs one
+ngspice process in pipe mode (``ngspice -p``, src/spice/interactive.cpp) in its worker's run
+folder, with stderr joined to stdout. The preamble is written to the folder as ``NAME.cir``
+and sourced once, so the models are loaded once a session. The block of a
+corner is sent next, and then one probe at a time, each followed by the echo of a numbered
+marker. The output is read up to that marker before the next probe is sent, and every probe
+ends with ``destroy all``. Any error line of section 4 or the warning ``non-increasing PWL time
+points`` fails the session, and so does an end of output before the marker, which is a
+simulator fault. A probe must print exactly one record, of its own block and id, with
+``status=ok``. The commands sent are kept in the run folder as ``NAME.commands``, the output as
+``NAME.transcript``, and each probe's separation and outcome as ``NAME.probes``, NAME being the
+session's name.
+
+Each corner block is stored in the cache when its searches complete. Its key covers the
+preamble, the ngspice version line and the included files as section 5 describes, and in place
+of the block's text it covers the block, the probe of every point drawn at its table start, the
+reference runs and the search settings. The entry holds each point's result, its held and lost
+ends and its number of probes, with the reference delays. A block whose search failed is not
+stored.
+
+9. Liberty output
 =================
 
 The header copies the kit's conventions (units, thresholds, the driver waveform "ramp" and its
 normalized table, ``technology``, ``delay_model``) and names ``operating_conditions`` as the
 corner, with process 1 and the corner's voltage and temperature. ``voltage_map`` gives VPWR,
 KAPWR, VGND, VPB and VNB at the corner's biased values, and VDD at the corner's VPWR, because
-OpenSTA's ``ccs_ceff`` calculator looks up a supply named VDD. Every table gives its own
-``index_1`` and ``index_2`` under the one template ``flowell_delay``, so the headers of all
-cells are identical.
+OpenSTA's ``ccs_ceff`` calculator looks up a supply named VDD. Every delay and transition
+table gives its own ``index_1`` and ``index_2`` under the one template ``flowell_delay``, and
+every header holds the same templates, so the headers of all cells are identical.
 
 Each cell carries its area and footprint, ``always_on`` where the kit gives it, pg_pin groups
 with ``related_bias_pin`` on every power and ground pin (KAPWR takes the nwell pin VPB),
@@ -295,9 +486,27 @@ state and ``cell_leakage_power``. The isolation cells carry ``is_isolation_cell`
 have pg_pins VPWR, VGND, VPB and VNB only, and their signal pins relate to VPWR and VGND. The
 power tables use the template ``flowell_power``
 (``input_transition_time`` by ``total_output_net_capacitance``), and their unit is
-``capacitive_load_unit`` × ``voltage_unit``², 1 pJ, which is how OpenSTA scales them. No cell
-of this library has an input that switches no output, so no input pin carries
-``internal_power``. Values have six significant digits.
+``capacitive_load_unit`` × ``voltage_unit``\ ², 1 pJ, which is how OpenSTA scales them. Values
+have six significant digits.
+
+The latch, lpflow_inputisolatch_1, has the same pg_pins as the isolation cells. It carries
+the kit's ``latch ("IQ","IQ_N")`` group with ``enable : "SLEEP_B"`` and ``data_in : "D"``, and
+Q carries ``function : "IQ"``. Its timing groups state the ``timing_type`` of section 3 for
+each arc, and its pins carry ``clock`` as the kit's header gives it. ``is_isolation_cell``,
+``isolation_cell_enable_pin`` on SLEEP_B, ``isolation_cell_data_pin`` on D and
+``power_down_function`` on Q are copied from the kit's header as for the isolation cells. Each
+of its six ``leakage_power`` groups has a ``when`` that names Q. D carries a ``setup_falling``
+and a ``hold_falling`` timing group related to SLEEP_B, each with a ``rise_constraint`` for D
+rising and a ``fall_constraint`` for D falling, under the ``lu_table_template``
+``flowell_constraint`` (``related_pin_transition`` by ``constrained_pin_transition``). SLEEP_B
+carries a ``min_pulse_width`` timing group related to itself with a ``rise_constraint`` only,
+for a high pulse, under the ``lu_table_template`` ``flowell_pulse``
+(``related_pin_transition``).
+
+No input pin of the library carries ``internal_power``. The latch draws energy on edges that
+change no output, when D switches while SLEEP_B is low and when SLEEP_B falls. A reviewer
+measured 8.36 fJ for SLEEP_B falling and ±2 fJ for D while the latch is closed. That input
+power is not built.
 
 Every timing group also carries ``output_current_rise`` and ``output_current_fall``, one
 ``vector`` a grid point under the ``output_current_template`` ``flowell_current``
@@ -306,10 +515,11 @@ point's slew and load as ``index_1`` and ``index_2``, its times in ns as ``index
 currents in mA as ``values``, and ``reference_time``. An input pin carries a
 ``receiver_capacitance`` group with the four tables by slew under the ``lu_table_template``
 ``flowell_receiver`` (``input_net_transition``) at each corner where its tables pass the
-receiver check of section 10. ``flowell characterise`` runs that check on the tables it has
+receiver check of section 11. ``flowell characterise`` runs that check on the tables it has
 just measured, leaves out those of a corner where either edge misses, and prints the errors.
-The tables of every input pin miss at every corner, except those of lpflow_isobufsrc_2 pin A
-at tt_027C_1v80_rbb0v30 and tt_027C_1v80_rbb0v60, so only those two libraries carry them, and
+In the run at 542719a, which characterised the five cells other than the latch, the tables of
+every input pin missed at every corner, except those of lpflow_isobufsrc_2 pin A at
+tt_027C_1v80_rbb0v30 and tt_027C_1v80_rbb0v60, so only those two libraries carried them, and
 ``signoff/pending`` lists the others. The form follows what OpenSTA 3.1.0 does with
 it, which was read in its Liberty reader and its ``ccs_ceff`` calculator and tried on small
 libraries with the installed ``sta``. OpenSTA looks a vector's template up among
@@ -325,8 +535,8 @@ tables; ``ccs_ceff`` lumps the receiver into its load.
 ``liberty/`` (lpflow_clkinvkapwr_4 at tt_027C_1v80 and tt_125C_1v80_rbb0v60) are rebuilt by
 ``make`` and compared by signoff's ``rebuilt`` check.
 
-9. Errors
-=========
+10. Errors
+==========
 
 A missing kit file, an unknown cell or corner, a garbled configuration or template field, or
 a failed point stops that cell's job with a message that names the file and line or the point.
@@ -335,14 +545,19 @@ The one exception is an unreadable cache entry, which is simulated again. Libert
 cache entries are written to a temporary name and renamed, and a corner that fails has its
 earlier file removed, so nothing half-written or stale is left.
 
-Each ngspice run is started through ``/bin/sh -c`` in a process group of its own, so a
-terminal's Ctrl-C reaches flowell alone. On SIGINT, SIGTERM or SIGHUP, flowell kills the
-process group of every running ngspice with SIGKILL, starts no further session, writes no
-library, prints one line that names the signal and exits with 128 plus the signal number (130
-for SIGINT). An ignored SIGHUP, as under ``nohup``, stays ignored. The blocks that were complete
-are kept in the cache (section 5).
+A constraint session fails the latch at every corner when its ngspice prints an error line or
+the PWL warning, ends before a marker, or exits with a code other than 0, and when a probe
+prints no record of its own, two records, or a failed or garbled one. A search that fails, or a
+reference run that fails (section 8), fails the latch at its corner only.
 
-10. Proof
+Each ngspice run, in batch or pipe mode, is started through ``/bin/sh -c`` in a process group
+of its own, so a terminal's Ctrl-C reaches flowell alone. On SIGINT, SIGTERM or SIGHUP, flowell
+kills the process group of every running ngspice with SIGKILL, starts no further session,
+writes no library, prints one line that names the signal and exits with 128 plus the signal
+number (130 for SIGINT). An ignored SIGHUP, as under ``nohup``, stays ignored. The blocks that
+were complete are kept in the cache (section 5).
+
+11. Proof
 =========
 
 ``signoff run signoff/flowell.toml`` reads every library with OpenSTA and Yosys, simulates the
@@ -350,13 +565,15 @@ logic, runs delays and slews again on and between grid points within 5% or 2 ps,
 capacitance, leakage and each pin's rise plus fall energy within a factor of 1.35, and compares
 tt_027C_1v80 with the kit's tt_025C_1v80 tables at a median of 25%. Its ``bias_sign`` fault
 flips the bias of tt_125C_1v80_rbb0v60 in a copy of the project, and its ``arcs`` check must
-fail. The parts of the design not built yet stand in ``signoff/pending``.
+fail. Its two CCS faults, ``ccs_time_ps`` and ``ccs_swap_edges``, each run ``make check-ccs``
+with ``CCS_CELLS`` set to the one cell that their ``says`` line names, so they check that cell
+alone. The parts of the design not built yet stand in ``signoff/pending``.
 
 Signoff sums the two edges of a pin's energy, so a swap of ``rise_power`` and ``fall_power``
 passes it. Flowell's own checks read each figure back from the merged library of every corner
-and simulate it again with a deck of their own. ``make crosscheck`` runs both on every cell,
-and ``.ci/run`` fails when a row fails or a check can't run. The checks are listed in the
-following table.
+and simulate it again with a deck of their own. ``make crosscheck`` runs the energy and leakage
+checks on every cell and the constraint check on the latch, and ``.ci/run`` fails when a row
+fails or a check can't run. The checks are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -384,6 +601,14 @@ following table.
        alone and of the stacks, and the share of the off devices and off stacks is printed
        with it. ``cell_leakage_power`` is compared with the mean of the states.
      - 10%
+   * - ``flowell crosscheck --figure constraint``
+     - For every written setup, hold and pulse-width table of the latch at every corner, at its
+       middle grid point (src/check/constraint.cpp), by the searches' own decks and
+       classifier. D moving at a separation 5 ps larger than the written value must be held,
+       and at one 5 ps smaller lost. A pulse 5 ps wider than written must hold at both levels
+       of D, and one 5 ps narrower must be lost at one of them. The tables of every corner
+       are probed in one ngspice process in pipe mode.
+     - held at +5 ps, lost at −5 ps
 
 In the switch-level evaluation an on nfet passes a rail below half the supply and an on pfet
 passes a rail above it. A node reached only through the other kind of device takes no rail,
@@ -391,6 +616,14 @@ because it settles about a threshold from the rail. A stack is off unless device
 conduct at the voltages of its run join two of its outer nodes. A node without a rail fails
 the check when it is a gate or a bulk, or when fewer than two devices reach it by drain or
 source.
+
+The ports alone leave the storage loop of lpflow_inputisolatch_1 without a level in the states
+with SLEEP_B low. The check therefore seeds Q at the level of the state and ``a_476_47#``, the
+gate of the inverter that drives Q, at the opposite level (src/check/leakage.cpp). It holds the
+seeds as it holds the ports, and every other node takes its level by the switch-level rules
+above. Each seed that is no port must be driven to its own level again by the levels of the
+other nodes, and seeds that contradict the netlist fail the check, naming the state. The
+latch's ``sky130_fd_pr__special_nfet_01v8`` devices are read as nfets.
 
 The stacks of the isolation cells are listed in the following table, from the check's session
 for both cells at every corner at commit 7fb3945. In each state the sum of the devices alone
@@ -452,6 +685,17 @@ tt_125C_1v80_rbb0v30   −0.00082653  0.00041592  −0.00041063  −0.00041163  
 tt_125C_1v80_rbb0v60   −0.00091282  0.00048673  −0.00042615  −0.00042625  0.023
 =====================  ===========  ==========  ===========  ===========  =========
 
+On the SLEEP_B edges of the latch the energy check writes Q first with ``flow::latch_write``,
+as the characteriser does (src/check/energy.cpp). An operating point would settle the held
+latch on Q = D, so the check runs the write alone to ``tail_end_ms`` with SLEEP_B held low and
+takes each node's level at the end as its held level. Every node must stay within 0.5% of the
+swing from that level over the run's last decade. The edge's own run then gives the static
+power before the edge at the offset, where Q must lie within ``held_pct`` of the swing from its
+written rail and every node within 0.5% of the swing from its held level.
+
+The constraint check fails when a group or table is missing, doubled or garbled, or when a
+table's index differs from the kit's constraint index.
+
 ``flowell playback`` checks the CCS data of one cell in every merged library, and ``make
 check-ccs`` runs it on every cell and fails when any cell fails. Its two parts are listed in the
 following table.
@@ -484,6 +728,13 @@ following table.
        times the step beyond it. The source-to-pin delay at the threshold and the pin's
        50%-to-90% time of the two runs are compared.
      - 3% each
+
+Each played timing group must state its arc's ``timing_type`` and ``timing_sense``. The
+receiver check drives each pin of the latch with the edges of its input session
+(``flow::input_edges``). Before the rising SLEEP_B edge of its transistor run it writes Q as
+section 3 describes, with breakpoints through the window and every time taken from the offset,
+and it fails when Q at the offset is not within ``held_pct`` of the swing from its written rail
+(src/check/receiver.cpp).
 
 ``flowell playback`` prints a line for each corner, arc and edge with its worst delay error
 (as a share of its bound) and worst charge error and the points where they lie, a line for
