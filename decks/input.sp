@@ -18,6 +18,7 @@ rbreak breaks 0 1meg
 .option noinit
 .control
 set num_threads=1
+set settle_nodes = ( {{settle_nodes}} )
 
 *@ part block
 * ---------------------------------------------------------------------------
@@ -86,7 +87,20 @@ if reached = 1
   let q_first = q_at_input - q_at_start
   let q_second = q_at_end - q_at_input
   meas tran v_in_mid find v({{related_node}}) when v({{related_node}})={{input_level}} {{input_edge}}=1 td={{offset}}
-  echo flowell POINT block={{block}} id={{id}} status=ok window=$&window q_in=$&q_in v_in_start=$&v_in_start v_in_end=$&v_in_end v_end=$&v_end t_in=$&t_in q_first=$&q_first q_second=$&q_second v_in_mid=$&v_in_mid
+
+  * after a latch write, the output where the edge starts and how far any node
+  * moved over the last decade of the rest
+  meas tran v_start find v({{pin_node}}) at={{offset}}
+  let pre_off = 0
+  if offset > 0
+    foreach node $settle_nodes
+      meas tran pre_a find v($node) at={{rest_from}} > /dev/null
+      meas tran pre_b find v($node) at={{offset}} > /dev/null
+      let pre_node = abs(pre_b - pre_a)
+      let pre_off = pre_off + (pre_node - pre_off) * (pre_node gt pre_off)
+    end
+  end
+  echo flowell POINT block={{block}} id={{id}} status=ok window=$&window q_in=$&q_in v_in_start=$&v_in_start v_in_end=$&v_in_end v_end=$&v_end t_in=$&t_in q_first=$&q_first q_second=$&q_second v_in_mid=$&v_in_mid v_start=$&v_start pre_off=$&pre_off
 else
   echo flowell POINT block={{block}} id={{id}} status=window window=$&window v_end=$&v_end
 end

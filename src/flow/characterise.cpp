@@ -596,6 +596,16 @@ int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const
                 const auto& block = block_of(inputs.at(session++));
                 double swing = pin_voltage(corner, input->related_power_pin);
                 double unit  = loaded.kit.units().capacitance;
+
+                // a written latch output must start each such edge at its level
+                const Arc& arc = arc_of_input(job.arcs, input->name, cell);
+                for (const ArcEdge& edge : input_edges(arc))
+                    if (edge.written)
+                        for (size_t k = 0; k < grid.index_1.size(); ++k)
+                            measure::written_start(block.points.at(input_point_id(k, edge.input_rising)),
+                                                   *edge.written ? out_swing : 0.0, out_swing, method.held_pct,
+                                                   method.final_rail_pct);
+
                 liberty::PinData pin;
                 pin.name             = input->name;
                 pin.rise_capacitance = measure::pin_capacitance(block.points.at(input_point_id(slew, true)), true,

@@ -493,9 +493,11 @@ spice::SessionPlan input_session(const CellContext& context, const Arc& arc, con
     std::vector<TablePoint> points;
     for (double slew : slews)
         points.emplace_back(slew, load);
-    return edge_session(context, arc, context.cell.name + "__input__" + arc.related_pin, "input.sp", points,
-                        input_edges(arc),
-                        [](size_t k, const ArcEdge& edge) { return input_point_id(k, edge.input_rising); });
+    auto plan = edge_session(context, arc, context.cell.name + "__input__" + arc.related_pin, "input.sp", points,
+                             input_edges(arc),
+                             [](size_t k, const ArcEdge& edge) { return input_point_id(k, edge.input_rising); });
+    plan.fields["settle_nodes"] = settle_nodes(context, arc);
+    return plan;
 }
 
 spice::SessionPlan leakage_session(const CellContext& context)
