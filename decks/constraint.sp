@@ -1,7 +1,7 @@
 flowell constraint {{cell}}
 *@ part preamble
 * Sourced once by ngspice in pipe mode; every probe is sent to it as commands.
-.lib "{{models}}" {{process}}
+.include "{{models}}"
 .include "{{netlist}}"
 
 * supplies and well bias

@@ -1,6 +1,6 @@
 flowell energy check {{cell}} {{related_pin}} to {{pin}}
 *@ part preamble
-.lib "{{models}}" {{process}}
+.include "{{models}}"
 .include "{{netlist}}"
 
 * supplies and well bias

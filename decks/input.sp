@@ -1,6 +1,6 @@
 flowell input {{cell}} {{related_pin}}
 *@ part preamble
-.lib "{{models}}" {{process}}
+.include "{{models}}"
 .include "{{netlist}}"
 
 * supplies and well bias

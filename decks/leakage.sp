@@ -1,6 +1,6 @@
 flowell leakage {{cell}}
 *@ part preamble
-.lib "{{models}}" {{process}}
+.include "{{models}}"
 .include "{{netlist}}"
 
 * supplies and well bias

@@ -1,6 +1,6 @@
 flowell leakage {{cell}}, states settled by a transient
 *@ part preamble
-.lib "{{models}}" {{process}}
+.include "{{models}}"
 .include "{{netlist}}"
 
 * supplies and well bias

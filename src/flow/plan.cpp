@@ -10,6 +10,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "measure/current.hpp"
+#include "spice/models.hpp"
 #include "spice/netlist.hpp"
 #include "spice/template.hpp"
 
@@ -50,7 +51,7 @@ Fields common_fields(const CellContext& context)
 
     const Config& config = context.config;
     return {{"cell", context.cell.name},
-            {"models", config.kit_models},
+            {"models", spice::section_file(config.kit_models, config.corners.front().process)},
             {"process", config.corners.front().process},
             {"netlist", config.kit_netlist},
             {"ports", ports},
