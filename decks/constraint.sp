@@ -25,8 +25,9 @@ rbreak breaks 0 1meg
 * ---------------------------------------------------------------------------
 option temp={{temp}}
 option gmin={{gmin}}
-* ngspice merges breakpoints closer than this, by default 5e-5 of the largest
-* step, which a width probe's coarse step would make 0.5 ps
+* ngspice merges breakpoints closer than this, by default a share of the
+* largest step, which a width probe's coarse step through the rest would make
+* far wider than the probe's own step
 option minbreak={{min_break}}
 {{supply_alters}}
 

@@ -12,7 +12,8 @@ fix of every finding. Section 2 names, for each finding, the test or run in this
 that covers it. A finding whose test or run is not built yet stands in ``signoff/pending`` as
 ``review:R<n>``. Section 3 holds the review of one change made while the leakage check was
 built, R18 to R24. Section 4 names what covers the parts built for the two isolation cells and
-the worker pool.
+the worker pool, and section 5 holds the review of the plan for lpflow_inputisolatch_1, R30 to
+R41.
 
 2. Findings
 ===========
@@ -61,12 +62,27 @@ The findings, their fixes and what covers them are listed in the following table
      - Latch leakage from an operating point lands on whichever stored state Newton finds.
      - Six states including Q, written by a transient and checked after the operating point
        (section 3.4).
-     - Not built yet: lpflow_inputisolatch_1. Pending as ``review:R4``.
+     - ngspice's operating point always starts from its own junction guesses and lands on
+       Q = D with SLEEP_B low, so each state's operating point is the settled end of the
+       transient that writes Q (R36 below). The characterisation's leakage session of the
+       latch (``decks/leakage_latch.sp``) writes and checks Q in all six states at every corner.
+       ``MeasureSettledLeakage.HeldOutputJustPastItsLevelFails``,
+       ``MeasureSettledLeakage.NodeJustPastItsBandFails`` and
+       ``MeasureSettledLeakage.OperatingPointJustPastOnePercentFails`` fail a record just past
+       each limit, ``LatchLeakageNgspice.SettledStatesHoldAndAgreeWithTheirOperatingPoints``
+       holds both stored levels of a state out to the run's end, and
+       ``CheckLeakageLatch.*`` and ``CheckLeakageNgspice.CharacterisedLatchPassesAndDoubledFails``
+       seed the stored state in the leakage check.
    * - R5
      - serious
      - Constraint probes on the losing side were failed points, so the latch dropped out.
      - Held or lost is a result; each bracket must have one held and one lost end (section 3.2).
-     - Not built yet: constraint searches. Pending as ``review:R5``.
+     - ``SearchRun.LostFirstProbeDoesNotFailTheSearch`` and
+       ``SearchBracket.LostBelowHeldAboveIsABracket`` keep a lost end as a result;
+       ``SearchBracket.TwoHeldEndsFailNamingBothEnds`` and
+       ``SearchBracket.TwoLostEndsFailNamingBothEnds`` fail. ``ConstraintLatch.LostSetupProbeLeavesNoErrorLine``
+       runs a lost setup probe of the latch in ngspice and finds no error line. The latch's
+       constraint searches run at every corner in ``flowell characterise``.
    * - R6
      - serious
      - The receiver capacitance check compared only the 50% time, which C1 alone sets.
@@ -157,7 +173,14 @@ The findings, their fixes and what covers them are listed in the following table
        SLEEP_B→Q switches.
      - Q is written opposite the measured edge by a SLEEP_B pulse and checked before the edge
        (section 3.6).
-     - Not built yet: lpflow_inputisolatch_1. Pending as ``review:R14``.
+     - Every SLEEP_B→Q point of the characterisation writes Q and checks it at the offset, at
+       every corner, and so do the input session's rising SLEEP_B edge, the energy and receiver
+       checks and the width probes. ``MeasureWrittenStart.OutputJustPastTenPercentOfItsRailFails``,
+       ``MeasureWrittenStart.OutputAtTheOtherRailFailsNamingBothLevels``,
+       ``ConstraintClassifier.WidthProbeWhoseQStartsAtTheWrongLevelFails``,
+       ``LatchReceiverHeld.OutputJustPastTenPercentOfItsWrittenRailFails`` and
+       ``LatchEnergyLog.OutputJustPastTheHeldShareAtTheOffsetFails`` fail a Q that starts at the
+       wrong level. The write rests the cell 100 ms before the edge (R34 below).
    * - R15
      - serious
      - The receiver capacitance check drives the pin through 5 kohm but read C1 and C2 at the
@@ -184,14 +207,22 @@ The findings, their fixes and what covers them are listed in the following table
        the kit's tables move by hundreds of picoseconds between neighbours.
      - The bracket grows by doubling steps until one end holds and one is lost, then bisects
        to 1 ps, in at most 16 probes (sections 3.6 and 10).
-     - Not built yet: constraint searches. Pending as ``review:R16``.
+     - ``SearchRun.GrowsFromANeighbour200psAway``, ``SearchRun.ASeventeenthProbeFailsNamingBothEnds``,
+       ``SearchGrid.UnequalNeighboursInBothOrders`` and
+       ``SearchRun.GrowthClampedAtTheBoundConvergesThere``; the latch's setup, hold and pulse-width
+       tables at every corner in ``flowell characterise``, and the own check of each at one grid
+       point (``flowell crosscheck --figure constraint``).
    * - R17
      - serious
      - A pulse narrower than its ramp time gives PWL times that go backwards, and ngspice only
        warns and draws another edge.
      - The width is taken between the 50% crossings, a narrower pulse is a triangle at the
        table's slope, and the warning fails the session (sections 3.2 and 3.4).
-     - Not built yet: pulse width. Pending as ``review:R17``.
+     - ``ConstraintPulse.NarrowerThanTheRampIsATriangle``, ``ConstraintPulse.WiderThanTheRampIsFlatAtTheTop``,
+       ``ConstraintPulse.ExactlyTheRampHasOnePeakPoint`` and
+       ``ConstraintPulse.OnePicosecondPeaksJustAboveHalf`` draw the pulse below, at and above
+       the ramp time with strictly increasing times; ``ConstraintOutput.BackwardsPwlFailsNamingItsProbe``
+       runs a backwards PWL in ngspice and fails the session naming the probe.
 
 3. Review of the leakage check's figure
 =======================================
@@ -321,3 +352,117 @@ review of their own. The test or run that covers each part is listed in the foll
      - ``MeasureEnergy.*`` and ``CheckEnergyRecord.*`` fail a record just outside each limit of
        the tail, and ``CheckEnergyNgspice.StackNodeTailIsInBothRunsAndTheyAgree`` runs the
        characteriser and the energy check on lpflow_isobufsrc_2 SLEEP→X at tt_125C_1v80.
+
+5. Review of the latch's plan
+=============================
+
+The plan for lpflow_inputisolatch_1 (its arcs and edges, the write of Q before an edge held by
+SLEEP_B, leakage with the stored Q, the constraint searches and their runner, the own
+constraint check and the budget) was given with the requirements alone to one reviewer who had
+no part in it. The reviewer read the two and ran about 40 ngspice decks of their own on the
+kit's tt models. It confirmed that an operating point with SLEEP_B low lands on Q = D whatever a
+transient wrote before, that a transient settled out to 1 s gives the operating point's power
+within 0.003% where the inputs set Q, that a stored Q opposite D holds out to 1 s, that the
+write works at 125 C with 0.6 V of bias, and that held and lost are monotone in the separation
+near every boundary it swept, with a metastable band narrower than 0.2 ps. The runner's pipe
+mode was read, not run. The findings and what was done are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 48
+
+   * - Id
+     - Severity
+     - Finding
+     - Action and test
+   * - R30
+     - serious
+     - The budget: CI already took about 47 minutes with five cells, and a probe costs 0.16 s
+       to 0.26 s with a 5 ps largest step (1.67 s with ngspice's default), so the searches
+       alone come to about 12 core-minutes.
+     - Every probe has a 5 ps largest step and a fixed window; the pool, make, the unit tests
+       and every fault's build run one worker a core; each CCS fault checks the cell its
+       ``says`` line names; the kit's model section is loaded as one flattened file. The stage
+       table of *Flowell characterisation report*, section 6, gives the run that measures
+       them.
+   * - R31
+     - serious
+     - ``meas ... find ... at=`` the stop time fails with "out of interval" in about 30% of
+       runs, and an error line fails the session.
+     - Q's final level is the last sample (``decks/constraint.sp``); no meas is taken at a
+       stop time.
+   * - R32
+     - serious
+     - A lost setup probe never crosses 50%, so a ``meas ... when`` on Q prints an error line
+       and fails the session.
+     - The probe takes only measures that can't fail, and takes the crossing only where Q's
+       largest and least levels span it (an ``if`` in ``decks/constraint.sp``). ``ConstraintLatch.LostSetupProbeLeavesNoErrorLine`` and
+       ``ConstraintOutput.QThatNeverCrossesPrintsNoErrorLine``.
+   * - R33
+     - serious
+     - The search and the own check judged probes differently, so a correct library would
+       fail the check (setup at 0.01 ns and 1.5 ns: push-out boundary at −323 ps, capture lost
+       only below −331 ps).
+     - One classifier, ``flow::probe_held``, decides held or lost for the search and for the
+       check, and "must not" means classed lost. ``ConstraintClassifier.*`` and
+       ``CheckConstraintLatch.SetupTenPicosecondsTooSmallFails``.
+   * - R34
+     - serious
+     - Nodes of the D input stage and of the feedback still move 1 ns after D's move with the
+       latch closed (up to 84 mV/ns at 125 C with 0.6 V of bias), which moved SLEEP_B→Q delays
+       by 1.1 ps to 5.0 ps and energies by 0.65% to 1.56%.
+     - The cell rests ``write_rest_ms`` (100 ms) after D's move, stepped coarsely, with
+       breakpoints through the window; a written point fails when a node moved by more than
+       0.5% of the swing over the last decade of the rest.
+       ``MeasureWrittenStart.NodeMovingJustPastTheSettleBandFails``. Times after the rest are
+       measured as differences from the offset, because a meas result keeps seven digits
+       (*Flowell characterisation method*, section 3).
+   * - R35
+     - serious
+     - ngspice writes errors and the PWL warning to stderr, out of order with stdout, and an
+       undrained stderr or a block-buffered stdout could hang the runner.
+     - stderr is joined to stdout in the child, output is read while commands are written,
+       the marker is matched as a whole line, and end of file is a simulator fault. A timeout
+       in seconds was not added, because the project limits by count.
+       ``InteractiveStandIn.TwoHundredKilobytesOnStandardErrorAndALateMarkerDoNotHang``,
+       ``InteractiveStandIn.EndBeforeTheMarkerIsASimulatorFault`` and
+       ``ConstraintOutput.BackwardsPwlFailsNamingItsProbe``.
+   * - R36
+     - moderate
+     - The leakage deck's operating point took its PWL sources' t = 0 levels, a SLEEP_B = 0
+       state, and missed by 1.8% at 125 C for no real reason.
+     - D and SLEEP_B are altered to constant levels first, and the operating point's inputs
+       are recorded and checked. ``MeasureSettledLeakage.InputAwayFromItsLevelFails`` and
+       ``LatchLeakageSession.OperatingPointHoldsEveryInputAtItsLevel``.
+   * - R37
+     - moderate
+     - Without ``destroy all`` after each probe, memory grew by 1.8 MB a probe.
+     - Every probe ends with ``destroy all`` (``decks/constraint.sp``). No test measures the
+       memory.
+   * - R38
+     - moderate
+     - Signoff's run 30% short of a constraint is near the boundary for small or negative
+       values.
+     - That run is signoff's own; the project does not test signoff's checks. The own check
+       runs 5 ps either side of every written value.
+   * - R39
+     - moderate
+     - The setup delay and the probe window were undefined; a Q that crosses 50% three times
+       on slow edges gave two ratios.
+     - The delay runs to Q's last 50% crossing, the window is fixed after the last input edge
+       and never doubled, and a Q at neither rail at its end is lost.
+       ``ConstraintOutput.TheLastOfThreeCrossingsCounts`` and
+       ``ConstraintClassifier.QAtMidRailAtTheEndIsLost``.
+   * - R40
+     - moderate
+     - Growth of a width search could step past its range bound.
+     - Each step is clamped to the range, and the bound is probed before the search fails.
+       ``SearchRun.GrowthClampedAtTheBoundConvergesThere`` and
+       ``SearchRun.GrowthClampedAtTheBoundFailsThere``.
+   * - R41
+     - moderate
+     - Edges that change no output draw energy: SLEEP_B falling with Q held costs 8.36 fJ, and
+       D switching while the latch is closed about ±2 fJ, but no input pin carries
+       ``internal_power``.
+     - Not built. Pending as ``review:R41``.
+
