@@ -69,7 +69,14 @@ Template               Contents
 
 A session holds one arc, one input pin, the leakage states of one cell or one constraint table
 of the latch, with every corner in it as one block. The models are loaded once a session from
-``libs.tech/combined/sky130.lib.spice``. A block sets ``option temp``, alters every supply and
+the section of ``libs.tech/combined/sky130.lib.spice`` that the corners' process names, with
+every ``.include`` of it expanded in place into one file (``spice::section_file``). That file
+lies in ``flowell-models`` under ``TMPDIR`` (else ``/tmp``) and is named by the digest of its
+text, so every copy of the project renders the same decks and the cache's keys hold. ngspice
+read the combined library's ``tt`` section by its ``.lib`` statement in 5.2 s and the same text
+flattened in 0.34 s, in one deck of lpflow_inputisolatch_1 on this machine, and a timing deck of
+lpflow_isobufsrc_2 SLEEP→X at four points and six corners gave byte-identical records both ways
+at commit 8321fa2. A block sets ``option temp``, alters every supply and
 well source, and sets the side inputs, so that a block is complete in itself. A point alters
 the load capacitor and the input's PWL source, and on the latch's SLEEP_B points D's PWL source
 too.
