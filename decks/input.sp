@@ -46,8 +46,8 @@ while tries < {{window_tries}}
   if offset > 0
     * breakpoints at the print step through the window, and a coarse
     * largest step while the cell rests before it
-    let break_count = floor(window / step) + 1
-    let window_times = offset + vector(break_count) * step
+    let break_count = floor(window / step)
+    let window_times = offset + (vector(break_count) + 1) * step
     let window_breaks = vector(2 * break_count) * 0
     let break_index = 0
     while break_index < break_count
@@ -57,7 +57,12 @@ while tries < {{window_tries}}
     alter @vbreak[pwl] = window_breaks
     let trynumber = tries + 1
     set window_end = "$write_stops[$&trynumber]"
+    * breakpoints closer than a tenth of the step are merged, so an edge's
+    * corner and a window breakpoint a rounding apart leave no zero step
+    let break_merge = step / 10
+    option minbreak=$&break_merge
     tran $&step $window_end 0 {{write_step}}
+    option minbreak=0
     alter @vbreak[pwl] = [ 0 0 1 0 ]
   else
     set window_end = "$&window"

@@ -49,8 +49,8 @@ while tries < {{window_tries}}
   if offset > 0
     * breakpoints at the print step through the window, and a coarse
     * largest step while the cell rests before it
-    let break_count = floor(window / step) + 1
-    let window_times = offset + vector(break_count) * step
+    let break_count = floor(window / step)
+    let window_times = offset + (vector(break_count) + 1) * step
     let window_breaks = vector(2 * break_count) * 0
     let break_index = 0
     while break_index < break_count
@@ -60,7 +60,12 @@ while tries < {{window_tries}}
     alter @vbreak[pwl] = window_breaks
     let trynumber = tries + 1
     set window_end = "$write_stops[$&trynumber]"
+    * breakpoints closer than a tenth of the step are merged, so an edge's
+    * corner and a window breakpoint a rounding apart leave no zero step
+    let break_merge = step / 10
+    option minbreak=$&break_merge
     tran $&step $window_end 0 {{write_step}}
+    option minbreak=0
     alter @vbreak[pwl] = [ 0 0 1 0 ]
   else
     set window_end = "$&window"
@@ -133,10 +138,15 @@ if reached = 1
     * tail breakpoints: the window's own spacing through it, then growing;
     * a latch write before the offset is stepped by its own edges, and the
     * tail runs its full length after the offset
+    * after a latch write, the same breakpoints through the window as the edge's
+    * own run, so the tail runs through the same levels at its end
     let window = $window_length
     let tail_stop = offset + {{tail_end}}
     let break_step = window / {{tail_steps}}
     compose break_lin start=$&break_step stop=$&window step=$&break_step
+    if offset > 0
+      let break_lin = (vector(floor(window / step)) + 1) * step
+    end
     let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
     let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
     let breaks = vector(2 * (length(break_lin) + break_count)) * 0
@@ -153,7 +163,15 @@ if reached = 1
     alter @vbreak[pwl] = breaks
     alter @v{{related_node}}[pwl] = [ {{pwl}} ]
     {{write_alters}}
-    tran {{tail_step}} $&tail_stop 0 {{tail_step}}
+    * after a latch write, the edge's own step settings too
+    if offset > 0
+      let break_merge = step / 10
+      option minbreak=$&break_merge
+      tran $&step $&tail_stop 0 {{write_step}}
+    else
+      tran {{tail_step}} $&tail_stop 0 {{tail_step}}
+    end
+    option minbreak=0
     alter @vbreak[pwl] = [ 0 0 1 0 ]
     let p_excess = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb)) - $p_after
 
