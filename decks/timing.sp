@@ -138,15 +138,12 @@ if reached = 1
     * tail breakpoints: the window's own spacing through it, then growing;
     * a latch write before the offset is stepped by its own edges, and the
     * tail runs its full length after the offset
-    * after a latch write, the same breakpoints through the window as the edge's
-    * own run, so the tail runs through the same levels at its end
+    * Breakpoints at the edge's own print step through the window, so the
+    * tail runs through the same levels at its end; coarser ones let the edge
+    * end as much as 17 mV away from them on the latch's D to Q fall.
     let window = $window_length
     let tail_stop = offset + {{tail_end}}
-    let break_step = window / {{tail_steps}}
-    compose break_lin start=$&break_step stop=$&window step=$&break_step
-    if offset > 0
-      let break_lin = (vector(floor(window / step)) + 1) * step
-    end
+    let break_lin = (vector(floor(window / step)) + 1) * step
     let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
     let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
     let breaks = vector(2 * (length(break_lin) + break_count)) * 0
