@@ -11,8 +11,8 @@ flowell energy check {{cell}} {{related_pin}} to {{pin}}
 xdut {{ports}} {{cell}}
 cload {{pin_node}} 0 {{first_load}}
 
-* tail run breakpoints, flat and outside every edge's window until a tail
-* sets them
+* breakpoints of a tail run and of a window after a latch write, flat and
+* outside every edge's window until a run sets them
 vbreak breaks 0 pwl(0 0 1 0)
 rbreak breaks 0 1meg
 
@@ -26,7 +26,6 @@ set settle_nodes = ( {{settle_nodes}} )
 * that analysis' plot and is gone once the next analysis runs.
 let offset = 0
 let window = 0
-let stop = 0
 let step = 0
 let tries = 0
 let settled = 0
@@ -44,9 +43,12 @@ option gmin={{gmin}}
 * ---------------------------------------------------------------------------
 * point {{id}}
 * ---------------------------------------------------------------------------
-* Values cross from one analysis to the next as set variables. Times run from
-* the offset, after any latch write, and the record gives them from there.
+* Values cross from one analysis to the next as set variables. After a latch
+* write every time is taken from the offset as a difference, because meas
+* gives seven digits and $& prints six, too few long after the write;
+* absolute times a meas needs come as rendered text.
 alter cload {{load}}
+set write_stops = ( {{write_stops}} )
 let offset = {{offset}}
 set start_off = 0
 set start_node = 0
@@ -55,28 +57,11 @@ set hold_drift = 0
 if {{written}} = 1
   * The held state before the edge: op settles a held latch on Q = D, not on
   * the written level, so the write alone runs to tail_end with the enable
-  * held, and each node's level there is where it comes to rest. Its
-  * breakpoints run through the write as through a window, then grow.
-  let break_step = offset / {{tail_steps}}
-  compose break_lin start=$&break_step stop=$&offset step=$&break_step
-  let break_count = floor(ln({{tail_end}} / offset) / ln({{tail_ratio}}))
-  let break_geo = offset * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
-  let breaks = vector(2 * (length(break_lin) + break_count)) * 0
-  let break_index = 0
-  while break_index < length(break_lin)
-    let breaks[2 * break_index] = break_lin[break_index]
-    let break_index = break_index + 1
-  end
-  let geo_index = 0
-  while geo_index < break_count
-    let breaks[2 * (break_index + geo_index)] = break_geo[geo_index]
-    let geo_index = geo_index + 1
-  end
-  alter @vbreak[pwl] = breaks
+  * held, and each node's level there is where it comes to rest. The write's
+  * own PWL corners step it, and the largest step the rest after it.
   alter @v{{related_node}}[pwl] = [ {{hold_pwl}} ]
   {{write_alters}}
   tran {{tail_step}} {{tail_end}} 0 {{tail_step}}
-  alter @vbreak[pwl] = [ 0 0 1 0 ]
   set hold_plot = $curplot
   let held_levels = vector($#settle_nodes)
   let hold_deviation = time * 0
@@ -108,8 +93,26 @@ let step = {{step}}
 let tries = 0
 let settled = 0
 while tries < {{window_tries}}
-  let stop = offset + window
-  tran $&step $&stop 0 $&step
+  if offset > 0
+    * breakpoints at the print step through the window, and a coarse
+    * largest step while the cell rests before it
+    let break_count = floor(window / step) + 1
+    let window_times = offset + vector(break_count) * step
+    let window_breaks = vector(2 * break_count) * 0
+    let break_index = 0
+    while break_index < break_count
+      let window_breaks[2 * break_index] = window_times[break_index]
+      let break_index = break_index + 1
+    end
+    alter @vbreak[pwl] = window_breaks
+    let trynumber = tries + 1
+    set window_end = "$write_stops[$&trynumber]"
+    tran $&step $window_end 0 {{write_step}}
+    alter @vbreak[pwl] = [ 0 0 1 0 ]
+  else
+    set window_end = "$&window"
+    tran $&step $window_end 0 $&step
+  end
   let v_out_end = v({{pin_node}})[length(v({{pin_node}})) - 1]
   if abs(v_out_end - {{output_end}}) le {{settle_band}}
     let settled = 1
@@ -121,22 +124,18 @@ while tries < {{window_tries}}
 end
 
 if settled = 1
-  let stop = offset + window
-  meas tran q_vpwr  integ i(vvpwr) from={{offset}} to=$&stop
-  meas tran q_kapwr integ i(vkapwr) from={{offset}} to=$&stop
-  meas tran q_vgnd  integ i(vvgnd) from={{offset}} to=$&stop
-  meas tran q_vpb   integ i(vvpb) from={{offset}} to=$&stop
-  meas tran q_vnb   integ i(vvnb) from={{offset}} to=$&stop
-  meas tran t50 when v({{pin_node}})={{output_half}} {{output_edge}}=last from={{offset}}
+  meas tran q_vpwr  integ i(vvpwr) from={{offset}} to=$window_end
+  meas tran q_kapwr integ i(vkapwr) from={{offset}} to=$window_end
+  meas tran q_vgnd  integ i(vvgnd) from={{offset}} to=$window_end
+  meas tran q_vpb   integ i(vvpb) from={{offset}} to=$window_end
+  meas tran q_vnb   integ i(vvnb) from={{offset}} to=$window_end
+  meas tran t50 trig at={{offset}} targ v({{pin_node}}) val={{output_half}} {{output_edge}}=last
   meas tran v_out_start find v({{pin_node}}) at={{offset}}
-  let t50 = t50 - offset
-  let t_last = time[length(time) - 1]
-  let t_end = t_last - offset
+  let t_end = time[length(time) - 1] - offset
   let e_supplies = -({{vpwr}} * q_vpwr + {{kapwr}} * q_kapwr + {{vgnd}} * q_vgnd + {{vpb}} * q_vpb + {{vnb}} * q_vnb)
   set e_supplies = "$&e_supplies"
   set t50 = "$&t50"
   set t_end = "$&t_end"
-  set window_end = "$&t_last"
   set v_out_start = "$&v_out_start"
   set v_out_end = "$&v_out_end"
   set v_final = "$&v_out_end"
@@ -204,36 +203,29 @@ if settled = 1
   set e_tail = 0
   set tail_failed = 0
   if end_off gt {{settle_band}}
-    * tail breakpoints: as many through a latch write as through the
-    * window, the window's own spacing through it, then growing
+    * tail breakpoints: the window's own spacing through it, then growing;
+    * a latch write before the offset is stepped by its own edges, and the
+    * tail runs its full length after the offset
+    let tail_stop = offset + {{tail_end}}
     let break_step = window / {{tail_steps}}
-    let pre_count = 0
-    if offset > 0
-      let pre_count = {{tail_steps}} - 1
-    end
     compose break_lin start=$&break_step stop=$&window step=$&break_step
-    let break_count = floor(ln({{tail_end}} / stop) / ln({{tail_ratio}}))
-    let break_geo = stop * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
-    let breaks = vector(2 * (pre_count + length(break_lin) + break_count)) * 0
-    let pre_index = 0
-    while pre_index < pre_count
-      let breaks[2 * pre_index] = offset * (pre_index + 1) / {{tail_steps}}
-      let pre_index = pre_index + 1
-    end
+    let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
+    let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
+    let breaks = vector(2 * (length(break_lin) + break_count)) * 0
     let break_index = 0
     while break_index < length(break_lin)
-      let breaks[2 * (pre_count + break_index)] = offset + break_lin[break_index]
+      let breaks[2 * break_index] = offset + break_lin[break_index]
       let break_index = break_index + 1
     end
     let geo_index = 0
     while geo_index < break_count
-      let breaks[2 * (pre_count + break_index + geo_index)] = break_geo[geo_index]
+      let breaks[2 * (break_index + geo_index)] = offset + break_geo[geo_index]
       let geo_index = geo_index + 1
     end
     alter @vbreak[pwl] = breaks
     alter @v{{related_node}}[pwl] = [ {{pwl}} ]
     {{write_alters}}
-    tran {{tail_step}} {{tail_end}} 0 {{tail_step}}
+    tran {{tail_step}} $&tail_stop 0 {{tail_step}}
     alter @vbreak[pwl] = [ 0 0 1 0 ]
     let p_excess = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb)) - $p_end
 
@@ -252,11 +244,13 @@ if settled = 1
     let tail_off = vecmax(window_off)
     set tail_off = "$&tail_off"
     * excess power from the window's end to a decade after the first decade
-    * mark from which every node stays settled
-    let mark = stop * 10
+    * mark from which every node stays settled; the marks count from the offset
+    let mark = window * 10
     let settled_at = 0
+    let tail_to = offset + {{tail_end}}
     while mark * 10 le {{tail_end}}
-      meas tran off_after max deviation from=$&mark to={{tail_end}} > /dev/null
+      let mark_at = offset + mark
+      meas tran off_after max deviation from=$&mark_at to=$&tail_to > /dev/null
       if off_after le {{settle_band}}
         let settled_at = mark * 10
         break
@@ -264,10 +258,10 @@ if settled = 1
       let mark = mark * 10
     end
     if settled_at gt 0
-      meas tran e_tail integ p_excess from=$window_end to=$&settled_at
-      meas tran v_final find v({{pin_node}}) at=$&settled_at
-      let settled_after = settled_at - offset
-      set t_settled = "$&settled_after"
+      let settled_end = offset + settled_at
+      meas tran e_tail integ p_excess from=$window_end to=$&settled_end
+      meas tran v_final find v({{pin_node}}) at=$&settled_end
+      set t_settled = "$&settled_at"
       set e_tail = "$&e_tail"
       set v_final = "$&v_final"
     else

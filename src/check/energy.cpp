@@ -341,6 +341,7 @@ spice::SessionPlan energy_session(const flow::CellContext& context, const flow::
             edge.fields["hold_settled"] = format_spice(method.tail_end_ms * 1e-3 / 10);
             for (const auto& [name, value] : flow::write_fields(write ? &*write : nullptr))
                 edge.fields[name] = value;
+            edge.fields["write_stops"] = flow::write_stops(write ? &*write : nullptr, window, method.window_tries);
 
             // an enable arc's data input is a PWL, held at its level where nothing is written
             if (arc.enable_arc() && !write) {

@@ -109,7 +109,8 @@ double edge_energy(const spice::Record& record, const EdgeLevels& levels);
 
 // One block a corner, at that corner's point; point ids "rise" and "fall" by
 // output edge. A held latch output is written first, and its point runs from
-// the write's offset.
+// the write's offset, each try of its window stopping at a time of
+// flow::write_stops.
 spice::SessionPlan energy_session(const flow::CellContext& context, const flow::Arc& arc,
                                   const std::map<std::string, PowerPoint>& points);
 
