@@ -47,6 +47,12 @@ option gmin={{gmin}}
 * write every time is taken from the offset as a difference, because meas
 * gives seven digits and $& prints six, too few long after the write;
 * absolute times a meas needs come as rendered text.
+*
+* Each run of a written point has a breakpoint at rest_from. The write
+* starts a trapezoidal ringing of the supply currents, microamperes each way,
+* that the equal steps through the rest never damp. The first step after a
+* breakpoint, of order one, ends it, so the currents at the offset are the
+* held state's.
 alter cload {{load}}
 set write_stops = ( {{write_stops}} )
 let offset = {{offset}}
@@ -59,9 +65,11 @@ if {{written}} = 1
   * the written level, so the write alone runs to tail_end with the enable
   * held, and each node's level there is where it comes to rest. The write's
   * own PWL corners step it, and the largest step the rest after it.
+  alter @vbreak[pwl] = [ 0 0 {{rest_from}} 0 ]
   alter @v{{related_node}}[pwl] = [ {{hold_pwl}} ]
   {{write_alters}}
   tran {{tail_step}} {{tail_end}} 0 {{tail_step}}
+  alter @vbreak[pwl] = [ 0 0 1 0 ]
   set hold_plot = $curplot
   let held_levels = vector($#settle_nodes)
   let hold_deviation = time * 0
@@ -98,10 +106,22 @@ while tries < {{window_tries}}
     * largest step while the cell rests before it
     let break_count = floor(window / step) + 1
     let window_times = offset + vector(break_count) * step
-    let window_breaks = vector(2 * break_count) * 0
+    * A breakpoint within a quarter step of a corner of the edge is moved
+    * onto it, because a corner femtoseconds from a breakpoint stops the run
+    * with a timestep too small.
+    compose edge_corners values {{edge_corners}}
+    let corner_index = 0
+    while corner_index < length(edge_corners)
+      let corner_at = edge_corners[corner_index]
+      let near = abs(window_times - corner_at) lt step / 4
+      let window_times = window_times * (1 - near) + corner_at * near
+      let corner_index = corner_index + 1
+    end
+    let window_breaks = vector(2 * break_count + 2) * 0
+    let window_breaks[0] = {{rest_from}}
     let break_index = 0
     while break_index < break_count
-      let window_breaks[2 * break_index] = window_times[break_index]
+      let window_breaks[2 * break_index + 2] = window_times[break_index]
       let break_index = break_index + 1
     end
     alter @vbreak[pwl] = window_breaks
@@ -204,23 +224,41 @@ if settled = 1
   set tail_failed = 0
   if end_off gt {{settle_band}}
     * tail breakpoints: the window's own spacing through it, then growing;
-    * a latch write before the offset is stepped by its own edges, and the
-    * tail runs its full length after the offset
+    * a latch write before the offset is stepped by its own edges and the
+    * rest's breakpoint, and the tail runs its full length after the offset
     let tail_stop = offset + {{tail_end}}
     let break_step = window / {{tail_steps}}
     compose break_lin start=$&break_step stop=$&window step=$&break_step
     let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
     let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
-    let breaks = vector(2 * (length(break_lin) + break_count)) * 0
+    let pre_count = 0
+    if offset > 0
+      let pre_count = 1
+    end
+    let breaks = vector(2 * (pre_count + length(break_lin) + break_count)) * 0
+    if offset > 0
+      let breaks[0] = {{rest_from}}
+    end
     let break_index = 0
     while break_index < length(break_lin)
-      let breaks[2 * break_index] = offset + break_lin[break_index]
+      let breaks[2 * (pre_count + break_index)] = offset + break_lin[break_index]
       let break_index = break_index + 1
     end
     let geo_index = 0
     while geo_index < break_count
-      let breaks[2 * (break_index + geo_index)] = offset + break_geo[geo_index]
+      let breaks[2 * (pre_count + break_index + geo_index)] = offset + break_geo[geo_index]
       let geo_index = geo_index + 1
+    end
+    if offset > 0
+      * breakpoints near a corner of the edge moved onto it, as in the window
+      compose edge_corners values {{edge_corners}}
+      let corner_index = 0
+      while corner_index < length(edge_corners)
+        let corner_at = edge_corners[corner_index]
+        let near = abs(breaks - corner_at) lt break_step / 4
+        let breaks = breaks * (1 - near) + corner_at * near
+        let corner_index = corner_index + 1
+      end
     end
     alter @vbreak[pwl] = breaks
     alter @v{{related_node}}[pwl] = [ {{pwl}} ]
