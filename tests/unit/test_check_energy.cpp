@@ -1002,6 +1002,28 @@ TEST_F(CheckEnergySession, DeckRendersEveryFieldWithARecordAPoint)
     EXPECT_TRUE(contains(text.end, "echo flowell DONE"));
 }
 
+TEST_F(CheckEnergySession, PointWithoutAWriteRunsFromZero)
+{
+    auto plan = flowell::check::energy_session(*context, *arc, points());
+    auto text = flowell::spice::render_session(plan);
+    for (size_t k = 0; k < text.blocks.size(); ++k) {
+        const std::string& block = text.blocks[k];
+        for (const auto& point : plan.blocks[k].points) {
+            EXPECT_EQ(point.fields.at("offset"), "0");
+            EXPECT_EQ(point.fields.at("written"), "0");
+            EXPECT_EQ(point.fields.at("write_stops"), "\"0\" \"0\" \"0\" \"0\"");
+            EXPECT_EQ(point.fields.at("edge_corners"), "0");
+            EXPECT_EQ(point.fields.at("rest_from"), "0");
+        }
+        EXPECT_TRUE(contains(block, "let offset = 0\n"));
+        EXPECT_TRUE(contains(block, "meas tran t50 trig at=0 targ v(y) val=0.9 rise=last\n")) << block;
+        EXPECT_TRUE(contains(block, "meas tran t50 trig at=0 targ v(y) val=0.9 fall=last\n")) << block;
+        EXPECT_TRUE(contains(block, "meas tran q_vgnd  integ i(vvgnd) from=0 to=$window_end\n")) << block;
+        EXPECT_TRUE(contains(block, "set window_end = \"$&window\"\n    tran $&step $window_end 0 $&step\n"))
+            << block;
+    }
+}
+
 TEST_F(CheckEnergySession, SettleNodesAreTheInnerNodesAndTheOutput)
 {
     // every node of the inverter is a port, so only its output is named

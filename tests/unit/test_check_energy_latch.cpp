@@ -166,7 +166,24 @@ TEST_F(LatchEnergySession, EnableEdgesAreWrittenAndRunFromTheOffset)
             // the window runs from the offset, twice the characteriser's first settling
             const auto& method = config->method;
             double settle = 2 * (method.settle_ns + method.settle_ns_at_last_load * 0.00900162 / 0.162058) * 1e-9;
-            EXPECT_NEAR(number(point.fields, "window"), ramp_end + settle, 1e-18);
+            double window = number(point.fields, "window");
+            EXPECT_NEAR(window, ramp_end + settle, 1e-18);
+
+            // each try's stop after the 100 ms rest, with every digit, and a
+            // largest step of a hundredth of the rest before the offset
+            EXPECT_EQ(point.fields.at("write_stops"), flowell::flow::write_stops(&write, window, method.window_tries));
+            EXPECT_EQ(point.fields.at("offset"), flowell::format_time(write.offset));
+            EXPECT_DOUBLE_EQ(write.rest, 0.1);
+            EXPECT_GT(write.offset, write.rest);
+            EXPECT_DOUBLE_EQ(number(point.fields, "write_step"), write.rest / 100);
+            auto stops = flowell::split_whitespace(point.fields.at("write_stops"));
+            ASSERT_EQ(stops.size(), 4u);
+            for (size_t k = 0; k < stops.size(); ++k) {
+                ASSERT_EQ(stops[k].front(), '"');
+                double stop = flowell::parse_number(stops[k].substr(1, stops[k].size() - 2)).value();
+                // within a unit in the last place of 0.1 s and the window's tenth digit
+                EXPECT_NEAR(stop - write.offset, window * std::pow(2.0, static_cast<double>(k)), 3e-17) << k;
+            }
         }
     }
 }
@@ -180,6 +197,7 @@ TEST_F(LatchEnergySession, DataEdgesRunFromAnOperatingPoint)
         for (const auto& point : block.points) {
             EXPECT_EQ(point.fields.at("written"), "0");
             EXPECT_EQ(point.fields.at("offset"), "0");
+            EXPECT_EQ(point.fields.at("write_stops"), "\"0\" \"0\" \"0\" \"0\"");
             EXPECT_EQ(point.fields.at("write_alters"), "* no latch write");
             EXPECT_EQ(point.fields.at("hold_pwl"), point.fields.at("pwl"));
         }
@@ -193,14 +211,85 @@ TEST_F(LatchEnergySession, DeckRendersEveryFieldAndMeasuresFromTheOffset)
         auto text = flowell::spice::render_session(plan);
         for (size_t k = 0; k < text.blocks.size(); ++k) {
             const std::string& block  = text.blocks[k];
-            const std::string  offset = plan.blocks[k].points[0].fields.at("offset");
+            const auto&        fields = plan.blocks[k].points[0].fields;
+            const std::string  offset = fields.at("offset");
             EXPECT_FALSE(contains(block, "{{")) << block;
-            EXPECT_TRUE(contains(block, "meas tran t50 when v(q)=0.9 rise=last from=" + offset)) << block;
-            EXPECT_TRUE(contains(block, "meas tran q_vpwr  integ i(vvpwr) from=" + offset)) << block;
+            EXPECT_TRUE(contains(block, "meas tran t50 trig at=" + offset + " targ v(q) val=0.9 rise=last\n")) << block;
+            EXPECT_TRUE(contains(block, "meas tran q_vpwr  integ i(vvpwr) from=" + offset + " to=$window_end\n"))
+                << block;
+            EXPECT_TRUE(contains(block, "set write_stops = ( " + fields.at("write_stops") + " )")) << block;
+            EXPECT_TRUE(contains(block, "tran $&step $window_end 0 " + fields.at("write_step") + "\n")) << block;
+            EXPECT_TRUE(contains(block, "compose edge_corners values " + fields.at("edge_corners") + "\n")) << block;
             EXPECT_TRUE(contains(block, arc.enable_arc() ? "if 1 = 1" : "if 0 = 1")) << block;
+            EXPECT_FALSE(contains(block, " when ")) << block;
         }
         EXPECT_TRUE(contains(text.preamble, "xdut.a_381_369#")) << text.preamble;
     }
+}
+
+TEST_F(LatchEnergySession, EveryRunOfAWrittenEdgeBreaksAtTheRestsLastDecade)
+{
+    auto plan = flowell::check::energy_session(*context, enable_arc(), points());
+    auto text = flowell::spice::render_session(plan);
+    for (size_t k = 0; k < text.blocks.size(); ++k) {
+        const std::string& rest_from = plan.blocks[k].points[0].fields.at("rest_from");
+        EXPECT_NEAR(flowell::parse_number(rest_from).value(), 0.01, 1e-8) << rest_from;
+        EXPECT_TRUE(contains(text.blocks[k], "alter @vbreak[pwl] = [ 0 0 " + rest_from + " 0 ]\n"));
+        EXPECT_TRUE(contains(text.blocks[k], "let window_breaks[0] = " + rest_from + "\n"));
+        EXPECT_TRUE(contains(text.blocks[k], "let breaks[0] = " + rest_from + "\n"));
+    }
+}
+
+TEST_F(LatchEnergySession, EdgeCornersAreThePwlsTimesAfterTheOffset)
+{
+    auto plan = flowell::check::energy_session(*context, enable_arc(), points());
+    for (const auto& block : plan.blocks)
+        for (const auto& point : block.points) {
+            double      offset  = number(point.fields, "offset");
+            auto        words   = flowell::split_whitespace(point.fields.at("pwl"));
+            std::string after;
+            for (size_t k = 0; k < words.size(); k += 2)
+                if (flowell::parse_number(words[k]).value() > offset)
+                    after += (after.empty() ? "" : " ") + words[k];
+            EXPECT_FALSE(after.empty());
+            EXPECT_EQ(point.fields.at("edge_corners"), after);
+        }
+
+    auto data = flowell::check::energy_session(*context, data_arc(), points());
+    for (const auto& block : data.blocks)
+        for (const auto& point : block.points)
+            EXPECT_EQ(point.fields.at("edge_corners"), "0");
+}
+
+TEST(LatchEnergyCorners, TimesAfterTheOffsetKeepTheirText)
+{
+    EXPECT_EQ(flowell::check::edge_corners("0 0 1e-09 1.8 0.10000000112833334 0 0.1000000011475421 0.9", 0.1),
+              "0.10000000112833334 0.1000000011475421");
+
+    // a corner exactly at the offset is not after it
+    EXPECT_EQ(flowell::check::edge_corners("0 0 0.1 0 0.2 1.8", 0.1), "0.2");
+}
+
+TEST(LatchEnergyCorners, GarbledOrEmptyPwlFails)
+{
+    EXPECT_THROW(flowell::check::edge_corners("0 0 0.2", 0.1), Error);
+    EXPECT_THROW(flowell::check::edge_corners("0 0 late 1.8", 0.1), Error);
+    EXPECT_THROW(flowell::check::edge_corners("0 0 0.05 1.8", 0.1), Error);
+    EXPECT_THROW(flowell::check::edge_corners("", 0.1), Error);
+}
+
+TEST_F(LatchEnergySession, LevelsAtTheOffsetAreFoundAtItsRenderedText)
+{
+    auto plan = flowell::check::energy_session(*context, enable_arc(), points());
+    auto text = flowell::spice::render_session(plan);
+    for (size_t k = 0; k < text.blocks.size(); ++k)
+        for (const auto& point : plan.blocks[k].points) {
+            const std::string& offset = point.fields.at("offset");
+            EXPECT_GE(offset.size(), 17u) << offset;
+            EXPECT_TRUE(contains(text.blocks[k], "meas tran v_out_start find v(q) at=" + offset + "\n"));
+            EXPECT_TRUE(contains(text.blocks[k], "meas tran i_vpwr  find i(vvpwr) at=" + offset + "\n"));
+            EXPECT_TRUE(contains(text.blocks[k], "meas tran level_at_offset find v($node) at=" + offset + " "));
+        }
 }
 
 TEST_F(LatchEnergySession, WrittenLevelsStartAtTheWrittenRail)
@@ -311,18 +400,22 @@ std::string enable_log(const RecordParts& rise = enable_record(true), const Reco
 // A scratch folder with the configuration of one corner and the case library
 class LatchFolder {
 public:
-    LatchFolder()
+    explicit LatchFolder(const std::string& corner = corner_name, const std::string& temp = "27",
+                         const std::string& vrbb = "0.0")
+        : corner_(corner)
     {
         options.config_path    = (scratch_.path() / "flowell.toml").string();
         options.decks_folder   = "decks";
         options.library_folder = (scratch_.path() / "lib").string();
         options.run_folder     = (scratch_.path() / "run").string();
-        flowell::write_file_atomic(options.config_path,
-                                   flowell::test::one_corner_config(cell_name, corner_name, "27", "0.0"));
-        write_library(flowell::read_file(case_path));
+        flowell::write_file_atomic(options.config_path, flowell::test::one_corner_config(cell_name, corner, temp, vrbb));
+        write_library(replaced(flowell::read_file(case_path), library, "sky130_fd_sc_hd_flowell__" + corner));
     }
 
-    fs::path library_path() const { return fs::path(options.library_folder) / corner_name / (library + ".lib"); }
+    fs::path library_path() const
+    {
+        return fs::path(options.library_folder) / corner_ / ("sky130_fd_sc_hd_flowell__" + corner_ + ".lib");
+    }
 
     void write_library(const std::string& text) const { flowell::write_file_atomic(library_path(), text); }
 
@@ -341,6 +434,7 @@ public:
     CheckOptions options;
 
 private:
+    std::string                  corner_;
     flowell::test::ScratchFolder scratch_;
 };
 
@@ -499,46 +593,46 @@ TEST(LatchEnergyLibrary, MissingEnableGroupFails)
 }
 
 // ----------------------------------------------------------------------------
-// Through ngspice at tt_027C_1v80
+// Through ngspice at tt_027C_1v80_rbb0v60
 // ----------------------------------------------------------------------------
 
-// With SLEEP_B low after the write pulse, D's move to its edge level couples
-// a_381_369# (D rising) above VPWR and a_381_47# (D falling) below VGND, each
-// between two off devices. In a hold of the write alone a_381_369# lies at
-// 2.24 V at the offset of flow::latch_write (1.85 ns at this point), 2.06 V at
-// 100 ns and 1.805 V at 1 ms, against 1.800 V at rest, and a_381_47# at
-// -0.375 V, -0.241 V and -0.003 V. Every enable edge therefore starts while a
-// node lies more than the settle band from its held level, and the check
-// fails its point. The same edges run on the characteriser's shifted time
-// axis, in its timing deck, give the same supply, tail and load energy within
-// 0.2%.
-TEST(LatchEnergyNgspice, EnableEdgesStartBeforeTheHeldStateSettles)
+// With SLEEP_B low after the write pulse, D's move couples a_381_369# (D
+// rising) above VPWR and a_381_47# (D falling) below VGND, each between two
+// off devices, and they relax for milliseconds, most slowly at 27 C with
+// 0.6 V of bias. After the 100 ms rest of flow::latch_write, in the check's
+// session of all six corners at 0.282311 ns and 0.00900162 pF at 879eaca,
+// every node lay within 0.9 uV of its level at the end of the hold (the
+// write alone, out to 1 s) and the hold moved at most 2 uV over its last
+// decade, against a settle band of 9 mV. The written edges therefore start
+// from the held state, and the supply currents at the offset give its
+// static power in picowatts. The same edges in the characteriser's timing
+// deck give the same supply, tail and load energy within 0.2%.
+TEST(LatchEnergyNgspice, EnableEdgesStartFromTheSettledHeldState)
 {
-    LatchFolder folder;
-    std::string error = folder.check_error();
-    EXPECT_TRUE(contains(error, "point tt_027C_1v80/rise: node xdut.a_381_369# lies")) << error;
-    EXPECT_TRUE(contains(error, "still moving when the edge starts")) << error;
-    EXPECT_TRUE(contains(error, "__energy__SLEEP_B_Q.log")) << error;
+    const std::string slow = "tt_027C_1v80_rbb0v60";
+    LatchFolder       folder(slow, "27", "0.6");
+    std::vector<flowell::check::CheckRow> rows;
+    ASSERT_NO_THROW(rows = flowell::check::energy_check(folder.options, cell_name));
+    ASSERT_EQ(rows.size(), 4u);
+    EXPECT_EQ(rows[2].item, "SLEEP_B>Q rise_power");
+    EXPECT_EQ(rows[3].item, "SLEEP_B>Q fall_power");
 
     Config                      config  = flowell::read_config(folder.options.config_path);
     flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
     auto                        context = flowell::flow::make_context(config, kit, cell_name, "decks");
     auto                        arcs    = flowell::flow::cell_arcs(context.cell);
-    const auto&                 corner  = config.corners.front();
     fs::path                    logs    = fs::path(folder.options.run_folder) / cell_name;
 
-    // the data arc ran from operating points and passes its record checks
+    // the data arc ran from operating points, without a hold
     auto data = flowell::spice::parse_log(flowell::read_file(logs / (cell_name + "__energy__D_Q.log")));
-    auto data_edges = flowell::flow::arc_edges(arcs[0]);
+    ASSERT_EQ(data.records.size(), 2u);
     for (const auto& record : data.records) {
-        auto levels = flowell::check::edge_levels(context, corner, arcs[0],
-                                                  flowell::check::output_edge(data_edges, record.id == "rise", arcs[0]));
-        EXPECT_NO_THROW(flowell::check::edge_energy(record, levels)) << record.id;
-        EXPECT_EQ(record.value("start_off"), 0.0);
+        EXPECT_EQ(record.value("start_off"), 0.0) << record.id;
+        EXPECT_EQ(record.value("hold_drift"), 0.0) << record.id;
     }
 
-    // the enable arc's hold settles, and its edges start with Q at the written
-    // rail and a node far from its held level
+    // the enable arc's hold settles, every node lies at its held level at the
+    // offset, and the static power there is the held state's
     auto enable = flowell::spice::parse_log(flowell::read_file(logs / (cell_name + "__energy__SLEEP_B_Q.log")));
     ASSERT_EQ(enable.records.size(), 2u);
     std::map<std::string, const Record*> checked;
@@ -546,28 +640,29 @@ TEST(LatchEnergyNgspice, EnableEdgesStartBeforeTheHeldStateSettles)
         checked[record.id] = &record;
         bool rising = record.id == "rise";
         EXPECT_LT(record.value("hold_drift"), 0.009) << record.id;
-        EXPECT_GT(record.value("start_off"), 0.3) << record.id;
+        EXPECT_LT(record.value("start_off"), 0.009) << record.id;
         EXPECT_NEAR(record.value("v_start"), rising ? 0.0 : 1.8, 0.009) << record.id;
+        EXPECT_GT(record.value("p_start"), 0.0) << record.id;
+        EXPECT_LT(record.value("p_start"), 1e-9) << record.id;
+        EXPECT_LT(record.value("e_leakage"), 1e-4 * record.value("e_internal")) << record.id;
         EXPECT_GT(record.value("t_settled"), record.value("window")) << record.id;
     }
-    EXPECT_EQ(checked.at("rise")->value("start_node"), 7.0);    // xdut.a_381_369#
-    EXPECT_EQ(checked.at("fall")->value("start_node"), 6.0);    // xdut.a_381_47#
 
     // the characteriser's timing deck at the same point
     auto plan = flowell::flow::timing_session(context, arcs[1], {{0.122474, 0.00900162}});
     std::string log_name;
     auto        timing = flowell::spice::run_uncached(plan, folder.path() / "timing", log_name);
-    auto        block  = flowell::spice::check_block(corner_name, {"p0_rise", "p0_fall"}, timing.records);
+    auto        block  = flowell::spice::check_block(slow, {"p0_rise", "p0_fall"}, timing.records);
     ASSERT_TRUE(block.ok()) << block.failure;
     for (bool rising : {true, false}) {
         const Record& written = block.points.at(rising ? "p0_rise" : "p0_fall");
         const Record& check   = *checked.at(rising ? "rise" : "fall");
-        double supplied = -1.8 * (written.value("q_vpwr") + written.value("q_kapwr") + written.value("q_vpb"));
+        double supplied = -(1.8 * (written.value("q_vpwr") + written.value("q_kapwr")) + 2.4 * written.value("q_vpb")
+                            - 0.6 * written.value("q_vnb"));
         double loaded   = rising ? 0.00900162e-12 * 1.8 * (written.value("v_final") - written.value("v_start")) : 0.0;
         double characterised = supplied + written.value("e_tail") - loaded;
         double own = check.value("e_supplies") + check.value("e_tail") - check.value("e_load");
         EXPECT_NEAR(own / characterised, 1.0, 0.002) << (rising ? "rise" : "fall") << ": " << own << " J against "
                                                      << characterised << " J";
-        EXPECT_GT(written.value("t_settled"), written.value("window"));
     }
 }
