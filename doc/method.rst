@@ -148,8 +148,8 @@ A timing point therefore compares every node of the cell and its output, at the 
 window, with an operating point of the state after the edge. When one lies further than
 ``final_rail_pct`` of the output's swing from its level, the point runs a tail. The tail is the
 same edge simulated again up to ``tail_end_ms``, with the breakpoints of a source of its own.
-They lie the window over ``tail_steps_per_window`` apart through the window, so that the tail
-passes through the levels of the window's end, and then each ``tail_ratio`` times later than
+They lie the print step apart through the window, as the edge's own time points do, so that
+the tail passes through the levels of the window's end, and then each ``tail_ratio`` times later than
 the last, so that the steps follow the decay. The excess of the supplies' power over the static
 power of the operating point is integrated from the end of the window to a decade after the
 first decade mark (the window times a power of ten) from which every node stays within

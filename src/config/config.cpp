@@ -122,7 +122,7 @@ Config read_config(const std::string& path)
     // method
     const toml::table& method = section(root, "method", path);
     only_keys(method, {"window_tries", "settle_ns", "settle_ns_at_last_load", "final_rail_pct", "start_ns",
-                       "steps_per_window", "max_step_ps", "leakage_gmin", "tail_steps_per_window", "tail_ratio",
+                       "steps_per_window", "max_step_ps", "leakage_gmin", "tail_ratio",
                        "tail_end_ms", "input_load_index", "input_slew_below_ns", "write_pulse_ns",
                        "write_hold_ns", "write_rest_ms", "held_pct", "search_probes", "search_resolution_ps",
                        "search_step_ps", "search_first_step_ps", "search_range_ns", "probe_settle_ns"},
@@ -145,7 +145,6 @@ Config read_config(const std::string& path)
         {"steps_per_window",       10, false, true,  none},
         {"max_step_ps",            0,  true,  false, none},
         {"leakage_gmin",           0,  true,  false, none},
-        {"tail_steps_per_window",  10, false, true,  none},
         {"tail_ratio",             1,  true,  false, 2},     // so a tail step stays shorter than its time
         {"tail_end_ms",            0,  true,  false, none},
         {"input_load_index",       1,  false, true,  none},
@@ -183,7 +182,6 @@ Config read_config(const std::string& path)
     m.steps_per_window       = static_cast<int>(values["steps_per_window"]);
     m.max_step_ps            = values["max_step_ps"];
     m.leakage_gmin           = values["leakage_gmin"];
-    m.tail_steps_per_window  = static_cast<int>(values["tail_steps_per_window"]);
     m.tail_ratio             = values["tail_ratio"];
     m.tail_end_ms            = values["tail_end_ms"];
     m.input_load_index       = static_cast<int>(values["input_load_index"]);

@@ -32,7 +32,6 @@ struct Method {
     int    steps_per_window       = 0;    // print step as a share of the window
     double max_step_ps            = 0;
     double leakage_gmin           = 0;    // also the gmin of every timing session
-    int    tail_steps_per_window  = 0;    // tail run breakpoints through the edge's window
     double tail_ratio             = 0;    // and after it, each this factor later than the last
     double tail_end_ms            = 0;    // the tail run's end
     int    input_load_index       = 0;    // 1-based load index of the input sessions

@@ -104,7 +104,7 @@ spice::SessionPlan latch_leakage_session(const CellContext& context)
     plan.fields["enable_node"] = node(enable->related_pin);
     plan.fields["settle_pct"]  = format_spice(method.final_rail_pct);
     plan.fields["held_pct"]    = format_spice(method.held_pct);
-    for (const auto& [name, value] : tail_fields(method, method.tail_steps_per_window, method.tail_ratio))
+    for (const auto& [name, value] : tail_fields(method, method.steps_per_window, method.tail_ratio))
         plan.fields[name] = value;
 
     auto states = leakage_states(context.cell);

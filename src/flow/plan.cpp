@@ -312,7 +312,7 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
                        {"corner_steps", steps},
                        {"input_end", volts(input_rising ? in_swing : in_low)},
                        {"settle_band", volts(method.final_rail_pct / 100.0 * out_swing)}};
-    for (const auto& [name, value] : tail_fields(method, method.tail_steps_per_window, method.tail_ratio))
+    for (const auto& [name, value] : tail_fields(method, method.steps_per_window, method.tail_ratio))
         fields[name] = value;
     for (const auto& [name, value] : write_fields(write ? &*write : nullptr))
         fields[name] = value;

@@ -36,7 +36,6 @@ inline std::string one_corner_config(const std::string& cell, const std::string&
            "steps_per_window       = 1000\n"
            "max_step_ps            = 10.0\n"
            "leakage_gmin           = 1e-15\n"
-           "tail_steps_per_window  = 200\n"
            "tail_ratio             = 1.1\n"
            "tail_end_ms            = 1000.0\n"
            "input_load_index       = " + settings.input_load_index + "\n"

@@ -1048,7 +1048,7 @@ TEST_F(CheckEnergySession, TailBreakpointsDifferFromTheCharacterisers)
             double steps = flowell::parse_number(point.fields.at("tail_steps")).value();
             double ratio = flowell::parse_number(point.fields.at("tail_ratio")).value();
             double end   = flowell::parse_number(point.fields.at("tail_end")).value();
-            EXPECT_GT(steps, method.tail_steps_per_window);
+            EXPECT_LT(steps, method.steps_per_window);
             EXPECT_GT(ratio, 1.0);
             EXPECT_LT(ratio, method.tail_ratio);
             EXPECT_DOUBLE_EQ(end, method.tail_end_ms * 1e-3);

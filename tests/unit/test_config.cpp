@@ -154,7 +154,6 @@ TEST(Config, ProjectFileReads)
     EXPECT_EQ(method.steps_per_window, 1000);
     EXPECT_DOUBLE_EQ(method.max_step_ps, 10.0);
     EXPECT_DOUBLE_EQ(method.leakage_gmin, 1e-15);
-    EXPECT_EQ(method.tail_steps_per_window, 200);
     EXPECT_DOUBLE_EQ(method.tail_ratio, 1.1);
     EXPECT_DOUBLE_EQ(method.tail_end_ms, 1000.0);
     EXPECT_EQ(method.input_load_index, 4);
@@ -287,8 +286,7 @@ TEST_F(ConfigFaults, MissingMethodKeyFails)
 
 TEST_F(ConfigFaults, MissingTailKeyFails)
 {
-    for (const char* line : {"tail_steps_per_window  = 200\n", "tail_ratio             = 1.1\n",
-                             "tail_end_ms            = 1000.0\n"}) {
+    for (const char* line : {"tail_ratio             = 1.1\n", "tail_end_ms            = 1000.0\n"}) {
         SetUp();
         replace(line, "");
         std::string key     = std::string(line).substr(0, std::string(line).find(' '));
@@ -560,22 +558,6 @@ TEST_F(ConfigLimits, FractionalLoadIndexFails)
 TEST_F(ConfigLimits, FractionalStepsPerWindowFails)
 {
     expect_out_of_range("steps_per_window", "1000.5");
-}
-
-TEST_F(ConfigLimits, TailStepsPerWindowOfNineFails)
-{
-    expect_out_of_range("tail_steps_per_window", "9");
-}
-
-TEST_F(ConfigLimits, TailStepsPerWindowOfTenPasses)
-{
-    set_method("tail_steps_per_window", "10");
-    EXPECT_EQ(read_config(path()).method.tail_steps_per_window, 10);
-}
-
-TEST_F(ConfigLimits, FractionalTailStepsPerWindowFails)
-{
-    expect_out_of_range("tail_steps_per_window", "200.5");
 }
 
 TEST_F(ConfigLimits, TailRatioOfOneFails)

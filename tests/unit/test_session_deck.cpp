@@ -332,7 +332,6 @@ TEST_F(SessionDeck, TailFieldsFollowTheMethod)
     const auto& method = config->method;
     for (const auto& block : plan->blocks)
         for (const auto& point : block.points) {
-            EXPECT_EQ(flowell::parse_number(point.fields.at("tail_steps")), method.tail_steps_per_window);
             EXPECT_EQ(flowell::parse_number(point.fields.at("tail_ratio")), method.tail_ratio);
             EXPECT_DOUBLE_EQ(flowell::parse_number(point.fields.at("tail_end")).value(), method.tail_end_ms * 1e-3);
             EXPECT_DOUBLE_EQ(flowell::parse_number(point.fields.at("tail_step")).value(), method.tail_end_ms * 1e-6);

@@ -20,7 +20,6 @@ final_rail_pct         = 0.5
 steps_per_window       = 1000
 max_step_ps            = 10.0
 leakage_gmin           = 1e-15
-tail_steps_per_window  = 200
 tail_ratio             = 1.1
 tail_end_ms            = 1000.0
 input_load_index       = 4
