@@ -57,8 +57,8 @@ while tries < {{window_tries}}
     alter @vbreak[pwl] = window_breaks
     let trynumber = tries + 1
     set window_end = "$write_stops[$&trynumber]"
-    * breakpoints closer than a tenth of the step are merged, so an edge's
-    * corner and a window breakpoint a rounding apart leave no zero step
+    * breakpoints closer than a tenth of the step are merged, so a window
+    * breakpoint a rounding away from an edge's corner leaves no zero step
     let break_merge = step / 10
     option minbreak=$&break_merge
     tran $&step $window_end 0 {{write_step}}

@@ -30,6 +30,7 @@
 #include "one_corner_config.hpp"
 #include "scratch.hpp"
 #include "spice/records.hpp"
+#include "spice/models.hpp"
 #include "spice/session.hpp"
 
 namespace fs = std::filesystem;
@@ -321,7 +322,8 @@ TEST_F(CheckReceiverSession, DecksRenderEveryField)
     auto transistor = flowell::spice::render_session(flowell::check::receiver_session(*context, *arc, corners()));
     EXPECT_EQ(transistor.preamble.rfind("flowell receiver check " + cell_name + " A\n", 0), 0u);
     EXPECT_TRUE(contains(transistor.preamble, "rdrive drive a 5000\n")) << transistor.preamble;
-    EXPECT_TRUE(contains(transistor.preamble, ".lib \"")) << transistor.preamble;
+    EXPECT_TRUE(contains(transistor.preamble, ".include \"" + flowell::spice::section_file(config->kit_models, "tt")))
+        << transistor.preamble;
     for (const auto& block : transistor.blocks) {
         EXPECT_FALSE(contains(block, "{{")) << block;
         EXPECT_TRUE(contains(block, "meas tran t_tail trig at=0 targ v(a) val=1.62 rise=1 td=0")) << block;

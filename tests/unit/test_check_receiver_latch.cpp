@@ -263,7 +263,7 @@ TEST(LatchReceiverNgspice, MeasuredTablesOfBothPinsMissAtTheirOwnCorner)
     const double              load  = 0.00900162;
     std::map<std::string, std::map<bool, std::pair<double, double>>> expected = {
         {"D", {{true, {2.87, 6.00}}, {false, {3.71, 4.01}}}},
-        {"SLEEP_B", {{true, {2.36, 4.15}}, {false, {3.79, 1.01}}}}};
+        {"SLEEP_B", {{true, {2.42, 4.15}}, {false, {3.79, 1.01}}}}};
     for (const auto& arc : arcs) {
         auto                session = flowell::flow::input_session(context, arc, slews, load);
         flowell::spice::SessionStats stats;

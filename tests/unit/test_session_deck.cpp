@@ -15,6 +15,7 @@
 #include "flow/arcs.hpp"
 #include "flow/plan.hpp"
 #include "liberty/kit.hpp"
+#include "spice/models.hpp"
 #include "spice/session.hpp"
 
 using flowell::Config;
@@ -210,13 +211,16 @@ TEST_F(SessionDeck, ModelsAreLoadedOnce)
 {
     std::vector<std::string> libraries;
     for (const auto& line : lines_of(whole_deck()))
-        if (flowell::starts_with(flowell::to_lower(flowell::trim(line)), ".lib"))
+        if (flowell::starts_with(flowell::to_lower(flowell::trim(line)), ".lib")
+            || line.find("flowell-models") != std::string::npos)
             libraries.push_back(line);
     ASSERT_EQ(libraries.size(), 1u);
-    EXPECT_EQ(libraries.front(), ".lib \"" + config->kit_models + "\" tt");
+    EXPECT_EQ(libraries.front(), ".include \"" + flowell::spice::section_file(config->kit_models, "tt") + "\"");
     EXPECT_NE(text->preamble.find(libraries.front()), std::string::npos);
-    for (const auto& block : text->blocks)
+    for (const auto& block : text->blocks) {
         EXPECT_EQ(block.find(".lib"), std::string::npos);
+        EXPECT_EQ(block.find(".include"), std::string::npos);
+    }
 }
 
 TEST_F(SessionDeck, DeckBeginsWithItsTitleAndEndsOnce)
