@@ -151,24 +151,6 @@ std::vector<CheckRow> energy_rows(const Group& cell, const std::string& corner, 
 // Simulation side
 // ----------------------------------------------------------------------------
 
-std::string edge_corners(const std::string& pwl, double offset)
-{
-    std::vector<std::string> words = split_whitespace(pwl);
-    if (words.size() % 2 != 0)
-        throw Error("the PWL \"" + pwl + "\" has a time without a level");
-    std::string corners;
-    for (size_t k = 0; k < words.size(); k += 2) {
-        std::optional<double> time = parse_number(words[k]);
-        if (!time)
-            throw Error("the PWL \"" + pwl + "\" has a time '" + words[k] + "' that is not a number");
-        if (*time > offset)
-            corners += (corners.empty() ? "" : " ") + words[k];
-    }
-    if (corners.empty())
-        throw Error("the PWL \"" + pwl + "\" has no corner after the offset");
-    return corners;
-}
-
 EdgeLevels edge_levels(const flow::CellContext& context, const Corner& corner, const flow::Arc& arc,
                        const flow::ArcEdge& edge)
 {
@@ -360,7 +342,7 @@ spice::SessionPlan energy_session(const flow::CellContext& context, const flow::
             for (const auto& [name, value] : flow::write_fields(write ? &*write : nullptr))
                 edge.fields[name] = value;
             edge.fields["write_stops"]  = flow::write_stops(write ? &*write : nullptr, window, method.window_tries);
-            edge.fields["edge_corners"] = write ? edge_corners(pwl, write->offset) : "0";
+            edge.fields["edge_corners"] = write ? flow::edge_corners(pwl, write->offset) : "0";
 
             // an enable arc's data input is a PWL, held at its level where nothing is written
             if (arc.enable_arc() && !write) {

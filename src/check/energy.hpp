@@ -85,10 +85,6 @@ struct EdgeLevels {
 // within this share of their swing
 constexpr double settle_share = 0.005;
 
-// The times of a PWL's corners after the offset, as its text gives them; an
-// odd count, a time that is not a number or no corner after the offset is
-// an error
-std::string edge_corners(const std::string& pwl, double offset);
 
 // The levels of one edge of flow::arc_edges; a written edge's output starts
 // at its written level and must lie within method.held_pct of it

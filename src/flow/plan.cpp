@@ -201,6 +201,24 @@ std::string write_stops(const LatchWrite* write, double window, int tries)
     return stops;
 }
 
+std::string edge_corners(const std::string& pwl, double offset)
+{
+    std::vector<std::string> words = split_whitespace(pwl);
+    if (words.size() % 2 != 0)
+        throw Error("the PWL \"" + pwl + "\" has a time without a level");
+    std::string corners;
+    for (size_t k = 0; k < words.size(); k += 2) {
+        std::optional<double> time = parse_number(words[k]);
+        if (!time)
+            throw Error("the PWL \"" + pwl + "\" has a time '" + words[k] + "' that is not a number");
+        if (*time > offset)
+            corners += (corners.empty() ? "" : " ") + words[k];
+    }
+    if (corners.empty())
+        throw Error("the PWL \"" + pwl + "\" has no corner after the offset");
+    return corners;
+}
+
 Fields write_fields(const LatchWrite* write)
 {
     if (write == nullptr)
@@ -318,6 +336,7 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
         fields[name] = value;
 
     fields["write_stops"] = write_stops(write ? &*write : nullptr, window, method.window_tries);
+    fields["edge_corners"] = write ? edge_corners(pwl, write->offset) : "0";
 
     // an enable arc's data input is a PWL, held at its level where nothing is written
     if (arc.enable_arc() && !write) {

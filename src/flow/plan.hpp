@@ -89,6 +89,12 @@ LatchWrite latch_write(const CellContext& context, const Corner& corner, bool le
 // written
 std::string write_stops(const LatchWrite* write, double window, int tries);
 
+// The times of a PWL's corners after offset, as written, for a deck that
+// moves a breakpoint femtoseconds from a corner onto it: such a pair stops
+// ngspice with a zero time step. A garbled PWL, or one without a corner
+// after offset, is an error.
+std::string edge_corners(const std::string& pwl, double offset);
+
 // pwl_text of an edge on the latch's enable, after the write
 std::string written_pwl(const CellContext& context, const Corner& corner, const LatchWrite& write, double slew,
                         bool rising, double& ramp_end);

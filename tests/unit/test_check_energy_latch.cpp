@@ -263,19 +263,19 @@ TEST_F(LatchEnergySession, EdgeCornersAreThePwlsTimesAfterTheOffset)
 
 TEST(LatchEnergyCorners, TimesAfterTheOffsetKeepTheirText)
 {
-    EXPECT_EQ(flowell::check::edge_corners("0 0 1e-09 1.8 0.10000000112833334 0 0.1000000011475421 0.9", 0.1),
+    EXPECT_EQ(flowell::flow::edge_corners("0 0 1e-09 1.8 0.10000000112833334 0 0.1000000011475421 0.9", 0.1),
               "0.10000000112833334 0.1000000011475421");
 
     // a corner exactly at the offset is not after it
-    EXPECT_EQ(flowell::check::edge_corners("0 0 0.1 0 0.2 1.8", 0.1), "0.2");
+    EXPECT_EQ(flowell::flow::edge_corners("0 0 0.1 0 0.2 1.8", 0.1), "0.2");
 }
 
 TEST(LatchEnergyCorners, GarbledOrEmptyPwlFails)
 {
-    EXPECT_THROW(flowell::check::edge_corners("0 0 0.2", 0.1), Error);
-    EXPECT_THROW(flowell::check::edge_corners("0 0 late 1.8", 0.1), Error);
-    EXPECT_THROW(flowell::check::edge_corners("0 0 0.05 1.8", 0.1), Error);
-    EXPECT_THROW(flowell::check::edge_corners("", 0.1), Error);
+    EXPECT_THROW(flowell::flow::edge_corners("0 0 0.2", 0.1), Error);
+    EXPECT_THROW(flowell::flow::edge_corners("0 0 late 1.8", 0.1), Error);
+    EXPECT_THROW(flowell::flow::edge_corners("0 0 0.05 1.8", 0.1), Error);
+    EXPECT_THROW(flowell::flow::edge_corners("", 0.1), Error);
 }
 
 TEST_F(LatchEnergySession, LevelsAtTheOffsetAreFoundAtItsRenderedText)
