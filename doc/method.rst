@@ -200,15 +200,22 @@ Q fall delay 4.8 ps to 5.0 ps longer after a rest of 1 ns than from a relaxed st
 
 A written point is one transient from 0. Its largest step is ``write_rest_ms``/100, so it
 crosses the rest in coarse steps, and a breakpoint source places a time point at every print
-step through the window. Every time is measured as a difference from the offset
+step through the window, from the first corner of the edge on. A breakpoint within a quarter of
+a step of a later corner of the edge is moved onto it, and breakpoints closer than a tenth of
+a step are merged, because a corner a few femtoseconds from a breakpoint stopped ngspice with a
+zero step 0.1 s after zero. The run uses Gear's rule, because the trapezoidal rule rang undamped
+through the millisecond steps: at tt_027C_1v80, SLEEP_B to Q rise at 0.0231 ns and 3.4 fF, the
+nodes of the cell ended the tail up to 29 mV from their static levels by the trapezoidal rule
+and within 0.01 mV by Gear's, in decks of this session, and the delay moved by 0.002 ps. Every time is measured as a difference from the offset
 (``meas ... trig at=OFFSET targ ...``). Every absolute time that a ``meas`` or ``tran`` needs,
 such as the offset and the window's stop at each try, is rendered into the deck as text with
 every digit. A ``meas`` result keeps seven significant digits and ``$&`` prints six, too few
 to hold a picosecond 0.1 s after zero. For the same reason a charge up to a crossing is read
 from the running integral ``integ`` at that crossing. The record then gives every time from the
 offset, as for any other point. A written point's tail runs its full length, ``tail_end_ms``,
-after the offset, its breakpoints and decade marks count from the offset, and the write before
-it is stepped by the breakpoints of its own edges.
+after the offset, with the edge's own print step, largest step, integration rule and window
+breakpoints, so it passes through the window's end levels within about 1 µV; its geometric
+breakpoints and decade marks count from the offset.
 
 The SLEEP_B input session measures the rising edge after a write and the falling edge from the
 open latch, both with D high (``flow::input_edges``). The D input session runs with
