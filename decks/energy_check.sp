@@ -106,17 +106,6 @@ while tries < {{window_tries}}
     * largest step while the cell rests before it
     let break_count = floor(window / step) + 1
     let window_times = offset + vector(break_count) * step
-    * A breakpoint within a quarter step of a corner of the edge is moved
-    * onto it, because a corner femtoseconds from a breakpoint stops the run
-    * with a timestep too small.
-    compose edge_corners values {{edge_corners}}
-    let corner_index = 0
-    while corner_index < length(edge_corners)
-      let corner_at = edge_corners[corner_index]
-      let near = abs(window_times - corner_at) lt step / 4
-      let window_times = window_times * (1 - near) + corner_at * near
-      let corner_index = corner_index + 1
-    end
     let window_breaks = vector(2 * break_count + 2) * 0
     let window_breaks[0] = {{rest_from}}
     let break_index = 0
@@ -127,7 +116,12 @@ while tries < {{window_tries}}
     alter @vbreak[pwl] = window_breaks
     let trynumber = tries + 1
     set window_end = "$write_stops[$&trynumber]"
+    * ngspice merges breakpoints closer than a tenth of the step, so an
+    * edge's corner a rounding away from a window breakpoint adds no step
+    let break_merge = step / 10
+    option minbreak=$&break_merge
     tran $&step $window_end 0 {{write_step}}
+    option minbreak=0
     alter @vbreak[pwl] = [ 0 0 1 0 ]
   else
     set window_end = "$&window"
@@ -249,21 +243,16 @@ if settled = 1
       let breaks[2 * (pre_count + break_index + geo_index)] = offset + break_geo[geo_index]
       let geo_index = geo_index + 1
     end
-    if offset > 0
-      * breakpoints near a corner of the edge moved onto it, as in the window
-      compose edge_corners values {{edge_corners}}
-      let corner_index = 0
-      while corner_index < length(edge_corners)
-        let corner_at = edge_corners[corner_index]
-        let near = abs(breaks - corner_at) lt break_step / 4
-        let breaks = breaks * (1 - near) + corner_at * near
-        let corner_index = corner_index + 1
-      end
-    end
     alter @vbreak[pwl] = breaks
     alter @v{{related_node}}[pwl] = [ {{pwl}} ]
     {{write_alters}}
+    if offset > 0
+      * breakpoints closer than a tenth of the spacing merged, as in the window
+      let break_merge = break_step / 10
+      option minbreak=$&break_merge
+    end
     tran {{tail_step}} $&tail_stop 0 {{tail_step}}
+    option minbreak=0
     alter @vbreak[pwl] = [ 0 0 1 0 ]
     let p_excess = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb)) - $p_end
 

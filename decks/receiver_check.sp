@@ -55,21 +55,10 @@ let reached = 0
 * the step stays fine while the window doubles, because the pin's edge is short
 while tries < {{window_tries}}
   if offset > 0
-    * breakpoints at the step through the window, and a coarse largest step
-    * while the cell rests before it
-    * from the edge's first corner on, and a breakpoint within a quarter step of
-    * a later corner moved onto it, because a corner femtoseconds from a
-    * breakpoint stops the run with a zero step
-    compose edge_corners values {{edge_corners}}
-    let break_count = floor((offset + window - edge_corners[0]) / step) + 1
-    let window_times = edge_corners[0] + vector(break_count) * step
-    let corner_index = 0
-    while corner_index < length(edge_corners)
-      let corner_at = edge_corners[corner_index]
-      let near = abs(window_times - corner_at) lt step / 4
-      let window_times = window_times * (1 - near) + corner_at * near
-      let corner_index = corner_index + 1
-    end
+    * breakpoints at the step from the offset through the window, and a
+    * coarse largest step while the cell rests before it
+    let break_count = floor(window / step)
+    let window_times = offset + (vector(break_count) + 1) * step
     let window_breaks = vector(2 * break_count) * 0
     let break_index = 0
     while break_index < break_count
@@ -79,12 +68,13 @@ while tries < {{window_tries}}
     alter @vbreak[pwl] = window_breaks
     let trynumber = tries + 1
     set window_end = "$write_stops[$&trynumber]"
-    * breakpoints closer than a tenth of the step are merged, so a window
-    * breakpoint a rounding away from an edge's corner leaves no zero step
+    * ngspice merges breakpoints closer than a tenth of the step, so an
+    * edge's corner a rounding away from a window breakpoint adds no step
     let break_merge = step / 10
     option minbreak=$&break_merge
     * Gear's rule, because the trapezoidal rule rings undamped through the
-    * rest's millisecond steps and left nodes 5 mV to 30 mV off a second on
+    * rest's long steps: with millisecond steps it left nodes 5 mV to 30 mV
+    * off a second on
     option method=gear
     tran $&step $window_end 0 {{write_step}}
     option method=trap

@@ -198,24 +198,34 @@ final levels 1 µs after D moved, and ``a_381_369#`` still lay about 2 mV from i
 1 ms. Both lay within 0.1 mV of their levels after 10 ms. A reviewer measured the SLEEP_B to
 Q fall delay 4.8 ps to 5.0 ps longer after a rest of 1 ns than from a relaxed start.
 
-A written point is one transient from 0. Its largest step is ``write_rest_ms``/100, so it
-crosses the rest in coarse steps, and a breakpoint source places a time point at every print
-step through the window, from the first corner of the edge on. A breakpoint within a quarter of
-a step of a later corner of the edge is moved onto it, and breakpoints closer than a tenth of
-a step are merged, because a corner a few femtoseconds from a breakpoint stopped ngspice with a
-zero step 0.1 s after zero. The run uses Gear's rule, because the trapezoidal rule rang undamped
-through the millisecond steps: at tt_027C_1v80, SLEEP_B to Q rise at 0.0231 ns and 3.4 fF, the
+A written point is one transient from 0. A breakpoint source places a time point at every
+print step from the offset through the window, and breakpoints closer than a tenth of a step
+are merged, so a corner of the edge a rounding away from one adds no step. Before the offset
+the run crosses the rest in coarse steps. Its largest step is ``write_rest_ms``/100 or less:
+ngspice takes 1e-11 of the largest step as its smallest, and ends a run at a time point within
+100 units in the last place of its stop. A time point nearer the stop than the smallest step
+but outside those units leaves the run a zero step (``Timestep too small ... timestep = 0``),
+which a 1 ms largest step allows at a 0.1 s stop, where a unit in the last place is 1.4e-17 s
+and the smallest step 1e-14 s. So the largest step is held to half the bound that closes the
+gap, 69 µs at a 0.1 s stop (``flow::largest_step_to``). In a cut of this session's SLEEP_B to Q
+timing deck, 36 points at six corners, a 1 ms largest step stopped 12 runs so; with the bound
+none stopped, and the delays moved by less than 3e-5 of themselves. In a cut of the SLEEP_B
+input deck, breakpoints that started at the edge's first corner instead of the offset left the
+rising edge's charge 15% from a run with ten times the breakpoints; from the offset it agreed
+within 0.01%. The run uses Gear's rule, because the trapezoidal rule rang undamped through
+millisecond steps: at tt_027C_1v80, SLEEP_B to Q rise at 0.0231 ns and 3.4 fF, the
 nodes of the cell ended the tail up to 29 mV from their static levels by the trapezoidal rule
-and within 0.01 mV by Gear's, in decks of this session, and the delay moved by 0.002 ps. Every time is measured as a difference from the offset
+and within 0.01 mV by Gear's, in decks of this session, and the delay moved by 0.002 ps.
+Every time is measured as a difference from the offset
 (``meas ... trig at=OFFSET targ ...``). Every absolute time that a ``meas`` or ``tran`` needs,
 such as the offset and the window's stop at each try, is rendered into the deck as text with
 every digit. A ``meas`` result keeps seven significant digits and ``$&`` prints six, too few
 to hold a picosecond 0.1 s after zero. For the same reason a charge up to a crossing is read
 from the running integral ``integ`` at that crossing. The record then gives every time from the
 offset, as for any other point. A written point's tail runs its full length, ``tail_end_ms``,
-after the offset, with the edge's own print step, largest step, integration rule and window
-breakpoints, so it passes through the window's end levels within about 1 µV; its geometric
-breakpoints and decade marks count from the offset.
+after the offset, with the edge's own print step, integration rule and window breakpoints and
+the largest step its later stop allows, so it passes through the window's end levels within
+about 1 µV; its geometric breakpoints and decade marks count from the offset.
 
 The SLEEP_B input session measures the rising edge after a write and the falling edge from the
 open latch, both with D high (``flow::input_edges``). The D input session runs with
@@ -380,8 +390,8 @@ at 0 puts Q at the stored level, and the earlier of the two edges starts at ``st
 pulse-width probe first writes Q opposite the new level as section 3 describes, with D then at
 the new level. A SLEEP_B high pulse of width w follows from the offset, both of its edges at
 the table's slope, so a pulse narrower than the ramp time is a triangle that peaks between 50%
-and 100% of the swing. Its largest step is a hundredth of the offset, so it crosses the rest in
-coarse steps, and breakpoints four steps apart from the offset on keep the pulse's steps fine.
+and 100% of the swing. Its largest step is that of a written point's window, so it crosses the
+rest in coarse steps, and breakpoints four steps apart from the offset on keep the pulse's steps fine.
 Both levels of D are searched, and the greater width is written. Every probe loads Q with the
 lightest load of the cell's index, runs at gmin 1e-15 and ends ``probe_settle_ns`` (2 ns) after
 its last edge. Its print step is 5 ps, which is also the largest step of a setup, hold or

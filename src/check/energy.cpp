@@ -342,7 +342,6 @@ spice::SessionPlan energy_session(const flow::CellContext& context, const flow::
             for (const auto& [name, value] : flow::write_fields(write ? &*write : nullptr))
                 edge.fields[name] = value;
             edge.fields["write_stops"]  = flow::write_stops(write ? &*write : nullptr, window, method.window_tries);
-            edge.fields["edge_corners"] = write ? flow::edge_corners(pwl, write->offset) : "0";
 
             // an enable arc's data input is a PWL, held at its level where nothing is written
             if (arc.enable_arc() && !write) {

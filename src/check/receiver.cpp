@@ -169,13 +169,11 @@ spice::Fields write_fields(const flow::CellContext& context, const ReceiverCorne
         fields["window"]      = format_spice(window);
         fields["step"]        = format_spice(window / receiver_steps);
         fields["write_stops"] = flow::write_stops(&write, window, context.config.method.window_tries);
-        fields["edge_corners"] = flow::edge_corners(fields.at("pwl"), write.offset);
         return fields;
     }
 
     fields = flow::write_fields(nullptr);
     fields["write_stops"] = flow::write_stops(nullptr, 0, context.config.method.window_tries);
-    fields["edge_corners"] = "0";
     if (arc.enable_arc()) {
         const liberty::Pin& data  = context.cell.pin(arc.data_pin);
         double              level = flow::pin_voltage(corner, edge.side.at(arc.data_pin) ? data.related_power_pin

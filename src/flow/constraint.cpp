@@ -29,9 +29,6 @@ namespace {
 // of the record's six digits, seconds
 constexpr double separation_tolerance = 0.05e-12;
 
-// A width probe's largest step before the offset is this share of it
-constexpr double relax_steps = 100.0;
-
 // ngspice's own smallest breakpoint spacing as a share of the largest step,
 // kept at the fine step's value for every probe
 constexpr double min_break_share = 5e-5;
@@ -246,7 +243,7 @@ Fields probe_fields(const CellContext& context, const Corner& corner, const Prob
         fields["enable_pwl"] = write.enable_prefix + pulse;
         fields["data_pwl"]   = write.data_pwl;
         fields["offset"]     = format_time(write.offset);
-        fields["max_step"]   = format_spice(std::max(probe_step, write.offset / relax_steps));
+        fields["max_step"]   = format_spice(std::max(probe_step, write.largest_step));
 
         std::string breaks = "0 0";
         double      spacing = break_steps * probe_step;

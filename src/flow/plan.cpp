@@ -130,6 +130,19 @@ double half_time(const CellContext& context, double slew)
 // The rest before a latch's offset is taken in at least this many steps
 constexpr double write_steps = 100;
 
+// ngspice takes 1e-11 of a run's largest step as its smallest step, and ends
+// the run at a time point within 100 units in the last place of its stop
+// time. A time point nearer the stop than the smallest step but outside those
+// units leaves the run a zero step ("Timestep too small ... timestep = 0"),
+// which a 1 ms largest step allows at a 0.1 s stop: there a unit in the last
+// place is 1.4e-17 s and the smallest step 1e-14 s. The largest step of a run
+// that stops at or after stop is held to half the bound that closes that gap.
+double largest_step_to(double rest, double stop)
+{
+    double unit = std::nextafter(stop, 2 * stop) - stop;
+    return std::min(rest / write_steps, 0.5 * 100 * unit / 1e-11);
+}
+
 LatchWrite latch_write(const CellContext& context, const Corner& corner, bool level, bool data_high)
 {
     const liberty::Latch* latch = context.cell.latch();
@@ -176,7 +189,8 @@ LatchWrite latch_write(const CellContext& context, const Corner& corner, bool le
     write.data_after = "0 " + volts(final_v) + " 1 " + volts(final_v);
     write.rest         = method.write_rest_ms * 1e-3;
     write.offset       = move + half + write.rest;
-    write.largest_step = method.write_rest_ms * 1e-3 / write_steps;
+    write.largest_step = largest_step_to(write.rest, write.offset);
+    write.tail_largest_step = largest_step_to(write.rest, write.offset + method.tail_end_ms * 1e-3);
     return write;
 }
 
@@ -201,34 +215,17 @@ std::string write_stops(const LatchWrite* write, double window, int tries)
     return stops;
 }
 
-std::string edge_corners(const std::string& pwl, double offset)
-{
-    std::vector<std::string> words = split_whitespace(pwl);
-    if (words.size() % 2 != 0)
-        throw Error("the PWL \"" + pwl + "\" has a time without a level");
-    std::string corners;
-    for (size_t k = 0; k < words.size(); k += 2) {
-        std::optional<double> time = parse_number(words[k]);
-        if (!time)
-            throw Error("the PWL \"" + pwl + "\" has a time '" + words[k] + "' that is not a number");
-        if (*time > offset)
-            corners += (corners.empty() ? "" : " ") + words[k];
-    }
-    if (corners.empty())
-        throw Error("the PWL \"" + pwl + "\" has no corner after the offset");
-    return corners;
-}
-
 Fields write_fields(const LatchWrite* write)
 {
     if (write == nullptr)
         return {{"offset", "0"}, {"write_alters", "* no latch write"}, {"static_alters", "* no latch write"},
-                {"write_step", "0"}, {"rest_from", "0"}};
+                {"write_step", "0"}, {"tail_write_step", "0"}, {"rest_from", "0"}};
     std::string data = "alter @v" + node(write->data_pin) + "[pwl] = [ ";
     return {{"offset", format_time(write->offset)},
             {"write_alters", data + write->data_pwl + " ]"},
             {"static_alters", data + write->data_after + " ]"},
             {"write_step", format_spice(write->largest_step)},
+            {"tail_write_step", format_spice(write->tail_largest_step)},
             {"rest_from", format_time(write->offset - 0.9 * write->rest)}};
 }
 
@@ -336,7 +333,6 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
         fields[name] = value;
 
     fields["write_stops"] = write_stops(write ? &*write : nullptr, window, method.window_tries);
-    fields["edge_corners"] = write ? edge_corners(pwl, write->offset) : "0";
 
     // an enable arc's data input is a PWL, held at its level where nothing is written
     if (arc.enable_arc() && !write) {

@@ -75,8 +75,15 @@ struct LatchWrite {
     std::string data_pwl;         // the data input through the write and after it
     std::string data_after;       // the data input held at its level after the write
     double      rest = 0;         // seconds from the data input's move to the offset
-    double      largest_step = 0; // seconds, the transient's before the offset
+    double      largest_step = 0; // seconds, a window run's before the offset
+    double      tail_largest_step = 0; // seconds, a tail run's, which stops later
 };
+
+// The largest step for a run that rests rest seconds and stops at or after
+// stop: a hundredth of the rest, and small enough that ngspice's smallest
+// step, 1e-11 of it, is within 50 units in the last place of stop; a larger
+// one can leave a run a zero step just before its stop.
+double largest_step_to(double rest, double stop);
 
 // The write of the latch output to level, the data input then at data_high.
 // The cell then rests for method.write_rest_ms before the offset, because
@@ -89,20 +96,14 @@ LatchWrite latch_write(const CellContext& context, const Corner& corner, bool le
 // written
 std::string write_stops(const LatchWrite* write, double window, int tries);
 
-// The times of a PWL's corners after offset, as written, for a deck that
-// moves a breakpoint femtoseconds from a corner onto it: such a pair stops
-// ngspice with a zero time step. A garbled PWL, or one without a corner
-// after offset, is an error.
-std::string edge_corners(const std::string& pwl, double offset);
-
 // pwl_text of an edge on the latch's enable, after the write
 std::string written_pwl(const CellContext& context, const Corner& corner, const LatchWrite& write, double slew,
                         bool rising, double& ramp_end);
 
 // The fields offset, write_alters (the data input's PWL, or a comment),
 // static_alters (the data input at its level after the write), write_step
-// (the largest step before the offset) and rest_from (the start of the rest's
-// last decade) of a point
+// (a window run's largest step), tail_write_step (a tail run's) and rest_from
+// (the start of the rest's last decade) of a point
 spice::Fields write_fields(const LatchWrite* write);
 
 // A source for every input: a PWL on the switching one and on each of

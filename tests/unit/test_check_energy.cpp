@@ -1012,7 +1012,6 @@ TEST_F(CheckEnergySession, PointWithoutAWriteRunsFromZero)
             EXPECT_EQ(point.fields.at("offset"), "0");
             EXPECT_EQ(point.fields.at("written"), "0");
             EXPECT_EQ(point.fields.at("write_stops"), "\"0\" \"0\" \"0\" \"0\"");
-            EXPECT_EQ(point.fields.at("edge_corners"), "0");
             EXPECT_EQ(point.fields.at("rest_from"), "0");
         }
         EXPECT_TRUE(contains(block, "let offset = 0\n"));

@@ -170,12 +170,15 @@ TEST_F(LatchEnergySession, EnableEdgesAreWrittenAndRunFromTheOffset)
             EXPECT_NEAR(window, ramp_end + settle, 1e-18);
 
             // each try's stop after the 100 ms rest, with every digit, and a
-            // largest step of a hundredth of the rest before the offset
+            // largest step that keeps ngspice's smallest within the stop's
+            // units in the last place
             EXPECT_EQ(point.fields.at("write_stops"), flowell::flow::write_stops(&write, window, method.window_tries));
             EXPECT_EQ(point.fields.at("offset"), flowell::format_time(write.offset));
             EXPECT_DOUBLE_EQ(write.rest, 0.1);
             EXPECT_GT(write.offset, write.rest);
-            EXPECT_DOUBLE_EQ(number(point.fields, "write_step"), write.rest / 100);
+            double largest = flowell::flow::largest_step_to(write.rest, write.offset);
+            EXPECT_NEAR(number(point.fields, "write_step"), largest, largest * 1e-9);
+            EXPECT_LT(number(point.fields, "write_step"), write.rest / 100);
             auto stops = flowell::split_whitespace(point.fields.at("write_stops"));
             ASSERT_EQ(stops.size(), 4u);
             for (size_t k = 0; k < stops.size(); ++k) {
@@ -219,7 +222,6 @@ TEST_F(LatchEnergySession, DeckRendersEveryFieldAndMeasuresFromTheOffset)
                 << block;
             EXPECT_TRUE(contains(block, "set write_stops = ( " + fields.at("write_stops") + " )")) << block;
             EXPECT_TRUE(contains(block, "tran $&step $window_end 0 " + fields.at("write_step") + "\n")) << block;
-            EXPECT_TRUE(contains(block, "compose edge_corners values " + fields.at("edge_corners") + "\n")) << block;
             EXPECT_TRUE(contains(block, arc.enable_arc() ? "if 1 = 1" : "if 0 = 1")) << block;
             EXPECT_FALSE(contains(block, " when ")) << block;
         }
@@ -240,42 +242,24 @@ TEST_F(LatchEnergySession, EveryRunOfAWrittenEdgeBreaksAtTheRestsLastDecade)
     }
 }
 
-TEST_F(LatchEnergySession, EdgeCornersAreThePwlsTimesAfterTheOffset)
+TEST(LatchLargestStep, SmallestStepStaysWithinTheStopsUnitsInTheLastPlace)
 {
-    auto plan = flowell::check::energy_session(*context, enable_arc(), points());
-    for (const auto& block : plan.blocks)
-        for (const auto& point : block.points) {
-            double      offset  = number(point.fields, "offset");
-            auto        words   = flowell::split_whitespace(point.fields.at("pwl"));
-            std::string after;
-            for (size_t k = 0; k < words.size(); k += 2)
-                if (flowell::parse_number(words[k]).value() > offset)
-                    after += (after.empty() ? "" : " ") + words[k];
-            EXPECT_FALSE(after.empty());
-            EXPECT_EQ(point.fields.at("edge_corners"), after);
-        }
+    // at a stop near 0.1 s a unit in the last place is 2^-56 s, so the bound,
+    // half of 100 units over 1e-11, is below a hundredth of a 0.1 s rest
+    double stop  = 0.10000000111833333;
+    double unit  = std::nextafter(stop, 1.0) - stop;
+    double step  = flowell::flow::largest_step_to(0.1, stop);
+    EXPECT_DOUBLE_EQ(unit, std::ldexp(1.0, -56));
+    EXPECT_DOUBLE_EQ(step, 0.5 * 100 * unit / 1e-11);
+    EXPECT_LT(step, 0.1 / 100);
+    EXPECT_LE(1e-11 * step, 50 * unit * (1 + 1e-12));
 
-    auto data = flowell::check::energy_session(*context, data_arc(), points());
-    for (const auto& block : data.blocks)
-        for (const auto& point : block.points)
-            EXPECT_EQ(point.fields.at("edge_corners"), "0");
-}
+    // at a stop past 1 s the hundredth of the rest is the smaller
+    EXPECT_DOUBLE_EQ(flowell::flow::largest_step_to(0.1, 1.1), 0.1 / 100);
 
-TEST(LatchEnergyCorners, TimesAfterTheOffsetKeepTheirText)
-{
-    EXPECT_EQ(flowell::flow::edge_corners("0 0 1e-09 1.8 0.10000000112833334 0 0.1000000011475421 0.9", 0.1),
-              "0.10000000112833334 0.1000000011475421");
-
-    // a corner exactly at the offset is not after it
-    EXPECT_EQ(flowell::flow::edge_corners("0 0 0.1 0 0.2 1.8", 0.1), "0.2");
-}
-
-TEST(LatchEnergyCorners, GarbledOrEmptyPwlFails)
-{
-    EXPECT_THROW(flowell::flow::edge_corners("0 0 0.2", 0.1), Error);
-    EXPECT_THROW(flowell::flow::edge_corners("0 0 late 1.8", 0.1), Error);
-    EXPECT_THROW(flowell::flow::edge_corners("0 0 0.05 1.8", 0.1), Error);
-    EXPECT_THROW(flowell::flow::edge_corners("", 0.1), Error);
+    // a stop just past 0.125 s doubles the unit and the bound
+    EXPECT_DOUBLE_EQ(flowell::flow::largest_step_to(0.1, 0.125), 2 * step);
+    EXPECT_DOUBLE_EQ(flowell::flow::largest_step_to(0.1, std::nextafter(0.125, 0.0)), step);
 }
 
 TEST_F(LatchEnergySession, LevelsAtTheOffsetAreFoundAtItsRenderedText)
