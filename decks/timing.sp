@@ -228,14 +228,29 @@ if reached = 1
   * times, at even times between the first and last share and around
   * each corner of the input, where the shares leave stretches unsampled;
   * each meas prints a line, so its output is dropped (its errors still show)
-  let dvdt = deriv(v({{pin_node}}))
+  * v and dv/dt are taken from the offset on, on a scale counted from it,
+  * because deriv and interpolate fit polynomials in the scale's own values:
+  * 0.1 s after zero those fits failed ("ft_polyfit ... failed") and gave
+  * slopes of 0 and -8.8e15 V/s within the SLEEP_B to Q rise
+  set tran_plot = $curplot
+  let last_index = length(time) - 1
+  let first_index = floor(last_index + 1 - mean(time ge offset) * length(time) + 0.5)
+  let from_offset = time[first_index, last_index] - offset
+  let out_level = v({{pin_node}})[first_index, last_index]
+  setplot new
+  set rel_plot = $curplot
+  let rel_scale = {$tran_plot}.from_offset
+  setscale rel_scale
+  let out_level = {$tran_plot}.out_level
+  let dvdt = deriv(out_level)
+  setplot $tran_plot
   compose levels values {{current_levels}}
   let ct = levels * 0
   let k = 0
   while k < length(levels)
     let level = levels[k]
     meas tran t_level trig at={{offset}} targ v({{pin_node}}) val=$&level {{output_edge}}=last > /dev/null
-    let ct[k] = offset + t_level
+    let ct[k] = t_level
     let k = k + 1
   end
   let t_first = ct[0]
@@ -249,10 +264,9 @@ if reached = 1
   else
     echo flowell POINT block={{block}} id={{id}} status=ok window=$&window t_in=$&t_in t_mid=$&t_mid t_low=$&t_low t_high=$&t_high v_start=$&v_start pre_off=$&pre_off v_end=$&v_end q_vpwr=$&q_vpwr q_kapwr=$&q_kapwr q_vgnd=$&q_vgnd q_vpb=$&q_vpb q_vnb=$&q_vnb p_after=$p_after end_off=$end_off tail_off=$tail_off t_settled=$t_settled e_tail=$e_tail v_final=$v_final
   end
-  * v and dv/dt at each group of times, interpolated in a plot whose scale
-  * is the group, which must increase: the shares, the even times, and the
-  * times around each corner of the input; the times are given from the offset
-  set tran_plot = $curplot
+  * v and dv/dt at each group of times from the offset, interpolated in a
+  * plot whose scale is the group, which must increase: the shares, the even
+  * times, and the times around each corner of the input
   let group = 0
   while group < length(corner_times) + 2
     setplot $tran_plot
@@ -263,16 +277,15 @@ if reached = 1
       let times = evens
     end
     if group > 1
-      let times = offset + corner_times[group - 2] + span * corner_steps
+      let times = corner_times[group - 2] + span * corner_steps
     end
     set group_name = "$&group"
     setplot new
     let scale = {$tran_plot}.times
     setscale scale
-    let levels = interpolate({$tran_plot}.v({{pin_node}}))
-    let slopes = interpolate({$tran_plot}.dvdt)
-    let shown = scale - offset
-    echo flowell SERIES block={{block}} id={{id}} name=wt$group_name $&shown
+    let levels = interpolate({$rel_plot}.out_level)
+    let slopes = interpolate({$rel_plot}.dvdt)
+    echo flowell SERIES block={{block}} id={{id}} name=wt$group_name $&scale
     echo flowell SERIES block={{block}} id={{id}} name=wv$group_name $&levels
     echo flowell SERIES block={{block}} id={{id}} name=wi$group_name $&slopes
     setplot $tran_plot

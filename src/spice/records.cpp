@@ -150,9 +150,11 @@ void join_series(Log& log, const std::vector<Series>& lines)
 Log parse_log(const std::string& text)
 {
     // ngspice only warns of PWL times that go backwards, and then draws another
-    // waveform than the deck asks for, so the warning fails the session too
+    // waveform than the deck asks for, so the warning fails the session too;
+    // a failed polynomial fit leaves deriv or interpolate a wrong value there
     static const std::regex error_line(
-        R"(^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|non-increasing PWL time points)",
+        R"(^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|non-increasing PWL time points)"
+        R"(|ft_polyfit .* failed)",
         std::regex::icase);
     // printed by "rusage netloadtime" at the end of a session
     static const std::regex load_line(R"(^\s*Netlist loading time\s*=\s*(\S+)\s*$)");

@@ -140,6 +140,18 @@ TEST(Records, NonIncreasingPwlWarningIsAnError)
     EXPECT_EQ(log.errors[0], "line 2: Warning : current source iplay has non-increasing PWL time points.");
 }
 
+TEST(Records, FailedPolynomialFitIsAnError)
+{
+    // the line ngspice 45 prints when deriv's fit at a sample fails, as it did
+    // on a scale 0.1 s from zero; the slope there is then wrong
+    Log log = parse_log("Circuit: flowell timing\n"
+                        " Reference value :  1.00000e-01ft_polyfit @ 5 failed\n"
+                        "ft_polyfit @ 14 failed\n"
+                        "flowell DONE\n");
+    ASSERT_EQ(log.errors.size(), 2u);
+    EXPECT_EQ(log.errors[1], "line 3: ft_polyfit @ 14 failed");
+}
+
 TEST(Records, OtherWarningsAreNotErrors)
 {
     Log log = parse_log("Warning: vpwr: no DC value, transient time 0 value used\nflowell DONE\n");
