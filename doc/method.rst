@@ -168,7 +168,13 @@ missed by up to 6% of C·ΔV. ngspice's ``deriv`` blends the slopes on both side
 over a time step or so, so a sample at the corner alone drew a line from well before it; with
 forward-biased wells that line alone cost 0.45 of the 0.5% bound. Each group is
 interpolated in a plot whose scale is the group, because ngspice's ``interpolate`` needs an
-increasing scale, and the results are echoed as ``flowell SERIES`` lines.
+increasing scale, and the results are echoed as ``flowell SERIES`` lines. The voltage and its
+derivative are taken from the offset on, on a scale counted from it, because ``deriv`` and
+``interpolate`` fit polynomials in the scale's own values. On the absolute scale of a written
+point, 0.1 s after zero, those fits failed (``ft_polyfit ... failed``), and in the latch
+characterisation of this session the SLEEP_B to Q rise at tt_027C_1v80 got slopes of 0 and
+-8.8e15 V/s among its samples, which the output current's own charge check caught at every
+corner. A line that reports a failed fit now fails the session.
 
 With SLEEP_B low the latch holds Q, and an operating point settles the cell on Q = D whatever
 was stored. A point that starts with SLEEP_B low therefore first writes Q to the level
