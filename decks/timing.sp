@@ -47,19 +47,31 @@ let tries = 0
 let reached = 0
 while tries < {{window_tries}}
   if offset > 0
-    * breakpoints at the print step from the offset through the window, and
-    * a coarse largest step while the cell rests before it
+    * breakpoints at the print step from the offset through the window, then
+    * growing by tail_ratio out to the tail's end, and a coarse largest step
+    * while the cell rests before the offset. A written point's run goes on
+    * to the tail's end at once: the latch's nodes relax for milliseconds
+    * after every edge measured, so each such point runs its tail, and a
+    * second run would cross the rest and the window again.
     let break_count = floor(window / step)
     let window_times = offset + (vector(break_count) + 1) * step
-    let window_breaks = vector(2 * break_count) * 0
+    let geo_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
+    let geo_times = offset + window * exp((vector(geo_count) + 1) * ln({{tail_ratio}}))
+    let window_breaks = vector(2 * (break_count + geo_count)) * 0
     let break_index = 0
     while break_index < break_count
       let window_breaks[2 * break_index] = window_times[break_index]
       let break_index = break_index + 1
     end
+    let geo_index = 0
+    while geo_index < geo_count
+      let window_breaks[2 * (break_count + geo_index)] = geo_times[geo_index]
+      let geo_index = geo_index + 1
+    end
     alter @vbreak[pwl] = window_breaks
     let trynumber = tries + 1
     set window_end = "$write_stops[$&trynumber]"
+    let tail_stop = offset + {{tail_end}}
     * ngspice merges breakpoints closer than a tenth of the step, so an
     * edge's corner a rounding away from a window breakpoint adds no step
     let break_merge = step / 10
@@ -68,15 +80,16 @@ while tries < {{window_tries}}
     * rest's long steps: with millisecond steps it left nodes 5 mV to 30 mV
     * off a second on
     option method=gear
-    tran $&step $window_end 0 {{write_step}}
+    tran $&step $&tail_stop 0 {{tail_write_step}}
     option method=trap
     option minbreak=0
     alter @vbreak[pwl] = [ 0 0 1 0 ]
+    meas tran v_end find v({{pin_node}}) at=$window_end > /dev/null
   else
     set window_end = "$&window"
     tran $&step $window_end
+    let v_end = v({{pin_node}})[length(v({{pin_node}})) - 1]
   end
-  let v_end = v({{pin_node}})[length(v({{pin_node}})) - 1]
   if v_end {{reach_compare}} {{reach_level}}
     let reached = 1
     break
@@ -118,7 +131,12 @@ if reached = 1
   let end_levels = vector($#settle_nodes)
   let node_index = 0
   foreach node $settle_nodes
-    let end_levels[node_index] = v($node)[length(v($node)) - 1]
+    if offset > 0
+      meas tran level_at_end find v($node) at=$window_end > /dev/null
+      let end_levels[node_index] = level_at_end
+    else
+      let end_levels[node_index] = v($node)[length(v($node)) - 1]
+    end
     let node_index = node_index + 1
   end
   alter @v{{related_node}}[pwl] = [ 0 {{input_end}} 1 {{input_end}} ]
@@ -140,47 +158,35 @@ if reached = 1
   set e_tail = 0
   set tail_failed = 0
   if end_off gt {{settle_band}}
-    * tail breakpoints: the window's own spacing through it, then growing;
-    * a latch write before the offset is stepped by its own edges, and the
-    * tail runs its full length after the offset
-    * Breakpoints at the edge's own print step through the window, so the
-    * tail runs through the same levels at its end; coarser ones let the edge
-    * end as much as 17 mV away from them on the latch's D to Q fall.
-    let window = $window_length
-    let tail_stop = offset + {{tail_end}}
-    let break_lin = (vector(floor(window / step)) + 1) * step
-    let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
-    let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
-    let lin_times = offset + break_lin
     if offset > 0
-      let lin_times = window_times
-    end
-    let breaks = vector(2 * (length(lin_times) + break_count)) * 0
-    let break_index = 0
-    while break_index < length(lin_times)
-      let breaks[2 * break_index] = lin_times[break_index]
-      let break_index = break_index + 1
-    end
-    let geo_index = 0
-    while geo_index < break_count
-      let breaks[2 * (break_index + geo_index)] = offset + break_geo[geo_index]
-      let geo_index = geo_index + 1
-    end
-    alter @vbreak[pwl] = breaks
-    alter @v{{related_node}}[pwl] = [ {{pwl}} ]
-    {{write_alters}}
-    * after a latch write, the edge's own step settings too
-    if offset > 0
-      let break_merge = step / 10
-      option minbreak=$&break_merge
-      option method=gear
-      tran $&step $&tail_stop 0 {{tail_write_step}}
-      option method=trap
+      * a written point's run went on to the tail's end already
+      setplot $edge_plot
     else
+      * tail breakpoints at the edge's own print step through the window, so
+      * the tail runs through the same levels at its end (coarser ones let the
+      * edge end as much as 17 mV away from them on the latch's D to Q fall),
+      * then growing
+      let window = $window_length
+      let tail_stop = {{tail_end}}
+      let break_lin = (vector(floor(window / step)) + 1) * step
+      let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
+      let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
+      let breaks = vector(2 * (length(break_lin) + break_count)) * 0
+      let break_index = 0
+      while break_index < length(break_lin)
+        let breaks[2 * break_index] = break_lin[break_index]
+        let break_index = break_index + 1
+      end
+      let geo_index = 0
+      while geo_index < break_count
+        let breaks[2 * (break_index + geo_index)] = break_geo[geo_index]
+        let geo_index = geo_index + 1
+      end
+      alter @vbreak[pwl] = breaks
+      alter @v{{related_node}}[pwl] = [ {{pwl}} ]
       tran {{tail_step}} $&tail_stop 0 {{tail_step}}
+      alter @vbreak[pwl] = [ 0 0 1 0 ]
     end
-    option minbreak=0
-    alter @vbreak[pwl] = [ 0 0 1 0 ]
     let p_excess = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb)) - $p_after
 
     * each time's largest distance from a static level, and the tail run's

@@ -228,10 +228,22 @@ such as the offset and the window's stop at each try, is rendered into the deck 
 every digit. A ``meas`` result keeps seven significant digits and ``$&`` prints six, too few
 to hold a picosecond 0.1 s after zero. For the same reason a charge up to a crossing is read
 from the running integral ``integ`` at that crossing. The record then gives every time from the
-offset, as for any other point. A written point's tail runs its full length, ``tail_end_ms``,
-after the offset, with the edge's own print step, integration rule and window breakpoints and
-the largest step its later stop allows, so it passes through the window's end levels within
-about 1 µV; its geometric breakpoints and decade marks count from the offset.
+offset, as for any other point.
+
+A written point of a timing session runs on to its tail's end, ``tail_end_ms`` after the
+offset, in the same transient, with breakpoints at the print step through the window and
+growing by ``tail_ratio`` after it, and its window's levels are read at the window's stop.
+Every SLEEP_B to Q point needs its tail, because the latch's nodes relax for milliseconds after
+every edge measured, and a second run would cross the rest and the window again. The largest
+step is then the bound at the later stop, 1 ms (``tail_write_step``). Its tail's distance from
+the window's end levels is 0 by construction. In a cut of the SLEEP_B to Q deck, 24 points at
+six corners run in this session, the single run took 0.73 s a point against 2.03 s for a
+window run and a tail run, and the delays moved by less than 3e-5 of themselves, the charges
+by less than 2e-4 of themselves (q_vpb by 1.7% of 2e-17 C), and the output current samples by
+less than 0.9% of their peak. A point that needs no tail pays
+for the geometric part only. The input, receiver and energy sessions stop their written runs at
+the window's end, with the 69 µs largest step; the energy check's tail runs after its window,
+with the tail's decade marks counted from the offset.
 
 The SLEEP_B input session measures the rising edge after a write and the falling edge from the
 open latch, both with D high (``flow::input_edges``). The D input session runs with
