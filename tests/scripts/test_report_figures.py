@@ -151,6 +151,20 @@ class WorstCrosschecks(unittest.TestCase):
         self.assertEqual(worst[("leakage", "k")][4], "FAIL")
         self.assertEqual(worst[("leakage", "k")][6], "off devices give 67%")
 
+    def test_failed_row_before_a_larger_passed_error(self):
+        for rows in ([row("leakage", "k", 12.0, "FAIL"), row("leakage", "k", 14.0)],
+                     [row("leakage", "k", 14.0), row("leakage", "k", 12.0, "FAIL")]):
+            worst = report_figures.worst_crosschecks(rows)
+            self.assertEqual(worst[("leakage", "k")][4], "FAIL")
+            self.assertAlmostEqual(worst[("leakage", "k")][0], 12.0)
+
+    def test_constraint_rows_read(self):
+        line = ("crosscheck constraint sky130_fd_sc_hd__lpflow_inputisolatch_1 k D setup_falling rise_constraint "
+                "at 0.5 ns, 0.5 ns -5 ps: liberty -0.0124837 ngspice -0.0174837 error 0.000% bound 0% pass (lost)\n")
+        worst = report_figures.worst_crosschecks([line, line.replace("pass (lost)", "FAIL (held)")])
+        self.assertEqual(worst[("constraint", "k")][4], "FAIL")
+        self.assertEqual(worst[("constraint", "k")][5], 2)
+
     def test_verdict_lines_pass_over(self):
         lines = [row("energy", "k", 0.2), "crosscheck: 1 of 1 rows passed, PASS\n"]
         self.assertEqual(len(report_figures.worst_crosschecks(lines)), 1)
