@@ -48,8 +48,12 @@ $(FLOWELL): FORCE | deps
 # Characterisation: every cell's sessions on one pool of JOBS workers
 # ----------------------------------------------------------------------------
 
+# CHARACTERISE_CELL, where set, characterises that cell alone and leaves the
+# other cells' libraries as they were built: a planted fault that changes
+# every cell alike needs only one of them again
+CHARACTERISE_CELL ?=
 build/cells/done: $(FLOWELL) config/flowell.toml $(GRIDS) $(wildcard decks/*.sp)
-	$(FLOWELL) characterise --jobs $(JOBS)
+	$(FLOWELL) characterise --jobs $(JOBS) $(if $(CHARACTERISE_CELL),--cell $(CHARACTERISE_CELL))
 	touch $@
 
 # A corner merges the cells that were written; a cell left out has no file there
