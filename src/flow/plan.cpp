@@ -127,6 +127,13 @@ double half_time(const CellContext& context, double slew)
 
 }  // namespace
 
+// A latch's timing point runs its tail to tail_end_ms on every edge: a D to
+// Q point cost 0.99 s in .ci/run at f97345f and a SLEEP_B to Q point 0.73 s
+// in a cut of its deck, against 0.07 s to 0.6 s for the other cells' points
+// in that run, so the pool, which starts the largest session first, counts
+// it as this many
+constexpr size_t latch_point_weight = 8;
+
 // The rest before a latch's offset is taken in at least this many steps
 constexpr double write_steps = 100;
 
@@ -495,6 +502,8 @@ spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, co
     auto plan = edge_session(context, arc, name, "timing.sp", points, chosen,
                              [&](size_t k, const ArcEdge& edge) { return timing_point_id(k, edge.output_rising); });
     plan.fields["settle_nodes"] = settle_nodes(context, arc);
+    if (context.cell.latch() != nullptr)
+        plan.point_weight = latch_point_weight;
     return plan;
 }
 

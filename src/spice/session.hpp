@@ -30,6 +30,7 @@ struct SessionPlan {
     std::string            template_path;
     Fields                 fields;
     std::vector<BlockPlan> blocks;
+    size_t                 point_weight = 1;    // points of other sessions a point costs, for the pool's order
 };
 
 struct SessionText {

@@ -242,6 +242,13 @@ TEST_F(LatchEnergySession, EveryRunOfAWrittenEdgeBreaksAtTheRestsLastDecade)
     }
 }
 
+TEST_F(LatchEnergySession, ALatchTimingPointWeighsEightForThePool)
+{
+    std::vector<flowell::flow::TablePoint> table = {{0.01, 0.0005}};
+    for (const auto& arc : arcs)
+        EXPECT_EQ(flowell::flow::timing_session(*context, arc, table, flowell::flow::Edges::both).point_weight, 8u);
+}
+
 TEST(LatchLargestStep, SmallestStepStaysWithinTheStopsUnitsInTheLastPlace)
 {
     // at a stop near 0.1 s a unit in the last place is 2^-56 s, so the bound,

@@ -130,6 +130,11 @@ std::unique_ptr<SessionText> SessionDeck::text;
 // Blocks
 // ----------------------------------------------------------------------------
 
+TEST_F(SessionDeck, APointOfACellWithoutALatchWeighsOne)
+{
+    EXPECT_EQ(plan->point_weight, 1u);
+}
+
 TEST_F(SessionDeck, ArcIsTheInvertingOne)
 {
     EXPECT_EQ(arc->related_pin, "A");
