@@ -46,13 +46,13 @@ let step = {{step}}
 let tries = 0
 let reached = 0
 while tries < {{window_tries}}
-  if offset > 0
+  if {{one_run}} = 1
     * breakpoints at the print step from the offset through the window, then
     * growing by tail_ratio out to the tail's end, and a coarse largest step
-    * while the cell rests before the offset. A written point's run goes on
-    * to the tail's end at once: the latch's nodes relax for milliseconds
-    * after every edge measured, so each such point runs its tail, and a
-    * second run would cross the rest and the window again.
+    * while the cell rests before the offset. A latch's point runs on to the
+    * tail's end at once: the latch's nodes relax for milliseconds after every
+    * edge measured, so each of its points runs its tail, and a second run
+    * would cross the window again, and after a write the rest too.
     let break_count = floor(window / step)
     let window_times = offset + (vector(break_count) + 1) * step
     let geo_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
@@ -70,18 +70,26 @@ while tries < {{window_tries}}
     end
     alter @vbreak[pwl] = window_breaks
     let trynumber = tries + 1
-    set window_end = "$write_stops[$&trynumber]"
+    if offset > 0
+      set window_end = "$write_stops[$&trynumber]"
+    else
+      set window_end = "$&window"
+    end
     let tail_stop = offset + {{tail_end}}
     * ngspice merges breakpoints closer than a tenth of the step, so an
     * edge's corner a rounding away from a window breakpoint adds no step
     let break_merge = step / 10
     option minbreak=$&break_merge
-    * Gear's rule, because the trapezoidal rule rings undamped through the
-    * rest's long steps: with millisecond steps it left nodes 5 mV to 30 mV
-    * off a second on
-    option method=gear
-    tran $&step $&tail_stop 0 {{tail_write_step}}
-    option method=trap
+    if offset > 0
+      * Gear's rule, because the trapezoidal rule rings undamped through the
+      * rest's long steps: with millisecond steps it left nodes 5 mV to 30 mV
+      * off a second on
+      option method=gear
+      tran $&step $&tail_stop 0 {{tail_write_step}}
+      option method=trap
+    else
+      tran $&step $&tail_stop 0 {{tail_step}}
+    end
     option minbreak=0
     alter @vbreak[pwl] = [ 0 0 1 0 ]
     meas tran v_end find v({{pin_node}}) at=$window_end > /dev/null
@@ -131,7 +139,7 @@ if reached = 1
   let end_levels = vector($#settle_nodes)
   let node_index = 0
   foreach node $settle_nodes
-    if offset > 0
+    if {{one_run}} = 1
       meas tran level_at_end find v($node) at=$window_end > /dev/null
       let end_levels[node_index] = level_at_end
     else
@@ -158,8 +166,8 @@ if reached = 1
   set e_tail = 0
   set tail_failed = 0
   if end_off gt {{settle_band}}
-    if offset > 0
-      * a written point's run went on to the tail's end already
+    if {{one_run}} = 1
+      * a latch's point ran on to the tail's end already
       setplot $edge_plot
     else
       * tail breakpoints at the edge's own print step through the window, so

@@ -230,20 +230,22 @@ to hold a picosecond 0.1 s after zero. For the same reason a charge up to a cros
 from the running integral ``integ`` at that crossing. The record then gives every time from the
 offset, as for any other point.
 
-A written point of a timing session runs on to its tail's end, ``tail_end_ms`` after the
-offset, in the same transient, with breakpoints at the print step through the window and
-growing by ``tail_ratio`` after it, and its window's levels are read at the window's stop.
-Every SLEEP_B to Q point needs its tail, because the latch's nodes relax for milliseconds after
-every edge measured, and a second run would cross the rest and the window again. The largest
-step is then the bound at the later stop, 1 ms (``tail_write_step``). Its tail's distance from
-the window's end levels is 0 by construction. In a cut of the SLEEP_B to Q deck, 24 points at
-six corners run in this session, the single run took 0.73 s a point against 2.03 s for a
-window run and a tail run, and the delays moved by less than 3e-5 of themselves, the charges
-by less than 2e-4 of themselves (q_vpb by 1.7% of 2e-17 C), and the output current samples by
-less than 0.9% of their peak. A point that needs no tail pays
-for the geometric part only. The input, receiver and energy sessions stop their written runs at
-the window's end, with the 69 µs largest step; the energy check's tail runs after its window,
-with the tail's decade marks counted from the offset.
+Every timing point of the latch, written or not, runs on to its tail's end, ``tail_end_ms``
+after the offset, in the same transient, with breakpoints at the print step through the window
+and growing by ``tail_ratio`` after it, and its window's levels are read at the window's stop.
+Every D to Q and SLEEP_B to Q point needs its tail, because the latch's nodes relax for
+milliseconds after every edge measured (``a_560_413#`` ends a D to Q rise at 2.26 V against its
+static 1.80 V, and ``a_381_369#`` at 0.88 V against 0.40 V, at tt_027C_1v80), and a second run
+would cross the window again, and after a write the rest too. After a write the largest step is
+then the bound at the later stop, 1 ms (``tail_write_step``). The tail's distance from the
+window's end levels is 0 by construction. In a cut of the SLEEP_B to Q deck, 24 points at six
+corners run in this session, the single run took 0.73 s a point against 2.03 s for a window run
+and a tail run; the delays moved by less than 3e-5 of themselves, the charges by less than 2e-4
+of themselves (q_vpb by 1.7% of 2e-17 C), and the output current samples by less than 0.9% of
+their peak. In a cut of the D to Q deck, 18 points, it took 0.77 s a point against 0.92 s, and
+the delays moved by less than 5e-5 of themselves. The input, receiver and energy sessions stop
+their written runs at the window's end, with the 69 µs largest step; the energy check's tail
+runs after its window, with the tail's decade marks counted from the offset.
 
 The SLEEP_B input session measures the rising edge after a write and the falling edge from the
 open latch, both with D high (``flow::input_edges``). The D input session runs with

@@ -502,6 +502,8 @@ spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, co
     auto plan = edge_session(context, arc, name, "timing.sp", points, chosen,
                              [&](size_t k, const ArcEdge& edge) { return timing_point_id(k, edge.output_rising); });
     plan.fields["settle_nodes"] = settle_nodes(context, arc);
+    // a latch's point runs its window and tail in one transient
+    plan.fields["one_run"] = context.cell.latch() != nullptr ? "1" : "0";
     if (context.cell.latch() != nullptr)
         plan.point_weight = latch_point_weight;
     return plan;
