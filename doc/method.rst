@@ -608,8 +608,12 @@ were complete are kept in the cache (section 5).
 logic, runs delays and slews again on and between grid points within 5% or 2 ps, compares
 capacitance, leakage and each pin's rise plus fall energy within a factor of 1.35, and compares
 tt_027C_1v80 with the kit's tt_025C_1v80 tables at a median of 25%. Its ``bias_sign`` fault
-flips the bias of tt_125C_1v80_rbb0v60 in a copy of the project, and its ``arcs`` check must
-fail. Its two CCS faults, ``ccs_time_ps`` and ``ccs_swap_edges``, each run ``make check-ccs``
+flips the bias of tt_125C_1v80_rbb0v60 in a copy of the project, whose build characterises
+lpflow_clkbufkapwr_1 again (``make CHARACTERISE_CELL=...``) and keeps the other cells'
+libraries as built, and its ``arcs`` check must fail. A build of every cell with the flipped
+bias fails instead, because the latch's pulse-width search then holds at both ends of its range
+(at 1 ps), which is no catch. Each fault's copy configures CMake afresh, and ccache gives it the
+main build's objects. Its two CCS faults, ``ccs_time_ps`` and ``ccs_swap_edges``, each run ``make check-ccs``
 with ``CCS_CELLS`` set to the one cell that their ``says`` line names, so they check that cell
 alone. The parts of the design not built yet stand in ``signoff/pending``.
 
