@@ -48,9 +48,11 @@ $(FLOWELL): FORCE | deps
 # Characterisation: every cell's sessions on one pool of JOBS workers
 # ----------------------------------------------------------------------------
 
-# CHARACTERISE_CELL, where set, characterises that cell alone and leaves the
-# other cells' libraries as they were built: a planted fault that changes
-# every cell alike needs only one of them again
+# CHARACTERISE_CELL, where set, characterises that cell alone and merges
+# libraries of that cell alone: a planted fault that changes every cell alike
+# needs only one of them again. The other cells' files stay as they were built
+# but are not merged, since a corner whose configuration changed gives them a
+# header unlike the new one, and the merge refuses unlike headers.
 CHARACTERISE_CELL ?=
 build/cells/done: $(FLOWELL) config/flowell.toml $(GRIDS) $(wildcard decks/*.sp)
 	$(FLOWELL) characterise --jobs $(JOBS) $(if $(CHARACTERISE_CELL),--cell $(CHARACTERISE_CELL))
@@ -59,7 +61,7 @@ build/cells/done: $(FLOWELL) config/flowell.toml $(GRIDS) $(wildcard decks/*.sp)
 # A corner merges the cells that were written; a cell left out has no file there
 build/lib/%.lib: $(STAMPS)
 	@mkdir -p $(dir $@)
-	$(FLOWELL) merge --out $@ $(sort $(wildcard build/cells/$(word 3,$(subst /, ,$@))/*.lib))
+	$(FLOWELL) merge --out $@ $(sort $(wildcard build/cells/$(word 3,$(subst /, ,$@))/$(or $(CHARACTERISE_CELL),*).lib))
 
 build/samples/$(LIBRARY)__%.lib: $(STAMPS)
 	$(FLOWELL) merge --out $@ \

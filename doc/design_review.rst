@@ -384,8 +384,8 @@ mode was read, not run. The findings and what was done are listed in the followi
        and every fault's build run one worker a core; each CCS fault checks the cell its
        ``says`` line names; the kit's model section is loaded as one flattened file. A written
        timing point runs its window and tail in one transient; the bias fault's build
-       characterises one cell again (``CHARACTERISE_CELL``); ccache serves each fault's copy
-       the main build's objects. The stage table of *Flowell characterisation report*,
+       characterises one cell again and merges it alone (``CHARACTERISE_CELL``); ccache
+       serves each fault's copy the main build's objects. The stage table of *Flowell characterisation report*,
        section 6, gives the run that measures them.
    * - R31
      - serious

@@ -609,8 +609,10 @@ logic, runs delays and slews again on and between grid points within 5% or 2 ps,
 capacitance, leakage and each pin's rise plus fall energy within a factor of 1.35, and compares
 tt_027C_1v80 with the kit's tt_025C_1v80 tables at a median of 25%. Its ``bias_sign`` fault
 flips the bias of tt_125C_1v80_rbb0v60 in a copy of the project, whose build characterises
-lpflow_clkbufkapwr_1 again (``make CHARACTERISE_CELL=...``) and keeps the other cells'
-libraries as built, and its ``arcs`` check must fail. A build of every cell with the flipped
+lpflow_clkbufkapwr_1 again (``make CHARACTERISE_CELL=...``) and merges libraries of that cell
+alone, and its ``arcs`` check must fail. The other cells' files at that corner keep the
+reverse-biased ``voltage_map``, and ``flowell merge`` refuses cells whose headers differ, so a
+merge of every cell fails there. A build of every cell with the flipped
 bias fails instead, because the latch's pulse-width search then holds at both ends of its range
 (at 1 ps), which is no catch. Each fault's copy configures CMake afresh, and ccache gives it the
 main build's objects. Its two CCS faults, ``ccs_time_ps`` and ``ccs_swap_edges``, each run ``make check-ccs``
