@@ -265,7 +265,7 @@ findings and what was done are listed in the following table.
      - The figure of the plan ("off devices") and the leakage definition (power from every
        source) disagree under reverse bias.
      - The off devices' share is printed with every row as a figure, not a gate; the plan's
-       check in *Flowell method* section 10 names the sum of every device.
+       check in *Flowell characterisation method*, section 11, names the sum of every device.
    * - R20
      - moderate
      - A setting used by both runs is not seen: a gmin of 1e-12 in both moved no row by more
@@ -337,7 +337,7 @@ review of their own. The test or run that covers each part is listed in the foll
      - ``Pool.LongerSecondSessionStartsFirst`` and ``Pool.LongerFirstSessionStartsFirst`` give
        unequal sizes in both orders; ``SessionDeck.SplitSessionsHoldOneInputEdgeEach`` checks
        the two halves of a split session. The characterisation stage before and after the pool
-       is in *Flowell characterisation report*, section 6.
+       is in *Flowell characterisation report*, section 7.
    * - Interrupts and lost work
      - ``InterruptSession.KilledAfterTheSecondBlockKeepsExactlyTwo`` and
        ``InterruptSession.CutInsideTheLastPointOfBlockTwoKeepsOne`` keep the complete blocks of a
@@ -386,7 +386,7 @@ mode was read, not run. The findings and what was done are listed in the followi
        timing point runs its window and tail in one transient; the bias fault's build
        characterises one cell again and merges it alone (``CHARACTERISE_CELL``); ccache
        serves each fault's copy the main build's objects. The stage table of *Flowell characterisation report*,
-       section 6, gives the run that measures them.
+       section 7, gives the run that measures them: 37.8 minutes at 39e9d9e on 2 cores.
    * - R31
      - serious
      - ``meas ... find ... at=`` the stop time fails with "out of interval" in about 30% of

@@ -1,16 +1,17 @@
 # Flowell characterisation report
 
 This report covers sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflow_clkbufkapwr_8,
-sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_isobufsrc_2 and
-sky130_fd_sc_hd__lpflow_inputiso1p_1 at the six corners of `config/flowell.toml`. Every figure
-in sections 1 to 4 comes from one run: `.ci/run` on a clean clone of commit 542719a with an
-empty HOME, which characterised the five cells afresh with no cache, ran `make crosscheck` and
-`make check-ccs` and then `signoff run signoff/flowell.toml` (verdict SIGNOFF OPEN, faults 3 of
-3, every failing item on the pending list). The run before it, at 1371ea7, wrote libraries,
-crosscheck rows and playback rows identical to these byte for byte. The accuracy, crosscheck, playback and receiver tables were
-printed by `scripts/report-figures` from that run's `build/signoff/flowell/report.json`,
-`build/crosscheck/`, `build/check-ccs/` and its own output, and the leakage and energy values
-were read from its merged libraries and leakage session log.
+sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_isobufsrc_2,
+sky130_fd_sc_hd__lpflow_inputiso1p_1 and the isolation latch sky130_fd_sc_hd__lpflow_inputisolatch_1
+at the six corners of `config/flowell.toml`. Every figure in sections 1 to 5 comes from one run:
+`.ci/run` on a clean clone of commit 39e9d9e with an empty HOME, pinned to two cores by
+`taskset -c 0,1`, which characterised the six cells afresh with no cache, ran `make crosscheck`
+and `make check-ccs` and then `signoff run signoff/flowell.toml` (verdict SIGNOFF PASS, faults 3
+of 3). The parts that stay open, among them the receiver capacitance of section 5, stand in
+`signoff/pending`. The accuracy, crosscheck, playback and receiver tables were printed by
+`scripts/report-figures` from that run's `build/signoff/flowell/report.json`,
+`build/crosscheck/`, `build/check-ccs/` and its own output, and the leakage, energy and
+constraint values were read from its merged libraries and crosscheck rows.
 
 ## 1. Bias settings
 
@@ -28,23 +29,42 @@ voltages are as shown in the following table, and each lies inside that range.
 | 0.60 | −0.60 | +0.60 | 2.40 |
 
 The cell leakage written for each corner is shown in the following table. It is the power
-from all five sources (four in the isolation cells, which have no KAPWR), the wells included.
-At 125 C reverse bias lowers the leakage of every cell by a factor of 4.8 (lpflow_inputiso1p_1)
-to 6.4 (lpflow_clkbufkapwr_1) at 0.6 V. At 27 C the subthreshold current is already small, and
-the largest current in the output-low state flows from VPB into the drains of the off pfets,
-which the bias raises (9.07 pA at 0 V and 20.9 pA at 0.6 V in lpflow_clkinvkapwr_4, from the
-run's leakage session log), so the leakage rises. This is the competition between
-subthreshold and junction leakage that the reverse-body-bias paper describes (*Effectiveness
-of Reverse Body Bias for Leakage Control in Scaled Dual Vt CMOS ICs*, section 2).
+from all five sources (four in the isolation cells and the latch, which have no KAPWR), the
+wells included, and for the latch it is the mean of its six states. At 125 C reverse bias lowers
+the leakage of every cell at 0.6 V, by a factor of 4.8 (lpflow_inputiso1p_1) to 6.4
+(lpflow_clkbufkapwr_1), and by 5.5 in the latch. At 27 C the subthreshold
+current is already small, and the largest current in the output-low state flows from VPB into
+the drains of the off pfets, which the bias raises (9.07 pA at 0 V and 20.9 pA at 0.6 V in
+lpflow_clkinvkapwr_4, from the leakage session log of the run at 542719a), so the leakage
+rises. This is the competition between subthreshold and junction leakage that the
+reverse-body-bias paper describes (*Effectiveness of Reverse Body Bias for Leakage Control in
+Scaled Dual Vt CMOS ICs*, section 2).
 
-| corner | lpflow_clkbufkapwr_1 (pW) | lpflow_clkbufkapwr_8 (pW) | lpflow_clkinvkapwr_4 (pW) | lpflow_isobufsrc_2 (pW) | lpflow_inputiso1p_1 (pW) |
-|---|---:|---:|---:|---:|---:|
-| tt_027C_1v80 | 2.81 | 14.1 | 8.36 | 5.16 | 3.01 |
-| tt_027C_1v80_rbb0v30 | 4.90 | 25.1 | 15.0 | 8.96 | 5.14 |
-| tt_027C_1v80_rbb0v60 | 8.18 | 42.1 | 25.2 | 14.9 | 8.54 |
-| tt_125C_1v80 | 91.2 | 399 | 222 | 123 | 67.6 |
-| tt_125C_1v80_rbb0v30 | 25.0 | 106 | 59.3 | 36.4 | 20.9 |
-| tt_125C_1v80_rbb0v60 | 14.2 | 63.8 | 36.9 | 23.9 | 14.1 |
+| corner | lpflow_clkbufkapwr_1 (pW) | lpflow_clkbufkapwr_8 (pW) | lpflow_clkinvkapwr_4 (pW) | lpflow_isobufsrc_2 (pW) | lpflow_inputiso1p_1 (pW) | lpflow_inputisolatch_1 (pW) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_027C_1v80 | 2.81 | 14.1 | 8.36 | 5.16 | 3.01 | 7.88 |
+| tt_027C_1v80_rbb0v30 | 4.90 | 25.1 | 15.0 | 8.96 | 5.14 | 13.8 |
+| tt_027C_1v80_rbb0v60 | 8.18 | 42.1 | 25.2 | 14.9 | 8.54 | 22.9 |
+| tt_125C_1v80 | 91.2 | 399 | 222 | 123 | 67.6 | 202 |
+| tt_125C_1v80_rbb0v30 | 25.0 | 106 | 59.3 | 36.4 | 20.9 | 57.6 |
+| tt_125C_1v80_rbb0v60 | 14.2 | 63.8 | 36.9 | 23.9 | 14.1 | 36.6 |
+
+The latch has six leakage states, because Q holds either level while SLEEP_B is low. Each state
+is settled by a transient that writes Q with a SLEEP_B pulse and runs on to the tail's end, and
+a state whose Q ends further than 10% of the swing from its level fails (*Flowell
+characterisation method*, section 6). The written `leakage_power` of each state is shown in the
+following table. At 27 C the states with Q low leak about 11% (0 V) to 19% (0.6 V) more than
+those with Q high. At 125 C the states span 177 pW to 231 pW at 0 V and 35.8 pW to 37.8 pW at
+0.6 V.
+
+| corner | !D&!SLEEP_B&!Q (pW) | !D&!SLEEP_B&Q (pW) | !D&SLEEP_B&!Q (pW) | D&!SLEEP_B&!Q (pW) | D&!SLEEP_B&Q (pW) | D&SLEEP_B&Q (pW) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt_027C_1v80 | 8.30 | 7.46 | 8.28 | 8.35 | 7.46 | 7.42 |
+| tt_027C_1v80_rbb0v30 | 14.9 | 12.7 | 14.9 | 14.9 | 12.7 | 12.6 |
+| tt_027C_1v80_rbb0v60 | 24.9 | 21.0 | 24.9 | 24.9 | 21.0 | 20.9 |
+| tt_125C_1v80 | 210 | 185 | 206 | 231 | 177 | 204 |
+| tt_125C_1v80_rbb0v30 | 56.9 | 56.0 | 56.1 | 61.7 | 54.6 | 60.3 |
+| tt_125C_1v80_rbb0v60 | 36.1 | 36.4 | 35.8 | 37.8 | 36.1 | 37.1 |
 
 The isolation cells have series pull-up stacks whose lower pfets take their source from the
 stack node rather than from VPWR. Where both devices of a stack are off, the leakage check's
@@ -53,47 +73,96 @@ at 27 C and 0.290 V to 0.317 V at 125 C, and that of lpflow_inputiso1p_1 (`a_150
 0.404 V to 0.470 V and 0.289 V to 0.306 V. The lower pfets then see VBS = VPB minus that node,
 up to 1.95 V at 27 C with 0.6 V of reverse bias, which is the end of the documented range, and
 up to 2.11 V at 125 C with 0.6 V, which lies 0.16 V beyond it. The results of these two cells at
-tt_125C_1v80_rbb0v60 carry that caveat. Note that a device with both terminals at the far rail
-sees |VBS| = VPWR + Vrbb, which is 2.40 V at 0.6 V. None of the five cells has such a device. The pass devices of
-lpflow_inputisolatch_1 do, which puts them outside the documented VBS range when they are
-off, and the results of that cell must carry this caveat when it is characterised.
+tt_125C_1v80_rbb0v60 carry that caveat.
+
+lpflow_inputisolatch_1 has four transfer devices between inner nodes, read from the kit's
+netlist: the pfets X3 (`a_560_413#` to `a_476_47#`) and X15 (`a_381_369#` to `a_476_47#`) and
+the nfets X4 (`a_476_47#` to `a_575_47#`) and X5 (`a_381_47#` to `a_476_47#`). Their wells are
+VPB and VNB, but neither terminal is a rail, so a pfet whose terminals both lie low, or an nfet
+whose terminals both lie high, sees a body-to-source voltage of up to VPWR + Vrbb: 1.80 V at
+0 V, 2.10 V at 0.3 V and 2.40 V at 0.6 V. The storage node `a_476_47#` lies at a rail in every
+held state, so such states occur. At the four reverse-biased corners that lies beyond the
+1.95 V of the documented range, and every result of the latch at those corners carries this
+caveat. Its two unbiased corners lie inside the range. No node voltages of these devices were
+tabulated for this report, so the figures above are the bound that the rails set.
 
 ## 2. Accuracy
 
 The worst delay or slew item of signoff's `arcs` check between grid points at each corner is
 shown in the following table. Each item is a table value against a fresh ngspice run, at one
 point between grid points, and its bound is 5% or 2 ps, whichever is larger. Signoff also runs
-one grid point of every table (56 items a corner with the grid points), and at every corner
-the worst of all 56 is the item shown here. Every arc of the isolation cells is timed at the
-side state that its `when` gives, and all 192 such items passed.
+one grid point of every table (72 items a corner with the grid points), and at every corner
+the worst of all 72 is the item shown here. Every arc of the isolation cells and of the latch's
+D→Q is timed at the side state that its `when` gives, and all 671 items of the check passed.
 
 | corner | items | worst item | error (%) | error (ps) | share of bound | status |
 |---|---:|---|---:|---:|---:|---|
-| tt_027C_1v80 | 28 | lpflow_clkbufkapwr_8 slew/A-X/rise/between | 1.62 | 3.91 | 0.32 | pass |
-| tt_027C_1v80_rbb0v30 | 28 | lpflow_clkinvkapwr_4 delay/A-Y/fall/between | 2.19 | 0.48 | 0.24 | pass |
-| tt_027C_1v80_rbb0v60 | 28 | lpflow_clkbufkapwr_1 delay/A-X/rise/between | 1.98 | 1.79 | 0.40 | pass |
-| tt_125C_1v80 | 28 | lpflow_clkbufkapwr_1 delay/A-X/fall/between | 1.90 | 1.95 | 0.38 | pass |
-| tt_125C_1v80_rbb0v30 | 28 | lpflow_clkbufkapwr_8 slew/A-X/rise/between | 1.99 | 4.75 | 0.40 | pass |
-| tt_125C_1v80_rbb0v60 | 28 | lpflow_inputiso1p_1 slew/SLEEP-X@!A/fall/between | 1.82 | 0.98 | 0.36 | pass |
+| tt_027C_1v80 | 36 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 2.11 | 6.92 | 0.42 | pass |
+| tt_027C_1v80_rbb0v30 | 36 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 1.99 | 5.46 | 0.40 | pass |
+| tt_027C_1v80_rbb0v60 | 36 | lpflow_clkbufkapwr_1 delay/A-X/rise/between | 1.98 | 1.79 | 0.40 | pass |
+| tt_125C_1v80 | 36 | lpflow_inputisolatch_1 slew/D-Q@SLEEP_B/fall/between | 2.04 | 1.10 | 0.41 | pass |
+| tt_125C_1v80_rbb0v30 | 36 | lpflow_clkbufkapwr_8 slew/A-X/rise/between | 1.99 | 4.75 | 0.40 | pass |
+| tt_125C_1v80_rbb0v60 | 36 | lpflow_inputiso1p_1 slew/SLEEP-X@!A/fall/between | 1.82 | 0.98 | 0.36 | pass |
 
-The worst item between grid points of the two isolation cells alone is shown in the following
-table, from the same report.
+The worst item between grid points of the latch alone is shown in the following table, from
+the same report. Signoff starts each SLEEP_B→Q run with Q at the other rail, as the latch's
+own decks do after their write.
 
 | corner | items | worst item | error (%) | error (ps) | share of bound | status |
 |---|---:|---|---:|---:|---:|---|
-| tt_027C_1v80 | 16 | lpflow_inputiso1p_1 slew/SLEEP-X@!A/fall/between | 1.36 | 0.49 | 0.25 | pass |
-| tt_027C_1v80_rbb0v30 | 16 | lpflow_inputiso1p_1 delay/A-X@!SLEEP/fall/between | 0.67 | 4.59 | 0.13 | pass |
-| tt_027C_1v80_rbb0v60 | 16 | lpflow_inputiso1p_1 slew/SLEEP-X@!A/fall/between | 1.45 | 0.97 | 0.29 | pass |
-| tt_125C_1v80 | 16 | lpflow_inputiso1p_1 slew/SLEEP-X@!A/fall/between | 1.54 | 0.92 | 0.31 | pass |
-| tt_125C_1v80_rbb0v30 | 16 | lpflow_isobufsrc_2 delay/SLEEP-X@A/fall/between | 0.95 | 3.07 | 0.19 | pass |
-| tt_125C_1v80_rbb0v60 | 16 | lpflow_inputiso1p_1 slew/SLEEP-X@!A/fall/between | 1.82 | 0.98 | 0.36 | pass |
+| tt_027C_1v80 | 8 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 2.11 | 6.92 | 0.42 | pass |
+| tt_027C_1v80_rbb0v30 | 8 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 1.99 | 5.46 | 0.40 | pass |
+| tt_027C_1v80_rbb0v60 | 8 | lpflow_inputisolatch_1 delay/D-Q@SLEEP_B/rise/between | 1.68 | 4.88 | 0.34 | pass |
+| tt_125C_1v80 | 8 | lpflow_inputisolatch_1 slew/D-Q@SLEEP_B/fall/between | 2.04 | 1.10 | 0.41 | pass |
+| tt_125C_1v80_rbb0v30 | 8 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 1.84 | 4.12 | 0.37 | pass |
+| tt_125C_1v80_rbb0v60 | 8 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/rise/between | 1.69 | 3.80 | 0.34 | pass |
 
 The median error of the delays and slews of tt_027C_1v80 against the kit's tt_025C_1v80
-tables was 9.18% with the five cells, against a bound of 25% for plain netlists (12.05% with
-the three kapwr cells in the run of the previous report, at 1be35ec). The other five corners
-have no kit table to compare with.
+tables was 10.07% with the six cells, against a bound of 25% for plain netlists (9.18% with the
+five cells in the run at 542719a). The constraints of the latch lie 23.81% from the kit's at the
+median. Signoff prints that figure and judges it against no bound, because constraint
+definitions vary between characterisers (section 3). The other five corners have no kit table
+to compare with.
 
-## 3. Internal power and leakage checks
+## 3. Constraints of the latch
+
+The latch carries `setup_falling` and `hold_falling` on D related to SLEEP_B, each with a
+`rise_constraint` for D rising and a `fall_constraint` for D falling, and `min_pulse_width` on
+SLEEP_B. The tables lie on the kit's constraint index (0.01, 0.5 and 1.5 ns for each slew), and
+each value is the smallest separation that holds, found by the bracketed searches of *Flowell
+characterisation method*, section 8, to 1 ps. The run made 252 searches, 42 a corner, with
+10.43 probes a search on average and 12 at most against a limit of 16. The written values at
+the middle point of each table (SLEEP_B and D both at 0.5 ns) are shown in the following table,
+in ps.
+
+| corner | setup, D rising | setup, D falling | hold, D rising | hold, D falling | pulse width |
+|---|---:|---:|---:|---:|---:|
+| tt_027C_1v80 | −62.1 | 229.5 | 79.0 | −191.7 | 157.7 |
+| tt_027C_1v80_rbb0v30 | −55.0 | 244.0 | 72.7 | −207.1 | 194.4 |
+| tt_027C_1v80_rbb0v60 | −53.5 | 256.1 | 70.8 | −217.6 | 224.5 |
+| tt_125C_1v80 | −24.4 | 206.9 | 44.1 | −163.9 | 164.4 |
+| tt_125C_1v80_rbb0v30 | −12.5 | 222.7 | 32.1 | −182.5 | 193.8 |
+| tt_125C_1v80_rbb0v60 | −8.2 | 238.0 | 27.8 | −197.9 | 217.5 |
+
+A falling D needs the longer setup at every corner, and the sum of setup and hold, the window in
+which D must not move, is 17 ps (D rising) and 38 ps (D falling) at tt_027C_1v80. Reverse bias
+lengthens the setup of a falling D and the pulse width at both temperatures, by 27 ps and 67 ps
+at 27 C with 0.6 V. The pulse width is measured between the pulse's 50% crossings with both
+edges at the table's slope. At 0.5 ns the ramp from rail to rail lasts 0.83 ns, so each pulse
+of the table's middle column is a triangle that does not reach the far rail (at
+tt_027C_1v80 it peaks at 59% of the swing).
+
+The own constraint check (`flowell crosscheck --figure constraint`) reads each table back from
+the merged library and runs the cell at the middle point with D moved at the written value
+plus 5 ps, which must hold the new value, and minus 5 ps, which must not, on both edges of D.
+The pulse width is run 5 ps longer with D high and with D low, which must both write, and 5 ps
+shorter, where at least one must fail to write. All 66 rows passed, 11 a corner. Signoff's
+`arcs` check runs each table at one grid point again with its own decks, at the written value
+plus 5% and at 30% short of it, and all 30 of those items passed. At tt_027C_1v80 it gave, for
+example, a setup of a falling D of 332.2 ps at SLEEP_B 10 ps and D 500 ps, where the cell works
+at 348.8 ps and is disturbed at 232.5 ps.
+
+## 4. Internal power and leakage checks
 
 The internal energy of each arc is the energy from all five sources over the edge's window,
 less the leakage of the states before and after the output's 50% crossing, plus the tail of
@@ -112,12 +181,16 @@ in pJ.
 | lpflow_clkinvkapwr_4 | A→Y | 0.282311 | 0.0198068 | tt_125C_1v80_rbb0v60 | 0.0239944 | −0.0123198 |
 | lpflow_isobufsrc_2 | A→X | 0.282311 | 0.0150691 | tt_027C_1v80 | 0.0105547 | 0.0125109 |
 | lpflow_isobufsrc_2 | A→X | 0.282311 | 0.0150691 | tt_125C_1v80_rbb0v60 | 0.0104805 | 0.0121402 |
-| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_027C_1v80 | 0.0154148 | −0.000896797 |
-| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_125C_1v80_rbb0v60 | 0.0148335 | −0.00042615 |
+| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_027C_1v80 | 0.0154148 | −0.000896907 |
+| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_125C_1v80_rbb0v60 | 0.0148335 | −0.000426148 |
 | lpflow_inputiso1p_1 | A→X | 0.282311 | 0.00907758 | tt_027C_1v80 | 0.0041527 | 0.00761836 |
 | lpflow_inputiso1p_1 | A→X | 0.282311 | 0.00907758 | tt_125C_1v80_rbb0v60 | 0.00406219 | 0.00748531 |
-| lpflow_inputiso1p_1 | SLEEP→X | 0.282311 | 0.00907758 | tt_027C_1v80 | 0.00470029 | 0.00857818 |
+| lpflow_inputiso1p_1 | SLEEP→X | 0.282311 | 0.00907758 | tt_027C_1v80 | 0.00470026 | 0.00857818 |
 | lpflow_inputiso1p_1 | SLEEP→X | 0.282311 | 0.00907758 | tt_125C_1v80_rbb0v60 | 0.00471593 | 0.00830117 |
+| lpflow_inputisolatch_1 | D→Q | 0.282311 | 0.00900162 | tt_027C_1v80 | 0.0117953 | 0.0157549 |
+| lpflow_inputisolatch_1 | D→Q | 0.282311 | 0.00900162 | tt_125C_1v80_rbb0v60 | 0.0117247 | 0.0155631 |
+| lpflow_inputisolatch_1 | SLEEP_B→Q | 0.282311 | 0.00900162 | tt_027C_1v80 | 0.017114 | 0.0159371 |
+| lpflow_inputisolatch_1 | SLEEP_B→Q | 0.282311 | 0.00900162 | tt_125C_1v80_rbb0v60 | 0.0169034 | 0.0156555 |
 
 The fall_power of lpflow_clkinvkapwr_4 is negative at every point. As the input rises, the
 input source drives charge through the gate capacitance of the six pfets into KAPWR, so the
@@ -132,8 +205,14 @@ costs. The edge also leaves the stack node `a_27_297#` between two off paths, an
 its junctions until the node has settled, about 1 ms after the edge at 27 C. In the
 characterisation at b2ed6c9 that tail added 0.47 fJ at tt_027C_1v80 to an edge of −1.36 fJ,
 and at 46138b2, without it, the energy check missed by 3.5% to 9.9% at every corner
-(*Flowell characterisation method*, section 10). The SLEEP→X rise of lpflow_inputiso1p_1 leaves `a_150_297#` the
-same way, so every point of those two sessions runs a tail.
+(*Flowell characterisation method*, section 11). The SLEEP→X rise of lpflow_inputiso1p_1
+leaves `a_150_297#` the same way, so every point of those two sessions runs a tail.
+
+Every timing point of the latch runs a tail as well, because its inner nodes relax for
+milliseconds after an edge, and each SLEEP_B→Q point first writes Q opposite the edge it
+measures. The latch's energy is written only on its timing arcs. The energy of input edges
+that change no output (SLEEP_B falling with Q held, and D moving while the latch is closed) is
+not written yet, and `signoff/pending` lists it as review finding R41.
 
 The worst row of each own check at each corner is shown in the following table. The energy
 check simulates both edges of every arc again at the middle grid point of its written tables,
@@ -142,24 +221,24 @@ as one unit, at the rail levels of each state.
 
 | figure | corner | rows | worst row | error (%) | bound (%) | status |
 |---|---|---:|---|---:|---:|---|
-| energy | tt_027C_1v80 | 14 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.129 | 2 | pass |
-| energy | tt_027C_1v80_rbb0v30 | 14 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.096 | 2 | pass |
-| energy | tt_027C_1v80_rbb0v60 | 14 | lpflow_isobufsrc_2 A>X fall_power | 0.055 | 2 | pass |
-| energy | tt_125C_1v80 | 14 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.118 | 2 | pass |
-| energy | tt_125C_1v80_rbb0v30 | 14 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.243 | 2 | pass |
-| energy | tt_125C_1v80_rbb0v60 | 14 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.023 | 2 | pass |
-| leakage | tt_027C_1v80 | 19 | lpflow_inputiso1p_1 state !A&SLEEP | 0.034 | 10 | pass |
-| leakage | tt_027C_1v80_rbb0v30 | 19 | lpflow_inputiso1p_1 state !A&SLEEP | 0.036 | 10 | pass |
-| leakage | tt_027C_1v80_rbb0v60 | 19 | lpflow_clkinvkapwr_4 state !A | 0.165 | 10 | pass |
-| leakage | tt_125C_1v80 | 19 | lpflow_inputiso1p_1 state !A&!SLEEP | 0.001 | 10 | pass |
-| leakage | tt_125C_1v80_rbb0v30 | 19 | lpflow_inputiso1p_1 state !A&!SLEEP | 0.001 | 10 | pass |
-| leakage | tt_125C_1v80_rbb0v60 | 19 | lpflow_clkinvkapwr_4 state !A | 0.006 | 10 | pass |
+| energy | tt_027C_1v80 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.117 | 2 | pass |
+| energy | tt_027C_1v80_rbb0v30 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.094 | 2 | pass |
+| energy | tt_027C_1v80_rbb0v60 | 18 | lpflow_isobufsrc_2 A>X fall_power | 0.055 | 2 | pass |
+| energy | tt_125C_1v80 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.115 | 2 | pass |
+| energy | tt_125C_1v80_rbb0v30 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.240 | 2 | pass |
+| energy | tt_125C_1v80_rbb0v60 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.023 | 2 | pass |
+| leakage | tt_027C_1v80 | 26 | lpflow_inputiso1p_1 state !A&SLEEP | 0.034 | 10 | pass |
+| leakage | tt_027C_1v80_rbb0v30 | 26 | lpflow_inputiso1p_1 state !A&SLEEP | 0.036 | 10 | pass |
+| leakage | tt_027C_1v80_rbb0v60 | 26 | lpflow_clkinvkapwr_4 state !A | 0.165 | 10 | pass |
+| leakage | tt_125C_1v80 | 26 | lpflow_inputiso1p_1 state !A&!SLEEP | 0.001 | 10 | pass |
+| leakage | tt_125C_1v80_rbb0v30 | 26 | lpflow_clkbufkapwr_8 state !A | 0.001 | 10 | pass |
+| leakage | tt_125C_1v80_rbb0v60 | 26 | lpflow_clkinvkapwr_4 state !A | 0.006 | 10 | pass |
 
 In lpflow_clkinvkapwr_4 at !A and 27 C the off devices give only 80% (0.3 V) and 67% (0.6 V)
 of the state's leakage. The rest is junction leakage of the six on pfets between VPB and their
 drains and sources, so the leakage check sums every device, not the off devices alone (design
 review finding R18). In lpflow_inputiso1p_1 at !A&SLEEP and 27 C they give 97% (0.3 V) and 94%
-(0.6 V), and in every other row 99% or more. The off stacks of the isolation cells are
+(0.6 V), and in every other row 99% or more (100% in every state of the latch). The off stacks of the isolation cells are
 simulated as one unit each, with their inner node free, because that node lies at no rail.
 
 The test `CheckEnergyNgspice.DoubledRisePowerFailsAndTheSameFallPowerPasses` holds one
@@ -169,7 +248,7 @@ the load in ngspice is within 1% of it, the supplies give between 1.0 and 1.25 t
 the internal energy is positive and below a quarter of it, so a factor of 2 in the load term
 or the supply term fails.
 
-## 4. Output current and receiver capacitance
+## 5. Output current and receiver capacitance
 
 Every timing group carries one output current vector a grid point and edge, taken from the
 same transient as the point's delay. A vector runs on the input ramp's time axis from where
@@ -177,9 +256,10 @@ same transient as the point's delay. A vector runs on the input ramp's time axis
 running charge stays within 0.5% of C·ΔV at every sample. The vectors of
 lpflow_clkbufkapwr_1 hold 8 to 29 points (mean 12.8), those of lpflow_clkbufkapwr_8 10 to 21
 (14.1), those of lpflow_clkinvkapwr_4 7 to 28 (11.5), those of lpflow_isobufsrc_2 7 to 30
-(12.7) and those of lpflow_inputiso1p_1 8 to 22 (13.2), against a limit of 40.
+(12.7), those of lpflow_inputiso1p_1 8 to 22 (13.2) and those of lpflow_inputisolatch_1 8 to
+22 (13.2), against a limit of 40.
 
-`make check-ccs` played every vector of the five cells, 1,502 a corner and 9,012 in all, as a
+`make check-ccs` played every vector of the six cells, 1,726 a corner and 10,356 in all, as a
 PWL current into its own load in ngspice. Every vector passed. The worst vector of each
 corner is shown in the following table, with the error of its 50% crossing after
 `reference_time` against the same point's `cell_rise` or `cell_fall`, and the worst charge
@@ -187,12 +267,12 @@ error. The bounds are 5% or 2 ps, whichever is larger, and 2% of C·ΔV.
 
 | corner | vectors | worst delay | error (ps) | error (%) | share of bound | worst charge (%) | status |
 |---|---:|---|---:|---:|---:|---|---|
-| tt_027C_1v80 | 1502 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.00375738 | +1.02 | 3.46 | 0.51 | 1.22 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
-| tt_027C_1v80_rbb0v30 | 1502 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.00170445 | +1.05 | 2.88 | 0.53 | 1.28 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
-| tt_027C_1v80_rbb0v60 | 1502 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.0005 | +1.09 | 2.59 | 0.52 | 1.25 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
-| tt_125C_1v80 | 1502 | lpflow_inputiso1p_1 A>X rise at slew 1.07537 load 0.164805 | +21.78 | 1.84 | 0.37 | 1.19 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
-| tt_125C_1v80_rbb0v30 | 1502 | lpflow_clkbufkapwr_1 A>X rise at slew 1.07537 load 0.13093 | +23.32 | 1.81 | 0.36 | 1.21 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
-| tt_125C_1v80_rbb0v60 | 1502 | lpflow_inputiso1p_1 SLEEP>X rise at slew 0.202392 load 0.164805 | +23.97 | 1.79 | 0.36 | 1.26 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_027C_1v80 | 1726 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.00375738 | +1.02 | 3.46 | 0.51 | 1.22 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_027C_1v80_rbb0v30 | 1726 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.00170445 | +1.05 | 2.88 | 0.53 | 1.28 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_027C_1v80_rbb0v60 | 1726 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.0005 | +1.09 | 2.59 | 0.52 | 1.25 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_125C_1v80 | 1726 | lpflow_inputiso1p_1 A>X rise at slew 1.07537 load 0.164805 | +21.78 | 1.84 | 0.37 | 1.19 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_125C_1v80_rbb0v30 | 1726 | lpflow_clkbufkapwr_1 A>X rise at slew 1.07537 load 0.13093 | +23.32 | 1.81 | 0.36 | 1.21 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_125C_1v80_rbb0v60 | 1726 | lpflow_inputiso1p_1 SLEEP>X rise at slew 0.202392 load 0.164805 | +23.97 | 1.79 | 0.36 | 1.26 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
 
 The worst played delay of every corner, arc and edge is late, and the charge errors lie near
 1%. The vector starts where 0.5% of C·ΔV has already flowed and ends where 0.5% remains, and
@@ -205,39 +285,45 @@ vectors played, and it passes at every corner.
 The receiver capacitance check drives each input pin from the kit's ramp at the first slew of
 the index through 5 kohm, and compares the source-to-pin delay and the pin's 50%-to-90% time
 with those of the same driver into C1 and C2, interpolated at the pin's own 20%-to-80% time.
-The tables of lpflow_isobufsrc_2 pin A pass at tt_027C_1v80_rbb0v30 and tt_027C_1v80_rbb0v60
-(delay within 2.96%, 50%-to-90% time within 0.99%), and those two libraries carry them. Every
-other pin misses the 3% bound at every corner, so `flowell characterise` left its tables out of
-those libraries, and `signoff/pending` lists them under `ccs:receiver_capacitance`. The worst
-errors of each corner are shown in the following table.
+The pins of the latch are driven with the edges of their input sessions, SLEEP_B rising after
+the write of Q. The tables of lpflow_isobufsrc_2 pin A pass at tt_027C_1v80_rbb0v30 and
+tt_027C_1v80_rbb0v60 (delay within 2.95%, 50%-to-90% time within 0.99%), and those two
+libraries carry them. Every other pin misses the 3% bound at every corner, so `flowell
+characterise` left its tables out of those libraries, and `signoff/pending` lists them under
+`ccs:receiver_capacitance`. The worst errors of each corner are shown in the following table.
 
 | corner | pins left out | worst delay error (%) | worst 50%-to-90% error (%) |
 |---|---:|---|---|
-| tt_027C_1v80 | 7 | 5.15 (lpflow_inputiso1p_1 A rise) | 29.48 (lpflow_isobufsrc_2 SLEEP rise) |
-| tt_027C_1v80_rbb0v30 | 6 | 5.09 (lpflow_inputiso1p_1 A rise) | 26.99 (lpflow_clkinvkapwr_4 A fall) |
-| tt_027C_1v80_rbb0v60 | 6 | 5.09 (lpflow_inputiso1p_1 A rise) | 30.27 (lpflow_clkinvkapwr_4 A fall) |
-| tt_125C_1v80 | 7 | 4.96 (lpflow_inputiso1p_1 A rise) | 16.62 (lpflow_isobufsrc_2 SLEEP rise) |
-| tt_125C_1v80_rbb0v30 | 7 | 4.97 (lpflow_inputiso1p_1 A rise) | 18.00 (lpflow_clkinvkapwr_4 A fall) |
-| tt_125C_1v80_rbb0v60 | 7 | 5.20 (lpflow_inputiso1p_1 A rise) | 21.76 (lpflow_clkinvkapwr_4 A fall) |
+| tt_027C_1v80 | 9 | 5.21 (lpflow_inputiso1p_1 A rise) | 29.48 (lpflow_isobufsrc_2 SLEEP rise) |
+| tt_027C_1v80_rbb0v30 | 8 | 5.16 (lpflow_inputiso1p_1 A rise) | 26.99 (lpflow_clkinvkapwr_4 A fall) |
+| tt_027C_1v80_rbb0v60 | 8 | 5.15 (lpflow_inputiso1p_1 A rise) | 30.26 (lpflow_clkinvkapwr_4 A fall) |
+| tt_125C_1v80 | 9 | 5.03 (lpflow_inputiso1p_1 A rise) | 16.60 (lpflow_isobufsrc_2 SLEEP rise) |
+| tt_125C_1v80_rbb0v30 | 9 | 5.04 (lpflow_inputiso1p_1 A rise) | 18.00 (lpflow_clkinvkapwr_4 A fall) |
+| tt_125C_1v80_rbb0v60 | 9 | 5.25 (lpflow_inputiso1p_1 A rise) | 21.76 (lpflow_clkinvkapwr_4 A fall) |
 
-C1 sets the delay, which the model meets within 3.84% on the kapwr cells, 3.55% on
-lpflow_isobufsrc_2 and 5.20% on lpflow_inputiso1p_1. C2 sets the 50%-to-90% time, which misses
-by up to 3.9% on lpflow_clkbufkapwr_8, 11.6% on lpflow_clkbufkapwr_1, 30.3% on
-lpflow_clkinvkapwr_4, 29.5% on lpflow_isobufsrc_2 pin SLEEP and 5.1% on lpflow_inputiso1p_1. The charge that the output's swing draws through the gate-to-drain
-capacitance of the input devices flows at other times on a 5 kohm edge than on the ramp that
-measures C2, and a single C2 over the second half of the swing can't hold both. Taking C2 to
-the end of the window, with the charge that flows after the ramp, gave 13% to 37% on the
-buffers instead. Note that OpenSTA 3.1.0 reads pin-level receiver capacitance without a message
-but none of its delay calculators uses it.
+C1 sets the delay, which the model meets within 3.83% on the kapwr cells, 3.55% on
+lpflow_isobufsrc_2, 5.25% on lpflow_inputiso1p_1 and 4.59% on the latch. C2 sets the
+50%-to-90% time, which misses by up to 3.9% on lpflow_clkbufkapwr_8, 11.6% on
+lpflow_clkbufkapwr_1, 30.3% on lpflow_clkinvkapwr_4, 29.5% on lpflow_isobufsrc_2 pin SLEEP,
+5.1% on lpflow_inputiso1p_1 and 9.7% on the latch's pin D. The charge that the output's swing
+draws through the gate-to-drain capacitance of the input devices flows at other times on a
+5 kohm edge than on the ramp that measures C2, and a single C2 over the second half of the swing
+can't hold both. The earlier definition, which took C2 to the end of the window with the charge
+that flows after the ramp, missed by 13% to 37% on the two buffers in the libraries of
+84546f0. Note that OpenSTA
+3.1.0 reads pin-level receiver capacitance without a message but none of its delay calculators
+uses it.
 
-## 5. Grids
+## 6. Grids
 
 The grids of lpflow_clkbufkapwr_1 and lpflow_clkinvkapwr_4 were committed in 4ae2f41, that of
 lpflow_clkbufkapwr_8 in 427c9aa and those of lpflow_isobufsrc_2 and lpflow_inputiso1p_1 in
 2255f4f. Each was made by `flowell refine` (the command that `make grids` runs) from the kit's
 index, with `--jobs 3` or `--jobs 6`; the two isolation cells were refined by the binary of
-009b0c0. Their worst probe between grid points, against bilinear interpolation, is shown in
-the following table, as each run recorded it in `config/grids/`.
+009b0c0. The grid of lpflow_inputisolatch_1 was refined again with the final decks of the latch
+and committed in 604c82e. The refinement added one slew (1.07537 ns) to the kit's index. The
+worst probe of each grid between grid points, against bilinear interpolation, is shown in the
+following table, as each run recorded it in `config/grids/`.
 
 | cell | grid (slews × loads) | rounds | worst probe | error (%) | error (ps) | share of bound |
 |---|---|---:|---|---:|---:|---:|
@@ -246,44 +332,51 @@ the following table, as each run recorded it in `config/grids/`.
 | lpflow_clkinvkapwr_4 | 12 × 13 | 3 | tt_027C_1v80 cell_fall | 2.89 | 6.65 | 0.58 |
 | lpflow_isobufsrc_2 | 13 × 12 | 2 | tt_027C_1v80 SLEEP→X cell_fall | 2.82 | 0.88 | 0.44 |
 | lpflow_inputiso1p_1 | 10 × 7 | 1 | tt_125C_1v80 A→X cell_rise | 2.50 | 2.72 | 0.50 |
+| lpflow_inputisolatch_1 | 8 × 7 | 1 | tt_027C_1v80 D→Q cell_rise | 2.35 | 4.48 | 0.47 |
 
 The record of lpflow_isobufsrc_2 is the case of finding R10 of *Flowell design review*. The
 refinement added six slews, the most it may add on one axis, and five loads, and its worst
 probe of SLEEP→X fall, in the last slew interval (1.075 ns to 1.5 ns), is 0.44 of the bound.
-No grid holds a miss, so no table of the two cells is left out.
+No grid holds a miss, so no timing table of any cell is left out.
 
 The windows of the timing points now run until the output is within 0.5% of its final rail.
 The delays and slews of the committed samples moved by at most 0.084% (0.05 ps) against the
 samples built with the earlier 80% windows, so the grids were not refined again.
 
-## 6. Performance
+## 7. Performance
 
-The time of each stage of the run named above is shown in the following table, on 2 cores,
-beside the run at 1371ea7 and the run of the previous report (`.ci/run` at commit 1be35ec,
-three cells).
+The time of each stage of the run named above is shown in the following table, beside the first
+run with six cells (`.ci/run` at f97345f) and the run of the previous report (`.ci/run` at
+542719a, five cells). Each ran on a clean clone with an empty HOME on 2 cores; the run at
+f97345f was moved from cores 0 and 1 to cores 2 and 3 while it ran.
 
-| stage | 1be35ec, 3 cells (minutes) | 1371ea7, 5 cells (minutes) | 542719a, 5 cells (minutes) |
+| stage | 542719a, 5 cells (minutes) | f97345f, 6 cells (minutes) | 39e9d9e, 6 cells (minutes) |
 |---|---:|---:|---:|
-| test | 6.7 | 6.5 | 7.9 |
-| characterise | 8.6 | 18.9 | 21.9 |
-| crosscheck | 0.8 | 1.1 | 1.6 |
-| check-ccs | 1.7 | 2.7 | 3.3 |
-| signoff, with its three faults | 13.5 | 16.7 | 15.6 |
-| whole run | 31.3 | 45.9 | 50.3 |
+| test | 7.9 | 4.3 | 5.2 |
+| characterise | 21.9 | 33.4 | 26.8 |
+| crosscheck | 1.6 | 0.8 | 0.8 |
+| check-ccs | 3.3 | 1.6 | 1.9 |
+| signoff, with its three faults | 15.6 | 13.5 | 3.1 |
+| whole run | 50.3 | 53.6 | 37.8 |
 
-Both runs with five cells miss the 45 minutes that the plan allows on 2 cores, although they
-stay within the 60-minute limit of CI. The two runs simulated the same points and wrote
-identical libraries, yet the characterisation took 2,122 and 2,467 session-seconds, so the same
-work varies by 16% on this machine from run to run. Two parts of the method added in this
-release cost most of the growth. Every point of lpflow_isobufsrc_2 SLEEP→X with SLEEP rising and
-about half of those of lpflow_inputiso1p_1 SLEEP→X run the tail of section 3, which simulates
-the edge again out to 1 s: those two sessions took 589 s and 282 s at 542719a, against 170 s
-and 136 s for the other edge and arc of the same cells. The characteriser then runs the
-receiver check of every input pin when the cell's last session ends. After the run at 542719a
-the receiver check's blocks were put in the block cache (its key holds the whole deck, the
-capacitances included), so each planted fault's build simulates them only at the corner it
-changes; and `make` now builds only `flowell`, because each fault's copy rebuilt the unit tests
-too. Neither change moves a figure, and the closing run of this release measures them.
+The run at 39e9d9e took 37.8 minutes, within the 45 minutes that the plan allows on 2 cores.
+The run at f97345f missed them, and its signoff failed on two checks: its committed samples
+were out of date, and the bias fault's build characterised every cell with the flipped bias,
+where the latch's pulse-width search failed. Its characterisation took 3,862 session-seconds, against 3,113 at 39e9d9e for the same
+14,257 points. Three changes between the two runs account for most of the difference. Each
+timing point of the latch now runs its window and tail in one transient, so the SLEEP_B→Q
+session took 533 s instead of 1,135 s and the D→Q session 514 s instead of 665 s. A latch's
+timing point counts as eight in the pool's order, so those two sessions start first and no
+longer end the stage alone. The bias fault's build characterises lpflow_clkbufkapwr_1 alone and
+merges it alone, ccache gives each fault's copy the main build's objects, and the faults took
+153 s instead of 768 s.
+
+The five constraint sessions took 348 session-seconds at 39e9d9e (setup 52 s and 70 s, hold
+64 s and 61 s, pulse width 102 s), 11% of the characterisation, or about 2.9 minutes of the
+stage on two workers. Their 2,629 probes took 0.13 s each on average. The longest session is
+now lpflow_isobufsrc_2 SLEEP→X with SLEEP rising (617 s), whose every point runs a tail.
+Identical runs have differed by 16% on this machine, so the margin of 7.2 minutes to the plan's
+45 is about 19% of this run.
 
 The characterisation stage before and after the worker pool was measured once each, with the
 same five cells and grids, both with no cache, as `.ci/run` runs that stage, and pinned by
