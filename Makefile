@@ -53,15 +53,23 @@ $(FLOWELL): FORCE | deps
 # needs only one of them again. The other cells' files stay as they were built
 # but are not merged, since a corner whose configuration changed gives them a
 # header unlike the new one, and the merge refuses unlike headers.
+# build/cells/merged names the cells of the last build (* for every cell), and
+# changes only when they do, so a build of every cell after one of a single
+# cell characterises and merges every cell again.
 CHARACTERISE_CELL ?=
-build/cells/done: $(FLOWELL) config/flowell.toml $(GRIDS) $(wildcard decks/*.sp)
+MERGED_SET := $(or $(CHARACTERISE_CELL),*)
+build/cells/merged: FORCE
+	@mkdir -p $(dir $@)
+	@[ "$$(cat $@ 2>/dev/null)" = '$(MERGED_SET)' ] || echo '$(MERGED_SET)' > $@
+
+build/cells/done: $(FLOWELL) config/flowell.toml $(GRIDS) $(wildcard decks/*.sp) build/cells/merged
 	$(FLOWELL) characterise --jobs $(JOBS) $(if $(CHARACTERISE_CELL),--cell $(CHARACTERISE_CELL))
 	touch $@
 
 # A corner merges the cells that were written; a cell left out has no file there
 build/lib/%.lib: $(STAMPS)
 	@mkdir -p $(dir $@)
-	$(FLOWELL) merge --out $@ $(sort $(wildcard build/cells/$(word 3,$(subst /, ,$@))/$(or $(CHARACTERISE_CELL),*).lib))
+	$(FLOWELL) merge --out $@ $(sort $(wildcard build/cells/$(word 3,$(subst /, ,$@))/$(MERGED_SET).lib))
 
 build/samples/$(LIBRARY)__%.lib: $(STAMPS)
 	$(FLOWELL) merge --out $@ \

@@ -385,8 +385,9 @@ mode was read, not run. The findings and what was done are listed in the followi
        ``says`` line names; the kit's model section is loaded as one flattened file. A written
        timing point runs its window and tail in one transient; the bias fault's build
        characterises one cell again and merges it alone (``CHARACTERISE_CELL``); ccache
-       serves each fault's copy the main build's objects. The stage table of *Flowell characterisation report*,
-       section 7, gives the run that measures them: 37.8 minutes at 39e9d9e on 2 cores.
+       serves each fault's copy the main build's objects. The stage table of *Flowell
+       characterisation report*, section 7, gives the run that measures them: 37.8 minutes
+       at 39e9d9e on 2 cores.
    * - R31
      - serious
      - ``meas ... find ... at=`` the stop time fails with "out of interval" in about 30% of

@@ -171,9 +171,9 @@ interpolated in a plot whose scale is the group, because ngspice's ``interpolate
 increasing scale, and the results are echoed as ``flowell SERIES`` lines. The voltage and its
 derivative are taken from the offset on, on a scale counted from it, because ``deriv`` and
 ``interpolate`` fit polynomials in the scale's own values. On the absolute scale of a written
-point, 0.1 s after zero, those fits failed (``ft_polyfit ... failed``), and in the latch
-characterisation of this session the SLEEP_B to Q rise at tt_027C_1v80 got slopes of 0 and
--8.8e15 V/s among its samples, which the output current's own charge check caught at every
+point, 0.1 s after zero, those fits failed (``ft_polyfit ... failed``), and in a
+characterisation of the latch with the decks of 3df73c8 the SLEEP_B to Q rise at tt_027C_1v80
+got slopes of 0 and -8.8e15 V/s among its samples, which the output current's own charge check caught at every
 corner. A line that reports a failed fit now fails the session.
 
 With SLEEP_B low the latch holds Q, and an operating point settles the cell on Q = D whatever
@@ -213,15 +213,15 @@ ngspice takes 1e-11 of the largest step as its smallest, and ends a run at a tim
 but outside those units leaves the run a zero step (``Timestep too small ... timestep = 0``),
 which a 1 ms largest step allows at a 0.1 s stop, where a unit in the last place is 1.4e-17 s
 and the smallest step 1e-14 s. So the largest step is held to half the bound that closes the
-gap, 69 µs at a 0.1 s stop (``flow::largest_step_to``). In a cut of this session's SLEEP_B to Q
-timing deck, 36 points at six corners, a 1 ms largest step stopped 12 runs so; with the bound
+gap, 69 µs at a 0.1 s stop (``flow::largest_step_to``). In a cut of the SLEEP_B to Q timing
+deck of 2536150, 36 points at six corners, a 1 ms largest step stopped 12 runs so; with the bound
 none stopped, and the delays moved by less than 3e-5 of themselves. In a cut of the SLEEP_B
 input deck, breakpoints that started at the edge's first corner instead of the offset left the
 rising edge's charge 15% from a run with ten times the breakpoints; from the offset it agreed
 within 0.01%. The run uses Gear's rule, because the trapezoidal rule rang undamped through
 millisecond steps: at tt_027C_1v80, SLEEP_B to Q rise at 0.0231 ns and 3.4 fF, the
 nodes of the cell ended the tail up to 29 mV from their static levels by the trapezoidal rule
-and within 0.01 mV by Gear's, in decks of this session, and the delay moved by 0.002 ps.
+and within 0.01 mV by Gear's, in cut decks run before 2536150, and the delay moved by 0.002 ps.
 Every time is measured as a difference from the offset
 (``meas ... trig at=OFFSET targ ...``). Every absolute time that a ``meas`` or ``tran`` needs,
 such as the offset and the window's stop at each try, is rendered into the deck as text with
@@ -239,10 +239,10 @@ static 1.80 V, and ``a_381_369#`` at 0.88 V against 0.40 V, at tt_027C_1v80), an
 would cross the window again, and after a write the rest too. After a write the largest step is
 then the bound at the later stop, 1 ms (``tail_write_step``). The tail's distance from the
 window's end levels is 0 by construction. In a cut of the SLEEP_B to Q deck, 24 points at six
-corners run in this session, the single run took 0.73 s a point against 2.03 s for a window run
+corners run before 7fbd862, the single run took 0.73 s a point against 2.03 s for a window run
 and a tail run; the delays moved by less than 3e-5 of themselves, the charges by less than 2e-4
 of themselves (q_vpb by 1.7% of 2e-17 C), and the output current samples by less than 0.9% of
-their peak. In a cut of the D to Q deck, 18 points, it took 0.77 s a point against 0.92 s, and
+their peak. In a cut of the D to Q deck, 18 points run before eeae954, it took 0.77 s a point against 0.92 s, and
 the delays moved by less than 5e-5 of themselves. The input, receiver and energy sessions stop
 their written runs at the window's end, with the 69 µs largest step; the energy check's tail
 runs after its window, with the tail's decade marks counted from the offset.
@@ -411,7 +411,8 @@ pulse-width probe first writes Q opposite the new level as section 3 describes, 
 the new level. A SLEEP_B high pulse of width w follows from the offset, both of its edges at
 the table's slope, so a pulse narrower than the ramp time is a triangle that peaks between 50%
 and 100% of the swing. Its largest step is that of a written point's window, so it crosses the
-rest in coarse steps, and breakpoints four steps apart from the offset on keep the pulse's steps fine.
+rest in coarse steps, and breakpoints four steps apart from the offset on keep the pulse's
+steps fine.
 Both levels of D are searched, and the greater width is written. Every probe loads Q with the
 lightest load of the cell's index, runs at gmin 1e-15 and ends ``probe_settle_ns`` (2 ns) after
 its last edge. Its print step is 5 ps, which is also the largest step of a setup, hold or
@@ -612,11 +613,11 @@ flips the bias of tt_125C_1v80_rbb0v60 in a copy of the project, whose build cha
 lpflow_clkbufkapwr_1 again (``make CHARACTERISE_CELL=...``) and merges libraries of that cell
 alone, and its ``arcs`` check must fail. The other cells' files at that corner keep the
 reverse-biased ``voltage_map``, and ``flowell merge`` refuses cells whose headers differ, so a
-merge of every cell fails there. A build of every cell with the flipped
-bias fails instead, because the latch's pulse-width search then holds at both ends of its range
-(at 1 ps), which is no catch. Each fault's copy configures CMake afresh, and ccache gives it the
-main build's objects. Its two CCS faults, ``ccs_time_ps`` and ``ccs_swap_edges``, each run ``make check-ccs``
-with ``CCS_CELLS`` set to the one cell that their ``says`` line names, so they check that cell
+merge of every cell fails there. A build of every cell with the flipped bias fails instead,
+because the latch's pulse-width search then holds at both ends of its range (at 1 ps), which is
+no catch. Each fault's copy configures CMake afresh, and ccache gives it the main build's
+objects. Its two CCS faults, ``ccs_time_ps`` and ``ccs_swap_edges``, each run ``make
+check-ccs`` with ``CCS_CELLS`` set to the one cell that their ``says`` line names, so they check that cell
 alone. The parts of the design not built yet stand in ``signoff/pending``.
 
 Signoff sums the two edges of a pin's energy, so a swap of ``rise_power`` and ``fall_power``

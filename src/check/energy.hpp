@@ -85,7 +85,6 @@ struct EdgeLevels {
 // within this share of their swing
 constexpr double settle_share = 0.005;
 
-
 // The levels of one edge of flow::arc_edges; a written edge's output starts
 // at its written level and must lie within method.held_pct of it
 EdgeLevels edge_levels(const flow::CellContext& context, const Corner& corner, const flow::Arc& arc,

@@ -86,7 +86,7 @@ void run_sessions(const Options& options, const std::vector<spice::SessionPlan>&
 
     std::vector<size_t> sizes;
     for (const auto& plan : plans)
-        sizes.push_back(plan_points(plan) * plan.point_weight);
+        sizes.push_back(spice::pool_size(plan));
     for (const auto& search : searches)
         sizes.push_back(constraint_plan_size(search));
 

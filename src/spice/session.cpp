@@ -98,6 +98,14 @@ std::string SessionText::deck(const std::vector<size_t>& blocks_in_deck) const
     return text + end;
 }
 
+size_t pool_size(const SessionPlan& plan)
+{
+    size_t points = 0;
+    for (const auto& block : plan.blocks)
+        points += block.points.size();
+    return points * plan.point_weight;
+}
+
 SessionText render_session(const SessionPlan& plan)
 {
     Template    deck = Template::load(plan.template_path);

@@ -33,6 +33,10 @@ struct SessionPlan {
     size_t                 point_weight = 1;    // points of other sessions a point costs, for the pool's order
 };
 
+// A session's size for the pool's order: its points over every block, each
+// counted as plan.point_weight
+size_t pool_size(const SessionPlan& plan);
+
 struct SessionText {
     std::string              preamble;    // title and preamble parts
     std::vector<std::string> blocks;

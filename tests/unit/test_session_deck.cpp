@@ -135,6 +135,26 @@ TEST_F(SessionDeck, APointOfACellWithoutALatchWeighsOne)
     EXPECT_EQ(plan->point_weight, 1u);
 }
 
+TEST(SessionPoolSize, PointsOverEveryBlockTimesTheWeight)
+{
+    SessionPlan weighed;
+    weighed.blocks.resize(2);
+    weighed.blocks[0].points.resize(60);
+    weighed.blocks[1].points.resize(40);
+    weighed.point_weight = 8;
+
+    // a weighed session of 100 points lies between plain ones of 700 and 900
+    SessionPlan smaller, larger;
+    smaller.blocks.resize(1);
+    smaller.blocks[0].points.resize(700);
+    larger.blocks.resize(1);
+    larger.blocks[0].points.resize(900);
+    EXPECT_EQ(flowell::spice::pool_size(weighed), 800u);
+    EXPECT_GT(flowell::spice::pool_size(weighed), flowell::spice::pool_size(smaller));
+    EXPECT_LT(flowell::spice::pool_size(weighed), flowell::spice::pool_size(larger));
+    EXPECT_EQ(flowell::spice::pool_size(SessionPlan{}), 0u);
+}
+
 TEST_F(SessionDeck, ArcIsTheInvertingOne)
 {
     EXPECT_EQ(arc->related_pin, "A");
