@@ -12,9 +12,10 @@ xdut {{ports}} {{cell}}
 cload {{pin_node}} 0 {{first_load}}
 
 * tail run breakpoints, flat and outside every edge's window until a tail
-* sets them
+* sets them, and the clamps that start a tail from the window's end
 vbreak breaks 0 pwl(0 0 1 0)
 rbreak breaks 0 1meg
+{{tail_clamps}}
 
 .option noinit
 .control
@@ -168,73 +169,13 @@ if reached = 1
   if end_off gt {{settle_band}}
     if {{one_run}} = 1
       * a latch's point ran on to the tail's end already
+      set tail_from = "$window_end"
+      set tail_zero = "{{offset}}"
       setplot $edge_plot
     else
-      * tail breakpoints at the edge's own print step through the window, so
-      * the tail runs through the same levels at its end (coarser ones let the
-      * edge end as much as 17 mV away from them on the latch's D to Q fall),
-      * then growing
-      let window = $window_length
-      let tail_stop = {{tail_end}}
-      let break_lin = (vector(floor(window / step)) + 1) * step
-      let break_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
-      let break_geo = window * exp((vector(break_count) + 1) * ln({{tail_ratio}}))
-      let breaks = vector(2 * (length(break_lin) + break_count)) * 0
-      let break_index = 0
-      while break_index < length(break_lin)
-        let breaks[2 * break_index] = break_lin[break_index]
-        let break_index = break_index + 1
-      end
-      let geo_index = 0
-      while geo_index < break_count
-        let breaks[2 * (break_index + geo_index)] = break_geo[geo_index]
-        let geo_index = geo_index + 1
-      end
-      alter @vbreak[pwl] = breaks
-      alter @v{{related_node}}[pwl] = [ {{pwl}} ]
-      tran {{tail_step}} $&tail_stop 0 {{tail_step}}
-      alter @vbreak[pwl] = [ 0 0 1 0 ]
+*@ include tail.sp release
     end
-    let p_excess = -({{vpwr}} * i(vvpwr) + {{kapwr}} * i(vkapwr) + {{vgnd}} * i(vvgnd) + {{vpb}} * i(vvpb) + {{vnb}} * i(vvnb)) - $p_after
-
-    * each time's largest distance from a static level, and the tail run's
-    * distance from the window's end levels, which it must pass through
-    let deviation = time * 0
-    let window_off = vector($#settle_nodes)
-    let node_index = 0
-    foreach node $settle_nodes
-      let node_off = abs(v($node) - {$op_plot}.static_levels[node_index])
-      let deviation = deviation + (node_off - deviation) * (node_off gt deviation)
-      meas tran level_at_end find v($node) at=$window_end > /dev/null
-      let window_off[node_index] = abs(level_at_end - {$edge_plot}.end_levels[node_index])
-      let node_index = node_index + 1
-    end
-    let tail_off = vecmax(window_off)
-    set tail_off = "$&tail_off"
-    * excess power from the window's end to a decade after the first decade
-    * mark from which every node stays settled; the marks count from the offset
-    let mark = window * 10
-    let settled_at = 0
-    let tail_to = offset + {{tail_end}}
-    while mark * 10 le {{tail_end}}
-      let mark_at = offset + mark
-      meas tran off_after max deviation from=$&mark_at to=$&tail_to > /dev/null
-      if off_after le {{settle_band}}
-        let settled_at = mark * 10
-        break
-      end
-      let mark = mark * 10
-    end
-    if settled_at gt 0
-      let settled_end = offset + settled_at
-      meas tran e_tail integ p_excess from=$window_end to=$&settled_end
-      meas tran v_final find v({{pin_node}}) at=$&settled_end
-      set t_settled = "$&settled_at"
-      set e_tail = "$&e_tail"
-      set v_final = "$&v_final"
-    else
-      set tail_failed = 1
-    end
+*@ include tail.sp settle
   end
   setplot $edge_plot
 

@@ -123,7 +123,7 @@ Config read_config(const std::string& path)
     const toml::table& method = section(root, "method", path);
     only_keys(method, {"window_tries", "settle_ns", "settle_ns_at_last_load", "final_rail_pct", "start_ns",
                        "steps_per_window", "max_step_ps", "leakage_gmin", "tail_ratio",
-                       "tail_end_ms", "input_load_index", "input_slew_below_ns", "write_pulse_ns",
+                       "tail_end_ms", "end_tail_ratio", "input_load_index", "input_slew_below_ns", "write_pulse_ns",
                        "write_hold_ns", "write_rest_ms", "held_pct", "search_probes", "search_resolution_ps",
                        "search_step_ps", "search_first_step_ps", "search_range_ns", "probe_settle_ns"},
               path, "method");
@@ -147,6 +147,7 @@ Config read_config(const std::string& path)
         {"leakage_gmin",           0,  true,  false, none},
         {"tail_ratio",             1,  true,  false, 2},     // so a tail step stays shorter than its time
         {"tail_end_ms",            0,  true,  false, none},
+        {"end_tail_ratio",         1,  true,  false, 10},
         {"input_load_index",       1,  false, true,  none},
         {"input_slew_below_ns",    0,  true,  false, none},
         {"write_pulse_ns",         0,  true,  false, none},
@@ -184,6 +185,7 @@ Config read_config(const std::string& path)
     m.leakage_gmin           = values["leakage_gmin"];
     m.tail_ratio             = values["tail_ratio"];
     m.tail_end_ms            = values["tail_end_ms"];
+    m.end_tail_ratio         = values["end_tail_ratio"];
     m.input_load_index       = static_cast<int>(values["input_load_index"]);
     m.input_slew_below_ns    = values["input_slew_below_ns"];
     m.write_pulse_ns         = values["write_pulse_ns"];

@@ -34,6 +34,7 @@ struct Method {
     double leakage_gmin           = 0;    // also the gmin of every timing session
     double tail_ratio             = 0;    // and after it, each this factor later than the last
     double tail_end_ms            = 0;    // the tail run's end
+    double end_tail_ratio         = 0;    // a tail from the window's end: breakpoints each this factor later
     int    input_load_index       = 0;    // 1-based load index of the input sessions
     double input_slew_below_ns    = 0;    // pin capacitance at the slowest slew below this
     double write_pulse_ns         = 0;    // a latch's write pulse, 50% to 50%

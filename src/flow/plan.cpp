@@ -385,6 +385,27 @@ Fields tail_fields(const Method& method, double steps_per_window, double ratio)
             {"tail_step", format_spice(end / 1000)}};
 }
 
+Fields end_tail_fields(const std::string& decks_folder, const std::vector<std::string>& nodes, const Method& method)
+{
+    spice::Template tail   = spice::Template::load(decks_folder + "/tail.sp");
+    std::string     clamps = tail.render("source", {});
+    std::string     holds;
+    for (size_t k = 0; k < nodes.size(); ++k) {
+        Fields node_fields = {{"index", std::to_string(k)}, {"node", nodes[k]}};
+        clamps += tail.render("clamp", node_fields);
+        holds += tail.render("hold", node_fields);
+    }
+    return {{"tail_clamps", clamps},
+            {"tail_holds", holds},
+            {"end_tail_ratio", format_spice(method.end_tail_ratio)},
+            {"end_tail_step", format_spice(method.tail_end_ms * 1e-3 / 10)}};
+}
+
+Fields end_tail_fields(const CellContext& context, const Arc& arc)
+{
+    return end_tail_fields(context.decks_folder, split_whitespace(settle_nodes(context, arc)), context.config.method);
+}
+
 // ----------------------------------------------------------------------------
 // Public
 // ----------------------------------------------------------------------------
@@ -404,6 +425,8 @@ CellContext make_context(const Config& config, const liberty::KitHeader& kit, co
             throw Error(config.path, corner.line, "corner " + corner.name + " does not start with " + base
                         + ", the kit's name for its process, temperature and supply");
     }
+    spice::check_cell_devices(config.kit_netlist, cell,
+                              spice::section_file(config.kit_models, config.corners.front().process));
     return CellContext{config, kit, interface, spice::subckt_ports(config.kit_netlist, cell), decks_folder,
                        spice::subckt_inner_node_file(config.kit_netlist, cell)};
 }
@@ -502,6 +525,8 @@ spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, co
     auto plan = edge_session(context, arc, name, "timing.sp", points, chosen,
                              [&](size_t k, const ArcEdge& edge) { return timing_point_id(k, edge.output_rising); });
     plan.fields["settle_nodes"] = settle_nodes(context, arc);
+    for (const auto& [name, value] : end_tail_fields(context, arc))
+        plan.fields[name] = value;
     // a latch's point runs its window and tail in one transient
     plan.fields["one_run"] = context.cell.latch() != nullptr ? "1" : "0";
     if (context.cell.latch() != nullptr)

@@ -126,6 +126,16 @@ std::string settle_nodes(const CellContext& context, const Arc& arc);
 // tail_step (its print and largest step)
 spice::Fields tail_fields(const Method& method, double steps_per_window, double ratio);
 
+// The fields of decks/tail.sp for the settle nodes of an arc: tail_clamps,
+// the release source and a clamp a node for the preamble; tail_holds, the
+// alter lines that set each clamp to its node's level at the window's end;
+// end_tail_ratio and end_tail_step, the run's breakpoint ratio and largest step
+spice::Fields end_tail_fields(const CellContext& context, const Arc& arc);
+
+// The same for any nodes, with decks/tail.sp read from decks_folder
+spice::Fields end_tail_fields(const std::string& decks_folder, const std::vector<std::string>& nodes,
+                              const Method& method);
+
 // ----------------------------------------------------------------------------
 // Sessions
 // ----------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 
 #include <cmath>
 
+#include "common/error.hpp"
 #include "common/text.hpp"
 
 namespace flowell::measure {
@@ -64,6 +65,18 @@ double internal_energy(const spice::Record& record, bool output_rising, const Su
     double leaked = leakage.before * t_mid + leakage.after * (window - t_mid);
     double loaded = output_rising ? load * rail * (v_final - v_start) : 0.0;
     return supplied - leaked + e_tail - loaded;
+}
+
+TailComparison compare_tail(double from_end, double whole_run)
+{
+    if (!std::isfinite(from_end) || !std::isfinite(whole_run))
+        throw Error("a tail energy is not a number");
+    if (whole_run == 0)
+        throw Error("the whole run holds no tail energy to compare with");
+    TailComparison result;
+    result.error_pct = std::abs(from_end - whole_run) / std::abs(whole_run) * 100.0;
+    result.pass      = result.error_pct <= tail_bound_pct;
+    return result;
 }
 
 }  // namespace flowell::measure

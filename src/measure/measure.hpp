@@ -49,10 +49,23 @@ struct EdgeLeakage {
 // rail's voltage up to t_settled. The output must end the window within
 // final_rail_pct of the swing from its final rail. A node further than that
 // from its static level at the window's end (end_off) needs a tail that runs
-// past the window and passes through the window's end levels within the same
-// share (tail_off); without one, e_tail must be 0 and t_settled the window.
+// past the window from the window's end levels, within the same share
+// (tail_off); without one, e_tail must be 0 and t_settled the window.
 double internal_energy(const spice::Record& record, bool output_rising, const SupplyVoltages& supplies,
                        double load, double rail, const EdgeLeakage& leakage, double final_rail_pct);
+
+// A point's tail energy from the window's end against the same point's tail
+// from a run of the whole edge out to the tail's end, within this share of
+// the latter
+constexpr double tail_bound_pct = 1.0;
+
+struct TailComparison {
+    double error_pct = 0;
+    bool   pass      = false;
+};
+
+// An error when either energy is not a number or the whole run's is 0
+TailComparison compare_tail(double from_end, double whole_run);
 
 // Keys: v_start pre_off. A point whose latch output was written to level
 // (volts) before its edge fails unless the output starts the edge within

@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 #include "spice/models.hpp"
 
+#include <algorithm>
+#include <cctype>
 #include <cstdlib>
 #include <filesystem>
 #include <map>
@@ -14,6 +16,7 @@
 #include "common/files.hpp"
 #include "common/sha256.hpp"
 #include "common/text.hpp"
+#include "spice/netlist.hpp"
 
 namespace flowell::spice {
 
@@ -128,6 +131,130 @@ std::string section_file(const std::string& library_path, const std::string& sec
     }
     written[request] = path.string();
     return path.string();
+}
+
+// ----------------------------------------------------------------------------
+// Devices of a cell
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// NAME of a binned model NAME.N, else empty
+std::string bin_base(const std::string& name)
+{
+    size_t dot = name.rfind('.');
+    if (dot == std::string::npos || dot == 0 || dot + 1 == name.size())
+        return "";
+    for (size_t k = dot + 1; k < name.size(); ++k)
+        if (!std::isdigit(static_cast<unsigned char>(name[k])))
+            return "";
+    return name.substr(0, dot);
+}
+
+std::set<std::string> read_definitions(const std::string& models_path)
+{
+    std::string text = read_file(models_path);
+
+    // A .model or .subckt inside a subcircuit is local to it in ngspice, so
+    // only names defined outside every subcircuit are kept
+    std::set<std::string> names;
+    int                   depth  = 0;
+    int                   number = 0;
+    int                   opened = 0;
+    for (size_t start = 0; start < text.size();) {
+        size_t end = std::min(text.find('\n', start), text.size());
+        ++number;
+        size_t first = text.find_first_not_of(" \t\r", start);
+        if (first < end && text[first] == '.') {
+            auto        words = split_whitespace(text.substr(first, end - first));
+            std::string card  = to_lower(words[0]);
+            if (card == ".subckt" || card == ".model") {
+                if (words.size() < 2)
+                    throw Error(models_path, number, card + " without a name");
+                std::string name = to_lower(words[1]);
+                if (depth == 0) {
+                    names.insert(name);
+                    std::string base = bin_base(name);
+                    if (!base.empty())
+                        names.insert(base);
+                }
+                if (card == ".subckt" && depth++ == 0)
+                    opened = number;
+            } else if (card == ".ends") {
+                if (depth == 0)
+                    throw Error(models_path, number, ".ends outside every .subckt");
+                --depth;
+            }
+        }
+        start = end + 1;
+    }
+    if (depth > 0)
+        throw Error(models_path, opened, ".subckt without .ends");
+    if (names.empty())
+        throw Error(models_path + ": no .subckt or .model is defined");
+    return names;
+}
+
+}  // namespace
+
+std::shared_ptr<const std::set<std::string>> defined_devices(const std::string& models_path)
+{
+    static std::mutex                                                          mutex;
+    static std::map<std::string, std::shared_ptr<const std::set<std::string>>> read;
+    std::lock_guard<std::mutex>                                                lock(mutex);
+
+    auto found = read.find(models_path);
+    if (found != read.end())
+        return found->second;
+    auto names = std::make_shared<const std::set<std::string>>(read_definitions(models_path));
+    read[models_path] = names;
+    return names;
+}
+
+std::vector<std::string> subckt_devices(const std::string& text, const std::string& cell, const std::string& where)
+{
+    std::vector<std::string> devices;
+    bool                     inside = false;
+    for (const auto& line : netlist_lines(text)) {
+        auto        words = split_whitespace(line.text);
+        std::string first = to_lower(words[0]);
+        if (!inside) {
+            if (first == ".subckt" && words.size() >= 2 && to_lower(words[1]) == to_lower(cell))
+                inside = true;
+            continue;
+        }
+        if (first == ".ends")
+            return devices;
+        if (first[0] != 'x' && first[0] != 'm')
+            throw Error(where, line.number, "can't read '" + line.text + "' inside .subckt " + cell
+                        + "; only element lines Xn and Mn are read");
+
+        // the device's name is the last word before the first parameter,
+        // which may be written "w=1", "w =1" or "w = 1"
+        size_t named = 1;
+        while (named < words.size() && words[named].find('=') == std::string::npos)
+            ++named;
+        if (named < words.size() && words[named][0] == '=')
+            --named;
+        if (named < 3)
+            throw Error(where, line.number,
+                        "can't read '" + line.text + "' as an element: it needs a node and a device name");
+        std::string device = to_lower(words[named - 1]);
+        if (std::find(devices.begin(), devices.end(), device) == devices.end())
+            devices.push_back(device);
+    }
+    if (inside)
+        throw Error(where + ": .subckt " + cell + " has no .ends");
+    throw Error(where + ": no .subckt " + cell);
+}
+
+void check_cell_devices(const std::string& netlist_path, const std::string& cell, const std::string& models_path)
+{
+    auto defined = defined_devices(models_path);
+    for (const auto& device : subckt_devices(read_file(netlist_path), cell, netlist_path))
+        if (defined->count(device) == 0)
+            throw Error("cell " + cell + " uses device " + device + ", which the loaded model sections ("
+                        + models_path + ") do not define");
 }
 
 }  // namespace flowell::spice

@@ -12,7 +12,9 @@ namespace flowell::spice {
 using Fields = std::map<std::string, std::string>;
 
 // A template is cut into parts by lines "*@ part NAME"; the lines before the
-// first such line form the part "title".
+// first such line form the part "title". A line "*@ include FILE PART" is
+// replaced by the lines of part PART of template FILE, a path relative to the
+// including template's folder, rendered with the same fields.
 class Template {
 public:
     static Template load(const std::string& path);
@@ -28,8 +30,11 @@ public:
 private:
     struct Line {
         std::string text;
+        std::string file;    // the template that holds the line
         int         number = 0;
     };
+
+    static Template parse(const std::string& text, const std::string& name, std::vector<std::string>& open);
 
     std::string                              name_;
     std::map<std::string, std::vector<Line>> parts_;

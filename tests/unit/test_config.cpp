@@ -156,6 +156,7 @@ TEST(Config, ProjectFileReads)
     EXPECT_DOUBLE_EQ(method.leakage_gmin, 1e-15);
     EXPECT_DOUBLE_EQ(method.tail_ratio, 1.1);
     EXPECT_DOUBLE_EQ(method.tail_end_ms, 1000.0);
+    EXPECT_DOUBLE_EQ(method.end_tail_ratio, 2.0);
     EXPECT_EQ(method.input_load_index, 4);
     EXPECT_DOUBLE_EQ(method.input_slew_below_ns, 0.1);
 
@@ -286,7 +287,8 @@ TEST_F(ConfigFaults, MissingMethodKeyFails)
 
 TEST_F(ConfigFaults, MissingTailKeyFails)
 {
-    for (const char* line : {"tail_ratio             = 1.1\n", "tail_end_ms            = 1000.0\n"}) {
+    for (const char* line : {"tail_ratio             = 1.1\n", "tail_end_ms            = 1000.0\n",
+                             "end_tail_ratio         = 2.0\n"}) {
         SetUp();
         replace(line, "");
         std::string key     = std::string(line).substr(0, std::string(line).find(' '));
@@ -580,6 +582,28 @@ TEST_F(ConfigLimits, TailRatioJustBelowTwoPasses)
 {
     set_method("tail_ratio", "1.999");
     EXPECT_DOUBLE_EQ(read_config(path()).method.tail_ratio, 1.999);
+}
+
+TEST_F(ConfigLimits, EndTailRatioOfOneFails)
+{
+    expect_out_of_range("end_tail_ratio", "1.0");
+}
+
+TEST_F(ConfigLimits, EndTailRatioJustAboveOnePasses)
+{
+    set_method("end_tail_ratio", "1.001");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.end_tail_ratio, 1.001);
+}
+
+TEST_F(ConfigLimits, EndTailRatioOfTenFails)
+{
+    expect_out_of_range("end_tail_ratio", "10.0");
+}
+
+TEST_F(ConfigLimits, EndTailRatioJustBelowTenPasses)
+{
+    set_method("end_tail_ratio", "9.999");
+    EXPECT_DOUBLE_EQ(read_config(path()).method.end_tail_ratio, 9.999);
 }
 
 TEST_F(ConfigLimits, TailEndOfZeroFails)

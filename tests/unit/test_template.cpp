@@ -7,6 +7,8 @@
 #include <string>
 
 #include "common/error.hpp"
+#include "common/files.hpp"
+#include "scratch.hpp"
 #include "spice/template.hpp"
 
 using flowell::Error;
@@ -262,4 +264,82 @@ TEST(Template, TimingDeckHasEveryPartOfASession)
     for (const char* part : {"title", "preamble", "block", "point", "end"})
         EXPECT_TRUE(deck.has_part(part)) << part;
     EXPECT_EQ(deck.render("end", {}), "rusage netloadtime\necho flowell DONE\nquit\n.endc\n.end\n");
+}
+
+// ----------------------------------------------------------------------------
+// Included parts
+// ----------------------------------------------------------------------------
+
+namespace {
+
+const char* const shared_parts =
+    "* shared parts\n"
+    "*@ part run\n"
+    "tran {{step}} {{stop}}\n"
+    "*@ part bad\n"
+    "ok\n"
+    "meas {{unclosed\n";
+
+}  // namespace
+
+TEST(TemplateInclude, PartIsPlacedAtTheLineAndRenderedWithTheSameFields)
+{
+    flowell::test::ScratchFolder scratch;
+    flowell::write_file_atomic(scratch.path() / "shared.sp", shared_parts);
+    flowell::write_file_atomic(scratch.path() / "deck.sp",
+                               "deck {{cell}}\n*@ part point\nalter c1 {{load}}\n*@ include shared.sp run\nprint x\n");
+    Template deck = Template::load((scratch.path() / "deck.sp").string());
+    EXPECT_EQ(deck.render("point", {{"load", "1f"}, {"step", "1p"}, {"stop", "2n"}}),
+              "alter c1 1f\ntran 1p 2n\nprint x\n");
+}
+
+TEST(TemplateInclude, ErrorInAnIncludedLineNamesItsOwnFileAndLine)
+{
+    flowell::test::ScratchFolder scratch;
+    flowell::write_file_atomic(scratch.path() / "shared.sp", shared_parts);
+    flowell::write_file_atomic(scratch.path() / "deck.sp", "deck\n*@ part p\n*@ include shared.sp bad\n");
+    Template    deck    = Template::load((scratch.path() / "deck.sp").string());
+    std::string message = error_of([&] { deck.render("p", {}); });
+    EXPECT_NE(message.find("shared.sp:6:"), std::string::npos) << message;
+
+    flowell::write_file_atomic(scratch.path() / "own.sp", "t\n*@ part p\n*@ include shared.sp run\n{{a}}\n");
+    Template    own        = Template::load((scratch.path() / "own.sp").string());
+    std::string own_error  = error_of([&] { own.render("p", {{"step", "1p"}, {"stop", "2n"}}); });
+    EXPECT_NE(own_error.find("own.sp:4:"), std::string::npos) << own_error;
+}
+
+TEST(TemplateInclude, MissingFileFailsAtTheIncludeLine)
+{
+    flowell::test::ScratchFolder scratch;
+    flowell::write_file_atomic(scratch.path() / "deck.sp", "deck\n*@ part p\nx\n*@ include absent.sp run\n");
+    std::string message = error_of([&] { Template::load((scratch.path() / "deck.sp").string()); });
+    EXPECT_NE(message.find("deck.sp:4:"), std::string::npos) << message;
+    EXPECT_NE(message.find("absent.sp"), std::string::npos) << message;
+}
+
+TEST(TemplateInclude, MissingPartFailsAtTheIncludeLine)
+{
+    flowell::test::ScratchFolder scratch;
+    flowell::write_file_atomic(scratch.path() / "shared.sp", shared_parts);
+    flowell::write_file_atomic(scratch.path() / "deck.sp", "deck\n*@ include shared.sp nopart\n");
+    std::string message = error_of([&] { Template::load((scratch.path() / "deck.sp").string()); });
+    EXPECT_NE(message.find("deck.sp:2:"), std::string::npos) << message;
+    EXPECT_NE(message.find("no part nopart"), std::string::npos) << message;
+}
+
+TEST(TemplateInclude, TemplateThatIncludesItselfFails)
+{
+    flowell::test::ScratchFolder scratch;
+    flowell::write_file_atomic(scratch.path() / "a.sp", "a\n*@ part p\n*@ include b.sp q\n");
+    flowell::write_file_atomic(scratch.path() / "b.sp", "b\n*@ part q\n*@ include a.sp p\n");
+    std::string message = error_of([&] { Template::load((scratch.path() / "a.sp").string()); });
+    EXPECT_NE(message.find("b.sp:3:"), std::string::npos) << message;
+    EXPECT_NE(message.find("includes itself"), std::string::npos) << message;
+}
+
+TEST(TemplateInclude, IncludeWithoutItsPartFails)
+{
+    std::string message = error_of([] { Template::from_text("t\n*@ include shared.sp\n", "short.sp"); });
+    EXPECT_NE(message.find("short.sp:2:"), std::string::npos) << message;
+    EXPECT_NE(message.find("*@ include FILE PART"), std::string::npos) << message;
 }
