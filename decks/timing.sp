@@ -50,10 +50,11 @@ while tries < {{window_tries}}
   if {{one_run}} = 1
     * breakpoints at the print step from the offset through the window, then
     * growing by tail_ratio out to the tail's end, and a coarse largest step
-    * while the cell rests before the offset. A latch's point runs on to the
-    * tail's end at once: the latch's nodes relax for milliseconds after every
-    * edge measured, so each of its points runs its tail, and a second run
-    * would cross the window again, and after a write the rest too.
+    * while the cell rests before the offset. A point written before its edge
+    * runs on to the tail's end at once, because the latch's nodes relax for
+    * milliseconds after every edge measured, and a window run alone would
+    * need a largest step short enough to stop near the offset (69 us, not
+    * 1 ms) through the whole rest.
     let break_count = floor(window / step)
     let window_times = offset + (vector(break_count) + 1) * step
     let geo_count = floor(ln({{tail_end}} / window) / ln({{tail_ratio}}))
@@ -168,7 +169,7 @@ if reached = 1
   set tail_failed = 0
   if end_off gt {{settle_band}}
     if {{one_run}} = 1
-      * a latch's point ran on to the tail's end already
+      * a written point ran on to the tail's end already
       set tail_from = "$window_end"
       set tail_zero = "{{offset}}"
       setplot $edge_plot

@@ -127,12 +127,14 @@ double half_time(const CellContext& context, double slew)
 
 }  // namespace
 
-// A latch's timing point runs its tail to tail_end_ms on every edge: a D to
-// Q point cost 0.99 s in .ci/run at f97345f and a SLEEP_B to Q point 0.73 s
-// in a cut of its deck, against 0.07 s to 0.6 s for the other cells' points
-// in that run, so the pool, which starts the largest session first, counts
-// it as this many
-constexpr size_t latch_point_weight = 8;
+// A latch's timing point runs a tail on every edge. A SLEEP_B to Q point,
+// written first, runs its rest, window and tail in one transient and cost
+// 0.73 s in a cut of its deck at 7fbd862; a D to Q point, its tail started
+// from the window's end, cost 0.20 s in a one-cell run at 4672b37 against
+// 0.10 s for lpflow_isobufsrc_2 A to X there. The pool, which starts the
+// largest session first, counts each as this many points.
+constexpr size_t written_point_weight = 8;
+constexpr size_t latch_point_weight   = 2;
 
 // The rest before a latch's offset is taken in at least this many steps
 constexpr double write_steps = 100;
@@ -341,6 +343,10 @@ Fields edge_fields(const CellContext& context, const Corner& corner, const Arc& 
 
     fields["write_stops"] = write_stops(write ? &*write : nullptr, window, method.window_tries);
 
+    // a written point runs its window and tail in one transient, so that the
+    // tail does not cross the rest again
+    fields["one_run"] = write ? "1" : "0";
+
     // an enable arc's data input is a PWL, held at its level where nothing is written
     if (arc.enable_arc() && !write) {
         const liberty::Pin& data = context.cell.pin(arc.data_pin);
@@ -527,10 +533,8 @@ spice::SessionPlan timing_session(const CellContext& context, const Arc& arc, co
     plan.fields["settle_nodes"] = settle_nodes(context, arc);
     for (const auto& [name, value] : end_tail_fields(context, arc))
         plan.fields[name] = value;
-    // a latch's point runs its window and tail in one transient
-    plan.fields["one_run"] = context.cell.latch() != nullptr ? "1" : "0";
     if (context.cell.latch() != nullptr)
-        plan.point_weight = latch_point_weight;
+        plan.point_weight = arc.enable_arc() ? written_point_weight : latch_point_weight;
     return plan;
 }
 

@@ -242,11 +242,12 @@ TEST_F(LatchEnergySession, EveryRunOfAWrittenEdgeBreaksAtTheRestsLastDecade)
     }
 }
 
-TEST_F(LatchEnergySession, ALatchTimingPointWeighsEightForThePool)
+TEST_F(LatchEnergySession, AWrittenTimingPointWeighsEightAndADataPointTwoForThePool)
 {
     std::vector<flowell::flow::TablePoint> table = {{0.01, 0.0005}};
     for (const auto& arc : arcs)
-        EXPECT_EQ(flowell::flow::timing_session(*context, arc, table, flowell::flow::Edges::both).point_weight, 8u);
+        EXPECT_EQ(flowell::flow::timing_session(*context, arc, table, flowell::flow::Edges::both).point_weight,
+                  arc.enable_arc() ? 8u : 2u);
 }
 
 TEST(LatchLargestStep, SmallestStepStaysWithinTheStopsUnitsInTheLastPlace)

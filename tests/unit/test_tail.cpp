@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <iostream>
 #include <limits>
 #include <map>
 #include <string>
@@ -107,6 +108,65 @@ std::map<std::string, double> tail_energies(const flowell::spice::SessionPlan& p
     return energies;
 }
 
+// The middle grid point of every arc of the cell that is not written first,
+// and the fastest, lightest point, where the tails of the arcs whose middle
+// point settles within the window lie, at every corner and on both edges:
+// each tail from the window's end within 1% of the tail energy of a run of
+// the whole edge out to the tail's end (the one-run path of a written point),
+// and a point with a tail in one run has one in the other. The tails of the
+// edges named run at every corner (p0 is the middle point, p1 the other).
+void expect_tails_agree(const std::string& cell, const std::vector<std::string>& edges)
+{
+    flowell::test::ScratchFolder scratch;
+    auto config  = flowell::read_config("config/flowell.toml");
+    auto kit     = flowell::liberty::KitHeader::read(config.kit_header);
+    auto context = flowell::flow::make_context(config, kit, cell, "decks");
+    auto grid    = flowell::fit::read_grid("config/grids/" + cell + ".toml");
+    std::vector<flowell::flow::TablePoint> points = {
+        {grid.index_1[grid.index_1.size() / 2], grid.index_2[grid.index_2.size() / 2]},
+        {grid.index_1.front(), grid.index_2.front()}};
+
+    std::map<std::string, size_t> tailed;    // corners by arc and point
+    double                        worst = 0;
+    std::string                   worst_at;
+    for (const auto& arc : flowell::flow::cell_arcs(context.cell)) {
+        if (arc.enable_arc())
+            continue;
+        auto from_end = flowell::flow::timing_session(context, arc, points);
+        auto whole    = from_end;
+        for (auto& block : whole.blocks)
+            for (auto& point : block.points)
+                point.fields["one_run"] = "1";
+        auto ends   = tail_energies(from_end, scratch.path() / (from_end.name + "_end"));
+        auto wholes = tail_energies(whole, scratch.path() / (from_end.name + "_whole"));
+        ASSERT_EQ(ends.size(), 2u * 2u * config.corners.size()) << from_end.name;
+        ASSERT_EQ(wholes.size(), ends.size()) << from_end.name;
+
+        for (const auto& [point, energy] : ends) {
+            std::string where = cell + " " + arc.name() + " " + point;
+            ASSERT_EQ(wholes.count(point), 1u) << where;
+            EXPECT_EQ(energy != 0, wholes[point] != 0) << where << ": " << energy << " against " << wholes[point];
+            if (energy == 0 || wholes[point] == 0)
+                continue;
+            auto comparison = compare_tail(energy, wholes[point]);
+            EXPECT_TRUE(comparison.pass) << where << ": " << energy << " J against " << wholes[point] << " J, "
+                                         << comparison.error_pct << "%";
+            if (comparison.error_pct >= worst) {
+                worst    = comparison.error_pct;
+                worst_at = where;
+            }
+            ++tailed[arc.name() + " " + point.substr(point.find(' ') + 1)];
+        }
+    }
+
+    for (const auto& edge : edges)
+        EXPECT_EQ(tailed[edge], config.corners.size()) << cell << " " << edge;
+    size_t compared = 0;
+    for (const auto& [edge, corners] : tailed)
+        compared += corners;
+    std::cout << cell << ": " << compared << " tails compared, the worst " << worst << "% at " << worst_at << "\n";
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -163,57 +223,17 @@ TEST(TailFromEndNgspice, CapacitorDischargedThroughAResistor)
 // Kit cells through ngspice
 // ----------------------------------------------------------------------------
 
-// The middle grid point of every arc of the two isolation cells, and the
-// fastest, lightest point, where the tails of the arcs whose middle point
-// settles within the window lie, at every corner and on both edges: each
-// tail from the window's end within 1% of the tail energy of a run of the
-// whole edge out to the tail's end (the latch's one-run path), and a point
-// with a tail in one run has one in the other.
-TEST(TailFromEndNgspice, AgreesWithTheWholeRunAtEveryCorner)
+TEST(TailFromEndNgspice, AgreesWithTheWholeRunOnIsobufsrc2)
 {
-    flowell::test::ScratchFolder scratch;
-    auto config = flowell::read_config("config/flowell.toml");
-    auto kit    = flowell::liberty::KitHeader::read(config.kit_header);
+    expect_tails_agree("sky130_fd_sc_hd__lpflow_isobufsrc_2", {"SLEEP>X p0_fall"});
+}
 
-    std::map<std::string, size_t> tailed;    // corners by cell, arc and point
-    int                   compared = 0;
-    for (const std::string cell : {"sky130_fd_sc_hd__lpflow_isobufsrc_2", "sky130_fd_sc_hd__lpflow_inputiso1p_1"}) {
-        auto context = flowell::flow::make_context(config, kit, cell, "decks");
-        auto grid    = flowell::fit::read_grid("config/grids/" + cell + ".toml");
-        std::vector<flowell::flow::TablePoint> points = {
-            {grid.index_1[grid.index_1.size() / 2], grid.index_2[grid.index_2.size() / 2]},
-            {grid.index_1.front(), grid.index_2.front()}};
+TEST(TailFromEndNgspice, AgreesWithTheWholeRunOnInputiso1p1)
+{
+    expect_tails_agree("sky130_fd_sc_hd__lpflow_inputiso1p_1", {"SLEEP>X p0_rise", "SLEEP>X p1_fall", "A>X p1_fall"});
+}
 
-        for (const auto& arc : flowell::flow::cell_arcs(context.cell)) {
-            auto from_end = flowell::flow::timing_session(context, arc, points);
-            auto whole    = from_end;
-            whole.fields["one_run"] = "1";
-            auto ends  = tail_energies(from_end, scratch.path() / (from_end.name + "_end"));
-            auto wholes = tail_energies(whole, scratch.path() / (from_end.name + "_whole"));
-            ASSERT_EQ(ends.size(), 2u * 2u * config.corners.size()) << from_end.name;
-            ASSERT_EQ(wholes.size(), ends.size()) << from_end.name;
-
-            for (const auto& [point, energy] : ends) {
-                std::string where = cell + " " + arc.name() + " " + point;
-                ASSERT_EQ(wholes.count(point), 1u) << where;
-                EXPECT_EQ(energy != 0, wholes[point] != 0) << where << ": " << energy << " against " << wholes[point];
-                if (energy == 0 || wholes[point] == 0)
-                    continue;
-                auto comparison = compare_tail(energy, wholes[point]);
-                EXPECT_TRUE(comparison.pass) << where << ": " << energy << " J against " << wholes[point]
-                                             << " J, " << comparison.error_pct << "%";
-                ++compared;
-                ++tailed[cell + " " + arc.name() + " " + point.substr(point.find(' ') + 1)];
-            }
-        }
-    }
-
-    // the stack nodes tail at the middle point on these edges at every corner
-    // (p0 is the middle point, p1 the fastest, lightest one)
-    for (const std::string edge : {"sky130_fd_sc_hd__lpflow_isobufsrc_2 SLEEP>X p0_fall",
-                                   "sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP>X p0_rise",
-                                   "sky130_fd_sc_hd__lpflow_inputiso1p_1 SLEEP>X p1_fall",
-                                   "sky130_fd_sc_hd__lpflow_inputiso1p_1 A>X p1_fall"})
-        EXPECT_EQ(tailed[edge], config.corners.size()) << edge;
-    EXPECT_GE(compared, 4 * static_cast<int>(config.corners.size()));
+TEST(TailFromEndNgspice, AgreesWithTheWholeRunOnTheLatchsDataArc)
+{
+    expect_tails_agree("sky130_fd_sc_hd__lpflow_inputisolatch_1", {"D>Q p0_rise", "D>Q p0_fall"});
 }
