@@ -47,8 +47,10 @@ same process, because a session loads one model section.
 A deck template is a plain SPICE file with ``{{name}}`` fields, cut into parts by lines of the
 form ``*@ part NAME``. The lines before the first marker are the title. The session
 assembler renders the title and ``preamble`` once, the ``block`` part once a corner followed by
-the ``point`` part once a point, and the ``end`` part last. A field without a value, or a
-garbled field, is an error that names the template and its line. The templates are listed in
+the ``point`` part once a point, and the ``end`` part last. A line ``*@ include FILE PART``
+places a part of another template there, rendered with the same fields. A field without a
+value, or a garbled field, is an error that names the template and its line, in the included
+template where the line comes from one. The templates are listed in
 the following table.
 
 =====================  ============================================================
@@ -56,6 +58,7 @@ Template               Contents
 =====================  ============================================================
 ``supplies.sp``        the five supply and well sources and their ``alter`` lines
 ``timing.sp``          one arc: both output edges at every slew and load point
+``tail.sp``            a tail from the window's end: its clamps, run and energy
 ``input.sp``           one input pin: both edges at every slew, at one load
 ``leakage.sp``         one operating point a state, at gmin 1e-15
 ``leakage_latch.sp``   the latch: each state written, held and run to its end
@@ -146,15 +149,50 @@ next edge starts from the static state.
 
 A timing point therefore compares every node of the cell and its output, at the end of the
 window, with an operating point of the state after the edge. When one lies further than
-``final_rail_pct`` of the output's swing from its level, the point runs a tail. The tail is the
-same edge simulated again up to ``tail_end_ms``, with the breakpoints of a source of its own.
-They lie the print step apart through the window, as the edge's own time points do, so that
-the tail passes through the levels of the window's end, and then each ``tail_ratio`` times later than
-the last, so that the steps follow the decay. The excess of the supplies' power over the static
-power of the operating point is integrated from the end of the window to a decade after the
-first decade mark (the window times a power of ten) from which every node stays within
+``final_rail_pct`` of the output's swing from its level, the point runs a tail. The tail starts
+from the state at the end of the window (``decks/tail.sp``). A clamp on every node, a
+behavioural current source of 1 S towards a source set to the node's level at the end of the
+window, holds the nodes there while a release source is high. With the inputs at their final
+levels this state is the tail run's operating point, and the clamps let go within a tenth of the
+edge's print step. While the release source is low the clamps draw no current and add no
+conductance, so the window runs are unchanged. The tail run's time counts from the end of the
+window, out to ``tail_end_ms`` after the edge, with the breakpoints of a source of its own
+from the edge's print step, each ``end_tail_ratio`` times later than the last, so that the steps
+follow the decay. The excess of the supplies' power over the static power of the operating point
+is integrated from the release to a decade after the first decade mark (the window times a
+power of ten, counted from the edge's start) from which every node stays within
 ``final_rail_pct`` of its level. A point whose nodes have no such mark before ``tail_end_ms``
 fails with ``status=tail``.
+
+A capacitor released at v0 through a resistor to a source at v1 decays as exp(−t/RC), and the
+source gives it v1·C·(v1 − v0). The unit tests run this case through the tail's own parts of
+the deck, charging and discharging, and require that energy within 0.2% and the level one time
+constant on within 0.1% of the step. At the middle grid point and the fastest, lightest point of
+every arc of lpflow_isobufsrc_2 and lpflow_inputiso1p_1 and of the D to Q arc of
+lpflow_inputisolatch_1, at every corner and on both edges, the tests also run the same points
+as one transient of the whole edge out to ``tail_end_ms``, with breakpoints at the print step
+through the window and each ``tail_ratio`` (1.1) times later after it, which is how every tail
+was run before 4672b37. In the test run of f7930b8 the 62 tails agreed within 0.50% of the whole
+run's tail energy, against a bound of 1%. With an ``end_tail_ratio`` of 2 the worst was 1.33%
+(D to Q rise at tt_027C_1v80_rbb0v30, the fastest, lightest point).
+
+The tail energy is a small difference of large ones where the static power is high and the
+nodes settle late. At tt_027C_1v80_rbb0v60 a D to Q rise of the latch at 0.282 ns and 0.0627 pF
+settles 36.8 ms after its edge, while the static power is 20.9 pW, so the static energy over the
+tail is 7.7e-13 J against a tail of 2.9e-16 J. The supplies' power at the end of the tail differs
+from the operating point's by about 2e-16 W either way, which moves the tail energy by up to 3%
+with changes to the deck that leave the circuit as it was. The record of that point at d2a4515
+gave 2.80e-16 J; the same one-run deck with the released clamps added gave 2.91e-16 J, the tail
+from the window's end 2.92e-16 J, and a one run with breakpoints 1.02 apart 2.91e-16 J. In a cut
+of 112 D to Q points at tt_027C_1v80 of f7930b8, against tails from the window's end with
+breakpoints 1.03 apart, the tails 1.3 apart differed by 0.11% at the median and 1.33% at worst,
+those 1.1 apart by 0.06% and 1.19%, and the one runs by 0.11% and 1.11%.
+
+Before 4672b37 the tail was the same edge simulated again out to ``tail_end_ms``. The SLEEP to
+X rise session of lpflow_isobufsrc_2, whose every point runs a tail, then took 634 s against 88 s
+for its fall in the run at d2a4515. In a cut of its 156 points at tt_027C_1v80 with the tail
+from the window's end, run on one core, the points took 22.5 s of CPU time with breakpoints 1.3
+apart and 33.4 s with 1.1, against 15.9 s for the fall's points, so ``end_tail_ratio`` is 1.3.
 
 The timing deck also samples the load's voltage and its derivative for the output current, in
 the same transient. It finds the times at which the output crosses 51 shares of its swing,
@@ -230,22 +268,27 @@ to hold a picosecond 0.1 s after zero. For the same reason a charge up to a cros
 from the running integral ``integ`` at that crossing. The record then gives every time from the
 offset, as for any other point.
 
-Every timing point of the latch, written or not, runs on to its tail's end, ``tail_end_ms``
-after the offset, in the same transient, with breakpoints at the print step through the window
-and growing by ``tail_ratio`` after it, and its window's levels are read at the window's stop.
-Every D to Q and SLEEP_B to Q point needs its tail, because the latch's nodes relax for
-milliseconds after every edge measured (``a_560_413#`` ends a D to Q rise at 2.26 V against its
-static 1.80 V, and ``a_381_369#`` at 0.88 V against 0.40 V, at tt_027C_1v80), and a second run
-would cross the window again, and after a write the rest too. After a write the largest step is
-then the bound at the later stop, 1 ms (``tail_write_step``). The tail's distance from the
-window's end levels is 0 by construction. In a cut of the SLEEP_B to Q deck, 24 points at six
-corners run before 7fbd862, the single run took 0.73 s a point against 2.03 s for a window run
-and a tail run; the delays moved by less than 3e-5 of themselves, the charges by less than 2e-4
-of themselves (q_vpb by 1.7% of 2e-17 C), and the output current samples by less than 0.9% of
-their peak. In a cut of the D to Q deck, 18 points run before eeae954, it took 0.77 s a point against 0.92 s, and
-the delays moved by less than 5e-5 of themselves. The input, receiver and energy sessions stop
-their written runs at the window's end, with the 69 µs largest step; the energy check's tail
-runs after its window, with the tail's decade marks counted from the offset.
+Every timing point of the latch written before its edge runs on to its tail's end,
+``tail_end_ms`` after the offset, in the same transient, with breakpoints at the print step
+through the window and growing by ``tail_ratio`` after it, and its window's levels are read at
+the window's stop. Every D to Q and SLEEP_B to Q point needs its tail, because the latch's
+nodes relax for milliseconds after every edge measured (``a_560_413#`` ends a D to Q rise at
+2.26 V against its static 1.80 V, and ``a_381_369#`` at 0.88 V against 0.40 V, at
+tt_027C_1v80). A written point's window run alone would have to stop near the offset, which
+holds its largest step to 69 µs through the rest, so after a write the one run's largest step is
+the bound at the later stop, 1 ms (``tail_write_step``). The tail's distance from the window's
+end levels is 0 by construction. In a cut of the SLEEP_B to Q deck, 24 points at six corners run
+before 7fbd862, the single run took 0.73 s a point against 2.03 s for a window run and a tail
+run; the delays moved by less than 3e-5 of themselves, the charges by less than 2e-4 of
+themselves (q_vpb by 1.7% of 2e-17 C), and the output current samples by less than 0.9% of
+their peak. The D to Q points are not written, so they run their window and then the tail from
+the window's end, as every other cell's points do. In a cut of 112 D to Q points at tt_027C_1v80
+of f7930b8 this took 27.2 s of CPU time against 75.5 s for one run each out to
+``tail_end_ms``, and the delays of the two agreed within 1.7e-4 of themselves and their charge
+from VPWR within 7e-4 of itself. The
+input, receiver and energy sessions stop their written runs at the window's end, with the
+69 µs largest step; the energy check's tail runs after its window, with the tail's decade marks
+counted from the offset.
 
 The SLEEP_B input session measures the rising edge after a write and the falling edge from the
 open latch, both with D high (``flow::input_edges``). The D input session runs with

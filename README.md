@@ -59,6 +59,7 @@ biased as VNB = VGND − Vrbb and VPB = VPWR + Vrbb.
 | `make crosscheck` | checks the merged libraries' internal energy and leakage, and the latch's setup, hold and pulse width, at one point against ngspice (`flowell crosscheck`) |
 | `make check-ccs` | plays every output current vector of the merged libraries into its load in ngspice and checks each input pin's receiver capacitance against the transistor netlist, or that `signoff/pending` lists it as left out (`flowell playback`) |
 | `make bench` | characterises every cell afresh on one core and writes points a second, core-minutes and the share of model loading by session kind to `reports/bench.md` |
+| `scripts/bench --stages LOG...` | copies the stage table of each `.ci/run` log, with its commit, workers and cores, into the last section of `reports/bench.md` |
 | `make CHARACTERISE_CELL=CELL` | characterises that cell alone, keeps the other cells' files as built and merges libraries of that cell alone; a later `make` characterises and merges every cell again |
 | `make JOBS=N` | runs the sessions of every cell on one pool of N ngspice workers, the longest first (default: one a core, `nproc`) |
 
