@@ -272,5 +272,113 @@ class WorstReceivers(unittest.TestCase):
             report_figures.worst_receivers(["flowell: c done\n"])
 
 
+LIBRARY = """library (x) {
+  cell (c) {
+    pin (Y) {
+      timing () {
+        cell_rise (t) {
+          values ("1.0, 2.0");
+        }
+      }
+      internal_power () {
+        rise_power (p) {
+          values ("0.5, 0.25");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+class CompareLibraries(unittest.TestCase):
+
+    def compare(self, old, new):
+        return report_figures.compare_libraries(old, new, "x.lib")
+
+    def test_equal_libraries_differ_nowhere(self):
+        worst, differing, count = self.compare(LIBRARY, LIBRARY)
+        self.assertEqual(differing, 0)
+        self.assertEqual(worst["other"], (0.0, 0))
+
+    def test_timing_value_counts_apart_from_internal_power(self):
+        worst, differing, _ = self.compare(LIBRARY, LIBRARY.replace("2.0", "2.002"))
+        self.assertEqual(differing, 1)
+        self.assertAlmostEqual(worst["other"][0], 0.0998, places=3)
+        self.assertEqual(worst["internal_power"], (0.0, 0))
+
+    def test_worst_of_unequal_values_either_way(self):
+        first = LIBRARY.replace("1.0, 2.0", "1.01, 2.0")
+        second = LIBRARY.replace("1.0, 2.0", "1.0, 2.04")
+        self.assertEqual(self.compare(LIBRARY, first)[0]["other"][1], 6)
+        self.assertAlmostEqual(self.compare(LIBRARY, second)[0]["other"][0], 1.9608, places=3)
+        both = LIBRARY.replace("1.0, 2.0", "1.01, 2.04")
+        self.assertAlmostEqual(self.compare(LIBRARY, both)[0]["other"][0], 1.9608, places=3)
+        reverse = LIBRARY.replace("1.0, 2.0", "1.04, 2.01")
+        self.assertAlmostEqual(self.compare(LIBRARY, reverse)[0]["other"][0], 3.8462, places=3)
+
+    def test_internal_power_value_counts_apart(self):
+        worst, _, _ = self.compare(LIBRARY, LIBRARY.replace("0.25", "0.3"))
+        self.assertAlmostEqual(worst["internal_power"][0], 16.667, places=2)
+        self.assertEqual(worst["internal_power"][1], 11)
+        self.assertEqual(worst["other"], (0.0, 0))
+
+    def test_value_missing_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            self.compare(LIBRARY, LIBRARY.replace("1.0, 2.0", "1.0"))
+
+    def test_unclosed_group_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            self.compare(LIBRARY, LIBRARY.rstrip().rstrip("}"))
+
+    def test_number_in_another_group_fails(self):
+        moved = LIBRARY.replace("internal_power () {", "timing () {")
+        with self.assertRaises(report_figures.ReportError):
+            self.compare(LIBRARY, moved)
+
+
+def timing_log(*points):
+    return "\n".join(f"flowell POINT block={block} id={point} status=ok t_mid=1e-11 e_tail={energy}"
+                     for block, point, energy in points) + "\nflowell DONE\n"
+
+
+class CompareTails(unittest.TestCase):
+
+    def test_no_tail_in_either_run(self):
+        log = timing_log(("tt", "p0_rise", 0), ("tt", "p1_rise", 0))
+        self.assertIsNone(report_figures.compare_tails(log, log, "x.log"))
+
+    def test_median_and_worst_either_way(self):
+        old = timing_log(("tt", "p0_rise", 1e-16), ("tt", "p1_rise", 2e-16), ("ss", "p0_rise", 4e-16))
+        new = timing_log(("tt", "p0_rise", 1.01e-16), ("tt", "p1_rise", 1.9e-16), ("ss", "p0_rise", 4.08e-16))
+        count, one_only, median, (worst, point) = report_figures.compare_tails(old, new, "x.log")
+        self.assertEqual((count, one_only), (3, 0))
+        self.assertAlmostEqual(median, 2.0)
+        self.assertAlmostEqual(worst, 5.0)
+        self.assertEqual(point, ("tt", "p1_rise"))
+        count, one_only, median, (worst, point) = report_figures.compare_tails(new, old, "x.log")
+        self.assertEqual(point, ("tt", "p1_rise"))
+
+    def test_tail_in_one_run_only_is_counted(self):
+        old = timing_log(("tt", "p0_rise", 1e-16), ("tt", "p1_rise", 0))
+        new = timing_log(("tt", "p0_rise", 1e-16), ("tt", "p1_rise", 3e-17))
+        self.assertEqual(report_figures.compare_tails(old, new, "x.log")[:2], (1, 1))
+
+    def test_other_points_fail(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.compare_tails(timing_log(("tt", "p0_rise", 1e-16)),
+                                         timing_log(("tt", "p9_rise", 1e-16)), "x.log")
+
+    def test_failed_point_fails(self):
+        failed = "flowell POINT block=tt id=p0_rise status=window window=1e-9 v_end=0.3\n"
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.compare_tails(failed, failed, "x.log")
+
+    def test_garbled_energy_fails(self):
+        garbled = timing_log(("tt", "p0_rise", "1e-1x6"))
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.compare_tails(garbled, garbled, "x.log")
+
+
 if __name__ == "__main__":
     unittest.main()
