@@ -55,18 +55,18 @@ alter vhold{{index}} dc = $&hold_level
     let tail_off = vecmax(window_off)
     set tail_off = "$&tail_off"
 
-    * settle marks
-    let mark = window * 10
+    * The first decade mark at or after the last fall of the largest distance
+    * through the band is the first from which every node stays settled. The
+    * distance starts the run above the band, so a run that ends within it
+    * crosses it.
     let settled_at = 0
-    let tail_to = $tail_zero + {{tail_end}}
-    while mark * 10 le {{tail_end}}
-      let mark_at = $tail_zero + mark
-      meas tran off_after max deviation from=$&mark_at to=$&tail_to > /dev/null
-      if off_after le {{settle_band}}
+    if deviation[length(deviation) - 1] le {{settle_band}}
+      meas tran last_off when deviation={{settle_band}} fall=last > /dev/null
+      let decades = ceil(log10((last_off - $tail_zero) / window))
+      let mark = window * 10 ^ (decades + (decades lt 1) * (1 - decades))
+      if mark * 10 le {{tail_end}}
         let settled_at = mark * 10
-        break
       end
-      let mark = mark * 10
     end
     if settled_at gt 0
       let settled_end = $tail_zero + settled_at

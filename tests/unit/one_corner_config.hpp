@@ -38,7 +38,7 @@ inline std::string one_corner_config(const std::string& cell, const std::string&
            "leakage_gmin           = 1e-15\n"
            "tail_ratio             = 1.1\n"
            "tail_end_ms            = 1000.0\n"
-           "end_tail_ratio         = 1.3\n"
+           "end_tail_ratio         = 1.5\n"
            "input_load_index       = " + settings.input_load_index + "\n"
            "input_slew_below_ns    = " + settings.input_slew_below_ns + "\n"
            "write_pulse_ns         = 0.8\n"

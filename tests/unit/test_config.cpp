@@ -156,7 +156,7 @@ TEST(Config, ProjectFileReads)
     EXPECT_DOUBLE_EQ(method.leakage_gmin, 1e-15);
     EXPECT_DOUBLE_EQ(method.tail_ratio, 1.1);
     EXPECT_DOUBLE_EQ(method.tail_end_ms, 1000.0);
-    EXPECT_DOUBLE_EQ(method.end_tail_ratio, 1.3);
+    EXPECT_DOUBLE_EQ(method.end_tail_ratio, 1.5);
     EXPECT_EQ(method.input_load_index, 4);
     EXPECT_DOUBLE_EQ(method.input_slew_below_ns, 0.1);
 
@@ -288,7 +288,7 @@ TEST_F(ConfigFaults, MissingMethodKeyFails)
 TEST_F(ConfigFaults, MissingTailKeyFails)
 {
     for (const char* line : {"tail_ratio             = 1.1\n", "tail_end_ms            = 1000.0\n",
-                             "end_tail_ratio         = 1.3\n"}) {
+                             "end_tail_ratio         = 1.5\n"}) {
         SetUp();
         replace(line, "");
         std::string key     = std::string(line).substr(0, std::string(line).find(' '));

@@ -22,7 +22,7 @@ max_step_ps            = 10.0
 leakage_gmin           = 1e-15
 tail_ratio             = 1.1
 tail_end_ms            = 1000.0
-end_tail_ratio         = 1.3
+end_tail_ratio         = 1.5
 input_load_index       = 4
 input_slew_below_ns    = 0.1
 write_pulse_ns         = 0.8
