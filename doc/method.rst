@@ -161,8 +161,9 @@ from the edge's print step, each ``end_tail_ratio`` times later than the last, s
 follow the decay. The excess of the supplies' power over the static power of the operating point
 is integrated from the release to a decade after the first decade mark (the window times a
 power of ten, counted from the edge's start) from which every node stays within
-``final_rail_pct`` of its level. A point whose nodes have no such mark before ``tail_end_ms``
-fails with ``status=tail``.
+``final_rail_pct`` of its level, the first mark at or after the last time the largest distance
+falls through that band. A point whose nodes have no such mark before ``tail_end_ms`` fails with
+``status=tail``.
 
 A capacitor released at v0 through a resistor to a source at v1 decays as exp(−t/RC), and the
 source gives it v1·C·(v1 − v0). The unit tests run this case through the tail's own parts of
@@ -172,27 +173,35 @@ every arc of lpflow_isobufsrc_2 and lpflow_inputiso1p_1 and of the D to Q arc of
 lpflow_inputisolatch_1, at every corner and on both edges, the tests also run the same points
 as one transient of the whole edge out to ``tail_end_ms``, with breakpoints at the print step
 through the window and each ``tail_ratio`` (1.1) times later after it, which is how every tail
-was run before 4672b37. In the test run of f7930b8 the 62 tails agreed within 0.50% of the whole
-run's tail energy, against a bound of 1%. With an ``end_tail_ratio`` of 2 the worst was 1.33%
-(D to Q rise at tt_027C_1v80_rbb0v30, the fastest, lightest point).
+was run before 4672b37. In the test run of 5ae1ef7 the 62 tails agreed within 0.78% of the whole
+run's tail energy, against a bound of 1%, the worst on the latch (D to Q rise at
+tt_027C_1v80_rbb0v60, the fastest, lightest point); the worst of lpflow_isobufsrc_2 was 0.18%
+and of lpflow_inputiso1p_1 0.27%. With breakpoints 1.3 apart the worst was 0.50%, and with 2
+apart 1.33%.
+
+The breakpoints' ratio sets the tail's cost. The SLEEP to X rise session of
+lpflow_isobufsrc_2, whose every point runs a tail, was rendered with each ratio from the decks of
+5ae1ef7 and run beside its fall session, each on one core of four. The rise took 117.6 s of CPU
+time with breakpoints 2 apart, 127.6 s with 1.5 and 140.9 s with 1.3, against 92.7 s for the
+fall, so ``end_tail_ratio`` is 1.5. Before 4672b37 the tail was the same edge simulated again out
+to ``tail_end_ms``, and in the run at d2a4515 that rise session took 634 s against 88 s for its
+fall.
 
 The tail energy is a small difference of large ones where the static power is high and the
 nodes settle late. At tt_027C_1v80_rbb0v60 a D to Q rise of the latch at 0.282 ns and 0.0627 pF
 settles 36.8 ms after its edge, while the static power is 20.9 pW, so the static energy over the
-tail is 7.7e-13 J against a tail of 2.9e-16 J. The supplies' power at the end of the tail differs
-from the operating point's by about 2e-16 W either way, which moves the tail energy by up to 3%
-with changes to the deck that leave the circuit as it was. The record of that point at d2a4515
-gave 2.80e-16 J; the same one-run deck with the released clamps added gave 2.91e-16 J, the tail
-from the window's end 2.92e-16 J, and a one run with breakpoints 1.02 apart 2.91e-16 J. In a cut
-of 112 D to Q points at tt_027C_1v80 of f7930b8, against tails from the window's end with
-breakpoints 1.03 apart, the tails 1.3 apart differed by 0.11% at the median and 1.33% at worst,
-those 1.1 apart by 0.06% and 1.19%, and the one runs by 0.11% and 1.11%.
-
-Before 4672b37 the tail was the same edge simulated again out to ``tail_end_ms``. The SLEEP to
-X rise session of lpflow_isobufsrc_2, whose every point runs a tail, then took 634 s against 88 s
-for its fall in the run at d2a4515. In a cut of its 156 points at tt_027C_1v80 with the tail
-from the window's end, run on one core, the points took 22.5 s of CPU time with breakpoints 1.3
-apart and 33.4 s with 1.1, against 15.9 s for the fall's points, so ``end_tail_ratio`` is 1.3.
+tail is 7.7e-13 J against a tail of 2.9e-16 J. Over the settled part of the tail the supplies'
+power differs from the operating point's by about 2e-16 W either way, and the tail energy of that
+point moves by up to 4% with changes to the deck that leave the circuit as it was. Its record at
+d2a4515 gave 2.80e-16 J; the same one-run deck with the released clamps added gave 2.91e-16 J,
+the tail from the window's end 2.92e-16 J with breakpoints 1.1 apart, and a one run with
+breakpoints 1.02 apart 2.91e-16 J. Taking the static power from the run's own last time point
+instead of the operating point left the spread as it was (2.80e-16 J to 2.93e-16 J). In a cut
+of 112 D to Q points at tt_027C_1v80 from the decks of f7930b8, against tails from the window's
+end with breakpoints 1.03 apart, the tails with breakpoints 1.5 apart differed by 0.13% at the
+median and 1.20% at worst, those 1.3 apart by 0.11% and 1.33%, those 1.1 apart by 0.06% and
+1.19%, and the one runs by 0.11% and 1.11%. The latch's tail energies are therefore known to
+about 1%, and to a few percent at the reverse-biased corners at 27 C.
 
 The timing deck also samples the load's voltage and its derivative for the output current, in
 the same transient. It finds the times at which the output crosses 51 shares of its swing,

@@ -291,18 +291,39 @@ LIBRARY = """library (x) {
 """
 
 
+VECTORS = """library (x) {
+  cell (c) {
+    pin (Y) {
+      timing () {
+        output_current_rise () {
+          vector (ccs) {
+            index_3 ("0.1, 0.2");
+            values ("1e-3, 2e-3");
+          }
+          vector (ccs) {
+            index_3 ("0.5");
+            values ("4e-3");
+          }
+        }
+      }
+    }
+  }
+}
+"""
+
+
 class CompareLibraries(unittest.TestCase):
 
     def compare(self, old, new):
         return report_figures.compare_libraries(old, new, "x.lib")
 
     def test_equal_libraries_differ_nowhere(self):
-        worst, differing, count = self.compare(LIBRARY, LIBRARY)
-        self.assertEqual(differing, 0)
+        worst, differing, count, resampled = self.compare(LIBRARY, LIBRARY)
+        self.assertEqual((differing, resampled), (0, 0))
         self.assertEqual(worst["other"], (0.0, 0))
 
     def test_timing_value_counts_apart_from_internal_power(self):
-        worst, differing, _ = self.compare(LIBRARY, LIBRARY.replace("2.0", "2.002"))
+        worst, differing, _, _ = self.compare(LIBRARY, LIBRARY.replace("2.0", "2.002"))
         self.assertEqual(differing, 1)
         self.assertAlmostEqual(worst["other"][0], 0.0998, places=3)
         self.assertEqual(worst["internal_power"], (0.0, 0))
@@ -318,14 +339,37 @@ class CompareLibraries(unittest.TestCase):
         self.assertAlmostEqual(self.compare(LIBRARY, reverse)[0]["other"][0], 3.8462, places=3)
 
     def test_internal_power_value_counts_apart(self):
-        worst, _, _ = self.compare(LIBRARY, LIBRARY.replace("0.25", "0.3"))
-        self.assertAlmostEqual(worst["internal_power"][0], 16.667, places=2)
+        worst, _, _, _ = self.compare(LIBRARY, LIBRARY.replace("0.25", "0.3"))
+        self.assertAlmostEqual(worst["internal_power"][0], 10.0)
         self.assertEqual(worst["internal_power"][1], 11)
         self.assertEqual(worst["other"], (0.0, 0))
 
     def test_value_missing_fails(self):
         with self.assertRaises(report_figures.ReportError):
             self.compare(LIBRARY, LIBRARY.replace("1.0, 2.0", "1.0"))
+
+    def test_vector_with_other_time_points_is_counted_apart(self):
+        old = VECTORS
+        new = VECTORS.replace('index_3 ("0.1, 0.2")', 'index_3 ("0.1, 0.25, 0.3")').replace(
+            'values ("1e-3, 2e-3")', 'values ("1e-3, 5e-3, 1e-4")')
+        worst, differing, count, resampled = self.compare(old, new)
+        self.assertEqual((differing, resampled), (0, 1))
+        self.assertEqual(count, 2)
+
+    def test_vector_with_the_same_time_points_is_compared(self):
+        new = VECTORS.replace('values ("1e-3, 2e-3")', 'values ("1e-3, 2.1e-3")')
+        worst, differing, count, resampled = self.compare(VECTORS, new)
+        self.assertEqual((differing, resampled), (1, 0))
+        self.assertAlmostEqual(worst["other"][0], 4.7619, places=3)
+
+    def test_internal_power_row_scales_its_difference(self):
+        new = LIBRARY.replace("0.5, 0.25", "0.5, 0.26")
+        worst, _, _, _ = self.compare(LIBRARY, new)
+        self.assertAlmostEqual(worst["internal_power"][0], 2.0)
+
+    def test_line_missing_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            self.compare(LIBRARY, LIBRARY.replace('          values ("1.0, 2.0");\n', ""))
 
     def test_unclosed_group_fails(self):
         with self.assertRaises(report_figures.ReportError):
