@@ -388,11 +388,12 @@ mode was read, not run. The findings and what was done are listed in the followi
      - Every probe has a 5 ps largest step and a fixed window; the pool, make, the unit tests
        and every fault's build run one worker a core; each CCS fault checks the cell its
        ``says`` line names; the kit's model section is loaded as one flattened file. A written
-       timing point runs its window and tail in one transient; the bias fault's build
-       characterises one cell again and merges it alone (``CHARACTERISE_CELL``); ccache
-       serves each fault's copy the main build's objects. The stage table of *Flowell
-       characterisation report*, section 7, gives the run that measures them: 37.8 minutes
-       at 39e9d9e on 2 cores.
+       timing point runs its window and tail in one transient, and every other point starts
+       its tail from the state at the window's end; the bias fault's build characterises one
+       cell again and merges it alone (``CHARACTERISE_CELL``); ccache serves each fault's copy
+       the main build's objects. The stage table of *Flowell characterisation report*,
+       section 7, gives the runs that measure them: 37.8 minutes at 39e9d9e and 27.9 minutes
+       at 5ae1ef7 on 2 cores, and 15.9 minutes at 0e3fd37 on 8.
    * - R31
      - serious
      - ``meas ... find ... at=`` the stop time fails with "out of interval" in about 30% of

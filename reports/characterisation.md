@@ -345,54 +345,97 @@ samples built with the earlier 80% windows, so the grids were not refined again.
 
 ## 7. Performance
 
-The time of each stage of the run named above is shown in the following table, beside the first
-run with six cells (`.ci/run` at f97345f) and the run of the previous report (`.ci/run` at
-542719a, five cells). Each ran on a clean clone with an empty HOME on 2 cores; the run at
-f97345f was moved from cores 0 and 1 to cores 2 and 3 while it ran.
+The stages of three runs of `.ci/run` are shown in the following table against the budget of
+*Flowell architecture*, section 10, for 2 cores. Each ran on a clean clone with an empty HOME.
+The run at 39e9d9e, the run of sections 1 to 5, and the run at 5ae1ef7 were pinned to two cores
+by `taskset -c 0,1`; the run at 0e3fd37 ran on all eight cores of this machine with one worker
+a core. Between 5ae1ef7 and 0e3fd37 only scripts, tests and documents changed. `make bench`
+ran on core 2 while the run at 5ae1ef7 ran and through the first minutes of the run at
+0e3fd37, which used that core as well.
 
-| stage | 542719a, 5 cells (minutes) | f97345f, 6 cells (minutes) | 39e9d9e, 6 cells (minutes) |
-|---|---:|---:|---:|
-| test | 7.9 | 4.3 | 5.2 |
-| characterise | 21.9 | 33.4 | 26.8 |
-| crosscheck | 1.6 | 0.8 | 0.8 |
-| check-ccs | 3.3 | 1.6 | 1.9 |
-| signoff, with its three faults | 15.6 | 13.5 | 3.1 |
-| whole run | 50.3 | 53.6 | 37.8 |
+| stage | 39e9d9e, 2 cores (minutes) | 5ae1ef7, 2 cores (minutes) | 0e3fd37, 8 cores (minutes) | budget on 2 cores (minutes) |
+|---|---:|---:|---:|---:|
+| test | 5.2 | 6.4 | 2.6 | 7 |
+| characterise | 26.8 | 17.1 | 9.5 | 21 |
+| crosscheck | 0.8 | 0.6 | 0.6 | 2 |
+| check-ccs | 1.9 | 1.6 | 1.3 | 5 |
+| signoff, with its three faults | 3.1 | 2.2 | 1.9 | 8 |
+| whole run | 37.8 | 27.9 | 15.9 | 49 |
 
-The run at 39e9d9e took 37.8 minutes, within the 45 minutes that the plan allows on 2 cores.
-The run at f97345f missed them, and its signoff failed on two checks: its committed samples
-were out of date, and the bias fault's build characterised every cell with the flipped bias,
-where the latch's pulse-width search failed. Its characterisation took 3,862 session-seconds, against 3,113 at 39e9d9e for the same
-14,257 points. Three changes between the two runs account for most of the difference. Each
-timing point of the latch now runs its window and tail in one transient, so the SLEEP_B→Q
-session took 533 s instead of 1,135 s and the D→Q session 514 s instead of 665 s. A latch's
-timing point counts as eight in the pool's order, so those two sessions start first and no
-longer end the stage alone. The bias fault's build characterises lpflow_clkbufkapwr_1 alone and
-merges it alone, ccache gives each fault's copy the main build's objects, and the faults took
-153 s instead of 768 s.
+Every stage of the run at 5ae1ef7 is within its budget, and the whole run took 27.9 minutes
+against the 50 that the plan allows on 2 cores. Both later runs ended with SIGNOFF PASS and
+caught the three planted faults. The characterisation's sessions took 3,113 session-seconds at
+39e9d9e, 1,974 at 5ae1ef7 and 2,120 at 0e3fd37 (the sum of every session's elapsed time, each
+on one core), so about 33 core-minutes against the budget's 42. On eight cores the stage ends
+with the SLEEP_B→Q session of lpflow_inputisolatch_1, which took 528 s of its 9.5 minutes.
+The test stage grew by 1.2 minutes on two cores, mostly by the tests that compare the tail from
+the window's end with a whole run (about 75 s of CPU time); it is 0.6 minutes within its budget.
 
-The five constraint sessions took 348 session-seconds at 39e9d9e (setup 52 s and 70 s, hold
-64 s and 61 s, pulse width 102 s), 11% of the characterisation, or about 2.9 minutes of the
-stage on two workers. Their 2,629 probes took 0.13 s each on average. The longest session is
-now lpflow_isobufsrc_2 SLEEP→X with SLEEP rising (617 s), whose every point runs a tail.
-Identical runs have differed by 16% on this machine, so the margin of 7.2 minutes to the plan's
-45 is about 19% of this run.
+A point whose edge leaves a node between two off paths now starts its tail from the state at
+the window's end (*Flowell method*, section 3), where it ran the whole edge again before. The
+sessions with tails and the other edge of the same arc or cell are shown in the following table.
+
+| session | 39e9d9e (s) | 5ae1ef7 (s) | other edge at 5ae1ef7 (s) | ratio at 5ae1ef7 |
+|---|---:|---:|---:|---:|
+| lpflow_isobufsrc_2 SLEEP→X, SLEEP rising | 616.8 | 109.3 | 79.6 (SLEEP falling) | 1.37 |
+| lpflow_inputiso1p_1 SLEEP→X, both edges | 259.8 | 63.9 | 54.2 (A→X) | 1.18 |
+| lpflow_inputisolatch_1 D→Q, both edges | 514.4 | 152.6 | none | |
+| lpflow_inputisolatch_1 SLEEP_B→Q, both edges | 532.7 | 560.1 | none | |
+
+Every session with tails costs at most 1.37 times its other edge. Both edges of the latch's
+D→Q arc run tails, so that session has no other edge; it took 30% of its earlier time. The
+SLEEP_B→Q points are written before their edge and still run their rest, window and tail in
+one transient, so that session is now the longest.
+
+`make bench` at 5ae1ef7 (`reports/bench.md`) spent 23.0 s of its 1,945.8 s loading models,
+1.2% of the CPU time of the library build, against 15.5% at dc8f086, because each session loads
+the kit's model section as one flattened file. Every cell's devices are checked against that
+file's definitions before its sessions are planned.
+
+The libraries of the run at 5ae1ef7 were compared number by number with those of the run of
+sections 1 to 5 (39e9d9e) by `scripts/report-figures --libraries`, and their tail energies point
+by point by `scripts/report-figures --tails`. Every number of lpflow_clkbufkapwr_1,
+lpflow_clkbufkapwr_8 and lpflow_clkinvkapwr_4 is unchanged. The differences of the other cells
+are shown in the following table, as the largest difference of a value in percent of itself,
+or, for `internal_power`, in percent of the largest value of its row, because those rows cross
+zero.
+
+| cell and arc | delays | transitions | internal power | output current vectors |
+|---|---:|---:|---:|---|
+| lpflow_isobufsrc_2 SLEEP→X and A→X | 0 | 0 | 1.93 | 2 sampled again at other times |
+| lpflow_inputiso1p_1 SLEEP→X and A→X | 0 | 0 | 0.043 | 0.0005% at most |
+| lpflow_inputisolatch_1 D→Q | 0.0095 | 0.14 | 0.18 | all 672 sampled again at other times |
+| lpflow_inputisolatch_1 SLEEP_B→Q | 0.0005 | 0 | 0.030 | 0.001% at most |
+
+The tail energies themselves are compared in the following table.
+
+| session | points with a tail | median (%) | worst (%) | worst point |
+|---|---:|---:|---:|---|
+| lpflow_isobufsrc_2 SLEEP→X, SLEEP rising | 936 | 0.051 | 0.48 | tt_027C_1v80_rbb0v30 p84_fall |
+| lpflow_isobufsrc_2 A→X, A falling | 2 | 0.17 | 0.18 | tt_125C_1v80_rbb0v60 p0_fall |
+| lpflow_inputiso1p_1 SLEEP→X | 476 | 0.12 | 1.07 | tt_125C_1v80 p69_rise |
+| lpflow_inputiso1p_1 A→X | 49 | 0.22 | 0.28 | tt_027C_1v80 p1_fall |
+| lpflow_inputisolatch_1 D→Q | 672 | 0.14 | 4.54 | tt_027C_1v80_rbb0v60 p53_rise |
+| lpflow_inputisolatch_1 SLEEP_B→Q | 672 | 0.083 | 1.52 | tt_027C_1v80_rbb0v60 p52_rise |
+
+Three kinds of value moved by more than the 0.1% (the tail energies 1%) that a rebuild may move.
+Seven transitions of the latch's D→Q arc moved by more than 0.1%, by up to 0.14%, because its
+points now end their window run at the window instead of running on to the tail's end; no delay
+or transition of any cell moved by more than 0.14 ps. Tail
+energies of the latch and of lpflow_inputiso1p_1 SLEEP→X moved by up to 4.54% and 1.07%. The
+SLEEP_B→Q points run as before, and the only change to their decks is the clamps, which carry no
+current there; their tails still moved by up to 1.52%. *Flowell method*, section 3, traces this
+to the tail energy's numerical spread: at the worst point of D→Q the energy ran from 2.80e-16 J
+to 2.93e-16 J over decks that leave the circuit as it was, and the run at 39e9d9e gave the
+lowest of them. The output current vectors whose samples moved are played back by `make
+check-ccs` in each run, and every one passed at 5ae1ef7.
 
 The characterisation stage before and after the worker pool was measured once each, with the
 same five cells and grids, both with no cache, as `.ci/run` runs that stage, and pinned by
-`taskset` to two cores of this machine at the same time. Commit 009b0c0, with the two isolation cells added to
-`config/flowell.toml`, runs one job a cell (`make -j 2 JOBS=1`) and took 14.1 minutes (848 s).
-Commit 2255f4f runs every session of every cell on one pool of two workers, the longest first,
-with timing sessions of more than 1,000 points split by edge (`make -j 2 JOBS=2`), and took
-12.5 minutes (752 s). One job a cell ends on lpflow_isobufsrc_2, whose four sessions of 936
-points ran on one core while the other core had finished its cells. Both commits predate the
-tails and the timing decks' gmin of 1e-15.
-
-`make bench` at commit dc8f086 (`reports/bench.md`) characterised the three cells on one core
-at 6.69 points a second over all sessions (7.39 in the timing sessions) in 9.12 core-minutes,
-of which loading models took 15.5%. The run started while the machine's load average was
-3.88, which the figures include. It was not run again for this report. Each point of a timing
-session frees its plots, because ngspice's commands slow as plots pile up. Before that change,
-`make bench` at commit 0eec2b8 ran the timing session of lpflow_clkinvkapwr_4 in 815 s on one
-core (that run wrote no report, because of a fault in the script since mended), while at
-dc8f086 the timing sessions of all three cells took 485 s together.
+`taskset` to two cores of this machine at the same time. Commit 009b0c0, with the two isolation
+cells added to `config/flowell.toml`, runs one job a cell (`make -j 2 JOBS=1`) and took 14.1
+minutes (848 s). Commit 2255f4f runs every session of every cell on one pool of two workers, the
+longest first, with timing sessions of more than 1,000 points split by edge (`make -j 2
+JOBS=2`), and took 12.5 minutes (752 s). One job a cell ends on lpflow_isobufsrc_2, whose four
+sessions of 936 points ran on one core while the other core had finished its cells. Both
+commits predate the tails and the timing decks' gmin of 1e-15.
