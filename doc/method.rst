@@ -79,7 +79,10 @@ text, so every copy of the project renders the same decks and the cache's keys h
 read the combined library's ``tt`` section by its ``.lib`` statement in 5.2 s and the same text
 flattened in 0.34 s, in one deck of lpflow_inputisolatch_1 on this machine, and a timing deck of
 lpflow_isobufsrc_2 SLEEP→X at four points and six corners gave byte-identical records both ways
-at commit 8321fa2. A block sets ``option temp``, alters every supply and
+at commit 8321fa2. ``make bench`` at 5ae1ef7 spent 1.2% of its time loading models. Before a
+cell's sessions are planned, every device that its subcircuit names must be defined by a
+``.subckt`` or ``.model`` outside every subcircuit of that file, or the cell fails with the
+device named. A block sets ``option temp``, alters every supply and
 well source, and sets the side inputs, so that a block is complete in itself. A point alters
 the load capacitor and the input's PWL source, and on the latch's SLEEP_B points D's PWL source
 too.
