@@ -353,7 +353,7 @@ review of their own. The test or run that covers each part is listed in the foll
        the tail, and ``CheckEnergyNgspice.StackNodeTailIsInBothRunsAndTheyAgree`` runs the
        characteriser and the energy check on lpflow_isobufsrc_2 SLEEP→X at tt_125C_1v80.
        ``TailFromEndNgspice.Capacitor*`` run the tail from the window's end on a capacitor
-       released through a resistor, against its energy and decay by hand, and
+       released through a resistor, against its energy and decay in closed form, and
        ``TailFromEndNgspice.AgreesWithTheWholeRun*`` compare it with a run of the whole edge at
        two points of every arc that tails, at every corner; ``TailComparison.*`` fail a
        comparison just past 1% either way.

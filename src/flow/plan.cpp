@@ -127,12 +127,12 @@ double half_time(const CellContext& context, double slew)
 
 }  // namespace
 
-// A latch's timing point runs a tail on every edge. A SLEEP_B to Q point,
-// written first, runs its rest, window and tail in one transient and cost
-// 0.73 s in a cut of its deck at 7fbd862; a D to Q point, its tail started
-// from the window's end, cost 0.20 s in a one-cell run at 4672b37 against
-// 0.10 s for lpflow_isobufsrc_2 A to X there. The pool, which starts the
-// largest session first, counts each as this many points.
+// A latch's timing point runs a tail on every edge. In .ci/run at 5ae1ef7 a
+// SLEEP_B to Q point, written first, which runs its rest, window and tail in
+// one transient, cost 0.83 s, and a D to Q point, its tail started from the
+// window's end, 0.23 s, against 0.10 s for lpflow_isobufsrc_2 A to X. The
+// pool, which starts the largest session first, counts each as this many
+// points.
 constexpr size_t written_point_weight = 8;
 constexpr size_t latch_point_weight   = 2;
 

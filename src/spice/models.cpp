@@ -153,40 +153,31 @@ std::string bin_base(const std::string& name)
 
 std::set<std::string> read_definitions(const std::string& models_path)
 {
-    std::string text = read_file(models_path);
-
     // A .model or .subckt inside a subcircuit is local to it in ngspice, so
     // only names defined outside every subcircuit are kept
     std::set<std::string> names;
     int                   depth  = 0;
-    int                   number = 0;
     int                   opened = 0;
-    for (size_t start = 0; start < text.size();) {
-        size_t end = std::min(text.find('\n', start), text.size());
-        ++number;
-        size_t first = text.find_first_not_of(" \t\r", start);
-        if (first < end && text[first] == '.') {
-            auto        words = split_whitespace(text.substr(first, end - first));
-            std::string card  = to_lower(words[0]);
-            if (card == ".subckt" || card == ".model") {
-                if (words.size() < 2)
-                    throw Error(models_path, number, card + " without a name");
-                std::string name = to_lower(words[1]);
-                if (depth == 0) {
-                    names.insert(name);
-                    std::string base = bin_base(name);
-                    if (!base.empty())
-                        names.insert(base);
-                }
-                if (card == ".subckt" && depth++ == 0)
-                    opened = number;
-            } else if (card == ".ends") {
-                if (depth == 0)
-                    throw Error(models_path, number, ".ends outside every .subckt");
-                --depth;
+    for (const auto& line : netlist_lines(read_file(models_path))) {
+        auto        words = split_whitespace(line.text);
+        std::string card  = to_lower(words[0]);
+        if (card == ".subckt" || card == ".model") {
+            if (words.size() < 2)
+                throw Error(models_path, line.number, card + " without a name");
+            std::string name = to_lower(words[1]);
+            if (depth == 0) {
+                names.insert(name);
+                std::string base = bin_base(name);
+                if (!base.empty())
+                    names.insert(base);
             }
+            if (card == ".subckt" && depth++ == 0)
+                opened = line.number;
+        } else if (card == ".ends") {
+            if (depth == 0)
+                throw Error(models_path, line.number, ".ends outside every .subckt");
+            --depth;
         }
-        start = end + 1;
     }
     if (depth > 0)
         throw Error(models_path, opened, ".subckt without .ends");

@@ -274,6 +274,18 @@ TEST(ModelDevices, UnreadableLibraryFails)
     EXPECT_TRUE(contains(unclosed, ".subckt without .ends")) << unclosed;
     EXPECT_TRUE(contains(empty, "no .subckt or .model is defined")) << empty;
     EXPECT_TRUE(contains(file, "absent.lib.spice")) << file;
+
+    fs::path stray = scratch.path() / "stray.spice";
+    flowell::write_file_atomic(stray, ".model nokit_nfet nmos\n.ends\n");
+    std::string stray_error = device_error(nokit_netlist, "nokit_inv_1", stray.string());
+    EXPECT_TRUE(contains(stray_error, "stray.spice:2:")) << stray_error;
+    EXPECT_TRUE(contains(stray_error, ".ends outside every .subckt")) << stray_error;
+
+    fs::path nameless = scratch.path() / "nameless.spice";
+    flowell::write_file_atomic(nameless, "* nokit\n.model\n");
+    std::string nameless_error = device_error(nokit_netlist, "nokit_inv_1", nameless.string());
+    EXPECT_TRUE(contains(nameless_error, "nameless.spice:2:")) << nameless_error;
+    EXPECT_TRUE(contains(nameless_error, ".model without a name")) << nameless_error;
 }
 
 TEST(ModelDevices, EveryConfiguredCellIsDefinedInTheKitSection)
