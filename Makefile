@@ -9,13 +9,14 @@ JOBS    ?= $(shell nproc)
 FLOWELL := build/cmake/flowell
 
 SAMPLE_CELL    := sky130_fd_sc_hd__lpflow_clkinvkapwr_4
-SAMPLE_CORNERS := tt_027C_1v80 tt_125C_1v80_rbb0v60
+SAMPLE_CORNERS := tt_027C_1v80 tt_125C_1v80_rbb0v35
 
 MERGED  := $(foreach corner,$(CORNERS),build/lib/$(corner)/$(LIBRARY)__$(corner).lib)
 # a cell with a latch group carries setup, hold and pulse width
 LATCHES := $(foreach cell,$(CELLS),$(if $(findstring latch,$(cell)),$(cell)))
 CHECKS  := $(foreach cell,$(CELLS),$(foreach figure,energy leakage,build/crosscheck/$(cell).$(figure).txt)) \
            $(foreach cell,$(LATCHES),build/crosscheck/$(cell).constraint.txt)
+RANGES  := $(foreach cell,$(CELLS),build/range/$(cell).txt)
 CCS_CELLS ?= $(CELLS)
 CCS     := $(foreach cell,$(CCS_CELLS),build/check-ccs/$(cell).txt)
 GRIDS   := $(foreach cell,$(CELLS),config/grids/$(cell).toml)
@@ -89,8 +90,15 @@ build/crosscheck/%.txt: $(MERGED) $(FLOWELL) $(wildcard decks/*.sp)
 	    --run build/run/crosscheck/$* > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
 	mv $@.part $@
 
-crosscheck: $(CHECKS)
-	@cat $(CHECKS)
+# Every device of a cell in every leakage state at every corner against its
+# model's range, one run folder a cell; it reads no library
+build/range/%.txt: $(FLOWELL) config/flowell.toml $(wildcard decks/*.sp)
+	@mkdir -p $(dir $@)
+	$(FLOWELL) range --cell $* --run build/run/range > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
+	mv $@.part $@
+
+crosscheck: $(CHECKS) $(RANGES)
+	@cat $(CHECKS) $(RANGES)
 
 # CCS playback and receiver capacitance, one run folder a cell; a receiver
 # group left out must stand in signoff/pending, so the list is a prerequisite

@@ -37,7 +37,10 @@ let v_vgnd  = v(vgnd)
 let v_vpb   = v(vpb)
 let v_vnb   = v(vnb)
 let v_out   = v({{pin_node}})
-echo flowell POINT block={{block}} id={{id}} status=ok i_vpwr=$&i_vpwr i_kapwr=$&i_kapwr i_vgnd=$&i_vgnd i_vpb=$&i_vpb i_vnb=$&i_vnb v_vpwr=$&v_vpwr v_kapwr=$&v_kapwr v_vgnd=$&v_vgnd v_vpb=$&v_vpb v_vnb=$&v_vnb v_out=$&v_out
+
+* every node of the cell
+{{node_lines}}
+echo flowell POINT block={{block}} id={{id}} status=ok i_vpwr=$&i_vpwr i_kapwr=$&i_kapwr i_vgnd=$&i_vgnd i_vpb=$&i_vpb i_vnb=$&i_vnb v_vpwr=$&v_vpwr v_kapwr=$&v_kapwr v_vgnd=$&v_vgnd v_vpb=$&v_vpb v_vnb=$&v_vnb v_out=$&v_out{{node_values}}
 
 *@ part end
 rusage netloadtime

@@ -68,9 +68,12 @@ let v_vnb   = v(vnb)[end_index]
 let v_out   = v({{pin_node}})[end_index]
 {{input_lines}}
 
+* every node of the cell at the run's last time point
+{{node_lines}}
+
 * each node's movement over the run's last decade
 {{settle_lines}}
-echo flowell POINT block={{block}} id={{id}} status=ok i_vpwr=$&i_vpwr i_kapwr=$&i_kapwr i_vgnd=$&i_vgnd i_vpb=$&i_vpb i_vnb=$&i_vnb v_vpwr=$&v_vpwr v_kapwr=$&v_kapwr v_vgnd=$&v_vgnd v_vpb=$&v_vpb v_vnb=$&v_vnb v_out=$&v_out settle_pct={{settle_pct}} held_pct={{held_pct}} nodes={{nodes}}{{settle_values}}{{input_values}} determined={{determined}}{{op_values}}
+echo flowell POINT block={{block}} id={{id}} status=ok i_vpwr=$&i_vpwr i_kapwr=$&i_kapwr i_vgnd=$&i_vgnd i_vpb=$&i_vpb i_vnb=$&i_vnb v_vpwr=$&v_vpwr v_kapwr=$&v_kapwr v_vgnd=$&v_vgnd v_vpb=$&v_vpb v_vnb=$&v_vnb v_out=$&v_out settle_pct={{settle_pct}} held_pct={{held_pct}} nodes={{nodes}}{{settle_values}}{{input_values}} determined={{determined}}{{op_values}}{{node_values}}
 * ngspice keeps every plot, and each command slows as they pile up
 destroy all
 

@@ -31,15 +31,50 @@ Corner                 Temperature (C)   Vrbb (V)  VNB (V)  VPB (V)
 =====================  ================  ========  =======  =======
 tt_027C_1v80           27                0.00      0.00     1.80
 tt_027C_1v80_rbb0v30   27                0.30      −0.30    2.10
-tt_027C_1v80_rbb0v60   27                0.60      −0.60    2.40
+tt_027C_1v80_rbb0v35   27                0.35      −0.35    2.15
 tt_125C_1v80           125               0.00      0.00     1.80
 tt_125C_1v80_rbb0v30   125               0.30      −0.30    2.10
-tt_125C_1v80_rbb0v60   125               0.60      −0.60    2.40
+tt_125C_1v80_rbb0v35   125               0.35      −0.35    2.15
 =====================  ================  ========  =======  =======
 
 A corner's name must begin with the kit's name for its process, temperature and supply
 (``tt_027C_1v80``), and the bias suffix follows it. Every corner of a session must use the
-same process, because a session loads one model section.
+same process, because a session loads one model section. Runs that this document names from
+before the upper setting was 0.35 V used 0.60 V there (corners ``tt_027C_1v80_rbb0v60`` and
+``tt_125C_1v80_rbb0v60``), and their figures keep those names.
+
+Every transistor of every cell must stay inside the range of the kit's device models in every
+static state at every corner. The ranges, quoted from the kit's device documentation, are
+listed in the following table and stand in ``config/flowell.toml`` as ``[[device_range]]``.
+The latch's ``sky130_fd_pr__special_nfet_01v8`` takes the range of the nfet.
+
+===================================  ==============  ==========  ==========
+Model                                VBS (V)         |VDS| (V)   |VGS| (V)
+===================================  ==============  ==========  ==========
+``sky130_fd_pr__nfet_01v8``          −1.95 to +0.3   1.95        1.95
+``sky130_fd_pr__special_nfet_01v8``  −1.95 to +0.3   1.95        1.95
+``sky130_fd_pr__pfet_01v8_hvt``      −0.1 to +1.95   1.95        1.95
+===================================  ==============  ==========  ==========
+
+``flowell range`` (src/check/range.cpp) runs the cell's own leakage session at every corner at
+gmin 1e-19, so that a node between two off devices floats where those devices place it. Each
+state must pass the characteriser's own tests of a leakage record (settled, inputs at their
+levels, the latch's Q held), and every node of a latch state must move by less than 1 mV over
+its run's last decade. The records give every node of the cell. For each device in each state
+the source is the terminal nearer the body's rail, the lower of drain and source for an nfet
+and the higher for a pfet, so VBS = Vb − Vs, VDS = Vd − Vs and VGS = Vg − Vs. A limit is
+inclusive to within 1 µV. The command prints the least and greatest VBS and the greatest |VDS|
+and |VGS| of each model at each corner, with the device and state, then every device, state and
+quantity outside the range, and it fails when one lies outside, when a model has no range or
+when a node has no voltage. ``make crosscheck`` runs it for every cell.
+
+The leakage states are every combination of the inputs, and for the latch both levels of Q
+where SLEEP_B holds it, so the check covers every static state. In the series devices of the
+isolation cells and of the latch the source is an inner node about a threshold from its rail,
+so the whole reverse bias adds to nearly the full swing there. At 0.40 V the latch's pass nfet
+X5 (``a_381_47#`` to ``a_476_47#``) reached VBS −1.968 V at 125 C in state !D&SLEEP_B&!Q,
+which lies outside the range, and at 0.35 V it reaches −1.913 V. The upper setting is 0.35 V
+for that reason.
 
 3. Sessions and decks
 =====================
@@ -632,7 +667,7 @@ stretch that adds nothing, therefore reaches VDD only at its last point. OpenSTA
 pin-level receiver capacitance without a message but no delay calculator of it uses the
 tables; ``ccs_ceff`` lumps the receiver into its load.
 ``flowell merge`` refuses headers that differ and a cell given twice. The samples under
-``liberty/`` (lpflow_clkinvkapwr_4 at tt_027C_1v80 and tt_125C_1v80_rbb0v60) are rebuilt by
+``liberty/`` (lpflow_clkinvkapwr_4 at tt_027C_1v80 and tt_125C_1v80_rbb0v35) are rebuilt by
 ``make`` and compared by signoff's ``rebuilt`` check.
 
 10. Errors
@@ -664,7 +699,7 @@ were complete are kept in the cache (section 5).
 logic, runs delays and slews again on and between grid points within 5% or 2 ps, compares
 capacitance, leakage and each pin's rise plus fall energy within a factor of 1.35, and compares
 tt_027C_1v80 with the kit's tt_025C_1v80 tables at a median of 25%. Its ``bias_sign`` fault
-flips the bias of tt_125C_1v80_rbb0v60 in a copy of the project, whose build characterises
+flips the bias of tt_125C_1v80_rbb0v35 in a copy of the project, whose build characterises
 lpflow_clkbufkapwr_1 again (``make CHARACTERISE_CELL=...``) and merges libraries of that cell
 alone, and its ``arcs`` check must fail. The other cells' files at that corner keep the
 reverse-biased ``voltage_map``, and ``flowell merge`` refuses cells whose headers differ, so a

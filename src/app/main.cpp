@@ -8,6 +8,7 @@
 #include "check/check.hpp"
 #include "check/constraint.hpp"
 #include "check/playback.hpp"
+#include "check/range.hpp"
 #include "common/files.hpp"
 #include "flow/characterise.hpp"
 #include "liberty/merge.hpp"
@@ -70,6 +71,14 @@ int main(int argc, char** argv)
     playback->add_option("--run", ccs.run_folder, "run folder");
     playback->add_option("--pending", ccs.pending_path, "the list of unmet figures");
 
+    flowell::check::CheckOptions range;
+    range.run_folder = "build/run/range";
+    auto* devices = app.add_subcommand("range", "every device of a cell in every static state against its model's range");
+    devices->add_option("--cell", cell, "full cell name")->required();
+    devices->add_option("--config", range.config_path, "kit paths, cells, corners and device ranges");
+    devices->add_option("--decks", range.decks_folder, "SPICE deck templates");
+    devices->add_option("--run", range.run_folder, "run folder");
+
     std::vector<std::string> inputs;
     std::string              output;
     std::string              comment = "Merged by flowell merge from the cells' own libraries; do not edit.";
@@ -81,7 +90,8 @@ int main(int argc, char** argv)
     CLI11_PARSE(app, argc, argv);
 
     // subcommands that run ngspice
-    if (characterise->parsed() || refine->parsed() || crosscheck->parsed() || playback->parsed())
+    if (characterise->parsed() || refine->parsed() || crosscheck->parsed() || playback->parsed()
+        || devices->parsed())
         flowell::spice::install_interrupt_handlers();
 
     auto run = [&]() -> int {
@@ -98,6 +108,8 @@ int main(int argc, char** argv)
         }
         if (playback->parsed())
             return flowell::check::print_report(flowell::check::playback_check(ccs, cell), std::cout) ? 0 : 1;
+        if (devices->parsed())
+            return flowell::check::print_range(cell, flowell::check::range_check(range, cell), std::cout) ? 0 : 1;
         if (deck->parsed()) {
             std::cout << flowell::flow::session_deck(options, cell, kind, related_pin);
             return 0;

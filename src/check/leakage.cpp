@@ -11,6 +11,7 @@
 
 #include <fmt/format.h>
 
+#include "check/receiver.hpp"
 #include "common/error.hpp"
 #include "common/files.hpp"
 #include "common/text.hpp"
@@ -817,19 +818,15 @@ std::map<std::string, std::vector<StatePower>> simulate_states(const flow::CellC
     spice::Log         log = spice::run_uncached(plan, run_folder, log_name);
 
     auto states = flow::leakage_states(context.cell);
+    auto blocks = checked_blocks(plan, log, log_name);
     std::map<std::string, std::vector<StatePower>> result;
     for (size_t b = 0; b < plan.blocks.size(); ++b) {
-        const auto& block = plan.blocks[b];
-        std::vector<std::string> ids;
-        for (const auto& point : block.points)
-            ids.push_back(point.id);
-        spice::BlockResult checked = spice::check_block(block.name, ids, log.records);
-        if (!checked.ok())
-            throw Error("session " + plan.name + " " + checked.failure + ", " + log_name);
+        const auto&               block   = plan.blocks[b];
+        const spice::BlockResult& checked = blocks.at(block.name);
 
         double swing = highest_supply(corners[b]);
         for (size_t k = 0; k < states.size(); ++k) {
-            const spice::Record& record = checked.points.at(ids[k]);
+            const spice::Record& record = checked.points.at(block.points[k].id);
             try {
                 StateLevels  levels = leakage_state_levels(context, devices, corners[b], states[k]);
                 DevicePowers powers = device_powers(devices, levels.stacks, record, swing);

@@ -86,7 +86,7 @@ Config read_config(const std::string& path)
     } catch (const toml::parse_error& error) {
         throw Error(path, static_cast<int>(error.source().begin.line), std::string(error.description()));
     }
-    only_keys(root, {"kit", "library", "method", "corner"}, path, "the file");
+    only_keys(root, {"kit", "library", "method", "corner", "device_range"}, path, "the file");
 
     Config config;
     config.path = path;
@@ -217,6 +217,39 @@ Config read_config(const std::string& path)
         if (!names.insert(corner.name).second)
             throw Error(path, corner.line, "corner " + corner.name + " is named twice");
         config.corners.push_back(corner);
+    }
+
+    // device ranges, where given
+    const toml::node* ranges = root.get("device_range");
+    if (ranges != nullptr && !ranges->is_array_of_tables())
+        throw Error(path, line_of(*ranges), "device_range must be a list of [[device_range]] tables");
+    static const toml::array none_given;
+    std::set<std::string>    models;
+    for (const auto& node : ranges == nullptr ? none_given : *ranges->as_array()) {
+        const toml::table& table = *node.as_table();
+        only_keys(table, {"model", "vbs", "vds", "vgs"}, path, "device_range");
+        DeviceRange range;
+        range.line  = line_of(node);
+        range.model = text(table, "model", path, "device_range");
+        if (!models.insert(range.model).second)
+            throw Error(path, range.line, "device_range of " + range.model + " is given twice");
+
+        const toml::node&  vbs  = require(table, "vbs", path, "device_range");
+        const toml::array* pair = vbs.as_array();
+        if (pair == nullptr || pair->size() != 2 || !(*pair)[0].is_number() || !(*pair)[1].is_number())
+            throw Error(path, line_of(vbs), "device_range.vbs must be a list of two numbers, least first");
+        range.vbs_least    = *(*pair)[0].value<double>();
+        range.vbs_greatest = *(*pair)[1].value<double>();
+        if (!(range.vbs_least < range.vbs_greatest))
+            throw Error(path, line_of(vbs), "device_range.vbs of " + range.model + " must give its least value first");
+
+        range.vds = number(table, "vds", path, "device_range");
+        range.vgs = number(table, "vgs", path, "device_range");
+        for (auto [key, value] : {std::pair{"vds", range.vds}, {"vgs", range.vgs}})
+            if (!(value > 0) || !std::isfinite(value))
+                throw Error(path, line_of(*table.get(key)), std::string("device_range.") + key + " of " + range.model
+                            + " must be a magnitude above 0");
+        config.device_ranges.push_back(range);
     }
     return config;
 }

@@ -49,6 +49,16 @@ struct Method {
     double probe_settle_ns        = 0;    // a probe's window after its last edge
 };
 
+// The valid range of one device model, from the kit's device documentation
+struct DeviceRange {
+    std::string model;
+    double      vbs_least    = 0;    // body to source, the source the terminal nearer the body's rail
+    double      vbs_greatest = 0;
+    double      vds          = 0;    // largest magnitudes
+    double      vgs          = 0;
+    int         line         = 0;
+};
+
 struct Config {
     std::string              path;
     std::string              kit_header;
@@ -58,6 +68,7 @@ struct Config {
     std::vector<std::string> cells;
     std::vector<Corner>      corners;
     Method                   method;
+    std::vector<DeviceRange> device_ranges;
 
     const Corner& corner(const std::string& name) const;
 };

@@ -106,6 +106,8 @@ spice::SessionPlan latch_leakage_session(const CellContext& context)
     plan.fields["held_pct"]    = format_spice(method.held_pct);
     for (const auto& [name, value] : tail_fields(method, method.steps_per_window, method.tail_ratio))
         plan.fields[name] = value;
+    for (const auto& [name, value] : node_fields(context, "[end_index]"))
+        plan.fields[name] = value;
 
     auto states = leakage_states(context.cell);
     for (const auto& corner : context.config.corners) {

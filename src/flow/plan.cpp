@@ -382,6 +382,23 @@ std::string settle_nodes(const CellContext& context, const Arc& arc)
     return text + node(arc.pin);
 }
 
+Fields node_fields(const CellContext& context, const std::string& at)
+{
+    std::vector<std::pair<std::string, std::string>> nodes;    // (netlist name, ngspice node)
+    for (const auto& port : context.ports)
+        nodes.emplace_back(port, node(port));
+    for (const auto& inner : context.inner_nodes)
+        nodes.emplace_back(inner, "xdut." + to_lower(inner));
+
+    std::string lines, values;
+    for (size_t k = 0; k < nodes.size(); ++k) {
+        std::string name = "node_" + std::to_string(k);
+        lines  += "let " + name + " = v(" + nodes[k].second + ")" + at + "\n";
+        values += " node_" + to_lower(nodes[k].first) + "=$&" + name;
+    }
+    return {{"node_lines", trim(lines)}, {"node_values", values}};
+}
+
 Fields tail_fields(const Method& method, double steps_per_window, double ratio)
 {
     double end = method.tail_end_ms * 1e-3;
@@ -567,6 +584,8 @@ spice::SessionPlan leakage_session(const CellContext& context)
     plan.fields        = common_fields(context);
     plan.fields["inputs"]   = input_sources(context, "");
     plan.fields["pin_node"] = node(context.cell.outputs().front()->name);
+    for (const auto& [name, value] : node_fields(context, ""))
+        plan.fields[name] = value;
 
     auto states = leakage_states(context.cell);
     for (const auto& corner : context.config.corners) {

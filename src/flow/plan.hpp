@@ -122,6 +122,12 @@ spice::Fields arc_fields(const CellContext& context, const Arc& arc);
 // instance xdut, then the arc's output, as ngspice names them
 std::string settle_nodes(const CellContext& context, const Arc& arc);
 
+// Every node of the cell instance in a static state: node_lines keeps each
+// node's volts, taken at "at" (empty for an operating point, "[end_index]"
+// for a run's last point), and node_values gives them as node_NAME, NAME
+// being the netlist's node name in lower case
+spice::Fields node_fields(const CellContext& context, const std::string& at);
+
 // The tail run's fields of a point: tail_steps, tail_ratio, tail_end and
 // tail_step (its print and largest step)
 spice::Fields tail_fields(const Method& method, double steps_per_window, double ratio);

@@ -931,13 +931,13 @@ TEST(CheckLeakageSession, LoneDevicesTakeTheRailLevelsOfTheirNodes)
     EXPECT_TRUE(contains(text.preamble, "vlone_x1_b lone_x1_b 0 dc 0\n"));
 
     // X1 is the output pfet: d X, g a_75_212#, s KAPWR, b VPB; at state1 A is
-    // high, so a_75_212# is low and X high, and the last corner biases VPB at 2.4 V
+    // high, so a_75_212# is low and X high, and the last corner biases VPB at 2.15 V
     const std::string& block = text.blocks.back();
     std::string state1 = block.substr(block.find("* state state1"));
     EXPECT_TRUE(contains(state1, "alter vlone_x1_d dc=1.8\n"));
     EXPECT_TRUE(contains(state1, "alter vlone_x1_g dc=0\n"));
     EXPECT_TRUE(contains(state1, "alter vlone_x1_s dc=1.8\n"));
-    EXPECT_TRUE(contains(state1, "alter vlone_x1_b dc=2.4\n"));
+    EXPECT_TRUE(contains(state1, "alter vlone_x1_b dc=2.15\n"));
     EXPECT_TRUE(contains(block, "option gmin=1e-15\n"));
     EXPECT_TRUE(contains(state1, "id=state1 status=ok p_cell=$&p_cell"));
     EXPECT_TRUE(contains(state1, " p_x3=$&p_x3\n"));
@@ -969,7 +969,7 @@ TEST(CheckLeakageSession, StackIsWiredWithItsInnerNodeFree)
     }
     EXPECT_EQ(preamble.find("xstack_x0_x4_x0"), preamble.rfind("xstack_x0_x4_x0"));
 
-    // the last corner biases VPB at 2.4 V; at !A&SLEEP a_68_297# is low
+    // the last corner biases VPB at 2.15 V; at !A&SLEEP a_68_297# is low
     const std::string& block = text.blocks.back();
     auto point = [&](const std::string& id, const std::string& next) {
         size_t start = block.find("* state " + id);
@@ -978,7 +978,7 @@ TEST(CheckLeakageSession, StackIsWiredWithItsInnerNodeFree)
     std::string state1 = point("state1", "state2");
     std::string state2 = point("state2", "state3");
     for (const auto& [node, volts] : std::vector<std::pair<std::string, std::string>>{
-             {"n1", "1.8"}, {"n2", "1.8"}, {"n3", "2.4"}, {"n4", "0"}, {"n5", "0"}})
+             {"n1", "1.8"}, {"n2", "1.8"}, {"n3", "2.15"}, {"n4", "0"}, {"n5", "0"}})
         EXPECT_TRUE(contains(state1, "alter vstack_x0_x4_" + node + " dc=" + volts + "\n")) << node;
     EXPECT_TRUE(contains(state1, "alter vlone_x0_b dc=0\n"));
     EXPECT_TRUE(contains(state1, "alter vlone_x4_b dc=0\n"));
@@ -987,7 +987,7 @@ TEST(CheckLeakageSession, StackIsWiredWithItsInnerNodeFree)
     EXPECT_TRUE(contains(state1, " p_stack_x0_x4=$&p_stack_x0_x4\n"));
 
     // A&!SLEEP has no stack: X0 alone at its rails, the stack at 0 V
-    EXPECT_TRUE(contains(state2, "alter vlone_x0_b dc=2.4\n"));
+    EXPECT_TRUE(contains(state2, "alter vlone_x0_b dc=2.15\n"));
     EXPECT_TRUE(contains(state2, "alter vstack_x0_x4_n3 dc=0\n"));
 }
 

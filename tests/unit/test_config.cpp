@@ -130,12 +130,12 @@ TEST(Config, ProjectFileReads)
     std::vector<std::string> names;
     for (const auto& corner : config.corners)
         names.push_back(corner.name);
-    EXPECT_EQ(names, (std::vector<std::string>{"tt_027C_1v80", "tt_027C_1v80_rbb0v30", "tt_027C_1v80_rbb0v60",
-                                               "tt_125C_1v80", "tt_125C_1v80_rbb0v30", "tt_125C_1v80_rbb0v60"}));
+    EXPECT_EQ(names, (std::vector<std::string>{"tt_027C_1v80", "tt_027C_1v80_rbb0v30", "tt_027C_1v80_rbb0v35",
+                                               "tt_125C_1v80", "tt_125C_1v80_rbb0v30", "tt_125C_1v80_rbb0v35"}));
 
     // temperature and reverse bias as the names give them
     const std::vector<double> temperatures = {27, 27, 27, 125, 125, 125};
-    const std::vector<double> biases       = {0.0, 0.3, 0.6, 0.0, 0.3, 0.6};
+    const std::vector<double> biases       = {0.0, 0.3, 0.35, 0.0, 0.3, 0.35};
     ASSERT_EQ(config.corners.size(), biases.size());
     for (size_t i = 0; i < config.corners.size(); ++i) {
         const Corner& corner = config.corners[i];
@@ -143,6 +143,20 @@ TEST(Config, ProjectFileReads)
         EXPECT_DOUBLE_EQ(corner.temperature, temperatures[i]) << corner.name;
         EXPECT_DOUBLE_EQ(corner.vpwr, 1.8) << corner.name;
         EXPECT_DOUBLE_EQ(corner.vrbb, biases[i]) << corner.name;
+    }
+
+    // the kit's model range of each device model of the cells
+    ASSERT_EQ(config.device_ranges.size(), 3u);
+    EXPECT_EQ(config.device_ranges[0].model, "sky130_fd_pr__nfet_01v8");
+    EXPECT_DOUBLE_EQ(config.device_ranges[0].vbs_least, -1.95);
+    EXPECT_DOUBLE_EQ(config.device_ranges[0].vbs_greatest, 0.3);
+    EXPECT_EQ(config.device_ranges[1].model, "sky130_fd_pr__special_nfet_01v8");
+    EXPECT_EQ(config.device_ranges[2].model, "sky130_fd_pr__pfet_01v8_hvt");
+    EXPECT_DOUBLE_EQ(config.device_ranges[2].vbs_least, -0.1);
+    EXPECT_DOUBLE_EQ(config.device_ranges[2].vbs_greatest, 1.95);
+    for (const auto& range : config.device_ranges) {
+        EXPECT_DOUBLE_EQ(range.vds, 1.95) << range.model;
+        EXPECT_DOUBLE_EQ(range.vgs, 1.95) << range.model;
     }
 
     const flowell::Method& method = config.method;
@@ -615,4 +629,100 @@ TEST_F(ConfigLimits, SmallTailEndPasses)
 {
     set_method("tail_end_ms", "1e-6");
     EXPECT_DOUBLE_EQ(read_config(path()).method.tail_end_ms, 1e-6);
+}
+
+// ----------------------------------------------------------------------------
+// Device ranges
+// ----------------------------------------------------------------------------
+
+class ConfigRanges : public ConfigFaults {
+protected:
+    void add_range(const std::string& body)
+    {
+        text_ += "\n[[device_range]]\n" + body;
+    }
+
+    // the error names the line of a text and says why
+    void expect_error(const std::string& part, const std::string& why)
+    {
+        std::string message = error();
+        EXPECT_NE(message.find(place(part)), std::string::npos) << message;
+        EXPECT_NE(message.find(why), std::string::npos) << message;
+    }
+
+    const std::string nfet = "model = \"sky130_fd_pr__nfet_01v8\"\n";
+};
+
+TEST_F(ConfigRanges, NoRangeGivenReadsAsNone)
+{
+    EXPECT_TRUE(read_config(path()).device_ranges.empty());
+}
+
+TEST_F(ConfigRanges, RangeReads)
+{
+    add_range(nfet + "vbs = [-1.95, 0.3]\nvds = 1.95\nvgs = 1.9\n");
+    auto ranges = read_config(path()).device_ranges;
+    ASSERT_EQ(ranges.size(), 1u);
+    EXPECT_EQ(ranges[0].model, "sky130_fd_pr__nfet_01v8");
+    EXPECT_DOUBLE_EQ(ranges[0].vbs_least, -1.95);
+    EXPECT_DOUBLE_EQ(ranges[0].vbs_greatest, 0.3);
+    EXPECT_DOUBLE_EQ(ranges[0].vds, 1.95);
+    EXPECT_DOUBLE_EQ(ranges[0].vgs, 1.9);
+}
+
+TEST_F(ConfigRanges, GreatestVbsFirstFails)
+{
+    add_range(nfet + "vbs = [0.3, -1.95]\nvds = 1.95\nvgs = 1.95\n");
+    expect_error("vbs = [0.3", "must give its least value first");
+}
+
+TEST_F(ConfigRanges, OneVbsValueFails)
+{
+    add_range(nfet + "vbs = [-1.95]\nvds = 1.95\nvgs = 1.95\n");
+    expect_error("vbs = [-1.95]", "a list of two numbers");
+}
+
+TEST_F(ConfigRanges, TextInVbsFails)
+{
+    add_range(nfet + "vbs = [\"-1.95\", 0.3]\nvds = 1.95\nvgs = 1.95\n");
+    expect_error("vbs = [\"", "a list of two numbers");
+}
+
+TEST_F(ConfigRanges, ZeroVdsFails)
+{
+    add_range(nfet + "vbs = [-1.95, 0.3]\nvds = 0\nvgs = 1.95\n");
+    expect_error("vds = 0", "device_range.vds of sky130_fd_pr__nfet_01v8 must be a magnitude above 0");
+}
+
+TEST_F(ConfigRanges, NegativeVgsFails)
+{
+    add_range(nfet + "vbs = [-1.95, 0.3]\nvds = 1.95\nvgs = -1.95\n");
+    expect_error("vgs = -1.95", "device_range.vgs of sky130_fd_pr__nfet_01v8 must be a magnitude above 0");
+}
+
+TEST_F(ConfigRanges, MissingVgsFails)
+{
+    add_range(nfet + "vbs = [-1.95, 0.3]\nvds = 1.95\n");
+    EXPECT_NE(error().find("device_range has no key vgs"), std::string::npos) << error();
+}
+
+TEST_F(ConfigRanges, UnknownKeyFails)
+{
+    add_range(nfet + "vbs = [-1.95, 0.3]\nvds = 1.95\nvgs = 1.95\nvsb = 1\n");
+    expect_error("vsb = 1", "device_range has an unknown key vsb");
+}
+
+TEST_F(ConfigRanges, ModelGivenTwiceFails)
+{
+    add_range(nfet + "vbs = [-1.95, 0.3]\nvds = 1.95\nvgs = 1.95\n");
+    add_range(nfet + "vbs = [-1.9, 0.3]\nvds = 1.95\nvgs = 1.95\n");
+    std::string message = error();
+    EXPECT_NE(message.find(place("[[device_range]]", 2)), std::string::npos) << message;
+    EXPECT_NE(message.find("device_range of sky130_fd_pr__nfet_01v8 is given twice"), std::string::npos) << message;
+}
+
+TEST_F(ConfigRanges, PlainTableFails)
+{
+    text_ += "\n[device_range]\n" + nfet;
+    expect_error("[device_range]", "must be a list of [[device_range]] tables");
 }

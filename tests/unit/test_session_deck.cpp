@@ -211,8 +211,8 @@ TEST_F(SessionDeck, ReverseBiasCornersSetTheirWells)
 {
     const std::vector<std::pair<std::string, std::pair<double, double>>> wells = {
         {"tt_027C_1v80", {1.8, 0.0}},         {"tt_027C_1v80_rbb0v30", {2.1, -0.3}},
-        {"tt_027C_1v80_rbb0v60", {2.4, -0.6}}, {"tt_125C_1v80", {1.8, 0.0}},
-        {"tt_125C_1v80_rbb0v30", {2.1, -0.3}}, {"tt_125C_1v80_rbb0v60", {2.4, -0.6}}};
+        {"tt_027C_1v80_rbb0v35", {2.15, -0.35}}, {"tt_125C_1v80", {1.8, 0.0}},
+        {"tt_125C_1v80_rbb0v30", {2.1, -0.3}}, {"tt_125C_1v80_rbb0v35", {2.15, -0.35}}};
     ASSERT_EQ(text->blocks.size(), wells.size());
     for (size_t i = 0; i < wells.size(); ++i) {
         EXPECT_EQ(plan->blocks[i].name, wells[i].first);

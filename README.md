@@ -45,10 +45,15 @@ biased as VNB = VGND − Vrbb and VPB = VPWR + Vrbb.
 |---|---:|---:|
 | tt_027C_1v80 | 27 | 0.00 |
 | tt_027C_1v80_rbb0v30 | 27 | 0.30 |
-| tt_027C_1v80_rbb0v60 | 27 | 0.60 |
+| tt_027C_1v80_rbb0v35 | 27 | 0.35 |
 | tt_125C_1v80 | 125 | 0.00 |
 | tt_125C_1v80_rbb0v30 | 125 | 0.30 |
-| tt_125C_1v80_rbb0v60 | 125 | 0.60 |
+| tt_125C_1v80_rbb0v35 | 125 | 0.35 |
+
+At every corner each transistor of the six cells stays inside the range of the kit's device
+models (`[[device_range]]` in `config/flowell.toml`) in every static state. The source is taken
+as the terminal nearer the body's rail, which for the series devices of the isolation cells and
+the latch is an inner node.
 
 ## 4. Other targets
 
@@ -56,7 +61,7 @@ biased as VNB = VGND − Vrbb and VPB = VPWR + Vrbb.
 |---|---|
 | `make grids` | refines each cell's grid and rewrites `config/grids/CELL.toml`; it must be run when a cell, a corner or the models change |
 | `make samples` | copies the rebuilt samples into `liberty/` |
-| `make crosscheck` | checks the merged libraries' internal energy and leakage, and the latch's setup, hold and pulse width, at one point against ngspice (`flowell crosscheck`) |
+| `make crosscheck` | checks the merged libraries' internal energy and leakage, and the latch's setup, hold and pulse width, at one point against ngspice (`flowell crosscheck`), and every transistor's VBS, VDS and VGS in every leakage state at every corner against its model's range (`flowell range`) |
 | `make check-ccs` | plays every output current vector of the merged libraries into its load in ngspice and checks each input pin's receiver capacitance against the transistor netlist, or that `signoff/pending` lists it as left out (`flowell playback`) |
 | `make bench` | characterises every cell afresh on one core and writes points a second, core-minutes and the share of model loading by session kind to `reports/bench.md` |
 | `scripts/bench --stages LOG...` | copies the stage table of each `.ci/run` log, with its commit, workers and cores, into the last section of `reports/bench.md` |
