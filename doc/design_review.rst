@@ -12,8 +12,8 @@ fix of every finding. Section 2 names, for each finding, the test or run in this
 that covers it. A finding whose test or run is not built yet stands in ``signoff/pending`` as
 ``review:R<n>``. Section 3 holds the review of one change made while the leakage check was
 built, R18 to R24. Section 4 names what covers the parts built for the two isolation cells and
-the worker pool, and section 5 holds the review of the plan for lpflow_inputisolatch_1, R30 to
-R41.
+the worker pool, section 5 holds the review of the plan for lpflow_inputisolatch_1, R30 to
+R41, and section 6 the review of the device range check, R42 to R47.
 
 2. Findings
 ===========
@@ -474,4 +474,64 @@ mode was read, not run. The findings and what was done are listed in the followi
        D switching while the latch is closed about ±2 fJ, but no input pin carries
        ``internal_power``.
      - Not built. Pending as ``review:R41``.
+
+6. Review of the device range check
+===================================
+
+The plan for ``flowell range`` and the choice of the upper reverse-bias setting was given with
+its requirements alone to one reviewer who had no part in it. The reviewer read the two and ran
+nothing. Two further findings, on the copy of the locked limits file and on the report's
+statements of the range, are met by ``signoff lock`` and by section 1 of *Flowell
+characterisation report*. The other findings and what was done are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 48
+
+   * - Id
+     - Severity
+     - Finding
+     - Action and test
+   * - R42
+     - serious
+     - A latch state taken at the end of its 1 s run may lie short of its operating point where
+       a node floats between off devices, and the margin at the chosen setting is about 40 mV.
+     - Every node of a latch state must move by less than 1 mV over the run's last decade
+       (``RangeSettled.NodeMovingJustPastOneMillivoltFails``). Every node of all six latch
+       states at 125 C with 0.6 V of bias was equal, to the six digits ngspice prints, at the
+       end of 1 s and of 100 s runs of the leakage deck of 112ce7c, at gmin 1e-15 and at
+       1e-19.
+   * - R43
+     - moderate
+     - A static state that the leakage session leaves out is never judged.
+     - The leakage states are every input combination and, for the latch, both levels of Q
+       where SLEEP_B holds it (``Arcs.LeakageStatesOfThreeInputs``,
+       ``Latch.SixLeakageStatesNameTheOutput``).
+   * - R44
+     - moderate
+     - The case that shows the fault must be the configured 0.6 V corner, fail on the range
+       alone, and cover a pfet whose source is an inner node.
+     - ``RangeNgspice.LatchPassDeviceLeavesTheRangeAt0v60And125C`` builds the corner from its
+       process, temperature, supply and bias and finds X5 at about −2.19 V;
+       ``RangeNgspice.IsolationStackPfetLeavesTheRangeAt0v60And125C`` finds X2 of
+       lpflow_isobufsrc_2 at about +2.11 V. Every point must pass the characteriser's own tests
+       first, so a failed run is an error, not a miss.
+   * - R45
+     - moderate
+     - 0.35 V rests on one figure of one device at 125 C.
+     - ``make crosscheck`` runs the check on all six cells at all six corners in CI, and
+       section 1 of the report gives each cell's worst figures at each setting.
+   * - R46
+     - minor
+     - A value printed or compared with too few digits can round onto an inclusive limit.
+     - Values are compared as ngspice prints them (six digits), a limit is inclusive to within
+       1 µV, and rows are printed to 1 mV (``RangeLimits.*``, with a computed −1.95 V and a
+       value of +1.952 V).
+   * - R47
+     - moderate
+     - The check reads the corners of ``config/flowell.toml`` while signoff reads its own.
+     - Signoff simulates each corner as its own configuration defines it and compares the
+       library, whose ``voltage_map`` comes from ``config/flowell.toml``; the ``bias_sign``
+       fault shows that a corner whose bias differs fails there. No own test was added.
 

@@ -71,10 +71,10 @@ when a node has no voltage. ``make crosscheck`` runs it for every cell.
 The leakage states are every combination of the inputs, and for the latch both levels of Q
 where SLEEP_B holds it, so the check covers every static state. In the series devices of the
 isolation cells and of the latch the source is an inner node about a threshold from its rail,
-so the whole reverse bias adds to nearly the full swing there. At 0.40 V the latch's pass nfet
-X5 (``a_381_47#`` to ``a_476_47#``) reached VBS −1.968 V at 125 C in state !D&SLEEP_B&!Q,
-which lies outside the range, and at 0.35 V it reaches −1.913 V. The upper setting is 0.35 V
-for that reason.
+so the whole reverse bias adds to nearly the full swing there. In runs of ``flowell range`` at
+112ce7c the latch's pass nfet X5 (``a_381_47#`` to ``a_476_47#``, state !D&SLEEP_B&!Q, 125 C)
+reached VBS −1.968 V with 0.40 V of bias, outside the range, and −1.913 V with 0.35 V, so the
+upper setting is 0.35 V.
 
 3. Sessions and decks
 =====================
@@ -211,11 +211,15 @@ every arc of lpflow_isobufsrc_2 and lpflow_inputiso1p_1 and of the D to Q arc of
 lpflow_inputisolatch_1, at every corner and on both edges, the tests also run the same points
 as one transient of the whole edge out to ``tail_end_ms``, with breakpoints at the print step
 through the window and each ``tail_ratio`` (1.1) times later after it, which is how every tail
-was run before 4672b37. In the test run of 5ae1ef7 the 62 tails agreed within 0.78% of the whole
-run's tail energy, against a bound of 1%, the worst on the latch (D to Q rise at
-tt_027C_1v80_rbb0v60, the fastest, lightest point); the worst of lpflow_isobufsrc_2 was 0.18%
-and of lpflow_inputiso1p_1 0.27%. With breakpoints 1.3 apart the worst was 0.50%, and with 2
-apart 1.33%.
+was run before 4672b37. In the test run of 112ce7c 59 of the 60 tails agreed within the bound
+of 1% of the whole run's tail energy, lpflow_isobufsrc_2 within 0.07% and lpflow_inputiso1p_1
+within 0.27%. The fastest, lightest D to Q rise of the latch at tt_027C_1v80_rbb0v35 missed by
+1.10%, and ``signoff/pending`` lists the test. In runs of that point with the decks of 112ce7c
+its tail from the window's end gave 0.3822 fJ with breakpoints 1.5 apart and 0.3824 fJ with 1.3
+or 1.1 apart, while the whole run gave 0.3865 fJ with ``tail_ratio`` 1.1 and 0.3848 fJ with
+1.05, so most of the difference lies in the whole run's coarser steps. In the test run of
+5ae1ef7, at the earlier upper setting, the worst of 62 tails was 0.78%, 0.50% with breakpoints
+1.3 apart and 1.33% with 2 apart.
 
 The breakpoints' ratio sets the tail's cost. The SLEEP to X rise session of
 lpflow_isobufsrc_2, whose every point runs a tail, was rendered with each ratio from the decks of
@@ -713,8 +717,8 @@ alone. The parts of the design not built yet stand in ``signoff/pending``.
 Signoff sums the two edges of a pin's energy, so a swap of ``rise_power`` and ``fall_power``
 passes it. Flowell's own checks read each figure back from the merged library of every corner
 and simulate it again with a deck of their own. ``make crosscheck`` runs the energy and leakage
-checks on every cell and the constraint check on the latch, and ``.ci/run`` fails when a row
-fails or a check can't run. The checks are listed in the following table.
+checks on every cell and the constraint check on the latch, and ``flowell range`` of section 2
+on every cell, and ``.ci/run`` fails when a row fails or a check can't run. The checks are listed in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -169,6 +169,18 @@ StateNodes state_nodes(const spice::Record& record, const std::string& when, con
     return state;
 }
 
+StateNodes settled_state(const spice::Record& record, const std::string& when, bool output_high, double swing,
+                         const std::vector<std::string>& nodes)
+{
+    measure::leakage_power(record, output_high, swing);
+    for (const auto& [key, moved] : record.values)
+        if (starts_with(key, "moved_") && !(moved <= range_settled_volts))
+            throw Error("point " + record.block + "/" + record.id + ": node " + key.substr(6) + " moved by "
+                        + format_value(moved) + " V over the run's last decade, more than "
+                        + format_value(range_settled_volts) + " V");
+    return state_nodes(record, when, nodes);
+}
+
 // ----------------------------------------------------------------------------
 // Session
 // ----------------------------------------------------------------------------
@@ -206,14 +218,8 @@ RangeReport range_check(const CheckOptions& options, const std::string& cell)
         for (size_t k = 0; k < states.size(); ++k) {
             const spice::Record& record = block.points.at("state" + std::to_string(k));
             try {
-                measure::leakage_power(record, states[k].outputs.at(output.name),
-                                       flow::pin_voltage(corner, output.related_power_pin));
-                for (const auto& [key, moved] : record.values)
-                    if (starts_with(key, "moved_") && !(moved <= range_settled_volts))
-                        throw Error("point " + record.block + "/" + record.id + ": node " + key.substr(6)
-                                    + " moved by " + format_value(moved) + " V over the run's last decade, more than "
-                                    + format_value(range_settled_volts) + " V");
-                judged.push_back(state_nodes(record, states[k].when, nodes));
+                judged.push_back(settled_state(record, states[k].when, states[k].outputs.at(output.name),
+                                               flow::pin_voltage(corner, output.related_power_pin), nodes));
             } catch (const Error& error) {
                 throw Error(std::string(error.what()) + ", " + log_name);
             }

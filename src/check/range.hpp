@@ -74,6 +74,13 @@ RangeReport judge_range(const std::vector<Device>& devices, const std::vector<De
 // The node voltages of a leakage record, node_NAME for every name of nodes
 StateNodes state_nodes(const spice::Record& record, const std::string& when, const std::vector<std::string>& nodes);
 
+// The node voltages of one leakage state's record, after the characteriser's
+// own tests of that record (settled, inputs at their levels, output held at
+// output_high within the swing) and, for a settled run, every node moved by
+// at most range_settled_volts over its last decade
+StateNodes settled_state(const spice::Record& record, const std::string& when, bool output_high, double swing,
+                         const std::vector<std::string>& nodes);
+
 // Runs the cell's leakage states at every configured corner at range_gmin,
 // in run_folder/CELL without the cache, and judges them. A failed session or
 // point, a state that does not settle or hold, or a device without a range

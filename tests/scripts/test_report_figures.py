@@ -178,6 +178,64 @@ class WorstCrosschecks(unittest.TestCase):
             report_figures.worst_crosschecks(["crosscheck: 0 of 0 rows passed, PASS\n"])
 
 
+def range_line(model, quantity, value, device, corner="tt_125C_1v80_rbb0v35", status="pass",
+               cell="sky130_fd_sc_hd__lpflow_inputisolatch_1"):
+    return (f"range worst {cell} {corner} {model} {quantity}: {value:+.3f} V ({device}, !D&SLEEP_B&!Q) "
+            f"limit -1.950 V {status}\n")
+
+
+def range_corner(corner="tt_125C_1v80_rbb0v35", nfet=-1.9):
+    return [range_line("sky130_fd_pr__nfet_01v8", "VBS least", nfet, "X6", corner),
+            range_line("sky130_fd_pr__pfet_01v8_hvt", "VBS greatest", 1.8, "X3", corner),
+            range_line("sky130_fd_pr__pfet_01v8_hvt", "VDS", 1.8, "X1", corner)]
+
+
+class WorstRanges(unittest.TestCase):
+
+    def test_least_nfet_vbs_second(self):
+        lines = range_corner() + [range_line("sky130_fd_pr__special_nfet_01v8", "VBS least", -1.913, "X5")]
+        worst = report_figures.worst_ranges(lines)
+        self.assertEqual(worst[("sky130_fd_sc_hd__lpflow_inputisolatch_1", "tt_125C_1v80_rbb0v35")]["nfet_vbs"],
+                         (-1.913, "X5", True))
+
+    def test_least_nfet_vbs_first(self):
+        lines = [range_line("sky130_fd_pr__special_nfet_01v8", "VBS least", -1.913, "X5")] + range_corner()
+        worst = report_figures.worst_ranges(lines)
+        self.assertEqual(worst[("sky130_fd_sc_hd__lpflow_inputisolatch_1", "tt_125C_1v80_rbb0v35")]["nfet_vbs"][1],
+                         "X5")
+
+    def test_greatest_vds_in_both_orders(self):
+        larger = range_line("sky130_fd_pr__nfet_01v8", "VDS", 1.916, "X9")
+        for lines in (range_corner() + [larger], [larger] + range_corner()):
+            worst = report_figures.worst_ranges(lines)
+            self.assertEqual(worst[("sky130_fd_sc_hd__lpflow_inputisolatch_1", "tt_125C_1v80_rbb0v35")]["vds"][0],
+                             1.916)
+
+    def test_greatest_vbs_of_an_nfet_is_not_the_pfet_figure(self):
+        lines = range_corner() + [range_line("sky130_fd_pr__nfet_01v8", "VBS greatest", 1.9, "X2")]
+        worst = report_figures.worst_ranges(lines)
+        self.assertEqual(worst[("sky130_fd_sc_hd__lpflow_inputisolatch_1", "tt_125C_1v80_rbb0v35")]["pfet_vbs"][0],
+                         1.8)
+
+    def test_miss_kept(self):
+        lines = range_corner()[1:] + [range_line("sky130_fd_pr__nfet_01v8", "VBS least", -2.186, "X5",
+                                                 status="MISS")]
+        worst = report_figures.worst_ranges(lines)
+        self.assertFalse(worst[("sky130_fd_sc_hd__lpflow_inputisolatch_1", "tt_125C_1v80_rbb0v35")]["nfet_vbs"][2])
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_ranges([range_corner()[0].replace(" V (", " (")])
+
+    def test_missing_quantity_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_ranges(range_corner()[:2])
+
+    def test_no_line_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_ranges(["range sky130_fd_sc_hd__lpflow_inputisolatch_1: 0 devices, PASS\n"])
+
+
 def playback(corner, error, bound, charge, status="pass", cell="sky130_fd_sc_hd__lpflow_clkinvkapwr_4"):
     return (f"playback {cell} {corner} A>Y fall: 156 vectors, worst delay error {error:+.4g} ps "
             f"(1.500% of 40 ps, bound {bound:g} ps) at slew 1.5 load 0.0005, worst charge error {charge:.3f}% "

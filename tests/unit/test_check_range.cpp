@@ -300,6 +300,63 @@ TEST(RangeInputs, RecordWithoutANodeFails)
     EXPECT_TRUE(contains(error_of([&] { flowell::check::state_nodes(record, "A&SLEEP", {"A", "X"}); }), "node_x"));
 }
 
+// ----------------------------------------------------------------------------
+// Settled states
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// A held latch state with Q high at the run's end, settled, every node given
+flowell::spice::Record held_state()
+{
+    flowell::spice::Record record;
+    record.block  = "tt_125C_1v80_rbb0v35";
+    record.id     = "state4";
+    record.status = "ok";
+    record.values = {{"v_vpwr", 1.8},     {"i_vpwr", -1.0e-12}, {"v_kapwr", 1.8},  {"i_kapwr", 0.0},
+                     {"v_vgnd", 0.0},     {"i_vgnd", 3.0e-12},  {"v_vpb", 2.15},   {"i_vpb", -2.0e-12},
+                     {"v_vnb", -0.35},    {"i_vnb", 0.0},       {"v_out", 1.8},    {"settle_pct", 0.5},
+                     {"held_pct", 10.0},  {"nodes", 2.0},       {"moved_a_476_47#", 2.0e-6},
+                     {"moved_q", 1.0e-7}, {"set_d", 1.8},       {"in_d", 1.8},     {"set_sleep_b", 0.0},
+                     {"in_sleep_b", 0.0}, {"determined", 0.0},  {"node_q", 1.8},   {"node_a_476_47#", 0.0}};
+    return record;
+}
+
+const std::vector<std::string> held_nodes = {"Q", "a_476_47#"};
+
+}  // namespace
+
+TEST(RangeSettled, HeldStateGivesItsNodes)
+{
+    auto nodes = flowell::check::settled_state(held_state(), "D&!SLEEP_B&Q", true, 1.8, held_nodes);
+    EXPECT_EQ(nodes.when, "D&!SLEEP_B&Q");
+    EXPECT_DOUBLE_EQ(nodes.volts.at("Q"), 1.8);
+    EXPECT_DOUBLE_EQ(nodes.volts.at("a_476_47#"), 0.0);
+}
+
+TEST(RangeSettled, NodeMovingJustPastOneMillivoltFails)
+{
+    auto record = held_state();
+    record.values["moved_a_476_47#"] = 1.0e-3;
+    EXPECT_NO_THROW(flowell::check::settled_state(record, "s", true, 1.8, held_nodes));
+    record.values["moved_a_476_47#"] = 1.001e-3;
+    EXPECT_TRUE(contains(error_of([&] { flowell::check::settled_state(record, "s", true, 1.8, held_nodes); }),
+                         "node a_476_47# moved by 0.001001 V"));
+}
+
+TEST(RangeSettled, OutputAwayFromItsLevelFails)
+{
+    // the characteriser's own test of the record: Q held within 10% of the swing
+    EXPECT_THROW(flowell::check::settled_state(held_state(), "s", false, 1.8, held_nodes), Error);
+}
+
+TEST(RangeSettled, MissingNodeFails)
+{
+    EXPECT_TRUE(contains(error_of([&] {
+        flowell::check::settled_state(held_state(), "s", true, 1.8, {"Q", "a_476_47#", "a_381_47#"});
+    }), "node_a_381_47#"));
+}
+
 TEST(RangeReportPrint, EmptyReportFails)
 {
     std::ostringstream out;
