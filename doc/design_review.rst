@@ -127,8 +127,8 @@ The findings, their fixes and what covers them are listed in the following table
        axis and three rounds (section 3.5).
      - The refinement itself is built and tested (``Refine.*``). The grid record of
        lpflow_isobufsrc_2 (``config/grids/sky130_fd_sc_hd__lpflow_isobufsrc_2.toml``, written by
-       ``flowell refine`` at 009b0c0) reached 13 slews by 12 loads in two rounds, with six
-       points added on the slew axis and five on the load axis. Its worst probe is SLEEP→X
+       ``make grids`` for the corners of 112ce7c) reached 12 slews by 12 loads in two rounds,
+       with five points added on each axis. Its worst probe is SLEEP→X
        cell_fall at tt_027C_1v80 (slew 1.288 ns, load 1.79 fF), 2.82% or 0.88 ps, which is
        0.44 of the full bound, so the last slew interval of SLEEP→X fall now meets half the
        bound.

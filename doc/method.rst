@@ -656,10 +656,10 @@ currents in mA as ``values``, and ``reference_time``. An input pin carries a
 ``flowell_receiver`` (``input_net_transition``) at each corner where its tables pass the
 receiver check of section 11. ``flowell characterise`` runs that check on the tables it has
 just measured, leaves out those of a corner where either edge misses, and prints the errors.
-In the run at 542719a, which characterised the five cells other than the latch, the tables of
-every input pin missed at every corner, except those of lpflow_isobufsrc_2 pin A at
-tt_027C_1v80_rbb0v30 and tt_027C_1v80_rbb0v60, so only those two libraries carried them, and
-``signoff/pending`` lists the others. The form follows what OpenSTA 3.1.0 does with
+In the run of ``.ci/run`` at 112ce7c the tables of every input pin of the six cells missed at
+every corner, except those of lpflow_isobufsrc_2 pin A at tt_027C_1v80_rbb0v30 and
+tt_027C_1v80_rbb0v35, so only those two libraries carry them, and ``signoff/pending`` lists the
+others. The form follows what OpenSTA 3.1.0 does with
 it, which was read in its Liberty reader and its ``ccs_ceff`` calculator and tried on small
 libraries with the installed ``sta``. OpenSTA looks a vector's template up among
 ``output_current_template`` groups only, so the template is not an ``lu_table_template``. It

@@ -4,87 +4,97 @@ This report covers sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflo
 sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_isobufsrc_2,
 sky130_fd_sc_hd__lpflow_inputiso1p_1 and the isolation latch sky130_fd_sc_hd__lpflow_inputisolatch_1
 at the six corners of `config/flowell.toml`. Every figure in sections 1 to 5 comes from one run:
-`.ci/run` on a clean clone of commit 39e9d9e with an empty HOME, pinned to two cores by
+`.ci/run` on a clean clone of commit d889a1f with an empty HOME, pinned to two cores by
 `taskset -c 0,1`, which characterised the six cells afresh with no cache, ran `make crosscheck`
 and `make check-ccs` and then `signoff run signoff/flowell.toml` (verdict SIGNOFF PASS, faults 3
 of 3). The parts that stay open, among them the receiver capacitance of section 5, stand in
-`signoff/pending`. The accuracy, crosscheck, playback and receiver tables were printed by
-`scripts/report-figures` from that run's `build/signoff/flowell/report.json`,
-`build/crosscheck/`, `build/check-ccs/` and its own output, and the leakage, energy and
-constraint values were read from its merged libraries and crosscheck rows.
+`signoff/pending`. The range, accuracy, crosscheck, playback and receiver tables were printed by
+`scripts/report-figures` from that run's `build/range/`, `build/signoff/flowell/report.json`,
+`build/crosscheck/`, `build/check-ccs/` and its own output, and the leakage, energy, constraint
+and vector figures were read from its merged libraries, crosscheck rows and session logs.
 
 ## 1. Bias settings
 
 The wells are biased as VNB = VGND − Vrbb and VPB = VPWR + Vrbb, with VPWR = KAPWR = 1.80 V
-and VGND = 0 V. The kit's device documentation gives the model range as VBS from +0.3 V to
-−1.95 V for sky130_fd_pr__nfet_01v8 and from −0.1 V to +1.95 V for
-sky130_fd_pr__pfet_01v8_hvt, with VDS and VGS up to 1.95 V. In the three kapwr cells every
-nfet has its source on VGND and every pfet has its source on KAPWR, so the body-to-source
-voltages are as shown in the following table, and each lies inside that range.
+and VGND = 0 V, at Vrbb of 0 V, 0.30 V and 0.35 V. The kit's device documentation gives the
+model range as VBS from +0.3 V to −1.95 V for sky130_fd_pr__nfet_01v8 (the latch's
+sky130_fd_pr__special_nfet_01v8 is held to the same range), from −0.1 V to +1.95 V for
+sky130_fd_pr__pfet_01v8_hvt, and VDS and VGS up to 1.95 V. `flowell range` takes the voltage
+of every node in every leakage state of a cell at every corner (*Flowell characterisation
+method*, section 2), with each device's source taken as the terminal nearer its body's rail,
+and the run's `make crosscheck` found every device of the six cells inside that range. The
+least VBS of the nfets, the greatest VBS of the pfets and the greatest |VDS| of each cell at
+each setting are shown in the following table, in volts, with the device that sets each. No
+|VGS| exceeds 1.80 V.
 
-| Vrbb (V) | nfet VBS (V) | pfet VBS (V) | largest drain-to-body reverse bias (V) |
-|---:|---:|---:|---:|
-| 0.00 | 0.00 | 0.00 | 1.80 |
-| 0.30 | −0.30 | +0.30 | 2.10 |
-| 0.60 | −0.60 | +0.60 | 2.40 |
+| cell | Vrbb (V) | nfet VBS 27 C | pfet VBS 27 C | VDS 27 C | nfet VBS 125 C | pfet VBS 125 C | VDS 125 C |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| lpflow_clkbufkapwr_1 | 0.00 | +0.000 (X0) | +0.000 (X1) | +1.800 (X0) | +0.000 (X0) | +0.000 (X1) | +1.800 (X0) |
+| lpflow_clkbufkapwr_1 | 0.30 | −0.300 (X0) | +0.300 (X1) | +1.800 (X0) | −0.300 (X0) | +0.300 (X1) | +1.800 (X0) |
+| lpflow_clkbufkapwr_1 | 0.35 | −0.350 (X0) | +0.350 (X1) | +1.800 (X0) | −0.350 (X0) | +0.350 (X1) | +1.800 (X0) |
+| lpflow_clkbufkapwr_8 | 0.00 | +0.000 (X0) | +0.000 (X1) | +1.800 (X0) | +0.000 (X0) | +0.000 (X1) | +1.800 (X0) |
+| lpflow_clkbufkapwr_8 | 0.30 | −0.300 (X0) | +0.300 (X1) | +1.800 (X0) | −0.300 (X0) | +0.300 (X1) | +1.800 (X0) |
+| lpflow_clkbufkapwr_8 | 0.35 | −0.350 (X0) | +0.350 (X1) | +1.800 (X0) | −0.350 (X0) | +0.350 (X1) | +1.800 (X0) |
+| lpflow_clkinvkapwr_4 | 0.00 | +0.000 (X2) | +0.000 (X0) | +1.800 (X0) | +0.000 (X2) | +0.000 (X0) | +1.800 (X0) |
+| lpflow_clkinvkapwr_4 | 0.30 | −0.300 (X2) | +0.300 (X0) | +1.800 (X0) | −0.300 (X2) | +0.300 (X0) | +1.800 (X0) |
+| lpflow_clkinvkapwr_4 | 0.35 | −0.350 (X2) | +0.350 (X0) | +1.800 (X0) | −0.350 (X2) | +0.350 (X0) | +1.800 (X0) |
+| lpflow_inputiso1p_1 | 0.00 | +0.000 (X1) | +1.397 (X4) | +1.800 (X5) | +0.000 (X1) | +1.494 (X4) | +1.800 (X4) |
+| lpflow_inputiso1p_1 | 0.30 | −0.300 (X1) | +1.662 (X4) | +1.906 (X4) | −0.300 (X1) | +1.811 (X4) | +1.800 (X4) |
+| lpflow_inputiso1p_1 | 0.35 | −0.350 (X1) | +1.707 (X4) | +1.916 (X4) | −0.350 (X1) | +1.862 (X4) | +1.800 (X5) |
+| lpflow_inputisolatch_1 | 0.00 | −1.510 (X5) | +1.403 (X15) | +1.800 (X1) | −1.518 (X5) | +1.494 (X3) | +1.800 (X1) |
+| lpflow_inputisolatch_1 | 0.30 | −1.816 (X5) | +1.670 (X15) | +1.906 (X3) | −1.857 (X5) | +1.811 (X3) | +1.800 (X1) |
+| lpflow_inputisolatch_1 | 0.35 | −1.865 (X5) | +1.715 (X15) | +1.916 (X3) | −1.913 (X5) | +1.862 (X3) | +1.800 (X1) |
+| lpflow_isobufsrc_2 | 0.00 | +0.000 (X0) | +1.416 (X2) | +1.800 (X0) | +0.000 (X0) | +1.483 (X2) | +1.800 (X0) |
+| lpflow_isobufsrc_2 | 0.30 | −0.300 (X0) | +1.683 (X2) | +1.888 (X2) | −0.300 (X0) | +1.802 (X2) | +1.800 (X0) |
+| lpflow_isobufsrc_2 | 0.35 | −0.350 (X0) | +1.728 (X2) | +1.897 (X2) | −0.350 (X0) | +1.855 (X2) | +1.800 (X0) |
+
+In the three kapwr cells every device has its source on a rail, so VBS is ±Vrbb. In the
+isolation cells and the latch some series devices take their source from an inner node about a
+threshold from its rail, so the whole reverse bias adds to VPWR less that threshold. These are
+the lower pfets of the pull-up stacks (X2 of lpflow_isobufsrc_2 on `a_27_297#` and X4 of
+lpflow_inputiso1p_1 on `a_150_297#`) and the latch's transfer devices (X5 on `a_381_47#`, X3
+on `a_560_413#` and X15 on `a_381_369#`). They set the upper setting. At 0.35 V the latch's
+X5 reaches −1.913 V at 125 C, 37 mV inside the range, and at 27 C the closest figure is a
+|VDS| of 1.916 V on X4 of lpflow_inputiso1p_1 and X3 of the latch, whose inner node floats above
+VPWR between two off pfets.
 
 The cell leakage written for each corner is shown in the following table. It is the power
 from all five sources (four in the isolation cells and the latch, which have no KAPWR), the
 wells included, and for the latch it is the mean of its six states. At 125 C reverse bias lowers
-the leakage of every cell at 0.6 V, by a factor of 4.8 (lpflow_inputiso1p_1) to 6.4
-(lpflow_clkbufkapwr_1), and by 5.5 in the latch. At 27 C the subthreshold
-current is already small, and the largest current in the output-low state flows from VPB into
-the drains of the off pfets, which the bias raises (9.07 pA at 0 V and 20.9 pA at 0.6 V in
-lpflow_clkinvkapwr_4, from the leakage session log of the run at 542719a), so the leakage
-rises. This is the competition between subthreshold and junction leakage that the
-reverse-body-bias paper describes (*Effectiveness of Reverse Body Bias for Leakage Control in
-Scaled Dual Vt CMOS ICs*, section 2).
+the leakage of every cell at 0.35 V, by a factor of 3.7 (lpflow_inputiso1p_1) to 4.4
+(lpflow_clkbufkapwr_8), and by 4.0 in the latch. At 27 C the subthreshold current is already
+small, and the largest current in the output-low state flows from VPB into the drains of the
+off pfets, which the bias raises (9.07 pA at 0 V and 15.3 pA at 0.35 V in
+lpflow_clkinvkapwr_4, from the run's leakage session log), so the leakage rises. This is the
+competition between subthreshold and junction leakage that the reverse-body-bias paper
+describes (*Effectiveness of Reverse Body Bias for Leakage Control in Scaled Dual Vt CMOS ICs*,
+section 2).
 
 | corner | lpflow_clkbufkapwr_1 (pW) | lpflow_clkbufkapwr_8 (pW) | lpflow_clkinvkapwr_4 (pW) | lpflow_isobufsrc_2 (pW) | lpflow_inputiso1p_1 (pW) | lpflow_inputisolatch_1 (pW) |
 |---|---:|---:|---:|---:|---:|---:|
 | tt_027C_1v80 | 2.81 | 14.1 | 8.36 | 5.16 | 3.01 | 7.88 |
 | tt_027C_1v80_rbb0v30 | 4.90 | 25.1 | 15.0 | 8.96 | 5.14 | 13.8 |
-| tt_027C_1v80_rbb0v60 | 8.18 | 42.1 | 25.2 | 14.9 | 8.54 | 22.9 |
+| tt_027C_1v80_rbb0v35 | 5.36 | 27.5 | 16.5 | 9.80 | 5.62 | 15.1 |
 | tt_125C_1v80 | 91.2 | 399 | 222 | 123 | 67.6 | 202 |
 | tt_125C_1v80_rbb0v30 | 25.0 | 106 | 59.3 | 36.4 | 20.9 | 57.6 |
-| tt_125C_1v80_rbb0v60 | 14.2 | 63.8 | 36.9 | 23.9 | 14.1 | 36.6 |
+| tt_125C_1v80_rbb0v35 | 21.5 | 91.1 | 51.4 | 32.0 | 18.5 | 50.4 |
 
 The latch has six leakage states, because Q holds either level while SLEEP_B is low. Each state
 is settled by a transient that writes Q with a SLEEP_B pulse and runs on to the tail's end, and
 a state whose Q ends further than 10% of the swing from its level fails (*Flowell
 characterisation method*, section 6). The written `leakage_power` of each state is shown in the
-following table. At 27 C the states with Q low leak about 11% (0 V) to 19% (0.6 V) more than
-those with Q high. At 125 C the states span 177 pW to 231 pW at 0 V and 35.8 pW to 37.8 pW at
-0.6 V.
+following table. At 27 C the states with Q low leak about 12% (0 V) to 18% (0.35 V) more than
+those with Q high. At 125 C the states span 177 pW to 231 pW at 0 V and 48.4 pW to 53.4 pW at
+0.35 V.
 
 | corner | !D&!SLEEP_B&!Q (pW) | !D&!SLEEP_B&Q (pW) | !D&SLEEP_B&!Q (pW) | D&!SLEEP_B&!Q (pW) | D&!SLEEP_B&Q (pW) | D&SLEEP_B&Q (pW) |
 |---|---:|---:|---:|---:|---:|---:|
 | tt_027C_1v80 | 8.30 | 7.46 | 8.28 | 8.35 | 7.46 | 7.42 |
 | tt_027C_1v80_rbb0v30 | 14.9 | 12.7 | 14.9 | 14.9 | 12.7 | 12.6 |
-| tt_027C_1v80_rbb0v60 | 24.9 | 21.0 | 24.9 | 24.9 | 21.0 | 20.9 |
+| tt_027C_1v80_rbb0v35 | 16.3 | 13.8 | 16.3 | 16.3 | 13.9 | 13.8 |
 | tt_125C_1v80 | 210 | 185 | 206 | 231 | 177 | 204 |
 | tt_125C_1v80_rbb0v30 | 56.9 | 56.0 | 56.1 | 61.7 | 54.6 | 60.3 |
-| tt_125C_1v80_rbb0v60 | 36.1 | 36.4 | 35.8 | 37.8 | 36.1 | 37.1 |
-
-The isolation cells have series pull-up stacks whose lower pfets take their source from the
-stack node rather than from VPWR. Where both devices of a stack are off, the leakage check's
-run at 7fb3945 found the stack node of lpflow_isobufsrc_2 (`a_27_297#`) at 0.384 V to 0.448 V
-at 27 C and 0.290 V to 0.317 V at 125 C, and that of lpflow_inputiso1p_1 (`a_150_297#`) at
-0.404 V to 0.470 V and 0.289 V to 0.306 V. The lower pfets then see VBS = VPB minus that node,
-up to 1.95 V at 27 C with 0.6 V of reverse bias, which is the end of the documented range, and
-up to 2.11 V at 125 C with 0.6 V, which lies 0.16 V beyond it. The results of these two cells at
-tt_125C_1v80_rbb0v60 carry that caveat.
-
-lpflow_inputisolatch_1 has four transfer devices between inner nodes, read from the kit's
-netlist: the pfets X3 (`a_560_413#` to `a_476_47#`) and X15 (`a_381_369#` to `a_476_47#`) and
-the nfets X4 (`a_476_47#` to `a_575_47#`) and X5 (`a_381_47#` to `a_476_47#`). Their wells are
-VPB and VNB, but neither terminal is a rail, so a pfet whose terminals both lie low, or an nfet
-whose terminals both lie high, sees a body-to-source voltage of up to VPWR + Vrbb: 1.80 V at
-0 V, 2.10 V at 0.3 V and 2.40 V at 0.6 V. The storage node `a_476_47#` lies at a rail in every
-held state, so such states occur. At the four reverse-biased corners that lies beyond the
-1.95 V of the documented range, and every result of the latch at those corners carries this
-caveat. Its two unbiased corners lie inside the range. No node voltages of these devices were
-tabulated for this report, so the figures above are the bound that the rails set.
+| tt_125C_1v80_rbb0v35 | 49.5 | 49.4 | 48.9 | 53.4 | 48.4 | 52.7 |
 
 ## 2. Accuracy
 
@@ -93,16 +103,16 @@ shown in the following table. Each item is a table value against a fresh ngspice
 point between grid points, and its bound is 5% or 2 ps, whichever is larger. Signoff also runs
 one grid point of every table (72 items a corner with the grid points), and at every corner
 the worst of all 72 is the item shown here. Every arc of the isolation cells and of the latch's
-D→Q is timed at the side state that its `when` gives, and all 671 items of the check passed.
+D→Q is timed at the side state that its `when` gives, and all 667 items of the check passed.
 
 | corner | items | worst item | error (%) | error (ps) | share of bound | status |
 |---|---:|---|---:|---:|---:|---|
 | tt_027C_1v80 | 36 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 2.11 | 6.92 | 0.42 | pass |
 | tt_027C_1v80_rbb0v30 | 36 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 1.99 | 5.46 | 0.40 | pass |
-| tt_027C_1v80_rbb0v60 | 36 | lpflow_clkbufkapwr_1 delay/A-X/rise/between | 1.98 | 1.79 | 0.40 | pass |
+| tt_027C_1v80_rbb0v35 | 36 | lpflow_inputiso1p_1 slew/SLEEP-X@!A/fall/between | 1.49 | 0.63 | 0.30 | pass |
 | tt_125C_1v80 | 36 | lpflow_inputisolatch_1 slew/D-Q@SLEEP_B/fall/between | 2.04 | 1.10 | 0.41 | pass |
 | tt_125C_1v80_rbb0v30 | 36 | lpflow_clkbufkapwr_8 slew/A-X/rise/between | 1.99 | 4.75 | 0.40 | pass |
-| tt_125C_1v80_rbb0v60 | 36 | lpflow_inputiso1p_1 slew/SLEEP-X@!A/fall/between | 1.82 | 0.98 | 0.36 | pass |
+| tt_125C_1v80_rbb0v35 | 36 | lpflow_inputisolatch_1 delay/D-Q@SLEEP_B/rise/between | 2.00 | 5.26 | 0.40 | pass |
 
 The worst item between grid points of the latch alone is shown in the following table, from
 the same report. Signoff starts each SLEEP_B→Q run with Q at the other rail, as the latch's
@@ -112,13 +122,13 @@ own decks do after their write.
 |---|---:|---|---:|---:|---:|---|
 | tt_027C_1v80 | 8 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 2.11 | 6.92 | 0.42 | pass |
 | tt_027C_1v80_rbb0v30 | 8 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 1.99 | 5.46 | 0.40 | pass |
-| tt_027C_1v80_rbb0v60 | 8 | lpflow_inputisolatch_1 delay/D-Q@SLEEP_B/rise/between | 1.68 | 4.88 | 0.34 | pass |
+| tt_027C_1v80_rbb0v35 | 8 | lpflow_inputisolatch_1 slew/D-Q@SLEEP_B/rise/between | 1.21 | 0.56 | 0.24 | pass |
 | tt_125C_1v80 | 8 | lpflow_inputisolatch_1 slew/D-Q@SLEEP_B/fall/between | 2.04 | 1.10 | 0.41 | pass |
 | tt_125C_1v80_rbb0v30 | 8 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 1.84 | 4.12 | 0.37 | pass |
-| tt_125C_1v80_rbb0v60 | 8 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/rise/between | 1.69 | 3.80 | 0.34 | pass |
+| tt_125C_1v80_rbb0v35 | 8 | lpflow_inputisolatch_1 delay/D-Q@SLEEP_B/rise/between | 2.00 | 5.26 | 0.40 | pass |
 
 The median error of the delays and slews of tt_027C_1v80 against the kit's tt_025C_1v80
-tables was 10.07% with the six cells, against a bound of 25% for plain netlists (9.18% with the
+tables was 10.39% with the six cells, against a bound of 25% for plain netlists (9.18% with the
 five cells in the run at 542719a). The constraints of the latch lie 23.81% from the kit's at the
 median. Signoff prints that figure and judges it against no bound, because constraint
 definitions vary between characterisers (section 3). The other five corners have no kit table
@@ -131,7 +141,7 @@ The latch carries `setup_falling` and `hold_falling` on D related to SLEEP_B, ea
 SLEEP_B. The tables lie on the kit's constraint index (0.01, 0.5 and 1.5 ns for each slew), and
 each value is the smallest separation that holds, found by the bracketed searches of *Flowell
 characterisation method*, section 8, to 1 ps. The run made 252 searches, 42 a corner, with
-10.43 probes a search on average and 12 at most against a limit of 16. The written values at
+10.42 probes a search on average and 12 at most against a limit of 16. The written values at
 the middle point of each table (SLEEP_B and D both at 0.5 ns) are shown in the following table,
 in ps.
 
@@ -139,15 +149,15 @@ in ps.
 |---|---:|---:|---:|---:|---:|
 | tt_027C_1v80 | −62.1 | 229.5 | 79.0 | −191.7 | 157.7 |
 | tt_027C_1v80_rbb0v30 | −55.0 | 244.0 | 72.7 | −207.1 | 194.4 |
-| tt_027C_1v80_rbb0v60 | −53.5 | 256.1 | 70.8 | −217.6 | 224.5 |
+| tt_027C_1v80_rbb0v35 | −55.0 | 246.4 | 71.5 | −209.0 | 200.0 |
 | tt_125C_1v80 | −24.4 | 206.9 | 44.1 | −163.9 | 164.4 |
 | tt_125C_1v80_rbb0v30 | −12.5 | 222.7 | 32.1 | −182.5 | 193.8 |
-| tt_125C_1v80_rbb0v60 | −8.2 | 238.0 | 27.8 | −197.9 | 217.5 |
+| tt_125C_1v80_rbb0v35 | −11.3 | 225.4 | 30.9 | −185.3 | 197.7 |
 
 A falling D needs the longer setup at every corner, and the sum of setup and hold, the window in
 which D must not move, is 17 ps (D rising) and 38 ps (D falling) at tt_027C_1v80. Reverse bias
-lengthens the setup of a falling D and the pulse width at both temperatures, by 27 ps and 67 ps
-at 27 C with 0.6 V. The pulse width is measured between the pulse's 50% crossings with both
+lengthens the setup of a falling D and the pulse width at both temperatures, by 17 ps and 42 ps
+at 27 C with 0.35 V. The pulse width is measured between the pulse's 50% crossings with both
 edges at the table's slope. At 0.5 ns the ramp from rail to rail lasts 0.83 ns, so each pulse
 of the table's middle column is a triangle that does not reach the far rail (at
 tt_027C_1v80 it peaks at 59% of the swing).
@@ -174,23 +184,23 @@ in pJ.
 | cell | arc | slew (ns) | load (pF) | corner | rise_power | fall_power |
 |---|---|---:|---:|---|---:|---:|
 | lpflow_clkbufkapwr_1 | A→X | 0.282311 | 0.00809106 | tt_027C_1v80 | 0.00234928 | 0.00780164 |
-| lpflow_clkbufkapwr_1 | A→X | 0.282311 | 0.00809106 | tt_125C_1v80_rbb0v60 | 0.00238112 | 0.00777076 |
+| lpflow_clkbufkapwr_1 | A→X | 0.282311 | 0.00809106 | tt_125C_1v80_rbb0v35 | 0.00262883 | 0.00813755 |
 | lpflow_clkbufkapwr_8 | A→X | 0.282311 | 0.0217982 | tt_027C_1v80 | 0.0298091 | 0.0364809 |
-| lpflow_clkbufkapwr_8 | A→X | 0.282311 | 0.0217982 | tt_125C_1v80_rbb0v60 | 0.0295224 | 0.0358072 |
+| lpflow_clkbufkapwr_8 | A→X | 0.282311 | 0.0217982 | tt_125C_1v80_rbb0v35 | 0.0307959 | 0.0371444 |
 | lpflow_clkinvkapwr_4 | A→Y | 0.282311 | 0.0198068 | tt_027C_1v80 | 0.0239653 | −0.0124342 |
-| lpflow_clkinvkapwr_4 | A→Y | 0.282311 | 0.0198068 | tt_125C_1v80_rbb0v60 | 0.0239944 | −0.0123198 |
+| lpflow_clkinvkapwr_4 | A→Y | 0.282311 | 0.0198068 | tt_125C_1v80_rbb0v35 | 0.0253419 | −0.0119899 |
 | lpflow_isobufsrc_2 | A→X | 0.282311 | 0.0150691 | tt_027C_1v80 | 0.0105547 | 0.0125109 |
-| lpflow_isobufsrc_2 | A→X | 0.282311 | 0.0150691 | tt_125C_1v80_rbb0v60 | 0.0104805 | 0.0121402 |
-| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_027C_1v80 | 0.0154148 | −0.000896907 |
-| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_125C_1v80_rbb0v60 | 0.0148335 | −0.000426148 |
+| lpflow_isobufsrc_2 | A→X | 0.282311 | 0.0150691 | tt_125C_1v80_rbb0v35 | 0.0107641 | 0.0125689 |
+| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_027C_1v80 | 0.0154148 | −0.000896767 |
+| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_125C_1v80_rbb0v35 | 0.0155147 | −0.000423202 |
 | lpflow_inputiso1p_1 | A→X | 0.282311 | 0.00907758 | tt_027C_1v80 | 0.0041527 | 0.00761836 |
-| lpflow_inputiso1p_1 | A→X | 0.282311 | 0.00907758 | tt_125C_1v80_rbb0v60 | 0.00406219 | 0.00748531 |
-| lpflow_inputiso1p_1 | SLEEP→X | 0.282311 | 0.00907758 | tt_027C_1v80 | 0.00470026 | 0.00857818 |
-| lpflow_inputiso1p_1 | SLEEP→X | 0.282311 | 0.00907758 | tt_125C_1v80_rbb0v60 | 0.00471593 | 0.00830117 |
-| lpflow_inputisolatch_1 | D→Q | 0.282311 | 0.00900162 | tt_027C_1v80 | 0.0117953 | 0.0157549 |
-| lpflow_inputisolatch_1 | D→Q | 0.282311 | 0.00900162 | tt_125C_1v80_rbb0v60 | 0.0117247 | 0.0155631 |
-| lpflow_inputisolatch_1 | SLEEP_B→Q | 0.282311 | 0.00900162 | tt_027C_1v80 | 0.017114 | 0.0159371 |
-| lpflow_inputisolatch_1 | SLEEP_B→Q | 0.282311 | 0.00900162 | tt_125C_1v80_rbb0v60 | 0.0169034 | 0.0156555 |
+| lpflow_inputiso1p_1 | A→X | 0.282311 | 0.00907758 | tt_125C_1v80_rbb0v35 | 0.0042621 | 0.00772361 |
+| lpflow_inputiso1p_1 | SLEEP→X | 0.282311 | 0.00907758 | tt_027C_1v80 | 0.00470023 | 0.00857818 |
+| lpflow_inputiso1p_1 | SLEEP→X | 0.282311 | 0.00907758 | tt_125C_1v80_rbb0v35 | 0.00487361 | 0.00856356 |
+| lpflow_inputisolatch_1 | D→Q | 0.282311 | 0.00900162 | tt_027C_1v80 | 0.0117964 | 0.015755 |
+| lpflow_inputisolatch_1 | D→Q | 0.282311 | 0.00900162 | tt_125C_1v80_rbb0v35 | 0.0121114 | 0.016234 |
+| lpflow_inputisolatch_1 | SLEEP_B→Q | 0.282311 | 0.00900162 | tt_027C_1v80 | 0.0171146 | 0.015937 |
+| lpflow_inputisolatch_1 | SLEEP_B→Q | 0.282311 | 0.00900162 | tt_125C_1v80_rbb0v35 | 0.0174889 | 0.0164546 |
 
 The fall_power of lpflow_clkinvkapwr_4 is negative at every point. As the input rises, the
 input source drives charge through the gate capacitance of the six pfets into KAPWR, so the
@@ -221,24 +231,24 @@ as one unit, at the rail levels of each state.
 
 | figure | corner | rows | worst row | error (%) | bound (%) | status |
 |---|---|---:|---|---:|---:|---|
-| energy | tt_027C_1v80 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.117 | 2 | pass |
-| energy | tt_027C_1v80_rbb0v30 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.094 | 2 | pass |
-| energy | tt_027C_1v80_rbb0v60 | 18 | lpflow_isobufsrc_2 A>X fall_power | 0.055 | 2 | pass |
-| energy | tt_125C_1v80 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.115 | 2 | pass |
-| energy | tt_125C_1v80_rbb0v30 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.240 | 2 | pass |
-| energy | tt_125C_1v80_rbb0v60 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.023 | 2 | pass |
+| energy | tt_027C_1v80 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.132 | 2 | pass |
+| energy | tt_027C_1v80_rbb0v30 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.155 | 2 | pass |
+| energy | tt_027C_1v80_rbb0v35 | 18 | lpflow_clkbufkapwr_8 A>X fall_power | 0.026 | 2 | pass |
+| energy | tt_125C_1v80 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.197 | 2 | pass |
+| energy | tt_125C_1v80_rbb0v30 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.293 | 2 | pass |
+| energy | tt_125C_1v80_rbb0v35 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.059 | 2 | pass |
 | leakage | tt_027C_1v80 | 26 | lpflow_inputiso1p_1 state !A&SLEEP | 0.034 | 10 | pass |
 | leakage | tt_027C_1v80_rbb0v30 | 26 | lpflow_inputiso1p_1 state !A&SLEEP | 0.036 | 10 | pass |
-| leakage | tt_027C_1v80_rbb0v60 | 26 | lpflow_clkinvkapwr_4 state !A | 0.165 | 10 | pass |
+| leakage | tt_027C_1v80_rbb0v35 | 26 | lpflow_clkinvkapwr_4 state !A | 0.223 | 10 | pass |
 | leakage | tt_125C_1v80 | 26 | lpflow_inputiso1p_1 state !A&!SLEEP | 0.001 | 10 | pass |
 | leakage | tt_125C_1v80_rbb0v30 | 26 | lpflow_clkbufkapwr_8 state !A | 0.001 | 10 | pass |
-| leakage | tt_125C_1v80_rbb0v60 | 26 | lpflow_clkinvkapwr_4 state !A | 0.006 | 10 | pass |
+| leakage | tt_125C_1v80_rbb0v35 | 26 | lpflow_clkbufkapwr_8 state A | 0.002 | 10 | pass |
 
-In lpflow_clkinvkapwr_4 at !A and 27 C the off devices give only 80% (0.3 V) and 67% (0.6 V)
+In lpflow_clkinvkapwr_4 at !A and 27 C the off devices give only 80% (0.3 V) and 77% (0.35 V)
 of the state's leakage. The rest is junction leakage of the six on pfets between VPB and their
 drains and sources, so the leakage check sums every device, not the off devices alone (design
-review finding R18). In lpflow_inputiso1p_1 at !A&SLEEP and 27 C they give 97% (0.3 V) and 94%
-(0.6 V), and in every other row 99% or more (100% in every state of the latch). The off stacks of the isolation cells are
+review finding R18). In lpflow_inputiso1p_1 at !A&SLEEP and 27 C they give 97% (0.3 V) and 96%
+(0.35 V), and in every other row 99% or more (100% in every state of the latch). The off stacks of the isolation cells are
 simulated as one unit each, with their inner node free, because that node lies at no rail.
 
 The test `CheckEnergyNgspice.DoubledRisePowerFailsAndTheSameFallPowerPasses` holds one
@@ -254,12 +264,12 @@ Every timing group carries one output current vector a grid point and edge, take
 same transient as the point's delay. A vector runs on the input ramp's time axis from where
 0.5% of C·ΔV has flowed to where 0.5% remains, and holds the fewest points found whose
 running charge stays within 0.5% of C·ΔV at every sample. The vectors of
-lpflow_clkbufkapwr_1 hold 8 to 29 points (mean 12.8), those of lpflow_clkbufkapwr_8 10 to 21
-(14.1), those of lpflow_clkinvkapwr_4 7 to 28 (11.5), those of lpflow_isobufsrc_2 7 to 30
-(12.7), those of lpflow_inputiso1p_1 8 to 22 (13.2) and those of lpflow_inputisolatch_1 8 to
+lpflow_clkbufkapwr_1 hold 9 to 31 points (mean 12.8), those of lpflow_clkbufkapwr_8 10 to 21
+(14.0), those of lpflow_clkinvkapwr_4 7 to 28 (11.5), those of lpflow_isobufsrc_2 7 to 30
+(12.7), those of lpflow_inputiso1p_1 9 to 22 (13.2) and those of lpflow_inputisolatch_1 8 to
 22 (13.2), against a limit of 40.
 
-`make check-ccs` played every vector of the six cells, 1,726 a corner and 10,356 in all, as a
+`make check-ccs` played every vector of the six cells, 1,678 a corner and 10,068 in all, as a
 PWL current into its own load in ngspice. Every vector passed. The worst vector of each
 corner is shown in the following table, with the error of its 50% crossing after
 `reference_time` against the same point's `cell_rise` or `cell_fall`, and the worst charge
@@ -267,17 +277,17 @@ error. The bounds are 5% or 2 ps, whichever is larger, and 2% of C·ΔV.
 
 | corner | vectors | worst delay | error (ps) | error (%) | share of bound | worst charge (%) | status |
 |---|---:|---|---:|---:|---:|---|---|
-| tt_027C_1v80 | 1726 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.00375738 | +1.02 | 3.46 | 0.51 | 1.22 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
-| tt_027C_1v80_rbb0v30 | 1726 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.00170445 | +1.05 | 2.88 | 0.53 | 1.28 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
-| tt_027C_1v80_rbb0v60 | 1726 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.0005 | +1.09 | 2.59 | 0.52 | 1.25 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
-| tt_125C_1v80 | 1726 | lpflow_inputiso1p_1 A>X rise at slew 1.07537 load 0.164805 | +21.78 | 1.84 | 0.37 | 1.19 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
-| tt_125C_1v80_rbb0v30 | 1726 | lpflow_clkbufkapwr_1 A>X rise at slew 1.07537 load 0.13093 | +23.32 | 1.81 | 0.36 | 1.21 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
-| tt_125C_1v80_rbb0v60 | 1726 | lpflow_inputiso1p_1 SLEEP>X rise at slew 0.202392 load 0.164805 | +23.97 | 1.79 | 0.36 | 1.26 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_027C_1v80 | 1678 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.00375738 | +1.02 | 3.46 | 0.51 | 1.22 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_027C_1v80_rbb0v30 | 1678 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.00170445 | +1.05 | 2.88 | 0.53 | 1.28 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_027C_1v80_rbb0v35 | 1678 | lpflow_clkinvkapwr_4 A>Y fall at slew 1.5 load 0.00170445 | +1.06 | 2.52 | 0.50 | 1.27 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_125C_1v80 | 1678 | lpflow_inputiso1p_1 A>X rise at slew 1.07537 load 0.164805 | +21.78 | 1.84 | 0.37 | 1.19 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_125C_1v80_rbb0v30 | 1678 | lpflow_clkbufkapwr_1 A>X rise at slew 1.07537 load 0.13093 | +23.32 | 1.81 | 0.36 | 1.21 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
+| tt_125C_1v80_rbb0v35 | 1678 | lpflow_clkbufkapwr_1 A>X rise at slew 0.0230506 load 0.13093 | +22.32 | 1.83 | 0.37 | 1.25 (lpflow_clkinvkapwr_4 A>Y fall) | pass |
 
 The worst played delay of every corner, arc and edge is late, and the charge errors lie near
 1%. The vector starts where 0.5% of C·ΔV has already flowed and ends where 0.5% remains, and
 the playback integrates it from the start rail, as OpenSTA does. The largest share of the
-bound, 0.52, is lpflow_clkinvkapwr_4 A→Y fall at the last slew (1.5 ns) and the lightest
+bound, 0.53, is lpflow_clkinvkapwr_4 A→Y fall at the last slew (1.5 ns) and the lightest
 loads, where the delay is about 30 ps to 42 ps and the 2 ps floor sets the bound. The failing
 case of finding R1 of *Flowell design review*, the same arc at 1.5 ns and 0.5 fF, is among the
 vectors played, and it passes at every corner.
@@ -287,7 +297,7 @@ the index through 5 kohm, and compares the source-to-pin delay and the pin's 50%
 with those of the same driver into C1 and C2, interpolated at the pin's own 20%-to-80% time.
 The pins of the latch are driven with the edges of their input sessions, SLEEP_B rising after
 the write of Q. The tables of lpflow_isobufsrc_2 pin A pass at tt_027C_1v80_rbb0v30 and
-tt_027C_1v80_rbb0v60 (delay within 2.95%, 50%-to-90% time within 0.99%), and those two
+tt_027C_1v80_rbb0v35 (delay within 2.95%, 50%-to-90% time within 0.99%), and those two
 libraries carry them. Every other pin misses the 3% bound at every corner, so `flowell
 characterise` left its tables out of those libraries, and `signoff/pending` lists them under
 `ccs:receiver_capacitance`. The worst errors of each corner are shown in the following table.
@@ -296,16 +306,16 @@ characterise` left its tables out of those libraries, and `signoff/pending` list
 |---|---:|---|---|
 | tt_027C_1v80 | 9 | 5.21 (lpflow_inputiso1p_1 A rise) | 29.48 (lpflow_isobufsrc_2 SLEEP rise) |
 | tt_027C_1v80_rbb0v30 | 8 | 5.16 (lpflow_inputiso1p_1 A rise) | 26.99 (lpflow_clkinvkapwr_4 A fall) |
-| tt_027C_1v80_rbb0v60 | 8 | 5.15 (lpflow_inputiso1p_1 A rise) | 30.26 (lpflow_clkinvkapwr_4 A fall) |
+| tt_027C_1v80_rbb0v35 | 8 | 5.16 (lpflow_inputiso1p_1 A rise) | 27.58 (lpflow_clkinvkapwr_4 A fall) |
 | tt_125C_1v80 | 9 | 5.03 (lpflow_inputiso1p_1 A rise) | 16.60 (lpflow_isobufsrc_2 SLEEP rise) |
 | tt_125C_1v80_rbb0v30 | 9 | 5.04 (lpflow_inputiso1p_1 A rise) | 18.00 (lpflow_clkinvkapwr_4 A fall) |
-| tt_125C_1v80_rbb0v60 | 9 | 5.25 (lpflow_inputiso1p_1 A rise) | 21.76 (lpflow_clkinvkapwr_4 A fall) |
+| tt_125C_1v80_rbb0v35 | 9 | 5.10 (lpflow_inputiso1p_1 A rise) | 18.70 (lpflow_clkinvkapwr_4 A fall) |
 
-C1 sets the delay, which the model meets within 3.83% on the kapwr cells, 3.55% on
-lpflow_isobufsrc_2, 5.25% on lpflow_inputiso1p_1 and 4.59% on the latch. C2 sets the
+C1 sets the delay, which the model meets within 3.76% on the kapwr cells, 3.56% on
+lpflow_isobufsrc_2, 5.21% on lpflow_inputiso1p_1 and 4.45% on the latch. C2 sets the
 50%-to-90% time, which misses by up to 3.9% on lpflow_clkbufkapwr_8, 11.6% on
-lpflow_clkbufkapwr_1, 30.3% on lpflow_clkinvkapwr_4, 29.5% on lpflow_isobufsrc_2 pin SLEEP,
-5.1% on lpflow_inputiso1p_1 and 9.7% on the latch's pin D. The charge that the output's swing
+lpflow_clkbufkapwr_1, 27.6% on lpflow_clkinvkapwr_4, 29.5% on lpflow_isobufsrc_2 pin SLEEP,
+5.1% on lpflow_inputiso1p_1 and 9.1% on the latch's pin D. The charge that the output's swing
 draws through the gate-to-drain capacitance of the input devices flows at other times on a
 5 kohm edge than on the ramp that measures C2, and a single C2 over the second half of the swing
 can't hold both. The earlier definition, which took C2 to the end of the window with the charge
@@ -316,60 +326,58 @@ uses it.
 
 ## 6. Grids
 
-The grids of lpflow_clkbufkapwr_1 and lpflow_clkinvkapwr_4 were committed in 4ae2f41, that of
-lpflow_clkbufkapwr_8 in 427c9aa and those of lpflow_isobufsrc_2 and lpflow_inputiso1p_1 in
-2255f4f. Each was made by `flowell refine` (the command that `make grids` runs) from the kit's
-index, with `--jobs 3` or `--jobs 6`; the two isolation cells were refined by the binary of
-009b0c0. The grid of lpflow_inputisolatch_1 was refined again with the final decks of the latch
-and committed in 604c82e. The refinement added one slew (1.07537 ns) to the kit's index. The
-worst probe of each grid between grid points, against bilinear interpolation, is shown in the
-following table, as each run recorded it in `config/grids/`.
+Every grid was refined again from the kit's index for the corners of 112ce7c by `make grids`
+with `JOBS=6`, which runs `flowell refine` on each cell in turn, and committed in 112ce7c. The
+refinement code is that of a24aeaf. The worst probe of each grid between grid points, against
+bilinear interpolation, is shown in the following table, as the run recorded it in
+`config/grids/`.
 
 | cell | grid (slews × loads) | rounds | worst probe | error (%) | error (ps) | share of bound |
 |---|---|---:|---|---:|---:|---:|
-| lpflow_clkbufkapwr_1 | 9 × 7 | 1 | tt_027C_1v80 cell_rise | 2.31 | 1.73 | 0.46 |
+| lpflow_clkbufkapwr_1 | 9 × 7 | 1 | tt_027C_1v80 cell_rise | 2.31 | 1.74 | 0.46 |
 | lpflow_clkbufkapwr_8 | 10 × 8 | 2 | tt_027C_1v80 fall_transition | 2.33 | 3.91 | 0.47 |
 | lpflow_clkinvkapwr_4 | 12 × 13 | 3 | tt_027C_1v80 cell_fall | 2.89 | 6.65 | 0.58 |
-| lpflow_isobufsrc_2 | 13 × 12 | 2 | tt_027C_1v80 SLEEP→X cell_fall | 2.82 | 0.88 | 0.44 |
+| lpflow_isobufsrc_2 | 12 × 12 | 2 | tt_027C_1v80 SLEEP→X cell_fall | 2.82 | 0.88 | 0.44 |
 | lpflow_inputiso1p_1 | 10 × 7 | 1 | tt_125C_1v80 A→X cell_rise | 2.50 | 2.72 | 0.50 |
 | lpflow_inputisolatch_1 | 8 × 7 | 1 | tt_027C_1v80 D→Q cell_rise | 2.35 | 4.48 | 0.47 |
 
 The record of lpflow_isobufsrc_2 is the case of finding R10 of *Flowell design review*. The
-refinement added six slews, the most it may add on one axis, and five loads, and its worst
-probe of SLEEP→X fall, in the last slew interval (1.075 ns to 1.5 ns), is 0.44 of the bound.
-No grid holds a miss, so no timing table of any cell is left out.
-
-The windows of the timing points now run until the output is within 0.5% of its final rail.
-The delays and slews of the committed samples moved by at most 0.084% (0.05 ps) against the
-samples built with the earlier 80% windows, so the grids were not refined again.
+refinement added five slews and five loads, and its worst probe of SLEEP→X fall, in the last
+slew interval (1.075 ns to 1.5 ns), is 0.44 of the bound. The other five grids hold the same
+index as before the corners changed. No grid holds a miss, so no timing table of any cell is
+left out.
 
 ## 7. Performance
 
-The stages of three runs of `.ci/run` are shown in the following table against the budget of
+The stages of four runs of `.ci/run` are shown in the following table against the budget of
 *Flowell architecture*, section 10, for 2 cores. Each ran on a clean clone with an empty HOME.
-The run at 39e9d9e, the run of sections 1 to 5, and the run at 5ae1ef7 were pinned to two cores
+The runs at 39e9d9e, 5ae1ef7 and d889a1f, the run of sections 1 to 5, were pinned to two cores
 by `taskset -c 0,1`; the run at 0e3fd37 ran on all eight cores of this machine with one worker
 a core. Between 5ae1ef7 and 0e3fd37 only scripts, tests and documents changed. `make bench`
 ran on core 2 while the run at 5ae1ef7 ran and through the first minutes of the run at
-0e3fd37, which used that core as well.
+0e3fd37, which used that core as well. A characterisation of a24aeaf with six workers ran on
+the other six cores through the test stage and the first minutes of the characterisation of
+the run at d889a1f, whose upper corners are those of 0.35 V.
 
-| stage | 39e9d9e, 2 cores (minutes) | 5ae1ef7, 2 cores (minutes) | 0e3fd37, 8 cores (minutes) | budget on 2 cores (minutes) |
-|---|---:|---:|---:|---:|
-| test | 5.2 | 6.4 | 2.6 | 7 |
-| characterise | 26.8 | 17.1 | 9.5 | 21 |
-| crosscheck | 0.8 | 0.6 | 0.6 | 2 |
-| check-ccs | 1.9 | 1.6 | 1.3 | 5 |
-| signoff, with its three faults | 3.1 | 2.2 | 1.9 | 8 |
-| whole run | 37.8 | 27.9 | 15.9 | 49 |
+| stage | 39e9d9e, 2 cores (minutes) | 5ae1ef7, 2 cores (minutes) | 0e3fd37, 8 cores (minutes) | d889a1f, 2 cores (minutes) | budget on 2 cores (minutes) |
+|---|---:|---:|---:|---:|---:|
+| test | 5.2 | 6.4 | 2.6 | 7.2 | 7 |
+| characterise | 26.8 | 17.1 | 9.5 | 18.1 | 21 |
+| crosscheck | 0.8 | 0.6 | 0.6 | 0.8 | 2 |
+| check-ccs | 1.9 | 1.6 | 1.3 | 1.7 | 5 |
+| signoff, with its three faults | 3.1 | 2.2 | 1.9 | 3.0 | 8 |
+| whole run | 37.8 | 27.9 | 15.9 | 30.8 | 49 |
 
-Every stage of the run at 5ae1ef7 is within its budget, and the whole run took 27.9 minutes
-against the 50 that the plan allows on 2 cores. Both later runs ended with SIGNOFF PASS and
-caught the three planted faults. The characterisation's sessions took 3,113 session-seconds at
-39e9d9e, 1,974 at 5ae1ef7 and 2,120 at 0e3fd37 (the sum of every session's elapsed time, each
-on one core), so about 33 core-minutes against the budget's 42. On eight cores the stage ends
-with the SLEEP_B→Q session of lpflow_inputisolatch_1, which took 528 s of its 9.5 minutes.
-The test stage grew by 1.2 minutes on two cores, mostly by the tests that compare the tail from
-the window's end with a whole run (about 75 s of CPU time); it is 0.6 minutes within its budget.
+The runs at 5ae1ef7 and d889a1f took 27.9 and 30.8 minutes against the 50 that the plan allows
+on 2 cores. Every stage of the run at 5ae1ef7 is within its budget, and the test stage of the
+run at d889a1f exceeded its own by 0.2 minutes, with the other characterisation running beside
+it. The three later runs ended with SIGNOFF PASS and caught the three planted faults. The
+characterisation's sessions took 3,113 session-seconds at 39e9d9e, 1,974 at 5ae1ef7, 2,120 at
+0e3fd37 and 2,072 at d889a1f (the sum of every session's elapsed time, each on one core), so
+about 33 to 35 core-minutes against the budget's 42. On eight cores the stage ends with the
+SLEEP_B→Q session of lpflow_inputisolatch_1, which took 528 s of its 9.5 minutes at 0e3fd37.
+The test stage grew by 1.2 minutes on two cores between 39e9d9e and 5ae1ef7, mostly by the
+tests that compare the tail from the window's end with a whole run (about 75 s of CPU time).
 
 A point whose edge leaves a node between two off paths now starts its tail from the state at
 the window's end (*Flowell method*, section 3), where it ran the whole edge again before. The
@@ -382,7 +390,10 @@ sessions with tails and the other edge of the same arc or cell are shown in the 
 | lpflow_inputisolatch_1 D→Q, both edges | 514.4 | 152.6 | none | |
 | lpflow_inputisolatch_1 SLEEP_B→Q, both edges | 532.7 | 560.1 | none | |
 
-Every session with tails costs at most 1.37 times its other edge. Both edges of the latch's
+Every session with tails costs at most 1.37 times its other edge. In the run at d889a1f the
+SLEEP rising session of lpflow_isobufsrc_2 took 128.3 s against 89.7 s for SLEEP falling
+(1.43), the SLEEP→X session of lpflow_inputiso1p_1 76.5 s against 65.6 s for A→X (1.17), the
+latch's D→Q 176.3 s and its SLEEP_B→Q 519.2 s. Both edges of the latch's
 D→Q arc run tails, so that session has no other edge; it took 30% of its earlier time. The
 SLEEP_B→Q points are written before their edge and still run their rest, window and tail in
 one transient, so that session is now the longest.
@@ -392,43 +403,12 @@ one transient, so that session is now the longest.
 the kit's model section as one flattened file. Every cell's devices are checked against that
 file's definitions before its sessions are planned.
 
-The libraries of the run at 5ae1ef7 were compared number by number with those of the run of
-sections 1 to 5 (39e9d9e) by `scripts/report-figures --libraries`, and their tail energies point
-by point by `scripts/report-figures --tails`. Every number of lpflow_clkbufkapwr_1,
-lpflow_clkbufkapwr_8 and lpflow_clkinvkapwr_4 is unchanged. The differences of the other cells
-are shown in the following table, as the largest difference of a value in percent of itself,
-or, for `internal_power`, in percent of the largest value of its row, because those rows cross
-zero.
-
-| cell and arc | delays | transitions | internal power | output current vectors |
-|---|---:|---:|---:|---|
-| lpflow_isobufsrc_2 SLEEP→X and A→X | 0 | 0 | 1.93 | 2 sampled again at other times |
-| lpflow_inputiso1p_1 SLEEP→X and A→X | 0 | 0 | 0.043 | 0.0005% at most |
-| lpflow_inputisolatch_1 D→Q | 0.0095 | 0.14 | 0.18 | all 672 sampled again at other times |
-| lpflow_inputisolatch_1 SLEEP_B→Q | 0.0005 | 0 | 0.030 | 0.001% at most |
-
-The tail energies themselves are compared in the following table.
-
-| session | points with a tail | median (%) | worst (%) | worst point |
-|---|---:|---:|---:|---|
-| lpflow_isobufsrc_2 SLEEP→X, SLEEP rising | 936 | 0.051 | 0.48 | tt_027C_1v80_rbb0v30 p84_fall |
-| lpflow_isobufsrc_2 A→X, A falling | 2 | 0.17 | 0.18 | tt_125C_1v80_rbb0v60 p0_fall |
-| lpflow_inputiso1p_1 SLEEP→X | 476 | 0.12 | 1.07 | tt_125C_1v80 p69_rise |
-| lpflow_inputiso1p_1 A→X | 49 | 0.22 | 0.28 | tt_027C_1v80 p1_fall |
-| lpflow_inputisolatch_1 D→Q | 672 | 0.14 | 4.54 | tt_027C_1v80_rbb0v60 p53_rise |
-| lpflow_inputisolatch_1 SLEEP_B→Q | 672 | 0.083 | 1.52 | tt_027C_1v80_rbb0v60 p52_rise |
-
-Three kinds of value moved by more than the 0.1% (the tail energies 1%) that a rebuild may move.
-Seven transitions of the latch's D→Q arc moved by more than 0.1%, by up to 0.14%, because its
-points now end their window run at the window instead of running on to the tail's end; no delay
-or transition of any cell moved by more than 0.14 ps. Tail
-energies of the latch and of lpflow_inputiso1p_1 SLEEP→X moved by up to 4.54% and 1.07%. The
-SLEEP_B→Q points run as before, and the only change to their decks is the clamps, which carry no
-current there; their tails still moved by up to 1.52%. *Flowell method*, section 3, traces this
-to the tail energy's numerical spread: at the worst point of D→Q the energy ran from 2.80e-16 J
-to 2.93e-16 J over decks that leave the circuit as it was, and the run at 39e9d9e gave the
-lowest of them. The output current vectors whose samples moved are played back by `make
-check-ccs` in each run, and every one passed at 5ae1ef7.
+The libraries of the run at 112ce7c, whose characterisation equals that of the run of sections
+1 to 5, were compared with a characterisation of a24aeaf (`make -j 6 JOBS=6` on a clean clone,
+with the 0.6 V corners) at the four corners that both hold. `scripts/report-figures
+--libraries` found every number of the five cells whose grid did not change equal. The grid of
+lpflow_isobufsrc_2 lost one slew, and its delays, transitions and internal power are equal at
+every one of the 1,728 table entries a corner that both grids hold.
 
 The characterisation stage before and after the worker pool was measured once each, with the
 same five cells and grids, both with no cache, as `.ci/run` runs that stage, and pinned by
