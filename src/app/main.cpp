@@ -50,34 +50,33 @@ int main(int argc, char** argv)
     std::string related_pin;
     deck->add_option("--arc", related_pin, "the related pin of the arc (default: the first arc's)");
 
+    // options of the checks, with the folder of the written libraries where they read them
+    auto add_check = [&](CLI::App* command, flowell::check::CheckOptions& check_options, bool reads_libraries) {
+        command->add_option("--cell", cell, "full cell name")->required();
+        command->add_option("--config", check_options.config_path, "kit paths, cells, corners and device ranges");
+        command->add_option("--decks", check_options.decks_folder, "SPICE deck templates");
+        if (reads_libraries)
+            command->add_option("--lib", check_options.library_folder, "folder of CORNER/LIBRARY__CORNER.lib");
+        command->add_option("--run", check_options.run_folder, "run folder");
+    };
+
     flowell::check::CheckOptions check;
     std::string                  figure;
     auto* crosscheck = app.add_subcommand("crosscheck", "one-point check of a cell's written libraries");
     crosscheck->add_option("--figure", figure, "energy, leakage or constraint")->required()
         ->check(CLI::IsMember({"energy", "leakage", "constraint"}));
-    crosscheck->add_option("--cell", cell, "full cell name")->required();
-    crosscheck->add_option("--config", check.config_path, "kit paths, cells and corners");
-    crosscheck->add_option("--decks", check.decks_folder, "SPICE deck templates");
-    crosscheck->add_option("--lib", check.library_folder, "folder of CORNER/LIBRARY__CORNER.lib");
-    crosscheck->add_option("--run", check.run_folder, "run folder");
+    add_check(crosscheck, check, true);
 
     flowell::check::CheckOptions ccs;
     ccs.run_folder = "build/run/check-ccs";
     auto* playback = app.add_subcommand("playback", "CCS playback and receiver capacitance of a cell's written libraries");
-    playback->add_option("--cell", cell, "full cell name")->required();
-    playback->add_option("--config", ccs.config_path, "kit paths, cells and corners");
-    playback->add_option("--decks", ccs.decks_folder, "SPICE deck templates");
-    playback->add_option("--lib", ccs.library_folder, "folder of CORNER/LIBRARY__CORNER.lib");
-    playback->add_option("--run", ccs.run_folder, "run folder");
+    add_check(playback, ccs, true);
     playback->add_option("--pending", ccs.pending_path, "the list of unmet figures");
 
     flowell::check::CheckOptions range;
     range.run_folder = "build/run/range";
     auto* devices = app.add_subcommand("range", "every device of a cell in every static state against its model's range");
-    devices->add_option("--cell", cell, "full cell name")->required();
-    devices->add_option("--config", range.config_path, "kit paths, cells, corners and device ranges");
-    devices->add_option("--decks", range.decks_folder, "SPICE deck templates");
-    devices->add_option("--run", range.run_folder, "run folder");
+    add_check(devices, range, false);
 
     std::vector<std::string> inputs;
     std::string              output;

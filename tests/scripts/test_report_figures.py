@@ -2,9 +2,13 @@
 # ----------------------------------------------------------------------------
 # test_report_figures.py    worst arc errors, kit median and crosscheck rows
 # ----------------------------------------------------------------------------
+import contextlib
 import importlib.machinery
 import importlib.util
+import io
+import os
 import pathlib
+import tempfile
 import unittest
 
 SCRIPT = pathlib.Path(__file__).resolve().parents[2] / "scripts" / "report-figures"
@@ -107,6 +111,19 @@ class WorstBetweenPoints(unittest.TestCase):
     def test_no_item_between_points_fails(self):
         with self.assertRaises(report_figures.ReportError):
             report_figures.worst_arcs(report([item("c/k/delay/A-Y/rise", 101.0, [100.0])]), between_points=True)
+
+    def test_one_cell_in_both_orders(self):
+        first = item("c/k/delay/A-Y/rise/between", 101.0, [100.0])
+        other = item("d/k/delay/A-Y/rise/between", 104.0, [100.0])
+        for items in ([first, other], [other, first]):
+            worst = report_figures.worst_arcs(report(items), between_points=True, cell="c")
+            self.assertEqual(worst["k"][3], "c/k/delay/A-Y/rise/between")
+            self.assertEqual(worst["k"][5], 1)
+
+    def test_cell_without_an_item_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_arcs(report([item("d/k/delay/A-Y/rise/between", 101.0, [100.0])]),
+                                      between_points=True, cell="c")
 
 
 class KitMedians(unittest.TestCase):
@@ -234,6 +251,30 @@ class WorstRanges(unittest.TestCase):
     def test_no_line_fails(self):
         with self.assertRaises(report_figures.ReportError):
             report_figures.worst_ranges(["range sky130_fd_sc_hd__lpflow_inputisolatch_1: 0 devices, PASS\n"])
+
+    def test_garbled_corner_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_ranges(range_corner("tt_125C_1v80_rbb0v3"))
+
+    def test_setting_at_one_temperature_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "range.txt")
+            with open(path, "w") as stream:
+                stream.writelines(range_corner())
+            with self.assertRaises(report_figures.ReportError), contextlib.redirect_stdout(io.StringIO()):
+                report_figures.print_ranges([path])
+
+    def test_setting_at_both_temperatures_prints_one_row(self):
+        printed = io.StringIO()
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "range.txt")
+            with open(path, "w") as stream:
+                stream.writelines(range_corner() + range_corner("tt_027C_1v80_rbb0v35", nfet=-1.865))
+            with contextlib.redirect_stdout(printed):
+                report_figures.print_ranges([path])
+        rows = [line for line in printed.getvalue().splitlines() if line.startswith("| lpflow_")]
+        self.assertEqual(len(rows), 1)
+        self.assertIn("| 0.35 | \u22121.865 (X6) |", rows[0])
 
 
 def playback(corner, error, bound, charge, status="pass", cell="sky130_fd_sc_hd__lpflow_clkinvkapwr_4"):

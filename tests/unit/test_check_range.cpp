@@ -357,6 +357,25 @@ TEST(RangeSettled, MissingNodeFails)
     }), "node_a_381_47#"));
 }
 
+TEST(RangeReportPrint, MissPrintsItsRowAndFails)
+{
+    auto report = judge(transistor("X5", false), {state("!D&SLEEP_B&!Q", 1.8, 1.8, 1.601, -0.35)});
+    std::ostringstream out;
+    EXPECT_FALSE(flowell::check::print_range("cell", report, out));
+    EXPECT_TRUE(contains(out.str(), "range outside cell tt_027C_1v80 nfet VBS least: -1.951 V (X5, !D&SLEEP_B&!Q) "
+                                    "limit -1.950 V MISS\n"));
+    EXPECT_TRUE(contains(out.str(), "range cell: 1 devices and states outside the range, FAIL\n"));
+}
+
+TEST(RangeReportPrint, ReportInsideTheRangePasses)
+{
+    auto report = judge(transistor("X5", false), {state("s", 1.8, 1.8, 1.6, -0.35)});
+    std::ostringstream out;
+    EXPECT_TRUE(flowell::check::print_range("cell", report, out));
+    EXPECT_TRUE(contains(out.str(), "range worst cell tt_027C_1v80 nfet VBS least: -1.950 V (X5, s) limit -1.950 V pass\n"));
+    EXPECT_TRUE(contains(out.str(), "range cell: 0 devices and states outside the range, PASS\n"));
+}
+
 TEST(RangeReportPrint, EmptyReportFails)
 {
     std::ostringstream out;

@@ -115,7 +115,7 @@ D→Q is timed at the side state that its `when` gives, and all 667 items of the
 | tt_125C_1v80_rbb0v35 | 36 | lpflow_inputisolatch_1 delay/D-Q@SLEEP_B/rise/between | 2.00 | 5.26 | 0.40 | pass |
 
 The worst item between grid points of the latch alone is shown in the following table, from
-the same report. Signoff starts each SLEEP_B→Q run with Q at the other rail, as the latch's
+the same report (`scripts/report-figures --cell sky130_fd_sc_hd__lpflow_inputisolatch_1`). Signoff starts each SLEEP_B→Q run with Q at the other rail, as the latch's
 own decks do after their write.
 
 | corner | items | worst item | error (%) | error (ps) | share of bound | status |
