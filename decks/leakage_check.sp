@@ -25,10 +25,11 @@ set num_threads=1
 * ---------------------------------------------------------------------------
 * corner {{block}}
 * ---------------------------------------------------------------------------
-* gmin is the method's 1e-15, written here rather than taken from the
-* configuration, so a library run at another gmin shows against it.
+* gmin is written here rather than taken from the configuration, and lies far
+* below any gmin whose current shows in a state's leakage, so a library run
+* at such a gmin shows against it.
 option temp={{temp}}
-option gmin=1e-15
+option gmin=1e-19
 {{supply_alters}}
 
 *@ part point

@@ -938,7 +938,7 @@ TEST(CheckLeakageSession, LoneDevicesTakeTheRailLevelsOfTheirNodes)
     EXPECT_TRUE(contains(state1, "alter vlone_x1_g dc=0\n"));
     EXPECT_TRUE(contains(state1, "alter vlone_x1_s dc=1.8\n"));
     EXPECT_TRUE(contains(state1, "alter vlone_x1_b dc=2.15\n"));
-    EXPECT_TRUE(contains(block, "option gmin=1e-15\n"));
+    EXPECT_TRUE(contains(block, "option gmin=1e-19\n"));
     EXPECT_TRUE(contains(state1, "id=state1 status=ok p_cell=$&p_cell"));
     EXPECT_TRUE(contains(state1, " p_x3=$&p_x3\n"));
     for (const char* part : {"xstack", "vstack", "p_stack", "v_stack"})
@@ -991,14 +991,18 @@ TEST(CheckLeakageSession, StackIsWiredWithItsInnerNodeFree)
     EXPECT_TRUE(contains(state2, "alter vstack_x0_x4_n3 dc=0\n"));
 }
 
-TEST(CheckLeakageSession, CharacterisersLeakageDeckUsesTheSameGmin)
+// The check's own gmin lies below the method's, so that current which the
+// method's gmin adds shows against it
+TEST(CheckLeakageSession, CharacterisersLeakageDeckUsesTheMethodsGmin)
 {
     flowell::Config             config  = flowell::read_config("config/flowell.toml");
     flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
     flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, buffer, "decks");
+    EXPECT_GT(config.method.leakage_gmin, 1e-19);
     auto text = flowell::spice::render_session(flowell::flow::leakage_session(context));
+    std::string line = "option gmin=" + flowell::format_spice(config.method.leakage_gmin) + "\n";
     for (const auto& block : text.blocks)
-        EXPECT_TRUE(contains(block, "option gmin=1e-15\n")) << block.substr(0, 200);
+        EXPECT_TRUE(contains(block, line)) << block.substr(0, 200);
 }
 
 // ----------------------------------------------------------------------------
