@@ -13,7 +13,8 @@ that covers it. A finding whose test or run is not built yet stands in ``signoff
 ``review:R<n>``. Section 3 holds the review of one change made while the leakage check was
 built, R18 to R24. Section 4 names what covers the parts built for the two isolation cells and
 the worker pool, section 5 holds the review of the plan for lpflow_inputisolatch_1, R30 to
-R41, and section 6 the review of the device range check, R42 to R47.
+R41, section 6 the review of the device range check, R42 to R47, and section 7 the review of
+the leakage gmin, R48.
 
 2. Findings
 ===========
@@ -272,9 +273,9 @@ findings and what was done are listed in the following table.
        than 0.003%.
      - The check takes the temperature and supplies from the library's
        ``operating_conditions`` and ``voltage_map`` (``CheckLeakageCorner.*``) and writes gmin
-       1e-15 in its own deck, and
-       ``CheckLeakageSession.CharacterisersLeakageDeckUsesTheSameGmin`` holds the
-       characteriser's leakage deck to 1e-15.
+       1e-19 in its own deck, and
+       ``CheckLeakageSession.CharacterisersLeakageDeckUsesTheMethodsGmin`` holds the
+       characteriser's leakage deck to the method's gmin, which must lie above it.
    * - R21
      - moderate
      - ``cell_leakage_power`` was not checked, so a mean written as a sum passed.
@@ -535,3 +536,22 @@ table.
        library, whose ``voltage_map`` comes from ``config/flowell.toml``; the ``bias_sign``
        fault shows that a corner whose bias differs fails there. No own test was added.
 
+7. Review of the leakage gmin
+=============================
+
+The change of ``leakage_gmin`` from 1e-15 to 1e-18 was given with its requirements alone to one
+reviewer, who ran nothing. The finding that changed the plan is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 48
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix and what covers it
+   * - R48
+     - serious
+     - No independent reference holds a state to 5%.
+     - Each state that the inputs determine is held within 5% of the whole cell at gmin 1e-19
+       (``CheckLeakageLibrary.WholeCell*``).

@@ -95,7 +95,7 @@ Template               Contents
 ``timing.sp``          one arc: both output edges at every slew and load point
 ``tail.sp``            a tail from the window's end: its clamps, run and energy
 ``input.sp``           one input pin: both edges at every slew, at one load
-``leakage.sp``         one operating point a state, at gmin 1e-15
+``leakage.sp``         one operating point a state, at gmin 1e-18
 ``leakage_latch.sp``   the latch: each state written, held and run to its end
 ``constraint.sp``      the latch: setup, hold and pulse-width probes, one at a time
 ``energy_check.sp``    the energy check: both edges of one point an arc
@@ -169,7 +169,7 @@ and the whole charge of the load. The print step is the window over ``steps_per_
 most ``max_step_ps``. Each point frees the plots of its analyses, because ngspice keeps every
 plot of a session and its commands slow as they pile up.
 
-Every block of a timing session sets gmin to ``leakage_gmin`` (1e-15), as the leakage session
+Every block of a timing session sets gmin to ``leakage_gmin`` (1e-18), as the leakage session
 does. In a deck of that state alone at tt_027C_1v80, the stack node ``a_27_297#`` of
 lpflow_isobufsrc_2 rests at 0.474 V with A and SLEEP high at ngspice's default of 1e-12 and at
 0.384 V at 1e-15. The SLEEP to X rise then started from another state than the one whose
@@ -433,7 +433,7 @@ percent of the swing of the pin's related power pin.
      - the same from the threshold crossing to the end of the ramp; the charge that flows
        after the ramp moves no voltage of the input and is not counted
    * - ``leakage_power``
-     - power from VPWR, KAPWR, VGND, VPB and VNB at an operating point with gmin 1e-15, in
+     - power from VPWR, KAPWR, VGND, VPB and VNB at an operating point with gmin 1e-18, in
        each state of the inputs; for the latch, in each of its six states at the last time
        point of a transient that settles the state
    * - ``cell_leakage_power``
@@ -467,14 +467,23 @@ which the stretch's own charge error stays within a share of the bound at every 
 between, and the share is the largest found, by halving and then bisection, at which the
 running error holds the 0.5% bound over the whole vector. No stretch may add nothing or go
 back, because OpenSTA integrates the currents into a voltage that must rise from sample to
-sample and stops on a repeated value. The gmin of 1e-15 is needed because ngspice's default
-of 1e-12 across every junction adds current of the size of the true leakage.
+sample and stops on a repeated value.
+
+ngspice adds gmin across every junction of every device. At its default of 1e-12, and still
+at 1e-15, that current is of the size of the leakage of the smallest states at 27 C, so
+``leakage_gmin`` is 1e-18. In a sweep of the leakage sessions of the six cells at the six
+corners and at tt_027C_1v80_rbb0v60, run at 21542e3, every state lay within 0.04% of its
+figure at gmin 1e-21 when run at 1e-18, and within 0.01% from 1e-19 down. At 1e-15
+lpflow_clkinvkapwr_4 with A low lay 14.3% above it at tt_027C_1v80_rbb0v60 and 11.9% above it
+at tt_027C_1v80_rbb0v35. ``LeakageGminNgspice.*`` (tests/unit/test_leakage_gmin.cpp) holds
+every state of every cell at every corner, and that state of lpflow_clkinvkapwr_4 at
+tt_027C_1v80_rbb0v60, within 5% of its figure at 1e-21.
 
 The latch has six leakage states, because Q holds either level while SLEEP_B is low. Each
 state's ``when`` names D, SLEEP_B and Q (for example ``D&!SLEEP_B&!Q``). An operating point
 lands on Q = D with SLEEP_B low whatever was written, so each state is settled by a transient
 instead (src/flow/latch_leakage.cpp, decks/leakage_latch.sp, src/measure/leakage.cpp), at gmin
-1e-15 with Q unloaded. The transient writes Q to the state's level as section 3 describes,
+1e-18 with Q unloaded. The transient writes Q to the state's level as section 3 describes,
 which closes the latch and moves D to the state's level. In the two states with SLEEP_B = 1 it
 then opens the latch at the offset, at the fastest slew of the index. The transient continues
 for ``tail_end_ms`` from the end of that opening edge, or from the offset in the states with
@@ -508,7 +517,7 @@ and 100% of the swing. Its largest step is that of a written point's window, so 
 rest in coarse steps, and breakpoints four steps apart from the offset on keep the pulse's
 steps fine.
 Both levels of D are searched, and the greater width is written. Every probe loads Q with the
-lightest load of the cell's index, runs at gmin 1e-15 and ends ``probe_settle_ns`` (2 ns) after
+lightest load of the cell's index, runs at gmin 1e-18 and ends ``probe_settle_ns`` (2 ns) after
 its last edge. Its print step is 5 ps, which is also the largest step of a setup, hold or
 reference run.
 
@@ -738,14 +747,19 @@ on every cell, and ``.ci/run`` fails when a row fails or a check can't run. The 
      - 2% of each
    * - ``flowell crosscheck --figure leakage``
      - For every state, at the temperature and supplies that the library states and at gmin
-       1e-15, a switch-level evaluation gives each node of the cell's subcircuit a rail. Each
+       1e-19, a switch-level evaluation gives each node of the cell's subcircuit a rail. Each
        device whose nodes all have rails is copied alone on four sources of its own and held
        at those levels. The devices joined through nodes without a rail form a stack, which
        is copied as one unit, wired as in the cell, with those inner nodes free and every
        other node on a source of its own. The figure is the sum of the powers of the devices
        alone and of the stacks, and the share of the off devices and off stacks is printed
-       with it. ``cell_leakage_power`` is compared with the mean of the states.
-     - 10%
+       with it. ``cell_leakage_power`` is compared with the mean of the states. Each state
+       that the inputs determine is also compared with the whole cell's operating point in
+       the same deck. The latch's four states with SLEEP_B low have no such row, because an
+       operating point lands on Q = D whatever was written. The deck writes its gmin
+       itself, below the method's, so that current which the method's gmin adds shows
+       against the whole cell.
+     - 10%, and 5% against the whole cell
    * - ``flowell crosscheck --figure constraint``
      - For every written setup, hold and pulse-width table of the latch at every corner, at its
        middle grid point (src/check/constraint.cpp), by the searches' own decks and

@@ -28,7 +28,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const double bound_pct = 10.0;
+const double bound_pct            = 10.0;
+const double whole_cell_bound_pct = 5.0;
 
 // the latch's feedback nfets are sky130_fd_pr__special_nfet_01v8
 const std::vector<std::string> nfet_prefixes = {"sky130_fd_pr__nfet_", "sky130_fd_pr__special_nfet_"};
@@ -679,6 +680,10 @@ std::vector<CheckRow> compare_states(const liberty::Group& library, const std::s
                                library_leakage(library, cell, figure.when), figure.simulated, bound_pct);
         row.note = fmt::format("off devices give {:.0f}%", 100 * figure.off_share);
         rows.push_back(row);
+        if (figure.whole_cell)
+            rows.push_back(compare("leakage", cell, corner, "state " + figure.when + ", whole cell",
+                                   library_leakage(library, cell, figure.when), *figure.whole_cell,
+                                   whole_cell_bound_pct));
         sum += figure.simulated;
     }
     if (figures.empty())
@@ -885,11 +890,21 @@ std::vector<CheckRow> leakage_check(const CheckOptions& options, const std::stri
     std::vector<Device> devices = read_device_file(config.kit_netlist, cell);
     auto simulated = simulate_states(context, devices, corners, fs::path(options.run_folder) / cell);
 
+    // a written state's operating point lands on Q = D whatever was written, so
+    // only the states that the inputs determine have the whole cell's figure
+    auto                  states = flow::leakage_states(context.cell);
     std::vector<CheckRow> rows;
     for (const auto& corner : corners) {
         std::vector<StateFigure> figures;
-        for (const auto& state : simulated.at(corner.name))
-            figures.push_back({state.when, state.watts / kit.units().power, state.off_watts / state.watts});
+        const auto&              powers = simulated.at(corner.name);
+        double                   unit   = kit.units().power;
+        for (size_t k = 0; k < powers.size(); ++k) {
+            const StatePower&     state = powers[k];
+            std::optional<double> whole_cell;
+            if (!states.at(k).written)
+                whole_cell = state.cell_watts / unit;
+            figures.push_back({state.when, state.watts / unit, state.off_watts / state.watts, whole_cell});
+        }
         auto corner_rows = compare_states(libraries.at(corner.name), cell, corner.name, figures);
         rows.insert(rows.end(), corner_rows.begin(), corner_rows.end());
     }

@@ -5,6 +5,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -137,13 +138,15 @@ void require_states(const liberty::Group& library, const std::string& cell, cons
 // One state's simulated figure, in library units, and the share of its off
 // devices and off stacks
 struct StateFigure {
-    std::string when;
-    double      simulated = 0;
-    double      off_share = 0;
+    std::string           when;
+    double                simulated = 0;
+    double                off_share = 0;
+    std::optional<double> whole_cell;    // the cell's own operating point, where it is this state
 };
 
 // One row a state, after require_states, and one for cell_leakage_power
-// against the mean of the states
+// against the mean of the states, all within 10%; and one row within 5% for
+// each state that has the cell's own operating point
 std::vector<CheckRow> compare_states(const liberty::Group& library, const std::string& cell,
                                      const std::string& corner, const std::vector<StateFigure>& figures);
 

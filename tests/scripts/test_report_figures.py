@@ -140,9 +140,9 @@ class KitMedians(unittest.TestCase):
             report_figures.kit_medians(report([], figures=[]))
 
 
-def row(figure, corner, error, status="pass", note=""):
+def row(figure, corner, error, status="pass", note="", bound=10):
     line = (f"crosscheck {figure} sky130_fd_sc_hd__lpflow_clkinvkapwr_4 {corner} state !A: liberty 1 ngspice 1 "
-            f"error {error:.3f}% bound 10% {status}")
+            f"error {error:.3f}% bound {bound}% {status}")
     return line + (f" ({note})" if note else "") + "\n"
 
 
@@ -150,37 +150,43 @@ class WorstCrosschecks(unittest.TestCase):
 
     def test_worst_second(self):
         worst = report_figures.worst_crosschecks([row("leakage", "k", 0.1), row("leakage", "k", 0.3)])
-        self.assertAlmostEqual(worst[("leakage", "k")][0], 0.3)
-        self.assertEqual(worst[("leakage", "k")][5], 2)
+        self.assertAlmostEqual(worst[("leakage", "k", 10.0)][0], 0.3)
+        self.assertEqual(worst[("leakage", "k", 10.0)][5], 2)
 
     def test_worst_first(self):
         worst = report_figures.worst_crosschecks([row("leakage", "k", 0.3), row("leakage", "k", 0.1)])
-        self.assertAlmostEqual(worst[("leakage", "k")][0], 0.3)
-        self.assertEqual(worst[("leakage", "k")][5], 2)
+        self.assertAlmostEqual(worst[("leakage", "k", 10.0)][0], 0.3)
+        self.assertEqual(worst[("leakage", "k", 10.0)][5], 2)
 
     def test_figures_and_corners_apart(self):
         worst = report_figures.worst_crosschecks([row("leakage", "k", 0.3), row("energy", "k", 0.2),
                                                   row("leakage", "m", 0.1)])
         self.assertEqual(len(worst), 3)
 
+    def test_bounds_apart(self):
+        worst = report_figures.worst_crosschecks([row("leakage", "k", 0.3), row("leakage", "k", 0.2, bound=5)])
+        self.assertEqual(len(worst), 2)
+        self.assertAlmostEqual(worst[("leakage", "k", 10.0)][0], 0.3)
+        self.assertAlmostEqual(worst[("leakage", "k", 5.0)][0], 0.2)
+
     def test_note_and_failure_kept(self):
         worst = report_figures.worst_crosschecks([row("leakage", "k", 12.0, "FAIL", "off devices give 67%")])
-        self.assertEqual(worst[("leakage", "k")][4], "FAIL")
-        self.assertEqual(worst[("leakage", "k")][6], "off devices give 67%")
+        self.assertEqual(worst[("leakage", "k", 10.0)][4], "FAIL")
+        self.assertEqual(worst[("leakage", "k", 10.0)][6], "off devices give 67%")
 
     def test_failed_row_before_a_larger_passed_error(self):
         for rows in ([row("leakage", "k", 12.0, "FAIL"), row("leakage", "k", 14.0)],
                      [row("leakage", "k", 14.0), row("leakage", "k", 12.0, "FAIL")]):
             worst = report_figures.worst_crosschecks(rows)
-            self.assertEqual(worst[("leakage", "k")][4], "FAIL")
-            self.assertAlmostEqual(worst[("leakage", "k")][0], 12.0)
+            self.assertEqual(worst[("leakage", "k", 10.0)][4], "FAIL")
+            self.assertAlmostEqual(worst[("leakage", "k", 10.0)][0], 12.0)
 
     def test_constraint_rows_read(self):
         line = ("crosscheck constraint sky130_fd_sc_hd__lpflow_inputisolatch_1 k D setup_falling rise_constraint "
                 "at 0.5 ns, 0.5 ns -5 ps: liberty -0.0124837 ngspice -0.0174837 error 0.000% bound 0% pass (lost)\n")
         worst = report_figures.worst_crosschecks([line, line.replace("pass (lost)", "FAIL (held)")])
-        self.assertEqual(worst[("constraint", "k")][4], "FAIL")
-        self.assertEqual(worst[("constraint", "k")][5], 2)
+        self.assertEqual(worst[("constraint", "k", 0.0)][4], "FAIL")
+        self.assertEqual(worst[("constraint", "k", 0.0)][5], 2)
 
     def test_verdict_lines_pass_over(self):
         lines = [row("energy", "k", 0.2), "crosscheck: 1 of 1 rows passed, PASS\n"]

@@ -35,7 +35,7 @@ inline std::string one_corner_config(const std::string& cell, const std::string&
            "final_rail_pct         = 0.5\n"
            "steps_per_window       = 1000\n"
            "max_step_ps            = 10.0\n"
-           "leakage_gmin           = 1e-15\n"
+           "leakage_gmin           = 1e-18\n"
            "tail_ratio             = 1.1\n"
            "tail_end_ms            = 1000.0\n"
            "end_tail_ratio         = 1.5\n"

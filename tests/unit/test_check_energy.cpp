@@ -947,7 +947,7 @@ TEST_F(CheckEnergySession, OneBlockACornerAndBothEdges)
         ASSERT_EQ(block.points.size(), 2u);
         EXPECT_EQ(block.points[0].id, "fall");    // input rising on the inverter
         EXPECT_EQ(block.points[1].id, "rise");
-        EXPECT_EQ(block.fields.at("gmin"), "1e-15");
+        EXPECT_EQ(block.fields.at("gmin"), "1e-18");
         for (const auto& point : block.points) {
             double load = flowell::parse_number(point.fields.at("load")).value();
             EXPECT_NEAR(load, 0.01e-12 * static_cast<double>(k + 1), 1e-20);
@@ -997,7 +997,7 @@ TEST_F(CheckEnergySession, DeckRendersEveryFieldWithARecordAPoint)
         EXPECT_FALSE(contains(block, "{{"));
         for (const char* id : {"rise", "fall"})
             EXPECT_TRUE(contains(block, "echo flowell POINT block=" + config->corners[k].name + " id=" + id + " status=ok"));
-        EXPECT_TRUE(contains(block, "option gmin=1e-15"));
+        EXPECT_TRUE(contains(block, "option gmin=1e-18"));
     }
     EXPECT_TRUE(contains(text.end, "echo flowell DONE"));
 }

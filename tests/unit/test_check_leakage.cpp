@@ -799,6 +799,67 @@ TEST(CheckLeakageLibrary, MeanJustEitherSideOfTheBound)
     }
 }
 
+// The whole cell's operating point, with the states' own devices agreeing
+std::vector<CheckRow> whole_cell_rows(double not_a, double a)
+{
+    return compare_states(library("leakage_two_states.lib"), buffer, corner,
+                          {{"!A", 2.5, 1.0, not_a}, {"A", 4.0, 1.0, a}});
+}
+
+TEST(CheckLeakageLibrary, WholeCellRowsStandBesideTheDeviceRows)
+{
+    auto rows = whole_cell_rows(2.5, 4.0);
+    ASSERT_EQ(rows.size(), 5u);
+    EXPECT_EQ(rows[0].item, "state !A");
+    EXPECT_EQ(rows[1].item, "state !A, whole cell");
+    EXPECT_EQ(rows[2].item, "state A");
+    EXPECT_EQ(rows[3].item, "state A, whole cell");
+    EXPECT_EQ(rows[4].item, "cell_leakage_power");
+    for (size_t k : {1u, 3u}) {
+        EXPECT_TRUE(rows[k].pass) << rows[k].item;
+        EXPECT_DOUBLE_EQ(rows[k].bound_pct, 5.0) << rows[k].item;
+    }
+    EXPECT_DOUBLE_EQ(rows[3].liberty, 4.0);
+    EXPECT_DOUBLE_EQ(rows[3].ngspice, 4.0);
+}
+
+TEST(CheckLeakageLibrary, WholeCellJustEitherSideOfFivePercent)
+{
+    for (double ratio : {1.0505, 0.9495}) {
+        auto rows = whole_cell_rows(2.5 / ratio, 4.0);
+        const CheckRow& row = row_of(rows, "state !A, whole cell");
+        EXPECT_NEAR(row.error_pct, 5.05, 1e-9) << ratio;
+        EXPECT_FALSE(row.pass) << ratio;
+        EXPECT_TRUE(row_of(rows, "state !A").pass) << ratio;
+        EXPECT_TRUE(row_of(rows, "state A, whole cell").pass) << ratio;
+    }
+    for (double ratio : {1.0495, 0.9505}) {
+        auto rows = whole_cell_rows(2.5 / ratio, 4.0);
+        const CheckRow& row = row_of(rows, "state !A, whole cell");
+        EXPECT_NEAR(row.error_pct, 4.95, 1e-9) << ratio;
+        EXPECT_TRUE(row.pass) << ratio;
+    }
+}
+
+TEST(CheckLeakageLibrary, WholeCellOfSwappedStatesFailsInBothOrders)
+{
+    for (const auto& [not_a, a] : {std::pair{4.0, 2.5}, std::pair{2.5, 4.0}}) {
+        auto rows = compare_states(library(not_a < a ? "leakage_swapped.lib" : "leakage_two_states.lib"), buffer,
+                                   corner, {{"!A", 2.5, 1.0, not_a}, {"A", 4.0, 1.0, a}});
+        EXPECT_FALSE(row_of(rows, "state !A, whole cell").pass) << not_a;
+        EXPECT_FALSE(row_of(rows, "state A, whole cell").pass) << not_a;
+    }
+}
+
+TEST(CheckLeakageLibrary, StateWithoutTheWholeCellHasNoSuchRow)
+{
+    auto rows = compare_states(library("leakage_two_states.lib"), buffer, corner,
+                               {{"!A", 2.5, 1.0, std::nullopt}, {"A", 4.0, 1.0, 4.0}});
+    ASSERT_EQ(rows.size(), 4u);
+    EXPECT_THROW(row_of(rows, "state !A, whole cell"), Error);
+    EXPECT_TRUE(row_of(rows, "state A, whole cell").pass);
+}
+
 TEST(CheckLeakageLibrary, MissingMeanThrows)
 {
     std::string message = error_of([] { rows_of("leakage_no_mean.lib", 2.5, 4.0); });
@@ -1206,31 +1267,42 @@ void write_library(const flowell::flow::CellContext& context, const std::vector<
 
 namespace {
 
-// The cell's leakage session at rbb_corner written as a library, and checked
-// as written and doubled
-void expect_characterised_passes_and_doubled_fails(const std::string& cell, size_t state_count)
+// folder/flowell.toml of the cell at rbb_corner, read back
+flowell::Config write_rbb_config(const fs::path& folder, const std::string& cell)
 {
-    flowell::test::ScratchFolder scratch;
-    const fs::path&              folder = scratch.path();
     flowell::write_file_atomic(folder / "flowell.toml",
                                flowell::test::one_corner_config(cell, rbb_corner, "27", "0.6"));
+    return flowell::read_config((folder / "flowell.toml").string());
+}
 
-    flowell::Config             config  = flowell::read_config((folder / "flowell.toml").string());
-    flowell::liberty::KitHeader kit     = flowell::liberty::KitHeader::read(config.kit_header);
-    flowell::flow::CellContext  context = flowell::flow::make_context(config, kit, cell, "decks");
+// The check of the libraries in folder/name, run in folder/run_name
+flowell::check::CheckOptions check_options(const fs::path& folder, const std::string& name)
+{
+    flowell::check::CheckOptions options;
+    options.config_path    = (folder / "flowell.toml").string();
+    options.decks_folder   = "decks";
+    options.library_folder = (folder / name).string();
+    options.run_folder     = (folder / ("run_" + name)).string();
+    return options;
+}
+
+// The cell's leakage session at rbb_corner written as a library, and checked
+// as written and doubled; whole_cell_count states have the cell's own
+// operating point
+void expect_characterised_passes_and_doubled_fails(const std::string& cell, size_t state_count,
+                                                   size_t whole_cell_count)
+{
+    flowell::test::ScratchFolder scratch;
+    const fs::path&              folder  = scratch.path();
+    flowell::Config              config  = write_rbb_config(folder, cell);
+    flowell::liberty::KitHeader  kit     = flowell::liberty::KitHeader::read(config.kit_header);
+    flowell::flow::CellContext   context = flowell::flow::make_context(config, kit, cell, "decks");
     auto figures = characterised_states(context, folder);
     ASSERT_EQ(figures.size(), state_count);
     write_library(context, figures, 1.0, folder / "lib");
     write_library(context, figures, 2.0, folder / "doubled");
 
-    auto options_for = [&](const std::string& name) {
-        flowell::check::CheckOptions options;
-        options.config_path    = (folder / "flowell.toml").string();
-        options.decks_folder   = "decks";
-        options.library_folder = (folder / name).string();
-        options.run_folder     = (folder / ("run_" + name)).string();
-        return options;
-    };
+    auto options_for = [&](const std::string& name) { return check_options(folder, name); };
 
     // both checks at once, two ngspice runs
     auto right   = std::async(std::launch::async, flowell::check::leakage_check, options_for("lib"), cell);
@@ -1238,12 +1310,12 @@ void expect_characterised_passes_and_doubled_fails(const std::string& cell, size
     auto right_rows   = right.get();
     auto doubled_rows = doubled.get();
 
-    ASSERT_EQ(right_rows.size(), state_count + 1);
+    ASSERT_EQ(right_rows.size(), state_count + whole_cell_count + 1);
     for (const auto& row : right_rows) {
         EXPECT_EQ(row.corner, rbb_corner);
         EXPECT_TRUE(row.pass) << row.item << ": liberty " << row.liberty << " ngspice " << row.ngspice;
     }
-    ASSERT_EQ(doubled_rows.size(), state_count + 1);
+    ASSERT_EQ(doubled_rows.size(), state_count + whole_cell_count + 1);
     for (const auto& row : doubled_rows)
         EXPECT_FALSE(row.pass) << row.item << ": liberty " << row.liberty << " ngspice " << row.ngspice;
 }
@@ -1252,14 +1324,46 @@ void expect_characterised_passes_and_doubled_fails(const std::string& cell, size
 
 TEST(CheckLeakageNgspice, CharacterisedBufferPassesAndDoubledFails)
 {
-    expect_characterised_passes_and_doubled_fails(buffer, 2);
+    expect_characterised_passes_and_doubled_fails(buffer, 2, 2);
 }
 
 // Every stored state of the latch, settled by the characteriser's transient,
-// against its devices alone and its off stacks
+// against its devices alone and its off stacks, and the two states with
+// SLEEP_B high against the whole latch
 TEST(CheckLeakageNgspice, CharacterisedLatchPassesAndDoubledFails)
 {
-    expect_characterised_passes_and_doubled_fails(latch, 6);
+    expect_characterised_passes_and_doubled_fails(latch, 6, 2);
+}
+
+// The inverter's leakage characterised at gmin 1e-15, whose current lifts the
+// state with A low by about 14% at 27 C with 0.6 V of bias, fails against the
+// whole cell; at the method's gmin every row passes
+TEST(CheckLeakageNgspice, InverterAtGmin1e15FailsAgainstTheWholeCell)
+{
+    const std::string            inverter = "sky130_fd_sc_hd__lpflow_clkinvkapwr_4";
+    flowell::test::ScratchFolder scratch;
+    const fs::path&              folder = scratch.path();
+    flowell::Config              config = write_rbb_config(folder, inverter);
+    flowell::liberty::KitHeader  kit    = flowell::liberty::KitHeader::read(config.kit_header);
+    flowell::Config              coarse = config;
+    coarse.method.leakage_gmin         = 1e-15;
+    flowell::flow::CellContext context        = flowell::flow::make_context(config, kit, inverter, "decks");
+    flowell::flow::CellContext coarse_context = flowell::flow::make_context(coarse, kit, inverter, "decks");
+    write_library(context, characterised_states(context, folder / "method"), 1.0, folder / "lib");
+    write_library(coarse_context, characterised_states(coarse_context, folder / "coarse"), 1.0, folder / "coarse_lib");
+
+    auto check = [&](const std::string& name) {
+        return flowell::check::leakage_check(check_options(folder, name), inverter);
+    };
+    for (const auto& row : check("lib"))
+        EXPECT_TRUE(row.pass) << row.item << ": liberty " << row.liberty << " ngspice " << row.ngspice;
+
+    auto coarse_rows = check("coarse_lib");
+    const CheckRow& low = row_of(coarse_rows, "state !A, whole cell");
+    EXPECT_FALSE(low.pass);
+    EXPECT_GT(low.error_pct, 10.0);
+    EXPECT_LT(low.error_pct, 20.0);
+    EXPECT_TRUE(row_of(coarse_rows, "state A, whole cell").pass);
 }
 
 // Each state of both isolation cells at every corner of config/flowell.toml:

@@ -167,7 +167,7 @@ TEST(Config, ProjectFileReads)
     EXPECT_DOUBLE_EQ(method.final_rail_pct, 0.5);
     EXPECT_EQ(method.steps_per_window, 1000);
     EXPECT_DOUBLE_EQ(method.max_step_ps, 10.0);
-    EXPECT_DOUBLE_EQ(method.leakage_gmin, 1e-15);
+    EXPECT_DOUBLE_EQ(method.leakage_gmin, 1e-18);
     EXPECT_DOUBLE_EQ(method.tail_ratio, 1.1);
     EXPECT_DOUBLE_EQ(method.tail_end_ms, 1000.0);
     EXPECT_DOUBLE_EQ(method.end_tail_ratio, 1.5);

@@ -151,7 +151,7 @@ TEST(LatchLeakageSession, RunEndsAtTheTailEndWithEveryNodeMeasuredOverItsLastDec
     auto text = flowell::spice::render_session(plan);
     for (size_t b = 0; b < text.blocks.size(); ++b) {
         const std::string& block = text.blocks[b];
-        EXPECT_TRUE(contains(block, "option gmin=1e-15\n"));
+        EXPECT_TRUE(contains(block, "option gmin=1e-18\n"));
         for (const auto& point : plan.blocks[b].points) {
             double start = flowell::parse_number(point.fields.at("tail_start")).value();
             double end   = flowell::parse_number(point.fields.at("run_end")).value();

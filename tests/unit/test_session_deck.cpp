@@ -342,7 +342,7 @@ TEST_F(SessionDeck, EachBlockSetsTheLeakageGmin)
     // leakage session, and the edge that leaves it starts from another state
     for (size_t i = 0; i < text->blocks.size(); ++i) {
         EXPECT_EQ(count_of(text->blocks[i], "\noption gmin="), 1u) << plan->blocks[i].name;
-        EXPECT_EQ(count_of(text->blocks[i], "\noption gmin=1e-15\n"), 1u) << plan->blocks[i].name;
+        EXPECT_EQ(count_of(text->blocks[i], "\noption gmin=1e-18\n"), 1u) << plan->blocks[i].name;
     }
 }
 
