@@ -211,15 +211,15 @@ every arc of lpflow_isobufsrc_2 and lpflow_inputiso1p_1 and of the D to Q arc of
 lpflow_inputisolatch_1, at every corner and on both edges, the tests also run the same points
 as one transient of the whole edge out to ``tail_end_ms``, with breakpoints at the print step
 through the window and each ``tail_ratio`` (1.1) times later after it, which is how every tail
-was run before 4672b37. In the test run of 112ce7c 59 of the 60 tails agreed within the bound
-of 1% of the whole run's tail energy, lpflow_isobufsrc_2 within 0.07% and lpflow_inputiso1p_1
-within 0.27%. The fastest, lightest D to Q rise of the latch at tt_027C_1v80_rbb0v35 missed by
-1.10%, and ``signoff/pending`` lists the test. In runs of that point with the decks of 112ce7c
-its tail from the window's end gave 0.3822 fJ with breakpoints 1.5 apart and 0.3824 fJ with 1.3
-or 1.1 apart, while the whole run gave 0.3865 fJ with ``tail_ratio`` 1.1 and 0.3848 fJ with
-1.05, so most of the difference lies in the whole run's coarser steps. In the test run of
-5ae1ef7, at the earlier upper setting, the worst of 62 tails was 0.78%, 0.50% with breakpoints
-1.3 apart and 1.33% with 2 apart.
+was run before 4672b37. In a run of the tests at ec23b90 59 of the 60 tails agreed within the
+bound of 1% of the whole run's tail energy, lpflow_isobufsrc_2 within 0.07% and
+lpflow_inputiso1p_1 within 0.27%. The fastest, lightest D to Q rise of the latch at
+tt_027C_1v80_rbb0v35 missed by 1.13% (0.3358 fJ from the window's end against 0.3320 fJ in the
+whole run), and ``signoff/pending`` lists the test. With breakpoints 1.3 and 1.1 apart the tail
+from the window's end came within 0.90% and 0.76% of the whole run, and the whole run gave
+0.3301 fJ with ``tail_ratio`` 1.05, so both paths still move with their steps at that point by
+about 0.5% of its tail. In the test run of 5ae1ef7, at the earlier upper setting, the worst of
+62 tails was 0.78%, 0.50% with breakpoints 1.3 apart and 1.33% with 2 apart.
 
 The breakpoints' ratio sets the tail's cost. The SLEEP to X rise session of
 lpflow_isobufsrc_2, whose every point runs a tail, was rendered with each ratio from the decks of

@@ -27,7 +27,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Far below the method's gmin. In a run of this session at 5f63f57, every
+// Far below the method's gmin. In a run of the leakage sessions at 21542e3, every
 // state of the six cells at the six corners and at tt_027C_1v80_rbb0v60 lay
 // within 0.01% of its figure at 1e-21 from gmin 1e-19 down, and within 0.04%
 // at 1e-18.

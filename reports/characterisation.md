@@ -4,7 +4,7 @@ This report covers sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflo
 sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_isobufsrc_2,
 sky130_fd_sc_hd__lpflow_inputiso1p_1 and the isolation latch sky130_fd_sc_hd__lpflow_inputisolatch_1
 at the six corners of `config/flowell.toml`. Every figure in sections 1 to 5 comes from one run:
-`.ci/run` on a clean clone of commit d889a1f with an empty HOME, pinned to two cores by
+`.ci/run` on a clean clone of commit ec23b90 with an empty HOME, pinned to two cores by
 `taskset -c 0,1`, which characterised the six cells afresh with no cache, ran `make crosscheck`
 and `make check-ccs` and then `signoff run signoff/flowell.toml` (verdict SIGNOFF PASS, faults 3
 of 3). The parts that stay open, among them the receiver capacitance of section 5, stand in
@@ -64,7 +64,7 @@ wells included, and for the latch it is the mean of its six states. At 125 C rev
 the leakage of every cell at 0.35 V, by a factor of 3.7 (lpflow_inputiso1p_1) to 4.4
 (lpflow_clkbufkapwr_8), and by 4.0 in the latch. At 27 C the subthreshold current is already
 small, and the largest current in the output-low state flows from VPB into the drains of the
-off pfets, which the bias raises (9.07 pA at 0 V and 15.3 pA at 0.35 V in
+off pfets, which the bias raises (9.05 pA at 0 V and 15.2 pA at 0.35 V in
 lpflow_clkinvkapwr_4, from the run's leakage session log), so the leakage rises. This is the
 competition between subthreshold and junction leakage that the reverse-body-bias paper
 describes (*Effectiveness of Reverse Body Bias for Leakage Control in Scaled Dual Vt CMOS ICs*,
@@ -72,29 +72,29 @@ section 2).
 
 | corner | lpflow_clkbufkapwr_1 (pW) | lpflow_clkbufkapwr_8 (pW) | lpflow_clkinvkapwr_4 (pW) | lpflow_isobufsrc_2 (pW) | lpflow_inputiso1p_1 (pW) | lpflow_inputisolatch_1 (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| tt_027C_1v80 | 2.81 | 14.1 | 8.36 | 5.16 | 3.01 | 7.88 |
-| tt_027C_1v80_rbb0v30 | 4.90 | 25.1 | 15.0 | 8.96 | 5.14 | 13.8 |
-| tt_027C_1v80_rbb0v35 | 5.36 | 27.5 | 16.5 | 9.80 | 5.62 | 15.1 |
+| tt_027C_1v80 | 2.81 | 14.0 | 8.34 | 5.14 | 3.00 | 7.85 |
+| tt_027C_1v80_rbb0v30 | 4.89 | 25.1 | 15.0 | 8.94 | 5.12 | 13.7 |
+| tt_027C_1v80_rbb0v35 | 5.35 | 27.5 | 16.4 | 9.78 | 5.60 | 15.0 |
 | tt_125C_1v80 | 91.2 | 399 | 222 | 123 | 67.6 | 202 |
-| tt_125C_1v80_rbb0v30 | 25.0 | 106 | 59.3 | 36.4 | 20.9 | 57.6 |
-| tt_125C_1v80_rbb0v35 | 21.5 | 91.1 | 51.4 | 32.0 | 18.5 | 50.4 |
+| tt_125C_1v80_rbb0v30 | 24.9 | 106 | 59.3 | 36.4 | 20.8 | 57.6 |
+| tt_125C_1v80_rbb0v35 | 21.5 | 91.1 | 51.4 | 32.0 | 18.5 | 50.3 |
 
 The latch has six leakage states, because Q holds either level while SLEEP_B is low. Each state
 is settled by a transient that writes Q with a SLEEP_B pulse and runs on to the tail's end, and
 a state whose Q ends further than 10% of the swing from its level fails (*Flowell
 characterisation method*, section 6). The written `leakage_power` of each state is shown in the
 following table. At 27 C the states with Q low leak about 12% (0 V) to 18% (0.35 V) more than
-those with Q high. At 125 C the states span 177 pW to 231 pW at 0 V and 48.4 pW to 53.4 pW at
+those with Q high. At 125 C the states span 177 pW to 231 pW at 0 V and 48.3 pW to 53.4 pW at
 0.35 V.
 
 | corner | !D&!SLEEP_B&!Q (pW) | !D&!SLEEP_B&Q (pW) | !D&SLEEP_B&!Q (pW) | D&!SLEEP_B&!Q (pW) | D&!SLEEP_B&Q (pW) | D&SLEEP_B&Q (pW) |
 |---|---:|---:|---:|---:|---:|---:|
-| tt_027C_1v80 | 8.30 | 7.46 | 8.28 | 8.35 | 7.46 | 7.42 |
-| tt_027C_1v80_rbb0v30 | 14.9 | 12.7 | 14.9 | 14.9 | 12.7 | 12.6 |
-| tt_027C_1v80_rbb0v35 | 16.3 | 13.8 | 16.3 | 16.3 | 13.9 | 13.8 |
+| tt_027C_1v80 | 8.27 | 7.43 | 8.26 | 8.33 | 7.43 | 7.39 |
+| tt_027C_1v80_rbb0v30 | 14.8 | 12.6 | 14.8 | 14.8 | 12.6 | 12.6 |
+| tt_027C_1v80_rbb0v35 | 16.3 | 13.8 | 16.3 | 16.2 | 13.8 | 13.7 |
 | tt_125C_1v80 | 210 | 185 | 206 | 231 | 177 | 204 |
-| tt_125C_1v80_rbb0v30 | 56.9 | 56.0 | 56.1 | 61.7 | 54.6 | 60.3 |
-| tt_125C_1v80_rbb0v35 | 49.5 | 49.4 | 48.9 | 53.4 | 48.4 | 52.7 |
+| tt_125C_1v80_rbb0v30 | 56.9 | 56.0 | 56.1 | 61.7 | 54.6 | 60.2 |
+| tt_125C_1v80_rbb0v35 | 49.5 | 49.4 | 48.8 | 53.4 | 48.3 | 52.7 |
 
 ## 2. Accuracy
 
@@ -122,7 +122,7 @@ own decks do after their write.
 |---|---:|---|---:|---:|---:|---|
 | tt_027C_1v80 | 8 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 2.11 | 6.92 | 0.42 | pass |
 | tt_027C_1v80_rbb0v30 | 8 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 1.99 | 5.46 | 0.40 | pass |
-| tt_027C_1v80_rbb0v35 | 8 | lpflow_inputisolatch_1 slew/D-Q@SLEEP_B/rise/between | 1.21 | 0.56 | 0.24 | pass |
+| tt_027C_1v80_rbb0v35 | 8 | lpflow_inputisolatch_1 slew/D-Q@SLEEP_B/rise/between | 1.22 | 0.56 | 0.24 | pass |
 | tt_125C_1v80 | 8 | lpflow_inputisolatch_1 slew/D-Q@SLEEP_B/fall/between | 2.04 | 1.10 | 0.41 | pass |
 | tt_125C_1v80_rbb0v30 | 8 | lpflow_inputisolatch_1 delay/SLEEP_B-Q/fall/between | 1.84 | 4.12 | 0.37 | pass |
 | tt_125C_1v80_rbb0v35 | 8 | lpflow_inputisolatch_1 delay/D-Q@SLEEP_B/rise/between | 2.00 | 5.26 | 0.40 | pass |
@@ -149,7 +149,7 @@ in ps.
 |---|---:|---:|---:|---:|---:|
 | tt_027C_1v80 | −62.1 | 229.5 | 79.0 | −191.7 | 157.7 |
 | tt_027C_1v80_rbb0v30 | −55.0 | 244.0 | 72.7 | −207.1 | 194.4 |
-| tt_027C_1v80_rbb0v35 | −55.0 | 246.4 | 71.5 | −209.0 | 200.0 |
+| tt_027C_1v80_rbb0v35 | −55.0 | 246.4 | 71.5 | −208.6 | 200.0 |
 | tt_125C_1v80 | −24.4 | 206.9 | 44.1 | −163.9 | 164.4 |
 | tt_125C_1v80_rbb0v30 | −12.5 | 222.7 | 32.1 | −182.5 | 193.8 |
 | tt_125C_1v80_rbb0v35 | −11.3 | 225.4 | 30.9 | −185.3 | 197.7 |
@@ -191,16 +191,16 @@ in pJ.
 | lpflow_clkinvkapwr_4 | A→Y | 0.282311 | 0.0198068 | tt_125C_1v80_rbb0v35 | 0.0253419 | −0.0119899 |
 | lpflow_isobufsrc_2 | A→X | 0.282311 | 0.0150691 | tt_027C_1v80 | 0.0105547 | 0.0125109 |
 | lpflow_isobufsrc_2 | A→X | 0.282311 | 0.0150691 | tt_125C_1v80_rbb0v35 | 0.0107641 | 0.0125689 |
-| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_027C_1v80 | 0.0154148 | −0.000896767 |
-| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_125C_1v80_rbb0v35 | 0.0155147 | −0.000423202 |
+| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_027C_1v80 | 0.0154153 | −0.000898451 |
+| lpflow_isobufsrc_2 | SLEEP→X | 0.282311 | 0.0150691 | tt_125C_1v80_rbb0v35 | 0.0155147 | −0.000423216 |
 | lpflow_inputiso1p_1 | A→X | 0.282311 | 0.00907758 | tt_027C_1v80 | 0.0041527 | 0.00761836 |
 | lpflow_inputiso1p_1 | A→X | 0.282311 | 0.00907758 | tt_125C_1v80_rbb0v35 | 0.0042621 | 0.00772361 |
-| lpflow_inputiso1p_1 | SLEEP→X | 0.282311 | 0.00907758 | tt_027C_1v80 | 0.00470023 | 0.00857818 |
-| lpflow_inputiso1p_1 | SLEEP→X | 0.282311 | 0.00907758 | tt_125C_1v80_rbb0v35 | 0.00487361 | 0.00856356 |
-| lpflow_inputisolatch_1 | D→Q | 0.282311 | 0.00900162 | tt_027C_1v80 | 0.0117964 | 0.015755 |
-| lpflow_inputisolatch_1 | D→Q | 0.282311 | 0.00900162 | tt_125C_1v80_rbb0v35 | 0.0121114 | 0.016234 |
-| lpflow_inputisolatch_1 | SLEEP_B→Q | 0.282311 | 0.00900162 | tt_027C_1v80 | 0.0171146 | 0.015937 |
-| lpflow_inputisolatch_1 | SLEEP_B→Q | 0.282311 | 0.00900162 | tt_125C_1v80_rbb0v35 | 0.0174889 | 0.0164546 |
+| lpflow_inputiso1p_1 | SLEEP→X | 0.282311 | 0.00907758 | tt_027C_1v80 | 0.00470031 | 0.00857826 |
+| lpflow_inputiso1p_1 | SLEEP→X | 0.282311 | 0.00907758 | tt_125C_1v80_rbb0v35 | 0.0048736 | 0.00856356 |
+| lpflow_inputisolatch_1 | D→Q | 0.282311 | 0.00900162 | tt_027C_1v80 | 0.0117958 | 0.0157556 |
+| lpflow_inputisolatch_1 | D→Q | 0.282311 | 0.00900162 | tt_125C_1v80_rbb0v35 | 0.0121124 | 0.0162341 |
+| lpflow_inputisolatch_1 | SLEEP_B→Q | 0.282311 | 0.00900162 | tt_027C_1v80 | 0.0171148 | 0.0159376 |
+| lpflow_inputisolatch_1 | SLEEP_B→Q | 0.282311 | 0.00900162 | tt_125C_1v80_rbb0v35 | 0.0174901 | 0.0164547 |
 
 The fall_power of lpflow_clkinvkapwr_4 is negative at every point. As the input rises, the
 input source drives charge through the gate capacitance of the six pfets into KAPWR, so the
@@ -225,31 +225,48 @@ that change no output (SLEEP_B falling with Q held, and D moving while the latch
 not written yet, and `signoff/pending` lists it as review finding R41.
 
 The worst row of each own check at each corner is shown in the following table. The energy
-check simulates both edges of every arc again at the middle grid point of its written tables,
-and the leakage check simulates every device of the cell alone, and each stack of off devices
-as one unit, at the rail levels of each state.
+check simulates both edges of every arc again at the middle grid point of its written tables.
+The leakage check simulates every device of the cell alone, and each stack of off devices as
+one unit, at the rail levels of each state, and compares each state that the inputs determine
+with the whole cell's operating point as well, all at gmin 1e-19. Its rows of the two bounds
+are shown apart.
 
 | figure | corner | rows | worst row | error (%) | bound (%) | status |
 |---|---|---:|---|---:|---:|---|
-| energy | tt_027C_1v80 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.132 | 2 | pass |
-| energy | tt_027C_1v80_rbb0v30 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.155 | 2 | pass |
-| energy | tt_027C_1v80_rbb0v35 | 18 | lpflow_clkbufkapwr_8 A>X fall_power | 0.026 | 2 | pass |
+| energy | tt_027C_1v80 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.072 | 2 | pass |
+| energy | tt_027C_1v80_rbb0v30 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.111 | 2 | pass |
+| energy | tt_027C_1v80_rbb0v35 | 18 | lpflow_inputisolatch_1 SLEEP_B>Q fall_power | 0.033 | 2 | pass |
 | energy | tt_125C_1v80 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.197 | 2 | pass |
-| energy | tt_125C_1v80_rbb0v30 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.293 | 2 | pass |
-| energy | tt_125C_1v80_rbb0v35 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.059 | 2 | pass |
-| leakage | tt_027C_1v80 | 26 | lpflow_inputiso1p_1 state !A&SLEEP | 0.034 | 10 | pass |
-| leakage | tt_027C_1v80_rbb0v30 | 26 | lpflow_inputiso1p_1 state !A&SLEEP | 0.036 | 10 | pass |
-| leakage | tt_027C_1v80_rbb0v35 | 26 | lpflow_clkinvkapwr_4 state !A | 0.223 | 10 | pass |
+| energy | tt_125C_1v80_rbb0v30 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.285 | 2 | pass |
+| energy | tt_125C_1v80_rbb0v35 | 18 | lpflow_isobufsrc_2 SLEEP>X fall_power | 0.057 | 2 | pass |
+| leakage | tt_027C_1v80 | 16 | lpflow_inputiso1p_1 state !A&SLEEP, whole cell | 0.016 | 5 | pass |
+| leakage | tt_027C_1v80 | 26 | lpflow_clkinvkapwr_4 state !A | 0.072 | 10 | pass |
+| leakage | tt_027C_1v80_rbb0v30 | 16 | lpflow_clkinvkapwr_4 state !A, whole cell | 0.051 | 5 | pass |
+| leakage | tt_027C_1v80_rbb0v30 | 26 | lpflow_inputiso1p_1 state !A&SLEEP | 0.016 | 10 | pass |
+| leakage | tt_027C_1v80_rbb0v35 | 16 | lpflow_clkinvkapwr_4 state !A, whole cell | 0.063 | 5 | pass |
+| leakage | tt_027C_1v80_rbb0v35 | 26 | lpflow_clkinvkapwr_4 state !A | 0.368 | 10 | pass |
+| leakage | tt_125C_1v80 | 16 | lpflow_isobufsrc_2 state A&!SLEEP, whole cell | 0.001 | 5 | pass |
 | leakage | tt_125C_1v80 | 26 | lpflow_inputiso1p_1 state !A&!SLEEP | 0.001 | 10 | pass |
-| leakage | tt_125C_1v80_rbb0v30 | 26 | lpflow_clkbufkapwr_8 state !A | 0.001 | 10 | pass |
-| leakage | tt_125C_1v80_rbb0v35 | 26 | lpflow_clkbufkapwr_8 state A | 0.002 | 10 | pass |
+| leakage | tt_125C_1v80_rbb0v30 | 16 | lpflow_clkinvkapwr_4 state !A, whole cell | 0.005 | 5 | pass |
+| leakage | tt_125C_1v80_rbb0v30 | 26 | lpflow_clkinvkapwr_4 state !A | 0.003 | 10 | pass |
+| leakage | tt_125C_1v80_rbb0v35 | 16 | lpflow_clkinvkapwr_4 state !A, whole cell | 0.004 | 5 | pass |
+| leakage | tt_125C_1v80_rbb0v35 | 26 | lpflow_inputiso1p_1 state !A&SLEEP | 0.003 | 10 | pass |
 
-In lpflow_clkinvkapwr_4 at !A and 27 C the off devices give only 80% (0.3 V) and 77% (0.35 V)
+In lpflow_clkinvkapwr_4 at !A and 27 C the off devices give only 78% (0.3 V) and 75% (0.35 V)
 of the state's leakage. The rest is junction leakage of the six on pfets between VPB and their
 drains and sources, so the leakage check sums every device, not the off devices alone (design
 review finding R18). In lpflow_inputiso1p_1 at !A&SLEEP and 27 C they give 97% (0.3 V) and 96%
 (0.35 V), and in every other row 99% or more (100% in every state of the latch). The off stacks of the isolation cells are
 simulated as one unit each, with their inner node free, because that node lies at no rail.
+
+The smallest states lie at 27 C. lpflow_clkinvkapwr_4 with A low leaks 0.326 pW at 0 V, 0.168 pW
+at 0.30 V and 0.170 pW at 0.35 V, and lpflow_inputiso1p_1 with A low and SLEEP high 0.454 pW,
+0.358 pW and 0.367 pW. The library's leakage runs at gmin 1e-18, where no state moves by more
+than 0.04% against 1e-21 (*Flowell characterisation method*, section 6), and the whole-cell rows
+above hold those states within 0.063%. Signoff's leakage items print ngspice's figure at the
+tool's own gmin and at 1e-15. For lpflow_clkinvkapwr_4 with A low at tt_027C_1v80_rbb0v35 they
+are 20.62 pW and 0.1905 pW against the written 0.1699 pW, and the item passes signoff's factor of
+1.35.
 
 The test `CheckEnergyNgspice.DoubledRisePowerFailsAndTheSameFallPowerPasses` holds one
 point to a hand estimate: lpflow_clkbufkapwr_1 at 0.282311 ns and 0.0517641 pF, 27 C with
@@ -349,32 +366,35 @@ left out.
 
 ## 7. Performance
 
-The stages of four runs of `.ci/run` are shown in the following table against the budget of
+The stages of five runs of `.ci/run` are shown in the following table against the budget of
 *Flowell architecture*, section 10, for 2 cores. Each ran on a clean clone with an empty HOME.
-The runs at 39e9d9e, 5ae1ef7 and d889a1f, the run of sections 1 to 5, were pinned to two cores
-by `taskset -c 0,1`; the run at 0e3fd37 ran on all eight cores of this machine with one worker
-a core. Between 5ae1ef7 and 0e3fd37 only scripts, tests and documents changed. `make bench`
+The runs at 39e9d9e, 5ae1ef7, d889a1f and ec23b90, the run of sections 1 to 5, were pinned to
+two cores by `taskset -c 0,1`. The run at 0e3fd37 ran on all eight cores of this machine with
+one worker a core. Between 5ae1ef7 and 0e3fd37 only scripts, tests and documents changed. `make bench`
 ran on core 2 while the run at 5ae1ef7 ran and through the first minutes of the run at
 0e3fd37, which used that core as well. A characterisation of a24aeaf with six workers ran on
 the other six cores through the test stage and the first minutes of the characterisation of
-the run at d889a1f, whose upper corners are those of 0.35 V.
+the run at d889a1f, whose upper corners are those of 0.35 V. The run at ec23b90, whose sessions
+run at gmin 1e-18 where the earlier ones ran at 1e-15, ran while only short scripts ran on the
+other cores.
 
-| stage | 39e9d9e, 2 cores (minutes) | 5ae1ef7, 2 cores (minutes) | 0e3fd37, 8 cores (minutes) | d889a1f, 2 cores (minutes) | budget on 2 cores (minutes) |
-|---|---:|---:|---:|---:|---:|
-| test | 5.2 | 6.4 | 2.6 | 7.2 | 7 |
-| characterise | 26.8 | 17.1 | 9.5 | 18.1 | 21 |
-| crosscheck | 0.8 | 0.6 | 0.6 | 0.8 | 2 |
-| check-ccs | 1.9 | 1.6 | 1.3 | 1.7 | 5 |
-| signoff, with its three faults | 3.1 | 2.2 | 1.9 | 3.0 | 8 |
-| whole run | 37.8 | 27.9 | 15.9 | 30.8 | 49 |
+| stage | 39e9d9e, 2 cores (minutes) | 5ae1ef7, 2 cores (minutes) | 0e3fd37, 8 cores (minutes) | d889a1f, 2 cores (minutes) | ec23b90, 2 cores (minutes) | budget on 2 cores (minutes) |
+|---|---:|---:|---:|---:|---:|---:|
+| test | 5.2 | 6.4 | 2.6 | 7.2 | 6.2 | 7 |
+| characterise | 26.8 | 17.1 | 9.5 | 18.1 | 18.8 | 21 |
+| crosscheck | 0.8 | 0.6 | 0.6 | 0.8 | 0.9 | 2 |
+| check-ccs | 1.9 | 1.6 | 1.3 | 1.7 | 1.9 | 5 |
+| signoff, with its three faults | 3.1 | 2.2 | 1.9 | 3.0 | 2.9 | 8 |
+| whole run | 37.8 | 27.9 | 15.9 | 30.8 | 30.7 | 49 |
 
-The runs at 5ae1ef7 and d889a1f took 27.9 and 30.8 minutes against the 50 that the plan allows
-on 2 cores. Every stage of the run at 5ae1ef7 is within its budget, and the test stage of the
-run at d889a1f exceeded its own by 0.2 minutes, with the other characterisation running beside
-it. The three later runs ended with SIGNOFF PASS and caught the three planted faults. The
-characterisation's sessions took 3,113 session-seconds at 39e9d9e, 1,974 at 5ae1ef7, 2,120 at
-0e3fd37 and 2,072 at d889a1f (the sum of every session's elapsed time, each on one core), so
-about 33 to 35 core-minutes against the budget's 42. On eight cores the stage ends with the
+The runs at 5ae1ef7, d889a1f and ec23b90 took 27.9, 30.8 and 30.7 minutes against the 50 that
+the plan allows on 2 cores. Every stage of the runs at 5ae1ef7 and ec23b90 is within its budget,
+and the test stage of the run at d889a1f exceeded its own by 0.2 minutes, with the other
+characterisation running beside it. The four later runs ended with SIGNOFF PASS and caught the
+three planted faults. The characterisation's sessions took 3,113 session-seconds at 39e9d9e,
+1,974 at 5ae1ef7, 2,120 at 0e3fd37, 2,072 at d889a1f and 2,135 at ec23b90 (the sum of every
+session's elapsed time, each on one core), so about 33 to 36 core-minutes against the budget's
+42. On eight cores the stage ends with the
 SLEEP_B→Q session of lpflow_inputisolatch_1, which took 528 s of its 9.5 minutes at 0e3fd37.
 The test stage grew by 1.2 minutes on two cores between 39e9d9e and 5ae1ef7, mostly by the
 tests that compare the tail from the window's end with a whole run (about 75 s of CPU time).
@@ -390,10 +410,10 @@ sessions with tails and the other edge of the same arc or cell are shown in the 
 | lpflow_inputisolatch_1 D→Q, both edges | 514.4 | 152.6 | none | |
 | lpflow_inputisolatch_1 SLEEP_B→Q, both edges | 532.7 | 560.1 | none | |
 
-Every session with tails costs at most 1.37 times its other edge. In the run at d889a1f the
-SLEEP rising session of lpflow_isobufsrc_2 took 128.3 s against 89.7 s for SLEEP falling
-(1.43), the SLEEP→X session of lpflow_inputiso1p_1 76.5 s against 65.6 s for A→X (1.17), the
-latch's D→Q 176.3 s and its SLEEP_B→Q 519.2 s. Both edges of the latch's
+Every session with tails costs at most 1.37 times its other edge at 5ae1ef7. In the run at
+ec23b90 the SLEEP rising session of lpflow_isobufsrc_2 took 148.9 s (128.3 s at d889a1f) against
+91.6 s for SLEEP falling (1.63), the SLEEP→X session of lpflow_inputiso1p_1 77.1 s against 74.0 s
+for A→X (1.04), the latch's D→Q 142.1 s and its SLEEP_B→Q 502.8 s. Both edges of the latch's
 D→Q arc run tails, so that session has no other edge; it took 30% of its earlier time. The
 SLEEP_B→Q points are written before their edge and still run their rest, window and tail in
 one transient, so that session is now the longest.
@@ -403,12 +423,17 @@ one transient, so that session is now the longest.
 the kit's model section as one flattened file. Every cell's devices are checked against that
 file's definitions before its sessions are planned.
 
-The libraries of the run at 112ce7c, whose characterisation equals that of the run of sections
-1 to 5, were compared with a characterisation of a24aeaf (`make -j 6 JOBS=6` on a clean clone,
-with the 0.6 V corners) at the four corners that both hold. `scripts/report-figures
---libraries` found every number of the five cells whose grid did not change equal. The grid of
-lpflow_isobufsrc_2 lost one slew, and its delays, transitions and internal power are equal at
-every one of the 1,728 table entries a corner that both grids hold.
+The libraries of the run of sections 1 to 5 were compared with those of the run at d889a1f,
+whose sessions ran at gmin 1e-15, by `scripts/report-figures --libraries` and by reading each
+table kind apart. At every corner `cell_rise` and `cell_fall` moved by at most 0.009%,
+`rise_transition` and `fall_transition` by at most 0.05%, and setup, hold and pulse width by at
+most 0.81 ps, within the searches' 1 ps resolution. Internal power moved by at most 1.3% of its
+row's largest entry, in the SLEEP→X fall of lpflow_isobufsrc_2 at tt_027C_1v80_rbb0v30, whose
+entries lie near zero. Leakage moved by up to 10.6% at 27 C (lpflow_clkinvkapwr_4 with A low)
+and by at most 0.16% at 125 C. The energy check, run again on the libraries of ec23b90 with gmin
+1e-21, passed every row (worst 0.286%, lpflow_isobufsrc_2 SLEEP>X fall_power at
+tt_125C_1v80_rbb0v30), and its figures lie within 0.069% of those at 1e-18 (the latch's D→Q
+rise_power at tt_027C_1v80_rbb0v35), so the written energies do not move with gmin below 1e-18.
 
 The characterisation stage before and after the worker pool was measured once each, with the
 same five cells and grids, both with no cache, as `.ci/run` runs that stage, and pinned by
@@ -418,4 +443,4 @@ minutes (848 s). Commit 2255f4f runs every session of every cell on one pool of 
 longest first, with timing sessions of more than 1,000 points split by edge (`make -j 2
 JOBS=2`), and took 12.5 minutes (752 s). One job a cell ends on lpflow_isobufsrc_2, whose four
 sessions of 936 points ran on one core while the other core had finished its cells. Both
-commits predate the tails and the timing decks' gmin of 1e-15.
+commits predate the tails and the timing decks' own gmin.
