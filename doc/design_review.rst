@@ -548,8 +548,8 @@ reviewer, who ran nothing. The finding that changed the plan is listed in the fo
 
    * - Id
      - Severity
-     - Failing case
-     - Fix and what covers it
+     - Finding
+     - Action and test
    * - R48
      - serious
      - No independent reference holds a state to 5%.

@@ -170,7 +170,8 @@ most ``max_step_ps``. Each point frees the plots of its analyses, because ngspic
 plot of a session and its commands slow as they pile up.
 
 Every block of a timing session sets gmin to ``leakage_gmin`` (1e-18), as the leakage session
-does. In a deck of that state alone at tt_027C_1v80, the stack node ``a_27_297#`` of
+does, because internal energy subtracts the leakage session's power over tails as long as
+``tail_end_ms``. In a deck of that state alone at tt_027C_1v80, the stack node ``a_27_297#`` of
 lpflow_isobufsrc_2 rests at 0.474 V with A and SLEEP high at ngspice's default of 1e-12 and at
 0.384 V at 1e-15. The SLEEP to X rise then started from another state than the one whose
 leakage is subtracted, and at 46138b2 its energy at the middle grid point was 0.34% below the
