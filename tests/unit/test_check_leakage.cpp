@@ -25,6 +25,7 @@
 #include "liberty/parser.hpp"
 #include "liberty/writer.hpp"
 #include "measure/measure.hpp"
+#include "check_text.hpp"
 #include "one_corner_config.hpp"
 #include "scratch.hpp"
 #include "spice/cache.hpp"
@@ -34,6 +35,8 @@
 namespace fs = std::filesystem;
 
 using flowell::Error;
+using flowell::test::contains;
+using flowell::test::error_of;
 using flowell::check::CheckRow;
 using flowell::check::Device;
 using flowell::check::StateFigure;
@@ -51,21 +54,6 @@ const std::string cases  = "tests/cases/check/";
 const std::string buffer = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1";
 const std::string corner = "tt_027C_1v80";
 const double      swing  = 1.8;
-
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "no error";
-}
-
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 // ----------------------------------------------------------------------------
 // Libraries and figures
@@ -1191,6 +1179,20 @@ TEST_F(CheckLeakageLog, GarbledRecordFails)
     std::string message = error_with("leakage_log_garbled_record.log");
     EXPECT_TRUE(contains(message, rbb_corner + "/state1: garbled record")) << message;
     EXPECT_TRUE(contains(message, "p_x3")) << message;
+}
+
+// The whole cell's power, the figure of the whole-cell rows, missing from a
+// record or delivered by the cell
+TEST_F(CheckLeakageLog, MissingOrDeliveredCellPowerFails)
+{
+    const std::pair<const char*, std::string> cases[] = {
+        {"leakage_log_no_cell_power.log", "/state1 has no value p_cell"},
+        {"leakage_log_cell_delivers_power.log", "/state1: the cell or its devices deliver power"}};
+    for (const auto& [log, expected] : cases) {
+        std::string message = error_with(log);
+        EXPECT_TRUE(contains(message, rbb_corner + expected)) << log << ": " << message;
+        EXPECT_TRUE(contains(message, "__leakage_check.log")) << log << ": " << message;
+    }
 }
 
 // ----------------------------------------------------------------------------

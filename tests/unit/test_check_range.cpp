@@ -19,12 +19,15 @@
 #include "config/config.hpp"
 #include "flow/plan.hpp"
 #include "liberty/kit.hpp"
+#include "check_text.hpp"
 #include "one_corner_config.hpp"
 #include "scratch.hpp"
 #include "spice/records.hpp"
 
 using flowell::DeviceRange;
 using flowell::Error;
+using flowell::test::contains;
+using flowell::test::error_of;
 using flowell::check::Device;
 using flowell::check::DeviceBias;
 using flowell::check::RangeReport;
@@ -35,21 +38,6 @@ using flowell::check::device_bias;
 using flowell::check::judge_range;
 
 namespace {
-
-std::string error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "no error";
-}
-
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 // ----------------------------------------------------------------------------
 // One device between four nodes
