@@ -6,9 +6,10 @@ flowell receiver check {{cell}} {{related_pin}}
 * supplies and well bias
 {{supplies}}
 
-* the pin through the driver's resistance, the other inputs, cell and load
+* the pin through the driver's resistance, which each point sets, the other
+* inputs, cell and load
 vdrive drive 0 pwl(0 0 1e-9 0 2e-9 0 3e-9 0)
-rdrive drive {{related_node}} {{drive_ohms}}
+rdrive drive {{related_node}} 1k
 {{inputs}}
 xdut {{ports}} {{cell}}
 cload {{pin_node}} 0 {{first_load}}
@@ -44,6 +45,7 @@ alter cload {{load}}
 * After a latch write every time is taken from the offset as a difference,
 * because meas gives seven digits and $& prints six, too few long after the
 * write; absolute times a meas needs come as rendered text.
+alter rdrive {{drive_ohms}}
 alter @vdrive[pwl] = [ {{pwl}} ]
 {{write_alters}}
 set write_stops = ( {{write_stops}} )

@@ -5,7 +5,7 @@ flowell receiver model {{cell}} {{related_pin}}
 * at the threshold, so the two parts join there.
 .param c_first=1e-15 c_second=1e-15 v_mid=0.9 sense=1
 vdrive drive 0 pwl(0 0 1e-9 0 2e-9 0 3e-9 0)
-rdrive drive pin {{drive_ohms}}
+rdrive drive pin 1k
 cpin pin 0 q='(v(pin) - v_mid) * sense < 0 ? c_first * (v(pin) - v_mid) : c_second * (v(pin) - v_mid)'
 
 .option noinit
@@ -25,12 +25,14 @@ let reached = 0
 *@ part point
 * point {{id}}
 * A parameter takes its new value only when reset parses the circuit again,
-* which also drops earlier alter lines, so the source is altered after it.
+* which also drops earlier alter lines, so the resistor and source are
+* altered after it.
 alterparam c_first={{c_first}}
 alterparam c_second={{c_second}}
 alterparam v_mid={{mid_level}}
 alterparam sense={{sense}}
 reset
+alter rdrive {{drive_ohms}}
 alter @vdrive[pwl] = [ {{pwl}} ]
 let window = {{window}}
 let step = {{step}}

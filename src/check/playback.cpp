@@ -178,7 +178,8 @@ std::string summary_line(const std::string& cell, const EdgeSummary& summary, co
 
 std::string receiver_line(const ReceiverRow& row)
 {
-    std::string head = fmt::format("receiver {} {} {} {}: ", row.cell, row.corner, row.pin, edge_name(row.rising));
+    std::string head = fmt::format("receiver {} {} {} {}: ", row.cell, row.corner, row.pin,
+                                   drive_text(row.rising, row.drive));
     if (!row.failure.empty())
         return head + "FAIL, " + row.failure;
     return head
@@ -452,8 +453,11 @@ PlaybackReport playback_check(const CheckOptions& options, const std::string& ce
                 receiver.units      = units;
                 receiver.thresholds = thresholds;
                 receiver.tables     = read_receiver_tables(library, group, input->name, corner.name);
-                receiver.slew_rise  = receiver.tables.first_rise.index.front();
-                receiver.slew_fall  = receiver.tables.first_fall.index.front();
+                std::string where   = "cell " + cell + " pin " + input->name + " corner " + corner.name;
+                receiver.drives_rise = receiver_drives(receiver.tables.first_rise.index,
+                                                       where + " receiver_capacitance1_rise");
+                receiver.drives_fall = receiver_drives(receiver.tables.first_fall.index,
+                                                       where + " receiver_capacitance1_fall");
                 if (load_place >= delay.index_2.size())
                     throw Error("cell " + cell + " arc " + arc.name() + " cell_rise has "
                                 + std::to_string(delay.index_2.size()) + " loads, fewer than method.input_load_index");

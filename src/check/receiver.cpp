@@ -31,6 +31,43 @@ double error_pct(double model, double transistor)
 }  // namespace
 
 // ----------------------------------------------------------------------------
+// Drives
+// ----------------------------------------------------------------------------
+
+std::vector<ReceiverDrive> receiver_drives(const std::vector<double>& index, const std::string& where)
+{
+    if (index.size() < 2)
+        throw Error(where + ": an index of " + std::to_string(index.size())
+                    + " points has no slew between its points for the receiver check");
+    for (size_t k = 0; k < index.size(); ++k)
+        if (!(index[k] > 0) || (k > 0 && !(index[k] > index[k - 1])))
+            throw Error(where + ": the index must hold positive, increasing slews for the receiver check");
+
+    // points ceil(n/2) and ceil(n/2) + 1 counting from 1
+    size_t middle = (index.size() - 1) / 2;
+    double between = (index[middle] + index[middle + 1]) / 2;
+
+    std::vector<ReceiverDrive> drives;
+    for (double ohms : receiver_drive_ohms) {
+        std::string resistance = format_value(ohms / 1000.0) + "k";
+        drives.push_back({ohms, index.front(), resistance + "_first"});
+        drives.push_back({ohms, between, resistance + "_middle"});
+    }
+    return drives;
+}
+
+std::string drive_text(bool rising, const ReceiverDrive& drive)
+{
+    return edge_id(rising) + " through " + format_value(drive.ohms / 1000.0) + " kohm from "
+           + format_value(drive.slew) + " ns";
+}
+
+std::string receiver_point_id(bool rising, const ReceiverDrive& drive)
+{
+    return edge_id(rising) + "_" + drive.name;
+}
+
+// ----------------------------------------------------------------------------
 // Crossings and comparison
 // ----------------------------------------------------------------------------
 
@@ -71,7 +108,8 @@ ReceiverCaps receiver_caps(const ReceiverTables& tables, bool rising, double sle
 
 ReceiverRow compare_receiver(const ReceiverRow& place, const PinCrossings& transistor, const PinCrossings& model)
 {
-    std::string where = "receiver " + place.cell + " " + place.corner + " " + place.pin + " " + edge_id(place.rising);
+    std::string where = "receiver " + place.cell + " " + place.corner + " " + place.pin + " "
+                        + drive_text(place.rising, place.drive);
     if (!(transistor.delay() > 0) || !(transistor.tail() > 0))
         throw Error(where + ": the transistor run's delay or 50%-to-90% time is not positive");
     for (double value : {model.delay(), model.tail()})
@@ -86,6 +124,21 @@ ReceiverRow compare_receiver(const ReceiverRow& place, const PinCrossings& trans
     row.pass            = row.delay_error_pct <= receiver_bound_pct && row.tail_error_pct <= receiver_bound_pct;
     row.failure.clear();
     return row;
+}
+
+std::map<std::string, std::string> receiver_misses(const std::vector<ReceiverRow>& rows)
+{
+    std::map<std::string, std::string> misses;
+    for (const auto& row : rows) {
+        if (row.pass)
+            continue;
+        std::string& why = misses[row.corner];
+        why += (why.empty() ? "" : "; ") + drive_text(row.rising, row.drive) + ": "
+               + (row.failure.empty() ? fmt::format("delay {:.2f}%, 50%-to-90% time {:.2f}%", row.delay_error_pct,
+                                                    row.tail_error_pct)
+                                      : row.failure);
+    }
+    return misses;
 }
 
 void check_held(const spice::Record& record, double written_level, double swing, double held_share)
@@ -112,15 +165,14 @@ const flow::ArcEdge& edge_of(const std::vector<flow::ArcEdge>& edges, bool input
     throw Error(std::string("no ") + (input_rising ? "rising" : "falling") + " input edge");
 }
 
-// Levels and window of one input edge at one corner, as deck fields
+// Drive, levels and window of one input edge at one corner, as deck fields
 spice::Fields edge_fields(const flow::CellContext& context, const ReceiverCorner& stated, const std::string& pin,
-                          bool rising)
+                          bool rising, const ReceiverDrive& drive)
 {
     const Corner& corner = stated.corner;
     const auto&   t      = stated.thresholds;
     const auto&   method = context.config.method;
-    double        ramp   = rising ? stated.slew_rise : stated.slew_fall;
-    double        slew   = ramp * stated.units.time / context.kit.units().time;
+    double        slew   = drive.slew * stated.units.time / context.kit.units().time;
     const auto& input  = context.cell.pin(pin);
     double      high   = flow::pin_voltage(corner, input.related_power_pin);
     double      low    = flow::pin_voltage(corner, input.related_ground_pin);
@@ -133,7 +185,8 @@ spice::Fields edge_fields(const flow::CellContext& context, const ReceiverCorner
     double      window   = ramp_end + method.settle_ns * 1e-9;
     double      rail     = method.final_rail_pct / 100.0;
 
-    return {{"id", edge_id(rising)},
+    return {{"id", receiver_point_id(rising, drive)},
+            {"drive_ohms", format_spice(drive.ohms)},
             {"pwl", pwl},
             {"window", format_spice(window)},
             {"step", format_spice(window / receiver_steps)},
@@ -153,15 +206,14 @@ spice::Fields edge_fields(const flow::CellContext& context, const ReceiverCorner
 // pulse before the edge, both shifted by the offset; an enable's data input
 // is held at its level where nothing is written
 spice::Fields write_fields(const flow::CellContext& context, const ReceiverCorner& stated, const flow::Arc& arc,
-                           const flow::ArcEdge& edge)
+                           const flow::ArcEdge& edge, const ReceiverDrive& drive)
 {
     const Corner& corner = stated.corner;
 
     spice::Fields fields;
     if (edge.written) {
         auto   write = flow::latch_write(context, corner, *edge.written, edge.side.at(arc.data_pin));
-        double ramp  = edge.input_rising ? stated.slew_rise : stated.slew_fall;
-        double slew  = ramp * stated.units.time / context.kit.units().time;
+        double slew  = drive.slew * stated.units.time / context.kit.units().time;
         double ramp_end = 0;
         fields = flow::write_fields(&write);
         fields["pwl"]    = flow::written_pwl(context, corner, write, slew, edge.input_rising, ramp_end);
@@ -212,8 +264,7 @@ spice::SessionPlan receiver_session(const flow::CellContext& context, const flow
     plan.name          = context.cell.name + "__receiver__" + arc.related_pin;
     plan.template_path = context.decks_folder + "/receiver_check.sp";
     plan.fields        = flow::arc_fields(context, arc);
-    plan.fields["inputs"]     = other_inputs(context, arc);
-    plan.fields["drive_ohms"] = format_spice(receiver_drive_ohms);
+    plan.fields["inputs"] = other_inputs(context, arc);
 
     std::vector<flow::ArcEdge> edges = flow::input_edges(arc);
     if (edges.size() != 2 || edges[0].input_rising == edges[1].input_rising)
@@ -225,12 +276,17 @@ spice::SessionPlan receiver_session(const flow::CellContext& context, const flow
         block.fields["side_alters"] = flow::state_alters(context, stated.corner, side);
         block.fields["load"]        = format_spice(stated.load * stated.units.capacitance);
         for (const flow::ArcEdge& edge : edges) {
-            spice::PointPlan point;
-            point.fields = edge_fields(context, stated, arc.related_pin, edge.input_rising);
-            for (const auto& [name, value] : write_fields(context, stated, arc, edge))
-                point.fields[name] = value;
-            point.id = point.fields.at("id");
-            block.points.push_back(point);
+            if (stated.drives(edge.input_rising).empty())
+                throw Error("cell " + context.cell.name + " pin " + arc.related_pin + " corner " + stated.corner.name
+                            + " has no drive of its " + edge_id(edge.input_rising) + " edge");
+            for (const ReceiverDrive& drive : stated.drives(edge.input_rising)) {
+                spice::PointPlan point;
+                point.fields = edge_fields(context, stated, arc.related_pin, edge.input_rising, drive);
+                for (const auto& [name, value] : write_fields(context, stated, arc, edge, drive))
+                    point.fields[name] = value;
+                point.id = point.fields.at("id");
+                block.points.push_back(point);
+            }
         }
         plan.blocks.push_back(block);
     }
@@ -245,9 +301,7 @@ spice::SessionPlan receiver_model_session(const flow::CellContext& context, cons
     spice::SessionPlan plan;
     plan.name          = context.cell.name + "__receiver_model__" + arc.related_pin;
     plan.template_path = context.decks_folder + "/receiver_model.sp";
-    plan.fields        = {{"cell", context.cell.name},
-                          {"related_pin", arc.related_pin},
-                          {"drive_ohms", format_spice(receiver_drive_ohms)}};
+    plan.fields        = {{"cell", context.cell.name}, {"related_pin", arc.related_pin}};
 
     for (const auto& stated : corners) {
         auto found = caps.find(stated.corner.name);
@@ -256,22 +310,24 @@ spice::SessionPlan receiver_model_session(const flow::CellContext& context, cons
         spice::BlockPlan block;
         block.name   = stated.corner.name;
         block.fields = {{"block", stated.corner.name}};
-        for (bool rising : {true, false}) {
-            auto edge = found->second.find(edge_id(rising));
-            if (edge == found->second.end())
-                continue;
-            double window = windows.at(stated.corner.name).at(edge_id(rising));
+        for (bool rising : {true, false})
+            for (const ReceiverDrive& drive : stated.drives(rising)) {
+                std::string id   = receiver_point_id(rising, drive);
+                auto        edge = found->second.find(id);
+                if (edge == found->second.end())
+                    continue;
+                double window = windows.at(stated.corner.name).at(id);
 
-            spice::PointPlan point;
-            point.fields = edge_fields(context, stated, arc.related_pin, rising);
-            point.id     = point.fields.at("id");
-            double first_window = flowell::parse_number(point.fields.at("window")).value();
-            point.fields["window"]   = format_spice(window);
-            point.fields["step"]     = format_spice(first_window / receiver_steps);
-            point.fields["c_first"]  = format_spice(edge->second.first * stated.units.capacitance);
-            point.fields["c_second"] = format_spice(edge->second.second * stated.units.capacitance);
-            block.points.push_back(point);
-        }
+                spice::PointPlan point;
+                point.fields = edge_fields(context, stated, arc.related_pin, rising, drive);
+                point.id     = point.fields.at("id");
+                double first_window = flowell::parse_number(point.fields.at("window")).value();
+                point.fields["window"]   = format_spice(window);
+                point.fields["step"]     = format_spice(first_window / receiver_steps);
+                point.fields["c_first"]  = format_spice(edge->second.first * stated.units.capacitance);
+                point.fields["c_second"] = format_spice(edge->second.second * stated.units.capacitance);
+                block.points.push_back(point);
+            }
         if (!block.points.empty())
             plan.blocks.push_back(block);
     }
@@ -313,56 +369,60 @@ std::vector<ReceiverRow> rows_of(const flow::CellContext& context, const flow::A
     std::string        log_name;
     auto               blocks = run_blocks(plan, log_name);
 
-    std::vector<ReceiverRow>                                 rows;
-    std::map<std::string, std::map<std::string, ReceiverCaps>> caps;
-    std::map<std::string, std::map<std::string, double>>       windows;
-    std::map<std::pair<std::string, bool>, PinCrossings>       transistor;
+    std::vector<ReceiverRow>                                    rows;
+    std::map<std::string, std::map<std::string, ReceiverCaps>>  caps;
+    std::map<std::string, std::map<std::string, double>>        windows;
+    std::map<std::pair<std::string, std::string>, PinCrossings> transistor;
     for (const auto& stated : corners)
-        for (bool rising : {true, false}) {
-            const spice::Record& record = blocks.at(stated.corner.name).points.at(edge_id(rising));
-            ReceiverRow row;
-            row.cell   = context.cell.name;
-            row.corner = stated.corner.name;
-            row.pin    = arc.related_pin;
-            row.rising = rising;
-            try {
-                const flow::ArcEdge& edge = edge_of(edges, rising);
-                if (edge.written) {
-                    const auto& output = context.cell.pin(arc.pin);
-                    double      high   = flow::pin_voltage(stated.corner, output.related_power_pin);
-                    double      low    = flow::pin_voltage(stated.corner, output.related_ground_pin);
-                    check_held(record, *edge.written ? high : low, high - low,
-                               context.config.method.held_pct / 100.0);
+        for (bool rising : {true, false})
+            for (const ReceiverDrive& drive : stated.drives(rising)) {
+                std::string          id     = receiver_point_id(rising, drive);
+                const spice::Record& record = blocks.at(stated.corner.name).points.at(id);
+                ReceiverRow row;
+                row.cell   = context.cell.name;
+                row.corner = stated.corner.name;
+                row.pin    = arc.related_pin;
+                row.rising = rising;
+                row.drive  = drive;
+                try {
+                    const flow::ArcEdge& edge = edge_of(edges, rising);
+                    if (edge.written) {
+                        const auto& output = context.cell.pin(arc.pin);
+                        double      high   = flow::pin_voltage(stated.corner, output.related_power_pin);
+                        double      low    = flow::pin_voltage(stated.corner, output.related_ground_pin);
+                        check_held(record, *edge.written ? high : low, high - low,
+                                   context.config.method.held_pct / 100.0);
+                    }
+                    PinCrossings crossings = pin_crossings(record, rising);
+                    row.transistor = crossings;
+                    row.pin_slew   = pin_slew(crossings, stated.thresholds.slew_derate, stated.units.time);
+                    transistor[{row.corner, id}] = crossings;
+                    windows[row.corner][id]      = record.value("window");
+                } catch (const Error& error) {
+                    throw Error(std::string(error.what()) + ", " + log_name);
                 }
-                PinCrossings crossings = pin_crossings(record, rising);
-                row.transistor = crossings;
-                row.pin_slew   = pin_slew(crossings, stated.thresholds.slew_derate, stated.units.time);
-                transistor[{row.corner, rising}] = crossings;
-                windows[row.corner][edge_id(rising)] = record.value("window");
-            } catch (const Error& error) {
-                throw Error(std::string(error.what()) + ", " + log_name);
+                try {
+                    row.caps = receiver_caps(stated.tables, rising, row.pin_slew,
+                                             "cell " + row.cell + " pin " + row.pin + " corner " + row.corner);
+                    caps[row.corner][id] = row.caps;
+                } catch (const Error& error) {
+                    row.failure = std::string(error.what()) + ", so C1 and C2 can't be read at the pin's 20%-to-80% time";
+                }
+                rows.push_back(row);
             }
-            try {
-                row.caps = receiver_caps(stated.tables, rising, row.pin_slew,
-                                         "cell " + row.cell + " pin " + row.pin + " corner " + row.corner);
-                caps[row.corner][edge_id(rising)] = row.caps;
-            } catch (const Error& error) {
-                row.failure = std::string(error.what()) + ", so C1 and C2 can't be read at the pin's 20%-to-80% time";
-            }
-            rows.push_back(row);
-        }
     if (caps.empty())
         return rows;
 
-    // the model run of every edge whose capacitances were read
+    // the model run of every row whose capacitances were read
     spice::SessionPlan model        = receiver_model_session(context, arc, corners, caps, windows);
     auto               model_blocks = run_blocks(model, log_name);
     for (auto& row : rows) {
         if (!row.failure.empty())
             continue;
-        const spice::Record& record = model_blocks.at(row.corner).points.at(edge_id(row.rising));
+        std::string          id     = receiver_point_id(row.rising, row.drive);
+        const spice::Record& record = model_blocks.at(row.corner).points.at(id);
         try {
-            row = compare_receiver(row, transistor.at({row.corner, row.rising}), pin_crossings(record, row.rising));
+            row = compare_receiver(row, transistor.at({row.corner, id}), pin_crossings(record, row.rising));
         } catch (const Error& error) {
             throw Error(std::string(error.what()) + ", " + log_name);
         }

@@ -284,7 +284,8 @@ check::ReceiverTables receiver_tables(const spice::BlockResult& block, const fit
 }
 
 // Why a pin's receiver capacitance is left out at each corner where its
-// tables miss the receiver check on either edge, by pin and corner
+// tables miss the receiver check on either edge, by pin and corner; this check
+// drives the pin through 5 kohm from the first slew alone
 using LeftOut = std::map<std::string, std::map<std::string, std::string>>;
 
 LeftOut receiver_misses(const Options& options, const CellContext& context, const std::vector<Arc>& arcs,
@@ -304,12 +305,12 @@ LeftOut receiver_misses(const Options& options, const CellContext& context, cons
             if (!outcome.failure.empty() || found == outcome.blocks.end() || !found->second.ok())
                 continue;    // the corner fails with its session's own message
             check::ReceiverCorner stated;
-            stated.corner     = corner;
-            stated.units      = units;
-            stated.thresholds = context.kit.thresholds();
-            stated.load       = grid.index_2.at(static_cast<size_t>(method.input_load_index - 1));
-            stated.slew_rise  = grid.index_1.front();
-            stated.slew_fall  = grid.index_1.front();
+            stated.corner      = corner;
+            stated.units       = units;
+            stated.thresholds  = context.kit.thresholds();
+            stated.load        = grid.index_2.at(static_cast<size_t>(method.input_load_index - 1));
+            stated.drives_rise = {check::receiver_drives(grid.index_1, "cell " + context.cell.name + " grid").at(2)};
+            stated.drives_fall = stated.drives_rise;
             try {
                 stated.tables = receiver_tables(found->second, grid, pin_voltage(corner, input->related_power_pin),
                                                 units.capacitance);
@@ -322,16 +323,10 @@ LeftOut receiver_misses(const Options& options, const CellContext& context, cons
             continue;
 
         fs::path folder = fs::path(options.run_folder) / context.cell.name / "receiver";
-        for (const auto& row : check::receiver_rows(context, arc_of_input(arcs, input->name, context.cell.name),
-                                                    corners, folder, cache, digest)) {
-            if (row.pass)
-                continue;
-            std::string& why = left_out[input->name][row.corner];
-            why += (why.empty() ? "" : "; ") + std::string(row.rising ? "rise" : "fall") + " "
-                   + (row.failure.empty() ? fmt::format("delay {:.2f}%, 50%-to-90% time {:.2f}%",
-                                                        row.delay_error_pct, row.tail_error_pct)
-                                          : row.failure);
-        }
+        auto     rows   = check::receiver_rows(context, arc_of_input(arcs, input->name, context.cell.name), corners,
+                                               folder, cache, digest);
+        for (const auto& [corner, why] : check::receiver_misses(rows))
+            left_out[input->name][corner] = why;
     }
     return left_out;
 }

@@ -313,7 +313,8 @@ class WorstPlayback(unittest.TestCase):
 
     def test_receiver_rows_of_a_kept_group_pass_over(self):
         lines = [playback("k", 1.0, 2.0, 1.0),
-                 "receiver c k A rise: pin slew 0.0111209, C1 0.000881681, C2 0.000866619 (library units); "
+                 "receiver c k A rise through 5 kohm from 0.01 ns: pin slew 0.0111209, C1 0.000881681, "
+                 "C2 0.000866619 (library units); "
                  "delay model 4.149 ps transistor 4.27 ps error 2.841%; 50%-to-90% model 8.254 ps transistor "
                  "8.217 ps error 0.450%; bound 3%, pass"]
         self.assertEqual(report_figures.worst_playback(lines)["k"]["vectors"], 156)
@@ -338,39 +339,71 @@ class WorstPlayback(unittest.TestCase):
             report_figures.worst_playback([])
 
 
-def left_out(corner, rise_delay, rise_tail, fall_delay, fall_tail, cell="sky130_fd_sc_hd__lpflow_clkbufkapwr_1"):
-    return (f"flowell: {cell} pin A receiver capacitance left out at {corner}: rise delay {rise_delay:.2f}%, "
-            f"50%-to-90% time {rise_tail:.2f}%; fall delay {fall_delay:.2f}%, 50%-to-90% time {fall_tail:.2f}% "
-            f"(bound 3%)\n")
+def left_out(corner, rise_delay, rise_tail, fall_delay, fall_tail, cell="sky130_fd_sc_hd__lpflow_clkbufkapwr_1",
+             rise_drive="15 kohm from 0.01 ns", fall_drive="5 kohm from 0.242351 ns"):
+    return (f"flowell: {cell} pin A receiver capacitance left out at {corner}: rise through {rise_drive}: "
+            f"delay {rise_delay:.2f}%, 50%-to-90% time {rise_tail:.2f}%; fall through {fall_drive}: "
+            f"delay {fall_delay:.2f}%, 50%-to-90% time {fall_tail:.2f}% (bound 3%)\n")
+
+
+UNREAD = ("flowell: c pin A receiver capacitance left out at k: rise through 2 kohm from 0.01 ns: cell c pin A "
+          "corner k receiver_capacitance1_rise: slew 0.0099 lies outside the index 0.01 to 1.5, so C1 and C2 can't "
+          "be read at the pin's 20%-to-80% time (bound 3%)\n")
 
 
 class WorstReceivers(unittest.TestCase):
 
     def test_worst_of_both_edges_and_cells(self):
-        worst = report_figures.worst_receivers([left_out("k", 1.5, 11.6, 3.0, 4.1),
-                                                left_out("k", 0.4, 3.5, 2.0, 23.1, "m")])
-        self.assertEqual(worst["k"]["pins"], 2)
-        self.assertEqual(worst["k"]["delay"], (3.0, "lpflow_clkbufkapwr_1 A fall"))
-        self.assertEqual(worst["k"]["tail"], (23.1, "m A fall"))
+        corners, _ = report_figures.worst_receivers([left_out("k", 1.5, 11.6, 3.0, 4.1),
+                                                     left_out("k", 0.4, 3.5, 2.0, 23.1, "m")])
+        self.assertEqual(corners["k"]["pins"], 2)
+        self.assertEqual(corners["k"]["rows"], 4)
+        self.assertEqual(corners["k"]["delay"], (3.0, "lpflow_clkbufkapwr_1 A fall 5 kohm 0.242351 ns"))
+        self.assertEqual(corners["k"]["tail"], (23.1, "m A fall 5 kohm 0.242351 ns"))
 
     def test_order_does_not_matter(self):
-        worst = report_figures.worst_receivers([left_out("k", 0.4, 3.5, 2.0, 23.1, "m"),
-                                                left_out("k", 1.5, 11.6, 3.0, 4.1)])
-        self.assertEqual(worst["k"]["delay"][0], 3.0)
-        self.assertEqual(worst["k"]["tail"][0], 23.1)
+        corners, _ = report_figures.worst_receivers([left_out("k", 0.4, 3.5, 2.0, 23.1, "m"),
+                                                     left_out("k", 1.5, 11.6, 3.0, 4.1)])
+        self.assertEqual(corners["k"]["delay"][0], 3.0)
+        self.assertEqual(corners["k"]["tail"][0], 23.1)
+
+    def test_worst_of_each_drive_over_corners_in_both_orders(self):
+        lines = [left_out("k", 1.5, 11.6, 3.0, 4.1), left_out("n", 4.5, 10.6, 3.5, 2.1)]
+        for ordered in (lines, lines[::-1]):
+            _, drives = report_figures.worst_receivers(ordered)
+            self.assertEqual(sorted(drives), [(5.0, 0.242351), (15.0, 0.01)])
+            self.assertEqual(drives[(15.0, 0.01)]["rows"], 2)
+            self.assertEqual(drives[(15.0, 0.01)]["delay"], (4.5, "lpflow_clkbufkapwr_1 A rise at n"))
+            self.assertEqual(drives[(15.0, 0.01)]["tail"], (11.6, "lpflow_clkbufkapwr_1 A rise at k"))
+            self.assertEqual(drives[(5.0, 0.242351)]["tail"], (4.1, "lpflow_clkbufkapwr_1 A fall at k"))
 
     def test_one_edge_alone_is_read(self):
-        line = ("flowell: c pin A receiver capacitance left out at k: rise delay 0.40%, 50%-to-90% time 3.48% "
-                "(bound 3%)\n")
-        self.assertEqual(report_figures.worst_receivers([line])["k"]["tail"][0], 3.48)
+        line = ("flowell: c pin A receiver capacitance left out at k: rise through 2 kohm from 0.01 ns: delay 0.40%, "
+                "50%-to-90% time 3.48% (bound 3%)\n")
+        corners, _ = report_figures.worst_receivers([line])
+        self.assertEqual(corners["k"]["tail"][0], 3.48)
+
+    def test_row_not_compared_is_counted_without_figures(self):
+        corners, drives = report_figures.worst_receivers([UNREAD, left_out("k", 1.0, 2.0, 1.0, 2.0)])
+        self.assertEqual(corners["k"]["unread"], 1)
+        self.assertEqual(corners["k"]["rows"], 3)
+        self.assertEqual(drives[(2.0, 0.01)]["unread"], 1)
+        self.assertEqual(drives[(2.0, 0.01)]["delay"], (0.0, ""))
 
     def test_other_lines_pass_over(self):
         lines = ["flowell: c done, 0 blocks simulated\n", left_out("k", 1.0, 2.0, 1.0, 2.0)]
-        self.assertEqual(len(report_figures.worst_receivers(lines)), 1)
+        self.assertEqual(len(report_figures.worst_receivers(lines)[0]), 1)
 
     def test_garbled_figure_fails(self):
         with self.assertRaises(report_figures.ReportError):
             report_figures.worst_receivers([left_out("k", 1.0, 2.0, 1.0, 2.0).replace("delay 1.00%", "delay x")])
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_receivers([UNREAD.replace("can't be read", "was lost")])
+
+    def test_row_without_its_drive_fails(self):
+        with self.assertRaises(report_figures.ReportError):
+            report_figures.worst_receivers([left_out("k", 1.0, 2.0, 1.0, 2.0).replace("through 15 kohm from 0.01 ns",
+                                                                                      "")])
 
     def test_no_line_fails(self):
         with self.assertRaises(report_figures.ReportError):

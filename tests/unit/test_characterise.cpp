@@ -239,7 +239,8 @@ TEST_F(Characterise, PassingRunWritesTheLibrary)
     // this pin's tables miss the receiver check by more than 10%, so they are
     // left out, and the run says so with the errors
     EXPECT_TRUE(input.groups_of("receiver_capacitance").empty());
-    EXPECT_NE(printed.find(cell_name + " pin A receiver capacitance left out at " + corner_name + ": rise delay"),
+    EXPECT_NE(printed.find(cell_name + " pin A receiver capacitance left out at " + corner_name
+                           + ": rise through 5 kohm from 0.0531329 ns: delay"),
               std::string::npos)
         << printed;
     EXPECT_NE(printed.find("(bound 3%)"), std::string::npos) << printed;

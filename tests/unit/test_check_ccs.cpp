@@ -610,6 +610,7 @@ flowell::check::ReceiverRow passing_receiver()
     row.cell            = cell_name;
     row.corner          = corner_name;
     row.pin             = "A";
+    row.drive           = {15000.0, 0.0230506, "15k_first"};
     row.pass            = true;
     row.transistor      = {10e-12, 12e-12, 15e-12, 18e-12, 25e-12};
     row.model           = row.transistor;
@@ -640,7 +641,8 @@ TEST(CheckPlaybackPrint, PassingReportEndsWithPass)
                                    "error +0.5 ps (1.000% of 50 ps, bound 2.5 ps) at slew 0.01 load 0.001, worst "
                                    "charge error 1.100% (bound 2%) at slew 0.01 load 0.002, pass"))
         << text;
-    EXPECT_TRUE(contains(text, "receiver " + cell_name + " " + corner_name + " A rise: ")) << text;
+    EXPECT_TRUE(contains(text, "receiver " + cell_name + " " + corner_name + " A rise through 15 kohm from 0.0230506 ns: "))
+        << text;
     EXPECT_TRUE(contains(text, "playback " + cell_name + ": 2 vectors, 0 missed; 1 receiver rows, 0 failed; PASS\n"))
         << text;
 }
@@ -701,7 +703,8 @@ TEST(CheckPlaybackPrint, FailedReceiverRowFailsTheVerdict)
     bool        pass = true;
     std::string text = printed(report, pass);
     EXPECT_FALSE(pass);
-    EXPECT_TRUE(contains(text, "A rise: FAIL, cell X pin A corner Y receiver_capacitance1_rise: slew 2 lies outside"))
+    EXPECT_TRUE(contains(text, "A rise through 15 kohm from 0.0230506 ns: FAIL, cell X pin A corner Y "
+                               "receiver_capacitance1_rise: slew 2 lies outside"))
         << text;
 }
 

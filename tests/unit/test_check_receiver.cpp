@@ -8,6 +8,7 @@
 #include <functional>
 #include <map>
 #include <memory>
+#include <sstream>
 #include <string>
 #include <system_error>
 #include <vector>
@@ -39,6 +40,7 @@ using flowell::Error;
 using flowell::check::PinCrossings;
 using flowell::check::ReceiverCaps;
 using flowell::check::ReceiverCorner;
+using flowell::check::ReceiverDrive;
 using flowell::check::ReceiverRow;
 
 namespace {
@@ -51,6 +53,9 @@ bool contains(const std::string& text, const std::string& part)
 {
     return text.find(part) != std::string::npos;
 }
+
+// The drive of the report's case, 5 kohm from the index's first slew
+const ReceiverDrive five_first = {5000.0, 0.01, "5k_first"};
 
 // A rising pin: the source at 10 ps, the pin at 20% 15 ps, 50% 20 ps, 80% 26 ps, 90% 30 ps
 PinCrossings rising_pin()
@@ -140,6 +145,97 @@ TEST(CheckReceiverCompare, TransistorTimeThatIsNotPositiveThrows)
     PinCrossings model = rising_pin();
     model.pin_tail     = std::nan("");
     EXPECT_THROW(flowell::check::compare_receiver(place(), rising_pin(), model), Error);
+}
+
+// ----------------------------------------------------------------------------
+// Drives and the corners left out
+// ----------------------------------------------------------------------------
+
+TEST(CheckReceiverDrives, EachResistanceFromTheFirstSlewAndFromBetweenTheMiddlePoints)
+{
+    // twelve points: midway between the sixth and the seventh
+    std::vector<double> twelve = {0.01,     0.0230506, 0.0531329, 0.0878035, 0.122474, 0.202392,
+                                  0.282311, 0.466527,  0.650743,  0.863056,  1.07537,  1.5};
+    auto drives = flowell::check::receiver_drives(twelve, "test");
+    ASSERT_EQ(drives.size(), 6u);
+    const std::vector<std::string> names = {"2k_first", "2k_middle", "5k_first", "5k_middle", "15k_first", "15k_middle"};
+    const std::vector<double>      ohms  = {2000, 2000, 5000, 5000, 15000, 15000};
+    for (size_t k = 0; k < drives.size(); ++k) {
+        EXPECT_EQ(drives[k].name, names[k]);
+        EXPECT_EQ(drives[k].ohms, ohms[k]);
+        EXPECT_DOUBLE_EQ(drives[k].slew, k % 2 == 0 ? 0.01 : 0.2423515) << names[k];
+    }
+
+    // nine points: midway between the fifth and the sixth; two: between both
+    EXPECT_DOUBLE_EQ(flowell::check::receiver_drives({0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.466527,
+                                                      0.650743, 1.07537, 1.5},
+                                                     "test")[1].slew,
+                     0.374419);
+    EXPECT_DOUBLE_EQ(flowell::check::receiver_drives({0.01, 0.03}, "test")[5].slew, 0.02);
+    EXPECT_DOUBLE_EQ(flowell::check::receiver_drives({0.01, 0.03}, "test")[4].slew, 0.01);
+}
+
+TEST(CheckReceiverDrives, ShortOrUnorderedIndexFailsNamingIt)
+{
+    auto error_of = [](const std::vector<double>& index) {
+        try {
+            flowell::check::receiver_drives(index, "cell X grid");
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    EXPECT_TRUE(contains(error_of({0.01}), "cell X grid: an index of 1 points")) << error_of({0.01});
+    EXPECT_TRUE(contains(error_of({}), "an index of 0 points")) << error_of({});
+    EXPECT_TRUE(contains(error_of({0.01, 0.01}), "positive, increasing")) << error_of({0.01, 0.01});
+    EXPECT_TRUE(contains(error_of({0.05, 0.01}), "positive, increasing")) << error_of({0.05, 0.01});
+    EXPECT_TRUE(contains(error_of({0.0, 0.01}), "positive, increasing")) << error_of({0.0, 0.01});
+}
+
+TEST(CheckReceiverDrives, DriveTextAndPointIdNameTheEdgeResistanceAndSlew)
+{
+    ReceiverDrive drive = {15000.0, 0.2423515, "15k_middle"};
+    EXPECT_EQ(flowell::check::drive_text(true, drive), "rise through 15 kohm from 0.242351 ns");
+    EXPECT_EQ(flowell::check::drive_text(false, five_first), "fall through 5 kohm from 0.01 ns");
+    EXPECT_EQ(flowell::check::receiver_point_id(true, drive), "rise_15k_middle");
+    EXPECT_EQ(flowell::check::receiver_point_id(false, five_first), "fall_5k_first");
+}
+
+TEST(CheckReceiverDrives, AnyFailingRowLeavesOnlyItsCornerOut)
+{
+    // at the first corner only the rise through 15 kohm from the middle
+    // slew misses; at the second every row passes; at the third a fall
+    // can't be read and a rise misses on its delay
+    auto row = [](const std::string& corner, bool rising, const ReceiverDrive& drive, double delay, double tail) {
+        ReceiverRow result  = place();
+        result.corner          = corner;
+        result.rising          = rising;
+        result.drive           = drive;
+        result.delay_error_pct = delay;
+        result.tail_error_pct  = tail;
+        result.pass = delay <= flowell::check::receiver_bound_pct && tail <= flowell::check::receiver_bound_pct;
+        return result;
+    };
+    auto drives = flowell::check::receiver_drives({0.01, 0.0230506, 0.0531329}, "test");
+    std::vector<ReceiverRow> rows;
+    for (const std::string corner : {"first", "second", "third"})
+        for (bool rising : {true, false})
+            for (const auto& drive : drives)
+                rows.push_back(row(corner, rising, drive, 1.0, 2.0));
+    rows[5].tail_error_pct = 5.0;
+    rows[5].pass           = false;
+    ReceiverRow unread     = rows[2 * 12 + 6];
+    unread.failure         = "slew outside the index";
+    unread.pass            = false;
+    rows[2 * 12 + 6]       = unread;
+    rows[2 * 12 + 2] = row("third", true, drives[2], 3.01, 0.5);
+
+    auto misses = flowell::check::receiver_misses(rows);
+    ASSERT_EQ(misses.size(), 2u);
+    EXPECT_EQ(misses.count("second"), 0u);
+    EXPECT_EQ(misses.at("first"), "rise through 15 kohm from 0.0380918 ns: delay 1.00%, 50%-to-90% time 5.00%");
+    EXPECT_EQ(misses.at("third"), "rise through 5 kohm from 0.01 ns: delay 3.01%, 50%-to-90% time 0.50%; "
+                                  "fall through 2 kohm from 0.01 ns: slew outside the index");
 }
 
 // ----------------------------------------------------------------------------
@@ -248,18 +344,19 @@ protected:
         config.reset();
     }
 
-    // Every configured corner with its own load, and slews unlike each other
+    // Every configured corner with its own load; the rise at the six drives
+    // of an index from 0.01 to 0.09, the fall through 15 kohm alone
     static std::vector<ReceiverCorner> corners()
     {
         std::vector<ReceiverCorner> result;
         for (size_t k = 0; k < config->corners.size(); ++k) {
             ReceiverCorner corner;
-            corner.corner     = config->corners[k];
-            corner.units      = kit->units();
-            corner.thresholds = kit->thresholds();
-            corner.load       = 0.001 * static_cast<double>(k + 1);
-            corner.slew_rise  = 0.01;
-            corner.slew_fall  = 0.02;
+            corner.corner      = config->corners[k];
+            corner.units       = kit->units();
+            corner.thresholds  = kit->thresholds();
+            corner.load        = 0.001 * static_cast<double>(k + 1);
+            corner.drives_rise = flowell::check::receiver_drives({0.01, 0.05, 0.09}, "test");
+            corner.drives_fall = {{15000.0, 0.02, "15k_first"}};
             result.push_back(corner);
         }
         return result;
@@ -283,21 +380,33 @@ double number(const flowell::spice::Fields& fields, const std::string& key)
 
 }  // namespace
 
-TEST_F(CheckReceiverSession, TransistorRunHasABlockACornerAndBothInputEdges)
+TEST_F(CheckReceiverSession, TransistorRunHasABlockACornerAndEveryDriveOfBothInputEdges)
 {
     auto plan = flowell::check::receiver_session(*context, *arc, corners());
-    EXPECT_EQ(plan.fields.at("drive_ohms"), "5000");
+    EXPECT_EQ(plan.fields.count("drive_ohms"), 0u);
     EXPECT_EQ(plan.fields.at("related_node"), "a");
     ASSERT_EQ(plan.blocks.size(), config->corners.size());
     for (size_t k = 0; k < plan.blocks.size(); ++k) {
         const auto& block = plan.blocks[k];
         EXPECT_EQ(block.name, config->corners[k].name);
         EXPECT_NEAR(number(block.fields, "load"), 1e-15 * static_cast<double>(k + 1), 1e-24);
-        ASSERT_EQ(block.points.size(), 2u);
-        EXPECT_EQ(block.points[0].id, "rise");
-        EXPECT_EQ(block.points[1].id, "fall");
+        ASSERT_EQ(block.points.size(), 7u);
+        const std::vector<std::string> ids   = {"rise_2k_first", "rise_2k_middle",  "rise_5k_first", "rise_5k_middle",
+                                                "rise_15k_first", "rise_15k_middle", "fall_15k_first"};
+        const std::vector<double>      ohms  = {2000, 2000, 5000, 5000, 15000, 15000, 15000};
+        const std::vector<double>      slews = {0.01, 0.07, 0.01, 0.07, 0.01, 0.07, 0.02};
+        for (size_t p = 0; p < ids.size(); ++p) {
+            const auto& fields = block.points[p].fields;
+            EXPECT_EQ(block.points[p].id, ids[p]);
+            EXPECT_EQ(fields.at("id"), ids[p]);
+            EXPECT_DOUBLE_EQ(number(fields, "drive_ohms"), ohms[p]) << ids[p];
+            double ramp_end = 0;
+            EXPECT_EQ(fields.at("pwl"),
+                      flowell::flow::pwl_text(*context, config->corners[k], "A", slews[p], p < 6, ramp_end))
+                << ids[p];
+        }
         const auto& rise = block.points[0].fields;
-        const auto& fall = block.points[1].fields;
+        const auto& fall = block.points[6].fields;
         EXPECT_DOUBLE_EQ(number(rise, "mid_level"), 0.9);
         EXPECT_DOUBLE_EQ(number(rise, "low_level"), 0.36);
         EXPECT_DOUBLE_EQ(number(rise, "high_level"), 1.44);
@@ -321,34 +430,53 @@ TEST_F(CheckReceiverSession, DecksRenderEveryField)
 {
     auto transistor = flowell::spice::render_session(flowell::check::receiver_session(*context, *arc, corners()));
     EXPECT_EQ(transistor.preamble.rfind("flowell receiver check " + cell_name + " A\n", 0), 0u);
-    EXPECT_TRUE(contains(transistor.preamble, "rdrive drive a 5000\n")) << transistor.preamble;
+    EXPECT_TRUE(contains(transistor.preamble, "rdrive drive a 1k\n")) << transistor.preamble;
     EXPECT_TRUE(contains(transistor.preamble, ".include \"" + flowell::spice::section_file(config->kit_models, "tt")))
         << transistor.preamble;
     for (const auto& block : transistor.blocks) {
         EXPECT_FALSE(contains(block, "{{")) << block;
         EXPECT_TRUE(contains(block, "meas tran t_tail trig at=0 targ v(a) val=1.62 rise=1 td=0")) << block;
         EXPECT_TRUE(contains(block, "meas tran t_source trig at=0 targ v(drive) val=0.9 fall=1 td=0")) << block;
+        EXPECT_TRUE(contains(block, "\nalter rdrive 2000\nalter @vdrive[pwl]")) << block;
+        EXPECT_TRUE(contains(block, "\nalter rdrive 15000\nalter @vdrive[pwl]")) << block;
     }
 
+    // the model run of the points that caps names, each through its own resistance
     std::map<std::string, std::map<std::string, ReceiverCaps>> caps;
     std::map<std::string, std::map<std::string, double>>       windows;
     for (const auto& corner : config->corners) {
-        caps[corner.name]["rise"]    = {0.0013, 0.0019};
-        windows[corner.name]["rise"] = 4e-10;
+        caps[corner.name]["rise_5k_middle"]    = {0.0013, 0.0019};
+        caps[corner.name]["fall_15k_first"]    = {0.0014, 0.0018};
+        windows[corner.name]["rise_5k_middle"] = 4e-10;
+        windows[corner.name]["fall_15k_first"] = 5e-10;
     }
     auto plan = flowell::check::receiver_model_session(*context, *arc, corners(), caps, windows);
     ASSERT_EQ(plan.blocks.size(), config->corners.size());
-    ASSERT_EQ(plan.blocks[0].points.size(), 1u);
+    ASSERT_EQ(plan.blocks[0].points.size(), 2u);
     const auto& fields = plan.blocks[0].points[0].fields;
+    EXPECT_EQ(plan.blocks[0].points[0].id, "rise_5k_middle");
     EXPECT_NEAR(number(fields, "c_first"), 1.3e-15, 1e-24);
     EXPECT_NEAR(number(fields, "c_second"), 1.9e-15, 1e-24);
     EXPECT_EQ(fields.at("sense"), "1");
     EXPECT_DOUBLE_EQ(number(fields, "window"), 4e-10);
+    EXPECT_DOUBLE_EQ(number(fields, "drive_ohms"), 5000);
+    double ramp_end = 0;
+    EXPECT_EQ(fields.at("pwl"), flowell::flow::pwl_text(*context, config->corners[0], "A", 0.07, true, ramp_end));
+    const auto& fall = plan.blocks[0].points[1].fields;
+    EXPECT_EQ(plan.blocks[0].points[1].id, "fall_15k_first");
+    EXPECT_NEAR(number(fall, "c_first"), 1.4e-15, 1e-24);
+    EXPECT_EQ(fall.at("sense"), "-1");
+    EXPECT_DOUBLE_EQ(number(fall, "window"), 5e-10);
+    EXPECT_DOUBLE_EQ(number(fall, "drive_ohms"), 15000);
+
     auto model = flowell::spice::render_session(plan);
     EXPECT_FALSE(contains(model.preamble, ".lib")) << model.preamble;
-    EXPECT_TRUE(contains(model.preamble, "rdrive drive pin 5000\n")) << model.preamble;
-    for (const auto& block : model.blocks)
+    EXPECT_TRUE(contains(model.preamble, "rdrive drive pin 1k\n")) << model.preamble;
+    for (const auto& block : model.blocks) {
         EXPECT_FALSE(contains(block, "{{")) << block;
+        EXPECT_TRUE(contains(block, "reset\nalter rdrive 5000\n")) << block;
+        EXPECT_TRUE(contains(block, "reset\nalter rdrive 15000\n")) << block;
+    }
 }
 
 // ----------------------------------------------------------------------------
@@ -381,26 +509,31 @@ TEST_F(CheckReceiverSession, EqualCapacitancesGiveTheRcResponseOfTheRamp)
     flowell::test::ScratchFolder scratch;
     auto                         all = corners();
     std::vector<ReceiverCorner>  one = {all.front()};
+    one[0].drives_rise = {five_first};
 
-    // 2 fF through 5 kohm: tau = 10 ps; a ramp runs 0 to 100% in slew / 0.6
+    // 2 fF through 5 kohm rising and 15 kohm falling: tau = 10 ps and 30 ps;
+    // a ramp runs 0 to 100% in slew / 0.6
     std::map<std::string, std::map<std::string, ReceiverCaps>> caps;
     std::map<std::string, std::map<std::string, double>>       windows;
-    caps[one[0].corner.name]["rise"]    = {0.002, 0.002};
-    caps[one[0].corner.name]["fall"]    = {0.002, 0.002};
-    windows[one[0].corner.name]["rise"] = 4e-10;
-    windows[one[0].corner.name]["fall"] = 4e-10;
+    caps[one[0].corner.name]["rise_5k_first"]     = {0.002, 0.002};
+    caps[one[0].corner.name]["fall_15k_first"]    = {0.002, 0.002};
+    windows[one[0].corner.name]["rise_5k_first"]  = 4e-10;
+    windows[one[0].corner.name]["fall_15k_first"] = 4e-10;
     auto        plan = flowell::check::receiver_model_session(*context, *arc, one, caps, windows);
     std::string log_name;
     auto        log   = flowell::spice::run_uncached(plan, scratch.path(), log_name);
-    auto        block = flowell::spice::check_block(one[0].corner.name, {"rise", "fall"}, log.records);
+    auto        block = flowell::spice::check_block(one[0].corner.name, {"rise_5k_first", "fall_15k_first"},
+                                                    log.records);
     ASSERT_TRUE(block.ok()) << block.failure;
 
-    double tau = flowell::check::receiver_drive_ohms * 2e-15;
     for (bool rising : {true, false}) {
-        double ramp = (rising ? one[0].slew_rise : one[0].slew_fall) * 1e-9 / 0.6;
+        const ReceiverDrive& drive = one[0].drives(rising).front();
+        double tau  = drive.ohms * 2e-15;
+        double ramp = drive.slew * 1e-9 / 0.6;
         double mid  = rc_crossing(ramp, tau, 0.5);
         double tail = rc_crossing(ramp, tau, 0.9);
-        PinCrossings model = flowell::check::pin_crossings(block.points.at(rising ? "rise" : "fall"), rising);
+        PinCrossings model = flowell::check::pin_crossings(
+            block.points.at(flowell::check::receiver_point_id(rising, drive)), rising);
         EXPECT_NEAR(model.source_mid - config->method.start_ns * 1e-9, 0.5 * ramp, 0.01e-12) << rising;
         EXPECT_NEAR(model.delay(), mid - 0.5 * ramp, 0.005 * (mid - 0.5 * ramp)) << rising;
         EXPECT_NEAR(model.tail(), tail - mid, 0.005 * (tail - mid)) << rising;
@@ -412,17 +545,17 @@ TEST_F(CheckReceiverSession, SecondCapacitanceSetsOnlyTheTail)
     flowell::test::ScratchFolder scratch;
     std::vector<ReceiverCorner>  one = {corners().front()};
     std::map<std::string, std::map<std::string, double>> windows;
-    windows[one[0].corner.name]["rise"] = 4e-10;
+    windows[one[0].corner.name]["rise_5k_first"] = 4e-10;
 
     auto run = [&](double first, double second) {
         std::map<std::string, std::map<std::string, ReceiverCaps>> caps;
-        caps[one[0].corner.name]["rise"] = {first, second};
+        caps[one[0].corner.name]["rise_5k_first"] = {first, second};
         auto        plan = flowell::check::receiver_model_session(*context, *arc, one, caps, windows);
         std::string log_name;
         auto        log   = flowell::spice::run_uncached(plan, scratch.path(), log_name);
-        auto        block = flowell::spice::check_block(one[0].corner.name, {"rise"}, log.records);
+        auto        block = flowell::spice::check_block(one[0].corner.name, {"rise_5k_first"}, log.records);
         EXPECT_TRUE(block.ok()) << block.failure;
-        return flowell::check::pin_crossings(block.points.at("rise"), true);
+        return flowell::check::pin_crossings(block.points.at("rise_5k_first"), true);
     };
     PinCrossings even    = run(0.002, 0.002);
     PinCrossings doubled = run(0.002, 0.004);
@@ -472,8 +605,8 @@ std::string edge_name(bool rising)
 // runs outside any test
 class SuiteFolder {
 public:
-    SuiteFolder()
-        : path_(fs::temp_directory_path() / ("flowell_CheckReceiverNgspice_" + std::to_string(::getpid())))
+    explicit SuiteFolder(const std::string& suite)
+        : path_(fs::temp_directory_path() / ("flowell_" + suite + "_" + std::to_string(::getpid())))
     {
         fs::remove_all(path_);
         fs::create_directories(path_);
@@ -494,9 +627,19 @@ private:
     fs::path path_;
 };
 
+// One cell at one corner, its library and pending list
+struct FolderPlace {
+    std::string suite;
+    std::string cell;
+    std::string corner;
+    std::string temp;
+    std::string vrbb;
+    std::string pending;
+};
+
 class LibraryFolder {
 public:
-    LibraryFolder()
+    explicit LibraryFolder(const FolderPlace& place) : place_(place), scratch_(place.suite)
     {
         options.config_path    = (scratch_.path() / "flowell.toml").string();
         options.decks_folder   = "decks";
@@ -504,16 +647,16 @@ public:
         options.run_folder     = (scratch_.path() / "run").string();
         options.pending_path   = (scratch_.path() / "pending").string();
         flowell::write_file_atomic(options.config_path,
-                                   flowell::test::one_corner_config(cell_name, corner_name, "27", "0.0"));
-        flowell::write_file_atomic(options.pending_path, "# no receiver capacitance is left out here\n");
+                                   flowell::test::one_corner_config(place.cell, place.corner, place.temp, place.vrbb));
+        flowell::write_file_atomic(options.pending_path, place.pending);
     }
 
     flowell::check::PlaybackReport check(const std::string& text) const
     {
-        flowell::write_file_atomic(fs::path(options.library_folder) / corner_name
-                                       / ("sky130_fd_sc_hd_flowell__" + corner_name + ".lib"),
+        flowell::write_file_atomic(fs::path(options.library_folder) / place_.corner
+                                       / ("sky130_fd_sc_hd_flowell__" + place_.corner + ".lib"),
                                    text);
-        return flowell::check::playback_check(options, cell_name);
+        return flowell::check::playback_check(options, place_.cell);
     }
 
     const fs::path& path() const { return scratch_.path(); }
@@ -521,15 +664,17 @@ public:
     flowell::check::CheckOptions options;
 
 private:
+    FolderPlace place_;
     SuiteFolder scratch_;
 };
 
-const ReceiverRow& row_of(const flowell::check::PlaybackReport& report, bool rising)
+const ReceiverRow& row_of(const flowell::check::PlaybackReport& report, bool rising,
+                          const std::string& drive = five_first.name)
 {
     for (const auto& row : report.receivers)
-        if (row.rising == rising)
+        if (row.rising == rising && row.drive.name == drive)
             return row;
-    throw Error("no receiver row of the " + edge_name(rising) + " edge");
+    throw Error("no receiver row of the " + edge_name(rising) + " edge through " + drive);
 }
 
 // Secant steps on one capacitance until the model's time is within 0.05% of target
@@ -550,14 +695,19 @@ double solve(const std::function<double(double)>& time_of, double target, double
 
 // The written library is checked as it stands. The receiver check then runs on
 // a copy whose tables hold, for each edge, the C1 and C2 that make the model
-// meet the transistor run's delay and 50%-to-90% time at the pin's own slew,
-// found by secant steps on model runs alone. That copy must pass, and the
-// same copy with C2 doubled or swapped between the edges must fail. ctest runs
+// meet the transistor run's delay and 50%-to-90% time through 5 kohm from the
+// first slew, at the pin's own slew, found by secant steps on model runs
+// alone. That drive's rows of the copy must pass, and the same copy with C2
+// doubled or swapped between the edges must fail. ctest runs
 // each test in a process of its own, so each part is made when a test first
 // asks for it.
 class CheckReceiverNgspice : public ::testing::Test {
 protected:
-    static void SetUpTestSuite() { folder = std::make_unique<LibraryFolder>(); }
+    static void SetUpTestSuite()
+    {
+        folder = std::make_unique<LibraryFolder>(FolderPlace{"CheckReceiverNgspice", cell_name, corner_name, "27", "0.0",
+                                                             "# no receiver capacitance is left out here\n"});
+    }
 
     static void TearDownTestSuite()
     {
@@ -593,23 +743,24 @@ protected:
         ReceiverCorner stated;
         stated.corner     = flowell::check::library_corner(library, config.corners.front());
         stated.units      = flowell::liberty::read_units(library, fixture);
-        stated.thresholds = flowell::liberty::read_thresholds(library, fixture);
-        stated.slew_rise  = 0.01;
-        stated.slew_fall  = 0.01;
+        stated.thresholds  = flowell::liberty::read_thresholds(library, fixture);
+        stated.drives_rise = {five_first};
+        stated.drives_fall = {five_first};
 
-        // one model run of one edge
+        // one model run of one edge through 5 kohm from the first slew
         auto model_of = [&](bool rising, ReceiverCaps caps) {
+            std::string id = flowell::check::receiver_point_id(rising, five_first);
             std::map<std::string, std::map<std::string, ReceiverCaps>> all;
             std::map<std::string, std::map<std::string, double>>       windows;
-            all[corner_name][edge_name(rising)]     = caps;
-            windows[corner_name][edge_name(rising)] = 1e-9;
+            all[corner_name][id]     = caps;
+            windows[corner_name][id] = 1e-9;
             auto        plan = flowell::check::receiver_model_session(context, arc, {stated}, all, windows);
             std::string log_name;
             auto        log = flowell::spice::run_uncached(plan, folder->path() / "solve", log_name);
-            auto        block = flowell::spice::check_block(corner_name, {edge_name(rising)}, log.records);
+            auto        block = flowell::spice::check_block(corner_name, {id}, log.records);
             if (!block.ok())
                 throw Error(block.failure);
-            return flowell::check::pin_crossings(block.points.at(edge_name(rising)), rising);
+            return flowell::check::pin_crossings(block.points.at(id), rising);
         };
 
         std::string text = flowell::read_file(fixture);
@@ -647,11 +798,19 @@ TEST_F(CheckReceiverNgspice, WrittenVectorsPassAndThePinSlewLiesInTheIndex)
                                    << vector.place.load << ": delay error " << vector.delay_error() * 1e12
                                    << " ps, charge error " << vector.charge_error_pct << "%";
 
-    // the ramp is the index's first slew, and the resistance slows the pin a little
-    ASSERT_EQ(report.receivers.size(), 2u);
+    // six drives of each edge, every pin slew inside the index; from the
+    // index's first slew 5 kohm slows the pin a little, and from the middle
+    // slew 2 kohm leaves it within 1% of the ramp's
+    ASSERT_EQ(report.receivers.size(), 12u);
     for (const auto& row : report.receivers) {
-        EXPECT_GT(row.pin_slew, 0.01) << edge_name(row.rising);
-        EXPECT_LT(row.pin_slew, 0.0230506) << edge_name(row.rising);
+        EXPECT_TRUE(row.failure.empty()) << row.failure;
+        EXPECT_GT(row.pin_slew, 0.01) << edge_name(row.rising) << " " << row.drive.name;
+        EXPECT_LT(row.pin_slew, 1.5) << edge_name(row.rising) << " " << row.drive.name;
+    }
+    for (bool rising : {true, false}) {
+        EXPECT_LT(row_of(report, rising).pin_slew, 0.0230506) << edge_name(rising);
+        EXPECT_GT(row_of(report, rising, "15k_first").pin_slew, row_of(report, rising).pin_slew) << edge_name(rising);
+        EXPECT_NEAR(row_of(report, rising, "2k_middle").pin_slew, 0.374419, 0.0037) << edge_name(rising);
     }
 }
 
@@ -664,11 +823,11 @@ TEST_F(CheckReceiverNgspice, WrittenVectorsPassAndThePinSlewLiesInTheIndex)
 TEST_F(CheckReceiverNgspice, MeasuredTablesMissAtTheirOwnCornerAsListed)
 {
     const auto& report = written_report();
-    ASSERT_EQ(report.receivers.size(), 2u);
-    for (const auto& row : report.receivers) {
+    for (bool rising : {true, false}) {
+        const ReceiverRow& row = row_of(report, rising);
         EXPECT_TRUE(row.failure.empty()) << row.failure;
-        EXPECT_LE(row.delay_error_pct, 3.1) << edge_name(row.rising);
-        EXPECT_FALSE(row.pass) << edge_name(row.rising);
+        EXPECT_LE(row.delay_error_pct, 3.1) << edge_name(rising);
+        EXPECT_FALSE(row.pass) << edge_name(rising);
     }
     EXPECT_NEAR(row_of(report, true).tail_error_pct, 11.6, 0.5);
     EXPECT_NEAR(row_of(report, false).tail_error_pct, 4.1, 0.5);
@@ -677,8 +836,9 @@ TEST_F(CheckReceiverNgspice, MeasuredTablesMissAtTheirOwnCornerAsListed)
 TEST_F(CheckReceiverNgspice, MatchedCapacitancesPass)
 {
     auto report = folder->check(matched_text());
-    ASSERT_EQ(report.receivers.size(), 2u);
-    for (const auto& row : report.receivers) {
+    ASSERT_EQ(report.receivers.size(), 12u);
+    for (bool rising : {true, false}) {
+        const ReceiverRow& row = row_of(report, rising);
         EXPECT_TRUE(row.pass) << edge_name(row.rising) << ": delay " << row.delay_error_pct << "%, tail "
                               << row.tail_error_pct << "%";
         EXPECT_LT(row.delay_error_pct, 0.2);
@@ -742,4 +902,51 @@ TEST_F(CheckReceiverNgspice, PinSlewOutsideTheIndexFailsTheRow)
     EXPECT_TRUE(contains(fall.failure, "receiver_capacitance2_fall: slew")) << fall.failure;
     EXPECT_TRUE(contains(fall.failure, "lies outside the index 0.03 to 1.5")) << fall.failure;
     EXPECT_TRUE(row_of(report, true).failure.empty()) << row_of(report, true).failure;
+}
+
+// ----------------------------------------------------------------------------
+// Through ngspice: tables that pass through 5 kohm and miss through 15 kohm
+// ----------------------------------------------------------------------------
+
+namespace {
+
+const std::string isobufsrc_name    = "sky130_fd_sc_hd__lpflow_isobufsrc_2";
+const std::string rbb0v30_name      = "tt_027C_1v80_rbb0v30";
+const std::string isobufsrc_fixture = "tests/cases/check/receiver_isobufsrc_2_rbb0v30.lib";
+
+}  // namespace
+
+// Pin A of lpflow_isobufsrc_2 at tt_027C_1v80_rbb0v30, with the tables that
+// flowell characterise measured and wrote at ec23b90, where the check drove
+// the pin through 5 kohm from the first slew alone. Those rows pass, but
+// behind 15 kohm the Miller charge of the pin's first stage flows at other
+// times than on the ideal ramp the tables were taken on, and the rising
+// 50%-to-90% time misses. The characteriser now leaves these tables out, and
+// signoff/pending lists the pin with its measured error.
+TEST(CheckReceiverDrivesNgspice, TablesOfIsobufsrcPinAMissRisingThrough15Kohm)
+{
+    LibraryFolder folder(FolderPlace{"CheckReceiverDrivesNgspice", isobufsrc_name, rbb0v30_name, "27", "0.3",
+                                     "ccs:receiver_capacitance:" + isobufsrc_name + "/SLEEP/" + rbb0v30_name
+                                         + "    left out in this fixture\n"});
+    auto report = folder.check(flowell::read_file(isobufsrc_fixture));
+    ASSERT_EQ(report.receivers.size(), 12u);
+    ASSERT_EQ(report.left_out.size(), 1u);
+    for (const auto& row : report.receivers)
+        EXPECT_TRUE(row.failure.empty()) << row.drive.name << ": " << row.failure;
+
+    for (bool rising : {true, false})
+        EXPECT_TRUE(row_of(report, rising).pass) << edge_name(rising) << ": delay " << row_of(report, rising).delay_error_pct
+                                                 << "%, tail " << row_of(report, rising).tail_error_pct << "%";
+
+    const ReceiverRow& miss = row_of(report, true, "15k_first");
+    EXPECT_FALSE(miss.pass);
+    EXPECT_NEAR(miss.transistor.tail() * 1e12, 24.28, 0.1);
+    EXPECT_NEAR(miss.model.tail() * 1e12, 21.61, 0.1);
+    EXPECT_GT(miss.tail_error_pct, 10.0);
+
+    std::ostringstream printed;
+    EXPECT_FALSE(flowell::check::print_report(report, printed));
+    EXPECT_TRUE(contains(printed.str(), "receiver " + isobufsrc_name + " " + rbb0v30_name
+                                            + " A rise through 15 kohm from 0.01 ns: pin slew "))
+        << printed.str();
 }

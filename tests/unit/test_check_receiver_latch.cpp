@@ -122,18 +122,19 @@ protected:
     static const flowell::flow::Arc& data_arc() { return arcs.at(0); }
     static const flowell::flow::Arc& enable_arc() { return arcs.at(1); }
 
-    // Every corner at the fourth load of the kit's index, the ramps at two slews
+    // Every corner at the fourth load of the kit's index, the rise through 15
+    // kohm from 0.01 ns and the fall through 5 kohm from 0.02 ns
     static std::vector<ReceiverCorner> corners()
     {
         std::vector<ReceiverCorner> result;
         for (const auto& configured : config->corners) {
             ReceiverCorner corner;
-            corner.corner     = configured;
-            corner.units      = kit->units();
-            corner.thresholds = kit->thresholds();
-            corner.load       = 0.00900162;
-            corner.slew_rise  = 0.01;
-            corner.slew_fall  = 0.02;
+            corner.corner      = configured;
+            corner.units       = kit->units();
+            corner.thresholds  = kit->thresholds();
+            corner.load        = 0.00900162;
+            corner.drives_rise = {{15000.0, 0.01, "15k_first"}};
+            corner.drives_fall = {{5000.0, 0.02, "5k_first"}};
             result.push_back(corner);
         }
         return result;
@@ -164,8 +165,10 @@ TEST_F(LatchReceiverSession, EnableRisesAfterAWriteAndFallsFromTheOpenLatch)
         const auto& block  = plan.blocks[k];
         EXPECT_EQ(block.fields.at("side_alters"), "");
         ASSERT_EQ(block.points.size(), 2u);
-        EXPECT_EQ(block.points[0].id, "rise");
-        EXPECT_EQ(block.points[1].id, "fall");
+        EXPECT_EQ(block.points[0].id, "rise_15k_first");
+        EXPECT_EQ(block.points[1].id, "fall_5k_first");
+        EXPECT_EQ(block.points[0].fields.at("drive_ohms"), "15000");
+        EXPECT_EQ(block.points[1].fields.at("drive_ohms"), "5000");
 
         // the rise: Q written low with D low, D then high, SLEEP_B's edge after the offset
         const auto& rise  = block.points[0].fields;
@@ -205,7 +208,7 @@ TEST_F(LatchReceiverSession, DeckMeasuresFromTheOffsetAndRecordsTheOutputThere)
 {
     auto plan = flowell::check::receiver_session(*context, enable_arc(), corners());
     auto text = flowell::spice::render_session(plan);
-    EXPECT_TRUE(contains(text.preamble, "rdrive drive sleep_b 5000\n")) << text.preamble;
+    EXPECT_TRUE(contains(text.preamble, "rdrive drive sleep_b 1k\n")) << text.preamble;
     EXPECT_TRUE(contains(text.preamble, "vd d 0 pwl(")) << text.preamble;
     for (size_t k = 0; k < text.blocks.size(); ++k) {
         const std::string& block  = text.blocks[k];
@@ -215,6 +218,8 @@ TEST_F(LatchReceiverSession, DeckMeasuresFromTheOffsetAndRecordsTheOutputThere)
             << block;
         EXPECT_TRUE(contains(block, "meas tran v_start find v(q) at=" + offset)) << block;
         EXPECT_TRUE(contains(block, "meas tran t_tail trig at=0 targ v(sleep_b) val=0.18 fall=1 td=0")) << block;
+        EXPECT_TRUE(contains(block, "\nalter rdrive 15000\nalter @vdrive[pwl]")) << block;
+        EXPECT_TRUE(contains(block, "\nalter rdrive 5000\nalter @vdrive[pwl]")) << block;
     }
 }
 
@@ -223,8 +228,8 @@ TEST_F(LatchReceiverSession, ModelRunPlaysTheEdgeAloneWithoutTheWrite)
     std::map<std::string, std::map<std::string, flowell::check::ReceiverCaps>> caps;
     std::map<std::string, std::map<std::string, double>>                       windows;
     for (const auto& corner : config->corners) {
-        caps[corner.name]["rise"]    = {0.001, 0.0011};
-        windows[corner.name]["rise"] = 4e-10;
+        caps[corner.name]["rise_15k_first"]    = {0.001, 0.0011};
+        windows[corner.name]["rise_15k_first"] = 4e-10;
     }
     auto plan = flowell::check::receiver_model_session(*context, enable_arc(), corners(), caps, windows);
     ASSERT_EQ(plan.blocks.size(), config->corners.size());
@@ -243,11 +248,11 @@ TEST_F(LatchReceiverSession, ModelRunPlaysTheEdgeAloneWithoutTheWrite)
 
 // The tables of each pin are measured as flowell characterise measures them,
 // from the input session of that pin at the kit's first two slews and the
-// fourth load of its index, and then checked. The pin's own 20%-to-80% time
-// lies between those slews. Every table misses, by the figures of this test's
-// last run: D by 2.87% and 6.00% (delay and 50%-to-90% time) rising and 3.71%
-// and 4.01% falling, SLEEP_B by 2.22% and 3.89% rising after the write and
-// 3.79% and 1.01% falling.
+// fourth load of its index, and then checked through 5 kohm from the first
+// slew. The pin's own 20%-to-80% time lies between those slews. Every table
+// misses, by the figures of this test's last run: D by 2.87% and 6.00% (delay
+// and 50%-to-90% time) rising and 3.71% and 4.01% falling, SLEEP_B by 2.22%
+// and 3.89% rising after the write and 3.79% and 1.01% falling.
 TEST(LatchReceiverNgspice, MeasuredTablesOfBothPinsMissAtTheirOwnCorner)
 {
     flowell::test::ScratchFolder scratch;
@@ -273,12 +278,12 @@ TEST(LatchReceiverNgspice, MeasuredTablesOfBothPinsMissAtTheirOwnCorner)
         ASSERT_TRUE(block.ok()) << block.failure;
 
         ReceiverCorner stated;
-        stated.corner     = config.corners.front();
-        stated.units      = kit.units();
-        stated.thresholds = kit.thresholds();
-        stated.load       = load;
-        stated.slew_rise  = slews.front();
-        stated.slew_fall  = slews.front();
+        stated.corner      = config.corners.front();
+        stated.units       = kit.units();
+        stated.thresholds  = kit.thresholds();
+        stated.load        = load;
+        stated.drives_rise = {{5000.0, slews.front(), "5k_first"}};
+        stated.drives_fall = stated.drives_rise;
         for (size_t k = 0; k < slews.size(); ++k)
             for (bool rising : {true, false}) {
                 auto  measured = flowell::measure::receiver_capacitance(
@@ -308,5 +313,5 @@ TEST(LatchReceiverNgspice, MeasuredTablesOfBothPinsMissAtTheirOwnCorner)
     auto log = flowell::spice::parse_log(
         flowell::read_file(scratch.path() / "receiver" / (cell_name + "__receiver__SLEEP_B.log")));
     for (const auto& record : log.records)
-        EXPECT_NEAR(record.value("v_start"), record.id == "rise" ? 0.0 : 1.8, 0.01) << record.id;
+        EXPECT_NEAR(record.value("v_start"), record.id == "rise_5k_first" ? 0.0 : 1.8, 0.01) << record.id;
 }
