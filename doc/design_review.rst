@@ -555,3 +555,24 @@ reviewer, who ran nothing. The finding that changed the plan is listed in the fo
      - No independent reference holds a state to 5%.
      - Each state that the inputs determine is held within 5% of the whole cell at gmin 1e-19
        (``CheckLeakageLibrary.WholeCell*``).
+
+8. Review of the receiver drives
+================================
+
+The receiver check through 2, 5 and 15 kohm from two slews was given with its requirements
+alone to one reviewer, who ran nothing. The finding that added a test is listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 38 48
+
+   * - Id
+     - Severity
+     - Finding
+     - Action and test
+   * - R49
+     - serious
+     - Nothing shows that a miss at one new drive alone leaves a corner's tables out.
+     - ``CheckReceiverDrives.AnyFailingRowLeavesOnlyItsCornerOut``, and lpflow_isobufsrc_2 pin A
+       left out at both corners that carried it.

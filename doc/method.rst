@@ -101,7 +101,7 @@ Template               Contents
 ``energy_check.sp``    the energy check: both edges of one point an arc
 ``leakage_check.sp``   the leakage check: each device of the cell alone, and each stack
 ``playback.sp``        CCS playback: each output current vector into its own load
-``receiver_check.sp``  the receiver check: one input pin driven through 5 kohm
+``receiver_check.sp``  the receiver check: one input pin driven through a resistance
 ``receiver_model.sp``  the receiver check: the same driver into C1 and C2
 =====================  ============================================================
 
@@ -665,11 +665,10 @@ currents in mA as ``values``, and ``reference_time``. An input pin carries a
 ``receiver_capacitance`` group with the four tables by slew under the ``lu_table_template``
 ``flowell_receiver`` (``input_net_transition``) at each corner where its tables pass the
 receiver check of section 11. ``flowell characterise`` runs that check on the tables it has
-just measured, leaves out those of a corner where either edge misses, and prints the errors.
-In the run of ``.ci/run`` at 112ce7c the tables of every input pin of the six cells missed at
-every corner, except those of lpflow_isobufsrc_2 pin A at tt_027C_1v80_rbb0v30 and
-tt_027C_1v80_rbb0v35, so only those two libraries carry them, and ``signoff/pending`` lists the
-others. The form follows what OpenSTA 3.1.0 does with
+just measured, leaves out those of a corner where either edge misses at any drive, and prints
+each row that misses.
+The tables of every input pin of the six cells miss at every corner, so no library carries
+them, and ``signoff/pending`` lists every pin with its measured errors. The form follows what OpenSTA 3.1.0 does with
 it, which was read in its Liberty reader and its ``ccs_ceff`` calculator and tried on small
 libraries with the installed ``sta``. OpenSTA looks a vector's template up among
 ``output_current_template`` groups only, so the template is not an ``lu_table_template``. It
@@ -880,14 +879,18 @@ following table.
    * - receiver capacitance
      - For each input pin and both of its edges, at the temperature and supplies that each
        library states, with the arc's side state and the output loaded by the
-       ``method.input_load_index``-th load of ``cell_rise``, the kit's ramp at the receiver
-       table's first slew drives the pin through 5 kohm. The pin's 20%-to-80% time over
-       ``slew_derate_from_library`` must lie in the index of ``receiver_capacitance1`` and ``receiver_capacitance2`` of that edge, and
-       C1 and C2 are interpolated linearly at it. The same source and resistance then drive a
-       capacitor whose charge is C1 times the voltage step before the pin's threshold and C2
-       times the step beyond it. The source-to-pin delay at the threshold and the pin's
-       50%-to-90% time of the two runs are compared.
-     - 3% each
+       ``method.input_load_index``-th load of ``cell_rise``, the kit's ramp drives the pin
+       through 2, 5 and 15 kohm, each from two slews of the index of
+       ``receiver_capacitance1`` of that edge: its first point, and the mean of its points
+       ⌈n/2⌉ and ⌈n/2⌉ + 1 for n points (0.242351 ns for the twelve slews from 0.01 ns to
+       1.5 ns). For each of these six drives the pin's 20%-to-80% time over
+       ``slew_derate_from_library`` must lie in the index of ``receiver_capacitance1`` and
+       ``receiver_capacitance2`` of that edge, and C1 and C2 are interpolated linearly at it.
+       The same source and resistance then drive a capacitor whose charge is C1 times the
+       voltage step before the pin's threshold and C2 times the step beyond it. The
+       source-to-pin delay at the threshold and the pin's 50%-to-90% time of the two runs are
+       compared.
+     - 3% each, at every drive
 
 Each played timing group must state its arc's ``timing_type`` and ``timing_sense``. The
 receiver check drives each pin of the latch with the edges of its input session
@@ -898,8 +901,8 @@ and it fails when Q at the offset is not within ``held_pct`` of the swing from i
 
 ``flowell playback`` prints a line for each corner, arc and edge with its worst delay error
 (as a share of its bound) and worst charge error and the points where they lie, a line for
-each vector that misses, a line for each pin and edge of the receiver check, a line for each
-pin whose receiver capacitance is left out, and a verdict line. It exits with 0 only when
+each vector that misses, a line for each pin, edge and drive of the receiver check, a line
+for each pin whose receiver capacitance is left out, and a verdict line. It exits with 0 only when
 every line passed. A pin without a ``receiver_capacitance`` group at a corner must have a row
 ``ccs:receiver_capacitance:CELL/PIN/CORNER`` in ``signoff/pending``, where ``*`` in a row
 matches any text, and a pin that has the group must have none, so the list of left-out tables

@@ -284,8 +284,7 @@ check::ReceiverTables receiver_tables(const spice::BlockResult& block, const fit
 }
 
 // Why a pin's receiver capacitance is left out at each corner where its
-// tables miss the receiver check on either edge, by pin and corner; this check
-// drives the pin through 5 kohm from the first slew alone
+// tables miss the receiver check on either edge at any drive, by pin and corner
 using LeftOut = std::map<std::string, std::map<std::string, std::string>>;
 
 LeftOut receiver_misses(const Options& options, const CellContext& context, const std::vector<Arc>& arcs,
@@ -309,7 +308,7 @@ LeftOut receiver_misses(const Options& options, const CellContext& context, cons
             stated.units       = units;
             stated.thresholds  = context.kit.thresholds();
             stated.load        = grid.index_2.at(static_cast<size_t>(method.input_load_index - 1));
-            stated.drives_rise = {check::receiver_drives(grid.index_1, "cell " + context.cell.name + " grid").at(2)};
+            stated.drives_rise = check::receiver_drives(grid.index_1, "cell " + context.cell.name + " grid");
             stated.drives_fall = stated.drives_rise;
             try {
                 stated.tables = receiver_tables(found->second, grid, pin_voltage(corner, input->related_power_pin),

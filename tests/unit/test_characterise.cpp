@@ -240,7 +240,7 @@ TEST_F(Characterise, PassingRunWritesTheLibrary)
     // left out, and the run says so with the errors
     EXPECT_TRUE(input.groups_of("receiver_capacitance").empty());
     EXPECT_NE(printed.find(cell_name + " pin A receiver capacitance left out at " + corner_name
-                           + ": rise through 5 kohm from 0.0531329 ns: delay"),
+                           + ": rise through 2 kohm from 0.0531329 ns: delay"),
               std::string::npos)
         << printed;
     EXPECT_NE(printed.find("(bound 3%)"), std::string::npos) << printed;
@@ -303,9 +303,10 @@ TEST_F(Characterise, FailedPointRemovesTheCornerLibrary)
     use_decks_with("timing.sp", "if v_end {{reach_compare}} {{reach_level}}", "if v_end gt 99");
     put_stale_library();
 
-    // one window a point, to keep the run short
+    // three windows a point, to keep the run short; the receiver check's
+    // falling edge through 15 kohm needs the third before it settles here
     Settings settings = grid_settings();
-    settings.window_tries = "1";
+    settings.window_tries = "3";
     flowell::write_file_atomic(options_.config_path, config_text(settings));
 
     int         status = 0;
