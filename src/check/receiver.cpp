@@ -44,7 +44,7 @@ std::vector<ReceiverDrive> receiver_drives(const std::vector<double>& index, con
             throw Error(where + ": the index must hold positive, increasing slews for the receiver check");
 
     // points ceil(n/2) and ceil(n/2) + 1 counting from 1
-    size_t middle = (index.size() - 1) / 2;
+    size_t middle  = (index.size() - 1) / 2;
     double between = (index[middle] + index[middle + 1]) / 2;
 
     std::vector<ReceiverDrive> drives;
@@ -312,9 +312,9 @@ spice::SessionPlan receiver_model_session(const flow::CellContext& context, cons
         block.fields = {{"block", stated.corner.name}};
         for (bool rising : {true, false})
             for (const ReceiverDrive& drive : stated.drives(rising)) {
-                std::string id   = receiver_point_id(rising, drive);
-                auto        edge = found->second.find(id);
-                if (edge == found->second.end())
+                std::string id    = receiver_point_id(rising, drive);
+                auto        entry = found->second.find(id);
+                if (entry == found->second.end())
                     continue;
                 double window = windows.at(stated.corner.name).at(id);
 
@@ -324,8 +324,8 @@ spice::SessionPlan receiver_model_session(const flow::CellContext& context, cons
                 double first_window = flowell::parse_number(point.fields.at("window")).value();
                 point.fields["window"]   = format_spice(window);
                 point.fields["step"]     = format_spice(first_window / receiver_steps);
-                point.fields["c_first"]  = format_spice(edge->second.first * stated.units.capacitance);
-                point.fields["c_second"] = format_spice(edge->second.second * stated.units.capacitance);
+                point.fields["c_first"]  = format_spice(entry->second.first * stated.units.capacitance);
+                point.fields["c_second"] = format_spice(entry->second.second * stated.units.capacitance);
                 block.points.push_back(point);
             }
         if (!block.points.empty())
@@ -406,7 +406,8 @@ std::vector<ReceiverRow> rows_of(const flow::CellContext& context, const flow::A
                                              "cell " + row.cell + " pin " + row.pin + " corner " + row.corner);
                     caps[row.corner][id] = row.caps;
                 } catch (const Error& error) {
-                    row.failure = std::string(error.what()) + ", so C1 and C2 can't be read at the pin's 20%-to-80% time";
+                    row.failure = std::string(error.what())
+                                  + ", so C1 and C2 can't be read at the pin's 20%-to-80% time";
                 }
                 rows.push_back(row);
             }

@@ -87,16 +87,16 @@ struct ReceiverRow {
     std::string   cell;
     std::string   corner;
     std::string   pin;
-    bool          rising   = true;
+    bool          rising = true;
     ReceiverDrive drive;
-    double       pin_slew = 0;    // library units
-    ReceiverCaps caps;
-    PinCrossings transistor;
-    PinCrossings model;
-    double       delay_error_pct = 0;
-    double       tail_error_pct  = 0;
-    bool         pass            = false;
-    std::string  failure;         // why no comparison was made, or empty
+    double        pin_slew = 0;    // library units
+    ReceiverCaps  caps;
+    PinCrossings  transistor;
+    PinCrossings  model;
+    double        delay_error_pct = 0;
+    double        tail_error_pct  = 0;
+    bool          pass            = false;
+    std::string   failure;         // why no comparison was made, or empty
 };
 
 // The model's delay and 50%-to-90% time against the transistor run's, each
@@ -119,13 +119,13 @@ void check_held(const spice::Record& record, double written_level, double swing,
 
 // What a corner's runs of one pin need, in library units, the corner as the library states it
 struct ReceiverCorner {
-    Corner              corner;
-    liberty::Units      units;
-    liberty::Thresholds thresholds;
-    double              load = 0;    // the output's load
+    Corner                     corner;
+    liberty::Units             units;
+    liberty::Thresholds        thresholds;
+    double                     load = 0;       // the output's load
     std::vector<ReceiverDrive> drives_rise;    // the drives of each input edge
     std::vector<ReceiverDrive> drives_fall;
-    ReceiverTables      tables;
+    ReceiverTables             tables;
 
     const std::vector<ReceiverDrive>& drives(bool rising) const { return rising ? drives_rise : drives_fall; }
 };

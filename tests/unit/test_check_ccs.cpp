@@ -641,7 +641,8 @@ TEST(CheckPlaybackPrint, PassingReportEndsWithPass)
                                    "error +0.5 ps (1.000% of 50 ps, bound 2.5 ps) at slew 0.01 load 0.001, worst "
                                    "charge error 1.100% (bound 2%) at slew 0.01 load 0.002, pass"))
         << text;
-    EXPECT_TRUE(contains(text, "receiver " + cell_name + " " + corner_name + " A rise through 15 kohm from 0.0230506 ns: "))
+    EXPECT_TRUE(contains(text, "receiver " + cell_name + " " + corner_name
+                                   + " A rise through 15 kohm from 0.0230506 ns: "))
         << text;
     EXPECT_TRUE(contains(text, "playback " + cell_name + ": 2 vectors, 0 missed; 1 receiver rows, 0 failed; PASS\n"))
         << text;

@@ -158,7 +158,8 @@ TEST(CheckReceiverDrives, EachResistanceFromTheFirstSlewAndFromBetweenTheMiddleP
                                   0.282311, 0.466527,  0.650743,  0.863056,  1.07537,  1.5};
     auto drives = flowell::check::receiver_drives(twelve, "test");
     ASSERT_EQ(drives.size(), 6u);
-    const std::vector<std::string> names = {"2k_first", "2k_middle", "5k_first", "5k_middle", "15k_first", "15k_middle"};
+    const std::vector<std::string> names = {"2k_first",  "2k_middle",  "5k_first",
+                                            "5k_middle", "15k_first", "15k_middle"};
     const std::vector<double>      ohms  = {2000, 2000, 5000, 5000, 15000, 15000};
     for (size_t k = 0; k < drives.size(); ++k) {
         EXPECT_EQ(drives[k].name, names[k]);
@@ -207,7 +208,7 @@ TEST(CheckReceiverDrives, AnyFailingRowLeavesOnlyItsCornerOut)
     // slew misses; at the second every row passes; at the third a fall
     // can't be read and a rise misses on its delay
     auto row = [](const std::string& corner, bool rising, const ReceiverDrive& drive, double delay, double tail) {
-        ReceiverRow result  = place();
+        ReceiverRow result     = place();
         result.corner          = corner;
         result.rising          = rising;
         result.drive           = drive;
@@ -228,7 +229,7 @@ TEST(CheckReceiverDrives, AnyFailingRowLeavesOnlyItsCornerOut)
     unread.failure         = "slew outside the index";
     unread.pass            = false;
     rows[2 * 12 + 6]       = unread;
-    rows[2 * 12 + 2] = row("third", true, drives[2], 3.01, 0.5);
+    rows[2 * 12 + 2]       = row("third", true, drives[2], 3.01, 0.5);
 
     auto misses = flowell::check::receiver_misses(rows);
     ASSERT_EQ(misses.size(), 2u);
@@ -423,6 +424,19 @@ TEST_F(CheckReceiverSession, TransistorRunHasABlockACornerAndEveryDriveOfBothInp
         EXPECT_EQ(fall.at("pwl"), flowell::flow::pwl_text(*context, config->corners[k], "A", 0.02, false, fall_end));
         EXPECT_NEAR(rise_end - config->method.start_ns * 1e-9, 0.01e-9 / 0.6, 1e-15);
         EXPECT_NEAR(number(rise, "window"), rise_end + config->method.settle_ns * 1e-9, 1e-18);
+    }
+}
+
+TEST_F(CheckReceiverSession, EdgeWithoutADriveFails)
+{
+    auto one = corners();
+    one.front().drives_fall.clear();
+    try {
+        flowell::check::receiver_session(*context, *arc, one);
+        FAIL() << "a falling edge without a drive was planned";
+    } catch (const Error& error) {
+        EXPECT_TRUE(contains(error.what(), "corner " + one.front().corner.name + " has no drive of its fall edge"))
+            << error.what();
     }
 }
 
@@ -705,8 +719,9 @@ class CheckReceiverNgspice : public ::testing::Test {
 protected:
     static void SetUpTestSuite()
     {
-        folder = std::make_unique<LibraryFolder>(FolderPlace{"CheckReceiverNgspice", cell_name, corner_name, "27", "0.0",
-                                                             "# no receiver capacitance is left out here\n"});
+        FolderPlace place = {"CheckReceiverNgspice", cell_name, corner_name, "27", "0.0",
+                             "# no receiver capacitance is left out here\n"};
+        folder = std::make_unique<LibraryFolder>(place);
     }
 
     static void TearDownTestSuite()
@@ -934,14 +949,16 @@ TEST(CheckReceiverDrivesNgspice, TablesOfIsobufsrcPinAMissRisingThrough15Kohm)
     for (const auto& row : report.receivers)
         EXPECT_TRUE(row.failure.empty()) << row.drive.name << ": " << row.failure;
 
-    for (bool rising : {true, false})
-        EXPECT_TRUE(row_of(report, rising).pass) << edge_name(rising) << ": delay " << row_of(report, rising).delay_error_pct
-                                                 << "%, tail " << row_of(report, rising).tail_error_pct << "%";
+    for (bool rising : {true, false}) {
+        const ReceiverRow& row = row_of(report, rising);
+        EXPECT_TRUE(row.pass) << edge_name(rising) << ": delay " << row.delay_error_pct << "%, tail "
+                              << row.tail_error_pct << "%";
+    }
 
     const ReceiverRow& miss = row_of(report, true, "15k_first");
     EXPECT_FALSE(miss.pass);
     EXPECT_NEAR(miss.transistor.tail() * 1e12, 24.28, 0.1);
-    EXPECT_NEAR(miss.model.tail() * 1e12, 21.61, 0.1);
+    EXPECT_NEAR(miss.model.tail() * 1e12, 21.60, 0.1);
     EXPECT_GT(miss.tail_error_pct, 10.0);
 
     std::ostringstream printed;
