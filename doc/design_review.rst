@@ -574,5 +574,5 @@ following table.
    * - R49
      - serious
      - Nothing shows that a miss at one new drive alone leaves a corner's tables out.
-     - ``CheckReceiverDrives.AnyFailingRowLeavesOnlyItsCornerOut``, and lpflow_isobufsrc_2 pin A
-       left out at both corners that carried it.
+     - ``CheckReceiverDrives.AnyFailingRowLeavesOnlyItsCornerOut``, and the run at 4dfbcf8,
+       which left lpflow_isobufsrc_2 pin A out at both corners that carried it.

@@ -666,11 +666,11 @@ currents in mA as ``values``, and ``reference_time``. An input pin carries a
 ``flowell_receiver`` (``input_net_transition``) at each corner where its tables pass the
 receiver check of section 11. ``flowell characterise`` runs that check on the tables it has
 just measured, leaves out those of a corner where either edge misses at any drive, and prints
-each row that misses.
-The tables of every input pin of the six cells miss at every corner, so no library carries
-them, and ``signoff/pending`` lists every pin with its measured errors. The form follows what OpenSTA 3.1.0 does with
-it, which was read in its Liberty reader and its ``ccs_ceff`` calculator and tried on small
-libraries with the installed ``sta``. OpenSTA looks a vector's template up among
+each row that misses. In the run of ``.ci/run`` at 4dfbcf8 the tables of every input pin of the
+six cells missed at every corner, so no library carries them, and ``signoff/pending`` lists
+every pin with its measured errors. The form follows what OpenSTA 3.1.0 does with it, which
+was read in its Liberty reader and its ``ccs_ceff`` calculator and tried on small libraries
+with the installed ``sta``. OpenSTA looks a vector's template up among
 ``output_current_template`` groups only, so the template is not an ``lu_table_template``. It
 keeps one ``reference_time`` a slew, the last it reads, so every load of a slew carries the
 same one, and the characteriser refuses a grid whose loads disagree. It integrates a vector's

@@ -386,8 +386,9 @@ class WorstReceivers(unittest.TestCase):
     def test_row_not_compared_is_counted_without_figures(self):
         corners, drives = report_figures.worst_receivers([UNREAD, left_out("k", 1.0, 2.0, 1.0, 2.0)])
         self.assertEqual(corners["k"]["unread"], 1)
-        self.assertEqual(corners["k"]["rows"], 3)
+        self.assertEqual(corners["k"]["rows"], 2)
         self.assertEqual(drives[(2.0, 0.01)]["unread"], 1)
+        self.assertEqual(drives[(2.0, 0.01)]["rows"], 0)
         self.assertEqual(drives[(2.0, 0.01)]["delay"], (0.0, ""))
 
     def test_other_lines_pass_over(self):

@@ -3,15 +3,20 @@
 This report covers sky130_fd_sc_hd__lpflow_clkbufkapwr_1, sky130_fd_sc_hd__lpflow_clkbufkapwr_8,
 sky130_fd_sc_hd__lpflow_clkinvkapwr_4, sky130_fd_sc_hd__lpflow_isobufsrc_2,
 sky130_fd_sc_hd__lpflow_inputiso1p_1 and the isolation latch sky130_fd_sc_hd__lpflow_inputisolatch_1
-at the six corners of `config/flowell.toml`. Every figure in sections 1 to 5 comes from one run:
+at the six corners of `config/flowell.toml`. Every figure in sections 1 to 4 comes from one run:
 `.ci/run` on a clean clone of commit ec23b90 with an empty HOME, pinned to two cores by
 `taskset -c 0,1`, which characterised the six cells afresh with no cache, ran `make crosscheck`
 and `make check-ccs` and then `signoff run signoff/flowell.toml` (verdict SIGNOFF PASS, faults 3
-of 3). The parts that stay open, among them the receiver capacitance of section 5, stand in
-`signoff/pending`. The range, accuracy, crosscheck, playback and receiver tables were printed by
-`scripts/report-figures` from that run's `build/range/`, `build/signoff/flowell/report.json`,
-`build/crosscheck/`, `build/check-ccs/` and its own output, and the leakage, energy, constraint
-and vector figures were read from its merged libraries, crosscheck rows and session logs.
+of 3). Section 5 comes from the same kind of run at 4dfbcf8 (SIGNOFF PASS, faults 3 of 3), whose
+receiver check drives each pin through three resistances from two slews. Its libraries are
+byte-equal to those of ec23b90 apart from the receiver capacitance that it leaves out, and its
+CCS playback lines are the same. The parts that stay open, among them the receiver capacitance
+of section 5, stand in `signoff/pending`. The range, accuracy, crosscheck, playback and receiver
+tables were printed by `scripts/report-figures` from each run's `build/range/`,
+`build/signoff/flowell/report.json`, `build/crosscheck/`, `build/check-ccs/` and its own
+output, and the leakage, energy, constraint and vector figures were read from its merged
+libraries, crosscheck rows and session logs. The receiver delays in picoseconds were read from
+the session logs of the run at 4dfbcf8.
 
 ## 1. Bias settings
 
@@ -309,37 +314,63 @@ loads, where the delay is about 30 ps to 42 ps and the 2 ps floor sets the bound
 case of finding R1 of *Flowell design review*, the same arc at 1.5 ns and 0.5 fF, is among the
 vectors played, and it passes at every corner.
 
-The receiver capacitance check drives each input pin from the kit's ramp at the first slew of
-the index through 5 kohm, and compares the source-to-pin delay and the pin's 50%-to-90% time
-with those of the same driver into C1 and C2, interpolated at the pin's own 20%-to-80% time.
-The pins of the latch are driven with the edges of their input sessions, SLEEP_B rising after
-the write of Q. The tables of lpflow_isobufsrc_2 pin A pass at tt_027C_1v80_rbb0v30 and
-tt_027C_1v80_rbb0v35 (delay within 2.95%, 50%-to-90% time within 0.99%), and those two
-libraries carry them. Every other pin misses the 3% bound at every corner, so `flowell
-characterise` left its tables out of those libraries, and `signoff/pending` lists them under
-`ccs:receiver_capacitance`. The worst errors of each corner are shown in the following table.
+The receiver capacitance check drives each input pin from the kit's ramp through 2, 5 and
+15 kohm, each from the first slew of the index (0.01 ns) and from the mean of its two middle
+points (0.242351 ns for the ten and twelve slews of four cells, 0.374419 ns for the nine of
+lpflow_clkbufkapwr_1 and 0.202392 ns for the eight of the latch). It compares the
+source-to-pin delay and the pin's 50%-to-90% time with those of the same driver into C1 and
+C2, interpolated at the pin's own 20%-to-80% time, against a bound of 3% each. The pins of the
+latch are driven with the edges of their input sessions, SLEEP_B rising after the write of Q.
+Every pin of the six cells misses at every corner, so `flowell characterise` left its tables
+out of every library, and `signoff/pending` lists each pin under `ccs:receiver_capacitance`.
+Of the 648 rows (nine pins, six corners, two edges and six drives), 596 miss and 51 pass. The
+remaining row, lpflow_inputiso1p_1 pin A falling through 2 kohm from 0.01 ns at
+tt_027C_1v80_rbb0v35, was not compared, because the pin's 20%-to-80% time (0.0099967 ns) lies
+below the index. The worst errors of the rows that miss at each corner are shown in the
+following table.
 
-| corner | pins left out | worst delay error (%) | worst 50%-to-90% error (%) |
-|---|---:|---|---|
-| tt_027C_1v80 | 9 | 5.21 (lpflow_inputiso1p_1 A rise) | 29.48 (lpflow_isobufsrc_2 SLEEP rise) |
-| tt_027C_1v80_rbb0v30 | 8 | 5.16 (lpflow_inputiso1p_1 A rise) | 26.99 (lpflow_clkinvkapwr_4 A fall) |
-| tt_027C_1v80_rbb0v35 | 8 | 5.16 (lpflow_inputiso1p_1 A rise) | 27.58 (lpflow_clkinvkapwr_4 A fall) |
-| tt_125C_1v80 | 9 | 5.03 (lpflow_inputiso1p_1 A rise) | 16.60 (lpflow_isobufsrc_2 SLEEP rise) |
-| tt_125C_1v80_rbb0v30 | 9 | 5.04 (lpflow_inputiso1p_1 A rise) | 18.00 (lpflow_clkinvkapwr_4 A fall) |
-| tt_125C_1v80_rbb0v35 | 9 | 5.10 (lpflow_inputiso1p_1 A rise) | 18.70 (lpflow_clkinvkapwr_4 A fall) |
+| corner | pins left out | rows missed | rows not compared | worst delay error (%) | worst 50%-to-90% error (%) |
+|---|---:|---:|---:|---|---|
+| tt_027C_1v80 | 9 | 101 | 0 | 29.85 (lpflow_inputisolatch_1 D rise 2 kohm 0.202392 ns) | 29.48 (lpflow_isobufsrc_2 SLEEP rise 5 kohm 0.01 ns) |
+| tt_027C_1v80_rbb0v30 | 9 | 96 | 0 | 29.77 (lpflow_inputisolatch_1 D rise 2 kohm 0.202392 ns) | 27.78 (lpflow_inputisolatch_1 SLEEP_B rise 15 kohm 0.01 ns) |
+| tt_027C_1v80_rbb0v35 | 9 | 94 | 1 | 28.96 (lpflow_inputisolatch_1 D rise 2 kohm 0.202392 ns) | 27.58 (lpflow_clkinvkapwr_4 A fall 5 kohm 0.01 ns) |
+| tt_125C_1v80 | 9 | 102 | 0 | 30.57 (lpflow_inputiso1p_1 A rise 2 kohm 0.242351 ns) | 34.33 (lpflow_clkinvkapwr_4 A fall 2 kohm 0.01 ns) |
+| tt_125C_1v80_rbb0v30 | 9 | 102 | 0 | 31.22 (lpflow_inputisolatch_1 D rise 2 kohm 0.202392 ns) | 32.25 (lpflow_clkinvkapwr_4 A fall 2 kohm 0.01 ns) |
+| tt_125C_1v80_rbb0v35 | 9 | 101 | 0 | 31.57 (lpflow_inputisolatch_1 D rise 2 kohm 0.202392 ns) | 30.70 (lpflow_clkinvkapwr_4 A fall 2 kohm 0.01 ns) |
 
-C1 sets the delay, which the model meets within 3.76% on the kapwr cells, 3.56% on
-lpflow_isobufsrc_2, 5.21% on lpflow_inputiso1p_1 and 4.45% on the latch. C2 sets the
-50%-to-90% time, which misses by up to 3.9% on lpflow_clkbufkapwr_8, 11.6% on
-lpflow_clkbufkapwr_1, 27.6% on lpflow_clkinvkapwr_4, 29.5% on lpflow_isobufsrc_2 pin SLEEP,
-5.1% on lpflow_inputiso1p_1 and 9.1% on the latch's pin D. The charge that the output's swing
-draws through the gate-to-drain capacitance of the input devices flows at other times on a
-5 kohm edge than on the ramp that measures C2, and a single C2 over the second half of the swing
-can't hold both. The earlier definition, which took C2 to the end of the window with the charge
-that flows after the ramp, missed by 13% to 37% on the two buffers in the libraries of
-84546f0. Note that OpenSTA
-3.1.0 reads pin-level receiver capacitance without a message but none of its delay calculators
-uses it.
+The tables of lpflow_isobufsrc_2 pin A still pass through 5 kohm from 0.01 ns at
+tt_027C_1v80_rbb0v30 and tt_027C_1v80_rbb0v35 (delay within 2.95%, 50%-to-90% time within
+0.99%), but through 15 kohm their rising 50%-to-90% time misses by 11.02% and 11.00%, 24.28 ps
+in the transistor run against 21.60 ps in the model at tt_027C_1v80_rbb0v30. The worst errors
+of each drive over every pin and corner are shown in the following table.
+
+| drive | rows missed | rows not compared | worst delay error (%) | worst 50%-to-90% error (%) |
+|---|---:|---:|---|---|
+| 2 kohm from 0.01 ns | 99 | 1 | 9.51 (lpflow_inputiso1p_1 A rise at tt_027C_1v80) | 34.33 (lpflow_clkinvkapwr_4 A fall at tt_125C_1v80) |
+| 2 kohm from 0.202392 ns | 24 | 0 | 31.57 (lpflow_inputisolatch_1 D rise at tt_125C_1v80_rbb0v35) | 1.20 (lpflow_inputisolatch_1 SLEEP_B rise at tt_125C_1v80) |
+| 2 kohm from 0.242351 ns | 72 | 0 | 30.87 (lpflow_inputiso1p_1 A rise at tt_125C_1v80_rbb0v30) | 5.54 (lpflow_clkinvkapwr_4 A rise at tt_125C_1v80) |
+| 2 kohm from 0.374419 ns | 12 | 0 | 26.47 (lpflow_clkbufkapwr_1 A rise at tt_125C_1v80_rbb0v35) | 0.85 (lpflow_clkbufkapwr_1 A rise at tt_125C_1v80_rbb0v35) |
+| 5 kohm from 0.01 ns | 93 | 0 | 5.21 (lpflow_inputiso1p_1 A rise at tt_027C_1v80) | 29.48 (lpflow_isobufsrc_2 SLEEP rise at tt_027C_1v80) |
+| 5 kohm from 0.202392 ns | 24 | 0 | 29.64 (lpflow_inputisolatch_1 D rise at tt_125C_1v80_rbb0v35) | 2.80 (lpflow_inputisolatch_1 SLEEP_B rise at tt_125C_1v80) |
+| 5 kohm from 0.242351 ns | 71 | 0 | 29.96 (lpflow_inputiso1p_1 A rise at tt_125C_1v80) | 7.46 (lpflow_clkinvkapwr_4 A rise at tt_125C_1v80) |
+| 5 kohm from 0.374419 ns | 12 | 0 | 26.11 (lpflow_clkbufkapwr_1 A rise at tt_125C_1v80_rbb0v35) | 2.12 (lpflow_clkbufkapwr_1 A rise at tt_125C_1v80_rbb0v35) |
+| 15 kohm from 0.01 ns | 83 | 0 | 2.25 (lpflow_clkbufkapwr_8 A fall at tt_125C_1v80_rbb0v35) | 29.48 (lpflow_inputisolatch_1 SLEEP_B rise at tt_027C_1v80) |
+| 15 kohm from 0.202392 ns | 24 | 0 | 23.44 (lpflow_inputisolatch_1 D rise at tt_125C_1v80_rbb0v35) | 6.00 (lpflow_inputisolatch_1 SLEEP_B rise at tt_125C_1v80) |
+| 15 kohm from 0.242351 ns | 70 | 0 | 26.52 (lpflow_inputiso1p_1 A rise at tt_125C_1v80) | 7.26 (lpflow_isobufsrc_2 SLEEP rise at tt_027C_1v80) |
+| 15 kohm from 0.374419 ns | 12 | 0 | 22.47 (lpflow_clkbufkapwr_1 A rise at tt_125C_1v80_rbb0v30) | 5.90 (lpflow_clkbufkapwr_1 A rise at tt_125C_1v80_rbb0v30) |
+
+C1 sets the delay. From the first slew the model meets it within 2.25% through 15 kohm, 5.21%
+through 5 kohm and 9.51% through 2 kohm. From the middle slew the pin lags the source by 1.9 ps
+to 138 ps, and the model misses that lag by up to 31.6% (lpflow_inputisolatch_1 pin D rising
+through 2 kohm, 2.52 ps against 3.68 ps) and by up to 9.15 ps (lpflow_clkinvkapwr_4 pin A
+falling through 15 kohm). C2 sets the 50%-to-90% time, which misses by up to 34.3% from the
+first slew and 7.5% from the middle one. The charge that the output's swing draws through the
+gate-to-drain capacitance of the input devices flows at other times behind a resistance than on
+the ramp that measures C1 and C2, and a single C2 over the second half of the swing can't hold
+every drive. Every pin also misses 5% or 2 ps, whichever is larger, in 12 to 52 of its 72 rows.
+`make check-ccs` played no receiver row, because no library carries the tables. Note that
+OpenSTA 3.1.0 reads pin-level receiver capacitance without a message but none of its delay
+calculators uses it.
 
 ## 6. Grids
 
@@ -366,31 +397,33 @@ left out.
 
 ## 7. Performance
 
-The stages of five runs of `.ci/run` are shown in the following table against the budget of
+The stages of six runs of `.ci/run` are shown in the following table against the budget of
 *Flowell architecture*, section 10, for 2 cores. Each ran on a clean clone with an empty HOME.
-The runs at 39e9d9e, 5ae1ef7, d889a1f and ec23b90, the run of sections 1 to 5, were pinned to
-two cores by `taskset -c 0,1`. The run at 0e3fd37 ran on all eight cores of this machine with
-one worker a core. Between 5ae1ef7 and 0e3fd37 only scripts, tests and documents changed. `make bench`
-ran on core 2 while the run at 5ae1ef7 ran and through the first minutes of the run at
-0e3fd37, which used that core as well. A characterisation of a24aeaf with six workers ran on
-the other six cores through the test stage and the first minutes of the characterisation of
-the run at d889a1f, whose upper corners are those of 0.35 V. The run at ec23b90, whose sessions
-run at gmin 1e-18 where the earlier ones ran at 1e-15, ran while only short scripts ran on the
-other cores.
+The runs at 39e9d9e, 5ae1ef7, d889a1f, ec23b90 (the run of sections 1 to 4) and 4dfbcf8 (the
+run of section 5) were pinned to two cores by `taskset -c 0,1`. The run at 0e3fd37 ran on all
+eight cores of this machine with one worker a core. Between 5ae1ef7 and 0e3fd37 only scripts,
+tests and documents changed. `make bench` ran on core 2 while the run at 5ae1ef7 ran and
+through the first minutes of the run at 0e3fd37, which used that core as well. A
+characterisation of a24aeaf with six workers ran on the other six cores through the test stage
+and the first minutes of the characterisation of the run at d889a1f, whose upper corners are
+those of 0.35 V. The run at ec23b90, whose sessions run at gmin 1e-18 where the earlier ones
+ran at 1e-15, ran while only short scripts ran on the other cores. During the test stage of the
+run at 4dfbcf8 a build of the unit tests and some of the tests ran on the other six cores, and
+only short scripts ran there afterwards.
 
-| stage | 39e9d9e, 2 cores (minutes) | 5ae1ef7, 2 cores (minutes) | 0e3fd37, 8 cores (minutes) | d889a1f, 2 cores (minutes) | ec23b90, 2 cores (minutes) | budget on 2 cores (minutes) |
-|---|---:|---:|---:|---:|---:|---:|
-| test | 5.2 | 6.4 | 2.6 | 7.2 | 6.2 | 7 |
-| characterise | 26.8 | 17.1 | 9.5 | 18.1 | 18.8 | 21 |
-| crosscheck | 0.8 | 0.6 | 0.6 | 0.8 | 0.9 | 2 |
-| check-ccs | 1.9 | 1.6 | 1.3 | 1.7 | 1.9 | 5 |
-| signoff, with its three faults | 3.1 | 2.2 | 1.9 | 3.0 | 2.9 | 8 |
-| whole run | 37.8 | 27.9 | 15.9 | 30.8 | 30.7 | 49 |
+| stage | 39e9d9e, 2 cores (minutes) | 5ae1ef7, 2 cores (minutes) | 0e3fd37, 8 cores (minutes) | d889a1f, 2 cores (minutes) | ec23b90, 2 cores (minutes) | 4dfbcf8, 2 cores (minutes) | budget on 2 cores (minutes) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| test | 5.2 | 6.4 | 2.6 | 7.2 | 6.2 | 8.1 | 7 |
+| characterise | 26.8 | 17.1 | 9.5 | 18.1 | 18.8 | 25.8 | 21 |
+| crosscheck | 0.8 | 0.6 | 0.6 | 0.8 | 0.9 | 1.2 | 2 |
+| check-ccs | 1.9 | 1.6 | 1.3 | 1.7 | 1.9 | 2.4 | 5 |
+| signoff, with its three faults | 3.1 | 2.2 | 1.9 | 3.0 | 2.9 | 3.9 | 8 |
+| whole run | 37.8 | 27.9 | 15.9 | 30.8 | 30.7 | 41.4 | 49 |
 
 The runs at 5ae1ef7, d889a1f and ec23b90 took 27.9, 30.8 and 30.7 minutes against the 50 that
 the plan allows on 2 cores. Every stage of the runs at 5ae1ef7 and ec23b90 is within its budget,
 and the test stage of the run at d889a1f exceeded its own by 0.2 minutes, with the other
-characterisation running beside it. The four later runs ended with SIGNOFF PASS and caught the
+characterisation running beside it. The five later runs ended with SIGNOFF PASS and caught the
 three planted faults. The characterisation's sessions took 3,113 session-seconds at 39e9d9e,
 1,974 at 5ae1ef7, 2,120 at 0e3fd37, 2,072 at d889a1f and 2,135 at ec23b90 (the sum of every
 session's elapsed time, each on one core), so about 33 to 36 core-minutes against the budget's
@@ -398,6 +431,17 @@ session's elapsed time, each on one core), so about 33 to 36 core-minutes agains
 SLEEP_B→Q session of lpflow_inputisolatch_1, which took 528 s of its 9.5 minutes at 0e3fd37.
 The test stage grew by 1.2 minutes on two cores between 39e9d9e and 5ae1ef7, mostly by the
 tests that compare the tail from the window's end with a whole run (about 75 s of CPU time).
+
+The run at 4dfbcf8 took 41.4 minutes, within the 50, but its test stage exceeded its budget by
+1.1 minutes and its characterisation by 4.8 minutes. The receiver check runs on the worker that
+ends a cell's last session. Its 18 sessions of that run, run again on cores 2 to 7 six at a
+time, took 751 s of CPU time with six drives to an edge, against about 70 s for those of
+ec23b90 with one drive, run one at a time. ctest took 237.7 s against 154.7 s at ec23b90, mostly in the
+four characterisation tests of three workers each (14 s each, 3 s before) and in the receiver
+tests through ngspice. The characterisation's sessions took 2,253 session-seconds, which do not
+count the receiver check. Crosscheck, check-ccs and signoff, whose work did not grow, took 1.2,
+2.4 and 3.9 minutes against 0.9, 1.9 and 2.9 at ec23b90, so part of the growth is the spread
+between runs on this machine.
 
 A point whose edge leaves a node between two off paths now starts its tail from the state at
 the window's end (*Flowell method*, section 3), where it ran the whole edge again before. The
