@@ -287,7 +287,7 @@ check::ReceiverTables receiver_tables(const spice::BlockResult& block, const fit
 // tables miss the receiver check on either edge at any drive, by pin and corner
 using LeftOut = std::map<std::string, std::map<std::string, std::string>>;
 
-LeftOut receiver_misses(const Options& options, const CellContext& context, const std::vector<Arc>& arcs,
+LeftOut receiver_left_out(const Options& options, const CellContext& context, const std::vector<Arc>& arcs,
                         const fit::Grid& grid, const std::vector<SessionOutcome>& input_outcomes)
 {
     const Method&        method = context.config.method;
@@ -513,7 +513,7 @@ int write_cell(const Options& options, const Loaded& loaded, CellJob& job, const
     // a check that can't run fails the cell, and no earlier library stays
     LeftOut left_out;
     try {
-        left_out = receiver_misses(options, context, job.arcs, grid, inputs);
+        left_out = receiver_left_out(options, context, job.arcs, grid, inputs);
     } catch (const spice::Interrupted&) {
         return static_cast<int>(loaded.config.corners.size());
     } catch (const std::exception& error) {

@@ -28,6 +28,7 @@
 #include "liberty/kit.hpp"
 #include "liberty/parser.hpp"
 #include "liberty/readback.hpp"
+#include "check_text.hpp"
 #include "one_corner_config.hpp"
 #include "scratch.hpp"
 #include "spice/records.hpp"
@@ -37,6 +38,7 @@
 namespace fs = std::filesystem;
 
 using flowell::Error;
+using flowell::test::contains;
 using flowell::check::PinCrossings;
 using flowell::check::ReceiverCaps;
 using flowell::check::ReceiverCorner;
@@ -48,11 +50,6 @@ namespace {
 const std::string cell_name   = "sky130_fd_sc_hd__lpflow_clkbufkapwr_1";
 const std::string corner_name = "tt_027C_1v80";
 const std::string fixture     = "tests/cases/check/ccs_clkbufkapwr_1.lib";
-
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 // The drive of the report's case, 5 kohm from the index's first slew
 const ReceiverDrive five_first = {5000.0, 0.01, "5k_first"};
@@ -179,12 +176,7 @@ TEST(CheckReceiverDrives, EachResistanceFromTheFirstSlewAndFromBetweenTheMiddleP
 TEST(CheckReceiverDrives, ShortOrUnorderedIndexFailsNamingIt)
 {
     auto error_of = [](const std::vector<double>& index) {
-        try {
-            flowell::check::receiver_drives(index, "cell X grid");
-        } catch (const Error& error) {
-            return std::string(error.what());
-        }
-        return std::string();
+        return flowell::test::error_of([&] { flowell::check::receiver_drives(index, "cell X grid"); });
     };
     EXPECT_TRUE(contains(error_of({0.01}), "cell X grid: an index of 1 points")) << error_of({0.01});
     EXPECT_TRUE(contains(error_of({}), "an index of 0 points")) << error_of({});
@@ -966,4 +958,23 @@ TEST(CheckReceiverDrivesNgspice, TablesOfIsobufsrcPinAMissRisingThrough15Kohm)
     EXPECT_TRUE(contains(printed.str(), "receiver " + isobufsrc_name + " " + rbb0v30_name
                                             + " A rise through 15 kohm from 0.01 ns: pin slew "))
         << printed.str();
+}
+
+TEST_F(CheckReceiverNgspice, ReceiverIndexOfOnePointFailsNamingTheTable)
+{
+    // a falling C1 table of one slew has no slew between its points to drive from
+    std::string text  = flowell::read_file(fixture);
+    size_t      at    = text.find("receiver_capacitance1_fall (");
+    size_t      index = text.find("index_1 (\"", at) + 10;
+    size_t      until = text.find("\"", index);
+    text              = text.substr(0, index) + "0.01" + text.substr(until);
+    size_t values     = text.find("values (\"", at) + 9;
+    until             = text.find("\"", values);
+    text              = text.substr(0, values) + "0.0013" + text.substr(until);
+
+    std::string error = flowell::test::error_of([&] { folder->check(text); });
+    EXPECT_TRUE(contains(error, "cell " + cell_name + " pin A corner " + corner_name
+                                    + " receiver_capacitance1_fall: an index of 1 points has no slew between"))
+        << error;
+    EXPECT_TRUE(contains(error, "sky130_fd_sc_hd_flowell__" + corner_name + ".lib: ")) << error;
 }

@@ -19,6 +19,7 @@
 #include "flow/plan.hpp"
 #include "liberty/kit.hpp"
 #include "measure/measure.hpp"
+#include "check_text.hpp"
 #include "one_corner_config.hpp"
 #include "scratch.hpp"
 #include "spice/cache.hpp"
@@ -29,6 +30,7 @@
 namespace fs = std::filesystem;
 
 using flowell::Error;
+using flowell::test::contains;
 using flowell::check::ReceiverCorner;
 using flowell::check::ReceiverRow;
 
@@ -36,11 +38,6 @@ namespace {
 
 const std::string cell_name   = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
 const std::string corner_name = "tt_027C_1v80";
-
-bool contains(const std::string& text, const std::string& part)
-{
-    return text.find(part) != std::string::npos;
-}
 
 double number(const flowell::spice::Fields& fields, const std::string& key)
 {
@@ -60,12 +57,7 @@ flowell::spice::Record held_record(double v_start)
 
 std::string held_error(const flowell::spice::Record& record, double level)
 {
-    try {
-        flowell::check::check_held(record, level, 1.8, 0.1);
-    } catch (const Error& error) {
-        return error.what();
-    }
-    return "no error";
+    return flowell::test::error_of([&] { flowell::check::check_held(record, level, 1.8, 0.1); });
 }
 
 }  // namespace

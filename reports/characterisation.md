@@ -441,7 +441,9 @@ four characterisation tests of three workers each (14 s each, 3 s before) and in
 tests through ngspice. The characterisation's sessions took 2,253 session-seconds, which do not
 count the receiver check. Crosscheck, check-ccs and signoff, whose work did not grow, took 1.2,
 2.4 and 3.9 minutes against 0.9, 1.9 and 2.9 at ec23b90, so part of the growth is the spread
-between runs on this machine.
+between runs on this machine. The paths and the study, budgeted at 6 minutes, are not built yet,
+and the run at 4dfbcf8 left 8.6 of the 50 minutes for them. `signoff/pending` lists the stage
+budgets that do not hold as `review:R29`.
 
 A point whose edge leaves a node between two off paths now starts its tail from the state at
 the window's end (*Flowell method*, section 3), where it ran the whole edge again before. The
