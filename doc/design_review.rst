@@ -13,8 +13,8 @@ that covers it. A finding whose test or run is not built yet stands in ``signoff
 ``review:R<n>``. Section 3 holds the review of one change made while the leakage check was
 built, R18 to R24. Section 4 names what covers the parts built for the two isolation cells and
 the worker pool, section 5 holds the review of the plan for lpflow_inputisolatch_1, R30 to
-R41, section 6 the review of the device range check, R42 to R47, and section 7 the review of
-the leakage gmin, R48.
+R41, section 6 the review of the device range check, R42 to R47, section 7 the review of the
+leakage gmin, R48, and section 8 the review of the receiver drives, R49.
 
 2. Findings
 ===========

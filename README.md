@@ -2,8 +2,12 @@
 
 Flowell characterises the sky130_fd_sc_hd lpflow cells of an always-on domain under reverse
 body bias and writes Liberty that OpenSTA and Yosys read. Every value in its libraries comes
-from its own ngspice runs on the kit's transistor netlists. The design is given in
-`doc/method.rst`, and its review in `doc/design_review.rst`.
+from its own ngspice runs on the kit's transistor netlists. These netlists carry no wiring
+capacitance and no drain or source area, so the libraries hold neither the parasitic delay of
+the drawn cells nor the junction leakage of their diffusions. Netlists extracted from the
+layout are left to a later release and stand in `signoff/pending` as
+`release2:magic_extraction`. The design is given in `doc/method.rst`, and its review in
+`doc/design_review.rst`.
 
 ## 1. Set-up
 

@@ -67,13 +67,17 @@ The cell leakage written for each corner is shown in the following table. It is 
 from all five sources (four in the isolation cells and the latch, which have no KAPWR), the
 wells included, and for the latch it is the mean of its six states. At 125 C reverse bias lowers
 the leakage of every cell at 0.35 V, by a factor of 3.7 (lpflow_inputiso1p_1) to 4.4
-(lpflow_clkbufkapwr_8), and by 4.0 in the latch. At 27 C the subthreshold current is already
-small, and the largest current in the output-low state flows from VPB into the drains of the
-off pfets, which the bias raises (9.05 pA at 0 V and 15.2 pA at 0.35 V in
-lpflow_clkinvkapwr_4, from the run's leakage session log), so the leakage rises. This is the
-competition between subthreshold and junction leakage that the reverse-body-bias paper
-describes (*Effectiveness of Reverse Body Bias for Leakage Control in Scaled Dual Vt CMOS ICs*,
-section 2).
+(lpflow_clkbufkapwr_8), and by 4.0 in the latch. These are the figures of the kit's netlists,
+whose transistors have no drain or source area. On netlists that carry the cells' diffusion
+areas, reverse bias cut the leakage at 125 C by far less, and at 0.6 V some cells leaked more
+than at 0.3 V. Those runs are not part of this report, and Flowell does not simulate such
+netlists. At 27 C the subthreshold current is already small, and the largest current in the
+output-low state flows from VPB into the drains of the off pfets, which the bias raises
+(9.05 pA at 0 V and 15.2 pA at 0.35 V in lpflow_clkinvkapwr_4, from the run's leakage session
+log), so the leakage rises. This is the competition between subthreshold and junction leakage
+that the reverse-body-bias paper describes (*Effectiveness of Reverse Body Bias for Leakage
+Control in Scaled Dual Vt CMOS ICs*, section 2), though the junction leakage here is only the
+part that the netlists hold.
 
 | corner | lpflow_clkbufkapwr_1 (pW) | lpflow_clkbufkapwr_8 (pW) | lpflow_clkinvkapwr_4 (pW) | lpflow_isobufsrc_2 (pW) | lpflow_inputiso1p_1 (pW) | lpflow_inputisolatch_1 (pW) |
 |---|---:|---:|---:|---:|---:|---:|
