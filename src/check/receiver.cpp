@@ -38,7 +38,8 @@ std::vector<ReceiverDrive> receiver_drives(const std::vector<double>& index, con
 {
     if (index.size() < 2)
         throw Error(where + ": an index of " + std::to_string(index.size())
-                    + " points has no slew between its points for the receiver check");
+                    + (index.size() == 1 ? " point" : " points")
+                    + " has no slew between two points for the receiver check");
     for (size_t k = 0; k < index.size(); ++k)
         if (!(index[k] > 0) || (k > 0 && !(index[k] > index[k - 1])))
             throw Error(where + ": the index must hold positive, increasing slews for the receiver check");

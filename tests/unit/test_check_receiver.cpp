@@ -178,8 +178,8 @@ TEST(CheckReceiverDrives, ShortOrUnorderedIndexFailsNamingIt)
     auto error_of = [](const std::vector<double>& index) {
         return flowell::test::error_of([&] { flowell::check::receiver_drives(index, "cell X grid"); });
     };
-    EXPECT_TRUE(contains(error_of({0.01}), "cell X grid: an index of 1 points")) << error_of({0.01});
-    EXPECT_TRUE(contains(error_of({}), "an index of 0 points")) << error_of({});
+    EXPECT_TRUE(contains(error_of({0.01}), "cell X grid: an index of 1 point has no slew between two points")) << error_of({0.01});
+    EXPECT_TRUE(contains(error_of({}), "an index of 0 points has no slew between two points")) << error_of({});
     EXPECT_TRUE(contains(error_of({0.01, 0.01}), "positive, increasing")) << error_of({0.01, 0.01});
     EXPECT_TRUE(contains(error_of({0.05, 0.01}), "positive, increasing")) << error_of({0.05, 0.01});
     EXPECT_TRUE(contains(error_of({0.0, 0.01}), "positive, increasing")) << error_of({0.0, 0.01});
@@ -974,7 +974,7 @@ TEST_F(CheckReceiverNgspice, ReceiverIndexOfOnePointFailsNamingTheTable)
 
     std::string error = flowell::test::error_of([&] { folder->check(text); });
     EXPECT_TRUE(contains(error, "cell " + cell_name + " pin A corner " + corner_name
-                                    + " receiver_capacitance1_fall: an index of 1 points has no slew between"))
+                                    + " receiver_capacitance1_fall: an index of 1 point has no slew between"))
         << error;
     EXPECT_TRUE(contains(error, "sky130_fd_sc_hd_flowell__" + corner_name + ".lib: ")) << error;
 }

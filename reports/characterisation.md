@@ -450,8 +450,9 @@ and the run at 4dfbcf8 left 8.6 of the 50 minutes for them. `signoff/pending` li
 budgets that do not hold as `review:R29`.
 
 A point whose edge leaves a node between two off paths now starts its tail from the state at
-the window's end (*Flowell method*, section 3), where it ran the whole edge again before. The
-sessions with tails and the other edge of the same arc or cell are shown in the following table.
+the window's end (*Flowell characterisation method*, section 3), where it ran the whole edge
+again before. The sessions with tails and the other edge of the same arc or cell are shown in
+the following table.
 
 | session | 39e9d9e (s) | 5ae1ef7 (s) | other edge at 5ae1ef7 (s) | ratio at 5ae1ef7 |
 |---|---:|---:|---:|---:|
